@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------------
+# spice.py   ngspice runs inside a signoff command bench
+# ----------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ROOT / "blocks"
+ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|simulation\(s\) aborted|Timestep too small|"
+                   r"interrupted due to error|Unable to open|^Undefined parameter|Too (few|many) parameters",
+                   re.M)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Corner
+# ----------------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value is None:
+        raise SimulationError(f"SIGNOFF_{name.upper()} is not set: run the bench through signoff")
+    return value
+
+
+def corner():
+    return {"name": environment("corner"),
+            "vdd": float(environment("vdd")),
+            "temp": float(environment("temp")),
+            "rscale": float(environment("rscale")),
+            "cscale": float(environment("cscale")),
+            "cwire": float(environment("cwire"))}
+
+
+def folder(name):
+    path = Path(environment("dir")) / name
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def includes(*parents):
+    """Header and leaf netlist from signoff, then the parent blocks, which signoff never lists."""
+    lines = [f'.include "{environment("header")}"', f'.include "{environment("netlist")}"']
+    lines += [f'.include "{BLOCKS / (parent + ".sp")}"' for parent in parents]
+    return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Run
+# ----------------------------------------------------------------------------
+
+def run(deck, where, name, minutes=30):
+    """Write and run one deck in batch mode. Any error line, or a missing end of analysis, raises."""
+    where = Path(where)
+    where.mkdir(parents=True, exist_ok=True)
+    path = where / f"{name}.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    log = where / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=where, stdout=out, stderr=subprocess.STDOUT,
+                              timeout=minutes * 60)
+    text = log.read_text(errors="replace")
+    found = ERROR.findall(text)
+    if done.returncode != 0 or found:
+        lines = [line for line in text.split("\n") if ERROR.search(line)][:3]
+        raise SimulationError(f"ngspice failed on {path} (exit {done.returncode}): {lines}")
+    return text
+
+
+def read_table(path, names):
+    """Columns of a wrdata file (time, value pairs for each vector) as {name: array}, time first."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 2:
+        raise SimulationError(f"{path} holds {data.shape} values, not pairs for {names}")
+    table = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        table[name] = data[:, 2 * index + 1]
+    return table
+
+
+def ended(table, stop):
+    """A run aborted by ngspice can still exit 0, so its last time point is checked."""
+    if table["time"][-1] < stop * (1 - 1e-6):
+        raise SimulationError(f"the transient stopped at {table['time'][-1]:.4g} s of {stop:.4g} s")
+
+
+def measures(text):
+    """The 'name = number' lines of a log; a failed measure raises."""
+    failed = re.findall(r"(?im)^\s*(\w+)\s*=\s*failed", text) + re.findall(r"(?im)^\s*error: measure\s+(\w+)", text)
+    if failed:
+        raise SimulationError(f"measure {failed[0]} failed")
+    return {name.lower(): float(value)
+            for name, value in re.findall(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", text)}
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def figure(name, value):
+    """A figure that could not be measured is never printed as a number."""
+    value = float(value)
+    if not np.isfinite(value):
+        raise SimulationError(f"{name} is not a finite number ({value})")
+    print(f"{name} = {value:.6g}", flush=True)
