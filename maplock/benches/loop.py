@@ -1,0 +1,327 @@
+# ----------------------------------------------------------------------------
+# loop.py   closed loop on transistors at one corner
+# ----------------------------------------------------------------------------
+
+import argparse
+import resource
+import subprocess
+
+import numpy as np
+
+from maplock import loop, spice, wave
+
+FREF = 250e6
+TREF = 1 / FREF
+NDIV = 20
+SKEW = 50e-12
+HOLD1 = 16
+HOLD2 = 32
+CYCLES = 88
+CHECK_CYCLES = 10
+BLOCKS = ("pfd", "cp", "filter", "bias", "ring", "div2", "counter", "outgate")
+LEAVES = {"cp": ("cp", "cp_cell")}
+
+
+# ----------------------------------------------------------------------------
+# Netlist
+# ----------------------------------------------------------------------------
+
+def netlist(work, behavioural):
+    """The leaf netlist with the behavioural stand-ins in place of the named blocks.
+    Used only for the record of block swaps; the sign-off run swaps nothing."""
+    if not behavioural:
+        return spice.includes("cp", "maplock_analog")
+    text = open(spice.environment("netlist")).read()
+    for block in behavioural:
+        for leaf in LEAVES.get(block, (block,)):
+            start = text.lower().find(f".subckt {leaf} ")
+            if start >= 0:
+                end = text.lower().index(f".ends", start)
+                text = text[:start] + text[text.index("\n", end) + 1:]
+    path = work / "cells.swapped.spice"
+    path.write_text(text)
+    lines = [f'.include "{spice.environment("header")}"', f'.include "{path}"',
+             f'.include "{spice.ROOT / "model" / "behavioural.sp"}"']
+    if "cp" not in behavioural:
+        lines.append(f'.include "{spice.BLOCKS / "cp.sp"}"')
+    lines.append(f'.include "{spice.BLOCKS / "maplock_analog.sp"}"')
+    if "ring" in behavioural:
+        lines.append(".param ring_ftop=7e9 ring_ratio=1.08 ring_kratio=0.5 ring_floor=0.3")
+    return "\n".join(lines)
+
+
+def levels(name, value):
+    return f"V{name} {name}_drive 0 {value}\nR{name} {name}_drive {name} 1k"
+
+
+def bits(prefix, code, width):
+    return [(f"{prefix}{bit}", "{vdd}" if code >> bit & 1 else "0") for bit in reversed(range(width))]
+
+
+# ----------------------------------------------------------------------------
+# Ring lock point
+# ----------------------------------------------------------------------------
+
+def ring_frequency(work, include, band, vctrl, name):
+    """Ring frequency with its loads of the loop (div2 and outgate), vctrl held."""
+    controls = "\n".join(levels(net, value) for net, value in bits("band", band, 4))
+    deck = f"""* maplock ring lock point
+{include}
+.option method=trap
+Vdd   vdd   0 {{vdd}}
+Vctrl vctrl 0 {vctrl}
+Ven   en    0 pwl(0 0 20p 0 50p {{vdd}})
+{controls}
+Xring vctrl band3 band2 band1 band0 en ring ringb vdd 0 ring
+Xhalf ring en half halfb vdd 0 div2
+Xgate ring en clk_out vdd 0 outgate
+Cload clk_out 0 20f
+.tran 1p 2.5n 0 2p
+.save v(ring)
+.control
+run
+wrdata {name}.txt v(ring)
+.endc
+.end
+"""
+    spice.run(deck, work, name)
+    table = spice.read_table(work / f"{name}.txt", ["ring"])
+    spice.ended(table, 2.5e-9)
+    return wave.frequency(table["time"], table["ring"], float(spice.environment("vdd")) / 2, start=1e-9)
+
+
+def lock_point(work, include, target, vdd):
+    """Band nearest the target at Vpre, by bisection on a falling curve, then the
+    control voltage of the target by a line through two points of that band."""
+    low, high = 0, 15
+    while high - low > 1:
+        middle = (low + high) // 2
+        if ring_frequency(work, include, middle, vdd / 2, f"ring_b{middle}") > target:
+            low = middle
+        else:
+            high = middle
+    measured = {band: ring_frequency(work, include, band, vdd / 2, f"ring_b{band}_mid") for band in (low, high)}
+    band = min(measured, key=lambda code: abs(measured[code] - target))
+    upper = ring_frequency(work, include, band, vdd / 2 + 0.05, f"ring_b{band}_up")
+    gain = (upper - measured[band]) / 0.05
+    if gain <= 0:
+        raise spice.SimulationError(f"band {band} does not rise with vctrl")
+    return band, vdd / 2 + (target - measured[band]) / gain, {"f0": measured[band], "gain": gain, "v0": vdd / 2}
+
+
+# ----------------------------------------------------------------------------
+# Loop
+# ----------------------------------------------------------------------------
+
+def logic(work):
+    """The gear timing compiled for the co-simulation, in the run folder,
+    because ngspice lowers the case of a path in sim_args."""
+    subprocess.run(["iverilog", "-g2012", "-o", str(work / "gear.vvp"), str(spice.ROOT / "rtl" / "gear.sv")],
+                   check=True)
+
+
+def controls(band, gear_code=None):
+    """Static levels of the codes and modes, each through the logic's output resistance."""
+    vdd = "{vdd}"
+    levels_ = [("force1", "0"), ("force0", "0"), ("freeze", "0"), ("stby", "0"), ("hold", "0"),
+               ("preset", "0"), ("vsel1", "0"), ("vsel0", "0"), ("out_en", vdd)]
+    levels_ += bits("band", band, 4) + bits("trim", 8, 4) + bits("m", NDIV // 2, 4)
+    if gear_code is not None:
+        levels_ += bits("gear", gear_code, 2)
+    return "\n".join(levels(net, value) for net, value in levels_)
+
+
+def gear_logic(release):
+    """The gear timing of the logic, co-simulated in Icarus, reset until release."""
+    hold = " ".join(f"h{bit}" for bit in range(16))
+    tied = " ".join("one_level" if (HOLD1 << 8 | HOLD2) >> (15 - bit) & 1 else "0" for bit in range(16))
+    return f"""Vrst    rst_level 0 pwl(0 0 {release:.6e} 0 {release + 30e-12:.6e} {{vdd}})
+Vone    one_level 0 {{vdd}}
+.model gear_in   adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
+.model gear_out  dac_bridge (out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p)
+.model gear_sim  d_cosim delay=1e-12 simulation="ivlng" sim_args=["gear.vvp"]
+Abits  [ref rst_level 0 0 {tied}] [dref drst dstart dtrim {hold}] gear_in
+Agear  [dref drst dstart dtrim {hold}] [dgear1 dgear0 ddone] gear_sim
+Aout   [dgear1 dgear0] [gear1_drive gear0_drive] gear_out
+Rgear1 gear1_drive gear1 1k
+Rgear0 gear0_drive gear0 1k"""
+
+
+def reference(first_edge):
+    return (f"Vrefsrc refsrc 0 pulse(0 {{vdd}} {first_edge - 15e-12:.6e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})\n"
+            "Rref    refsrc ref 100")
+
+
+def clear(release):
+    return (f"Vclear  clear_drive 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 30e-12:.6e} 0)\n"
+            "Rclear  clear_drive clear 1k")
+
+
+def initial(vlock, prefix):
+    nodes = ["vctrl"] + [f"{prefix}xfilter.{node}" for node in ("tap", "n2", "cz")]
+    return ".ic " + " ".join(f"v({node})={vlock:.5f}" for node in nodes)
+
+
+# ----------------------------------------------------------------------------
+# Check run: the whole loop on transistors, ten cycles from lock
+# ----------------------------------------------------------------------------
+
+def check_deck(include, band, vlock, first_div, stop, name):
+    """In gear 3 from the start, with the reference late by the skew, so
+    the detector's first comparison asks for a correction of known sign."""
+    return f"""* maplock loop check on transistors
+{include}
+.option method=trap
+Vdd     vdd     0 {{vdd}}
+{reference(first_div + SKEW) if first_div else reference(4 * TREF)}
+{clear(first_div - TREF / 4 if first_div else 20 * TREF)}
+Vring   ring_en_drive 0 pwl(0 0 50p 0 80p {{vdd}})
+Rring   ring_en_drive ring_en 1k
+Vcount  count_rst_drive 0 pwl(0 {{vdd}} 200p {{vdd}} 230p 0)
+Rcount  count_rst_drive count_rst 1k
+{controls(band, gear_code=2)}
+Xtop ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
++ band3 band2 band1 band0 trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en
++ clk_out clk_q div vctrl vdd 0 maplock_analog
+Cload clk_out 0 20f
+{initial(vlock, "xtop.")}
+.tran 1p {stop:.6e} 0 2p
+.save v(ref) v(div) v(vctrl) v(xtop.ring) i(vdd)
+.control
+run
+wrdata {name}.txt v(ref) v(div) v(vctrl) v(xtop.ring) i(vdd)
+.endc
+.end
+"""
+
+
+def check(table, vdd, ratio):
+    """Count of each divider period in ring cycles, the sign of the first
+    correction, and supply power over the run after the first cycle."""
+    ring = wave.crossings(table["time"], table["ring"], vdd / 2, "rise")
+    edges, errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
+    divider = edges + errors
+    counts = [np.count_nonzero((ring > start) & (ring <= stop)) for start, stop in zip(divider, divider[1:])]
+    if len(counts) < 4:
+        raise loop.LoopError(f"only {len(counts)} divider periods in the check run")
+    after = table["time"] >= edges[0] + TREF
+    moved = np.interp(edges[-1], table["time"], table["vctrl"]) - np.interp(edges[0] - TREF / 2, table["time"], table["vctrl"])
+    power = -np.trapezoid(table["supply"][after], table["time"][after]) / np.ptp(table["time"][after]) * vdd
+    return {"count_errors": sum(count != ratio for count in counts),
+            "correction_sign": float(np.sign(moved) == np.sign(errors[0]) and abs(errors[-1]) < abs(errors[0])),
+            "check_start_ps": errors[0] * 1e12,
+            "check_end_ps": errors[-1] * 1e12,
+            "power_mw": power * 1e3}
+
+
+# ----------------------------------------------------------------------------
+# Settling run: transistor detector, pump, filter and bias
+# ----------------------------------------------------------------------------
+
+def settle_deck(include, band, vlock, fit, stop, name):
+    """The ring and dividers are the fitted stand-in, so the solver steps at
+    the reference rate. Its first divided edge is at one reference period."""
+    return f"""* maplock loop settling run
+{include}
+.include "{spice.ROOT / "model" / "osc_divider.sp"}"
+.option method=trap
+.param osc_f0={fit["f0"]:.6e} osc_gain={fit["gain"]:.6e} osc_v0={fit["v0"]:.5f} osc_ratio={NDIV}
+Vdd     vdd     0 {{vdd}}
+{reference(TREF + SKEW)}
+{clear(TREF * 0.75)}
+{controls(band)}
+{gear_logic(TREF * 0.75)}
+Xpfd    ref div clear up upb dn dnb vdd 0                                    pfd
+Xcp     up upb dn dnb gear1 gear0 force1 force0 freeze stby vctrl vbp vbn vdd 0 cp
+Xfilter vctrl gear1 gear0 freeze hold preset vsel1 vsel0 vdd 0             filter
+Xbias   stby trim3 trim2 trim1 trim0 vbp vbn vdd 0                          bias
+Xosc    vctrl div vdd 0                                                     osc_divider
+{initial(vlock, "")}
+.tran 2p {stop:.6e} 0 20p
+.save v(ref) v(div) v(vctrl) v(gear1) v(gear0)
+.control
+run
+wrdata {name}.txt v(ref) v(div) v(vctrl) v(gear1) v(gear0)
+.endc
+.end
+"""
+
+
+def settle(table, vdd):
+    """Lock time, and the larger phase move of the two gear steps."""
+    edges, errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
+    steps = [wave.crossings(table["time"], table["gear0"], vdd / 2, "rise"),
+             wave.crossings(table["time"], table["gear1"], vdd / 2, "rise")]
+    if any(step.size != 1 for step in steps):
+        raise loop.LoopError(f"expected one step into each of gears 2 and 3, found {[step.size for step in steps]}")
+    moves = [loop.step_move(edges, errors, float(step[0])) for step in steps]
+    return {"start_error_ps": errors[0] * 1e12,
+            "lock_ns": loop.lock_time(edges, errors, TREF) * 1e9,
+            "step_phase_ps": max(moves) * 1e12,
+            "final_error_ps": errors[-4:].mean() * 1e12}
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def cpu_minutes(since):
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime - since) / 60
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--behavioural", default="", help="blocks kept behavioural, for the record of swaps")
+    parser.add_argument("--skip-check", action="store_true", help="leave out the ten-cycle transistor run")
+    args = parser.parse_args()
+    behavioural = [block for block in args.behavioural.split(",") if block]
+    if unknown := set(behavioural) - set(BLOCKS):
+        raise SystemExit(f"unknown blocks {sorted(unknown)}")
+
+    vdd = spice.corner()["vdd"]
+    work = spice.folder("loop")
+    include = netlist(work, behavioural)
+    logic(work)
+
+    # Lock point and fit of the ring
+    band, vlock, fit = lock_point(work, include, NDIV * FREF, vdd)
+    spice.figure("band", band)
+    spice.figure("vlock", vlock)
+    spice.figure("kvco_ratio", fit["gain"] / fit["f0"])
+
+    # Settling run
+    names = ["ref", "div", "vctrl", "gear1", "gear0"]
+    stop = (CYCLES + 1.5) * TREF
+    since = cpu_minutes(0) * 60
+    spice.run(settle_deck(include, band, vlock, fit, stop, "settle"), work, "settle", minutes=60)
+    spice.figure("settle_cpu_minutes", cpu_minutes(since))
+    table = spice.read_table(work / "settle.txt", names)
+    spice.ended(table, stop)
+    for name, value in settle(table, vdd).items():
+        spice.figure(name, value)
+    if args.skip_check:
+        return
+
+    # Check run, timed from the divider's first edge in a short pre-run
+    names = ["ref", "div", "vctrl", "ring", "supply"]
+    spice.run(check_deck(include, band, vlock, None, 2 * TREF, "prerun"), work, "prerun")
+    table = spice.read_table(work / "prerun.txt", names)
+    spice.ended(table, 2 * TREF)
+    edges = wave.crossings(table["time"], table["div"], vdd / 2, "rise")
+    edges = edges[edges > 1.5e-9]
+    if edges.size < 1:
+        raise spice.SimulationError("the divider gave no edge in the pre-run")
+    first_div = float(edges[0])
+    stop = first_div + (CHECK_CYCLES + 0.5) * TREF
+    since = cpu_minutes(0) * 60
+    spice.run(check_deck(include, band, vlock, first_div, stop, "check"), work, "check", minutes=90)
+    spice.figure("check_cpu_minutes", cpu_minutes(since))
+    table = spice.read_table(work / "check.txt", names)
+    spice.ended(table, stop)
+    for name, value in check(table, vdd, NDIV).items():
+        spice.figure(name, value)
+
+
+if __name__ == "__main__":
+    main()

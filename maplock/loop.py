@@ -1,0 +1,63 @@
+# ----------------------------------------------------------------------------
+# loop.py   phase error, lock time and gear-step moves
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from maplock import wave
+
+
+class LoopError(ValueError):
+    pass
+
+
+def phase_errors(time, ref, div, level):
+    """(reference edge times, div edge minus reference edge) for each reference cycle that has a div edge."""
+    ref_edges = wave.crossings(time, ref, level, "rise")
+    div_edges = wave.crossings(time, div, level, "rise")
+    if ref_edges.size < 3 or div_edges.size < 3:
+        raise LoopError("fewer than three reference or divider edges")
+    period = np.median(np.diff(ref_edges))
+    nearest = np.searchsorted(div_edges, ref_edges)
+    errors, kept = [], []
+    for edge, index in zip(ref_edges, nearest):
+        candidates = div_edges[max(0, index - 1):index + 1]
+        if candidates.size == 0:
+            continue
+        closest = candidates[np.argmin(np.abs(candidates - edge))]
+        if abs(closest - edge) < period / 2:
+            kept.append(edge)
+            errors.append(closest - edge)
+    if len(kept) < 3:
+        raise LoopError("the divider is never within half a period of the reference")
+    return np.array(kept), np.array(errors)
+
+
+def lock_time(edges, errors, period, tolerance=20e-12, ppm=100, window=4):
+    """Time from the first edge after which the phase stays within tolerance of its final value,
+    and the mean divider period over every later window of cycles stays within ppm of period."""
+    edges, errors = np.asarray(edges, float), np.asarray(errors, float)
+    if edges.size != errors.size or edges.size < 2 * window + 1:
+        raise LoopError("edges and errors must be equal arrays of more than two windows")
+    if not np.all(np.isfinite(errors)) or period <= 0:
+        raise LoopError("the phase errors or the period are not usable numbers")
+    final = errors[-window:].mean()
+    divider = edges + errors
+    drift = (divider[window:] - divider[:-window]) / (window * period) - 1
+    good = np.abs(errors - final) <= tolerance
+    good[:drift.size] &= np.abs(drift) <= ppm * 1e-6
+    bad = np.nonzero(~good)[0]
+    first = bad[-1] + 1 if bad.size else 0
+    if first > edges.size - 2 * window:
+        raise LoopError("the loop has not settled before the end of the run")
+    return edges[first] - edges[0]
+
+
+def step_move(edges, errors, step, settle=4):
+    """Largest phase move after a gear step, from the mean of the settle cycles before it."""
+    edges, errors = np.asarray(edges, float), np.asarray(errors, float)
+    before = errors[edges < step][-settle:]
+    after = errors[edges >= step]
+    if before.size < settle or after.size < 1:
+        raise LoopError(f"too few cycles around the step at {step:.4g} s")
+    return float(np.max(np.abs(after - before.mean())))

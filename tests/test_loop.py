@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# test_loop.py   phase error, lock time and step moves
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from maplock import loop
+
+TREF = 4e-9
+
+
+def clocks(errors, points=400):
+    """Reference and divider square waves whose divider edge k is late by errors[k]."""
+    count = len(errors)
+    time = np.linspace(0, (count + 1) * TREF, (count + 1) * points + 1)
+    ref = np.zeros_like(time)
+    div = np.zeros_like(time)
+    for k, error in enumerate(errors, start=1):
+        ref[(time >= k * TREF) & (time < (k + 0.5) * TREF)] = 0.7
+        div[(time >= k * TREF + error) & (time < (k + 0.5) * TREF + error)] = 0.7
+    return time, ref, div
+
+
+def test_phase_error_sign_and_size():
+    time, ref, div = clocks([50e-12, -30e-12, 0.0, 20e-12])
+    edges, errors = loop.phase_errors(time, ref, div, 0.35)
+    assert errors == pytest.approx([50e-12, -30e-12, 0.0, 20e-12], abs=1.5e-12)
+    assert edges[0] == pytest.approx(TREF, abs=TREF / 400)
+
+
+def test_lock_time_of_decaying_error():
+    errors = 200e-12 * np.exp(-np.arange(40) / 3.0)
+    edges = TREF * np.arange(1, 41)
+    # The phase is within 20 ps from k = 7, but the mean period over four
+    # cycles is within 100 ppm (1.6 ps of phase) only from k = 14.
+    assert loop.lock_time(edges, errors, TREF) == pytest.approx(14 * TREF)
+    assert loop.lock_time(edges, errors, TREF, ppm=1e6) == pytest.approx(7 * TREF)
+
+
+def test_lock_time_doubles_with_time_constant():
+    edges = TREF * np.arange(1, 61)
+    fast = loop.lock_time(edges, 200e-12 * np.exp(-np.arange(60) / 3.0), TREF, ppm=1e6)
+    slow = loop.lock_time(edges, 200e-12 * np.exp(-np.arange(60) / 6.0), TREF, ppm=1e6)
+    assert (fast, slow) == pytest.approx((7 * TREF, 14 * TREF))
+
+
+def test_lock_time_sees_a_late_upset():
+    errors = np.zeros(40)
+    errors[25] = 30e-12
+    edges = TREF * np.arange(1, 41)
+    assert loop.lock_time(edges, errors, TREF) == pytest.approx(26 * TREF)
+
+
+def test_never_settled_fails():
+    edges = TREF * np.arange(1, 21)
+    errors = 100e-12 * (-1.0) ** np.arange(20)
+    with pytest.raises(loop.LoopError):
+        loop.lock_time(edges, errors, TREF)
+
+
+def test_step_move_takes_the_largest_either_sign():
+    edges = TREF * np.arange(1, 21)
+    errors = np.full(20, 10e-12)
+    errors[12:] = [10e-12, 16e-12, 3e-12, 9e-12, 10e-12, 10e-12, 10e-12, 10e-12]
+    assert loop.step_move(edges, errors, 12.5 * TREF) == pytest.approx(7e-12)
+    errors[13] = 14e-12
+    assert loop.step_move(edges, errors, 12.5 * TREF) == pytest.approx(7e-12)
+
+
+def test_garbled_input_fails():
+    time, ref, div = clocks([0.0] * 4)
+    with pytest.raises(ValueError):
+        loop.phase_errors(time, ref, div[:-5], 0.35)
+    with pytest.raises(loop.LoopError):
+        loop.phase_errors(time, ref, np.zeros_like(div), 0.35)
+    with pytest.raises(loop.LoopError):
+        loop.lock_time([1.0, 2.0], [0.0], TREF)
