@@ -1,0 +1,163 @@
+* ----------------------------------------------------------------------------
+* filter.sp   loop filter with geared Rz and preset buffer
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Logic gates
+* ----------------------------------------------------------------------------
+.subckt filter_inv a y vdd vss
+Np  y  a  vdd  vdd  pmos_lvt l=20n nfin=4 ; drives a wide switch gate
+Nn  y  a  vss  vss  nmos_lvt l=20n nfin=2 ; drives a wide switch gate
+.ends filter_inv
+
+.subckt filter_nor2 a b y vdd vss
+Npa  m  a  vdd  vdd  pmos_lvt l=20n nfin=4 ; two in series
+Npb  y  b  m    vdd  pmos_lvt l=20n nfin=4 ; two in series
+Nna  y  a  vss  vss  nmos_lvt l=20n nfin=2 ; minimum
+Nnb  y  b  vss  vss  nmos_lvt l=20n nfin=2 ; minimum
+Cw_m m  vss  {cwire}
+.ends filter_nor2
+
+* ----------------------------------------------------------------------------
+* Filter
+* ----------------------------------------------------------------------------
+.subckt filter vctrl gear1 gear0 freeze hold preset vsel1 vsel0 vdd vss
+
+* ----------------------------------------------------------------------------
+* Rz, Cz and Cp
+* ----------------------------------------------------------------------------
+Rz1  vctrl  tap  {1.7125k*rscale}
+Rz2  tap    n2   {1.7125k*rscale}
+Rz3  n2     cz   {3.425k*rscale}
+Cz   cz     vss  {16.1p*cscale}
+Cp   vctrl  vss  {1.46p*cscale}
+
+* ----------------------------------------------------------------------------
+* Gear decoder
+* ----------------------------------------------------------------------------
+* byp1 closes the tap bypass in gear 1, in trim and under freeze, and byp2
+* closes the n2 bypass in gear 2.
+Xg0b    gear0  gear0b           vdd vss  filter_inv
+Xg1b    gear1  gear1b           vdd vss  filter_inv
+Xsel2   gear1  gear0b  byp2     vdd vss  filter_nor2
+Xsel3   gear1b gear0   sel3     vdd vss  filter_nor2
+Xwide   byp2   sel3    wide     vdd vss  filter_nor2
+Xbyp1b  wide   freeze  byp1b    vdd vss  filter_nor2
+Xbyp1   byp1b  byp1             vdd vss  filter_inv
+Xbyp2b  byp2   byp2b            vdd vss  filter_inv
+Xholdb  hold   holdb            vdd vss  filter_inv
+Xpreb   preset presetb          vdd vss  filter_inv
+
+* ----------------------------------------------------------------------------
+* Bypass switches
+* ----------------------------------------------------------------------------
+Nbyp1n  tap  byp1   cz  vss  nmos_lvt l=20n nfin=96 ; 150 ohm at ss, Rz/4 is 2.05k
+Nbyp1p  tap  byp1b  cz  vdd  pmos_lvt l=20n nfin=96 ; 150 ohm at ss, Rz/4 is 2.05k
+Nbyp2n  n2   byp2   cz  vss  nmos_lvt l=20n nfin=48 ; 300 ohm at ss, Rz/2 is 4.1k
+Nbyp2p  n2   byp2b  cz  vdd  pmos_lvt l=20n nfin=48 ; 300 ohm at ss, Rz/2 is 4.1k
+
+* ----------------------------------------------------------------------------
+* Ladder and level select
+* ----------------------------------------------------------------------------
+* The buffer inverts about t8, so t9, t12 and t6 give vdd/2, 2/7 and 5/7 of
+* vdd at its output, and its inputs always sit at 8/14 of vdd.
+Rl1  vdd  t12  {6k*rscale}
+Rl2  t12  t9   {9k*rscale}
+Rl3  t9   t8   {3k*rscale}
+Rl4  t8   t6   {6k*rscale}
+Rl5  t6   vss  {18k*rscale}
+
+Xv0b    vsel0  vsel0b           vdd vss  filter_inv
+Xv1b    vsel1  vsel1b           vdd vss  filter_inv
+Xsello  vsel1  vsel0b  sello    vdd vss  filter_nor2
+Xselhi  vsel1b vsel0   selhi    vdd vss  filter_nor2
+Xselmid sello  selhi   selmid   vdd vss  filter_nor2
+Xsellob sello  sellob           vdd vss  filter_inv
+Xselhib selhi  selhib           vdd vss  filter_inv
+Xselmdb selmid selmidb          vdd vss  filter_inv
+
+Nmlon   t12  sello    vin  vss  nmos_lvt l=20n nfin=2 ; carries 100 nA at most
+Nmlop   t12  sellob   vin  vdd  pmos_lvt l=20n nfin=2 ; carries 100 nA at most
+Nmmin   t9   selmid   vin  vss  nmos_lvt l=20n nfin=2 ; carries 100 nA at most
+Nmmip   t9   selmidb  vin  vdd  pmos_lvt l=20n nfin=2 ; carries 100 nA at most
+Nmhin   t6   selhi    vin  vss  nmos_lvt l=20n nfin=2 ; carries 100 nA at most
+Nmhip   t6   selhib   vin  vdd  pmos_lvt l=20n nfin=2 ; carries 100 nA at most
+
+* ----------------------------------------------------------------------------
+* Buffer bias
+* ----------------------------------------------------------------------------
+Rb     vdd  nb   {40k*rscale}
+Nb     nb   nb   vss  vss  nmos_lvt l=40n nfin=4 ; 10 uA reference
+
+* ----------------------------------------------------------------------------
+* Buffer, inverting about t8
+* ----------------------------------------------------------------------------
+Rin    vin  x    {2meg*rscale}
+Rfb    fb   x    {2meg*rscale}
+
+Ntail  tail nb   vss  vss  nmos_lvt l=40n nfin=8  ; 20 uA tail
+Nin1   d1   x    tail vss  nmos_lvt l=40n nfin=32 ; weak inversion for tail headroom
+Nin2   o1   t8   tail vss  nmos_lvt l=40n nfin=32 ; weak inversion for tail headroom
+Nld1   d1   d1   vdd  vdd  pmos_lvt l=40n nfin=8  ; same density as Nout
+Nld2   o1   d1   vdd  vdd  pmos_lvt l=40n nfin=8  ; same density as Nout
+Nout   vbuf o1   vdd  vdd  pmos_lvt l=40n nfin=96 ; 120 uA idle, sources 40 uA more
+Nsink  vbuf nb   vss  vss  nmos_lvt l=40n nfin=48 ; 120 uA, still 84 uA at ss
+Cc     o1   cc   {5p*cscale}
+Rc     cc   vbuf {1k*rscale}
+
+* ----------------------------------------------------------------------------
+* Hold and preset switches
+* ----------------------------------------------------------------------------
+* The buffer senses the tap through its own small switch while hold is
+* asserted, so the drop of the 40 uA trim current in Nhold is inside the loop.
+Nholdn  vbuf  hold     tap    vss  nmos_lvt l=20n nfin=48 ; trim current, RC pole above the loop
+Nholdp  vbuf  holdb    tap    vdd  pmos_lvt l=20n nfin=48 ; trim current, RC pole above the loop
+Nsenhn  tap   hold     fb     vss  nmos_lvt l=20n nfin=2  ; feedback current only
+Nsenhp  tap   holdb    fb     vdd  pmos_lvt l=20n nfin=2  ; feedback current only
+Nsenbn  vbuf  holdb    fb     vss  nmos_lvt l=20n nfin=2  ; feedback current only
+Nsenbp  vbuf  hold     fb     vdd  pmos_lvt l=20n nfin=2  ; feedback current only
+Npvn    vbuf  preset   vctrl  vss  nmos_lvt l=20n nfin=8  ; Cp only
+Npvp    vbuf  presetb  vctrl  vdd  pmos_lvt l=20n nfin=8  ; Cp only
+Npcn    vbuf  preset   cz     vss  nmos_lvt l=20n nfin=24 ; 600 ohm, 12 ns on Cz at ss
+Npcp    vbuf  presetb  cz     vdd  pmos_lvt l=20n nfin=24 ; 600 ohm, 12 ns on Cz at ss
+
+* ----------------------------------------------------------------------------
+* Wire loads
+* ----------------------------------------------------------------------------
+Cw_vctrl   vctrl   vss  {cwire}
+Cw_tap     tap     vss  {cwire}
+Cw_n2      n2      vss  {cwire}
+Cw_cz      cz      vss  {cwire}
+Cw_gear0b  gear0b  vss  {cwire}
+Cw_gear1b  gear1b  vss  {cwire}
+Cw_byp2    byp2    vss  {cwire}
+Cw_byp2b   byp2b   vss  {cwire}
+Cw_sel3    sel3    vss  {cwire}
+Cw_wide    wide    vss  {cwire}
+Cw_byp1    byp1    vss  {cwire}
+Cw_byp1b   byp1b   vss  {cwire}
+Cw_holdb   holdb   vss  {cwire}
+Cw_presetb presetb vss  {cwire}
+Cw_t12     t12     vss  {cwire}
+Cw_t9      t9      vss  {cwire}
+Cw_t8      t8      vss  {cwire}
+Cw_t6      t6      vss  {cwire}
+Cw_vsel0b  vsel0b  vss  {cwire}
+Cw_vsel1b  vsel1b  vss  {cwire}
+Cw_sello   sello   vss  {cwire}
+Cw_selhi   selhi   vss  {cwire}
+Cw_selmid  selmid  vss  {cwire}
+Cw_sellob  sellob  vss  {cwire}
+Cw_selhib  selhib  vss  {cwire}
+Cw_selmidb selmidb vss  {cwire}
+Cw_vin     vin     vss  {cwire}
+Cw_nb      nb      vss  {cwire}
+Cw_x       x       vss  {cwire}
+Cw_fb      fb      vss  {cwire}
+Cw_tail    tail    vss  {cwire}
+Cw_d1      d1      vss  {cwire}
+Cw_o1      o1      vss  {cwire}
+Cw_cc      cc      vss  {cwire}
+Cw_vbuf    vbuf    vss  {cwire}
+
+.ends filter
