@@ -104,10 +104,15 @@ def overlap_pct(low, high):
 def step_pct(pre):
     """Largest ratio of adjacent bands at Vpre, less one. Band 0 is the fastest."""
     pre = np.asarray(pre, float)
-    ratio = pre[:-1] / pre[1:]
-    if np.any(ratio <= 1):
-        raise RingError("the band frequencies do not fall with the band code")
-    return float(np.max(ratio - 1) * 100)
+    return float(np.max(pre[:-1] / pre[1:] - 1) * 100)
+
+
+def order_errors(pre):
+    """Adjacent bands whose frequency does not fall with the band code. A
+    bank out of order is printed as a figure, not raised, so that the other
+    figures still show what it does."""
+    pre = np.asarray(pre, float)
+    return int(np.count_nonzero(pre[:-1] <= pre[1:]))
 
 
 def floor_pct(zero, pre):
@@ -147,6 +152,7 @@ def figures(table, vdd):
             "f_high_ghz": np.max(table["high"]) / 1e9,
             "overlap_pct": overlap_pct(table["low"], table["high"]),
             "step_pct": step_pct(table["pre"]),
+            "order_errors": order_errors(table["pre"]),
             "floor_pct": floor_pct(table["zero"], table["pre"]),
             "kvco_ratio": kvco_ratio(table["low"], table["pre"], table["high"], vdd),
             "f_top_ghz": table["top"] / 1e9,

@@ -59,20 +59,37 @@ def includes(*parents):
 
 def run(deck, where, name, minutes=30):
     """Write and run one deck in batch mode. Any error line, or a missing end of analysis, raises."""
+    return run_together([(deck, name)], where, minutes)[0]
+
+
+def run_together(decks, where, minutes=30):
+    """Run (deck, name) pairs side by side, one ngspice process each, and
+    return their logs in order once all have ended."""
     where = Path(where)
     where.mkdir(parents=True, exist_ok=True)
-    path = where / f"{name}.sp"
-    path.write_text(deck if deck.endswith("\n") else deck + "\n")
-    log = where / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=where, stdout=out, stderr=subprocess.STDOUT,
-                              timeout=minutes * 60)
-    text = log.read_text(errors="replace")
-    found = ERROR.findall(text)
-    if done.returncode != 0 or found:
-        lines = [line for line in text.split("\n") if ERROR.search(line)][:3]
-        raise SimulationError(f"ngspice failed on {path} (exit {done.returncode}): {lines}")
-    return text
+    started = []
+    for deck, name in decks:
+        path = where / f"{name}.sp"
+        path.write_text(deck if deck.endswith("\n") else deck + "\n")
+        log = open(where / f"{name}.log", "w")
+        started.append((path, log, subprocess.Popen(["ngspice", "-b", path.name], cwd=where, stdout=log,
+                                                    stderr=subprocess.STDOUT)))
+    texts, failures = [], []
+    for path, log, process in started:
+        try:
+            code = process.wait(timeout=minutes * 60)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            code = "timeout"
+        log.close()
+        text = Path(log.name).read_text(errors="replace")
+        texts.append(text)
+        if code != 0 or ERROR.search(text):
+            lines = [line for line in text.split("\n") if ERROR.search(line)][:3]
+            failures.append(f"ngspice failed on {path} (exit {code}): {lines}")
+    if failures:
+        raise SimulationError("; ".join(failures))
+    return texts
 
 
 def read_table(path, names):

@@ -76,3 +76,13 @@ def test_garbled_input_fails():
         loop.phase_errors(time, ref, np.zeros_like(div), 0.35)
     with pytest.raises(loop.LoopError):
         loop.lock_time([1.0, 2.0], [0.0], TREF)
+
+
+def test_lumped_pump_keeps_sixteen_cells():
+    from maplock.benches import loop as bench
+    text = bench.lumped_pump()
+    counts = sorted(int(word.split("=")[1]) for line in text.splitlines()
+                    if line.startswith("Xlumped") for word in line.split() if word.startswith("mult="))
+    assert counts == [1, 3, 12]
+    devices = [line for line in text.split(".subckt cp_lumped")[0].splitlines() if line.startswith("N")]
+    assert devices and all("m={mult}" in line for line in devices)

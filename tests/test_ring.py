@@ -95,10 +95,20 @@ def test_least_floor_is_found_anywhere(where):
 # Bad input
 # ----------------------------------------------------------------------------
 
-def test_bands_out_of_order_fail():
+def test_bands_out_of_order_are_counted():
     table = bank()
-    with pytest.raises(ring.RingError):
-        ring.step_pct(table["pre"][::-1])
+    assert ring.order_errors(table["pre"][::-1]) == len(table["pre"]) - 1
+    assert ring.order_errors(table["pre"]) == 0
+
+
+def test_swapped_bands_lose_their_overlap():
+    table = bank()
+    order = [0, 2, 1, 3] + list(range(4, len(table["pre"])))
+    swapped = {key: np.asarray(table[key])[order] for key in ("low", "high", "pre")}
+    assert ring.order_errors(swapped["pre"]) == 1
+    # A pair that skips a band overlaps by the window less two steps.
+    expected = (1.08 / 0.92 / 1.08 ** 2 - 1) * 100
+    assert ring.overlap_pct(swapped["low"], swapped["high"]) == pytest.approx(expected, rel=1e-9)
 
 
 def test_missing_band_fails():

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import re
 import resource
 import subprocess
 
@@ -48,6 +49,30 @@ def netlist(work, behavioural):
     if "ring" in behavioural:
         lines.append(".param ring_ftop=7e9 ring_ratio=1.08 ring_kratio=0.5 ring_floor=0.3")
     return "\n".join(lines)
+
+
+def lumped_pump():
+    """cp and cp_cell for the settling run, with the cells that share every
+    input simulated as one cell whose devices and wire loads carry a
+    multiplier. With matched devices this is exact, and it halves the
+    devices that the solver evaluates at each time point."""
+    cell = (spice.BLOCKS / "cp_cell.sp").read_text()
+    cell = re.sub(r"(?m)^\.subckt cp_cell (.*)$", r".subckt cp_cell_lumped \1 mult=1", cell)
+    cell = re.sub(r"(?m)^\.ends cp_cell\b", ".ends cp_cell_lumped", cell)
+    cell = re.sub(r"(?m)^([NC]\S*\s[^;\n]*?)(\s*;.*)?$", lambda match: f"{match[1]} m={{mult}}{match[2] or ''}", cell)
+    pump = (spice.BLOCKS / "cp.sp").read_text()
+    pump = re.sub(r"(?m)^\.subckt cp ", ".subckt cp_lumped ", pump)
+    pump = re.sub(r"(?m)^\.ends cp\b", ".ends cp_lumped", pump)
+    groups = {}
+    for match in re.finditer(r"(?m)^X\S+\s+(.*?)\s+cp_cell\s*$", pump):
+        groups.setdefault(" ".join(match[1].split()), []).append(match[0])
+    if sum(map(len, groups.values())) != 16:
+        raise spice.SimulationError("cp.sp does not hold the 16 cells that the lumped pump expects")
+    for number, (nodes, lines) in enumerate(groups.items()):
+        pump = pump.replace(lines[0], f"Xlumped{number} {nodes} cp_cell_lumped mult={len(lines)}")
+        for line in lines[1:]:
+            pump = pump.replace(line + "\n", "")
+    return cell + "\n" + pump
 
 
 def levels(name, value):
@@ -218,11 +243,14 @@ def check(table, vdd, ratio):
 # Settling run: transistor detector, pump, filter and bias
 # ----------------------------------------------------------------------------
 
-def settle_deck(include, band, vlock, fit, stop, name):
-    """The ring and dividers are the fitted stand-in, so the solver steps at
-    the reference rate. Its first divided edge is at one reference period."""
+def settle_deck(include, pump, band, vlock, fit, stop, name):
+    """The ring and dividers are the fitted stand-in, whose first divided
+    edge is at one reference period. The step stays at 3 ps or less, because
+    the detector's flip-flops stop the solver at a reference edge when it
+    steps in from 4 ps or more."""
     return f"""* maplock loop settling run
 {include}
+{f'.include "{pump}"' if pump else ""}
 .include "{spice.ROOT / "model" / "osc_divider.sp"}"
 .option method=trap
 .param osc_f0={fit["f0"]:.6e} osc_gain={fit["gain"]:.6e} osc_v0={fit["v0"]:.5f} osc_ratio={NDIV}
@@ -232,12 +260,12 @@ Vdd     vdd     0 {{vdd}}
 {controls(band)}
 {gear_logic(TREF * 0.75)}
 Xpfd    ref div clear up upb dn dnb vdd 0                                    pfd
-Xcp     up upb dn dnb gear1 gear0 force1 force0 freeze stby vctrl vbp vbn vdd 0 cp
+Xcp     up upb dn dnb gear1 gear0 force1 force0 freeze stby vctrl vbp vbn vdd 0 {"cp_lumped" if pump else "cp"}
 Xfilter vctrl gear1 gear0 freeze hold preset vsel1 vsel0 vdd 0             filter
 Xbias   stby trim3 trim2 trim1 trim0 vbp vbn vdd 0                          bias
 Xosc    vctrl div vdd 0                                                     osc_divider
 {initial(vlock, "")}
-.tran 2p {stop:.6e} 0 20p
+.tran 2p {stop:.6e} 0 3p
 .save v(ref) v(div) v(vctrl) v(gear1) v(gear0)
 .control
 run
@@ -290,38 +318,42 @@ def main():
     spice.figure("vlock", vlock)
     spice.figure("kvco_ratio", fit["gain"] / fit["f0"])
 
-    # Settling run
-    names = ["ref", "div", "vctrl", "gear1", "gear0"]
-    stop = (CYCLES + 1.5) * TREF
+    # Divider timing of the check run, from a short pre-run
+    names = ["ref", "div", "vctrl", "ring", "supply"]
+    first_div = None
+    if not args.skip_check:
+        spice.run(check_deck(include, band, vlock, None, 1.25 * TREF, "prerun"), work, "prerun")
+        table = spice.read_table(work / "prerun.txt", names)
+        spice.ended(table, 1.25 * TREF)
+        edges = wave.crossings(table["time"], table["div"], vdd / 2, "rise")
+        edges = edges[edges > 1.5e-9]
+        if edges.size < 1:
+            raise spice.SimulationError("the divider gave no edge in the pre-run")
+        first_div = float(edges[0])
+
+    # Settling run and check run side by side
+    settle_stop = (CYCLES + 1.5) * TREF
+    pump = ""
+    if "cp" not in behavioural:
+        pump = work / "cp_lumped.sp"
+        pump.write_text(lumped_pump())
+    decks = [(settle_deck(include, pump, band, vlock, fit, settle_stop, "settle"), "settle")]
+    if first_div is not None:
+        check_stop = first_div + (CHECK_CYCLES + 0.5) * TREF
+        decks.append((check_deck(include, band, vlock, first_div, check_stop, "check"), "check"))
     since = cpu_minutes(0) * 60
-    spice.run(settle_deck(include, band, vlock, fit, stop, "settle"), work, "settle", minutes=60)
-    spice.figure("settle_cpu_minutes", cpu_minutes(since))
-    table = spice.read_table(work / "settle.txt", names)
-    spice.ended(table, stop)
+    spice.run_together(decks, work, minutes=100)
+    spice.figure("loop_cpu_minutes", cpu_minutes(since))
+
+    table = spice.read_table(work / "settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"])
+    spice.ended(table, settle_stop)
     for name, value in settle(table, vdd).items():
         spice.figure(name, value)
-    if args.skip_check:
-        return
-
-    # Check run, timed from the divider's first edge in a short pre-run
-    names = ["ref", "div", "vctrl", "ring", "supply"]
-    spice.run(check_deck(include, band, vlock, None, 2 * TREF, "prerun"), work, "prerun")
-    table = spice.read_table(work / "prerun.txt", names)
-    spice.ended(table, 2 * TREF)
-    edges = wave.crossings(table["time"], table["div"], vdd / 2, "rise")
-    edges = edges[edges > 1.5e-9]
-    if edges.size < 1:
-        raise spice.SimulationError("the divider gave no edge in the pre-run")
-    first_div = float(edges[0])
-    stop = first_div + (CHECK_CYCLES + 0.5) * TREF
-    since = cpu_minutes(0) * 60
-    spice.run(check_deck(include, band, vlock, first_div, stop, "check"), work, "check", minutes=90)
-    spice.figure("check_cpu_minutes", cpu_minutes(since))
-    table = spice.read_table(work / "check.txt", names)
-    spice.ended(table, stop)
-    for name, value in check(table, vdd, NDIV).items():
-        spice.figure(name, value)
-
+    if first_div is not None:
+        table = spice.read_table(work / "check.txt", names)
+        spice.ended(table, check_stop)
+        for name, value in check(table, vdd, NDIV).items():
+            spice.figure(name, value)
 
 if __name__ == "__main__":
     main()
