@@ -1,0 +1,209 @@
+# ----------------------------------------------------------------------------
+# pump.py   charge, spur and mismatch arithmetic of the pump bench
+# ----------------------------------------------------------------------------
+
+import re
+
+import numpy as np
+
+
+class PumpError(ValueError):
+    pass
+
+
+def checked(*arrays):
+    arrays = [np.asarray(array, float) for array in arrays]
+    if any(array.shape != arrays[0].shape for array in arrays) or arrays[0].size < 2:
+        raise PumpError("waveforms must be equal arrays of two points or more")
+    if not all(np.all(np.isfinite(array)) for array in arrays):
+        raise PumpError("a waveform holds a value that is not a number")
+    return arrays
+
+
+# ----------------------------------------------------------------------------
+# Charge on the filter
+# ----------------------------------------------------------------------------
+
+def charge(vctrl, vcz, cp, cz):
+    """Charge held by Cp and Cz, which changes only by the current into vctrl."""
+    vctrl, vcz = checked(vctrl, vcz)
+    return cp * vctrl + cz * vcz
+
+
+def at(time, value, moments):
+    time, value = checked(time, value)
+    moments = np.asarray(moments, float)
+    if np.any(np.diff(time) <= 0):
+        raise PumpError("time must rise")
+    if moments.size == 0 or moments.min() < time[0] or moments.max() > time[-1]:
+        raise PumpError("a sample time lies outside the waveform")
+    return np.interp(moments, time, value)
+
+
+def cycle_charges(time, q, samples):
+    """Charge gained between consecutive sample times, one value a cycle."""
+    return np.diff(at(time, q, samples))
+
+
+def current(time, q, start, stop):
+    """Mean current over a window, from a straight-line fit of the charge."""
+    time, q = checked(time, q)
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 3:
+        raise PumpError(f"fewer than three points between {start:g} s and {stop:g} s")
+    return np.polyfit(time[inside], q[inside], 1)[0]
+
+
+# ----------------------------------------------------------------------------
+# Static phase
+# ----------------------------------------------------------------------------
+
+def zero_offset(offsets, charges):
+    """Offset at which the net charge a cycle is zero.
+
+    The charge is piecewise linear in the offset with a kink where the UP and
+    DN pulses are equal, so only the two points on either side of the zero are
+    used. Past the measured range the nearest two points are extended.
+    """
+    offsets, charges = checked(offsets, charges)
+    order = np.argsort(offsets)
+    offsets, charges = offsets[order], charges[order]
+    if np.any(np.diff(offsets) <= 0):
+        raise PumpError("offsets must differ")
+    if np.any(np.diff(charges) <= 0):
+        raise PumpError("the charge does not rise with the offset: the detector or pump is broken")
+    index = np.searchsorted(charges, 0.0)
+    index = min(max(index, 1), offsets.size - 1)
+    x0, x1 = offsets[index - 1], offsets[index]
+    q0, q1 = charges[index - 1], charges[index]
+    return x0 - q0 * (x1 - x0) / (q1 - q0)
+
+
+def worst(values):
+    """Largest magnitude of a set of signed results."""
+    values = np.asarray(values, float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise PumpError("no result, or a result that is not a number")
+    return float(np.max(np.abs(values)))
+
+
+# ----------------------------------------------------------------------------
+# Spur
+# ----------------------------------------------------------------------------
+
+def integral(value, grid):
+    return float(np.sum((value[1:] + value[:-1]) * np.diff(grid)) / 2)
+
+
+def fundamental(time, value, frequency, start, cycles):
+    """Amplitude of the component at frequency over whole cycles from start.
+
+    The line through the two ends of the window is removed first, so a slow
+    drift of the filter does not leak into the result.
+    """
+    time, value = checked(time, value)
+    stop = start + cycles / frequency
+    if cycles < 1 or start < time[0] or stop > time[-1] * (1 + 1e-12):
+        raise PumpError("the window of whole cycles lies outside the waveform")
+    grid = np.linspace(start, stop, 64 * int(cycles) * 8 + 1)
+    sampled = np.interp(grid, time, value)
+    sampled = sampled - np.interp(grid, [start, stop], [sampled[0], sampled[-1]])
+    phase = 2 * np.pi * frequency * grid
+    cosine = integral(sampled * np.cos(phase), grid)
+    sine = integral(sampled * np.sin(phase), grid)
+    return 2 * np.hypot(cosine, sine) / (stop - start)
+
+
+def spur_dbc(amplitude, kvco, fref):
+    """Reference sideband of a ring tuned by a sine ripple, narrow-band FM."""
+    if not amplitude > 0 or not kvco > 0 or not fref > 0:
+        raise PumpError("amplitude, gain and reference frequency must be positive")
+    return 20 * np.log10(kvco * amplitude / (2 * fref))
+
+
+# ----------------------------------------------------------------------------
+# Mismatch netlist
+# ----------------------------------------------------------------------------
+
+SUBCKT = re.compile(r"^\s*\.subckt\s+(\S+)", re.I)
+ENDS = re.compile(r"^\s*\.ends\b", re.I)
+FINS = re.compile(r"\bnfin\s*=\s*([0-9.]+)", re.I)
+
+
+def logical_lines(text):
+    """Netlist lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+") and lines:
+            lines[-1] += " " + line.lstrip()[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits(text):
+    """{name: (header, body lines)} of every subcircuit in the text."""
+    found, name = {}, None
+    for line in logical_lines(text):
+        opened = SUBCKT.match(line)
+        if opened:
+            name = opened.group(1).lower()
+            found[name] = (line, [])
+        elif ENDS.match(line):
+            name = None
+        elif name is not None:
+            found[name][1].append(line)
+    if not found:
+        raise PumpError("the netlist holds no subcircuit")
+    return found
+
+
+def instance_target(line):
+    words = [word for word in line.split() if "=" not in word]
+    return words[-1].lower()
+
+
+def mismatched(text, tops, seed, sigma=0.02):
+    """Netlist where every device of every instance has its own delvtrand.
+
+    Each instance of a subcircuit becomes a copy with its own name, so the 16
+    pump cells differ. The threshold offset has sigma 20 mV for two fins,
+    scaled by the square root of 2/nfin. Returns the text and the new names
+    of tops.
+    """
+    library = subcircuits(text)
+    random = np.random.default_rng(seed)
+    copies = []
+    count = [0]
+
+    def copy(name):
+        if name not in library:
+            raise PumpError(f"subcircuit {name} is not in the netlist")
+        count[0] += 1
+        new = f"{name}__{count[0]}"
+        header, body = library[name]
+        lines = [re.sub(r"(\.subckt\s+)\S+", lambda match: match.group(1) + new, header, count=1, flags=re.I)]
+        for line in body:
+            first = line.lstrip()[:1].upper()
+            if first == "N":
+                fins = FINS.search(line)
+                if fins is None:
+                    raise PumpError(f"device without nfin: {line.strip()}")
+                shift = random.normal(0.0, sigma * np.sqrt(2.0 / float(fins.group(1))))
+                line = f"{line} delvtrand={shift:.6e}"
+            elif first == "X":
+                target = instance_target(line)
+                words = line.split()
+                index = max(i for i, word in enumerate(words) if word.lower() == target)
+                words[index] = copy(target)
+                line = " ".join(words)
+            lines.append(line)
+        lines.append(f".ends {new}")
+        copies.append("\n".join(lines))
+        return new
+
+    names = [copy(top.lower()) for top in tops]
+    return "\n\n".join(copies) + "\n", names

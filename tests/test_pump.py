@@ -1,0 +1,175 @@
+# ----------------------------------------------------------------------------
+# test_pump.py   spur, static phase and mismatch arithmetic
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from maplock import pump
+
+FREF = 250e6
+
+
+def ripple(amplitude, drift=0.0, cycles=6, points=6001, phase=0.3):
+    time = np.linspace(0, cycles / FREF, points)
+    value = 0.35 + drift * time + amplitude * np.sin(2 * np.pi * FREF * time + phase)
+    value += 0.3 * amplitude * np.sin(2 * np.pi * 2 * FREF * time)
+    return time, value
+
+
+# ----------------------------------------------------------------------------
+# Spur
+# ----------------------------------------------------------------------------
+
+def test_fundamental_of_known_sine():
+    time, value = ripple(1e-3)
+    assert pump.fundamental(time, value, FREF, 1 / FREF, 4) == pytest.approx(1e-3, rel=1e-3)
+
+
+def test_fundamental_ignores_drift():
+    time, value = ripple(1e-4, drift=2e5)
+    assert pump.fundamental(time, value, FREF, 1 / FREF, 4) == pytest.approx(1e-4, rel=2e-2)
+
+
+def test_spur_of_known_ripple():
+    # 1 mV at 2.5 GHz/V is 2.5 MHz of deviation, an index of 0.01, so -46.0 dBc
+    assert pump.spur_dbc(1e-3, 2.5e9, FREF) == pytest.approx(-46.02, abs=0.01)
+    assert pump.spur_dbc(2e-3, 2.5e9, FREF) == pytest.approx(-40.00, abs=0.01)
+
+
+def test_window_outside_waveform_fails():
+    time, value = ripple(1e-3, cycles=2)
+    with pytest.raises(pump.PumpError):
+        pump.fundamental(time, value, FREF, 1 / FREF, 4)
+
+
+def test_spur_of_no_ripple_fails():
+    with pytest.raises(pump.PumpError):
+        pump.spur_dbc(0.0, 2.5e9, FREF)
+
+
+# ----------------------------------------------------------------------------
+# Charge and static phase
+# ----------------------------------------------------------------------------
+
+def test_cycle_charges_of_known_ramp():
+    time = np.linspace(0, 20e-9, 2001)
+    vctrl = 0.35 + 40e-6 * time / 17.56e-12
+    q = pump.charge(vctrl, vctrl, 1.46e-12, 16.1e-12)
+    charges = pump.cycle_charges(time, q, [1e-9, 5e-9, 9e-9])
+    assert charges == pytest.approx([160e-15, 160e-15], rel=1e-6)
+
+
+def test_current_sign_follows_charge():
+    time = np.linspace(0, 10e-9, 1001)
+    assert pump.current(time, -40e-6 * time, 1e-9, 9e-9) == pytest.approx(-40e-6, rel=1e-9)
+
+
+def kinked(offsets, up=44e-6, down=40e-6, width=60e-12):
+    offsets = np.asarray(offsets)
+    return np.where(offsets > 0, up * (width + offsets) - down * width,
+                    up * width - down * (width - offsets))
+
+
+def test_zero_offset_on_kinked_line():
+    offsets = [-15e-12, 0.0, 15e-12]
+    # UP is 10% strong, so DN must be 6 ps longer
+    assert pump.zero_offset(offsets, kinked(offsets)) == pytest.approx(-6e-12, rel=1e-6)
+    assert pump.zero_offset(offsets, kinked(offsets, 40e-6, 44e-6)) == pytest.approx(6e-12, rel=1e-6)
+
+
+def test_zero_offset_beyond_range_extends_the_nearest_pair():
+    offsets = [-15e-12, 0.0, 15e-12]
+    assert pump.zero_offset(offsets, kinked(offsets, 80e-6, 40e-6)) == pytest.approx(-60e-12, rel=1e-6)
+
+
+def test_zero_offset_order_does_not_matter():
+    offsets = [15e-12, -15e-12, 0.0]
+    assert pump.zero_offset(offsets, kinked(offsets)) == pytest.approx(-6e-12, rel=1e-6)
+
+
+def test_swapped_detector_fails():
+    offsets = [-15e-12, 0.0, 15e-12]
+    with pytest.raises(pump.PumpError):
+        pump.zero_offset(offsets, -kinked(offsets))
+
+
+def test_garbled_charges_fail():
+    with pytest.raises(pump.PumpError):
+        pump.zero_offset([-15e-12, 0.0, 15e-12], [1e-15, np.nan, 2e-15])
+    with pytest.raises(pump.PumpError):
+        pump.zero_offset([-15e-12, 0.0], [1e-15, 2e-15, 3e-15])
+
+
+def test_worst_in_both_orders():
+    assert pump.worst([3e-12, -12e-12, 5e-12]) == pytest.approx(12e-12)
+    assert pump.worst([5e-12, -12e-12, 3e-12][::-1]) == pytest.approx(12e-12)
+    assert pump.worst([-2e-12, 7e-12]) == pytest.approx(7e-12)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(pump.PumpError):
+        pump.worst([])
+    with pytest.raises(pump.PumpError):
+        pump.worst([1e-12, np.inf])
+
+
+# ----------------------------------------------------------------------------
+# Mismatch netlist
+# ----------------------------------------------------------------------------
+
+NETLIST = """
+.subckt unit a b vdd vss
+N1 a b vss vss nmos_lvt l=40n nfin=8 ; source
+N2 a b vdd vdd pmos_lvt l=20n
++ nfin=2
+.ends unit
+.subckt top a b vdd vss
+X1 a b vdd vss unit
+X2 a b vdd vss unit
+.ends top
+"""
+
+
+def shifts(text, device):
+    return [float(line.split("delvtrand=")[1]) for line in text.splitlines() if line.startswith(device)]
+
+
+def test_every_instance_gets_its_own_offsets():
+    text, names = pump.mismatched(NETLIST, ["top"], seed=3)
+    assert names == ["top__1"]
+    assert text.count(".subckt unit__") == 2
+    first, second = shifts(text, "N1")
+    assert first != second
+
+
+def test_offsets_follow_the_fin_count():
+    wide, narrow = [], []
+    for seed in range(200):
+        text, _ = pump.mismatched(NETLIST, ["top"], seed=seed)
+        wide += shifts(text, "N1")
+        narrow += shifts(text, "N2")
+    assert np.std(narrow) == pytest.approx(0.020, rel=0.1)
+    assert np.std(wide) == pytest.approx(0.010, rel=0.1)
+
+
+def test_same_seed_same_netlist():
+    assert pump.mismatched(NETLIST, ["top"], 5)[0] == pump.mismatched(NETLIST, ["top"], 5)[0]
+
+
+def test_missing_subcircuit_fails():
+    with pytest.raises(pump.PumpError):
+        pump.mismatched(NETLIST, ["cp"], 1)
+    with pytest.raises(pump.PumpError):
+        pump.mismatched("* nothing here\n", ["top"], 1)
+
+
+def test_garbled_waveform_fails():
+    time, value = ripple(1e-3)
+    value[100] = np.nan
+    with pytest.raises(pump.PumpError):
+        pump.fundamental(time, value, FREF, 1 / FREF, 4)
+    with pytest.raises(pump.PumpError):
+        pump.charge(value, value[:-1], 1.46e-12, 16.1e-12)
+    with pytest.raises(pump.PumpError):
+        pump.current(time, time, 1e-12, 1.1e-12)
