@@ -32,19 +32,43 @@ ring with the clock input stages of div2 and outgate only, at a 2 ps step, and
 a second short deck at 1 ps carries the whole loads for the top frequency,
 the lock point and power. A tt run still takes about 7 CPU minutes.
 
-2 Bias
+2 Dividers
+==========
+
+2.1 Counter output rose on the first clock edge
+-----------------------------------------------
+
+The first counter retimed the Johnson feedback itself, which is high for half
+of the cycle, so div rose on the first clk edge instead of the M-th. The
+counter now retimes a decode of the all-zero state and resets the ring to the
+state one step past it.
+
+2.2 Johnson ring never shifted
+------------------------------
+
+The series pmos that opens the latch in reset was gated by rstb, so it was off
+whenever the counter was out of reset. It is now gated by rst.
+
+2.3 Divider bench aborted on an unloaded net
+--------------------------------------------
+
+The divider bench stopped with a time step too small at the net en, one of
+several bench nets with no wire load. Every bench net now carries the wire
+load.
+
+3 Bias
 ======
 
-2.1 DAC ratio below 3 at ss
+3.1 DAC ratio below 3 at ss
 ---------------------------
 
 Bench bias at ss printed dac_ratio = 2.77 in the first cut. vbn was copied
 from the vbp diode, and at the top codes vbp falls to 0.13 V, so the copy ran
 with 0.24 V across it against 0.53 V on the diode and lost 15%. vbn now has
-its own half-scale DAC copy, fed through a pmos pair, and the ratio at ss is
-3.23.
+its own half-scale DAC copy, fed through a pmos pair, and the ratio
+at ss is 3.23.
 
-2.2 DAC step above 10% at ff
+3.2 DAC step above 10% at ff
 ----------------------------
 
 Bench bias at ff printed dac_step_pct = 10.2 after a first fin plan of
@@ -52,10 +76,10 @@ Bench bias at ff printed dac_step_pct = 10.2 after a first fin plan of
 above was removed. Equal fin plans of a 32-fin base with 2, 4, 8 and 16 fin
 segments on both sides give at most 9.3% at every corner.
 
-3 Filter
+4 Filter
 ========
 
-3.1 Hold error near its limit at ss
+4.1 Hold error near its limit at ss
 -----------------------------------
 
 Bench filter at ss showed 4.06 mV of hold error while sinking 40 uA. The
@@ -63,7 +87,7 @@ output pmos of the buffer dropped to 16 uA at ss, and the first stage's finite
 gain had to absorb the large change of its gate voltage. The output stage now
 runs at 120 uA, which gives 2.18 mV at ss for about 28 uW more at tt.
 
-3.2 Simulator abort on a vsel edge
+4.2 Simulator abort on a vsel edge
 ----------------------------------
 
 A vsel edge inside a long transient with a 1 ns step limit stopped ngspice
@@ -72,10 +96,71 @@ decoder glitch sharply. The bench now makes one preset run for each vsel
 level. Any bench that moves vsel inside a long run needs a small step limit
 around that edge.
 
-4 Loop
+5 Detector and pump
+===================
+
+5.1 Steering switches too small
+-------------------------------
+
+Switches of 4 fins dropped 95 to 140 mV at 40 uA and starved the sources. The
+out switches are now 16 fins (UP) and 12 fins (DN).
+
+5.2 Detector pulses too narrow
+------------------------------
+
+With a reset chain of three inverters the UP and DN overlap was about 45 ps,
+and the switch gates barely reached full swing, so the charge per cycle no
+longer followed the offset linearly. Four long-channel delay stages now give
+about 95 ps of overlap.
+
+5.3 Pump bench could not reach the window top at ss
+---------------------------------------------------
+
+The filter's preset buffer slews at about 1.4 mV/ns into Cz at cscale 1.2, so
+a 150 ns preset left vctrl at 0.41 V. The leakage run now presets for 300 ns.
+
+5.4 Static phase under mismatch above 30 ps (open, stretch row)
+----------------------------------------------------------------
+
+Bench pump printed static_phase_ps of 58.7 (tt), 64.0 (ss) and 49.5 (ff) as
+the worst of 20 seeds, against the stretch row's 30 ps. In the worst seeds
+the bias block's own mismatch drops the unit current to about 10 uA, the
+sources run in weak inversion where UP and DN match worst, and the dump
+buffer, whose tails are fed from vbp and vbn, lets dump sit 55 mV below
+vctrl. A typical seed gives about 12 ps. A bias current that holds under
+mismatch and larger source devices are the fixes under study.
+
+5.5 UP and DN currents apart by more than 5%
+--------------------------------------------
+
+UP runs 4% below DN at tt and 9% at ss at Vpre, and about 15% low at the top
+of the window from a device sweep. The 8-fin source at 40 nm has too little
+headroom at 0.7 V. A wider source, with a matching change of the bias diode,
+is the planned fix.
+
+6 Output gate
+=============
+
+6.1 Plain latch and AND cut a pulse
+-----------------------------------
+
+An enable latch with an AND on clk cuts a pulse when en changes just before a
+rising edge, and delaying only the AND's clock moves the cut to the falling
+edge. The gate now takes clk six inverters late and the latch is
+transparent only while both clk and that copy are low.
+
+6.2 False runt at ff
+--------------------
+
+The first runt check compared the crossing counts at a quarter, a half and
+three quarters of vdd. A window that began inside an edge gave unequal counts,
+and the bench printed 40.9% in place of 47.6%. Each excursion past a quarter
+or three quarters is now checked for whether it reaches vdd/2.
+
+7 Loop
 ======
 
-4.1 First behavioural loop started 1.9 ns off
+7.1 First behavioural loop started 1.9 ns off
 ---------------------------------------------
 
 The behavioural loop first placed the reference edge one period after a
@@ -83,26 +168,26 @@ divider edge at time zero, so the detector held DN for a whole period and the
 loop started about 1.9 ns from lock. The first reference edge now follows the
 first divider edge by the intended 50 ps.
 
-4.2 Settling run with no operating point
+7.2 Settling run with no operating point
 ----------------------------------------
 
 The fitted oscillator of the settling run integrates its frequency on a 1 F
 capacitor, which the operating point charged without bound, so ngspice found
 no operating point. The phase now runs only for time above zero.
 
-4.3 Time step too small in the detector
+7.3 Time step too small in the detector
 ---------------------------------------
 
 With a step limit of 20 ps the settling run stopped at the release of clear,
-and with 5 ps at a reference edge 44 ns in, each time with a time step too
-small. The PFD alone reproduces it at the release of clear, and at a 1 ps
-limit the same edge is clean, so the solver had stepped into the flip-flop's
-fast transition from too far. Tolerances, gmin, a shunt resistance and the
-gear method did not help. The settling run now places 1 ps breakpoints
-through every reference rising edge and the release of clear, and runs at a
-longer step between them.
+and with 4 or 5 ps at a reference edge tens of nanoseconds in, each time with
+a time step too small. The PFD alone reproduces it at the release of clear,
+and at a 1 ps limit the same edge is clean, so the solver had stepped into
+the flip-flops' fast transition from too far. Tolerances, gmin, a shunt
+resistance and the gear method did not help, and breakpoints 1 ps apart
+through every edge made the run slower than a small step everywhere. The
+settling run now steps at 3 ps or less throughout.
 
-4.4 Whole transistor loop too slow for one run
+7.4 Whole transistor loop too slow for one run
 ----------------------------------------------
 
 The gear sequence of 88 reference cycles with every block on transistors
@@ -111,4 +196,6 @@ time point over some 750 BSIM-CMG devices. The loop bench therefore uses the
 two runs that the specification allows for a run over 30 minutes: a settling
 run with the ring and dividers replaced by an oscillator fitted to the ring at
 that corner, and ten reference cycles with every block on transistors, started
-in lock.
+in lock. In the settling run the pump cells that share every input are
+simulated as one cell with a multiplier on each device, which is exact for
+matched devices and halves the devices evaluated at each time point.

@@ -157,10 +157,12 @@ def controls(band, gear_code=None):
 
 
 def gear_logic(release):
-    """The gear timing of the logic, co-simulated in Icarus, reset until release."""
+    """The gear timing of the logic, co-simulated in Icarus, reset until release.
+    The reset is a falling edge after time zero, because an input that is low
+    from the start gives Icarus no event and leaves every register unknown."""
     hold = " ".join(f"h{bit}" for bit in range(16))
     tied = " ".join("one_level" if (HOLD1 << 8 | HOLD2) >> (15 - bit) & 1 else "0" for bit in range(16))
-    return f"""Vrst    rst_level 0 pwl(0 0 {release:.6e} 0 {release + 30e-12:.6e} {{vdd}})
+    return f"""Vrst    rst_level 0 pwl(0 {{vdd}} 100p {{vdd}} 130p 0 {release:.6e} 0 {release + 30e-12:.6e} {{vdd}})
 Vone    one_level 0 {{vdd}}
 .model gear_in   adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
 .model gear_out  dac_bridge (out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p)
