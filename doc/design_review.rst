@@ -94,3 +94,62 @@ covers it now.
      - The loop bench reruns only the fits it needs, the first typical run
        is timed, and the two-run form serves at any corner over 30 minutes.
      - loop bench (cpu minutes printed), README section 5
+
+2 Second review
+===============
+
+A second reading of the plan and the specification, with nothing simulated,
+gave five more cases. Each held for the plan as written. The table below
+gives each case and the item that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Covered by
+   * - 10
+     - Calibrate cold, then warm to 105 C with the supply moving 5%: the codes
+       are kept, the 36 mV left in the window at 0.665 V absorbs only 1.8%
+       of ring drift, vctrl nears a rail and wake no longer starts within
+       4.8%.
+     - high
+     - Watch vctrl against the window, step the band near an end, and renew
+       band and trim at standby entry before the ring stops.
+     - pending: case_code_drift (logic and model not built)
+   * - 11
+     - ss, target 5.00 GHz, band 8 at 4.95 GHz and band 7 at 5.40 GHz: the
+       SAR counts 8, 4, 6 and 7, keeps 7 of the last two, and raises a false
+       no_band. Band 0 is never counted.
+     - high
+     - Keep the band of least count error over every trial, and count band 0
+       when every trial was too slow.
+     - pending: case_band_choice (band search not built)
+   * - 12
+     - Locked at N = 16, standby, N = 24 written and standby released: wake
+       keeps the old band, which tops out near 4.7 GHz, so lock never comes
+       and cal_fail stays low.
+     - high
+     - An accepted change of N marks the codes stale, and seq closes the
+       gate and reruns band search, trim and the gears.
+     - pending: case_new_ratio (regs and seq not built)
+   * - 13
+     - Reference lost during standby, then standby released: the ring waits
+       for a reference edge, clk_q never runs, lor_det never counts, and no
+       flag rises.
+     - high
+     - Start the ring on the release of standby without clk_ref, with
+       lor_det cleared and armed, and align counter and PFD to the next
+       reference edge.
+     - pending: case_standby_reference (lor_det and model not built)
+   * - 14
+     - Gear 2 to 3 replaces the mean of four cells by cell 0 alone, so the
+       static phase moves with cell mismatch, about 6 ps at one sigma and
+       12 ps at two, while the loop bench has matched devices.
+     - medium
+     - Run each pump mismatch seed in all three gears and add the worst
+       change of static phase between adjacent gears to step_phase_ps.
+     - pending: case_step_mismatch

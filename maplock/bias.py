@@ -4,21 +4,15 @@
 
 import numpy as np
 
+from maplock import wave
+
 
 class BiasError(ValueError):
     pass
 
 
 def _checked(time, value):
-    time = np.asarray(time, float)
-    value = np.asarray(value, float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise BiasError("time and value must be equal arrays of two points or more")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise BiasError("the waveform holds a value that is not a number")
-    if np.any(np.diff(time) < 0):
-        raise BiasError("time runs backwards")
-    return time, value
+    return wave.checked(time, value, BiasError)
 
 
 def _window(time, value, start, stop):

@@ -17,14 +17,7 @@ class GateError(ValueError):
 
 def window(time, value, start):
     """Samples from start on, after checking that both arrays are usable."""
-    time = np.asarray(time, float)
-    value = np.asarray(value, float)
-    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
-        raise GateError("time and value must be equal one-dimensional arrays")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
-        raise GateError("the waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise GateError("time does not increase")
+    time, value = wave.checked(time, value, GateError, strict=True)
     keep = time >= start
     if np.count_nonzero(keep) < 2:
         raise GateError(f"no samples after {start:g} s")

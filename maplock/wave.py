@@ -9,6 +9,21 @@ class WaveError(ValueError):
     pass
 
 
+def checked(time, value, error=WaveError, strict=False):
+    """Both arrays as floats, or error when they are unequal, too short, not
+    finite, or when time runs backwards (or stands still, if strict)."""
+    time = np.asarray(time, float)
+    value = np.asarray(value, float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise error("time and value must be equal one-dimensional arrays of two points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise error("the waveform holds a value that is not a number")
+    steps = np.diff(time)
+    if np.any(steps <= 0 if strict else steps < 0):
+        raise error("time does not increase")
+    return time, value
+
+
 def crossings(time, value, level, edge="rise"):
     """Times where value crosses level, interpolated linearly."""
     time = np.asarray(time, float)
