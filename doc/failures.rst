@@ -56,6 +56,15 @@ The divider bench stopped with a time step too small at the net en, one of
 several bench nets with no wire load. Every bench net now carries the wire
 load.
 
+2.4 Speed sweep stopped on an error at ss
+-----------------------------------------
+
+The divider bench at ss passed 6, 12 and 24 GHz and then exited with an error
+at 48 GHz, where div2 no longer toggled and the counter's clock had no edges
+to count. A frequency that the dividers can't follow is a measured failure
+of that frequency, so the sweep now judges it by the divided count alone,
+which comes out wrong, and bisects on.
+
 3 Bias
 ======
 
@@ -199,3 +208,30 @@ that corner, and ten reference cycles with every block on transistors, started
 in lock. In the settling run the pump cells that share every input are
 simulated as one cell with a multiplier on each device, which is exact for
 matched devices and halves the devices evaluated at each time point.
+
+7.5 Gear logic never left reset
+-------------------------------
+
+In the first settling run with the co-simulated gear timing the gear code
+never moved. The reset input was low from time zero, which gives Icarus no
+falling edge, so the registers stayed unknown. The bench now asserts reset
+with a falling edge shortly after time zero, as a power-on reset does.
+
+7.6 Lock phase moved by the stand-in's slow edge
+------------------------------------------------
+
+The fitted divider stand-in first gave an edge of about 80 ps, and the
+detector's delay at that edge rate put the lock phase about 18 ps early with
+an ideal pump. The stand-in's edge is now about 20 ps, as the counter's
+output is.
+
+7.7 Check run at ff started off lock
+------------------------------------
+
+The first whole sign-off run started the ten-cycle transistor run at ff
+about 1% slow, because the control voltage of lock came from a straight line
+through Vpre and Vpre + 50 mV, which missed the curve of band 15 far from
+Vpre. The phase ran from -50 ps to +37 ps, and the correction check, which
+then compared the movement of vctrl with the first error only, printed a
+wrong sign. The lock voltage is now refined by two secant steps, and each
+correction is judged against its own cycle's phase error.

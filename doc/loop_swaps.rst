@@ -2,9 +2,9 @@
 .. loop_swaps.rst   record of the block swaps in the closed loop
 .. ----------------------------------------------------------------------------
 
-===========================
+============================
 maplock loop, block by block
-===========================
+============================
 
 1 Method
 ========
@@ -51,9 +51,9 @@ cycles within 100 ppm. Step is the larger phase move of the two gear steps.
      - loop bench, --behavioural cp,filter, schematic
    * - 2
      - PFD, pump, bias and filter, with the fitted ring and dividers
-     - LOCK2
-     - STEP2
-     - FINAL2
+     - 32
+     - 1.2
+     - 3.4
      - loop bench settling run, signoff run at tt, schematic
    * - 3
      - every block, ten cycles in gear 3 from lock
@@ -67,4 +67,4 @@ final error of -18 ps is the detector's delay at that slower edge. The
 stand-in's edge was then made about 20 ps, as the counter's output is, for
 run 2. Run 3 counts N = 20 ring cycles in every divider period and moves
 vctrl down after a divider edge 50 ps early, which is the right sign, and
-it draws POWER3 mW from the supply.
+it draws 3.11 mW from the supply.

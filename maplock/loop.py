@@ -61,3 +61,21 @@ def step_move(edges, errors, step, settle=4):
     if before.size < settle or after.size < 1:
         raise LoopError(f"too few cycles around the step at {step:.4g} s")
     return float(np.max(np.abs(after - before.mean())))
+
+
+def correction_errors(time, vctrl, edges, errors, smallest=5e-12, before=100e-12, after=500e-12):
+    """Cycles with a phase error of at least smallest whose pump pulse moved
+    vctrl the wrong way: a late divider edge (positive error) must raise
+    vctrl, an early one lower it."""
+    time, vctrl = wave.checked(time, vctrl, LoopError)
+    wrong = 0
+    for edge, error in zip(edges, errors):
+        if abs(error) < smallest:
+            continue
+        start = min(edge, edge + error) - before
+        stop = max(edge, edge + error) + after
+        if start < time[0] or stop > time[-1]:
+            continue
+        moved = np.interp(stop, time, vctrl) - np.interp(start, time, vctrl)
+        wrong += int(np.sign(moved) != np.sign(error))
+    return wrong

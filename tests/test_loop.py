@@ -86,3 +86,21 @@ def test_lumped_pump_keeps_sixteen_cells():
     assert counts == [1, 3, 12]
     devices = [line for line in text.split(".subckt cp_lumped")[0].splitlines() if line.startswith("N")]
     assert devices and all("m={mult}" in line for line in devices)
+
+
+def test_correction_errors_follow_the_sign():
+    time = np.linspace(0, 5 * TREF, 5001)
+    edges = TREF * np.arange(1, 5)
+    errors = np.array([-50e-12, 30e-12, -2e-12, 20e-12])
+    # vctrl steps 2 mV in the direction of each error, just after its edge
+    right = np.zeros_like(time)
+    for edge, error in zip(edges, errors):
+        right += np.where(time > edge + 100e-12, 2e-3 * np.sign(error), 0)
+    assert loop.correction_errors(time, 0.35 + right, edges, errors) == 0
+    # The 2 ps cycle is below the smallest error judged, so three cycles are wrong.
+    assert loop.correction_errors(time, 0.35 - right, edges, errors) == 3
+
+
+def test_correction_errors_garbled_fails():
+    with pytest.raises(loop.LoopError):
+        loop.correction_errors([0.0, 1.0], [0.3, float("nan")], [0.5], [1e-11])

@@ -176,7 +176,9 @@ def main():
             runs[frequency] = True
             for ratio in sorted(divider.RATIOS, reverse=True):
                 data, release = clock_run(frequency, ratio, where, f"sweep{len(runs)}_{ratio}")
-                if not ratio_result(data, release, vdd, ratio)[0]:
+                # Above its speed div2 may stop toggling, which fails the count
+                # here; only the 6 GHz runs also check the start.
+                if not divider.counts_right(data["time"], data["in"], data["div"], vdd / 2, ratio):
                     runs[frequency] = False
                     break
         print(f"# {frequency / 1e9:7.3f} GHz {'pass' if runs[frequency] else 'fail'}", flush=True)

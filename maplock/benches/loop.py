@@ -116,8 +116,9 @@ wrdata {name}.txt v(ring)
 
 
 def lock_point(work, include, target, vdd):
-    """Band nearest the target at Vpre, by bisection on a falling curve, then the
-    control voltage of the target by a line through two points of that band."""
+    """Band nearest the target at Vpre, by bisection on a falling curve, then
+    the control voltage of the target by two secant steps in that band. The
+    fit of the settling run's oscillator is the last secant, about lock."""
     low, high = 0, 15
     while high - low > 1:
         middle = (low + high) // 2
@@ -127,11 +128,17 @@ def lock_point(work, include, target, vdd):
             high = middle
     measured = {band: ring_frequency(work, include, band, vdd / 2, f"ring_b{band}_mid") for band in (low, high)}
     band = min(measured, key=lambda code: abs(measured[code] - target))
-    upper = ring_frequency(work, include, band, vdd / 2 + 0.05, f"ring_b{band}_up")
-    gain = (upper - measured[band]) / 0.05
-    if gain <= 0:
-        raise spice.SimulationError(f"band {band} does not rise with vctrl")
-    return band, vdd / 2 + (target - measured[band]) / gain, {"f0": measured[band], "gain": gain, "v0": vdd / 2}
+    points = [(vdd / 2, measured[band]), (vdd / 2 + 0.05, ring_frequency(work, include, band, vdd / 2 + 0.05, f"ring_b{band}_up"))]
+    for step in range(2):
+        (v0, f0), (v1, f1) = points[-2:]
+        gain = (f1 - f0) / (v1 - v0)
+        if gain <= 0:
+            raise spice.SimulationError(f"band {band} does not rise with vctrl")
+        guess = min(max(v1 + (target - f1) / gain, 0.05), vdd - 0.05)
+        points.append((guess, ring_frequency(work, include, band, guess, f"ring_b{band}_lock{step}")))
+    (v0, f0), (v1, f1) = points[-2:]
+    gain = (f1 - f0) / (v1 - v0) if v1 != v0 else (points[1][1] - points[0][1]) / 0.05
+    return band, v1 + (target - f1) / gain, {"f0": f1, "gain": gain, "v0": v1}
 
 
 # ----------------------------------------------------------------------------
@@ -223,8 +230,9 @@ wrdata {name}.txt v(ref) v(div) v(vctrl) v(xtop.ring) i(vdd)
 
 
 def check(table, vdd, ratio):
-    """Count of each divider period in ring cycles, the sign of the first
-    correction, and supply power over the run after the first cycle."""
+    """Count of each divider period in ring cycles, the cycles whose pump
+    pulse moved vctrl against its phase error, and supply power over the run
+    after the first cycle."""
     ring = wave.crossings(table["time"], table["ring"], vdd / 2, "rise")
     edges, errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
     divider = edges + errors
@@ -232,10 +240,9 @@ def check(table, vdd, ratio):
     if len(counts) < 4:
         raise loop.LoopError(f"only {len(counts)} divider periods in the check run")
     after = table["time"] >= edges[0] + TREF
-    moved = np.interp(edges[-1], table["time"], table["vctrl"]) - np.interp(edges[0] - TREF / 2, table["time"], table["vctrl"])
     power = -np.trapezoid(table["supply"][after], table["time"][after]) / np.ptp(table["time"][after]) * vdd
     return {"count_errors": sum(count != ratio for count in counts),
-            "correction_sign": float(np.sign(moved) == np.sign(errors[0]) and abs(errors[-1]) < abs(errors[0])),
+            "correction_errors": loop.correction_errors(table["time"], table["vctrl"], edges, errors),
             "check_start_ps": errors[0] * 1e12,
             "check_end_ps": errors[-1] * 1e12,
             "power_mw": power * 1e3}
