@@ -51,16 +51,16 @@ cycles within 100 ppm. Step is the larger phase move of the two gear steps.
      - loop bench, --behavioural cp,filter, schematic
    * - 2
      - PFD, pump, bias and filter, with the fitted ring and dividers
-     - 32
-     - 1.2
+     - 24
+     - 0.85
      - 3.4
-     - loop bench settling run, signoff run at tt, schematic
+     - loop bench settling run, CI run of commit eb7d6d1 at tt, schematic
    * - 3
      - every block, ten cycles in gear 3 from lock
      - n/a
      - n/a
-     - -31.4 (from -50.0)
-     - loop bench check run, schematic
+     - -28.4 (from -50.0)
+     - loop bench check run, CI run of commit eb7d6d1 at tt, schematic
 
 Run 1 used a divided edge of about 80 ps in the stand-in, and part of its
 final error of -18 ps is the detector's delay at that slower edge. The

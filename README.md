@@ -35,41 +35,34 @@ when the detector's pulses are over, so no pump pulse is cut by a step.
 ## 2 Results
 
 Every figure below is from the schematic, simulated by the project's benches
-in one run of `signoff run signoff/maplock.toml` at the three corners of the
-specification (tt: 0.70 V, 25 C; ss: 0.665 V, 105 C, passives +20%; ff:
-0.735 V, 0 C, passives -20%). The table names the bench that made each
-figure. Rows that are not met, and parts not built yet, are listed in
+in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
+commit eb7d6d1, at the three corners of the specification
+(tt: 0.70 V, 25 C; ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C,
+passives -20%). Each figure names its bench, and the columns give tt, ss and
+ff. Rows that are not met, and parts not built yet, are listed in
 `signoff/pending`, which CI prints.
-
-The results of that run are listed below, with tt, ss and ff in that order
-for each figure.
 
 | Row | Figure (bench) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | ring_low | f_low_ghz (ring) | at most 4.0 GHz | 2.84 | 1.67 | 4.67 | missed at ff, pending |
 | ring_high | f_high_ghz (ring) | at least 6.0 GHz | 10.46 | 6.89 | 14.70 | met |
 | band_overlap | overlap_pct (ring) | at least 3% | 11.3 | 8.8 | 13.5 | met |
-| divider_fmax | fmax_ghz (divider) | at least 6 GHz | 33.9 | see below | 40.4 | met at tt and ff |
-| divider_headroom | headroom_pct (divider) | at least 0% | 214 | see below | 168 | met at tt and ff |
+| divider_fmax | fmax_ghz (divider) | at least 6 GHz | 33.9 | 24.0 | 40.4 | met |
+| divider_headroom | headroom_pct (divider) | at least 0% | 214 | 235 | 168 | met |
 | divider_ratio | ratio_errors (divider) | 0 | 0 | 0 | 0 | met |
 | bias_start | start_ns (bias) | at most 100 ns | 1.05 | 0.72 | 1.05 | met |
 | ref_spur | spur_dbc (pump) | at most -35 dBc | -90.6 | -83.4 | -87.5 | met |
 | static_phase (stretch) | static_phase_ps (pump, 20 seeds) | at most 30 ps | 58.7 | 64.0 | 49.5 | missed |
 | standby_pulse | min_pulse_pct (outgate) | at least 40% | 46.7 | 45.4 | 47.6 | met |
-| lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 32 | 28 | 40 | met |
-| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 1.20 | 3.12 | 1.19 | met |
+| lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 24 | 28 | 40 | met |
+| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 0.85 | 3.19 | 1.79 | met |
 | power | power_mw (loop, ten-cycle run) | at most 20 mW | 3.11 | | | met |
 
-At ss the divider bench counted every ratio right at 6 GHz and passed 6, 12
-and 24 GHz, and then stopped on an error at 48 GHz, where div2 no longer
-toggled, so that run printed no fmax_ghz. The sweep now counts such a
-frequency as a failure, and the figure comes from the next run of CI. The
-ring's top at ss is 7.17 GHz. Power excludes the logic, whose flow is not
-run yet.
-
-The other rows of the specification (jitter, the model's rows, model
-agreement, the logic bench and the flow) have no bench yet and stand in
-`signoff/pending` with the reason.
+fmax_ghz is the highest frequency passed in a sweep that doubles from 6 GHz
+and then bisects twice, so 24.0 at ss is a lower bound. Power excludes the
+logic, whose flow is not run yet. The other rows of the specification
+(jitter, the model's rows, model agreement, the logic bench and the flow)
+have no bench yet and stand in `signoff/pending` with the reason.
 
 ## 3 Closed loop on transistors
 
@@ -90,18 +83,12 @@ makes the two runs that the specification allows in its place.
   N = 20 ring cycles in every divider period, the sign of each correction,
   and the power in lock.
 
-The two runs go side by side. In the run above they took 31.8 CPU minutes
-together at tt (31.4 at ss, 30.8 at ff). The record of how the loop was
-closed block by block is doc/loop_swaps.rst.
-
-In that run the check run counted N = 20 in every period at every corner,
-and moved the phase error from -50.0 ps to -31.4 ps at tt and to -19.1 ps at
-ss, with vctrl falling after the early divider edges. At ff the control
-voltage of lock came from a straight line through Vpre, which missed the
-curve of band 15, so the ring started about 1% slow and the phase ran from
--50 ps to +37 ps in ten cycles. The bench now refines the control voltage of
-lock by two secant steps (within 0.01% of 5 GHz at ff in a separate run),
-and judges each correction against that cycle's own phase error.
+The two runs go side by side, and took 31.3 CPU minutes together at tt
+(34.1 at ss, 36.9 at ff) in the CI run above. In the ten-cycle run every
+divider period counted N = 20 ring cycles at every corner, no pump pulse of
+a cycle with 5 ps of error or more moved vctrl the wrong way, and the phase
+error fell from -50.0 ps to -28.4 ps (tt), -32.4 ps (ss) and -17.4 ps (ff).
+The record of how the loop was closed block by block is doc/loop_swaps.rst.
 
 ## 4 Set-up
 
@@ -119,7 +106,11 @@ make test            # builds the logic and runs the tests
 ```
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
-open items and then runs `signoff run signoff/maplock.toml`.
+open items and then runs `signoff run signoff/maplock.toml`. The CI run of
+commit eb7d6d1 on a clean clone took about 47 minutes on 8 cores, over the
+30 minutes that CI aims at. Most of it is the loop bench (31 to 37 CPU
+minutes a corner), the divider bench's speed sweep and the pump bench's 20
+mismatch seeds (about 15 to 25 CPU minutes a corner each).
 
 ## 5 Layout of the repository
 
