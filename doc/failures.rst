@@ -235,3 +235,17 @@ Vpre. The phase ran from -50 ps to +37 ps, and the correction check, which
 then compared the movement of vctrl with the first error only, printed a
 wrong sign. The lock voltage is now refined by two secant steps, and each
 correction is judged against its own cycle's phase error.
+
+8 Planted fault
+===============
+
+8.1 First fault not seen by the ring bench
+------------------------------------------
+
+The first planted fault swapped band0 and band1 at the inverters of the
+ring's band decoder. The first whole sign-off run found that band_overlap did
+not move, because those inverters feed only a NAND and a NOR that are
+symmetric in the two bits, and the other decode gates take band1 straight
+from the port. The fault now drives thermometer line 8 from band bit 2 in
+place of bit 3, which takes band_overlap at ss from 8.8% to -2.0%
+(signoff sim of the ring bench at ss on a patched copy).
