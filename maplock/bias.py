@@ -29,15 +29,9 @@ def _window(time, value, start, stop):
 def first_crossing(time, value, level, edge="rise", after=0.0):
     """First time after `after` where value crosses level, interpolated."""
     time, value = _checked(time, value)
-    above = value >= level
-    if edge == "rise":
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    elif edge == "fall":
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    else:
+    if edge not in ("rise", "fall"):
         raise BiasError(f"edge {edge!r} is rise or fall")
-    share = (level - value[index]) / (value[index + 1] - value[index])
-    times = time[index] + share * (time[index + 1] - time[index])
+    times = wave.crossings(time, value, level, edge)
     times = times[times >= after]
     if times.size == 0:
         raise BiasError(f"no {edge} through {level:g} after {after:g} s")

@@ -302,9 +302,9 @@ def settle(table, vdd):
 # Bench
 # ----------------------------------------------------------------------------
 
-def cpu_minutes(since):
+def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (usage.ru_utime + usage.ru_stime - since) / 60
+    return usage.ru_utime + usage.ru_stime
 
 
 def main():
@@ -350,9 +350,9 @@ def main():
     if first_div is not None:
         check_stop = first_div + (CHECK_CYCLES + 0.5) * TREF
         decks.append((check_deck(include, band, vlock, first_div, check_stop, "check"), "check"))
-    since = cpu_minutes(0) * 60
+    since = cpu_seconds()
     spice.run_together(decks, work, minutes=100)
-    spice.figure("loop_cpu_minutes", cpu_minutes(since))
+    spice.figure("loop_cpu_minutes", (cpu_seconds() - since) / 60)
 
     table = spice.read_table(work / "settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"])
     spice.ended(table, settle_stop)
