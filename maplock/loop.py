@@ -79,3 +79,24 @@ def correction_errors(time, vctrl, edges, errors, smallest=5e-12, before=100e-12
         moved = np.interp(stop, time, vctrl) - np.interp(start, time, vctrl)
         wrong += int(np.sign(moved) != np.sign(error))
     return wrong
+
+
+def agreement(reference, model, cycles=None):
+    """Largest difference between two runs' change of phase error since
+    their first compared cycle, as a percentage of the reference run's own
+    change over the window. Both are per-cycle errors from the same start."""
+    reference = np.asarray(reference, float)
+    model = np.asarray(model, float)
+    if reference.ndim != 1 or model.ndim != 1:
+        raise LoopError("phase errors must be one-dimensional")
+    window = min(reference.size, model.size) if cycles is None else cycles
+    if window < 3 or reference.size < window or model.size < window:
+        raise LoopError(f"too few cycles to compare: {reference.size} and {model.size} for a window of {window}")
+    reference, model = reference[:window], model[:window]
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(model))):
+        raise LoopError("a phase error is not a number")
+    change = reference[-1] - reference[0]
+    if abs(change) < 1e-13:
+        raise LoopError("the reference run's phase error did not change over the window")
+    difference = (model - model[0]) - (reference - reference[0])
+    return float(np.max(np.abs(difference)) / abs(change) * 100)

@@ -53,6 +53,36 @@ def includes(*parents):
     return "\n".join(lines)
 
 
+BENCHES = ROOT / "benches"
+PARAM = re.compile(r"(?im)^(\.param\s+)(\w+)(\s*=\s*)(\S+)(.*)$")
+
+
+def bench_deck(name, values=None, *parents, include=None):
+    """Deck benches/NAME.sp with its .param defaults replaced by values, and
+    the header, leaf netlist and parents included under its title line. A
+    value with no .param line in the deck raises, so a renamed parameter
+    can't pass unset."""
+    text = (BENCHES / f"{name}.sp").read_text()
+    values = dict(values or {})
+    found = set()
+
+    def replace(match):
+        key = match[2].lower()
+        if key not in values:
+            return match[0]
+        found.add(key)
+        value = values[key]
+        value = f"{value:.9g}" if isinstance(value, (int, float)) else str(value)
+        return f"{match[1]}{match[2]}{match[3]}{value}{match[5]}"
+
+    values = {key.lower(): value for key, value in values.items()}
+    text = PARAM.sub(replace, text)
+    if missing := sorted(set(values) - found):
+        raise SimulationError(f"benches/{name}.sp has no .param {', '.join(missing)}")
+    title, _, body = text.partition("\n")
+    return "\n".join([title, include if include is not None else includes(*parents), body])
+
+
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------

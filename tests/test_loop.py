@@ -104,3 +104,50 @@ def test_correction_errors_follow_the_sign():
 def test_correction_errors_garbled_fails():
     with pytest.raises(loop.LoopError):
         loop.correction_errors([0.0, 1.0], [0.3, float("nan")], [0.5], [1e-11])
+
+
+# ----------------------------------------------------------------------------
+# Agreement of model and transistors
+# ----------------------------------------------------------------------------
+
+def test_agreement_of_equal_runs_is_zero():
+    errors = -50e-12 * np.exp(-np.arange(10) / 8.0)
+    assert loop.agreement(errors, errors) == pytest.approx(0, abs=1e-9)
+
+
+def test_agreement_catches_half_again_the_loop_gain():
+    # Ten cycles from -50 ps to -32.4 ps, against a model with 1.5 times
+    # the gain that ends at -25.8 ps: 6.6 ps of 17.6 ps.
+    cycles = np.arange(11)
+    reference = -50e-12 * np.exp(-cycles * np.log(50 / 32.4) / 10)
+    model = -50e-12 * np.exp(-cycles * np.log(50 / 25.8) / 10)
+    assert loop.agreement(reference, model) == pytest.approx(37.5, abs=1.0)
+
+
+def test_agreement_is_a_share_of_the_reference_change():
+    reference = np.array([-50, -40, -30, -20]) * 1e-12
+    model = np.array([-50, -40, -30, -25]) * 1e-12
+    assert loop.agreement(reference, model) == pytest.approx(5 / 30 * 100)
+    assert loop.agreement(model, reference) == pytest.approx(5 / 25 * 100)
+
+
+def test_agreement_ignores_a_common_offset_but_not_a_drift():
+    reference = np.linspace(-50e-12, -20e-12, 8)
+    assert loop.agreement(reference, reference + 7e-12) == pytest.approx(0, abs=1e-9)
+    assert loop.agreement(reference, reference + np.linspace(0, 6e-12, 8)) == pytest.approx(20)
+
+
+def test_agreement_sees_a_swapped_sign():
+    reference = np.linspace(-50e-12, -20e-12, 8)
+    assert loop.agreement(reference, -reference) > 150
+
+
+def test_agreement_refuses_short_flat_or_garbled_runs():
+    with pytest.raises(loop.LoopError):
+        loop.agreement([1e-12, 2e-12], [1e-12, 2e-12])
+    with pytest.raises(loop.LoopError):
+        loop.agreement(np.zeros(8), np.zeros(8))
+    with pytest.raises(loop.LoopError):
+        loop.agreement(np.linspace(0, 1e-11, 8), [0, np.nan, 0, 0, 0, 0, 0, 0])
+    with pytest.raises(loop.LoopError):
+        loop.agreement(np.linspace(0, 1e-11, 8), np.linspace(0, 1e-11, 8), cycles=9)

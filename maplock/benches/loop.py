@@ -5,6 +5,7 @@
 import argparse
 import re
 import resource
+import shutil
 import subprocess
 
 import numpy as np
@@ -21,6 +22,10 @@ CYCLES = 88
 CHECK_CYCLES = 10
 BLOCKS = ("pfd", "cp", "filter", "bias", "ring", "div2", "counter", "outgate")
 LEAVES = {"cp": ("cp", "cp_cell")}
+STAND_IN_PUMP = """.subckt cp_lumped up upb dn dnb gear1 gear0 force1 force0 freeze stby out vbp vbn vdd vss
+Xcp up upb dn dnb gear1 gear0 force1 force0 freeze stby out vbp vbn vdd vss cp
+.ends cp_lumped
+"""
 
 
 # ----------------------------------------------------------------------------
@@ -75,42 +80,14 @@ def lumped_pump():
     return cell + "\n" + pump
 
 
-def levels(name, value):
-    return f"V{name} {name}_drive 0 {value}\nR{name} {name}_drive {name} 1k"
-
-
-def bits(prefix, code, width):
-    return [(f"{prefix}{bit}", "{vdd}" if code >> bit & 1 else "0") for bit in reversed(range(width))]
-
-
 # ----------------------------------------------------------------------------
 # Ring lock point
 # ----------------------------------------------------------------------------
 
 def ring_frequency(work, include, band, vctrl, name):
     """Ring frequency with its loads of the loop (div2 and outgate), vctrl held."""
-    controls = "\n".join(levels(net, value) for net, value in bits("band", band, 4))
-    deck = f"""* maplock ring lock point
-{include}
-.option method=trap
-Vdd   vdd   0 {{vdd}}
-Vctrl vctrl 0 {vctrl}
-Ven   en    0 pwl(0 0 20p 0 50p {{vdd}})
-{controls}
-Xring vctrl band3 band2 band1 band0 en ring ringb vdd 0 ring
-Xhalf ring en half halfb vdd 0 div2
-Xgate ring en clk_out vdd 0 outgate
-Cload clk_out 0 20f
-.tran 1p 2.5n 0 2p
-.save v(ring)
-.control
-run
-wrdata {name}.txt v(ring)
-.endc
-.end
-"""
-    spice.run(deck, work, name)
-    table = spice.read_table(work / f"{name}.txt", ["ring"])
+    spice.run(spice.bench_deck("loop_ring", {"band": band, "vhold": vctrl, "stop": 2.5e-9}, include=include), work, name)
+    table = spice.read_table(work / "ring.txt", ["ring"])
     spice.ended(table, 2.5e-9)
     return wave.frequency(table["time"], table["ring"], float(spice.environment("vdd")) / 2, start=1e-9)
 
@@ -152,81 +129,17 @@ def logic(work):
                    check=True)
 
 
-def controls(band, gear_code=None):
-    """Static levels of the codes and modes, each through the logic's output resistance."""
-    vdd = "{vdd}"
-    levels_ = [("force1", "0"), ("force0", "0"), ("freeze", "0"), ("stby", "0"), ("hold", "0"),
-               ("preset", "0"), ("vsel1", "0"), ("vsel0", "0"), ("out_en", vdd)]
-    levels_ += bits("band", band, 4) + bits("trim", 8, 4) + bits("m", NDIV // 2, 4)
-    if gear_code is not None:
-        levels_ += bits("gear", gear_code, 2)
-    return "\n".join(levels(net, value) for net, value in levels_)
-
-
-def gear_logic(release):
-    """The gear timing of the logic, co-simulated in Icarus, reset until release.
-    The reset is a falling edge after time zero, because an input that is low
-    from the start gives Icarus no event and leaves every register unknown."""
-    hold = " ".join(f"h{bit}" for bit in range(16))
-    tied = " ".join("one_level" if (HOLD1 << 8 | HOLD2) >> (15 - bit) & 1 else "0" for bit in range(16))
-    return f"""Vrst    rst_level 0 pwl(0 {{vdd}} 100p {{vdd}} 130p 0 {release:.6e} 0 {release + 30e-12:.6e} {{vdd}})
-Vone    one_level 0 {{vdd}}
-.model gear_in   adc_bridge (in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1e-12 fall_delay=1e-12)
-.model gear_out  dac_bridge (out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p)
-.model gear_sim  d_cosim delay=1e-12 simulation="ivlng" sim_args=["gear.vvp"]
-Abits  [ref rst_level 0 0 {tied}] [dref drst dstart dtrim {hold}] gear_in
-Agear  [dref drst dstart dtrim {hold}] [dgear1 dgear0 ddone] gear_sim
-Aout   [dgear1 dgear0] [gear1_drive gear0_drive] gear_out
-Rgear1 gear1_drive gear1 1k
-Rgear0 gear0_drive gear0 1k"""
-
-
-def reference(first_edge):
-    return (f"Vrefsrc refsrc 0 pulse(0 {{vdd}} {first_edge - 15e-12:.6e} 30p 30p {TREF / 2 - 30e-12:.6e} {TREF:.6e})\n"
-            "Rref    refsrc ref 100")
-
-
-def clear(release):
-    return (f"Vclear  clear_drive 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 30e-12:.6e} 0)\n"
-            "Rclear  clear_drive clear 1k")
-
-
-def initial(vlock, prefix):
-    nodes = ["vctrl"] + [f"{prefix}xfilter.{node}" for node in ("tap", "n2", "cz")]
-    return ".ic " + " ".join(f"v({node})={vlock:.5f}" for node in nodes)
-
-
 # ----------------------------------------------------------------------------
 # Check run: the whole loop on transistors, ten cycles from lock
 # ----------------------------------------------------------------------------
 
-def check_deck(include, band, vlock, first_div, stop, name):
-    """In gear 3 from the start, with the reference late by the skew, so
-    the detector's first comparison asks for a correction of known sign."""
-    return f"""* maplock loop check on transistors
-{include}
-.option method=trap
-Vdd     vdd     0 {{vdd}}
-{reference(first_div + SKEW) if first_div else reference(4 * TREF)}
-{clear(first_div - TREF / 4 if first_div else 20 * TREF)}
-Vring   ring_en_drive 0 pwl(0 0 50p 0 80p {{vdd}})
-Rring   ring_en_drive ring_en 1k
-Vcount  count_rst_drive 0 pwl(0 {{vdd}} 200p {{vdd}} 230p 0)
-Rcount  count_rst_drive count_rst 1k
-{controls(band, gear_code=2)}
-Xtop ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
-+ band3 band2 band1 band0 trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en
-+ clk_out clk_q div vctrl vdd 0 maplock_analog
-Cload clk_out 0 20f
-{initial(vlock, "xtop.")}
-.tran 1p {stop:.6e} 0 2p
-.save v(ref) v(div) v(vctrl) v(xtop.ring) i(vdd)
-.control
-run
-wrdata {name}.txt v(ref) v(div) v(vctrl) v(xtop.ring) i(vdd)
-.endc
-.end
-"""
+def check_deck(include, band, vlock, first_div, stop):
+    """Gear 3 from the start. With no divider timing yet (the pre-run), the
+    reference and the clear's release come late."""
+    values = {"band": band, "ratio": NDIV, "gear": 2, "vlock": vlock, "tref": TREF, "stop": stop,
+              "ref_first": first_div + SKEW if first_div else 4 * TREF,
+              "clear_free": first_div - TREF / 4 if first_div else 20 * TREF}
+    return spice.bench_deck("loop_check", values, include=include)
 
 
 def check(table, vdd, ratio):
@@ -252,36 +165,10 @@ def check(table, vdd, ratio):
 # Settling run: transistor detector, pump, filter and bias
 # ----------------------------------------------------------------------------
 
-def settle_deck(include, pump, band, vlock, fit, stop, name):
-    """The ring and dividers are the fitted stand-in, whose first divided
-    edge is at one reference period. The step stays at 3 ps or less, because
-    the detector's flip-flops stop the solver at a reference edge when it
-    steps in from 4 ps or more."""
-    return f"""* maplock loop settling run
-{include}
-{f'.include "{pump}"' if pump else ""}
-.include "{spice.ROOT / "model" / "osc_divider.sp"}"
-.option method=trap
-.param osc_f0={fit["f0"]:.6e} osc_gain={fit["gain"]:.6e} osc_v0={fit["v0"]:.5f} osc_ratio={NDIV}
-Vdd     vdd     0 {{vdd}}
-{reference(TREF + SKEW)}
-{clear(TREF * 0.75)}
-{controls(band)}
-{gear_logic(TREF * 0.75)}
-Xpfd    ref div clear up upb dn dnb vdd 0                                    pfd
-Xcp     up upb dn dnb gear1 gear0 force1 force0 freeze stby vctrl vbp vbn vdd 0 {"cp_lumped" if pump else "cp"}
-Xfilter vctrl gear1 gear0 freeze hold preset vsel1 vsel0 vdd 0             filter
-Xbias   stby trim3 trim2 trim1 trim0 vbp vbn vdd 0                          bias
-Xosc    vctrl div vdd 0                                                     osc_divider
-{initial(vlock, "")}
-.tran 2p {stop:.6e} 0 3p
-.save v(ref) v(div) v(vctrl) v(gear1) v(gear0)
-.control
-run
-wrdata {name}.txt v(ref) v(div) v(vctrl) v(gear1) v(gear0)
-.endc
-.end
-"""
+def settle_deck(include, band, vlock, fit, stop):
+    return spice.bench_deck("loop_settle", {"band": band, "ratio": NDIV, "vlock": vlock, "tref": TREF, "skew": SKEW,
+                                            "osc_f0": fit["f0"], "osc_gain": fit["gain"], "osc_v0": fit["v0"],
+                                            "osc_ratio": NDIV, "stop": stop}, include=include)
 
 
 def settle(table, vdd):
@@ -331,8 +218,8 @@ def main():
     names = ["ref", "div", "vctrl", "ring", "supply"]
     first_div = None
     if not args.skip_check:
-        spice.run(check_deck(include, band, vlock, None, 1.25 * TREF, "prerun"), work, "prerun")
-        table = spice.read_table(work / "prerun.txt", names)
+        spice.run(check_deck(include, band, vlock, None, 1.25 * TREF), work, "prerun")
+        table = spice.read_table(work / "check.txt", names)
         spice.ended(table, 1.25 * TREF)
         edges = wave.crossings(table["time"], table["div"], vdd / 2, "rise")
         edges = edges[edges > 1.5e-9]
@@ -342,14 +229,12 @@ def main():
 
     # Settling run and check run side by side
     settle_stop = (CYCLES + 1.5) * TREF
-    pump = ""
-    if "cp" not in behavioural:
-        pump = work / "cp_lumped.sp"
-        pump.write_text(lumped_pump())
-    decks = [(settle_deck(include, pump, band, vlock, fit, settle_stop, "settle"), "settle")]
+    (work / "cp_lumped.sp").write_text(STAND_IN_PUMP if "cp" in behavioural else lumped_pump())
+    shutil.copy(spice.ROOT / "model" / "osc_divider.sp", work / "osc_divider.sp")
+    decks = [(settle_deck(include, band, vlock, fit, settle_stop), "settle")]
     if first_div is not None:
         check_stop = first_div + (CHECK_CYCLES + 0.5) * TREF
-        decks.append((check_deck(include, band, vlock, first_div, check_stop, "check"), "check"))
+        decks.append((check_deck(include, band, vlock, first_div, check_stop), "check"))
     since = cpu_seconds()
     spice.run_together(decks, work, minutes=100)
     spice.figure("loop_cpu_minutes", (cpu_seconds() - since) / 60)

@@ -1,0 +1,108 @@
+* maplock loop settling run
+* ----------------------------------------------------------------------------
+* loop_settle.sp   transistor detector, pump, filter and bias, fitted ring
+* ----------------------------------------------------------------------------
+* The ring and dividers are the fitted stand-in, whose first divided edge is
+* at one reference period. The step stays at 3 ps or less, because the
+* detector's flip-flops stop the solver at a reference edge when it steps in
+* from 4 ps or more. The pump is cp_lumped from the run folder: the cells
+* that share every input simulated as one cell with a device multiplier.
+
+.param band      = 9
+.param trim      = 8
+.param ratio     = 20
+.param vlock     = 0.35
+.param tref      = 4n
+.param skew      = 50p
+.param osc_f0    = 5e9
+.param osc_gain  = 2.5e9
+.param osc_v0    = 0.35
+.param osc_ratio = 20
+.param stop      = 356n
+
+.include "cp_lumped.sp"
+.include "osc_divider.sp"
+.option method=trap
+
+* ----------------------------------------------------------------------------
+* Supply, reference and clear
+* ----------------------------------------------------------------------------
+Vdd     vdd          0 {vdd}
+Vrefsrc refsrc       0 pulse(0 {vdd} {tref + skew - 15p} 30p 30p {tref/2 - 30p} {tref})
+Rref    refsrc       ref 100
+Vclear  clear_drive  0 pwl(0 {vdd} {0.75*tref} {vdd} {0.75*tref + 30p} 0)
+Rclear  clear_drive  clear 1k
+
+* ----------------------------------------------------------------------------
+* Static controls
+* ----------------------------------------------------------------------------
+Vforce1 force1_drive 0 0
+Rforce1 force1_drive force1 1k
+Vforce0 force0_drive 0 0
+Rforce0 force0_drive force0 1k
+Vfreeze freeze_drive 0 0
+Rfreeze freeze_drive freeze 1k
+Vstby   stby_drive   0 0
+Rstby   stby_drive   stby 1k
+Vhold   hold_drive   0 0
+Rhold   hold_drive   hold 1k
+Vpreset preset_drive 0 0
+Rpreset preset_drive preset 1k
+Vvsel1  vsel1_drive  0 0
+Rvsel1  vsel1_drive  vsel1 1k
+Vvsel0  vsel0_drive  0 0
+Rvsel0  vsel0_drive  vsel0 1k
+Vband3  band3_drive  0 {vdd*(floor(band/8) - 2*floor(band/16))}
+Rband3  band3_drive  band3 1k
+Vband2  band2_drive  0 {vdd*(floor(band/4) - 2*floor(band/8))}
+Rband2  band2_drive  band2 1k
+Vband1  band1_drive  0 {vdd*(floor(band/2) - 2*floor(band/4))}
+Rband1  band1_drive  band1 1k
+Vband0  band0_drive  0 {vdd*(band - 2*floor(band/2))}
+Rband0  band0_drive  band0 1k
+Vtrim3  trim3_drive  0 {vdd*(floor(trim/8) - 2*floor(trim/16))}
+Rtrim3  trim3_drive  trim3 1k
+Vtrim2  trim2_drive  0 {vdd*(floor(trim/4) - 2*floor(trim/8))}
+Rtrim2  trim2_drive  trim2 1k
+Vtrim1  trim1_drive  0 {vdd*(floor(trim/2) - 2*floor(trim/4))}
+Rtrim1  trim1_drive  trim1 1k
+Vtrim0  trim0_drive  0 {vdd*(trim - 2*floor(trim/2))}
+Rtrim0  trim0_drive  trim0 1k
+
+* ----------------------------------------------------------------------------
+* Gear timing logic
+* ----------------------------------------------------------------------------
+* Icarus sees no event on an input that is low from time zero and would leave
+* every register unknown, so the reset is a falling edge after time zero. The
+* hold counts are tied as hold1 = 16 and hold2 = 32, most significant first.
+Vrst    rst_level    0 pwl(0 {vdd} 100p {vdd} 130p 0 {0.75*tref} 0 {0.75*tref + 30p} {vdd})
+Vone    one_level    0 {vdd}
+.model gear_in  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model gear_out dac_bridge (out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+.model gear_sim d_cosim delay=1e-12 simulation="ivlng" sim_args=["gear.vvp"]
+Abits  [ref rst_level 0 0 0 0 0 one_level 0 0 0 0 0 0 one_level 0 0 0 0 0]
++      [dref drst dstart dtrim h0 h1 h2 h3 h4 h5 h6 h7 h8 h9 h10 h11 h12 h13 h14 h15] gear_in
+Agear  [dref drst dstart dtrim h0 h1 h2 h3 h4 h5 h6 h7 h8 h9 h10 h11 h12 h13 h14 h15]
++      [dgear1 dgear0 ddone] gear_sim
+Aout   [dgear1 dgear0] [gear1_drive gear0_drive] gear_out
+Rgear1 gear1_drive   gear1 1k
+Rgear0 gear0_drive   gear0 1k
+
+* ----------------------------------------------------------------------------
+* Loop
+* ----------------------------------------------------------------------------
+Xpfd    ref div clear up upb dn dnb vdd 0                                      pfd
+Xcp     up upb dn dnb gear1 gear0 force1 force0 freeze stby vctrl vbp vbn vdd 0 cp_lumped
+Xfilter vctrl gear1 gear0 freeze hold preset vsel1 vsel0 vdd 0                filter
+Xbias   stby trim3 trim2 trim1 trim0 vbp vbn vdd 0                             bias
+Xosc    vctrl div vdd 0                                                        osc_divider
+
+.ic v(vctrl)={vlock} v(xfilter.tap)={vlock} v(xfilter.n2)={vlock} v(xfilter.cz)={vlock}
+.tran 2p {stop} 0 3p
+.save v(ref) v(div) v(vctrl) v(gear1) v(gear0)
+.control
+set num_threads=1
+run
+wrdata settle.txt v(ref) v(div) v(vctrl) v(gear1) v(gear0)
+.endc
+.end
