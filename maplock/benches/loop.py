@@ -10,7 +10,8 @@ import subprocess
 
 import numpy as np
 
-from maplock import loop, spice, wave
+from maplock import fits as block_fits
+from maplock import loop, model, spice, wave
 
 FREF = 250e6
 TREF = 1 / FREF
@@ -20,6 +21,7 @@ HOLD1 = 16
 HOLD2 = 32
 CYCLES = 88
 CHECK_CYCLES = 10
+RAIL_GAP = 0.2
 BLOCKS = ("pfd", "cp", "filter", "bias", "ring", "div2", "counter", "outgate")
 LEAVES = {"cp": ("cp", "cp_cell")}
 STAND_IN_PUMP = """.subckt cp_lumped up upb dn dnb gear1 gear0 force1 force0 freeze stby out vbp vbn vdd vss
@@ -115,7 +117,59 @@ def lock_point(work, include, target, vdd):
         points.append((guess, ring_frequency(work, include, band, guess, f"ring_b{band}_lock{step}")))
     (v0, f0), (v1, f1) = points[-2:]
     gain = (f1 - f0) / (v1 - v0) if v1 != v0 else (points[1][1] - points[0][1]) / 0.05
-    return band, v1 + (target - f1) / gain, {"f0": f1, "gain": gain, "v0": v1}
+    return band, v1 + (target - f1) / gain, {"f0": f1, "gain": gain, "v0": v1, "points": points}
+
+
+# ----------------------------------------------------------------------------
+# Model of the same start
+# ----------------------------------------------------------------------------
+
+def model_fits(work, include, corner, band, points):
+    """Fits of the blocks that the two model runs use: the detector, pump,
+    divider and filter as the model bench takes them, and the band in use
+    over the whole control range from the lock point's runs and the rails.
+    The other bands keep the plan's curves, which these runs never select."""
+    vdd = corner["vdd"]
+    fits = block_fits.measure(work, include, corner, parts=["pump", "pfd", "divider", "filter"])
+    known = dict(points)
+    for level in (0.0, RAIL_GAP, vdd - RAIL_GAP, vdd):
+        if level not in known:
+            known[level] = ring_frequency(work, include, band, level, f"ring_b{band}_v{level:.3f}")
+    grid = sorted(known)
+    plan = model.nominal(vdd)["ring"]
+    rows = [list(np.interp(grid, plan["vctrl"], row)) for row in plan["freq"]]
+    rows[band] = [known[level] for level in grid]
+    fits["vdd"] = vdd
+    fits["ring"] = {"vctrl": grid, "freq": rows}
+    return fits
+
+
+def model_lock(fits, band, target, guess):
+    """The model's own lock voltage: where its fitted curve meets the target."""
+    cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
+    vdd = fits["vdd"]
+    level = guess
+    for _ in range(20):
+        error = model.ring_frequency(cubics, band, level, vdd) - target
+        gain = model.ring_gain(cubics, band, level, vdd)
+        if gain <= 0:
+            raise spice.SimulationError(f"the model's band {band} does not rise with vctrl at {level:.3f} V")
+        level -= error / gain
+        if abs(error) < target * 1e-7:
+            return float(level)
+    raise spice.SimulationError(f"the model's band {band} does not reach {target:.4g} Hz")
+
+
+def model_include(work, fits):
+    """Header, model subcircuit and compiled ring; the parameters go into
+    model_params.sp in the run folder, which the model decks include."""
+    osdi = spice.ROOT / "build" / "model" / "ring.osdi"
+    if not osdi.is_file():
+        raise spice.SimulationError(f"{osdi} is missing: run make model")
+    (work / "model_params.sp").write_text(
+        "".join(f".param {name} = {value:.9g}\n" for name, value in model.parameters(fits).items()))
+    return "\n".join([".control", f"pre_osdi {osdi}", ".endc", f'.include "{spice.environment("header")}"',
+                       f'.include "{spice.ROOT / "model" / "maplock_model.sp"}"'])
 
 
 # ----------------------------------------------------------------------------
@@ -129,17 +183,35 @@ def logic(work):
                    check=True)
 
 
+def first_divided_edge(path, names, vdd):
+    """First divider edge of a pre-run, after the counter's release."""
+    table = spice.read_table(path, names)
+    spice.ended(table, 1.25 * TREF)
+    edges = wave.crossings(table["time"], table["div"], vdd / 2, "rise")
+    edges = edges[edges > 1.5e-9]
+    if edges.size < 1:
+        raise spice.SimulationError(f"the divider gave no edge in the pre-run of {path.name}")
+    return float(edges[0])
+
+
+def model_check_deck(include, band, vlock, first_div, stop):
+    return spice.bench_deck("loop_model_check", check_values(band, vlock, first_div, stop), include=include)
+
+
 # ----------------------------------------------------------------------------
 # Check run: the whole loop on transistors, ten cycles from lock
 # ----------------------------------------------------------------------------
 
-def check_deck(include, band, vlock, first_div, stop):
+def check_values(band, vlock, first_div, stop):
     """Gear 3 from the start. With no divider timing yet (the pre-run), the
     reference and the clear's release come late."""
-    values = {"band": band, "ratio": NDIV, "gear": 2, "vlock": vlock, "tref": TREF, "stop": stop,
-              "ref_first": first_div + SKEW if first_div else 4 * TREF,
-              "clear_free": first_div - TREF / 4 if first_div else 20 * TREF}
-    return spice.bench_deck("loop_check", values, include=include)
+    return {"band": band, "ratio": NDIV, "gear": 2, "vlock": vlock, "tref": TREF, "stop": stop,
+            "ref_first": first_div + SKEW if first_div else 4 * TREF,
+            "clear_free": first_div - TREF / 4 if first_div else 20 * TREF}
+
+
+def check_deck(include, band, vlock, first_div, stop):
+    return spice.bench_deck("loop_check", check_values(band, vlock, first_div, stop), include=include)
 
 
 def check(table, vdd, ratio):
@@ -203,7 +275,8 @@ def main():
     if unknown := set(behavioural) - set(BLOCKS):
         raise SystemExit(f"unknown blocks {sorted(unknown)}")
 
-    vdd = spice.corner()["vdd"]
+    corner = spice.corner()
+    vdd = corner["vdd"]
     work = spice.folder("loop")
     include = netlist(work, behavioural)
     logic(work)
@@ -215,39 +288,65 @@ def main():
     spice.figure("kvco_ratio", fit["gain"] / fit["f0"])
 
     # Divider timing of the check run, from a short pre-run
-    names = ["ref", "div", "vctrl", "ring", "supply"]
     first_div = None
     if not args.skip_check:
         spice.run(check_deck(include, band, vlock, None, 1.25 * TREF), work, "prerun")
-        table = spice.read_table(work / "check.txt", names)
-        spice.ended(table, 1.25 * TREF)
-        edges = wave.crossings(table["time"], table["div"], vdd / 2, "rise")
-        edges = edges[edges > 1.5e-9]
-        if edges.size < 1:
-            raise spice.SimulationError("the divider gave no edge in the pre-run")
-        first_div = float(edges[0])
+        first_div = first_divided_edge(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"], vdd)
 
-    # Settling run and check run side by side
+    # Model fits and the model's own divider timing
+    fits = model_fits(work, include, corner, band, fit["points"])
+    model_text = model_include(work, fits)
+    vmodel = model_lock(fits, band, NDIV * FREF, vlock)
+    spice.figure("vlock_model", vmodel)
+    spice.run(model_check_deck(model_text, band, vmodel, None, 1.25 * TREF), work, "model_prerun")
+    model_div = first_divided_edge(work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
+
+    # Transistor and model runs side by side
     settle_stop = (CYCLES + 1.5) * TREF
     (work / "cp_lumped.sp").write_text(STAND_IN_PUMP if "cp" in behavioural else lumped_pump())
     shutil.copy(spice.ROOT / "model" / "osc_divider.sp", work / "osc_divider.sp")
-    decks = [(settle_deck(include, band, vlock, fit, settle_stop), "settle")]
+    model_settle_stop = model_div - TREF + settle_stop
+    decks = [(settle_deck(include, band, vlock, fit, settle_stop), "settle"),
+             (spice.bench_deck("loop_model_settle", {"band": band, "ratio": NDIV, "vlock": vmodel, "tref": TREF,
+                                                     "ref_first": model_div + SKEW, "clear_free": model_div - TREF / 4,
+                                                     "stop": model_settle_stop}, include=model_text), "model_settle")]
     if first_div is not None:
         check_stop = first_div + (CHECK_CYCLES + 0.5) * TREF
         decks.append((check_deck(include, band, vlock, first_div, check_stop), "check"))
+        decks.append((model_check_deck(model_text, band, vmodel, model_div, model_div + (CHECK_CYCLES + 0.5) * TREF),
+                      "model_check"))
     since = cpu_seconds()
     spice.run_together(decks, work, minutes=100)
     spice.figure("loop_cpu_minutes", (cpu_seconds() - since) / 60)
 
+    # Settling run
     table = spice.read_table(work / "settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"])
     spice.ended(table, settle_stop)
     for name, value in settle(table, vdd).items():
         spice.figure(name, value)
+    _, settle_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
+    table = spice.read_table(work / "model_settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"])
+    spice.ended(table, model_settle_stop)
+    _, model_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
+    agreement = {"agree_settle_pct": loop.agreement(settle_errors, model_errors)}
+
+    # Check run
     if first_div is not None:
-        table = spice.read_table(work / "check.txt", names)
+        table = spice.read_table(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"])
         spice.ended(table, check_stop)
         for name, value in check(table, vdd, NDIV).items():
             spice.figure(name, value)
+        _, check_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
+        table = spice.read_table(work / "model_check.txt", ["ref", "div", "vctrl"])
+        spice.ended(table, model_div + (CHECK_CYCLES + 0.5) * TREF)
+        _, model_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
+        agreement["agree_check_pct"] = loop.agreement(check_errors, model_errors, cycles=CHECK_CYCLES)
+
+    for name, value in agreement.items():
+        spice.figure(name, value)
+    if first_div is not None:
+        spice.figure("agree_pct", max(agreement.values()))
+
 
 if __name__ == "__main__":
     main()
