@@ -1,0 +1,383 @@
+// ----------------------------------------------------------------------------
+// maplock_ctrl.sv   logic top of the PLL
+// ----------------------------------------------------------------------------
+
+`timescale 1ps/1ps
+
+module maplock_ctrl (
+    input  logic       clk_ref,
+    input  logic       clk_q,
+    input  logic       div,
+    input  logic       rst_n,
+    input  logic       standby,
+    input  logic [3:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    input  logic       reg_we,
+    input  logic       up,
+    input  logic       dn,
+    input  logic       freeze_req,
+    input  logic       win_lo,
+    input  logic       win_hi,
+    output logic [7:0] reg_rdata,
+    output logic       lock,
+    output logic       lor,
+    output logic       cal_fail,
+    output logic       pfd_clear,
+    output logic [1:0] gear,
+    output logic [1:0] pump_force,
+    output logic       freeze,
+    output logic       stby,
+    output logic       hold,
+    output logic       preset,
+    output logic [1:0] vsel,
+    output logic [3:0] band,
+    output logic [3:0] trim,
+    output logic [3:0] m,
+    output logic       ring_en,
+    output logic       count_rst,
+    output logic       out_en
+);
+
+    // ------------------------------------------------------------------------
+    // Resets and synchronisers
+    // ------------------------------------------------------------------------
+    logic rst_ref_n;
+    logic rst_q_n;
+    logic standby_ref;
+    logic lor_ref;
+    logic frozen;
+
+    sync ref_reset (.clk(clk_ref), .rst_n(rst_n), .d(1'b1), .q(rst_ref_n));
+    sync q_reset   (.clk(clk_q),   .rst_n(rst_n), .d(1'b1), .q(rst_q_n));
+
+    sync standby_sync (.clk(clk_ref), .rst_n(rst_ref_n), .d(standby), .q(standby_ref));
+    sync lor_sync     (.clk(clk_ref), .rst_n(rst_ref_n), .d(lor),     .q(lor_ref));
+    sync freeze_sync  (.clk(clk_ref), .rst_n(rst_ref_n), .d(freeze),  .q(frozen));
+
+    // ------------------------------------------------------------------------
+    // Registers
+    // ------------------------------------------------------------------------
+    logic       drift;
+    logic       busy;
+    logic       fresh;
+    logic       no_band;
+    logic [4:0] state;
+    logic [7:0] gear_hold;
+    logic [7:0] settle;
+    logic       gate_at_lock;
+    logic       recalibrate;
+    logic       stale;
+
+    regs registers (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_ref_n),
+        .reg_addr     (reg_addr),
+        .reg_wdata    (reg_wdata),
+        .reg_we       (reg_we),
+        .reg_rdata    (reg_rdata),
+        .lock         (lock),
+        .lor          (lor_ref),
+        .cal_fail     (cal_fail),
+        .no_band      (no_band),
+        .drift        (drift),
+        .busy         (busy),
+        .fresh        (fresh),
+        .state        (state),
+        .band         (band),
+        .trim         (trim),
+        .m            (m),
+        .gear_hold    (gear_hold),
+        .settle       (settle),
+        .gate_at_lock (gate_at_lock),
+        .recalibrate  (recalibrate),
+        .stale        (stale)
+    );
+
+    // ------------------------------------------------------------------------
+    // Sequencer
+    // ------------------------------------------------------------------------
+    logic [1:0] count_owner;
+    logic       search_start;
+    logic       renew_start;
+    logic       check_start;
+    logic       search_abort;
+    logic       search_done;
+    logic       search_no_band;
+    logic [3:0] search_result;
+    logic [3:0] search_band;
+    logic [1:0] search_vsel;
+    logic       trim_start;
+    logic       retrim_start;
+    logic       trim_abort;
+    logic       trim_done;
+    logic       trim_fail;
+    logic [3:0] trim_result;
+    logic [3:0] trim_code;
+    logic [1:0] trim_force;
+    logic       locked;
+    logic       gear_done;
+    logic       loop_run;
+    logic       gear_run;
+    logic       gear_trim;
+    logic       freeze_hold;
+    logic       pump_open;
+    logic       ring_run;
+    logic       parked;
+    logic       lor_clear;
+    logic       lor_wide;
+    logic       gate_lock;
+    logic       wake_open;
+
+    seq sequencer (
+        .clk_ref        (clk_ref),
+        .rst_n          (rst_ref_n),
+        .standby        (standby_ref),
+        .restart        (recalibrate),
+        .stale          (stale),
+        .settle         (settle),
+        .gate_at_lock   (gate_at_lock),
+        .lor            (lor_ref),
+        .frozen         (frozen),
+        .locked         (locked),
+        .gear_done      (gear_done),
+        .search_start   (search_start),
+        .renew_start    (renew_start),
+        .check_start    (check_start),
+        .search_abort   (search_abort),
+        .search_done    (search_done),
+        .search_no_band (search_no_band),
+        .search_result  (search_result),
+        .search_band    (search_band),
+        .search_vsel    (search_vsel),
+        .trim_start     (trim_start),
+        .retrim_start   (retrim_start),
+        .trim_abort     (trim_abort),
+        .trim_done      (trim_done),
+        .trim_fail      (trim_fail),
+        .trim_result    (trim_result),
+        .trim_code      (trim_code),
+        .trim_force     (trim_force),
+        .state          (state),
+        .count_owner    (count_owner),
+        .busy           (busy),
+        .cal_fail       (cal_fail),
+        .no_band        (no_band),
+        .fresh          (fresh),
+        .lock           (lock),
+        .loop_run       (loop_run),
+        .gear_run       (gear_run),
+        .gear_trim      (gear_trim),
+        .pfd_clear      (pfd_clear),
+        .count_rst      (count_rst),
+        .freeze_hold    (freeze_hold),
+        .pump_open      (pump_open),
+        .preset         (preset),
+        .vsel           (vsel),
+        .hold           (hold),
+        .pump_force     (pump_force),
+        .band           (band),
+        .trim           (trim),
+        .ring_run       (ring_run),
+        .parked         (parked),
+        .lor_clear      (lor_clear),
+        .lor_wide       (lor_wide),
+        .gate_lock      (gate_lock),
+        .wake_open      (wake_open)
+    );
+
+    // ------------------------------------------------------------------------
+    // Frequency counter, shared
+    // ------------------------------------------------------------------------
+    logic        count_start;
+    logic [6:0]  count_window;
+    logic        count_ready;
+    logic        count_done;
+    logic [11:0] count;
+    logic        search_count_start;
+    logic [6:0]  search_count_window;
+    logic        trim_count_start;
+    logic [6:0]  trim_count_window;
+    logic        lock_count_start;
+    logic [6:0]  lock_count_window;
+
+    always_comb begin
+        case (count_owner)
+            2'd1: begin
+                count_start  = search_count_start;
+                count_window = search_count_window;
+            end
+            2'd2: begin
+                count_start  = trim_count_start;
+                count_window = trim_count_window;
+            end
+            default: begin
+                count_start  = lock_count_start;
+                count_window = lock_count_window;
+            end
+        endcase
+    end
+
+    freq_count counter (
+        .clk_ref   (clk_ref),
+        .rst_ref_n (rst_ref_n),
+        .clk_q     (clk_q),
+        .rst_q_n   (rst_q_n),
+        .start     (count_start),
+        .window    (count_window),
+        .ready     (count_ready),
+        .done      (count_done),
+        .count     (count)
+    );
+
+    // ------------------------------------------------------------------------
+    // Calibration
+    // ------------------------------------------------------------------------
+    band_search search (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_ref_n),
+        .abort        (search_abort),
+        .start_search (search_start),
+        .start_renew  (renew_start),
+        .start_check  (check_start),
+        .m            (m),
+        .current      (band),
+        .settle       (settle),
+        .count_ready  (count_ready),
+        .count_done   (count_done),
+        .count        (count),
+        .count_start  (search_count_start),
+        .count_window (search_count_window),
+        .band         (search_band),
+        .vsel         (search_vsel),
+        .done         (search_done),
+        .no_band      (search_no_band),
+        .result       (search_result)
+    );
+
+    trim trimming (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_ref_n),
+        .abort        (trim_abort),
+        .start_full   (trim_start),
+        .start_renew  (retrim_start),
+        .current      (trim),
+        .m            (m),
+        .count_ready  (count_ready),
+        .count_done   (count_done),
+        .count        (count),
+        .count_start  (trim_count_start),
+        .count_window (trim_count_window),
+        .code         (trim_code),
+        .pump_force   (trim_force),
+        .done         (trim_done),
+        .fail         (trim_fail),
+        .result       (trim_result)
+    );
+
+    // ------------------------------------------------------------------------
+    // Gears
+    // ------------------------------------------------------------------------
+    // The gear timer is held in reset between runs to start each run in
+    // gear 1. Its reset comes from a clk_ref flop and releases cleanly.
+    logic gear_rst_n;
+
+    assign gear_rst_n = rst_ref_n && gear_run;
+
+    gear gears (
+        .clk_ref (clk_ref),
+        .rst_n   (gear_rst_n),
+        .start   (1'b0),
+        .trim    (gear_trim),
+        .hold1   (gear_hold),
+        .hold2   (gear_hold),
+        .code    (gear),
+        .done    (gear_done)
+    );
+
+    // ------------------------------------------------------------------------
+    // Lock and loss of reference
+    // ------------------------------------------------------------------------
+    lock_det lock_detector (
+        .clk_ref      (clk_ref),
+        .rst_n        (rst_ref_n),
+        .enable       (loop_run),
+        .settled      (gear_done),
+        .m            (m),
+        .up           (up),
+        .dn           (dn),
+        .win_lo       (win_lo),
+        .win_hi       (win_hi),
+        .count_ready  (count_ready),
+        .count_done   (count_done),
+        .count        (count),
+        .count_start  (lock_count_start),
+        .count_window (lock_count_window),
+        .lock         (locked),
+        .drift        (drift)
+    );
+
+    lor_det lor_detector (
+        .clk_ref   (clk_ref),
+        .rst_ref_n (rst_ref_n),
+        .clk_q     (clk_q),
+        .rst_n     (rst_n),
+        .arm       (ring_en),
+        .clear     (lor_clear),
+        .wide      (lor_wide),
+        .m         (m),
+        .lor       (lor)
+    );
+
+    // ------------------------------------------------------------------------
+    // Freeze
+    // ------------------------------------------------------------------------
+    // Any request sets freeze at once. It is released only on a rising div
+    // edge after seq has dropped freeze_hold, and the first compared edge
+    // meets a live pump. seq drops freeze_hold on the reference edge that
+    // also releases the counter. div cannot rise for about a reference
+    // period after that, which times the release safely. freeze_hold is
+    // asserted by reset, which sets the flop. The trim forces the pump with
+    // the counter held and no div edge, and pump_open masks the kept freeze
+    // instead.
+    logic freeze_set;
+    logic freeze_kept;
+
+    assign freeze_set = freeze_req || lor || freeze_hold;
+
+    always_ff @(posedge div or posedge freeze_set) begin
+        if (freeze_set) freeze_kept <= 1'b1;
+        else            freeze_kept <= 1'b0;
+    end
+
+    assign freeze = freeze_set || (freeze_kept && !pump_open);
+
+    // ------------------------------------------------------------------------
+    // Ring enable and bias standby
+    // ------------------------------------------------------------------------
+    // The ring starts as soon as standby falls, before any reference edge,
+    // and stops two clk_q cycles after seq drops ring_run.
+    logic ring_tail;
+
+    sync ring_stop (.clk(clk_q), .rst_n(rst_n), .d(ring_run), .q(ring_tail));
+
+    assign ring_en = ring_run || ring_tail || (parked && !standby);
+    assign stby    = !ring_en;
+
+    // ------------------------------------------------------------------------
+    // Output gate
+    // ------------------------------------------------------------------------
+    // At wake the gate opens on the fourth clk_q edge after the ring starts,
+    // which is 16 ring cycles.
+    logic       wake_arm_n;
+    logic [3:0] wake_count;
+
+    assign wake_arm_n = rst_n && ring_en && wake_open;
+
+    always_ff @(posedge clk_q or negedge wake_arm_n) begin
+        if (!wake_arm_n) wake_count <= 4'b0000;
+        else             wake_count <= {wake_count[2:0], 1'b1};
+    end
+
+    assign out_en = gate_lock || wake_count[3];
+
+endmodule
