@@ -2,6 +2,10 @@
 * ----------------------------------------------------------------------------
 * loop_ring.sp   ring frequency at one band and held vctrl
 * ----------------------------------------------------------------------------
+* en is driven through the logic's output resistance, as in the loop. The
+* first stage couples back into a driven en, and with en held stiff the ring
+* runs 0.25% slower than in the loop, which started the check run off lock.
+* ----------------------------------------------------------------------------
 
 .param band  = 9
 .param vhold = 0.35
@@ -14,7 +18,8 @@
 * ----------------------------------------------------------------------------
 Vdd    vdd         0 {vdd}
 Vctrl  vctrl       0 {vhold}
-Ven    en          0 pwl(0 0 20p 0 50p {vdd})
+Ven    en_drive    0 pwl(0 0 50p 0 80p {vdd})
+Ren    en_drive    en 1k
 Vband3 band3_drive 0 {vdd*(floor(band/8) - 2*floor(band/16))}
 Rband3 band3_drive band3 1k
 Vband2 band2_drive 0 {vdd*(floor(band/4) - 2*floor(band/8))}
