@@ -102,7 +102,7 @@ def run_together(decks, where, minutes=30):
         path = where / f"{name}.sp"
         path.write_text(deck if deck.endswith("\n") else deck + "\n")
         log = open(where / f"{name}.log", "w")
-        started.append((path, log, subprocess.Popen(["ngspice", "-b", path.name], cwd=where, stdout=log,
+        started.append((path, log, subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=where, stdout=log,
                                                     stderr=subprocess.STDOUT)))
     texts, failures = [], []
     for path, log, process in started:

@@ -124,13 +124,13 @@ def lock_point(work, include, target, vdd):
 # Model of the same start
 # ----------------------------------------------------------------------------
 
-def model_fits(work, include, corner, band, points):
+def model_fits(work, include, corner, band, points, lock):
     """Fits of the blocks that the two model runs use: the detector, pump,
     divider and filter as the model bench takes them, and the band in use
     over the whole control range from the lock point's runs and the rails.
     The other bands keep the plan's curves, which these runs never select."""
     vdd = corner["vdd"]
-    fits = block_fits.measure(work, include, corner, parts=["pump", "pfd", "divider", "filter"])
+    fits = block_fits.measure(work, include, corner, parts=["pump", "pfd", "divider", "filter"], lock=lock)
     known = dict(points)
     for level in (0.0, RAIL_GAP, vdd - RAIL_GAP, vdd):
         if level not in known:
@@ -294,7 +294,7 @@ def main():
         first_div = first_divided_edge(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"], vdd)
 
     # Model fits and the model's own divider timing
-    fits = model_fits(work, include, corner, band, fit["points"])
+    fits = model_fits(work, include, corner, band, fit["points"], (band, vlock))
     model_text = model_include(work, fits)
     vmodel = model_lock(fits, band, NDIV * FREF, vlock)
     spice.figure("vlock_model", vmodel)

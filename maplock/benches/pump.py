@@ -180,25 +180,21 @@ def ripple(netlist, names, where, offset, cycles=4):
     return measure.fundamental(table["time"], table["vctrl"], FREF, start, 2)
 
 
-def quiet(netlist, names, where):
-    """Cell 0 forced UP then DN at Vpre, then leakage at both window ends."""
+def quiet(netlist, where):
+    """Cell 0 forced UP then DN at Vpre, then leakage at both window ends,
+    from benches/pump_quiet.sp. Returns the two currents, the two leakages
+    and vctrl at the start of each leakage span."""
     vdd = spice.corner()["vdd"]
     up, down = (4e-9, 9e-9), (12e-9, 17e-9)
     hold, settle, span = 300e-9, 40e-9, 150e-9
     low = 25e-9
     high = low + hold + settle + span
     stop = high + hold + settle + span
-    levels = {"clear": 1,
-              "force1": [(0, 0), (up[0], 1), (up[1], 0)],
-              "force0": [(0, 0), (down[0], 1), (down[1], 0)],
-              "preset": [(0, 1), (2e-9, 0), (low, 1), (low + hold, 0), (high, 1), (high + hold, 0)],
-              "vsel0": [(0, 0), (low - 2e-9, 1), (high - 2e-9, 0)],
-              "vsel1": [(0, 0), (high - 2e-9, 1)]}
-    events = [(moment, 100e-12) for moment in (2e-9, *up, *down, low - 2e-9, low, low + hold,
-                                                high - 2e-9, high, high + hold)]
-    text = deck("pump bench, forced current and leakage", netlist, names, levels, ([], []), stop,
-                "quiet.txt", events, 1e-9)
-    table = simulate(text, where, "quiet", stop)
+    values = {"up_on": up[0], "up_off": up[1], "dn_on": down[0], "dn_off": down[1],
+              "low": low, "hold": hold, "settle": settle, "span": span}
+    spice.run(spice.bench_deck("pump_quiet", values, include=netlist), where, "pump_quiet")
+    table = spice.read_table(Path(where) / "pump_quiet.txt", SAVED)
+    spice.ended(table, stop)
     q = filter_charge(table)
     time = table["time"]
     margin = 1e-9
@@ -212,7 +208,7 @@ def quiet(netlist, names, where):
               measure.at(time, table["vctrl"], [quiet_high])[0])
     if abs(window[0] - 0.20) > 0.03 or abs(window[1] - (vdd - 0.20)) > 0.03:
         raise measure.PumpError(f"vctrl was not preset to the window ends: {window}")
-    return icp_up, icp_dn, leak_low, leak_high
+    return icp_up, icp_dn, leak_low, leak_high, window
 
 
 # ----------------------------------------------------------------------------
@@ -230,7 +226,7 @@ def main():
     nominal = spice.includes("cp")
     names = TOPS
 
-    icp_up, icp_dn, leak_low, leak_high = quiet(nominal, names, where)
+    icp_up, icp_dn, leak_low, leak_high, _ = quiet(nominal, where)
     lock = sweep(nominal, names, where, "nominal", OFFSETS)
     amplitude = ripple(nominal, names, where, lock)
 

@@ -1,0 +1,477 @@
+# ----------------------------------------------------------------------------
+# fits.py   block fits of the behavioural model
+# ----------------------------------------------------------------------------
+
+import importlib
+import re
+import resource
+import sys
+import time as clock
+from pathlib import Path
+
+import numpy as np
+
+from maplock import filter as filter_measure
+from maplock import spice, wave
+
+PARTS     = ("ring", "pump", "pfd", "divider", "filter")
+FREF      = 250e6
+RATIO     = 20
+BANDS     = 16
+TRIMS     = 16
+GEARS     = 4
+INNER     = 0.2
+PERIODS   = 3
+START     = 1.5
+DWELL     = 3.9
+SETTLE    = 0.3
+MARGIN    = 1.1
+FIRST_GHZ = 8.0
+STEP      = 3e-12
+RETRIES   = 2
+CURRENT   = 10e-6
+TOLERANCE = 5e-3
+
+
+class FitError(ValueError):
+    pass
+
+
+class ShortStep(FitError):
+    """A staircase step too short for its edges, with the longest period seen
+    (None with fewer than three crossings)."""
+
+    def __init__(self, message, period):
+        super().__init__(message)
+        self.period = period
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def bench(name):
+    # The benches import this module, so they are loaded at the call.
+    return importlib.import_module(f"maplock.benches.{name}")
+
+
+def own_output(deck, old, new):
+    """The deck writing new.txt in place of old.txt, so that two runs of one
+    deck can share a folder."""
+    deck, count = re.subn(rf"(?m)^(wrdata\s+){old}\.txt\b", rf"\g<1>{new}.txt", deck)
+    if count < 1:
+        raise FitError(f"the deck writes no {old}.txt")
+    return deck
+
+
+def lumped(deck, work):
+    """The deck with its pump swapped for the lumped pump of the loop bench.
+    The cells that share every input are one cell with multiplied devices,
+    which is exact with matched devices and a third of the solver's work."""
+    path = Path(work).resolve() / "cp_lumped.sp"
+    path.write_text(bench("loop").lumped_pump())
+    deck, count = re.subn(r"(?m)^(Xcp\s.*\s)cp\s*$", r"\1cp_lumped", deck)
+    if count != 1:
+        raise FitError("the deck has no pump instance Xcp to swap")
+    title, _, body = deck.partition("\n")
+    return f'{title}\n.include "{path}"\n{body}'
+
+
+def finer(make, work, name, step=STEP, retries=RETRIES):
+    """Log of the deck make(step), run again with half the step each time
+    the solver stops on a time step too small."""
+    for attempt in range(retries + 1):
+        try:
+            return spice.run(make(step), work, name)
+        except spice.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == retries:
+                raise
+            step /= 2
+
+
+def table(work, name, names, stop=None):
+    data = spice.read_table(Path(work) / f"{name}.txt", names)
+    if stop is not None:
+        spice.ended(data, stop)
+    return data
+
+
+# ----------------------------------------------------------------------------
+# Ring
+# ----------------------------------------------------------------------------
+
+def ring_levels(vdd, inner=INNER):
+    return [0.0, inner, vdd / 2, vdd - inner, vdd]
+
+
+def staircase(time, ring, vctrl, begin, dwell, settle, levels, threshold, periods=PERIODS):
+    """Frequency of each step of the staircase, the k-th held from begin + k
+    dwell, over whole periods between ring crossings after settle. Both edges
+    count, so a step needs only 3.5 periods for three. vctrl must hold the
+    expected level within a millivolt."""
+    time, ring = wave.checked(time, ring, FitError)
+    _, vctrl = wave.checked(time, vctrl, FitError)
+    crossings = wave.crossings(time, ring, threshold, "both")
+    freqs = []
+    for index, level in enumerate(levels):
+        low, high = begin + index * dwell + settle, begin + (index + 1) * dwell
+        if time[-1] < high * (1 - 1e-6):
+            raise FitError(f"the run ends at {time[-1]:.4g} s, inside step {index}")
+        inside = (time >= low) & (time <= high)
+        held = float(np.median(vctrl[inside])) if inside.any() else np.nan
+        if not abs(held - level) < 1e-3:
+            raise FitError(f"step {index} holds vctrl at {held:.4g} V, not {level:.4g} V")
+        edges = crossings[(crossings >= low) & (crossings <= high)]
+        if edges.size < 2 * periods + 1:
+            period = 2 * np.diff(edges).max() if edges.size > 2 else None
+            raise ShortStep(f"step {index} has {edges.size} ring crossings, fewer than {2 * periods + 1}", period)
+        whole = (edges.size - 1) // 2
+        freqs.append(whole / (edges[2 * whole] - edges[0]))
+    return freqs
+
+
+def ring_deck(include, band, period, step):
+    """Deck of one band, with its start, dwell and settle. The times are
+    rounded as the deck receives them, so the steps line up with the run."""
+    start, dwell = (float(f"{value:.9g}") for value in (START * period, DWELL * period))
+    values = {"band": band, "dwell": dwell, "start": start, "inner": INNER, "step": step}
+    deck = own_output(spice.bench_deck("fit_ring", values, include=include), "fit_ring", f"fit_ring_b{band}")
+    return deck, start, dwell, SETTLE * period
+
+
+def ring_estimate(measured, band):
+    """Slowest period of a band, from the two nearest bands already measured
+    and the ratio between them."""
+    known = sorted(measured, key=lambda other: abs(other - band))[:2]
+    if len(known) < 2:
+        return MARGIN / (FIRST_GHZ * 1e9)
+    near, far = known
+    ratio = (min(measured[far]) / min(measured[near])) ** (1 / (far - near))
+    return MARGIN / (min(measured[near]) * ratio ** (band - near))
+
+
+def ring(work, include, vdd):
+    """Frequency of every band over the staircase levels, two bands a run pair."""
+    levels = ring_levels(vdd)
+    measured = {}
+    for pair in [(band, band + 1) for band in range(0, BANDS, 2)]:
+        periods = {band: ring_estimate(measured, band) for band in pair}
+        steps = {band: STEP for band in pair}
+        for attempt in range(RETRIES + 1):
+            waiting = [band for band in pair if band not in measured]
+            if not waiting:
+                break
+            runs = {band: ring_deck(include, band, periods[band], steps[band]) for band in waiting}
+            for band in waiting:
+                (work / f"fit_ring_b{band}.txt").unlink(missing_ok=True)
+            try:
+                spice.run_together([(runs[band][0], f"fit_ring_b{band}") for band in waiting], work)
+            except spice.SimulationError as error:
+                if "Timestep too small" not in str(error) or attempt == RETRIES:
+                    raise
+            for band in waiting:
+                _, begin, dwell, settle = runs[band]
+                log = (work / f"fit_ring_b{band}.log").read_text(errors="replace")
+                if spice.ERROR.search(log):
+                    if "Timestep too small" not in log or attempt == RETRIES:
+                        raise spice.SimulationError(f"band {band} failed, see {work / f'fit_ring_b{band}.log'}")
+                    steps[band] /= 2
+                    continue
+                data = table(work, f"fit_ring_b{band}", ["ring", "vctrl"], begin + len(levels) * dwell)
+                try:
+                    measured[band] = staircase(data["time"], data["ring"], data["vctrl"], begin, dwell, settle,
+                                               levels, vdd / 2)
+                except ShortStep as error:
+                    if attempt == RETRIES:
+                        raise
+                    periods[band] = MARGIN * error.period if error.period else 2 * periods[band]
+    return {"vctrl": levels, "freq": [measured[band] for band in range(BANDS)]}
+
+
+def lock_point(fit, target):
+    """Band nearest the target at Vpre, and the control voltage of the target
+    in that band by linear interpolation of its curve."""
+    levels = np.asarray(fit["vctrl"], float)
+    middle = (levels[0] + levels[-1]) / 2
+    at_middle = [np.interp(middle, levels, row) for row in fit["freq"]]
+    band = int(np.argmin([abs(value - target) for value in at_middle]))
+    row = np.asarray(fit["freq"][band], float)
+    if np.any(np.diff(row) <= 0):
+        raise FitError(f"band {band} does not rise with vctrl")
+    if not row[0] <= target <= row[-1]:
+        raise FitError(f"band {band} does not reach {target:.4g} Hz")
+    return band, float(np.interp(target, row, levels))
+
+
+# ----------------------------------------------------------------------------
+# Pump
+# ----------------------------------------------------------------------------
+
+def forced(current, code, direction, codes):
+    """UP and DN currents by code from a sweep of (current into vctrl, code,
+    direction 0 for UP and 1 for DN). UP must source and DN sink."""
+    current, code, direction = (np.asarray(array, float) for array in (current, code, direction))
+    if not (current.shape == code.shape == direction.shape) or not np.all(np.isfinite(current)):
+        raise FitError("the sweep columns are unequal or hold a value that is not a number")
+    up, dn = [], []
+    for value in range(codes):
+        for sign, into, name in ((1, up, "UP"), (-1, dn, "DN")):
+            rows = (np.abs(code - value) < 1e-6) & (np.abs(direction - (name == "DN")) < 1e-6)
+            if np.count_nonzero(rows) != 1:
+                raise FitError(f"the sweep has {np.count_nonzero(rows)} points for {name} at code {value}")
+            amount = sign * float(current[rows][0])
+            if not amount > 0:
+                raise FitError(f"{name} at code {value} drives {sign * amount:.3g} A into vctrl")
+            into.append(amount)
+    return up, dn
+
+
+def sweep_lines(text, kind):
+    """(current, code, direction) columns of the 'fit KIND CODE DIR CURRENT'
+    lines that the pump deck writes."""
+    rows = re.findall(rf"(?m)^fit {kind} (\d+) (\d+) (\S+)\s*$", text)
+    if not rows:
+        raise FitError(f"the log has no {kind} points")
+    try:
+        return tuple(np.array([float(row[index]) for row in rows]) for index in (2, 0, 1))
+    except ValueError as error:
+        raise FitError(f"a {kind} point is not a number: {error}") from None
+
+
+def pump_currents(work, include):
+    points = Path(work) / "fit_pump.txt"
+    points.unlink(missing_ok=True)
+    spice.run(lumped(spice.bench_deck("fit_pump", {}, include=include), work), work, "fit_pump")
+    if not points.is_file():
+        raise FitError(f"{points} was not written")
+    text = points.read_text()
+    trim_up, trim_dn = forced(*sweep_lines(text, "trim"), TRIMS)
+    gear_up, gear_dn = forced(*sweep_lines(text, "gear"), GEARS)
+    return {"trim_up": trim_up, "trim_dn": trim_dn, "gear_up": gear_up, "gear_dn": gear_dn}
+
+
+def pump_leak(work, include):
+    """Net current into vctrl at both window ends, from the pump bench's own run."""
+    _, _, leak_low, leak_high, window = bench("pump").quiet(include, work)
+    return {"leak_vctrl": list(window), "leak": [leak_low, leak_high]}
+
+
+# ----------------------------------------------------------------------------
+# Detector
+# ----------------------------------------------------------------------------
+
+def reset_pulse(time, ref, up, dn, threshold):
+    """Overlap of the first UP and DN pulses after the first reference edge,
+    and the delay from that edge to UP."""
+    time, ref = wave.checked(time, ref, FitError)
+    up = wave.checked(time, up, FitError)[1]
+    dn = wave.checked(time, dn, FitError)[1]
+    edge = wave.crossings(time, ref, threshold, "rise")
+    if edge.size < 1:
+        raise FitError("the reference has no rising edge")
+    pulses = []
+    for value, name in ((up, "UP"), (dn, "DN")):
+        rise = wave.crossings(time, value, threshold, "rise")
+        fall = wave.crossings(time, value, threshold, "fall")
+        rise = rise[rise >= edge[0]]
+        if rise.size < 1:
+            raise FitError(f"{name} does not rise after the reference edge")
+        fall = fall[fall > rise[0]]
+        if fall.size < 1:
+            raise FitError(f"{name} does not fall after it rises")
+        pulses.append((rise[0], fall[0]))
+    overlap = min(pulses[0][1], pulses[1][1]) - max(pulses[0][0], pulses[1][0])
+    if not overlap > 0:
+        raise FitError("UP and DN do not overlap")
+    return overlap, pulses[0][0] - edge[0]
+
+
+def pfd(work, include, vdd):
+    deck = lumped(spice.bench_deck("fit_pfd", {}, include=include), work)
+    spice.run(deck, work, "fit_pfd")
+    data = table(work, "fit_pfd", ["ref", "up", "dn"], 1e-9)
+    reset, delay = reset_pulse(data["time"], data["ref"], data["up"], data["dn"], vdd / 2)
+    return {"reset_ps": float(reset * 1e12), "delay_ps": float(delay * 1e12)}
+
+
+# ----------------------------------------------------------------------------
+# Divider
+# ----------------------------------------------------------------------------
+
+def divider_delay(time, ring, half, div, threshold, release):
+    """Delay from the ring's rising edge that clocked the first divided edge
+    after release: the last ring rise ahead of the last counter clock rise
+    ahead of that divided edge."""
+    time, ring = wave.checked(time, ring, FitError)
+    half = wave.checked(time, half, FitError)[1]
+    div = wave.checked(time, div, FitError)[1]
+    edges = wave.crossings(time, div, threshold, "rise")
+    edges = edges[edges > release]
+    if edges.size < 1:
+        raise FitError("div does not rise after the counter reset")
+    clocks = wave.crossings(time, half, threshold, "rise")
+    clocks = clocks[clocks < edges[0]]
+    if clocks.size < 1:
+        raise FitError("the counter clock does not rise ahead of div")
+    rises = wave.crossings(time, ring, threshold, "rise")
+    rises = rises[rises < clocks[-1]]
+    if rises.size < 1:
+        raise FitError("the ring does not rise ahead of the counter clock")
+    return edges[0] - rises[-1]
+
+
+def divider(work, include, vdd, band, level):
+    release = 0.5e-9
+    stop = release + (RATIO + 6) / (RATIO * FREF)
+    values = {"band": band, "level": level, "ratio": RATIO, "release": release, "stop": stop}
+    finer(lambda step: spice.bench_deck("fit_divider", values | {"step": step}, include=include), work,
+          "fit_divider")
+    data = table(work, "fit_divider", ["ring", "half", "div"], stop)
+    delay = divider_delay(data["time"], data["ring"], data["half"], data["div"], vdd / 2, release)
+    return {"delay_ps": float(delay * 1e12)}
+
+
+# ----------------------------------------------------------------------------
+# Filter
+# ----------------------------------------------------------------------------
+
+def branch(time, vctrl, tap, cz, first, second, current, begin):
+    """Rz between vctrl and the Cz node, the bypass switch from the tap to the
+    Cz node, Cz, and the capacitance on vctrl, over the part of a constant
+    current run from begin. first and second are the currents of the first
+    and second Rz sections."""
+    time = np.asarray(time, float)
+    arrays = [wave.checked(time, value, FitError)[1] for value in (vctrl, tap, cz, first, second)]
+    vctrl, tap, cz, first, second = arrays
+    inside = time >= begin
+    if np.count_nonzero(inside) < 3:
+        raise FitError(f"fewer than three samples after {begin:g} s")
+    if not np.all(first[inside] > 0):
+        raise FitError("the current into Rz is not positive")
+    rz = np.mean((vctrl - cz)[inside] / first[inside])
+    bypass = first[inside] - second[inside]
+    switch = np.mean((tap - cz)[inside] / bypass) if np.all(bypass > 0) else np.nan
+    slope_cz = np.polyfit(time[inside], cz[inside], 1)[0]
+    slope_vctrl = np.polyfit(time[inside], vctrl[inside], 1)[0]
+    if not (slope_cz > 0 and slope_vctrl > 0):
+        raise FitError("the filter does not charge")
+    cz_f = np.mean(first[inside]) / slope_cz
+    cp_f = (current - np.mean(first[inside])) / slope_vctrl
+    return rz, switch, cz_f, cp_f
+
+
+def slew_settle(time, value, start, tolerance=TOLERANCE, tail=50e-9):
+    """Slew between 20% and 80% of a step that begins at start, and the time
+    from start until it stays within tolerance of its final level."""
+    time, value = wave.checked(time, value, FitError)
+    before = value[time <= start]
+    if before.size < 1:
+        raise FitError(f"no sample before {start:g} s")
+    try:
+        final = filter_measure.level_error(time, value, 0.0, time[-1] - tail, time[-1])
+    except filter_measure.FilterError as error:
+        raise FitError(str(error)) from None
+    move = final - before[-1]
+    if abs(move) < 10 * tolerance:
+        raise FitError(f"the step moves only {move:.3g} V")
+    after = time >= start
+    crossed = []
+    for share in (0.2, 0.8):
+        edge = wave.crossings(time[after], value[after], before[-1] + share * move, "rise" if move > 0 else "fall")
+        if edge.size < 1:
+            raise FitError(f"the step does not reach {share:.0%} of its move")
+        crossed.append(edge[0])
+    slew = 0.6 * abs(move) / (crossed[1] - crossed[0])
+    try:
+        settle = filter_measure.settle_time(time, value, final, tolerance, start)
+    except filter_measure.FilterError as error:
+        raise FitError(str(error)) from None
+    return slew, settle
+
+
+def filter_(work, include, vdd):
+    names = ["vctrl", "tap", "cz", "first", "second"]
+    stop = 100e-9
+    decks = []
+    for gear in range(GEARS):
+        values = {"gear": gear, "current": CURRENT, "initial": vdd / 2 - 0.03, "stop": stop, "step": 0.5e-9}
+        name = f"fit_filter_g{gear}"
+        decks.append((own_output(spice.bench_deck("fit_filter", values, include=include), "fit_filter", name), name))
+    presets = {"up": (INNER, 2), "down": (vdd - INNER, 1)}
+    preset_at, preset_stop = 10e-9, 1e-6
+    for name, (initial, vsel) in presets.items():
+        values = {"gear": 0, "current": 0, "initial": initial, "preset_at": preset_at, "vsel": vsel,
+                  "stop": preset_stop, "step": 1e-9}
+        deck = own_output(spice.bench_deck("fit_filter", values, include=include), "fit_filter", f"fit_filter_{name}")
+        decks.append((deck, f"fit_filter_{name}"))
+    for start in range(0, len(decks), 2):
+        spice.run_together(decks[start:start + 2], work)
+
+    rz, results = [], {}
+    for gear in range(GEARS):
+        data = table(work, f"fit_filter_g{gear}", names, stop)
+        results[gear] = branch(data["time"], data["vctrl"], data["tap"], data["cz"], data["first"],
+                               data["second"], CURRENT, stop / 2)
+        rz.append(float(results[gear][0]))
+    slews, settles = [], []
+    for name in presets:
+        data = table(work, f"fit_filter_{name}", names, preset_stop)
+        for node in ("vctrl", "cz"):
+            slew, settle = slew_settle(data["time"], data[node], preset_at)
+            slews.append(slew)
+            settles.append(settle)
+    _, switch, cz_f, cp_f = results[0]
+    if not np.isfinite(switch):
+        raise FitError("the gear-1 bypass carries no current")
+    return {"preset_slew_v_per_ns": min(slews) * 1e-9, "preset_settle_ns": max(settles) * 1e9,
+            "switch_ohm": float(switch), "rz_ohm": rz, "cz_f": float(cz_f), "cp_f": float(cp_f)}
+
+
+# ----------------------------------------------------------------------------
+# Fits
+# ----------------------------------------------------------------------------
+
+def measure(work, include, corner, parts=None, lock=None):
+    """Fits dictionary of the named parts (every part by default), measured
+    from the transistor blocks at the corner. The divider is measured at the
+    lock point (band, vctrl) when it is given. CPU seconds of each part are
+    printed on stderr."""
+    parts = list(PARTS if parts is None else parts)
+    if unknown := set(parts) - set(PARTS):
+        raise FitError(f"unknown parts {sorted(unknown)}")
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    vdd = corner["vdd"]
+    fits = {"vdd": vdd}
+    used = {}
+
+    def timed(name, function, *arguments):
+        since, wall = cpu_seconds(), clock.time()
+        result = function(*arguments)
+        used[name] = cpu_seconds() - since
+        print(f"# fits {name}: {used[name]:.1f} CPU s, {clock.time() - wall:.1f} s", file=sys.stderr, flush=True)
+        return result
+
+    if "ring" in parts:
+        fits["ring"] = timed("ring", ring, work, include, vdd)
+    if "pump" in parts:
+        fits["pump"] = timed("pump", pump_currents, work, include)
+        fits["pump"].update(timed("leak", pump_leak, work, include))
+    if "pfd" in parts:
+        fits["pfd"] = timed("pfd", pfd, work, include, vdd)
+    if "divider" in parts:
+        if lock is not None:
+            band, level = lock
+        elif "ring" in fits:
+            band, level = lock_point(fits["ring"], RATIO * FREF)
+        else:
+            band, level, _ = timed("lock", bench("loop").lock_point, work, include, RATIO * FREF, vdd)
+        fits["divider"] = timed("divider", divider, work, include, vdd, band, level)
+    if "filter" in parts:
+        fits["filter"] = timed("filter", filter_, work, include, vdd)
+    return fits

@@ -1,0 +1,318 @@
+# ----------------------------------------------------------------------------
+# test_fits.py   block fit measures on synthetic waveforms
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from maplock import fits
+
+VDD = 0.7
+
+
+def square(time, edges, high=VDD):
+    """A clock that toggles at the given times, low at first."""
+    count = np.searchsorted(np.asarray(edges), time, side="right")
+    return np.where(count % 2 == 1, high, 0.0)
+
+
+def pulse(time, start, stop):
+    return np.where((time >= start) & (time < stop), VDD, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Ring staircase
+# ----------------------------------------------------------------------------
+
+BEGIN = 0.2e-9
+DWELL = 2e-9
+SETTLE = 0.2e-9
+
+
+def staircase_run(freqs, levels, duty=0.5):
+    time = np.arange(0, BEGIN + len(levels) * DWELL + 1e-12, 0.5e-12)
+    vctrl = np.zeros_like(time)
+    edges = []
+    moment = 0.05e-9
+    for index, (freq, level) in enumerate(zip(freqs, levels)):
+        vctrl[time >= BEGIN + index * DWELL if index else time >= 0] = level
+        while moment < BEGIN + (index + 1) * DWELL:
+            edges += [moment, moment + duty / freq]
+            moment += 1 / freq
+    return time, square(time, edges), vctrl
+
+
+def test_staircase_known_frequencies():
+    levels = fits.ring_levels(VDD)
+    freqs = [3e9, 3.2e9, 4e9, 5e9, 5.5e9]
+    time, ring, vctrl = staircase_run(freqs, levels, duty=0.4)
+    found = fits.staircase(time, ring, vctrl, BEGIN, DWELL, SETTLE, levels, VDD / 2)
+    assert found == pytest.approx(freqs, rel=2e-3)
+
+
+def test_staircase_falling_steps_keep_their_order():
+    levels = fits.ring_levels(VDD)
+    freqs = [5.5e9, 5e9, 4e9, 3.2e9, 3e9]
+    time, ring, vctrl = staircase_run(freqs, levels)
+    found = fits.staircase(time, ring, vctrl, BEGIN, DWELL, SETTLE, levels, VDD / 2)
+    assert found == pytest.approx(freqs, rel=2e-3)
+
+
+def test_staircase_short_step_reports_its_period():
+    levels = fits.ring_levels(VDD)
+    freqs = [1.2e9, 3e9, 4e9, 5e9, 6e9]
+    time, ring, vctrl = staircase_run(freqs, levels)
+    with pytest.raises(fits.ShortStep) as error:
+        fits.staircase(time, ring, vctrl, BEGIN, DWELL, SETTLE, levels, VDD / 2)
+    assert error.value.period == pytest.approx(1 / 1.2e9, rel=1e-2)
+    time, ring, vctrl = staircase_run([0.2e9, 3e9, 4e9, 5e9, 6e9], levels)
+    with pytest.raises(fits.ShortStep) as error:
+        fits.staircase(time, ring, vctrl, BEGIN, DWELL, SETTLE, levels, VDD / 2)
+    assert error.value.period is None
+
+
+def test_staircase_wrong_level_fails():
+    levels = fits.ring_levels(VDD)
+    time, ring, vctrl = staircase_run([3e9, 3.2e9, 4e9, 5e9, 5.5e9], levels)
+    with pytest.raises(fits.FitError, match="holds vctrl"):
+        fits.staircase(time, ring, vctrl + 0.01, BEGIN, DWELL, SETTLE, levels, VDD / 2)
+
+
+def test_staircase_short_run_and_garbled_wave_fail():
+    levels = fits.ring_levels(VDD)
+    time, ring, vctrl = staircase_run([3e9, 3.2e9, 4e9, 5e9, 5.5e9], levels)
+    end = time < BEGIN + 4.5 * DWELL
+    with pytest.raises(fits.FitError, match="ends"):
+        fits.staircase(time[end], ring[end], vctrl[end], BEGIN, DWELL, SETTLE, levels, VDD / 2)
+    ring[100] = np.nan
+    with pytest.raises(fits.FitError):
+        fits.staircase(time, ring, vctrl, BEGIN, DWELL, SETTLE, levels, VDD / 2)
+
+
+def test_ring_estimate_follows_band_steps():
+    measured = {0: [9e9, 10e9], 1: [8e9, 9e9]}
+    # Each band is 8/9 of the last, and the estimate carries the margin
+    assert fits.ring_estimate(measured, 2) == pytest.approx(fits.MARGIN / (8e9 * 8 / 9))
+    assert fits.ring_estimate(measured, 3) == pytest.approx(fits.MARGIN / (8e9 * (8 / 9) ** 2))
+    assert fits.ring_estimate({}, 0) == pytest.approx(fits.MARGIN / (fits.FIRST_GHZ * 1e9))
+
+
+# ----------------------------------------------------------------------------
+# Lock point
+# ----------------------------------------------------------------------------
+
+def curves(vdd=VDD):
+    levels = fits.ring_levels(vdd)
+    rows = [[4.4e9 * 1.1 ** -band * (1 + 0.6 * level) for level in levels] for band in range(16)]
+    return {"vctrl": levels, "freq": rows}
+
+
+def test_lock_point_nearest_band_and_level():
+    fit = curves()
+    band, level = fits.lock_point(fit, 5.3e9)
+    assert band == 0
+    assert level == pytest.approx((5.3e9 / 4.4e9 - 1) / 0.6, abs=1e-9)
+    band, level = fits.lock_point(fit, 4.4e9 / 1.1 * (1 + 0.3 * VDD))
+    assert band == 1
+    assert level == pytest.approx(VDD / 2, abs=1e-9)
+
+
+def test_lock_point_unequal_bands_in_both_orders():
+    fit = curves()
+    fit["freq"][3], fit["freq"][4] = list(fit["freq"][4]), list(fit["freq"][3])
+    target = np.interp(VDD / 2, fit["vctrl"], fit["freq"][3])
+    assert fits.lock_point(fit, target)[0] == 3
+    fit = curves()
+    target = np.interp(VDD / 2, fit["vctrl"], fit["freq"][4])
+    assert fits.lock_point(fit, target)[0] == 4
+
+
+def test_lock_point_out_of_reach_or_falling_fails():
+    with pytest.raises(fits.FitError, match="reach"):
+        fits.lock_point(curves(), 20e9)
+    fit = curves()
+    fit["freq"][0] = fit["freq"][0][::-1]
+    with pytest.raises(fits.FitError, match="rise"):
+        fits.lock_point(fit, fit["freq"][0][2])
+
+
+# ----------------------------------------------------------------------------
+# Pump
+# ----------------------------------------------------------------------------
+
+def pump_log(up, dn, kind="trim"):
+    lines = [f"fit {kind} {code} 0 {value:.6E}" for code, value in enumerate(up)]
+    lines += [f"fit {kind} {code} 1 {-value:.6E}" for code, value in enumerate(dn)]
+    return "Note: noise\n" + "\n".join(lines) + "\n"
+
+
+def test_forced_currents_by_code_and_direction():
+    up = [20e-6 + code * 1e-6 for code in range(16)]
+    dn = [21e-6 + code * 2e-6 for code in range(16)]
+    found_up, found_dn = fits.forced(*fits.sweep_lines(pump_log(up, dn), "trim"), 16)
+    assert found_up == pytest.approx(up, rel=1e-6)
+    assert found_dn == pytest.approx(dn, rel=1e-6)
+
+
+def test_forced_swapped_sign_fails():
+    up = [40e-6] * 4
+    text = pump_log(up, up, "gear").replace("fit gear 2 0 4", "fit gear 2 0 -4")
+    with pytest.raises(fits.FitError, match="UP at code 2"):
+        fits.forced(*fits.sweep_lines(text, "gear"), 4)
+
+
+def test_forced_missing_or_doubled_point_fails():
+    up = [40e-6] * 4
+    text = pump_log(up, up, "gear")
+    with pytest.raises(fits.FitError, match="DN at code 2"):
+        fits.forced(*fits.sweep_lines(text.replace("fit gear 3 1", "fit gear 2 1"), "gear"), 4)
+    with pytest.raises(fits.FitError, match="no trim"):
+        fits.sweep_lines(text, "trim")
+    with pytest.raises(fits.FitError, match="not a number"):
+        fits.sweep_lines(text.replace("4.000000E-05", "4.0E-0x", 1), "gear")
+
+
+# ----------------------------------------------------------------------------
+# Detector
+# ----------------------------------------------------------------------------
+
+def detector(up_rise, dn_rise, reset_fall):
+    time = np.arange(0, 2e-9, 0.5e-12)
+    ref = pulse(time, 0.5e-9, 1.5e-9)
+    return time, ref, pulse(time, up_rise, reset_fall), pulse(time, dn_rise, reset_fall + 5e-12)
+
+
+def test_reset_pulse_overlap_and_delay():
+    time, ref, up, dn = detector(0.52e-9, 0.53e-9, 0.62e-9)
+    overlap, delay = fits.reset_pulse(time, ref, up, dn, VDD / 2)
+    assert overlap == pytest.approx(90e-12, abs=1e-12)
+    assert delay == pytest.approx(20e-12, abs=1e-12)
+
+
+def test_reset_pulse_either_input_first():
+    time, ref, up, dn = detector(0.53e-9, 0.52e-9, 0.62e-9)
+    overlap, delay = fits.reset_pulse(time, ref, up, dn, VDD / 2)
+    assert overlap == pytest.approx(90e-12, abs=1e-12)
+    assert delay == pytest.approx(30e-12, abs=1e-12)
+
+
+def test_reset_pulse_without_overlap_or_edge_fails():
+    time, ref, up, dn = detector(0.52e-9, 0.53e-9, 0.62e-9)
+    with pytest.raises(fits.FitError, match="overlap"):
+        fits.reset_pulse(time, ref, up, pulse(time, 0.7e-9, 0.8e-9), VDD / 2)
+    with pytest.raises(fits.FitError, match="reference"):
+        fits.reset_pulse(time, np.zeros_like(time), up, dn, VDD / 2)
+    with pytest.raises(fits.FitError):
+        fits.reset_pulse(time, ref, up[:-1], dn, VDD / 2)
+
+
+# ----------------------------------------------------------------------------
+# Divider
+# ----------------------------------------------------------------------------
+
+def test_divider_delay_from_the_clocking_ring_edge():
+    period = 200e-12
+    time = np.arange(0, 6e-9, 0.5e-12)
+    ring = square(time, np.arange(50e-12, 6e-9, period / 2))
+    half = square(time, np.arange(50e-12 + 15e-12, 6e-9, period))
+    div = pulse(time, 4.065e-9 + 40e-12, 4.865e-9)
+    delay = fits.divider_delay(time, ring, half, div, VDD / 2, 0.5e-9)
+    # The counter clock rises at 4.065 ns, 15 ps after the ring rise at 4.05 ns
+    assert delay == pytest.approx(55e-12, abs=1e-12)
+
+
+def test_divider_without_divided_edge_fails():
+    time = np.arange(0, 2e-9, 0.5e-12)
+    ring = square(time, np.arange(50e-12, 2e-9, 100e-12))
+    with pytest.raises(fits.FitError, match="div does not rise"):
+        fits.divider_delay(time, ring, ring, np.zeros_like(time), VDD / 2, 0.5e-9)
+    with pytest.raises(fits.FitError, match="div does not rise"):
+        fits.divider_delay(time, ring, ring, pulse(time, 0.2e-9, 0.3e-9), VDD / 2, 0.5e-9)
+
+
+# ----------------------------------------------------------------------------
+# Filter
+# ----------------------------------------------------------------------------
+
+def charging(rz, cz, cp, current, switch=None, rest=5.1e3):
+    """Steady ramp of a constant current into Cp, and through Rz into Cz."""
+    time = np.linspace(0, 100e-9, 401)
+    share = current * cz / (cz + cp)
+    cz_node = 0.3 + share / cz * time
+    vctrl = cz_node + share * rz
+    first = np.full_like(time, share)
+    if switch is None:
+        tap, second = vctrl - share * rz / 4, first
+    else:
+        through = share * rest / (rest + switch)
+        tap, second = cz_node + through * switch, first - through
+    return time, vctrl, tap, cz_node, first, second
+
+
+def test_branch_known_values():
+    time, *nodes = charging(6.85e3, 16.1e-12, 1.46e-12, 10e-6, switch=90.0)
+    rz, switch, cz, cp = fits.branch(time, *nodes, 10e-6, 50e-9)
+    assert rz == pytest.approx(6.85e3, rel=1e-6)
+    assert switch == pytest.approx(90.0, rel=1e-6)
+    assert cz == pytest.approx(16.1e-12, rel=1e-6)
+    assert cp == pytest.approx(1.46e-12, rel=1e-4)
+
+
+def test_branch_open_bypass_and_discharge():
+    time, *nodes = charging(6.85e3, 16.1e-12, 1.46e-12, 10e-6)
+    assert np.isnan(fits.branch(time, *nodes, 10e-6, 50e-9)[1])
+    time, *nodes = charging(6.85e3, 16.1e-12, 1.46e-12, -10e-6)
+    with pytest.raises(fits.FitError, match="not positive"):
+        fits.branch(time, *nodes, -10e-6, 50e-9)
+
+
+def preset_move(start, final, slew, tau=20e-9, at=10e-9):
+    """A ramp at slew from start that turns into an exponential tail toward final."""
+    time = np.arange(0, 1e-6, 0.1e-9)
+    value = np.full_like(time, start)
+    after = time >= at
+    ramp = start + np.sign(final - start) * slew * (time[after] - at)
+    knee = final - np.sign(final - start) * slew * tau
+    tail = np.abs(ramp - start) >= abs(knee - start)
+    reach = at + abs(knee - start) / slew
+    ramp[tail] = final - (final - knee) * np.exp(-(time[after][tail] - reach) / tau)
+    value[after] = ramp
+    return time, value, reach - at + tau * np.log(abs(final - knee) / 5e-3)
+
+
+@pytest.mark.parametrize("start, final", [(0.2, 0.5), (0.5, 0.2)])
+def test_slew_settle_both_directions(start, final):
+    time, value, settle = preset_move(start, final, 5e6, tau=4e-9)
+    slew, found = fits.slew_settle(time, value, 10e-9)
+    assert slew == pytest.approx(5e6, rel=1e-3)
+    assert found == pytest.approx(settle, abs=0.3e-9)
+
+
+def test_slew_settle_without_move_or_end_fails():
+    time = np.arange(0, 1e-6, 0.1e-9)
+    with pytest.raises(fits.FitError, match="moves only"):
+        fits.slew_settle(time, np.full_like(time, 0.35), 10e-9)
+    value = 0.2 + 3e5 * np.clip(time - 10e-9, 0, None)
+    with pytest.raises(fits.FitError, match="not settled"):
+        fits.slew_settle(time, value, 10e-9)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def test_own_output_renames_the_written_file():
+    deck = "* t\n.control\nrun\nwrdata fit_ring.txt v(ring)\n.endc\n"
+    assert "wrdata fit_ring_b3.txt v(ring)" in fits.own_output(deck, "fit_ring", "fit_ring_b3")
+    with pytest.raises(fits.FitError, match="writes no"):
+        fits.own_output(deck, "fit_pfd", "fit_pfd_2")
+
+
+def test_lumped_needs_the_pump_instance(tmp_path):
+    with pytest.raises(fits.FitError, match="Xcp"):
+        fits.lumped("* t\nXother a b cp_cell\n.end\n", tmp_path)
+
+
+def test_unknown_part_fails(tmp_path):
+    with pytest.raises(fits.FitError, match="unknown"):
+        fits.measure(tmp_path, "", {"vdd": VDD}, parts=["ring", "nokit"])
