@@ -153,3 +153,120 @@ gives each case and the item that now covers it.
      - Run each pump mismatch seed in all three gears and add the worst
        change of static phase between adjacent gears to step_phase_ps.
      - pending: case_step_mismatch
+
+3 Review of the first transistor loop
+=====================================
+
+The first loop was read with its netlists, benches, waveforms and CI run, and
+the updated plan was read once more for faults between the parts. The plan was
+changed for each finding and no limit was eased. The table below continues
+the numbering and names the row, logic-bench case or pending item that covers
+each finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Covered by
+   * - 15
+     - The ten-cycle transistor run printed count_errors and
+       correction_errors, but no row held them, so a loop that miscounts or
+       corrects the wrong way would sign off on the settling run alone.
+     - high
+     - Rows check_count and check_correction, at most 0 at every corner.
+     - loop bench, rows check_count and check_correction
+   * - 16
+     - tt, N = 20, band 9 at 0.352 V: the ring's gain at the lock point is
+       0.96 of f per volt (0.77 at ss, 0.95 at ff) against 0.5, so the loop
+       runs at twice its bandwidth before trim and every drift term of the
+       hold doubles.
+     - medium
+     - Bring the ring back to 0.5 of f per volt, or take the budgets again.
+     - model rows lor_hold and trim_bandwidth, taken with the ring's fitted
+       curves; pending: ring gain (ring bench kvco_ratio)
+   * - 17
+     - ff, band 15 at the window's low end runs 4.67 GHz against 4.0 GHz.
+       The slowest band runs 2.8 times faster at ff than at ss, and one
+       corner's bank covers about 3.7:1.
+     - high
+     - One corner's coverage above 4.2:1 with overlap, or less spread over
+       process, supply and temperature.
+     - pending: row ring_low at ff
+   * - 18
+     - ss, gear 2 to 3: the loop's own move of 3.19 ps plus the worst change
+       of static phase over 20 mismatch seeds, about 13 ps, gives 16 ps
+       against 10 ps.
+     - high
+     - Rework the pump and its bias to about 5 ps between adjacent gears,
+       and add the mismatch term to step_phase_ps in the same change.
+     - pending: case_step_mismatch
+   * - 19
+     - Locked at N = 20, standby for 200 ns: the plan both stopped the ring
+       two clk_q cycles after entry and renewed the codes before it stopped,
+       and lor_det was armed only at release.
+     - high
+     - One standby entry order (gate, renewal, preset, freeze, clear, stop)
+       with lor_det armed until the ring stops. A release or a loss of
+       reference during the renewal drops it and keeps the old codes.
+     - logic bench cases for a release and a loss of reference during the
+       renewal; model row wake with a standby shorter than the renewal
+   * - 20
+     - N = 16: the synchronised clk_q count sets freeze at 1.75 to 2 Tref,
+       and gear 3's drift reaches 0.92 to 1.13%. In gear 1 the ring slows
+       toward its floor and the flag lands past 4 periods.
+     - high
+     - A DN pulse held longer than about a quarter of a reference period
+       sets freeze at once from the detector's side, and lor comes from the
+       clk_q count with its latency.
+     - model rows lor_freeze, lor_flag and lor_hold, with gear 1 at N = 16
+       among the cases; pending: the detector's freeze request in
+       transistors
+   * - 21
+     - ss, ten-cycle run from -50.0 to -32.4 ps: a model with 1.5 times the
+       loop gain ends at -25.8 ps, 13% of the initial error, and passes.
+     - medium
+     - Each comparison is a share of the transistor run's own change of
+       phase error, against the settling run and the ten-cycle run.
+     - row model_agreement at every corner
+   * - 22
+     - The budgets summed to about 330 CPU minutes before the fault phase,
+       41 minutes on 8 cores at best.
+     - medium
+     - Budgets cut to about 290 CPU minutes, faults aimed at short benches or
+       at a project row at one corner.
+     - CI time of each landing in the README; the Rz fault runs
+       trim_bandwidth_tt at tt only
+   * - 23
+     - ss: the preset buffer slews about 1.4 mV/ns, so a move across the
+       window takes about 200 ns, while calibration waited 32 ns.
+     - medium
+     - The model carries the buffer's measured slew and settling, and the
+       calibration waits a register count (settle, 48 cycles by default).
+     - model rows cold_start and no_band_flag at ss
+   * - 24
+     - The ring was written by a generator, and every bench built its deck
+       inside a Python string.
+     - medium
+     - Hand-written ring, and plain decks in benches/ that Python only
+       parameterises, runs and measures.
+     - loop, model, logic and fit decks in benches/; pending: ring_generated
+       and bench_decks for the other benches
+   * - 25
+     - Adding the flow's power to the loop bench's power_mw made one bench
+       read another's result.
+     - medium
+     - The locked row stays the loop bench's power on transistors, and the
+       README and datasheet give the sum of both runs.
+     - row power; pending: flow
+   * - 26
+     - The spur was taken with a fixed 2.5 GHz/V and matched devices, while
+       the ring has about 4.8 GHz/V at its lock point and the worst mismatch
+       seed leaves about 60 ps of static offset.
+     - medium
+     - The pump bench measures the ring's gain itself and prints the spur of
+       the worst seed beside the matched case.
+     - pending: case_spur_gain

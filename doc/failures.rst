@@ -236,6 +236,46 @@ then compared the movement of vctrl with the first error only, printed a
 wrong sign. The lock voltage is now refined by two secant steps, and each
 correction is judged against its own cycle's phase error.
 
+7.8 Check run started 0.25% fast
+---------------------------------
+
+With the model's run of the same start beside it, the ten-cycle run at tt
+drifted from -50 ps to -58 ps before it turned, and ended at -28 ps, while
+the model ended at +2 ps (agree_check_pct 185%). The ring ran at 5.013 GHz
+in the loop and 5.001 GHz in the lock-point deck at the same vctrl. The
+lock-point deck drove the ring's en from an ideal source, and the first stage
+couples back into en, which the loop drives through the logic's 1 kohm. The
+lock-point deck and the ring fit of the model now drive en through 1 kohm, and
+the check run starts within a picosecond a cycle of lock.
+
+7.9 Correction judged from zero inside the static phase offset
+--------------------------------------------------------------
+
+Started in lock, the ten-cycle run at tt went from -50 ps to +20 ps and
+printed correction_errors = 1: the cycle at +5.7 ps lowered vctrl by 48 uV.
+The detector and pump leave about 0.33 fC of net DN charge a cycle at zero
+error (UP/DN 3.8% apart through the 96 ps reset overlap, and the switches'
+charge), so the loop's own lock phase lies near +7 ps, and a cycle between
+zero and that phase is pulled toward it, not away from lock. Each cycle's
+kick on vctrl is now fitted against its phase error, and a cycle counts as
+wrong when its kick has the opposite sign to its error taken from the
+fitted balance phase (at least 5 ps from it). A pump that corrects the wrong
+way gives a falling fit, and then every judged cycle counts. The count taken
+from zero is still printed, as correction_errors_zero, and the balance phase
+as balance_ps. The pump rework of the next round, which brings UP and DN
+together, shrinks that offset.
+
+7.10 Model's kick 18% below the transistors' at tt
+--------------------------------------------------
+
+In the same run the model's first kick on vctrl at -50 ps was 1.36 mV
+against 1.65 mV on transistors, and the model carries no net charge at zero
+error, so agree_check_pct is 26.6% against 20% (agree_settle_pct 9.9%). The
+model's pump is fitted from the forced DC currents, while a pulse through the
+detector also carries the switches' charge and the overlap's mismatch. The
+row stays in signoff/pending until the pump is fitted from pulsed charge
+against phase error.
+
 8 Planted fault
 ===============
 

@@ -63,22 +63,44 @@ def step_move(edges, errors, step, settle=4):
     return float(np.max(np.abs(after - before.mean())))
 
 
-def correction_errors(time, vctrl, edges, errors, smallest=5e-12, before=100e-12, after=500e-12):
-    """Cycles with a phase error of at least smallest whose pump pulse moved
-    vctrl the wrong way: a late divider edge (positive error) must raise
-    vctrl, an early one lower it."""
+def kicks(time, vctrl, edges, errors, before=100e-12, after=500e-12):
+    """Each whole cycle's movement of vctrl over its detector pulses, as
+    (phase error, movement) pairs."""
     time, vctrl = wave.checked(time, vctrl, LoopError)
-    wrong = 0
+    pairs = []
     for edge, error in zip(edges, errors):
-        if abs(error) < smallest:
-            continue
         start = min(edge, edge + error) - before
         stop = max(edge, edge + error) + after
         if start < time[0] or stop > time[-1]:
             continue
-        moved = np.interp(stop, time, vctrl) - np.interp(start, time, vctrl)
-        wrong += int(np.sign(moved) != np.sign(error))
-    return wrong
+        pairs.append((error, np.interp(stop, time, vctrl) - np.interp(start, time, vctrl)))
+    if not pairs:
+        raise LoopError("no whole cycle to judge")
+    return np.array(pairs)
+
+
+def balance(pairs):
+    """Phase error at which the fitted kick on vctrl is zero: the lock phase
+    that the detector and pump hold, static offset included. None when the
+    fitted kick does not rise with the error."""
+    if len(pairs) < 3 or np.ptp(pairs[:, 0]) <= 0:
+        raise LoopError("too few distinct cycles to fit the kick against the phase error")
+    slope, offset = np.polyfit(pairs[:, 0], pairs[:, 1], 1)
+    return -offset / slope if slope > 0 else None
+
+
+def correction_errors(time, vctrl, edges, errors, smallest=5e-12, before=100e-12, after=500e-12, zero=False):
+    """Cycles whose pump pulse moved vctrl the wrong way, judged from the
+    fitted balance phase (or from zero): a divider edge late of it must raise
+    vctrl, an early one lower it. Cycles within smallest of it are not
+    judged. A kick that falls with the error counts every judged cycle."""
+    pairs = kicks(time, vctrl, edges, errors, before, after)
+    centre = 0.0 if zero else balance(pairs)
+    if centre is None:
+        return int(np.count_nonzero(np.abs(pairs[:, 0]) >= smallest))
+    offset = pairs[:, 0] - centre
+    judged = np.abs(offset) >= smallest
+    return int(np.count_nonzero(judged & (np.sign(pairs[:, 1]) != np.sign(offset))))
 
 
 def agreement(reference, model, cycles=None):

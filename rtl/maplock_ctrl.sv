@@ -119,6 +119,7 @@ module maplock_ctrl (
     logic       loop_run;
     logic       gear_run;
     logic       gear_trim;
+    logic [1:0] seq_force;
     logic       freeze_hold;
     logic       pump_open;
     logic       ring_run;
@@ -174,7 +175,7 @@ module maplock_ctrl (
         .preset         (preset),
         .vsel           (vsel),
         .hold           (hold),
-        .pump_force     (pump_force),
+        .pump_force     (seq_force),
         .band           (band),
         .trim           (trim),
         .ring_run       (ring_run),
@@ -184,6 +185,17 @@ module maplock_ctrl (
         .gate_lock      (gate_lock),
         .wake_open      (wake_open)
     );
+
+    // ------------------------------------------------------------------------
+    // Trim force
+    // ------------------------------------------------------------------------
+    // The gear code moves half a reference period after seq asks for the
+    // trim gear, so the force waits for the code. Forced earlier, the 16
+    // cells of gear 1 drive Rz/4 and throw vctrl toward a rail.
+    always_ff @(posedge clk_ref or negedge rst_ref_n) begin
+        if (!rst_ref_n) pump_force <= 2'b00;
+        else            pump_force <= gear == 2'd3 ? seq_force : 2'b00;
+    end
 
     // ------------------------------------------------------------------------
     // Frequency counter, shared

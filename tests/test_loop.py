@@ -101,9 +101,49 @@ def test_correction_errors_follow_the_sign():
     assert loop.correction_errors(time, 0.35 - right, edges, errors) == 3
 
 
+def kicked(errors, offset=0.0, gain=4e7):
+    """vctrl kicked by gain volts a second of phase error from offset, just
+    after each edge."""
+    time = np.linspace(0, (len(errors) + 1) * TREF, 400 * (len(errors) + 1) + 1)
+    edges = TREF * np.arange(1, len(errors) + 1)
+    vctrl = np.full_like(time, 0.35)
+    for edge, error in zip(edges, errors):
+        vctrl += np.where(time > edge + 100e-12, gain * (error - offset), 0)
+    return time, vctrl, edges, np.asarray(errors)
+
+
+def test_correction_judged_from_the_balance_phase():
+    # A pump that holds +8 ps: the cycles at +3 and +6 ps lower vctrl, which
+    # is right from the balance, and the one at +6 ps is judged wrong from zero.
+    errors = [-50e-12, -30e-12, -10e-12, 3e-12, 6e-12, 20e-12, 30e-12]
+    time, vctrl, edges, errors = kicked(errors, offset=8e-12)
+    pairs = loop.kicks(time, vctrl, edges, errors)
+    assert loop.balance(pairs) == pytest.approx(8e-12, abs=0.2e-12)
+    assert loop.correction_errors(time, vctrl, edges, errors) == 0
+    assert loop.correction_errors(time, vctrl, edges, errors, zero=True) == 1
+
+
+def test_correction_of_a_reversed_pump_counts_every_cycle():
+    errors = [-50e-12, -30e-12, -10e-12, 3e-12, 20e-12, 30e-12]
+    time, vctrl, edges, errors = kicked(errors, gain=-4e7)
+    assert loop.balance(loop.kicks(time, vctrl, edges, errors)) is None
+    assert loop.correction_errors(time, vctrl, edges, errors) == 5
+
+
+def test_correction_sees_one_wrong_cycle():
+    errors = [-50e-12, -40e-12, -30e-12, -20e-12, -10e-12]
+    time, vctrl, edges, errors = kicked(errors)
+    vctrl[time > 4 * TREF + 100e-12] += 2 * 4e7 * 20e-12
+    assert loop.correction_errors(time, vctrl, edges, errors) == 1
+
+
 def test_correction_errors_garbled_fails():
     with pytest.raises(loop.LoopError):
         loop.correction_errors([0.0, 1.0], [0.3, float("nan")], [0.5], [1e-11])
+    with pytest.raises(loop.LoopError):
+        loop.correction_errors(np.linspace(0, 1e-9, 11), np.zeros(11), [5e-9], [1e-11])
+    with pytest.raises(loop.LoopError):
+        loop.balance(np.array([[1e-11, 1e-3], [1e-11, 2e-3], [1e-11, 3e-3]]))
 
 
 # ----------------------------------------------------------------------------

@@ -214,6 +214,13 @@ def check_deck(include, band, vlock, first_div, stop):
     return spice.bench_deck("loop_check", check_values(band, vlock, first_div, stop), include=include)
 
 
+def balance_ps(time, vctrl, edges, errors):
+    centre = loop.balance(loop.kicks(time, vctrl, edges, errors))
+    if centre is None:
+        raise loop.LoopError("the pump's kick on vctrl falls with the phase error")
+    return centre * 1e12
+
+
 def check(table, vdd, ratio):
     """Count of each divider period in ring cycles, the cycles whose pump
     pulse moved vctrl against its phase error, and supply power over the run
@@ -228,6 +235,8 @@ def check(table, vdd, ratio):
     power = -np.trapezoid(table["supply"][after], table["time"][after]) / np.ptp(table["time"][after]) * vdd
     return {"count_errors": sum(count != ratio for count in counts),
             "correction_errors": loop.correction_errors(table["time"], table["vctrl"], edges, errors),
+            "correction_errors_zero": loop.correction_errors(table["time"], table["vctrl"], edges, errors, zero=True),
+            "balance_ps": balance_ps(table["time"], table["vctrl"], edges, errors),
             "check_start_ps": errors[0] * 1e12,
             "check_end_ps": errors[-1] * 1e12,
             "power_mw": power * 1e3}
