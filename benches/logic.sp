@@ -1,0 +1,195 @@
+* maplock logic around the behavioural model
+* ----------------------------------------------------------------------------
+* logic.sp   maplock_ctrl closed around maplock_model
+* ----------------------------------------------------------------------------
+* Load ring.osdi with pre_osdi, give the model's .params and include
+* model/maplock_model.sp ahead of this deck, and keep maplock_cosim.so in the
+* run folder.
+
+* ----------------------------------------------------------------------------
+* Parameters
+* ----------------------------------------------------------------------------
+.param vdd          = 0.7
+.param tref         = 4n
+.param ref_delay    = 2n
+.param ref_stop     = 1
+.param rst_release  = 40n
+.param rst1_on      = 1.0
+.param rst1_off     = 1.1
+.param rst2_on      = 1.2
+.param rst2_off     = 1.3
+.param rst3_on      = 1.4
+.param rst3_off     = 1.5
+.param rst4_on      = 1.6
+.param rst4_off     = 1.7
+.param rst5_on      = 1.8
+.param rst5_off     = 1.9
+.param standby1_on  = 2.0
+.param standby1_off = 2.1
+.param standby2_on  = 2.2
+.param standby2_off = 2.3
+.param standby3_on  = 2.4
+.param standby3_off = 2.5
+.param win_lo_on    = 3
+.param win_lo_off   = 3.5
+.param win_hi_on    = 4
+.param win_hi_off   = 4.5
+.param bus_idle     = 1
+.param slot1_on     = 5
+.param slot1_off    = 5.1
+.param slot1_addr   = 0
+.param slot1_data   = 0
+.param slot1_we     = 0
+.param slot2_on     = 6
+.param slot2_off    = 6.1
+.param slot2_addr   = 0
+.param slot2_data   = 0
+.param slot2_we     = 0
+.param slot3_on     = 7
+.param slot3_off    = 7.1
+.param slot3_addr   = 0
+.param slot3_data   = 0
+.param slot3_we     = 0
+.param slot4_on     = 8
+.param slot4_off    = 8.1
+.param slot4_addr   = 0
+.param slot4_data   = 0
+.param slot4_we     = 0
+.param tstep        = 100p
+.param tmax         = 100p
+.param tstop        = 3u
+.param edge         = 30p
+
+.func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
+.func level(code, k) {vdd*bit(code, k)}
+
+* ----------------------------------------------------------------------------
+* Supply and reference
+* ----------------------------------------------------------------------------
+* The pulse count stops the reference after ref_stop, with its last edge whole.
+Vdd     vdd    0 {vdd}
+Vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay-edge/2} {edge} {edge} {tref/2-edge} {tref}
++                      {max(1, ceil((ref_stop-ref_delay)/tref))})
+Rref    refsrc ref 100
+Cref    ref    0   2f
+
+* ----------------------------------------------------------------------------
+* Reset, standby and window overrides
+* ----------------------------------------------------------------------------
+* rst_n falls just after time zero, because a reset that is low from the start
+* gives the co-simulation no edge and leaves the registers unset.
+Vrst    rst_src 0 pwl(0 {vdd} 100p {vdd} {100p+edge} 0 {rst_release} 0 {rst_release+edge} {vdd}
++                     {rst1_on} {vdd} {rst1_on+edge} 0 {rst1_off} 0 {rst1_off+edge} {vdd}
++                     {rst2_on} {vdd} {rst2_on+edge} 0 {rst2_off} 0 {rst2_off+edge} {vdd}
++                     {rst3_on} {vdd} {rst3_on+edge} 0 {rst3_off} 0 {rst3_off+edge} {vdd}
++                     {rst4_on} {vdd} {rst4_on+edge} 0 {rst4_off} 0 {rst4_off+edge} {vdd}
++                     {rst5_on} {vdd} {rst5_on+edge} 0 {rst5_off} 0 {rst5_off+edge} {vdd})
+Rrst    rst_src rst_n 1k
+Vstby   standby_src 0 pwl(0 0
++                         {standby1_on} 0 {standby1_on+edge} {vdd} {standby1_off} {vdd} {standby1_off+edge} 0
++                         {standby2_on} 0 {standby2_on+edge} {vdd} {standby2_off} {vdd} {standby2_off+edge} 0
++                         {standby3_on} 0 {standby3_on+edge} {vdd} {standby3_off} {vdd} {standby3_off+edge} 0)
+Rstby   standby_src standby 1k
+Vlo     force_lo 0 pwl(0 0 {win_lo_on} 0 {win_lo_on+edge} {vdd} {win_lo_off} {vdd} {win_lo_off+edge} 0)
+Vhi     force_hi 0 pwl(0 0 {win_hi_on} 0 {win_hi_on+edge} {vdd} {win_hi_off} {vdd} {win_hi_off+edge} 0)
+Blo     win_lo_logic 0 v = max(v(win_lo), v(force_lo))
+Bhi     win_hi_logic 0 v = max(v(win_hi), v(force_hi))
+
+* ----------------------------------------------------------------------------
+* Register bus
+* ----------------------------------------------------------------------------
+* Between slots the address rests on bus_idle, so reg_rdata follows that
+* register for the whole run.
+.subckt bus_line out index=0 idle=1 a1=0 a2=0 a3=0 a4=0
+Vline line 0 pwl(0 {level(idle, index)}
++   {slot1_on} {level(idle, index)} {slot1_on+edge} {level(a1, index)}
++   {slot1_off} {level(a1, index)} {slot1_off+edge} {level(idle, index)}
++   {slot2_on} {level(idle, index)} {slot2_on+edge} {level(a2, index)}
++   {slot2_off} {level(a2, index)} {slot2_off+edge} {level(idle, index)}
++   {slot3_on} {level(idle, index)} {slot3_on+edge} {level(a3, index)}
++   {slot3_off} {level(a3, index)} {slot3_off+edge} {level(idle, index)}
++   {slot4_on} {level(idle, index)} {slot4_on+edge} {level(a4, index)}
++   {slot4_off} {level(a4, index)} {slot4_off+edge} {level(idle, index)})
+Rline line out 1k
+.ends
+
+Xaddr3  addr3  bus_line index=3 idle={bus_idle} a1={slot1_addr} a2={slot2_addr} a3={slot3_addr} a4={slot4_addr}
+Xaddr2  addr2  bus_line index=2 idle={bus_idle} a1={slot1_addr} a2={slot2_addr} a3={slot3_addr} a4={slot4_addr}
+Xaddr1  addr1  bus_line index=1 idle={bus_idle} a1={slot1_addr} a2={slot2_addr} a3={slot3_addr} a4={slot4_addr}
+Xaddr0  addr0  bus_line index=0 idle={bus_idle} a1={slot1_addr} a2={slot2_addr} a3={slot3_addr} a4={slot4_addr}
+Xdata7  wdata7 bus_line index=7 idle=0 a1={slot1_data} a2={slot2_data} a3={slot3_data} a4={slot4_data}
+Xdata6  wdata6 bus_line index=6 idle=0 a1={slot1_data} a2={slot2_data} a3={slot3_data} a4={slot4_data}
+Xdata5  wdata5 bus_line index=5 idle=0 a1={slot1_data} a2={slot2_data} a3={slot3_data} a4={slot4_data}
+Xdata4  wdata4 bus_line index=4 idle=0 a1={slot1_data} a2={slot2_data} a3={slot3_data} a4={slot4_data}
+Xdata3  wdata3 bus_line index=3 idle=0 a1={slot1_data} a2={slot2_data} a3={slot3_data} a4={slot4_data}
+Xdata2  wdata2 bus_line index=2 idle=0 a1={slot1_data} a2={slot2_data} a3={slot3_data} a4={slot4_data}
+Xdata1  wdata1 bus_line index=1 idle=0 a1={slot1_data} a2={slot2_data} a3={slot3_data} a4={slot4_data}
+Xdata0  wdata0 bus_line index=0 idle=0 a1={slot1_data} a2={slot2_data} a3={slot3_data} a4={slot4_data}
+Xwe     we     bus_line index=0 idle=0 a1={slot1_we}   a2={slot2_we}   a3={slot3_we}   a4={slot4_we}
+
+* ----------------------------------------------------------------------------
+* Logic through Verilator
+* ----------------------------------------------------------------------------
+.model logic_in  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model logic_out dac_bridge (out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+.model logic_sim d_cosim delay=1p simulation="./maplock_cosim.so"
+
+Ain    [ref clk_q div rst_n standby addr3 addr2 addr1 addr0
++       wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 we
++       up dn freeze_req win_lo_logic win_hi_logic]
++      [d_ref d_clk_q d_div d_rst_n d_standby d_addr3 d_addr2 d_addr1 d_addr0
++       d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we
++       d_up d_dn d_freeze_req d_win_lo d_win_hi] logic_in
+
+Alogic [d_ref d_clk_q d_div d_rst_n d_standby d_addr3 d_addr2 d_addr1 d_addr0
++       d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we
++       d_up d_dn d_freeze_req d_win_lo d_win_hi]
++      [d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0
++       d_lock d_lor d_cal_fail d_clear d_gear1 d_gear0 d_force1 d_force0 d_freeze d_stby
++       d_hold d_preset d_vsel1 d_vsel0 d_band3 d_band2 d_band1 d_band0
++       d_trim3 d_trim2 d_trim1 d_trim0 d_m3 d_m2 d_m1 d_m0 d_ring_en d_count_rst d_out_en] logic_sim
+
+Aout   [d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0
++       d_lock d_lor d_cal_fail d_clear d_gear1 d_gear0 d_force1 d_force0 d_freeze d_stby
++       d_hold d_preset d_vsel1 d_vsel0 d_band3 d_band2 d_band1 d_band0
++       d_trim3 d_trim2 d_trim1 d_trim0 d_m3 d_m2 d_m1 d_m0 d_ring_en d_count_rst d_out_en]
++      [rdata7 rdata6 rdata5 rdata4 rdata3 rdata2 rdata1 rdata0
++       lock lor cal_fail clear gear1 gear0 force1 force0 freeze stby
++       hold preset vsel1 vsel0 band3 band2 band1 band0
++       trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en] logic_out
+
+* ----------------------------------------------------------------------------
+* Behavioural analog
+* ----------------------------------------------------------------------------
+Xmodel ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
++      band3 band2 band1 band0 trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en
++      clk_out clk_q div vctrl vdd 0 up dn freeze_req win_lo win_hi maplock_model
+
+* ----------------------------------------------------------------------------
+* Probes
+* ----------------------------------------------------------------------------
+* The 37 output bits are packed into six codes to keep the record small.
+.func on(node) {node > vdd/2}
+Bflags flags 0 v = on(v(lock)) + 2*on(v(lor)) + 4*on(v(cal_fail)) + 8*on(v(out_en))
++                + 16*on(v(freeze)) + 32*on(v(ring_en)) + 64*on(v(clear)) + 128*on(v(stby))
++                + 256*on(v(hold)) + 512*on(v(preset)) + 1024*on(v(count_rst))
+Bmode  mode  0 v = on(v(gear0)) + 2*on(v(gear1)) + 4*on(v(force0)) + 8*on(v(force1))
++                + 16*on(v(vsel0)) + 32*on(v(vsel1))
+Bband  band  0 v = on(v(band0)) + 2*on(v(band1)) + 4*on(v(band2)) + 8*on(v(band3))
+Btrim  trim  0 v = on(v(trim0)) + 2*on(v(trim1)) + 4*on(v(trim2)) + 8*on(v(trim3))
+Bm     m     0 v = on(v(m0)) + 2*on(v(m1)) + 4*on(v(m2)) + 8*on(v(m3))
+Brdata rdata 0 v = on(v(rdata0)) + 2*on(v(rdata1)) + 4*on(v(rdata2)) + 8*on(v(rdata3))
++                + 16*on(v(rdata4)) + 32*on(v(rdata5)) + 64*on(v(rdata6)) + 128*on(v(rdata7))
+
+* The run starts from zero without an operating point, like a power-up,
+* because the model's Cz node has no DC path while preset is open and the
+* operating point search spends longer than the transient.
+.options interp
+.tran {tstep} {tstop} 0 {tmax} uic
+.save v(flags) v(mode) v(band) v(trim) v(m) v(rdata) v(vctrl) v(ref) v(div) v(standby)
+.control
+set num_threads=1
+run
+wrdata logic.txt v(flags) v(mode) v(band) v(trim) v(m) v(rdata) v(vctrl) v(ref) v(div) v(standby)
+.endc
+.end

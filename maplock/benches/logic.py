@@ -1,0 +1,453 @@
+# ----------------------------------------------------------------------------
+# logic.py   self-checking logic bench around the model
+# ----------------------------------------------------------------------------
+
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from maplock import logic_check as check
+from maplock import model, spice
+
+VDD          = 0.7
+TREF         = check.TREF
+FREF         = check.FREF
+REF_DELAY    = 2e-9
+EDGE         = 30e-12
+RELEASE      = 40e-9
+DEFAULT_N    = 20
+PARALLEL     = 2
+CASE_MINUTES = 8
+COSIM        = spice.ROOT / "build" / "cosim" / "maplock_cosim.so"
+
+# Registers
+RATIO          = 0
+STATUS         = 1
+SETTLE         = 7
+SETTLE_DEFAULT = 48
+
+# Case lengths and gaps in reference cycles
+TAIL          = 10
+COLD_CYCLES   = round(check.COLD_LOCK / TREF) + TAIL
+SEARCH_CYCLES = 260
+SLOW_TRIAL    = 50
+FAIL_CYCLES   = 820
+RENEWAL_GUESS = 340
+LOCK_MARGIN   = 40
+INSIDE        = 60
+
+VECTORS = check.VECTORS
+PLANNED = (["drift_lo", "drift_hi", "lor_gear3", "standby_wake", "new_n_lock", "release_renewal", "lor_renewal",
+            "lor_gear1", "lor_gear2", "new_n_standby", "lor_standby"]
+           + [f"reset_{step}" for step in check.STEPS + ["renewal"]])
+
+
+# ----------------------------------------------------------------------------
+# Timing
+# ----------------------------------------------------------------------------
+
+def edge(index):
+    """Time of reference rising edge number index."""
+    return REF_DELAY + index * TREF
+
+
+def next_edge(time):
+    index = int((time - REF_DELAY) // TREF) + 1
+    return max(index, 0)
+
+
+def aligned(time):
+    """The first time after time at the reference phase of the first
+    release, so every restart sees the reference as the cold start did."""
+    return RELEASE + np.ceil((time - RELEASE) / TREF - 1e-9) * TREF
+
+
+def slot(time, addr, data=0, write=True, periods=1):
+    """Bus values held from the falling edge before the first rising edge
+    after time, for the given number of periods, so reg_we is sampled once."""
+    index = next_edge(time)
+    return {"on": edge(index) - TREF / 2, "off": edge(index + periods - 1) + TREF / 2 - 2 * EDGE,
+            "addr": addr, "data": data, "we": 1 if write else 0}
+
+
+def bus(slots):
+    values = {}
+    slots = sorted(slots, key=lambda item: item["on"])
+    if len(slots) > 4:
+        raise ValueError("the deck has four bus slots")
+    for index, item in enumerate(slots, 1):
+        if index > 1 and item["on"] <= slots[index - 2]["off"] + 100e-12:
+            raise ValueError("bus slots overlap")
+        values.update({f"slot{index}_{key}": value for key, value in item.items()})
+    return values
+
+
+def pulses(name, times, count):
+    """Deck values of up to count pulses of rst or standby, in order."""
+    if len(times) > count:
+        raise ValueError(f"the deck has {count} {name} pulses")
+    values = {}
+    for index, (on, off) in enumerate(times, 1):
+        values[f"{name}{index}_on"], values[f"{name}{index}_off"] = on, off
+    return values
+
+
+def ratio_write(release, n):
+    return [slot(release + 4 * TREF, RATIO, n)] if n != DEFAULT_N else []
+
+
+# ----------------------------------------------------------------------------
+# Runs and cases
+# ----------------------------------------------------------------------------
+
+class Run:
+    """One simulation, with the named cases judged on its record."""
+
+    def __init__(self, name, stop, scale=1.0, slots=(), resets=(), standby=(), **values):
+        self.name = name
+        self.scale = scale
+        self.values = {"tstop": stop, "rst_release": RELEASE, "ref_delay": REF_DELAY, "tref": TREF}
+        self.values.update(bus(slots))
+        self.values.update(pulses("rst", resets, 5))
+        self.values.update(pulses("standby", standby, 3))
+        self.values.update(values)
+        self.cases = []
+        self.record = None
+        self.error = None
+
+    def judge(self, name, rule, **case):
+        case.setdefault("release", RELEASE)
+        self.cases.append((name, rule, case))
+        return self
+
+
+def expected(fits, n):
+    band, _ = check.best_band(fits, n * FREF, VDD)
+    return {"n": n, "band": band, "trim": check.ideal_trim(fits, n, VDD)}
+
+
+def colds(fits):
+    runs = []
+    for n in (20, 16, 24):
+        stop = RELEASE + COLD_CYCLES * TREF
+        run = Run(f"cold_n{n}", stop, slots=ratio_write(RELEASE, n)).judge(f"cold_n{n}", "cold_start",
+                                                                         **expected(fits, n))
+        runs.append(run)
+    # The settle register is written with its default and read back, which
+    # tries all eight bits of reg_rdata without changing the sequence.
+    write = slot(RELEASE + 8 * TREF, SETTLE, SETTLE_DEFAULT)
+    back = slot(RELEASE + 12 * TREF, SETTLE, write=False, periods=2)
+    runs[0].values.update(bus([write, back]))
+    runs[0].judge("register_readback", "readback", on=back["on"], off=back["off"], value=SETTLE_DEFAULT)
+    return runs
+
+
+def searches(fits):
+    """Targets between every pair of adjacent bands, alternately nearer the
+    faster and the slower one, and beyond both ends of the bank. A search
+    that ends on band 0 takes one more trial, because every SAR trial was
+    too slow."""
+    runs = []
+    target = DEFAULT_N * FREF
+    for band in range(15):
+        share = 0.3 if band % 2 == 0 else 0.7
+        scale = check.placing(fits, target, band, share, VDD)
+        chosen, _ = check.best_band(check.scaled(fits, scale), target, VDD)
+        name = f"band_{band}_{band + 1}"
+        cycles = SEARCH_CYCLES + (SLOW_TRIAL if chosen == 0 else 0)
+        runs.append(Run(name, RELEASE + cycles * TREF, scale).judge(name, "band_choice", band=chosen))
+    for end, name in ((0, "cal_fail_above_band0"), (15, "cal_fail_below_band15")):
+        scale = check.beyond(fits, target, end, VDD)
+        runs.append(Run(name, RELEASE + FAIL_CYCLES * TREF, scale).judge(name, "calibration_fails", band=end))
+    return runs
+
+
+def refusals():
+    runs = []
+    for name, first, second in (("n_refused_a", 21, 26), ("n_refused_b", 14, 15)):
+        writes = [slot(RELEASE + 4 * TREF, RATIO, first), slot(RELEASE + 8 * TREF, STATUS, 1 << 5),
+                  slot(RELEASE + 12 * TREF, RATIO, second), slot(RELEASE + 16 * TREF, STATUS, 1 << 5)]
+        run = Run(name, RELEASE + 24 * TREF, slots=writes)
+        for value, write, clear in ((first, writes[0], writes[1]), (second, writes[2], writes[3])):
+            run.judge(f"n_refused_{value}", "ratio_refused", n=DEFAULT_N, write=write["on"], clear=clear["on"])
+        runs.append(run)
+    return runs
+
+
+def timeline(run):
+    """Step windows of a locked cold start as offsets from its release, or None."""
+    if run.record is None:
+        return None
+    windows = check.steps(run.record, RELEASE)
+    if "lock" not in windows:
+        return None
+    return {name: (start - RELEASE, stop - RELEASE) for name, (start, stop) in windows.items()}
+
+
+def in_lock(fits, offsets):
+    """Cases timed from the locked cold start at the default ratio."""
+    lock = RELEASE + offsets["lock"][0]
+    cold = offsets["lock"][0]
+    # A standby released during the renewal waits out the preset's settle
+    # before the gears run again.
+    relock = offsets["lock"][0] - offsets["gear1"][0] + (SETTLE_DEFAULT + LOCK_MARGIN) * TREF
+    runs = []
+
+    # Standby and wake, a new N in lock, window flags, then loss of reference in lock
+    standby = lock + 8 * TREF
+    wake = standby + RENEWAL_GUESS * TREF
+    write = slot(wake + relock, RATIO, 24)
+    lo_on = write["on"] + cold + LOCK_MARGIN * TREF
+    clear_at, hi_on, ref_stop = lo_on + 12 * TREF, lo_on + 20 * TREF, lo_on + 36 * TREF
+    run = Run("standby_chain", ref_stop + TAIL * TREF, slots=[write, slot(clear_at, STATUS, 1 << 4)],
+              standby=[(standby, wake)], win_lo_on=lo_on, win_lo_off=lo_on + 8 * TREF, win_hi_on=hi_on,
+              win_hi_off=hi_on + 8 * TREF, ref_stop=ref_stop)
+    run.judge("standby_wake", "standby_wake", n=DEFAULT_N, standby_on=standby, standby_off=wake, until=write["on"])
+    run.judge("new_n_lock", "new_ratio", write=write["on"], until=lo_on, **expected(fits, 24))
+    run.judge("drift_lo", "drift", force_on=lo_on, until=clear_at)
+    run.judge("drift_hi", "drift", force_on=hi_on, until=ref_stop)
+    run.judge("lor_gear3", "reference_lost", step="lock", release=write["on"])
+    runs.append(run)
+
+    # Release of standby, then loss of reference, during the renewal
+    first = (standby, standby + INSIDE * TREF)
+    second = first[1] + relock + 8 * TREF
+    ref_stop = second + INSIDE * TREF
+    run = Run("renewal_chain", ref_stop + 3 * TAIL * TREF, standby=[first, (second, 1.0)], ref_stop=ref_stop)
+    run.judge("release_renewal", "renewal_released", standby_on=first[0], standby_off=first[1], until=second)
+    run.judge("lor_renewal", "renewal_lost", standby_on=second)
+    runs.append(run)
+
+    # Loss of reference in gear 1
+    ref_stop = RELEASE + check.middle(offsets["gear1"])
+    runs.append(Run("lor_gear1", ref_stop + TAIL * TREF, slots=ratio_write(RELEASE, 16), ref_stop=ref_stop)
+                .judge("lor_gear1", "reference_lost", step="gear1"))
+    return runs
+
+
+def reset_chain(chain, offsets, codes):
+    """Resets in the middle of the given steps, one after another. Each
+    restart is held to the reference cold start up to the next reset."""
+    release, resets_, standby, cases = RELEASE, [], [], []
+    for step in chain:
+        if step == "renewal":
+            on = release + offsets["lock"][0] + 8 * TREF
+            time = on + INSIDE * TREF
+            standby.append((on, time))
+        elif step == "lock":
+            time = release + offsets["lock"][0] + 8 * TREF
+        else:
+            time = release + check.middle(offsets[step])
+        off = aligned(time + 4 * TREF)
+        if cases:
+            cases[-1][1].update(timeline=offsets, until=time)
+        cases.append((f"reset_{step}", dict(step=step, release=release, first_release=RELEASE, rst_on=time,
+                                            rst_off=off, **codes)))
+        resets_.append((time, off))
+        release = off
+    return release, resets_, standby, cases
+
+
+def early_resets(fits, offsets):
+    """Resets in the first five steps, ending with a loss of reference in gear 2."""
+    release, resets_, standby, cases = reset_chain(["bias", "band", "trim", "preset", "gear1"], offsets,
+                                                   expected(fits, DEFAULT_N))
+    ref_stop = release + check.middle(offsets["gear2"])
+    cases[-1][1].update(timeline=offsets, until=ref_stop)
+    run = Run("reset_chain_a", ref_stop + TAIL * TREF, resets=resets_, standby=standby, ref_stop=ref_stop)
+    for name, case in cases:
+        run.judge(name, "reset_midway", **case)
+    run.judge("lor_gear2", "reference_lost", step="gear2", release=release)
+    return [run]
+
+
+def late_resets(fits, offsets, renewal):
+    """Resets in the later steps, then a lock, standby and a loss of
+    reference while asleep, flagged from the wake request."""
+    release, resets_, standby, cases = reset_chain(["gear2", "gear3", "lock", "renewal"], offsets,
+                                                   expected(fits, DEFAULT_N))
+    sleep = release + offsets["lock"][0] + 8 * TREF
+    ref_stop = sleep + renewal + 8 * TREF
+    wake = ref_stop + 8 * TREF
+    cases[-1][1].update(until=sleep)
+    run = Run("reset_chain_b", wake + TAIL * TREF, resets=resets_, standby=standby + [(sleep, wake)],
+              ref_stop=ref_stop)
+    for name, case in cases:
+        run.judge(name, "reset_midway", **case)
+    run.judge("lor_standby", "standby_lost", standby_off=wake, release=release)
+    return [run]
+
+
+def asleep(fits, offsets, renewal):
+    """A new N written in standby, timed from the ring stop of the standby chain."""
+    lock = RELEASE + offsets["lock"][0]
+    standby = lock + 8 * TREF
+    write = slot(standby + renewal + 8 * TREF, RATIO, 16)
+    wake = write["off"] + 8 * TREF
+    stop = wake + offsets["lock"][0] + LOCK_MARGIN * TREF
+    run = Run("asleep_chain", stop, slots=[write], standby=[(standby, wake)])
+    run.judge("new_n_standby", "new_ratio", write=write["on"], standby_off=wake, **expected(fits, 16))
+    return [run]
+
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+def prepare(work):
+    """The ring compiled and the logic library linked into the run folder,
+    because d_cosim takes the library by a relative path. A library older
+    than its sources would test other logic, so it stops the bench."""
+    osdi = work / "ring.osdi"
+    built = subprocess.run(["openvaf", str(spice.ROOT / "model" / "ring.va"), "-o", str(osdi)],
+                           capture_output=True, text=True)
+    if built.returncode != 0 or not osdi.is_file():
+        raise spice.SimulationError(f"openvaf failed on model/ring.va: {built.stderr.strip()[-400:]}")
+    if not COSIM.is_file():
+        raise spice.SimulationError(f"{COSIM} is missing: run make cosim")
+    sources = [spice.ROOT / "rtl" / "maplock_cosim.v"] + [spice.ROOT / name for name in rtl_sources()]
+    newer = [path.name for path in sources if path.stat().st_mtime > COSIM.stat().st_mtime]
+    if newer:
+        raise spice.SimulationError(f"{COSIM} is older than {', '.join(newer)}: run make cosim")
+    link = work / "maplock_cosim.so"
+    if link.is_symlink() or link.exists():
+        link.unlink()
+    link.symlink_to(COSIM.resolve())
+    return osdi
+
+
+def header(osdi, fits):
+    lines = [".control", f"pre_osdi {osdi}", ".endc"]
+    lines += [f".param {name} = {value:.9g}" for name, value in model.parameters(fits).items()]
+    lines.append(f'.include "{spice.ROOT / "model" / "maplock_model.sp"}"')
+    return "\n".join(lines)
+
+
+def simulate(work, osdi, fits, run):
+    try:
+        deck = spice.bench_deck("logic", run.values, include=header(osdi, check.scaled(fits, run.scale)))
+        deck = deck.replace("wrdata logic.txt", f"wrdata {run.name}.txt")
+        spice.run(deck, work, run.name, minutes=CASE_MINUTES)
+        table = spice.read_table(work / f"{run.name}.txt", VECTORS)
+        spice.ended(table, run.values["tstop"])
+        run.record = check.Record(table, VDD)
+    except (spice.SimulationError, check.LogicError, model.ModelError, ValueError) as error:
+        run.error = str(error)
+    return run
+
+
+def simulate_all(work, osdi, fits, runs):
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        return list(pool.map(lambda run: simulate(work, osdi, fits, run), runs))
+
+
+def verdicts(runs):
+    """Every case of every run as (name, reasons)."""
+    results = []
+    for run in runs:
+        for name, rule, case in run.cases:
+            if run.error is not None:
+                results.append((name, [f"run {run.name} failed: {run.error}"]))
+            else:
+                results.append((name, check.verdict(rule, run.record, case)))
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Reset test
+# ----------------------------------------------------------------------------
+
+def rtl_sources():
+    """The RTL_SV list of the Makefile, so the test compiles what make reset does."""
+    text = (spice.ROOT / "Makefile").read_text()
+    match = re.search(r"(?m)^RTL_SV\s*:?=((?:.*\\\n)*.*)$", text)
+    if match is None:
+        raise check.LogicError("the Makefile has no RTL_SV list")
+    return match[1].replace("\\\n", " ").split()
+
+
+def reset_test(work):
+    """tb/reset_test.sv in Icarus, compiled as make reset does."""
+    sources = [str(spice.ROOT / name) for name in ["tb/reset_test.sv"] + rtl_sources()]
+    binary = work / "reset_test.vvp"
+    built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary)] + sources, capture_output=True,
+                           text=True)
+    if built.returncode != 0:
+        raise check.LogicError(f"iverilog failed on the reset test: {built.stderr.strip()[-400:]}")
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=work, timeout=600)
+    (work / "reset_test.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode != 0:
+        raise check.LogicError(f"the reset test exited with {ran.returncode}")
+    return check.unknown_outputs(ran.stdout)
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    work = spice.folder("logic")
+    since = cpu_seconds()
+    fits = model.nominal(VDD)
+    osdi = prepare(work)
+
+    # Cold starts, band choice and refusals
+    first = colds(fits) + searches(fits) + refusals()
+    simulate_all(work, osdi, fits, first)
+    offsets = timeline(first[0])
+
+    # Cases timed from the cold start at the default ratio
+    second = in_lock(fits, offsets) + early_resets(fits, offsets) if offsets else []
+    simulate_all(work, osdi, fits, second)
+
+    # Cases timed from the ring stop in standby, with the later resets
+    third = []
+    chain = next((run for run in second if run.name == "standby_chain"), None)
+    if chain is not None and chain.record is not None:
+        standby = chain.cases[0][2]["standby_on"]
+        stopped = chain.record.first("ring_en", 0, standby)
+        if stopped is not None:
+            third = asleep(fits, offsets, stopped - standby) + late_resets(fits, offsets, stopped - standby)
+    simulate_all(work, osdi, fits, third)
+
+    # Verdicts, with every case that could not be timed
+    runs = first + second + third
+    results = verdicts(runs)
+    judged = {name for name, _ in results}
+    for name in PLANNED:
+        if name not in judged:
+            results.append((name, ["not run: no locked cold start or standby to time it from"]))
+
+    try:
+        unknown = reset_test(work)
+    except (check.LogicError, subprocess.TimeoutExpired) as error:
+        unknown = None
+        results.append(("reset_test", [str(error)]))
+
+    failed = [(name, reasons) for name, reasons in results if reasons]
+    for name, reasons in failed:
+        print(f"failed: {name} {'; '.join(reasons)}", flush=True)
+    spice.figure("cases", len(results))
+    spice.figure("failures", len(failed))
+    if unknown is not None:
+        spice.figure("unknown_outputs", unknown)
+    spice.figure("logic_cpu_minutes", (cpu_seconds() - since) / 60)
+    if unknown is None or any(run.error is not None for run in runs):
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, model.ModelError, check.LogicError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,513 @@
+# ----------------------------------------------------------------------------
+# test_logic_check.py   pass rules of the logic bench on synthetic records
+# ----------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from maplock import logic_check as check
+from maplock import model
+from maplock.benches import logic as bench
+
+NS = 1e-9
+T = check.TREF
+RELEASE = 40 * NS
+FITS = model.nominal(0.7)
+
+
+def build(stop, changes, ref_stop=None, standby=(), step=0.1 * NS):
+    """A record of the packed probes. changes maps an output, or status_NAME,
+    to (time, value) pairs, each value held from its time on."""
+    time = np.arange(0, stop + step / 2, step)
+    values = {name: np.zeros(time.size, int) for name in check.OUTPUTS + ["status_" + s for s in check.STATUS]}
+    values["m"][:] = 10
+    for name, pairs in changes.items():
+        for at, value in pairs:
+            values[name][time >= at] = value
+    flags = sum(values[name] << bit for bit, name in enumerate(check.FLAGS))
+    mode = sum(values[name] << shift for name, (shift, _) in check.FIELDS.items())
+    rdata = sum(values["status_" + name] << bit for bit, name in enumerate(check.STATUS))
+    ref_stop = stop if ref_stop is None else ref_stop
+    phase = (time - 2 * NS) / T
+    ref = np.where((phase >= 0) & (phase % 1 < 0.5) & (time < ref_stop), 0.7, 0.0)
+    level = np.zeros(time.size)
+    if standby:
+        level[(time >= standby[0]) & (time < standby[1])] = 0.7
+    table = {"time": time, "flags": flags, "mode": mode, "band": values["band"], "trim": values["trim"],
+             "m": values["m"], "rdata": rdata, "vctrl": np.full(time.size, 0.35), "ref": ref, "div": ref,
+             "standby": level}
+    return table
+
+
+def cold_changes(lock=2800 * NS, band=4, trim=7, gate=None):
+    """A clean cold start of the plan's order, released at 40 ns."""
+    gate = lock + 1 * NS if gate is None else gate
+    return {"clear": [(0, 1), (2400 * NS, 0)],
+            "ring_en": [(RELEASE, 1)],
+            "preset": [(240 * NS, 1), (1400 * NS, 0), (2200 * NS, 1), (2400 * NS, 0)],
+            "band": [(240 * NS, 8), (400 * NS, 4), (560 * NS, 6), (720 * NS, 5), (880 * NS, band)],
+            "vsel": [(1040 * NS, 1), (1220 * NS, 2), (1400 * NS, 0)],
+            "hold": [(1400 * NS, 1), (2200 * NS, 0)],
+            "gear": [(1400 * NS, 3), (2400 * NS, 0), (2528 * NS, 1), (2656 * NS, 2)],
+            "force": [(1500 * NS, 2), (1800 * NS, 1), (2100 * NS, 0)],
+            "trim": [(1400 * NS, 8), (2000 * NS, trim)],
+            "lock": [(lock, 1)],
+            "out_en": [(gate, 1)]}
+
+
+def record(changes, stop=3000 * NS, **options):
+    return check.Record(build(stop, changes, **options))
+
+
+def merged(base, extra):
+    result = {name: list(pairs) for name, pairs in base.items()}
+    for name, pairs in extra.items():
+        result[name] = sorted(result.get(name, []) + pairs)
+    return result
+
+
+COLD = {"release": RELEASE, "n": 20, "band": 4, "trim": 7}
+
+
+# ----------------------------------------------------------------------------
+# Record
+# ----------------------------------------------------------------------------
+
+def test_packed_probes_decode_to_each_output():
+    rec = record({"lock": [(10 * NS, 1)], "freeze": [(20 * NS, 1)], "gear": [(5 * NS, 2)], "force": [(5 * NS, 1)],
+                  "vsel": [(5 * NS, 3)], "status_stale": [(30 * NS, 1)]}, stop=50 * NS)
+    assert rec.value("lock", 9.9 * NS) == 0 and rec.value("lock", 10.05 * NS) == 1
+    assert rec.value("freeze", 25 * NS) == 1 and rec.value("out_en", 25 * NS) == 0
+    assert (rec.value("gear", 6 * NS), rec.value("force", 6 * NS), rec.value("vsel", 6 * NS)) == (2, 1, 3)
+    assert rec.value("status_stale", 31 * NS) == 1 and rec.value("status_lock", 31 * NS) == 0
+
+
+def test_a_sample_between_codes_keeps_the_code_before_it():
+    table = build(50 * NS, {"band": [(20 * NS, 8)]})
+    index = np.searchsorted(table["time"], 20 * NS)
+    table["band"] = table["band"].astype(float)
+    table["band"][index] = 4.0
+    table["band"][index - 1] = 2.5
+    rec = check.Record(table)
+    assert rec.value("band", table["time"][index - 1]) == 0
+    assert list(rec.changes("band")) == pytest.approx([table["time"][index], table["time"][index + 1]])
+
+
+def test_a_garbled_or_missing_probe_raises():
+    table = build(50 * NS, {})
+    table["trim"] = table["trim"] + 0.5
+    with pytest.raises(check.LogicError):
+        check.Record(table)
+    table = build(50 * NS, {})
+    del table["rdata"]
+    with pytest.raises(check.LogicError):
+        check.Record(table)
+    table = build(50 * NS, {})
+    table["band"] = table["band"] + 16
+    with pytest.raises(check.LogicError):
+        check.Record(table)
+    table = build(50 * NS, {})
+    table["time"] = table["time"][::-1]
+    with pytest.raises(check.LogicError):
+        check.Record(table)
+
+
+def test_steps_follow_the_outputs():
+    windows = check.steps(record(cold_changes()), RELEASE)
+    assert windows["bias"] == pytest.approx((40 * NS, 240 * NS))
+    assert windows["band"] == pytest.approx((240 * NS, 1400 * NS))
+    assert windows["trim"] == pytest.approx((1400 * NS, 2200 * NS))
+    assert windows["preset"] == pytest.approx((2200 * NS, 2400 * NS))
+    assert windows["gear1"] == pytest.approx((2400 * NS, 2528 * NS))
+    assert windows["gear2"] == pytest.approx((2528 * NS, 2656 * NS))
+    assert windows["gear3"] == pytest.approx((2656 * NS, 2800 * NS))
+    assert check.step_at(record(cold_changes()), RELEASE, 2600 * NS) == "gear2"
+
+
+def test_steps_stop_at_the_first_missing_one():
+    changes = cold_changes()
+    changes["gear"] = [pair for pair in changes["gear"] if pair[1] != 2]
+    windows = check.steps(record(changes), RELEASE)
+    assert "gear3" not in windows and "lock" not in windows
+    assert windows["gear2"] == pytest.approx((2528 * NS, 3000 * NS))
+
+
+def test_the_last_step_runs_to_the_end_of_the_record():
+    windows = check.steps(record(cold_changes(), stop=1500 * NS), RELEASE)
+    assert list(windows) == ["bias", "band", "trim"]
+    assert windows["trim"] == pytest.approx((1400 * NS, 1500 * NS))
+
+
+# ----------------------------------------------------------------------------
+# Expected codes
+# ----------------------------------------------------------------------------
+
+def test_nominal_band_for_5_ghz_is_4():
+    centre = 7.2e9 / 1.09 ** np.arange(16)
+    assert check.band_frequencies(FITS, 0.35) == pytest.approx(centre, rel=1e-9)
+    assert check.best_band(FITS, 5e9, 0.7) == (4, True)
+    assert check.best_band(FITS, 4e9, 0.7)[0] == 7
+
+
+@pytest.mark.parametrize("band", [0, 7, 14])
+def test_placing_picks_the_nearer_band_in_both_orders(band):
+    near_fast = check.scaled(FITS, check.placing(FITS, 5e9, band, 0.3, 0.7))
+    near_slow = check.scaled(FITS, check.placing(FITS, 5e9, band, 0.7, 0.7))
+    assert check.best_band(near_fast, 5e9, 0.7) == (band, True)
+    assert check.best_band(near_slow, 5e9, 0.7) == (band + 1, True)
+
+
+def test_beyond_either_end_leaves_the_window():
+    fast = check.scaled(FITS, check.beyond(FITS, 5e9, 0, 0.7))
+    slow = check.scaled(FITS, check.beyond(FITS, 5e9, 15, 0.7))
+    assert check.best_band(fast, 5e9, 0.7) == (0, False)
+    assert check.best_band(slow, 5e9, 0.7) == (15, False)
+    with pytest.raises(check.LogicError):
+        check.beyond(FITS, 5e9, 7, 0.7)
+
+
+def test_ideal_trim_matches_the_hand_value_and_moves_with_rz():
+    # 40 uA at code 8, Rz 6.85k, 2.55 GHz/V at band 4 give 5.56 MHz, so
+    # 36 uA is wanted, which the DAC law puts at code 6.75.
+    assert check.ideal_trim(FITS, 20, 0.7) == 7
+    doubled = check.scaled(FITS, 1.0)
+    doubled["filter"]["rz_ohm"] = [2 * value for value in FITS["filter"]["rz_ohm"]]
+    assert check.ideal_trim(doubled, 20, 0.7) <= 1
+
+
+def test_missing_fits_raise():
+    broken = check.scaled(FITS, 1.0)
+    del broken["pump"]["trim_up"]
+    with pytest.raises(check.LogicError):
+        check.ideal_trim(broken, 20, 0.7)
+    broken = check.scaled(FITS, 1.0)
+    broken["ring"]["freq"] = broken["ring"]["freq"][:15]
+    with pytest.raises(check.LogicError):
+        check.best_band(broken, 5e9, 0.7)
+
+
+# ----------------------------------------------------------------------------
+# Cold start and calibration
+# ----------------------------------------------------------------------------
+
+def test_clean_cold_start_passes():
+    assert check.cold_start(record(cold_changes()), COLD) == []
+
+
+def test_force_ahead_of_the_trim_gear_fails():
+    early = cold_changes()
+    early["force"] = [(1398 * NS, 2)] + early["force"]
+    assert check.cold_start(record(early), COLD) == ["pump_force set outside the trim gear for 2.0 ns"]
+    late = cold_changes()
+    late["gear"] = [(1400 * NS, 3), (2050 * NS, 0), (2528 * NS, 1), (2656 * NS, 2)]
+    assert check.forced_outside_trim(record(late), RELEASE) == pytest.approx(50 * NS, abs=0.2 * NS)
+
+
+def test_a_cold_start_slower_than_4_us_fails():
+    changes = cold_changes(lock=4100 * NS)
+    assert check.cold_start(record(changes, stop=4200 * NS), COLD) == ["locked 4.06 us after release"]
+
+
+@pytest.mark.parametrize("changes, reason", [
+    (cold_changes(lock=5000 * NS, gate=5000 * NS), "no lock"),
+    (cold_changes(band=5), "band 5"),
+    (cold_changes(trim=9), "trim 9"),
+    (cold_changes(gate=2000 * NS), "output gate opened"),
+    (cold_changes(gate=2820 * NS), "output gate opened"),
+    (merged(cold_changes(), {"lock": [(2900 * NS, 0)]}), "lock fell"),
+    (merged(cold_changes(), {"m": [(100 * NS, 12)]}), "m is 12"),
+    (merged(cold_changes(), {"status_no_band": [(1400 * NS, 1)]}), "no_band"),
+])
+def test_cold_start_faults_fail(changes, reason):
+    reasons = check.cold_start(record(changes), COLD)
+    assert any(reason in text for text in reasons), reasons
+
+
+def failing_changes():
+    return {"clear": [(0, 1)], "ring_en": [(RELEASE, 1)], "band": [(240 * NS, 8), (400 * NS, 0)],
+            "vsel": [(1040 * NS, 1), (1220 * NS, 2), (1400 * NS, 0)],
+            "cal_fail": [(1400 * NS, 1)], "status_no_band": [(1400 * NS, 1)], "status_cal_fail": [(1400 * NS, 1)]}
+
+
+def test_calibration_failure_passes_when_flagged_and_gated():
+    assert check.calibration_fails(record(failing_changes()), {"release": RELEASE, "band": 0}) == []
+
+
+@pytest.mark.parametrize("extra, reason", [
+    ({"lock": [(1500 * NS, 1)]}, "locked"),
+    ({"out_en": [(1500 * NS, 1)]}, "output gate opened"),
+    ({"band": [(1300 * NS, 1)]}, "band 1 chosen"),
+])
+def test_calibration_failure_faults_fail(extra, reason):
+    reasons = check.calibration_fails(record(merged(failing_changes(), extra)), {"release": RELEASE, "band": 0})
+    assert any(reason in text for text in reasons), reasons
+
+
+def test_calibration_failure_without_the_flags_fails():
+    changes = failing_changes()
+    del changes["cal_fail"], changes["status_no_band"]
+    reasons = check.calibration_fails(record(changes), {"release": RELEASE})
+    assert "cal_fail never raised" in reasons and "no_band not set at the end" in reasons
+
+
+def test_band_choice_reads_the_band_at_trim():
+    rec = record(cold_changes(band=4), stop=1500 * NS)
+    assert check.band_choice(rec, {"release": RELEASE, "band": 4}) == []
+    assert check.band_choice(rec, {"release": RELEASE, "band": 5}) == ["band 4 chosen, least error is 5"]
+    early = record(cold_changes(), stop=1300 * NS)
+    assert check.band_choice(early, {"release": RELEASE, "band": 4}) == ["band search never handed over to trim"]
+
+
+# ----------------------------------------------------------------------------
+# Loss of reference
+# ----------------------------------------------------------------------------
+
+def lost(delay_lor, delay_freeze, ref_stop=2600 * NS):
+    """Reference stopped in gear 2; its last rising edge is at 2598 ns."""
+    last = 2598 * NS
+    changes = merged(cold_changes(), {"lor": [(last + delay_lor * T, 1)], "freeze": [(last + delay_freeze * T, 1)]})
+    return record(changes, ref_stop=ref_stop)
+
+
+def test_lor_within_four_periods_passes():
+    assert check.reference_lost(lost(3.0, 1.5), {"release": RELEASE, "step": "gear2"}) == []
+
+
+@pytest.mark.parametrize("lor, freeze, name", [(4.5, 1.5, "lor"), (3.0, 4.5, "freeze")])
+def test_lor_or_freeze_after_four_periods_fails(lor, freeze, name):
+    reasons = check.reference_lost(lost(lor, freeze), {"release": RELEASE, "step": "gear2"})
+    assert len(reasons) == 1 and reasons[0].startswith(name)
+
+
+def test_lor_counts_from_the_last_rising_edge_not_the_falling_one():
+    # 4.25 periods after the last rising edge is only 3.75 after its falling edge.
+    reasons = check.reference_lost(lost(4.25, 1.5), {"release": RELEASE, "step": "gear2"})
+    assert len(reasons) == 1 and reasons[0].startswith("lor 4.2")
+
+
+def test_lor_in_the_wrong_step_or_too_short_a_record_fails():
+    assert "not gear1" in check.reference_lost(lost(3.0, 1.5), {"release": RELEASE, "step": "gear1"})[0]
+    short = lost(3.0, 1.5, ref_stop=2985 * NS)
+    assert "five periods" in check.verdict("reference_lost", short, {"release": RELEASE, "step": "gear2"})[0]
+
+
+def test_lor_before_the_reference_stopped_fails():
+    rec = record(merged(cold_changes(), {"lor": [(2500 * NS, 1)], "freeze": [(2500 * NS, 1)]}), ref_stop=2600 * NS)
+    assert "lor raised while the reference ran" in check.reference_lost(rec, {"release": RELEASE, "step": "gear2"})
+
+
+# ----------------------------------------------------------------------------
+# Standby
+# ----------------------------------------------------------------------------
+
+STANDBY = 2840 * NS
+
+
+def asleep_changes(stop_ring=3400 * NS, wake=3600 * NS, band_after=None):
+    extra = {"out_en": [(STANDBY + 1 * NS, 0)], "lock": [(STANDBY + 1 * NS, 0)],
+             "preset": [(STANDBY + 4 * NS, 1), (stop_ring, 0)],
+             "freeze": [(stop_ring - 8 * NS, 1)], "ring_en": [(stop_ring, 0)], "stby": [(stop_ring, 1)]}
+    if wake is not None:
+        extra["ring_en"].append((wake + 1 * NS, 1))
+        extra["stby"].append((wake + 1 * NS, 0))
+        extra["freeze"].append((wake + 10 * NS, 0))
+        extra["out_en"].append((wake + 1 * NS + 5 * NS, 1))
+        extra["lock"].append((wake + 300 * NS, 1))
+    if band_after is not None:
+        extra["band"] = [(wake + 100 * NS, band_after)]
+    return merged(cold_changes(), extra)
+
+
+def test_standby_and_wake_with_codes_kept_passes():
+    rec = record(asleep_changes(), stop=4200 * NS, standby=(STANDBY, 3600 * NS))
+    case = {"release": RELEASE, "n": 20, "standby_on": STANDBY, "standby_off": 3600 * NS}
+    assert check.standby_wake(rec, case) == []
+
+
+def test_standby_wake_with_a_band_search_fails():
+    changes = merged(asleep_changes(band_after=5), {"vsel": [(3650 * NS, 1), (3700 * NS, 0)]})
+    rec = record(changes, stop=4200 * NS, standby=(STANDBY, 3600 * NS))
+    reasons = check.standby_wake(rec, {"release": RELEASE, "n": 20, "standby_on": STANDBY, "standby_off": 3600 * NS})
+    assert "band changed after the ring stopped" in reasons and "window-end count after wake" in reasons
+
+
+def test_standby_wake_gate_opening_late_or_early_fails():
+    case = {"release": RELEASE, "n": 20, "standby_on": STANDBY, "standby_off": 3600 * NS}
+    for opening in (3601.5 * NS, 3620 * NS):
+        changes = asleep_changes()
+        changes["out_en"] = [(pair[0], pair[1]) for pair in changes["out_en"] if pair[0] < 3600 * NS]
+        changes["out_en"].append((opening, 1))
+        reasons = check.standby_wake(record(changes, stop=4200 * NS, standby=(STANDBY, 3600 * NS)), case)
+        assert len(reasons) == 1 and "output gate opened" in reasons[0]
+
+
+def test_wake_without_the_ring_stopping_fails():
+    rec = record(asleep_changes(stop_ring=3700 * NS, wake=None), stop=4200 * NS, standby=(STANDBY, 3600 * NS))
+    reasons = check.standby_wake(rec, {"release": RELEASE, "n": 20, "standby_on": STANDBY, "standby_off": 3600 * NS})
+    assert reasons == ["the ring never stopped in standby"]
+
+
+def test_lor_in_standby_counts_from_the_wake_request():
+    wake = 3600 * NS
+    case = {"release": RELEASE, "standby_off": wake}
+    good = merged(asleep_changes(wake=None), {"lor": [(wake + 3.5 * T, 1)], "ring_en": [(wake + 1 * NS, 1)]})
+    late = merged(asleep_changes(wake=None), {"lor": [(wake + 4.5 * T, 1)], "ring_en": [(wake + 1 * NS, 1)]})
+    options = {"stop": 3800 * NS, "ref_stop": 3500 * NS, "standby": (STANDBY, wake)}
+    assert check.standby_lost(record(good, **options), case) == []
+    assert check.standby_lost(record(late, **options), case)[0].startswith("lor 4.50 periods")
+
+
+def test_lor_during_the_renewal_keeps_the_codes():
+    last = 3098 * NS
+    case = {"release": RELEASE, "standby_on": STANDBY}
+    base = asleep_changes(stop_ring=3300 * NS, wake=None)
+    kept = merged(base, {"lor": [(last + 3 * T, 1)], "freeze": [(last + 2 * T, 1)]})
+    options = {"stop": 3400 * NS, "ref_stop": 3100 * NS, "standby": (STANDBY, 4000 * NS)}
+    assert check.renewal_lost(record(kept, **options), case) == []
+    moved = merged(kept, {"trim": [(3200 * NS, 8)]})
+    assert check.renewal_lost(record(moved, **options), case) == ["codes (4, 8) at the end, (4, 7) before standby"]
+
+
+def test_release_during_the_renewal_keeps_codes_and_relocks():
+    release = 3000 * NS
+    case = {"release": RELEASE, "standby_on": STANDBY, "standby_off": release}
+    changes = merged(cold_changes(), {"out_en": [(STANDBY + 1 * NS, 0), (release + 200 * NS, 1)],
+                                      "lock": [(STANDBY + 1 * NS, 0), (release + 200 * NS, 1)]})
+    options = {"stop": 3400 * NS, "standby": (STANDBY, release)}
+    assert check.renewal_released(record(changes, **options), case) == []
+    written = merged(changes, {"band": [(3100 * NS, 5)]})
+    assert check.renewal_released(record(written, **options), case) == ["band changed after standby"]
+    never = merged(changes, {"lock": [(release + 250 * NS, 0)]})
+    assert check.renewal_released(record(never, **options), case) == ["no relock"]
+
+
+# ----------------------------------------------------------------------------
+# New ratio, reset, refusal and drift
+# ----------------------------------------------------------------------------
+
+def rerun_changes(write=2900 * NS, m=12, band=1, trim=7):
+    """A second cold start, from the bias wait, after a new N of 24."""
+    shift = write + 200 * NS - 240 * NS
+    again = cold_changes(band=band, trim=trim)
+    extra = {name: [(time + shift, value) for time, value in pairs if time >= 240 * NS]
+             for name, pairs in again.items()}
+    extra["lock"] = [(write + 2 * NS, 0)] + extra["lock"]
+    extra["out_en"] = [(write + 2 * NS, 0)] + extra["out_en"]
+    extra["clear"] = [(write + 2 * NS, 1)] + extra["clear"]
+    extra["m"] = [(write + 2 * NS, m)]
+    extra["status_stale"] = [(write + 2 * NS, 1), (write + 3000 * NS, 0)]
+    return merged(cold_changes(), extra)
+
+
+def test_new_ratio_reruns_every_step_and_locks():
+    case = {"release": RELEASE, "write": 2900 * NS, "n": 24, "band": 1, "trim": 7}
+    assert check.new_ratio(record(rerun_changes(), stop=6000 * NS), case) == []
+
+
+def test_new_ratio_faults_fail():
+    case = {"release": RELEASE, "write": 2900 * NS, "n": 24, "band": 1, "trim": 7}
+    assert check.new_ratio(record(rerun_changes(m=10), stop=6000 * NS), case) == ["m is 10 at lock, not 12"]
+    quiet = rerun_changes()
+    quiet["status_stale"] = []
+    assert check.new_ratio(record(quiet, stop=6000 * NS), case) == ["stale not set by the write"]
+    kept = rerun_changes()
+    kept["vsel"] = [pair for pair in kept["vsel"] if pair[0] < 2900 * NS]
+    assert check.new_ratio(record(kept, stop=6000 * NS), case) == ["no band search after the write"]
+
+
+def reset_changes(on=1790 * NS, off=1806 * NS, stuck=None):
+    """Reset in the trim, then a cold start shifted to the new release."""
+    shift = off - RELEASE
+    again = cold_changes()
+    extra = {name: [(on, 0)] + [(time + shift, value) for time, value in pairs] for name, pairs in again.items()}
+    extra["clear"] = [(on, 1)] + [(time + shift, value) for time, value in again["clear"] if time > 0]
+    if stuck:
+        extra[stuck] = [pair for pair in extra[stuck] if pair[0] != on]
+    before = {name: [pair for pair in pairs if pair[0] < on] for name, pairs in again.items()}
+    return merged(before, extra)
+
+
+def test_reset_midway_returns_every_output_then_starts_clean():
+    case = dict(COLD, step="trim", rst_on=1790 * NS, rst_off=1806 * NS)
+    assert check.reset_midway(record(reset_changes(), stop=4800 * NS), case) == []
+
+
+def test_an_output_that_ignores_reset_fails():
+    case = dict(COLD, step="trim", rst_on=1790 * NS, rst_off=1806 * NS)
+    reasons = check.reset_midway(record(reset_changes(stuck="trim"), stop=4800 * NS), case)
+    assert reasons and reasons[0].startswith("trim not at reset value")
+    wrong = dict(case, step="band")
+    assert check.reset_midway(record(reset_changes(), stop=4800 * NS), wrong) == ["reset fell in step trim, not band"]
+
+
+def test_refused_ratio_sets_the_flag_and_keeps_m():
+    write, clear = 60 * NS, 76 * NS
+    changes = {"status_n_refused": [(write + 2 * NS, 1), (clear + 2 * NS, 0)]}
+    case = {"release": RELEASE, "n": 20, "write": write, "clear": clear}
+    assert check.ratio_refused(record(changes, stop=120 * NS), case) == []
+    taken = dict(changes, m=[(write + 2 * NS, 9)])
+    assert check.ratio_refused(record(taken, stop=120 * NS), case) == ["m left 10"]
+    assert check.ratio_refused(record({}, stop=120 * NS), case) == ["n_refused not set"]
+
+
+def test_drift_sets_the_flag_without_a_band_step():
+    force = 2900 * NS
+    case = {"force_on": force}
+    good = merged(cold_changes(), {"status_drift": [(force + 2 * T, 1)]})
+    assert check.drift(record(good), case) == []
+    stepped = merged(good, {"band": [(force + 10 * NS, 3)]})
+    assert check.drift(record(stepped), case) == ["band stepped in lock"]
+    slow = merged(cold_changes(), {"status_drift": [(force + 5 * T, 1)]})
+    assert check.drift(record(slow), case) == ["drift not set within 4 periods"]
+    stale = merged(cold_changes(), {"status_drift": [(force - 20 * NS, 1)]})
+    assert check.drift(record(stale), case) == ["drift already set before the window was forced"]
+
+
+def test_a_case_sees_only_the_record_before_its_end():
+    force = 2900 * NS
+    later = merged(cold_changes(), {"status_drift": [(force + 2 * T, 1)], "band": [(2990 * NS, 3)]})
+    assert check.verdict("drift", record(later), {"force_on": force, "until": 2980 * NS}) == []
+    assert check.verdict("drift", record(later), {"force_on": force}) == ["band stepped in lock"]
+
+
+# ----------------------------------------------------------------------------
+# Reset test and bus timing
+# ----------------------------------------------------------------------------
+
+def test_reset_test_count_is_read_once():
+    assert check.unknown_outputs("reset released\nunknown_outputs = 0\n") == 0
+    assert check.unknown_outputs("unknown_outputs = 3\n") == 3
+    for text in ("", "unknown_outputs = x\n", "unknown_outputs = 1\nunknown_outputs = 2\n"):
+        with pytest.raises(check.LogicError):
+            check.unknown_outputs(text)
+
+
+def test_a_bus_slot_holds_exactly_one_rising_edge():
+    item = bench.slot(100 * NS, 0, 24)
+    edges = [bench.edge(index) for index in range(100)]
+    inside = [time for time in edges if item["on"] <= time <= item["off"]]
+    assert len(inside) == 1 and inside[0] >= 100 * NS and inside[0] - 100 * NS <= T
+
+
+def test_overlapping_or_too_many_slots_raise():
+    with pytest.raises(ValueError):
+        bench.bus([bench.slot(100 * NS, 0, 24), bench.slot(101 * NS, 1, 0)])
+    with pytest.raises(ValueError):
+        bench.bus([bench.slot(index * 40 * NS, 0, 0) for index in range(1, 6)])
+
+
+def test_a_chained_restart_is_held_to_the_cold_start_timeline():
+    offsets = {name: (start - RELEASE, stop - RELEASE) for name, (start, stop)
+               in check.steps(record(cold_changes()), RELEASE).items()}
+    case = dict(COLD, step="trim", rst_on=1790 * NS, rst_off=1806 * NS, timeline=offsets, until=3500 * NS)
+    assert check.verdict("reset_midway", record(reset_changes(), stop=4800 * NS), case) == []
+    late = reset_changes()
+    late["hold"] = [(time + (12 * T if time > 1806 * NS else 0), value) for time, value in late["hold"]]
+    reasons = check.verdict("reset_midway", record(late, stop=4800 * NS), case)
+    assert reasons == ["step trim starts +12.0 periods from the cold start"]
+
+
+def test_readback_compares_every_bit():
+    rec = record({"status_busy": [(10 * NS, 1)], "status_lock": [(10 * NS, 1)]}, stop=50 * NS)
+    assert check.readback(rec, {"on": 20 * NS, "off": 30 * NS, "value": 65}) == []
+    assert check.readback(rec, {"on": 20 * NS, "off": 30 * NS, "value": 48}) == ["read 65, wrote 48"]
