@@ -53,6 +53,7 @@ $(BUILD)/cosim/maplock_cosim.so: rtl/maplock_cosim.v $(RTL_SV)
 	if [ ! -f $(COSIM_WORK)/maplock_cosim.so ] || grep -q '%Error' $(COSIM_WORK)/vlnggen.log || \
 	   ! grep -q '$(COSIM_WORK)/shim/verilator_shim.cpp' $(COSIM_WORK)/maplock_cosim_obj_dir/verilator_shim.d; then \
 		cat $(COSIM_WORK)/vlnggen.log; exit 1; fi
+	mkdir -p $(@D)
 	mv $(COSIM_WORK)/maplock_cosim.so $@
 
 # The reset test prints unknown_outputs = N and passes only when N is 0.
