@@ -1,0 +1,262 @@
+* maplock behavioural loop with the co-simulated logic
+* ----------------------------------------------------------------------------
+* model.sp   maplock_model closed by maplock_ctrl
+* ----------------------------------------------------------------------------
+* The header gives vdd. Load ring.osdi with pre_osdi and include
+* model/maplock_model.sp ahead of this deck, and keep maplock_cosim.so in the
+* run folder.
+
+* ----------------------------------------------------------------------------
+* Case
+* ----------------------------------------------------------------------------
+.param fref             = 250e6
+.param ref_delay        = 2n
+.param ref_stop         = 1
+.param rst_release      = 40n
+.param standby_on       = 1
+.param standby_off      = 1.1
+.param write_on         = 1
+.param write_addr       = 0
+.param write_data       = 20
+.param write_we         = 0
+.param read_addr        = 1
+.param tstop            = 3u
+.param step_max         = 100p
+.param ring_scale_start = 1
+.param ring_scale_end   = 1
+.param ring_drift_on    = 1
+.param ring_drift_ramp  = 1u
+.param edge             = 30p
+
+* Ring, Hz as a cubic in vctrl
+.param ring_band0_a0    = 5.94e+09
+.param ring_band0_a1    = 3.6e+09
+.param ring_band0_a2    = 0
+.param ring_band0_a3    = 0
+.param ring_band1_a0    = 5.44954e+09
+.param ring_band1_a1    = 3.30275e+09
+.param ring_band1_a2    = 0
+.param ring_band1_a3    = 0
+.param ring_band2_a0    = 4.99958e+09
+.param ring_band2_a1    = 3.03005e+09
+.param ring_band2_a2    = 0
+.param ring_band2_a3    = 0
+.param ring_band3_a0    = 4.58677e+09
+.param ring_band3_a1    = 2.77986e+09
+.param ring_band3_a2    = 0
+.param ring_band3_a3    = 0
+.param ring_band4_a0    = 4.20805e+09
+.param ring_band4_a1    = 2.55033e+09
+.param ring_band4_a2    = 0
+.param ring_band4_a3    = 0
+.param ring_band5_a0    = 3.86059e+09
+.param ring_band5_a1    = 2.33975e+09
+.param ring_band5_a2    = 0
+.param ring_band5_a3    = 0
+.param ring_band6_a0    = 3.54183e+09
+.param ring_band6_a1    = 2.14656e+09
+.param ring_band6_a2    = 0
+.param ring_band6_a3    = 0
+.param ring_band7_a0    = 3.24938e+09
+.param ring_band7_a1    = 1.96932e+09
+.param ring_band7_a2    = 0
+.param ring_band7_a3    = 0
+.param ring_band8_a0    = 2.98109e+09
+.param ring_band8_a1    = 1.80672e+09
+.param ring_band8_a2    = 0
+.param ring_band8_a3    = 0
+.param ring_band9_a0    = 2.73494e+09
+.param ring_band9_a1    = 1.65754e+09
+.param ring_band9_a2    = 0
+.param ring_band9_a3    = 0
+.param ring_band10_a0   = 2.50912e+09
+.param ring_band10_a1   = 1.52068e+09
+.param ring_band10_a2   = 0
+.param ring_band10_a3   = 0
+.param ring_band11_a0   = 2.30195e+09
+.param ring_band11_a1   = 1.39512e+09
+.param ring_band11_a2   = 0
+.param ring_band11_a3   = 0
+.param ring_band12_a0   = 2.11188e+09
+.param ring_band12_a1   = 1.27993e+09
+.param ring_band12_a2   = 0
+.param ring_band12_a3   = 0
+.param ring_band13_a0   = 1.9375e+09
+.param ring_band13_a1   = 1.17424e+09
+.param ring_band13_a2   = 0
+.param ring_band13_a3   = 0
+.param ring_band14_a0   = 1.77752e+09
+.param ring_band14_a1   = 1.07729e+09
+.param ring_band14_a2   = 0
+.param ring_band14_a3   = 0
+.param ring_band15_a0   = 1.63076e+09
+.param ring_band15_a1   = 9.88337e+08
+.param ring_band15_a2   = 0
+.param ring_band15_a3   = 0
+
+* Detector and counter, s
+.param pfd_reset        = 3e-11
+.param pfd_delay        = 1.5e-11
+.param div_delay        = 2.5e-11
+
+* Pump, A
+.param cp_up0           = 1.97849e-05
+.param cp_up1           = 2.17222e-05
+.param cp_up2           = 2.37931e-05
+.param cp_up3           = 2.60119e-05
+.param cp_up4           = 2.83951e-05
+.param cp_up5           = 3.09615e-05
+.param cp_up6           = 3.37333e-05
+.param cp_up7           = 3.67361e-05
+.param cp_up8           = 4e-05
+.param cp_up9           = 4.35606e-05
+.param cp_up10          = 4.74603e-05
+.param cp_up11          = 5.175e-05
+.param cp_up12          = 5.64912e-05
+.param cp_up13          = 6.17593e-05
+.param cp_up14          = 6.76471e-05
+.param cp_up15          = 7.42708e-05
+.param cp_gear_up0      = 0.00064
+.param cp_gear_up1      = 0.00016
+.param cp_gear_up2      = 4e-05
+.param cp_gear_up3      = 4e-05
+.param cp_dn0           = 1.97849e-05
+.param cp_dn1           = 2.17222e-05
+.param cp_dn2           = 2.37931e-05
+.param cp_dn3           = 2.60119e-05
+.param cp_dn4           = 2.83951e-05
+.param cp_dn5           = 3.09615e-05
+.param cp_dn6           = 3.37333e-05
+.param cp_dn7           = 3.67361e-05
+.param cp_dn8           = 4e-05
+.param cp_dn9           = 4.35606e-05
+.param cp_dn10          = 4.74603e-05
+.param cp_dn11          = 5.175e-05
+.param cp_dn12          = 5.64912e-05
+.param cp_dn13          = 6.17593e-05
+.param cp_dn14          = 6.76471e-05
+.param cp_dn15          = 7.42708e-05
+.param cp_gear_dn0      = 0.00064
+.param cp_gear_dn1      = 0.00016
+.param cp_gear_dn2      = 4e-05
+.param cp_gear_dn3      = 4e-05
+.param leak_low         = 1e-09
+.param leak_mid         = 1e-09
+.param leak_high        = 1e-09
+
+* Filter and preset buffer, ohm, F, V/s and s
+.param rz_gear0         = 1862.5
+.param rz_gear1         = 3725
+.param rz_gear2         = 6850
+.param rz_gear3         = 1862.5
+.param rz_tap           = 1712.5
+.param filter_cz        = 1.61e-11
+.param filter_cp        = 1.46e-12
+.param switch_ohm       = 150
+.param preset_slew      = 2e+06
+.param preset_tau       = 4.87805e-09
+
+.func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
+
+* ----------------------------------------------------------------------------
+* Supply and reference
+* ----------------------------------------------------------------------------
+* The pulse count stops the reference at ref_stop with its last pulse whole.
+Vdd     vdd    0 {vdd}
+Vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay-edge/2} {edge} {edge} {0.5/fref-edge} {1/fref}
++                      {max(1, ceil((ref_stop-ref_delay)*fref))})
+Rref    refsrc ref 100
+
+* ----------------------------------------------------------------------------
+* Reset, standby and register bus
+* ----------------------------------------------------------------------------
+* rst_n falls just after time zero, because a reset that is low from the
+* start gives the co-simulation no edge.
+Vrst    rst_src 0 pwl(0 {vdd} 100p {vdd} {100p+edge} 0 {rst_release} 0 {rst_release+edge} {vdd})
+Rrst    rst_src rst_n 1k
+Vstby   stby_src 0 pwl(0 0 {standby_on} 0 {standby_on+edge} {vdd} {standby_off} {vdd} {standby_off+edge} 0)
+Rstby   stby_src standby 1k
+
+* One write slot of one reference period, starting half a period ahead of
+* the reference edge that takes it. Outside the slot the address rests on
+* read_addr, so reg_rdata follows that register.
+.subckt bus_line out value=0 idle=0
+Vline line 0 pwl(0 {vdd*idle} {write_on} {vdd*idle} {write_on+edge} {vdd*value} {write_on+1/fref} {vdd*value}
++                {write_on+1/fref+edge} {vdd*idle})
+Rline line out 1k
+.ends bus_line
+
+Xaddr3  addr3  bus_line value={bit(write_addr, 3)} idle={bit(read_addr, 3)}
+Xaddr2  addr2  bus_line value={bit(write_addr, 2)} idle={bit(read_addr, 2)}
+Xaddr1  addr1  bus_line value={bit(write_addr, 1)} idle={bit(read_addr, 1)}
+Xaddr0  addr0  bus_line value={bit(write_addr, 0)} idle={bit(read_addr, 0)}
+Xdata7  wdata7 bus_line value={bit(write_data, 7)}
+Xdata6  wdata6 bus_line value={bit(write_data, 6)}
+Xdata5  wdata5 bus_line value={bit(write_data, 5)}
+Xdata4  wdata4 bus_line value={bit(write_data, 4)}
+Xdata3  wdata3 bus_line value={bit(write_data, 3)}
+Xdata2  wdata2 bus_line value={bit(write_data, 2)}
+Xdata1  wdata1 bus_line value={bit(write_data, 1)}
+Xdata0  wdata0 bus_line value={bit(write_data, 0)}
+Xwe     we     bus_line value={write_we}
+
+* ----------------------------------------------------------------------------
+* Logic through Verilator
+* ----------------------------------------------------------------------------
+.model logic_in  adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model logic_out dac_bridge (out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
+.model logic_sim d_cosim delay=1p simulation="./maplock_cosim.so"
+
+Ain    [ref clk_q div rst_n standby addr3 addr2 addr1 addr0
++       wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 we
++       up dn freeze_req win_lo win_hi]
++      [d_ref d_clk_q d_div d_rst_n d_standby d_addr3 d_addr2 d_addr1 d_addr0
++       d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we
++       d_up d_dn d_freeze_req d_win_lo d_win_hi] logic_in
+
+Alogic [d_ref d_clk_q d_div d_rst_n d_standby d_addr3 d_addr2 d_addr1 d_addr0
++       d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we
++       d_up d_dn d_freeze_req d_win_lo d_win_hi]
++      [d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0
++       d_lock d_lor d_cal_fail d_clear d_gear1 d_gear0 d_force1 d_force0 d_freeze d_stby
++       d_hold d_preset d_vsel1 d_vsel0 d_band3 d_band2 d_band1 d_band0
++       d_trim3 d_trim2 d_trim1 d_trim0 d_m3 d_m2 d_m1 d_m0 d_ring_en d_count_rst d_out_en] logic_sim
+
+Aout   [d_rdata4 d_lock d_lor d_cal_fail d_clear d_gear1 d_gear0 d_force1 d_force0 d_freeze d_stby
++       d_hold d_preset d_vsel1 d_vsel0 d_band3 d_band2 d_band1 d_band0
++       d_trim3 d_trim2 d_trim1 d_trim0 d_m3 d_m2 d_m1 d_m0 d_ring_en d_count_rst d_out_en]
++      [rdata4 lock lor cal_fail clear gear1 gear0 force1 force0 freeze stby
++       hold preset vsel1 vsel0 band3 band2 band1 band0
++       trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en] logic_out
+
+* ----------------------------------------------------------------------------
+* Behavioural analog
+* ----------------------------------------------------------------------------
+Xmodel ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
++      band3 band2 band1 band0 trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en
++      clk_out clk_q div vctrl vdd 0 up dn freeze_req win_lo win_hi maplock_model
+
+* ----------------------------------------------------------------------------
+* Record
+* ----------------------------------------------------------------------------
+* The flags and codes are packed into two vectors to keep the record small.
+* rdata4 is the drift bit of the status register at read_addr 1.
+.func on(node) {node > vdd/2}
+Bflags flags 0 v = on(v(lock)) + 2*on(v(lor)) + 4*on(v(cal_fail)) + 8*on(v(freeze))
++                + 16*on(v(out_en)) + 32*on(v(ring_en)) + 64*on(v(clear)) + 128*on(v(standby))
++                + 256*on(v(preset)) + 512*on(v(hold)) + 1024*on(v(count_rst)) + 2048*on(v(rdata4))
+Bcodes codes 0 v = on(v(band0)) + 2*on(v(band1)) + 4*on(v(band2)) + 8*on(v(band3))
++                + 16*(on(v(trim0)) + 2*on(v(trim1)) + 4*on(v(trim2)) + 8*on(v(trim3)))
++                + 256*(on(v(gear0)) + 2*on(v(gear1)))
++                + 1024*(on(v(m0)) + 2*on(v(m1)) + 4*on(v(m2)) + 8*on(v(m3)))
++                + 16384*(on(v(vsel0)) + 2*on(v(vsel1))) + 65536*(on(v(force0)) + 2*on(v(force1)))
+
+.tran 10p {tstop} 0 {step_max}
+.save v(ref) v(div) v(vctrl) v(flags) v(codes)
+.control
+set num_threads=1
+set numdgt=12
+run
+wrdata model.txt v(ref) v(div) v(vctrl) v(flags) v(codes)
+.endc
+.end

@@ -1,0 +1,222 @@
+# ----------------------------------------------------------------------------
+# model.py   model parameters from block fits, and model run measures
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from maplock import loop, wave
+
+FREF      = 250e6
+BANDS     = 16
+TRIMS     = 16
+GEARS     = 4
+WINDOW    = 0.2
+BANDWIDTH = 5e6
+STEP_MAX  = 100e-12
+
+
+class ModelError(ValueError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Nominal blocks
+# ----------------------------------------------------------------------------
+
+def nominal(vdd=0.7):
+    """A fits dictionary with the plan's block values: band 0 at 7.2 GHz at
+    Vpre, 9% band steps, a gain of 0.5 of f per volt, a floor of 30%, 40 uA a
+    cell at trim 8 on the DAC law (16 + code)/(31 - code), and the plan's
+    filter."""
+    vctrl = np.linspace(0.0, vdd, 8)
+    freq = [[7.2e9 * 1.09 ** -band * max(0.3, 1 + 0.5 * (v - vdd / 2)) for v in vctrl] for band in range(BANDS)]
+    unit = [40e-6 * (16 + code) / (31 - code) / (24 / 23) for code in range(TRIMS)]
+    rz = 6.85e3
+    switch = 150.0
+    return {"vdd": vdd,
+            "ring": {"vctrl": list(vctrl), "freq": freq},
+            "pump": {"trim_up": unit, "trim_dn": list(unit),
+                     "gear_up": [cells * 40e-6 for cells in (16, 4, 1, 1)],
+                     "gear_dn": [cells * 40e-6 for cells in (16, 4, 1, 1)],
+                     "leak_vctrl": [WINDOW, vdd - WINDOW], "leak": [1e-9, 1e-9]},
+            "pfd": {"reset_ps": 30.0, "delay_ps": 15.0},
+            "divider": {"delay_ps": 25.0},
+            "filter": {"preset_slew_v_per_ns": 2e-3, "preset_settle_ns": 170.0, "switch_ohm": switch,
+                       "rz_ohm": [rz / 4 + switch, rz / 2 + 2 * switch, rz, rz / 4 + switch],
+                       "cz_f": 16.1e-12, "cp_f": 1.46e-12}}
+
+
+# ----------------------------------------------------------------------------
+# Parameters
+# ----------------------------------------------------------------------------
+
+def _values(entry, key, count=None, positive=True):
+    if key not in entry:
+        raise ModelError(f"the fits have no {key}")
+    values = np.atleast_1d(np.asarray(entry[key], float))
+    if count is not None and values.size != count:
+        raise ModelError(f"{key} holds {values.size} values, not {count}")
+    if not np.all(np.isfinite(values)) or (positive and np.any(values <= 0)):
+        raise ModelError(f"{key} holds a value that is not a positive number")
+    return values
+
+
+def _section(fits, name):
+    if not isinstance(fits, dict) or not isinstance(fits.get(name), dict):
+        raise ModelError(f"the fits have no {name} entry")
+    return fits[name]
+
+
+def ring_cubics(vctrl, freq):
+    """Ascending cubic coefficients of each band's frequency over vctrl."""
+    vctrl = np.asarray(vctrl, float)
+    freq = np.asarray(freq, float)
+    if vctrl.ndim != 1 or vctrl.size < 5 or np.any(np.diff(vctrl) <= 0):
+        raise ModelError("the ring's vctrl points must rise, five or more")
+    if freq.shape != (BANDS, vctrl.size) or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
+        raise ModelError(f"the ring's frequencies must be {BANDS} positive rows of {vctrl.size}")
+    return [np.polynomial.polynomial.polyfit(vctrl, row, 3) for row in freq]
+
+
+def ring_frequency(cubics, band, vctrl, vdd):
+    """Band frequency at vctrl, held at the fitted ends outside 0 .. vdd."""
+    x = np.clip(vctrl, 0.0, vdd)
+    return np.polynomial.polynomial.polyval(x, cubics[band])
+
+
+def ring_gain(cubics, band, vctrl, vdd):
+    x = np.clip(vctrl, 0.0, vdd)
+    return np.polynomial.polynomial.polyval(x, np.polynomial.polynomial.polyder(cubics[band]))
+
+
+def parameters(fits):
+    """The model's global .param values from a fits dictionary."""
+    vdd = float(fits["vdd"]) if isinstance(fits, dict) and "vdd" in fits else None
+    if vdd is None or not 0.5 < vdd < 1.0:
+        raise ModelError("the fits have no usable vdd")
+    ring, pump, pfd = _section(fits, "ring"), _section(fits, "pump"), _section(fits, "pfd")
+    divider, filter_ = _section(fits, "divider"), _section(fits, "filter")
+    values = {}
+
+    # Ring
+    for band, cubic in enumerate(ring_cubics(ring.get("vctrl", []), ring.get("freq", []))):
+        for power, coefficient in enumerate(cubic):
+            values[f"ring_band{band}_a{power}"] = float(coefficient)
+
+    # Detector and divider
+    values["pfd_reset"] = float(_values(pfd, "reset_ps", 1)[0]) * 1e-12
+    values["pfd_delay"] = float(_values(pfd, "delay_ps", 1)[0]) * 1e-12
+    values["div_delay"] = float(_values(divider, "delay_ps", 1)[0]) * 1e-12
+
+    # Pump
+    for direction in ("up", "dn"):
+        for code, current in enumerate(_values(pump, f"trim_{direction}", TRIMS)):
+            values[f"cp_{direction}{code}"] = float(current)
+        for code, current in enumerate(_values(pump, f"gear_{direction}", GEARS)):
+            values[f"cp_gear_{direction}{code}"] = float(current)
+    points = _values(pump, "leak_vctrl")
+    leak = _values(pump, "leak", points.size, positive=False)
+    if points.size > 1 and np.any(np.diff(points) <= 0):
+        raise ModelError("leak_vctrl must rise")
+    for name, level in (("leak_low", WINDOW), ("leak_mid", vdd / 2), ("leak_high", vdd - WINDOW)):
+        values[name] = float(np.interp(level, points, leak))
+
+    # Filter
+    for code, ohm in enumerate(_values(filter_, "rz_ohm", GEARS)):
+        values[f"rz_gear{code}"] = float(ohm)
+    values["filter_cz"] = float(_values(filter_, "cz_f", 1)[0])
+    values["filter_cp"] = float(_values(filter_, "cp_f", 1)[0])
+    values["switch_ohm"] = float(_values(filter_, "switch_ohm", 1)[0])
+
+    # The trim code's Rz is the first segment and its bypass, so the first
+    # segment is taken from it rather than as a quarter of the gear-3 Rz,
+    # which a wrong later segment would move.
+    values["rz_tap"] = values["rz_gear3"] - values["switch_ohm"]
+    if values["rz_tap"] <= 0 or min(values[f"rz_gear{code}"] for code in range(GEARS)) <= values["rz_tap"]:
+        raise ModelError("every gear's Rz must exceed the first segment, the trim code's Rz less its switch")
+
+    # The settling time covers a move across the window to within 5 mV, so
+    # its tail after the slew is about ln(0.3 V / 5 mV) = 4.1 time constants.
+    slew = float(_values(filter_, "preset_slew_v_per_ns", 1)[0]) * 1e9
+    settle = float(_values(filter_, "preset_settle_ns", 1)[0]) * 1e-9
+    values["preset_slew"] = slew
+    values["preset_tau"] = max(settle - (vdd - 2 * WINDOW) / slew, 1e-9) / 4.1
+
+    # Settings of the subcircuit that no block fit gives
+    values["fref"] = FREF
+    values["step_max"] = STEP_MAX
+    values.update(ring_scale_start=1.0, ring_scale_end=1.0, ring_drift_on=1.0, ring_drift_ramp=1e-6)
+    return values
+
+
+def bandwidth(fits, band, trim, vlock, ratio):
+    """Gear-3 bandwidth Icp*Rz*Kvco/(2*pi*N) with the trimmed code, the
+    mean of UP and DN, and the ring's gain at the lock point."""
+    if not (0 <= band < BANDS and 0 <= trim < TRIMS) or ratio <= 0:
+        raise ModelError(f"band {band}, trim {trim} or ratio {ratio} is out of range")
+    values = parameters(fits)
+    cubics = ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
+    gain = ring_gain(cubics, band, vlock, fits["vdd"])
+    pump = np.mean([values[f"cp_gear_{d}2"] * values[f"cp_{d}{trim}"] / values[f"cp_{d}8"] for d in ("up", "dn")])
+    return pump * values["rz_gear2"] * gain / (2 * np.pi * ratio)
+
+
+def scaled(fits, factor):
+    """A copy of the fits with every ring frequency times factor."""
+    copy = {key: dict(value) if isinstance(value, dict) else value for key, value in fits.items()}
+    copy["ring"]["freq"] = [[f * factor for f in row] for row in fits["ring"]["freq"]]
+    return copy
+
+
+# ----------------------------------------------------------------------------
+# Measures of the model runs
+# ----------------------------------------------------------------------------
+
+def first_edge(time, value, level, after=0.0, edge="rise"):
+    """First crossing after a time, or ModelError when there is none."""
+    times = wave.crossings(time, value, level, edge)
+    times = times[times > after]
+    if times.size == 0:
+        raise ModelError(f"no {edge} edge after {after:.4g} s")
+    return float(times[0])
+
+
+def settle_time(time, ref, div, level, start, period=1 / FREF, stop=None):
+    """Time from start until the divider stays within 20 ps of its final
+    phase and 100 ppm of the reference period, over the edges from start to stop."""
+    edges, errors = loop.phase_errors(time, ref, div, level)
+    kept = (edges >= start) & (edges <= (np.inf if stop is None else stop))
+    if np.count_nonzero(kept) < 9:
+        raise ModelError(f"only {np.count_nonzero(kept)} compared cycles after {start:.4g} s")
+    edges, errors = edges[kept], errors[kept]
+    return float(edges[0] - start + loop.lock_time(edges, errors, period))
+
+
+def periods_after(last_edge, event, period=1 / FREF):
+    """An event's delay after the last reference edge, in reference periods."""
+    if not (np.isfinite(last_edge) and np.isfinite(event)) or event < last_edge or period <= 0:
+        raise ModelError("the event must follow the last reference edge")
+    return (event - last_edge) / period
+
+
+def drift_pct(time, clock, level, start, stop, target, cycles=1):
+    """Largest deviation of a clock's frequency from target over a window,
+    in percent, each frequency taken over a few of its periods."""
+    if target <= 0 or stop <= start or cycles < 1:
+        raise ModelError("the window, the target and the cycles must be positive")
+    edges = wave.crossings(time, clock, level, "rise")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < cycles + 2:
+        raise ModelError(f"only {edges.size} clock edges from {start:.4g} s to {stop:.4g} s")
+    if stop - edges[-1] > 2 * cycles / target:
+        raise ModelError("the clock stopped before the end of the window")
+    frequency = cycles / (edges[cycles:] - edges[:-cycles])
+    return float(np.max(np.abs(frequency / target - 1)) * 100)
+
+
+def worst(figures):
+    """Largest of the figures of several cases, which must all be numbers."""
+    values = np.asarray(list(figures), float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise ModelError("no case gave a figure")
+    return float(values.max())

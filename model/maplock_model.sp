@@ -1,0 +1,146 @@
+* ----------------------------------------------------------------------------
+* maplock_model.sp   behavioural analog top for the model bench
+* ----------------------------------------------------------------------------
+* The parameters are global .params of the bench deck, fitted to the blocks
+* at the corner. The compiled ring (ring.osdi) must be loaded with pre_osdi.
+* ngspice pastes the text of a brace expression into a B source (1/{a*4} is
+* 1/a*4), so a brace expression that could bind wrongly is put in parentheses.
+
+.subckt maplock_model ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
++ band3 band2 band1 band0 trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en
++ clk_out clk_q div vctrl vdd vss up dn freeze_req win_lo win_hi
+
+.model model_bit   adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model model_level dac_bridge (out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
+.model model_high  d_pullup
+.model model_low   d_pulldown
+
+* ----------------------------------------------------------------------------
+* Ring, counter and clk_q
+* ----------------------------------------------------------------------------
+.model model_ring maplock_ring div_delay={div_delay} step_max={step_max}
++ band0_a0={ring_band0_a0} band0_a1={ring_band0_a1} band0_a2={ring_band0_a2} band0_a3={ring_band0_a3}
++ band1_a0={ring_band1_a0} band1_a1={ring_band1_a1} band1_a2={ring_band1_a2} band1_a3={ring_band1_a3}
++ band2_a0={ring_band2_a0} band2_a1={ring_band2_a1} band2_a2={ring_band2_a2} band2_a3={ring_band2_a3}
++ band3_a0={ring_band3_a0} band3_a1={ring_band3_a1} band3_a2={ring_band3_a2} band3_a3={ring_band3_a3}
++ band4_a0={ring_band4_a0} band4_a1={ring_band4_a1} band4_a2={ring_band4_a2} band4_a3={ring_band4_a3}
++ band5_a0={ring_band5_a0} band5_a1={ring_band5_a1} band5_a2={ring_band5_a2} band5_a3={ring_band5_a3}
++ band6_a0={ring_band6_a0} band6_a1={ring_band6_a1} band6_a2={ring_band6_a2} band6_a3={ring_band6_a3}
++ band7_a0={ring_band7_a0} band7_a1={ring_band7_a1} band7_a2={ring_band7_a2} band7_a3={ring_band7_a3}
++ band8_a0={ring_band8_a0} band8_a1={ring_band8_a1} band8_a2={ring_band8_a2} band8_a3={ring_band8_a3}
++ band9_a0={ring_band9_a0} band9_a1={ring_band9_a1} band9_a2={ring_band9_a2} band9_a3={ring_band9_a3}
++ band10_a0={ring_band10_a0} band10_a1={ring_band10_a1} band10_a2={ring_band10_a2} band10_a3={ring_band10_a3}
++ band11_a0={ring_band11_a0} band11_a1={ring_band11_a1} band11_a2={ring_band11_a2} band11_a3={ring_band11_a3}
++ band12_a0={ring_band12_a0} band12_a1={ring_band12_a1} band12_a2={ring_band12_a2} band12_a3={ring_band12_a3}
++ band13_a0={ring_band13_a0} band13_a1={ring_band13_a1} band13_a2={ring_band13_a2} band13_a3={ring_band13_a3}
++ band14_a0={ring_band14_a0} band14_a1={ring_band14_a1} band14_a2={ring_band14_a2} band14_a3={ring_band14_a3}
++ band15_a0={ring_band15_a0} band15_a1={ring_band15_a1} band15_a2={ring_band15_a2} band15_a3={ring_band15_a3}
+Nring vctrl band3 band2 band1 band0 m3 m2 m1 m0 ring_en count_rst scale clk_q div vdd vss model_ring
+
+* The ring's frequency scale ramps once, from ring_scale_start at
+* ring_drift_on to ring_scale_end, for the case of codes that drift.
+Bscale scale vss v = pwl(time, 0,{ring_scale_start}, {ring_drift_on},{ring_scale_start},
++                         {ring_drift_on + ring_drift_ramp},{ring_scale_end})
+
+* The reference's 30 ps edge is crossed inside one short step.
+.model model_edge maplock_edge
+Nedge ref vdd vss model_edge
+
+* ----------------------------------------------------------------------------
+* Detector
+* ----------------------------------------------------------------------------
+* The AND gate carries the measured reset pulse less the flip-flop's
+* reset and output delays of 1 ps each.
+.model model_flop  d_dff (clk_delay={pfd_delay} set_delay=1e-12 reset_delay=1e-12
++                         rise_delay=1e-12 fall_delay=1e-12 ic=0)
+.model model_and   d_and (rise_delay={max(pfd_reset-2e-12, 1e-12)} fall_delay=1e-12)
+.model model_or    d_or  (rise_delay=1e-12 fall_delay=1e-12)
+
+Abits   [ref div clear] [dref ddiv dclear] model_bit
+Ahigh   one  model_high
+Alow    zero model_low
+Aup     one dref zero reset qup qupb model_flop
+Adn     one ddiv zero reset qdn qdnb model_flop
+Aboth   [qup qdn] both model_and
+Areset  [both dclear] reset model_or
+Alevels [qup qdn] [up dn] model_level
+
+* ----------------------------------------------------------------------------
+* Pump
+* ----------------------------------------------------------------------------
+* Each pump current is one cell's current at the trim code, times the whole
+* pump's current in the gear over one cell's at trim 8.
+Btrim  trim_code vss v = 8*(v(trim3) > {vdd/2}) + 4*(v(trim2) > {vdd/2}) + 2*(v(trim1) > {vdd/2}) + (v(trim0) > {vdd/2})
+Bgear  gear_code vss v = 2*(v(gear1) > {vdd/2}) + (v(gear0) > {vdd/2})
+Bup    pump_up   vss v = pwl(v(trim_code), 0,{cp_up0}, 1,{cp_up1}, 2,{cp_up2}, 3,{cp_up3}, 4,{cp_up4}, 5,{cp_up5},
++                                  6,{cp_up6}, 7,{cp_up7}, 8,{cp_up8}, 9,{cp_up9}, 10,{cp_up10}, 11,{cp_up11},
++                                  12,{cp_up12}, 13,{cp_up13}, 14,{cp_up14}, 15,{cp_up15})
++                          *pwl(v(gear_code), 0,{cp_gear_up0}, 1,{cp_gear_up1}, 2,{cp_gear_up2}, 3,{cp_gear_up3})/{cp_up8}
+Bdn    pump_dn   vss v = pwl(v(trim_code), 0,{cp_dn0}, 1,{cp_dn1}, 2,{cp_dn2}, 3,{cp_dn3}, 4,{cp_dn4}, 5,{cp_dn5},
++                                  6,{cp_dn6}, 7,{cp_dn7}, 8,{cp_dn8}, 9,{cp_dn9}, 10,{cp_dn10}, 11,{cp_dn11},
++                                  12,{cp_dn12}, 13,{cp_dn13}, 14,{cp_dn14}, 15,{cp_dn15})
++                          *pwl(v(gear_code), 0,{cp_gear_dn0}, 1,{cp_gear_dn1}, 2,{cp_gear_dn2}, 3,{cp_gear_dn3})/{cp_dn8}
+* Each source fades out over the last 50 mV to its rail, as its devices
+* leave saturation.
+Bpump  vss vctrl i = (v(freeze) < {vdd/2} && v(stby) < {vdd/2})
++                    *(v(pump_up)*max(v(up), v(force1))*min(max(({vdd} - v(vctrl))/0.05, 0), 1)
++                      - v(pump_dn)*max(v(dn), v(force0))*min(max(v(vctrl)/0.05, 0), 1))/{vdd}
+* The leakage starts with time, because vctrl has no DC path in the
+* operating point.
+Bleakv leak  vss v = pwl(v(vctrl), 0.2,{leak_low}, {vdd/2},{leak_mid}, {vdd-0.2},{leak_high})
+Bleak  vss vctrl i = (time > 0)*v(leak)
+
+* ----------------------------------------------------------------------------
+* Filter
+* ----------------------------------------------------------------------------
+* rz_tap lies between vctrl and the tap, and the rest of each gear's
+* measured Rz between the tap and Cz. freeze closes the gear-1 bypass in
+* any gear.
+Rtap   vctrl tap {rz_tap}
+Brest  tap cz i = (v(tap) - v(cz))/(v(freeze) > {vdd/2} ? ({rz_gear0 - rz_tap}) :
++                 v(gear_code) > 2.5 ? ({rz_gear3 - rz_tap}) : v(gear_code) > 1.5 ? ({rz_gear2 - rz_tap}) :
++                 v(gear_code) > 0.5 ? ({rz_gear1 - rz_tap}) : ({rz_gear0 - rz_tap}))
+Ccz    cz    vss {filter_cz}
+Ccp    vctrl vss {filter_cp}
+
+* A DC path for the operating point, 0.35 pA at Vpre
+Rdcz   cz    vss 1e12
+Rdcp   vctrl vss 1e12
+
+* ----------------------------------------------------------------------------
+* Ladder, preset and hold
+* ----------------------------------------------------------------------------
+* The buffer drives Cz at its measured slew and settles with preset_tau.
+* hold senses the tap inside the buffer's loop, so the tap is tied to the
+* level through a nominal 1 ohm rather than the switch.
+Blevel level  vss v = v(vsel1) > {vdd/2} ? {vdd-0.2} : v(vsel0) > {vdd/2} ? 0.2 : {vdd/2}
+Bbuf   vss buffer i = ({preset_slew*(filter_cz + filter_cp)})*tanh((v(level) - v(buffer))/({preset_slew*preset_tau}))
+Cbuf   buffer vss 10f
+Bprez  buffer cz    i = v(preset) > {vdd/2} ? (v(buffer) - v(cz))/{switch_ohm} : 0
+* vctrl has its own preset switch, a third of the width of the one on Cz.
+Bprev  buffer vctrl i = v(preset) > {vdd/2} ? (v(buffer) - v(vctrl))/({3*switch_ohm}) : 0
+Bhold  level  tap   i = v(hold) > {vdd/2} ? (v(level) - v(tap))/1 : 0
+
+* ----------------------------------------------------------------------------
+* vmon and freeze request
+* ----------------------------------------------------------------------------
+* Both window flags are sampled on the reference edge. freeze_req rises
+* when DN has been high for a quarter of a reference period.
+Bbelow below vss v = v(vctrl) < {0.2 + 0.02} ? {vdd} : 0
+Babove above vss v = v(vctrl) > {vdd - 0.2 - 0.02} ? {vdd} : 0
+Awindow [below above] [dbelow dabove] model_bit
+Alo     dbelow dref zero zero qlo qlob model_flop
+Ahi     dabove dref zero zero qhi qhib model_flop
+Aflags  [qlo qhi] [win_lo win_hi] model_level
+
+Btimer vss dn_time i = v(dn) > {vdd/2} ? (v(dn_time) < 1.5)*({4*fref*1p}) : -v(dn_time)*({1p/5p})
+Ctimer dn_time vss 1p
+Bfreeze freeze_req vss v = {vdd/2}*(1 + tanh((v(dn_time) - 1)/0.01))
+
+* ----------------------------------------------------------------------------
+* Output gate
+* ----------------------------------------------------------------------------
+* clk_out carries the gate's state as a level, which keeps the steps long.
+Bout   clk_out vss v = (v(out_en) > {vdd/2} && v(ring_en) > {vdd/2}) ? {vdd} : 0
+
+.ends maplock_model
