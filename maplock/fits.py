@@ -31,6 +31,7 @@ STEP      = 3e-12
 RETRIES   = 2
 CURRENT   = 10e-6
 TOLERANCE = 5e-3
+KICK_OFFSET = 30e-12
 
 
 class FitError(ValueError):
@@ -261,6 +262,41 @@ def pump_leak(work, include):
     return {"leak_vctrl": list(window), "leak": [leak_low, leak_high]}
 
 
+def cycle_charge(time, current, tref, cycles):
+    """Mean charge a cycle over the last two whole reference cycles."""
+    time, current = wave.checked(time, current, FitError)
+    start, stop = (cycles - 1.5) * tref, (cycles + 0.5) * tref
+    if time[0] > start or time[-1] < stop * (1 - 1e-6):
+        raise FitError(f"the run covers {time[0]:.4g} to {time[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
+    inside = (time >= start) & (time <= stop)
+    return float(np.trapezoid(current[inside], time[inside])) / 2
+
+
+def pulse_fit(early, late, offset):
+    """Gain (A) and net charge at zero offset (C) from the charge a cycle
+    with the divided clock early and late by offset."""
+    if offset <= 0:
+        raise FitError("the offset must be positive")
+    gain = (late - early) / (2 * offset)
+    if not np.isfinite(gain) or gain <= 0:
+        raise FitError(f"the pump's charge does not rise with the phase offset ({early:.3g} C to {late:.3g} C)")
+    return {"pulse_gain": float(gain), "pulse_offset": float((late + early) / 2)}
+
+
+def pump_kick(work, include, offset=KICK_OFFSET, cycles=4, tref=1 / FREF):
+    """The pump's gain and offset through the detector in gear 3, at trim 8."""
+    decks = []
+    for name, value in (("fit_kick_early", -offset), ("fit_kick_late", offset)):
+        deck = spice.bench_deck("fit_kick", {"offset": value, "cycles": cycles, "tref": tref}, include=include)
+        decks.append((own_output(lumped(deck, work), "fit_kick", name), name))
+    spice.run_together(decks, work)
+    charges = []
+    for _, name in decks:
+        data = table(work, name, ["ref", "current"], (cycles + 0.5) * tref)
+        charges.append(cycle_charge(data["time"], data["current"], tref, cycles))
+    return pulse_fit(charges[0], charges[1], offset)
+
+
 # ----------------------------------------------------------------------------
 # Detector
 # ----------------------------------------------------------------------------
@@ -462,6 +498,7 @@ def measure(work, include, corner, parts=None, lock=None):
     if "pump" in parts:
         fits["pump"] = timed("pump", pump_currents, work, include)
         fits["pump"].update(timed("leak", pump_leak, work, include))
+        fits["pump"].update(timed("kick", pump_kick, work, include))
     if "pfd" in parts:
         fits["pfd"] = timed("pfd", pfd, work, include, vdd)
     if "divider" in parts:

@@ -67,26 +67,42 @@ def _section(fits, name):
     return fits[name]
 
 
-def ring_cubics(vctrl, freq):
-    """Ascending cubic coefficients of each band's frequency over vctrl."""
+def ring_cubics(vctrl, freq, rise=0.01):
+    """Each band's curve as ascending cubic coefficients and a floor, the
+    last of five numbers. The floor is the frequency at the lowest vctrl,
+    and the polynomial is fitted to the points more than rise above it, so
+    the knee of the starved ring does not bend the fit where the loop locks.
+    With three such points the cubic term is zero."""
     vctrl = np.asarray(vctrl, float)
     freq = np.asarray(freq, float)
     if vctrl.ndim != 1 or vctrl.size < 5 or np.any(np.diff(vctrl) <= 0):
         raise ModelError("the ring's vctrl points must rise, five or more")
     if freq.shape != (BANDS, vctrl.size) or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
         raise ModelError(f"the ring's frequencies must be {BANDS} positive rows of {vctrl.size}")
-    return [np.polynomial.polynomial.polyfit(vctrl, row, 3) for row in freq]
+    curves = []
+    for band, row in enumerate(freq):
+        floor = row[0]
+        above = row > floor * (1 + rise)
+        if np.count_nonzero(above) < 3:
+            raise ModelError(f"band {band} rises above its floor at fewer than three points")
+        degree = min(3, np.count_nonzero(above) - 1)
+        coefficients = np.zeros(4)
+        coefficients[:degree + 1] = np.polynomial.polynomial.polyfit(vctrl[above], row[above], degree)
+        curves.append(np.append(coefficients, floor))
+    return curves
 
 
 def ring_frequency(cubics, band, vctrl, vdd):
-    """Band frequency at vctrl, held at the fitted ends outside 0 .. vdd."""
+    """Band frequency at vctrl, held at the floor below and at the fitted
+    ends outside 0 .. vdd."""
     x = np.clip(vctrl, 0.0, vdd)
-    return np.polynomial.polynomial.polyval(x, cubics[band])
+    return np.maximum(np.polynomial.polynomial.polyval(x, cubics[band][:4]), cubics[band][4])
 
 
 def ring_gain(cubics, band, vctrl, vdd):
     x = np.clip(vctrl, 0.0, vdd)
-    return np.polynomial.polynomial.polyval(x, np.polynomial.polynomial.polyder(cubics[band]))
+    slope = np.polynomial.polynomial.polyval(x, np.polynomial.polynomial.polyder(cubics[band][:4]))
+    return np.where(np.polynomial.polynomial.polyval(x, cubics[band][:4]) > cubics[band][4], slope, 0.0)
 
 
 def parameters(fits):
@@ -99,9 +115,10 @@ def parameters(fits):
     values = {}
 
     # Ring
-    for band, cubic in enumerate(ring_cubics(ring.get("vctrl", []), ring.get("freq", []))):
-        for power, coefficient in enumerate(cubic):
+    for band, curve in enumerate(ring_cubics(ring.get("vctrl", []), ring.get("freq", []))):
+        for power, coefficient in enumerate(curve[:4]):
             values[f"ring_band{band}_a{power}"] = float(coefficient)
+        values[f"ring_band{band}_floor"] = float(curve[4])
 
     # Detector and divider
     values["pfd_reset"] = float(_values(pfd, "reset_ps", 1)[0]) * 1e-12
@@ -120,6 +137,10 @@ def parameters(fits):
         raise ModelError("leak_vctrl must rise")
     for name, level in (("leak_low", WINDOW), ("leak_mid", vdd / 2), ("leak_high", vdd - WINDOW)):
         values[name] = float(np.interp(level, points, leak))
+
+    # Net charge at zero phase error, spread over the detector's reset overlap
+    offset = float(_values(pump, "pulse_offset", 1, positive=False)[0]) if "pulse_offset" in pump else 0.0
+    values["cp_overlap"] = offset / values["pfd_reset"]
 
     # Filter
     for code, ohm in enumerate(_values(filter_, "rz_ohm", GEARS)):

@@ -19,22 +19,22 @@
 * Ring, counter and clk_q
 * ----------------------------------------------------------------------------
 .model model_ring maplock_ring div_delay={div_delay} step_max={step_max}
-+ band0_a0={ring_band0_a0} band0_a1={ring_band0_a1} band0_a2={ring_band0_a2} band0_a3={ring_band0_a3}
-+ band1_a0={ring_band1_a0} band1_a1={ring_band1_a1} band1_a2={ring_band1_a2} band1_a3={ring_band1_a3}
-+ band2_a0={ring_band2_a0} band2_a1={ring_band2_a1} band2_a2={ring_band2_a2} band2_a3={ring_band2_a3}
-+ band3_a0={ring_band3_a0} band3_a1={ring_band3_a1} band3_a2={ring_band3_a2} band3_a3={ring_band3_a3}
-+ band4_a0={ring_band4_a0} band4_a1={ring_band4_a1} band4_a2={ring_band4_a2} band4_a3={ring_band4_a3}
-+ band5_a0={ring_band5_a0} band5_a1={ring_band5_a1} band5_a2={ring_band5_a2} band5_a3={ring_band5_a3}
-+ band6_a0={ring_band6_a0} band6_a1={ring_band6_a1} band6_a2={ring_band6_a2} band6_a3={ring_band6_a3}
-+ band7_a0={ring_band7_a0} band7_a1={ring_band7_a1} band7_a2={ring_band7_a2} band7_a3={ring_band7_a3}
-+ band8_a0={ring_band8_a0} band8_a1={ring_band8_a1} band8_a2={ring_band8_a2} band8_a3={ring_band8_a3}
-+ band9_a0={ring_band9_a0} band9_a1={ring_band9_a1} band9_a2={ring_band9_a2} band9_a3={ring_band9_a3}
-+ band10_a0={ring_band10_a0} band10_a1={ring_band10_a1} band10_a2={ring_band10_a2} band10_a3={ring_band10_a3}
-+ band11_a0={ring_band11_a0} band11_a1={ring_band11_a1} band11_a2={ring_band11_a2} band11_a3={ring_band11_a3}
-+ band12_a0={ring_band12_a0} band12_a1={ring_band12_a1} band12_a2={ring_band12_a2} band12_a3={ring_band12_a3}
-+ band13_a0={ring_band13_a0} band13_a1={ring_band13_a1} band13_a2={ring_band13_a2} band13_a3={ring_band13_a3}
-+ band14_a0={ring_band14_a0} band14_a1={ring_band14_a1} band14_a2={ring_band14_a2} band14_a3={ring_band14_a3}
-+ band15_a0={ring_band15_a0} band15_a1={ring_band15_a1} band15_a2={ring_band15_a2} band15_a3={ring_band15_a3}
++ band0_a0={ring_band0_a0} band0_a1={ring_band0_a1} band0_a2={ring_band0_a2} band0_a3={ring_band0_a3} band0_floor={ring_band0_floor}
++ band1_a0={ring_band1_a0} band1_a1={ring_band1_a1} band1_a2={ring_band1_a2} band1_a3={ring_band1_a3} band1_floor={ring_band1_floor}
++ band2_a0={ring_band2_a0} band2_a1={ring_band2_a1} band2_a2={ring_band2_a2} band2_a3={ring_band2_a3} band2_floor={ring_band2_floor}
++ band3_a0={ring_band3_a0} band3_a1={ring_band3_a1} band3_a2={ring_band3_a2} band3_a3={ring_band3_a3} band3_floor={ring_band3_floor}
++ band4_a0={ring_band4_a0} band4_a1={ring_band4_a1} band4_a2={ring_band4_a2} band4_a3={ring_band4_a3} band4_floor={ring_band4_floor}
++ band5_a0={ring_band5_a0} band5_a1={ring_band5_a1} band5_a2={ring_band5_a2} band5_a3={ring_band5_a3} band5_floor={ring_band5_floor}
++ band6_a0={ring_band6_a0} band6_a1={ring_band6_a1} band6_a2={ring_band6_a2} band6_a3={ring_band6_a3} band6_floor={ring_band6_floor}
++ band7_a0={ring_band7_a0} band7_a1={ring_band7_a1} band7_a2={ring_band7_a2} band7_a3={ring_band7_a3} band7_floor={ring_band7_floor}
++ band8_a0={ring_band8_a0} band8_a1={ring_band8_a1} band8_a2={ring_band8_a2} band8_a3={ring_band8_a3} band8_floor={ring_band8_floor}
++ band9_a0={ring_band9_a0} band9_a1={ring_band9_a1} band9_a2={ring_band9_a2} band9_a3={ring_band9_a3} band9_floor={ring_band9_floor}
++ band10_a0={ring_band10_a0} band10_a1={ring_band10_a1} band10_a2={ring_band10_a2} band10_a3={ring_band10_a3} band10_floor={ring_band10_floor}
++ band11_a0={ring_band11_a0} band11_a1={ring_band11_a1} band11_a2={ring_band11_a2} band11_a3={ring_band11_a3} band11_floor={ring_band11_floor}
++ band12_a0={ring_band12_a0} band12_a1={ring_band12_a1} band12_a2={ring_band12_a2} band12_a3={ring_band12_a3} band12_floor={ring_band12_floor}
++ band13_a0={ring_band13_a0} band13_a1={ring_band13_a1} band13_a2={ring_band13_a2} band13_a3={ring_band13_a3} band13_floor={ring_band13_floor}
++ band14_a0={ring_band14_a0} band14_a1={ring_band14_a1} band14_a2={ring_band14_a2} band14_a3={ring_band14_a3} band14_floor={ring_band14_floor}
++ band15_a0={ring_band15_a0} band15_a1={ring_band15_a1} band15_a2={ring_band15_a2} band15_a3={ring_band15_a3} band15_floor={ring_band15_floor}
 Nring vctrl band3 band2 band1 band0 m3 m2 m1 m0 ring_en count_rst scale clk_q div vdd vss model_ring
 
 * The ring's frequency scale ramps once, from ring_scale_start at
@@ -81,10 +81,13 @@ Bdn    pump_dn   vss v = pwl(v(trim_code), 0,{cp_dn0}, 1,{cp_dn1}, 2,{cp_dn2}, 3
 +                                  12,{cp_dn12}, 13,{cp_dn13}, 14,{cp_dn14}, 15,{cp_dn15})
 +                          *pwl(v(gear_code), 0,{cp_gear_dn0}, 1,{cp_gear_dn1}, 2,{cp_gear_dn2}, 3,{cp_gear_dn3})/{cp_dn8}
 * Each source fades out over the last 50 mV to its rail, as its devices
-* leave saturation.
+* leave saturation. The detector's reset overlap adds the net charge that
+* the pump leaves at zero phase error, measured in gear 3 and scaled with
+* the gear's current.
 Bpump  vss vctrl i = (v(freeze) < {vdd/2} && v(stby) < {vdd/2})
 +                    *(v(pump_up)*max(v(up), v(force1))*min(max(({vdd} - v(vctrl))/0.05, 0), 1)
-+                      - v(pump_dn)*max(v(dn), v(force0))*min(max(v(vctrl)/0.05, 0), 1))/{vdd}
++                      - v(pump_dn)*max(v(dn), v(force0))*min(max(v(vctrl)/0.05, 0), 1)
++                      + {cp_overlap}*v(pump_up)/{cp_gear_up2}*v(up)*v(dn)/{vdd})/{vdd}
 * The leakage starts with time, because vctrl has no DC path in the
 * operating point.
 Bleakv leak  vss v = pwl(v(vctrl), 0.2,{leak_low}, {vdd/2},{leak_mid}, {vdd-0.2},{leak_high})

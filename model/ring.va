@@ -15,7 +15,7 @@ module maplock_ring(vctrl, band3, band2, band1, band0, m3, m2, m1, m0, en, count
   electrical phase, count;
 
   // --------------------------------------------------------------------------
-  // Band fits, Hz as a cubic in vctrl (V) over 0 .. vdd
+  // Band fits, Hz as a cubic in vctrl (V) over 0 .. vdd, above the floor
   // --------------------------------------------------------------------------
   parameter real band0_a0  = 5.9400e+09, band0_a1  = 3.6000e+09, band0_a2  = 0, band0_a3  = 0;
   parameter real band1_a0  = 5.4495e+09, band1_a1  = 3.3028e+09, band1_a2  = 0, band1_a3  = 0;
@@ -33,6 +33,24 @@ module maplock_ring(vctrl, band3, band2, band1, band0, m3, m2, m1, m0, en, count
   parameter real band13_a0 = 1.9375e+09, band13_a1 = 1.1742e+09, band13_a2 = 0, band13_a3 = 0;
   parameter real band14_a0 = 1.7775e+09, band14_a1 = 1.0773e+09, band14_a2 = 0, band14_a3 = 0;
   parameter real band15_a0 = 1.6308e+09, band15_a1 = 9.8834e+08, band15_a2 = 0, band15_a3 = 0;
+
+  // Floors, Hz, below which each band holds
+  parameter real band0_floor  = 1e6;
+  parameter real band1_floor  = 1e6;
+  parameter real band2_floor  = 1e6;
+  parameter real band3_floor  = 1e6;
+  parameter real band4_floor  = 1e6;
+  parameter real band5_floor  = 1e6;
+  parameter real band6_floor  = 1e6;
+  parameter real band7_floor  = 1e6;
+  parameter real band8_floor  = 1e6;
+  parameter real band9_floor  = 1e6;
+  parameter real band10_floor = 1e6;
+  parameter real band11_floor = 1e6;
+  parameter real band12_floor = 1e6;
+  parameter real band13_floor = 1e6;
+  parameter real band14_floor = 1e6;
+  parameter real band15_floor = 1e6;
 
   // --------------------------------------------------------------------------
   // Edges and solver steps
@@ -66,22 +84,22 @@ module maplock_ring(vctrl, band3, band2, band1, band0, m3, m2, m1, m0, en, count
     b3 = `LEVEL(band3); b2 = `LEVEL(band2); b1 = `LEVEL(band1); b0 = `LEVEL(band0);
     n3 = 1 - b3;        n2 = 1 - b2;        n1 = 1 - b1;        n0 = 1 - b0;
 
-    f =  n3*n2*n1*n0*cubic(x, band0_a0,  band0_a1,  band0_a2,  band0_a3)
-       + n3*n2*n1*b0*cubic(x, band1_a0,  band1_a1,  band1_a2,  band1_a3)
-       + n3*n2*b1*n0*cubic(x, band2_a0,  band2_a1,  band2_a2,  band2_a3)
-       + n3*n2*b1*b0*cubic(x, band3_a0,  band3_a1,  band3_a2,  band3_a3)
-       + n3*b2*n1*n0*cubic(x, band4_a0,  band4_a1,  band4_a2,  band4_a3)
-       + n3*b2*n1*b0*cubic(x, band5_a0,  band5_a1,  band5_a2,  band5_a3)
-       + n3*b2*b1*n0*cubic(x, band6_a0,  band6_a1,  band6_a2,  band6_a3)
-       + n3*b2*b1*b0*cubic(x, band7_a0,  band7_a1,  band7_a2,  band7_a3)
-       + b3*n2*n1*n0*cubic(x, band8_a0,  band8_a1,  band8_a2,  band8_a3)
-       + b3*n2*n1*b0*cubic(x, band9_a0,  band9_a1,  band9_a2,  band9_a3)
-       + b3*n2*b1*n0*cubic(x, band10_a0, band10_a1, band10_a2, band10_a3)
-       + b3*n2*b1*b0*cubic(x, band11_a0, band11_a1, band11_a2, band11_a3)
-       + b3*b2*n1*n0*cubic(x, band12_a0, band12_a1, band12_a2, band12_a3)
-       + b3*b2*n1*b0*cubic(x, band13_a0, band13_a1, band13_a2, band13_a3)
-       + b3*b2*b1*n0*cubic(x, band14_a0, band14_a1, band14_a2, band14_a3)
-       + b3*b2*b1*b0*cubic(x, band15_a0, band15_a1, band15_a2, band15_a3);
+    f =  n3*n2*n1*n0*max(cubic(x, band0_a0, band0_a1, band0_a2, band0_a3), band0_floor)
+       + n3*n2*n1*b0*max(cubic(x, band1_a0, band1_a1, band1_a2, band1_a3), band1_floor)
+       + n3*n2*b1*n0*max(cubic(x, band2_a0, band2_a1, band2_a2, band2_a3), band2_floor)
+       + n3*n2*b1*b0*max(cubic(x, band3_a0, band3_a1, band3_a2, band3_a3), band3_floor)
+       + n3*b2*n1*n0*max(cubic(x, band4_a0, band4_a1, band4_a2, band4_a3), band4_floor)
+       + n3*b2*n1*b0*max(cubic(x, band5_a0, band5_a1, band5_a2, band5_a3), band5_floor)
+       + n3*b2*b1*n0*max(cubic(x, band6_a0, band6_a1, band6_a2, band6_a3), band6_floor)
+       + n3*b2*b1*b0*max(cubic(x, band7_a0, band7_a1, band7_a2, band7_a3), band7_floor)
+       + b3*n2*n1*n0*max(cubic(x, band8_a0, band8_a1, band8_a2, band8_a3), band8_floor)
+       + b3*n2*n1*b0*max(cubic(x, band9_a0, band9_a1, band9_a2, band9_a3), band9_floor)
+       + b3*n2*b1*n0*max(cubic(x, band10_a0, band10_a1, band10_a2, band10_a3), band10_floor)
+       + b3*n2*b1*b0*max(cubic(x, band11_a0, band11_a1, band11_a2, band11_a3), band11_floor)
+       + b3*b2*n1*n0*max(cubic(x, band12_a0, band12_a1, band12_a2, band12_a3), band12_floor)
+       + b3*b2*n1*b0*max(cubic(x, band13_a0, band13_a1, band13_a2, band13_a3), band13_floor)
+       + b3*b2*b1*n0*max(cubic(x, band14_a0, band14_a1, band14_a2, band14_a3), band14_floor)
+       + b3*b2*b1*b0*max(cubic(x, band15_a0, band15_a1, band15_a2, band15_a3), band15_floor);
     f = max(f*V(scale, vss), 1e6);
 
     // The operating point has no ddt, so the phases stand still until time

@@ -316,3 +316,37 @@ def test_lumped_needs_the_pump_instance(tmp_path):
 def test_unknown_part_fails(tmp_path):
     with pytest.raises(fits.FitError, match="unknown"):
         fits.measure(tmp_path, "", {"vdd": VDD}, parts=["ring", "nokit"])
+
+
+# ----------------------------------------------------------------------------
+# Pump charge through the detector
+# ----------------------------------------------------------------------------
+
+def test_cycle_charge_of_known_pulses():
+    tref = 4e-9
+    time = np.linspace(0, 4.5 * tref, 9001)
+    current = np.zeros_like(time)
+    for edge in tref * np.arange(1, 5):
+        current[(time >= edge) & (time < edge + 100e-12)] = 40e-6
+    assert fits.cycle_charge(time, current, tref, 4) == pytest.approx(4e-15, rel=0.02)
+    assert fits.cycle_charge(time, -current, tref, 4) == pytest.approx(-4e-15, rel=0.02)
+
+
+def test_cycle_charge_short_run_fails():
+    with pytest.raises(fits.FitError):
+        fits.cycle_charge(np.linspace(0, 10e-9, 101), np.zeros(101), 4e-9, 4)
+
+
+def test_pulse_fit_gain_and_offset():
+    # 40 uA through the detector and 0.3 fC of DN at zero offset
+    early, late = -0.3e-15 - 40e-6 * 30e-12, -0.3e-15 + 40e-6 * 30e-12
+    result = fits.pulse_fit(early, late, 30e-12)
+    assert result["pulse_gain"] == pytest.approx(40e-6)
+    assert result["pulse_offset"] == pytest.approx(-0.3e-15)
+
+
+def test_pulse_fit_refuses_a_reversed_pump():
+    with pytest.raises(fits.FitError):
+        fits.pulse_fit(1e-15, -1e-15, 30e-12)
+    with pytest.raises(fits.FitError):
+        fits.pulse_fit(-1e-15, 1e-15, 0)

@@ -70,10 +70,28 @@ def test_ring_cubic_recovered():
     law = [1e9, 2e9, -3e9, 4e9]
     freq = [np.polynomial.polynomial.polyval(vctrl, law) * (1 + band) for band in range(16)]
     cubics = model.ring_cubics(vctrl, freq)
-    assert cubics[0] == pytest.approx(law, rel=1e-6)
-    assert cubics[3] == pytest.approx([4 * a for a in law], rel=1e-6)
+    assert cubics[0][:4] == pytest.approx(law, rel=1e-6)
+    assert cubics[3][:4] == pytest.approx([4 * a for a in law], rel=1e-6)
     # Held at the fitted ends outside 0 .. vdd
     assert model.ring_frequency(cubics, 0, -0.2, 0.7) == pytest.approx(1e9)
+
+
+def test_ring_held_at_its_floor_below_the_knee():
+    # Flat at 4.5 GHz up to 0.2 V, then a straight 4 GHz/V
+    vctrl = np.array([0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.7])
+    row = 4.5e9 + 4e9 * np.maximum(vctrl - 0.2, 0)
+    curves = model.ring_cubics(vctrl, [row / 1.09 ** band for band in range(16)])
+    assert model.ring_gain(curves, 0, 0.35, 0.7) == pytest.approx(4e9, rel=1e-6)
+    assert model.ring_frequency(curves, 0, 0.05, 0.7) == pytest.approx(4.5e9)
+    assert model.ring_gain(curves, 0, 0.05, 0.7) == 0
+    assert model.ring_frequency(curves, 2, 0.5, 0.7) == pytest.approx(5.7e9 / 1.09 ** 2, rel=1e-6)
+
+
+def test_ring_with_too_few_points_above_its_floor_fails():
+    vctrl = np.linspace(0, 0.7, 6)
+    row = np.where(vctrl > 0.6, 5e9, 4.5e9)
+    with pytest.raises(model.ModelError):
+        model.ring_cubics(vctrl, [row] * 16)
 
 
 def test_leakage_taken_at_window_and_middle():
@@ -269,3 +287,23 @@ def test_cold_start_with_calibration_failure_fails():
         bench.cold(table, 16, 150e-9)
     table["cal_fail"][:] = 0
     assert bench.cold(table, 16, 150e-9)["jitter_s"] == pytest.approx(0.0, abs=1e-13)
+
+
+# ----------------------------------------------------------------------------
+# Net pump charge at zero phase error
+# ----------------------------------------------------------------------------
+
+def test_overlap_current_spreads_the_offset_over_the_reset_pulse():
+    fits = model.nominal(0.7)
+    assert model.parameters(fits)["cp_overlap"] == 0
+    fits["pump"]["pulse_offset"] = -0.3e-15
+    assert model.parameters(fits)["cp_overlap"] == pytest.approx(-10e-6)
+    fits["pump"]["pulse_offset"] = 0.6e-15
+    assert model.parameters(fits)["cp_overlap"] == pytest.approx(20e-6)
+
+
+def test_overlap_offset_garbled_fails():
+    fits = model.nominal(0.7)
+    fits["pump"]["pulse_offset"] = float("nan")
+    with pytest.raises(model.ModelError):
+        model.parameters(fits)
