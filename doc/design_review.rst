@@ -39,7 +39,7 @@ covers it now.
      - high
      - Target count scaled by M, Vpre forced at the Rz/4 tap through a
        buffer, both clk_q edges counted, one recount.
-     - pending: model row trim_bandwidth at N = 16, 20 and 24
+     - model row trim_bandwidth at N = 16, 20 and 24
    * - 3
      - One preset tied vctrl and Cz, the PFD could not give a steady DN, and
        gear[1:0] drove pump and Rz together, so a trim current drove vctrl
@@ -47,15 +47,16 @@ covers it now.
      - high
      - Separate hold and preset with a selectable ladder voltage, force
        inputs on the pump, a trim gear code.
-     - filter bench (hold_error_mv, preset_error_mv); pending: model row
-       cold_start
+     - filter bench (hold_error_mv, preset_error_mv); model row cold_start;
+       logic-bench cases cold_n16, cold_n20 and cold_n24
    * - 4
      - tt, N = 20, target 5.00 GHz: lock needs 0.223 V, inside the window,
        but the no_band check used the trim points and raised cal_fail.
      - high
      - Keep the nearer of the last two SAR bands, decide no_band from counts
        at the window ends.
-     - pending: model rows cold_start and no_band_flag, logic bench
+     - model rows cold_start and no_band_flag; logic-bench cases
+       band_0_1 to band_14_15
    * - 5
      - Lock at gear 3: 2 ns of DN before the freeze leaves vctrl 82 mV low
        on Cp (2.5% of the output), and in gear 1 the ring stalls, so lor_det
@@ -63,7 +64,7 @@ covers it now.
      - high
      - freeze closes the gear-1 bypass, lor flagged 1.5 Tref after the
        freeze, a ring floor of 30% at 0 V.
-     - ring bench floor_pct; pending: model rows lor_flag, lor_freeze,
+     - ring bench floor_pct; model rows lor_flag, lor_freeze,
        lor_hold
    * - 6
      - Standby holds UP in the PFD while the divider is stopped, so wake
@@ -73,7 +74,7 @@ covers it now.
        released at the first divided edge, dividers faster than the ring's
        top.
      - divider bench (divider_headroom), outgate bench (standby_pulse);
-       pending: model row wake
+       model row wake; logic-bench case standby_wake
    * - 7
      - ss, 105 C: a net vctrl current of 170 nA moves the phase 12.75 ps in
        the 2 to 3 step, while the bench took only the 1 to 2 step.
@@ -119,7 +120,8 @@ gives each case and the item that now covers it.
      - high
      - Watch vctrl against the window, step the band near an end, and renew
        band and trim at standby entry before the ring stops.
-     - pending: case_code_drift (logic and model not built)
+     - model bench's code-drift case (drift_flagged); logic-bench cases
+       drift_lo, drift_hi, release_renewal and lor_renewal
    * - 11
      - ss, target 5.00 GHz, band 8 at 4.95 GHz and band 7 at 5.40 GHz: the
        SAR counts 8, 4, 6 and 7, keeps 7 of the last two, and raises a false
@@ -127,7 +129,8 @@ gives each case and the item that now covers it.
      - high
      - Keep the band of least count error over every trial, and count band 0
        when every trial was too slow.
-     - pending: case_band_choice (band search not built)
+     - logic-bench cases band_0_1 to band_14_15, cal_fail_above_band0 and
+       cal_fail_below_band15
    * - 12
      - Locked at N = 16, standby, N = 24 written and standby released: wake
        keeps the old band, which tops out near 4.7 GHz, so lock never comes
@@ -135,7 +138,7 @@ gives each case and the item that now covers it.
      - high
      - An accepted change of N marks the codes stale, and seq closes the
        gate and reruns band search, trim and the gears.
-     - pending: case_new_ratio (regs and seq not built)
+     - logic-bench cases new_n_lock and new_n_standby
    * - 13
      - Reference lost during standby, then standby released: the ring waits
        for a reference edge, clk_q never runs, lor_det never counts, and no
@@ -144,7 +147,7 @@ gives each case and the item that now covers it.
      - Start the ring on the release of standby without clk_ref, with
        lor_det cleared and armed, and align counter and PFD to the next
        reference edge.
-     - pending: case_standby_reference (lor_det and model not built)
+     - logic-bench case lor_standby
    * - 14
      - Gear 2 to 3 replaces the mean of four cells by cell 0 alone, so the
        static phase moves with cell mismatch, about 6 ps at one sigma and

@@ -32,86 +32,72 @@ bandwidth. Gear 3 has one cell and the full Rz (5 MHz). The gear timing
 (rtl/gear.sv) moves the code half a reference period after the counted edge,
 when the detector's pulses are over, so no pump pulse is cut by a step.
 
-## 2 Results
+## 2 Logic
 
-Every figure below is from the schematic, simulated by the project's benches
-in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
-commit eb7d6d1, at the three corners of the specification
-(tt: 0.70 V, 25 C; ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C,
-passives -20%). Each figure names its bench, and the columns give tt, ss and
-ff. Rows that are not met, and parts not built yet, are listed in
-`signoff/pending`, which CI prints.
+The logic (rtl/, top maplock_ctrl) runs in two clock domains, clk_ref at
+250 MHz and clk_q at a quarter of the ring, with two-flop synchronisers where
+a signal crosses and a third asynchronous input, div, which releases the
+pump's freeze. Cold start runs the bias wait, a binary band search with vctrl
+preset to Vpre, the trim, counts at both window ends, the preset and the three
+gears, and locks in about 3.3 us in the model. Standby entry closes the gate,
+renews band and trim with the ring still running, then presets, freezes,
+clears the detector and stops the ring. Wake keeps the codes and starts the
+ring at once with lor_det armed. A written N marks the codes stale and reruns
+the calibration, from lock or from standby. lor_det flags a reference lost
+from a count of clk_q since the last reference edge, and the detector's
+freeze request (a DN pulse held over about a quarter of a period) freezes the
+pump at once. `make rtl` synthesises the top with Yosys and fails on any
+latch.
 
-| Row | Figure (bench) | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|---|
-| ring_low | f_low_ghz (ring) | at most 4.0 GHz | 2.84 | 1.67 | 4.67 | missed at ff, pending |
-| ring_high | f_high_ghz (ring) | at least 6.0 GHz | 10.46 | 6.89 | 14.70 | met |
-| band_overlap | overlap_pct (ring) | at least 3% | 11.3 | 8.8 | 13.5 | met |
-| divider_fmax | fmax_ghz (divider) | at least 6 GHz | 33.9 | 24.0 | 40.4 | met |
-| divider_headroom | headroom_pct (divider) | at least 0% | 214 | 235 | 168 | met |
-| divider_ratio | ratio_errors (divider) | 0 | 0 | 0 | 0 | met |
-| bias_start | start_ns (bias) | at most 100 ns | 1.05 | 0.72 | 1.05 | met |
-| ref_spur | spur_dbc (pump) | at most -35 dBc | -90.6 | -83.4 | -87.5 | met |
-| static_phase (stretch) | static_phase_ps (pump, 20 seeds) | at most 30 ps | 58.7 | 64.0 | 49.5 | missed |
-| standby_pulse | min_pulse_pct (outgate) | at least 40% | 46.7 | 45.4 | 47.6 | met |
-| lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 24 | 28 | 40 | met |
-| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 0.85 | 3.19 | 1.79 | met |
-| power | power_mw (loop, ten-cycle run) | at most 20 mW | 3.11 | | | met |
+The registers below sit on a parallel bus in the clk_ref domain.
 
-fmax_ghz is the highest frequency passed in a sweep that doubles from 6 GHz
-and then bisects twice, so 24.0 at ss is a lower bound. Power excludes the
-logic, whose flow is not run yet. The other rows of the specification
-(jitter, the model's rows, model agreement, the logic bench and the flow)
-have no bench yet and stand in `signoff/pending` with the reason.
+| Address | Register | Access | Contents |
+|---|---|---|---|
+| 0 | ratio | R/W | N, default 20; an odd N or one outside 16 to 24 is refused and sets status bit 5 |
+| 1 | status | R, write 1 to clear | lock, lor, cal_fail, no_band, drift, n_refused, busy, stale (bits 0 to 7) |
+| 2 | band | R | band code in use |
+| 3 | trim | R | trim code in use |
+| 4 | state | R | sequencer state, encoded in rtl/seq.sv |
+| 5 | gear_hold | R/W | reference cycles in each of gears 1 and 2, default 32 |
+| 6 | control | R/W | bit 0 recalibrate, bit 1 open the output gate at lock |
+| 7 | settle | R/W | reference cycles waited after a preset level change, default 48 |
 
-## 3 Closed loop on transistors
+## 3 Behavioural model
 
-maplock's loop bench (maplock/benches/loop.py) starts from the band and
-control voltage of lock for N = 20, measured on the ring with its loads at
-the corner, with the detector cleared until the reference arrives 50 ps after
-the first compared divider edge. A whole run of the gear sequence (16 cycles
-in gear 1, 32 in gear 2, 40 in gear 3) with every block on transistors would
-take about two CPU hours a corner, from the ten-cycle run below, so the bench
-makes the two runs that the specification allows in its place.
+The model (model/) is the loop in ngspice with the same logic, built by
+Verilator and co-simulated through d_cosim. Every parameter comes from the
+transistor blocks at the bench's own corner, measured by maplock/fits.py
+through the decks benches/fit_*.sp and the pump bench's own quiet deck.
 
-- The settling run keeps the PFD, pump, filter, bias and the gear timing
-  logic (co-simulated in Icarus through d_cosim) and replaces the ring and
-  dividers by an oscillator fitted to the ring at that corner. It gives
-  lock_ns and step_phase_ps.
-- The check run has every block on transistors for ten reference cycles in
-  gear 3, started in lock with the same 50 ps error. It shows the count of
-  N = 20 ring cycles in every divider period, the sign of each correction,
-  and the power in lock.
+- Ring (model/ring.va, compiled by OpenVAF): the phase in ring cycles obeys
+  dphi/dt = f_b(vctrl), where f_b = max(a0 + a1 v + a2 v^2 + a3 v^3, f_floor)
+  for the selected band b. The polynomial is fitted to the band's
+  frequencies above its floor at five control levels, and the floor is the
+  frequency at 0 V. clk_q is a smooth edge of phi/4, and div a smooth edge of
+  a second phase that count_rst holds at zero, with the first divided edge
+  N - 2 ring cycles after the release, as on the transistor counter.
+- Detector: XSPICE flip-flops whose reset pulse and clock delay are the
+  transistor PFD's, measured with the pump as its load.
+- Pump: i = I_up(trim) g_up(gear) UP - I_dn(trim) g_dn(gear) DN + I_leak(vctrl)
+  + Q_0 / t_reset UP DN. I_up and I_dn are the forced currents of one cell
+  at each trim code, g the whole pump's current in each gear, I_leak the
+  pump bench's leakage at the window ends and Vpre, and Q_0 the net charge
+  that the detector and pump leave at zero phase error in gear 3, taken from
+  the charge a cycle with the divided clock 30 ps early and late.
+- Filter: the measured Rz from vctrl to Cz in each gear, the Rz/4 tap, Cz and
+  Cp, and the preset buffer as a slew-limited source with its measured slew
+  and settling.
+- vmon and the detector's freeze request are behavioural until their
+  transistors exist: vctrl against levels 20 mV inside the window, sampled on
+  the reference edge, and DN held over a quarter of a reference period.
 
-The two runs go side by side, and took 31.3 CPU minutes together at tt
-(34.1 at ss, 36.9 at ff) in the CI run above. In the ten-cycle run every
-divider period counted N = 20 ring cycles at every corner, no pump pulse of
-a cycle with 5 ps of error or more moved vctrl the wrong way, and the phase
-error fell from -50.0 ps to -28.4 ps (tt), -32.4 ps (ss) and -17.4 ps (ff).
-The record of how the loop was closed block by block is doc/loop_swaps.rst.
+The model bench runs wake, cold start, a ring that no band can serve, loss of
+reference in each gear (gear 1 at N = 16 among them), the hold in lock at
+gear 3 for 1 us from the flag, and calibration at one temperature and supply
+extreme followed by a run at the other. The loop bench runs the model from its
+own start beside the transistor runs (section 5).
 
-## 4 Set-up
-
-The project needs ngspice 45 with OSDI and XSPICE, Icarus Verilog, Yosys with
-read_slang, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command. Only a last line of SIGNOFF PASS from `signoff run` is
-signed off. SIGNOFF OPEN means that every failure is on the list of open
-items in `signoff/pending`.
-
-Two commands do all the set-up and work on a fresh machine:
-
-```
-make setup loop      # installs the Python packages, runs the closed loop at tt
-make test            # builds the logic and runs the tests
-```
-
-CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
-open items and then runs `signoff run signoff/maplock.toml`. The CI run of
-commit eb7d6d1 on a clean clone took about 47 minutes on 8 cores, over the
-30 minutes that CI aims at. Most of it is the loop bench (31 to 37 CPU
-minutes a corner), the divider bench's speed sweep and the pump bench's 20
-mismatch seeds (about 15 to 25 CPU minutes a corner each).
-
+@@RESULTS@@
 ## 5 Layout of the repository
 
 | Folder | Contents |
