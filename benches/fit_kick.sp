@@ -1,13 +1,14 @@
 * maplock pump fit, charge a cycle through the detector
 * ----------------------------------------------------------------------------
-* fit_kick.sp   net pump charge against phase offset, gear 3
+* fit_kick.sp   net pump charge against phase offset
 * ----------------------------------------------------------------------------
-* The detector drives the pump in gear 3 at trim 8 into a held vctrl, with
+* The detector drives the pump in one gear at trim 8 into a held vctrl, with
 * the divided clock late by offset. The charge of the last two cycles gives
 * the pump's gain through the detector and its net charge at zero offset,
 * which the forced currents of fit_pump.sp do not carry.
 
 .param offset = 30p
+.param gear   = 2
 .param tref   = 4n
 .param edge   = 30p
 .param cycles = 4
@@ -18,8 +19,8 @@
 Vvdd    vdd      0  {vdd}
 Vclear  s_clear  0  PWL(0 {vdd} {0.5*tref} {vdd} {0.5*tref+edge} 0)
 Rclear  s_clear  clear  1k
-Vgear1  gear1    0  {vdd}
-Vgear0  gear0    0  0
+Vgear1  gear1    0  {vdd*floor(gear/2)}
+Vgear0  gear0    0  {vdd*(gear - 2*floor(gear/2))}
 Vtrim3  trim3    0  {vdd}
 Vtrim2  trim2    0  0
 Vtrim1  trim1    0  0
