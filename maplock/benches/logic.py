@@ -2,7 +2,6 @@
 # logic.py   self-checking logic bench around the model
 # ----------------------------------------------------------------------------
 
-import re
 import resource
 import subprocess
 import sys
@@ -11,7 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from maplock import logic_check as check
-from maplock import model, spice
+from maplock import cosim, model, spice
 
 VDD          = 0.7
 TREF         = check.TREF
@@ -22,7 +21,6 @@ RELEASE      = 40e-9
 DEFAULT_N    = 20
 PARALLEL     = 2
 CASE_MINUTES = 8
-COSIM        = spice.ROOT / "build" / "cosim" / "maplock_cosim.so"
 
 # Registers
 RATIO          = 0
@@ -299,24 +297,8 @@ def asleep(fits, offsets, renewal):
 # ----------------------------------------------------------------------------
 
 def prepare(work):
-    """The ring compiled and the logic library linked into the run folder,
-    because d_cosim takes the library by a relative path. A library older
-    than its sources would test other logic, so it stops the bench."""
-    osdi = work / "ring.osdi"
-    built = subprocess.run(["openvaf", str(spice.ROOT / "model" / "ring.va"), "-o", str(osdi)],
-                           capture_output=True, text=True)
-    if built.returncode != 0 or not osdi.is_file():
-        raise spice.SimulationError(f"openvaf failed on model/ring.va: {built.stderr.strip()[-400:]}")
-    if not COSIM.is_file():
-        raise spice.SimulationError(f"{COSIM} is missing: run make cosim")
-    sources = [spice.ROOT / "rtl" / "maplock_cosim.v"] + [spice.ROOT / name for name in rtl_sources()]
-    newer = [path.name for path in sources if path.stat().st_mtime > COSIM.stat().st_mtime]
-    if newer:
-        raise spice.SimulationError(f"{COSIM} is older than {', '.join(newer)}: run make cosim")
-    link = work / "maplock_cosim.so"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(COSIM.resolve())
+    osdi = cosim.compile_ring(work)
+    cosim.link_logic(work)
     return osdi
 
 
@@ -361,18 +343,9 @@ def verdicts(runs):
 # Reset test
 # ----------------------------------------------------------------------------
 
-def rtl_sources():
-    """The RTL_SV list of the Makefile, so the test compiles what make reset does."""
-    text = (spice.ROOT / "Makefile").read_text()
-    match = re.search(r"(?m)^RTL_SV\s*:?=((?:.*\\\n)*.*)$", text)
-    if match is None:
-        raise check.LogicError("the Makefile has no RTL_SV list")
-    return match[1].replace("\\\n", " ").split()
-
-
 def reset_test(work):
     """tb/reset_test.sv in Icarus, compiled as make reset does."""
-    sources = [str(spice.ROOT / name) for name in ["tb/reset_test.sv"] + rtl_sources()]
+    sources = [str(spice.ROOT / name) for name in ["tb/reset_test.sv"] + cosim.rtl_sources()]
     binary = work / "reset_test.vvp"
     built = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(binary)] + sources, capture_output=True,
                            text=True)

@@ -4,12 +4,10 @@
 
 import argparse
 import resource
-import subprocess
-from pathlib import Path
 
 import numpy as np
 
-from maplock import loop, model, spice, wave
+from maplock import cosim, loop, model, spice, wave
 
 FREF         = model.FREF
 TREF         = 1 / FREF
@@ -29,27 +27,17 @@ EXTREMES     = {"cold": (0.0, 1.05), "hot": (105.0, 0.95)}
 RING_STOP    = 2.5e-9
 DRIFT_RAMP   = 4e-6
 DRIFT_HOLD   = 0.5e-6
-COSIM        = spice.ROOT / "build" / "cosim" / "maplock_cosim.so"
 
 
 # ----------------------------------------------------------------------------
 # Run folder
 # ----------------------------------------------------------------------------
 
-def prepare(work, cosim=COSIM):
-    """The ring compiled into the run folder, and the logic library linked
-    beside the decks, because d_cosim takes it by a relative path."""
-    osdi = work / "ring.osdi"
-    built = subprocess.run(["openvaf", str(spice.ROOT / "model" / "ring.va"), "-o", str(osdi)],
-                           capture_output=True, text=True)
-    if built.returncode != 0 or not osdi.is_file():
-        raise spice.SimulationError(f"openvaf failed on model/ring.va: {built.stderr.strip()[-400:]}")
-    if not cosim.is_file():
-        raise spice.SimulationError(f"{cosim} is missing: run make cosim")
-    link = work / "maplock_cosim.so"
-    if link.is_symlink() or link.exists():
-        link.unlink()
-    link.symlink_to(cosim.resolve())
+def prepare(work):
+    """The ring and the logic library in the run folder, then the include
+    lines of every model deck."""
+    osdi = cosim.compile_ring(work)
+    cosim.link_logic(work)
     return "\n".join([".control", f"pre_osdi {osdi}", ".endc",
                       f'.include "{spice.environment("header")}"',
                       f'.include "{spice.ROOT / "model" / "maplock_model.sp"}"'])
@@ -216,7 +204,6 @@ def gear_times(table):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--nominal", action="store_true", help="the plan's block values in place of the fits")
-    parser.add_argument("--cosim", type=Path, default=COSIM, help="logic library for d_cosim")
     args = parser.parse_args()
 
     corner = spice.corner()
@@ -232,7 +219,7 @@ def main():
     spice.figure("icp_trim8_ua", values["cp_up8"] * 1e6)
     spice.figure("reset_ps", values["pfd_reset"] * 1e12)
     spice.figure("preset_slew_v_per_ns", values["preset_slew"] * 1e-9)
-    include = prepare(work, args.cosim)
+    include = prepare(work)
 
     # Cold start, lock and loss of reference in gear 3, and a ring scaled so
     # that its fastest band at the top of vctrl reaches only 80% of 6 GHz
