@@ -269,12 +269,32 @@ together, shrinks that offset.
 --------------------------------------------------
 
 In the same run the model's first kick on vctrl at -50 ps was 1.36 mV
-against 1.65 mV on transistors, and the model carries no net charge at zero
-error, so agree_check_pct is 26.6% against 20% (agree_settle_pct 9.9%). The
-model's pump is fitted from the forced DC currents, while a pulse through the
-detector also carries the switches' charge and the overlap's mismatch. The
-row stays in signoff/pending until the pump is fitted from pulsed charge
-against phase error.
+against 1.65 mV on transistors, and the model carried no net charge at zero
+error, so agree_check_pct was 26.6% against 20% (agree_settle_pct 9.9%). Two
+causes were found. The model's ring was one cubic over 0 V to vdd, which
+bent through the starved ring's knee near 0.25 V and gave 3.5 GHz/V at the
+lock point of band 9 against 4.45 GHz/V measured. The pump's forced currents
+carry none of the net DN charge that the detector and the switches leave at
+zero error (0.26 fC a cycle in gear 3 at tt). The ring's polynomial is now
+fitted above its floor and held at the floor below, and the pump carries the
+net charge measured through the detector with the divided clock 30 ps early
+and late (benches/fit_kick.sp). agree_check_pct is now 3.9, 4.6 and 8.5% at
+tt, ss and ff.
+
+7.11 Model's settling run apart from the transistors' in gear 1
+---------------------------------------------------------------
+
+With those fits, agree_settle_pct is 26.2, 31.6 and 50.9% at tt, ss and ff.
+In gear 1 the model's first DN pulse at -50 ps lowers vctrl by 24 mV on Cp
+against 19.8 mV on transistors, so the model overshoots to +22.6 ps where the
+transistors reach +14.4 ps. The charge a cycle measured through the detector
+in gear 1 (602 uA and 3.9 fC at tt) is within 4% of the model's, so the
+difference lies in the first comparison after the detector's clear, which the
+fit does not take, or in the edges of the fitted oscillator's divided clock.
+The model also settles 4.3 ps later than the settling run (7.2 against
+2.9 ps at tt), because the fit's clocks come through kit inverters and the
+settling run's divided edge from the fitted oscillator. The row stays in
+signoff/pending with these figures.
 
 8 Planted fault
 ===============
@@ -289,3 +309,34 @@ symmetric in the two bits, and the other decode gates take band1 straight
 from the port. The fault now drives thermometer line 8 from band bit 2 in
 place of bit 3, which takes band_overlap at ss from 8.8% to -2.0%
 (signoff sim of the ring bench at ss on a patched copy).
+
+9 Logic
+=======
+
+9.1 Trim force ahead of the trim gear
+-------------------------------------
+
+The logic bench failed its three cold starts: pump_force rose on the
+reference edge that entered the trim, while the gear code followed half a
+period later through the gear timing's falling-edge register. For those 2 ns
+the 16 cells of gear 1 forced UP into Rz/4 and the model's vctrl jumped from
+0.35 V to 0.68 V. maplock_ctrl now registers the force and passes it only
+while the gear code is already the trim code, so it starts one reference
+period later and ends before the code leaves the trim.
+
+9.2 Status bits 3 to 7 read wrong through the co-simulation
+-----------------------------------------------------------
+
+Through d_cosim with Verilator, reg_rdata[7:3] followed other outputs. ngspice
+45's Verilator layer tests each output bit with a 32-bit shift, so bits 32 to
+36 of the 37-bit output vector read bits 0 to 4. `make cosim` builds with a
+copy of that layer with 64-bit masks, in a temporary folder outside the
+project, and the logic bench's register_readback case checks the bits.
+Icarus through d_cosim was no way round it, at about 50 times the CPU time.
+
+9.3 Co-simulation library not built on a clean tree
+---------------------------------------------------
+
+Once the Verilator build moved outside the project, `make cosim` on a clean
+clone failed to move the library into build/cosim, which no step had made.
+The rule now makes the folder first.

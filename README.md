@@ -39,7 +39,9 @@ The logic (rtl/, top maplock_ctrl) runs in two clock domains, clk_ref at
 a signal crosses and a third asynchronous input, div, which releases the
 pump's freeze. Cold start runs the bias wait, a binary band search with vctrl
 preset to Vpre, the trim, counts at both window ends, the preset and the three
-gears, and locks in about 3.3 us in the model. Standby entry closes the gate,
+gears, and locks in 3.2 to 3.5 us in the model. The window-end counts follow
+the trim rather than the band search, so the trim starts with the tap already
+at Vpre and one preset wait is saved. Standby entry closes the gate,
 renews band and trim with the ring still running, then presets, freezes,
 clears the detector and stops the ring. Wake keeps the codes and starts the
 ring at once with lor_det armed. A written N marks the codes stale and reruns
@@ -72,8 +74,9 @@ through the decks benches/fit_*.sp and the pump bench's own quiet deck.
 - Ring (model/ring.va, compiled by OpenVAF): the phase in ring cycles obeys
   dphi/dt = f_b(vctrl), where f_b = max(a0 + a1 v + a2 v^2 + a3 v^3, f_floor)
   for the selected band b. The polynomial is fitted to the band's
-  frequencies above its floor at five control levels, and the floor is the
-  frequency at 0 V. clk_q is a smooth edge of phi/4, and div a smooth edge of
+  frequencies above its floor, of five control levels from 0 V to vdd (a
+  quadratic where three lie above it), and the floor is the frequency at
+  0 V. clk_q is a smooth edge of phi/4, and div a smooth edge of
   a second phase that count_rst holds at zero, with the first divided edge
   N - 2 ring cycles after the release, as on the transistor counter.
 - Detector: XSPICE flip-flops whose reset pulse and clock delay are the
@@ -97,15 +100,132 @@ gear 3 for 1 us from the flag, and calibration at one temperature and supply
 extreme followed by a run at the other. The loop bench runs the model from its
 own start beside the transistor runs (section 5).
 
-@@RESULTS@@
-## 5 Layout of the repository
+## 4 Results
+
+The figures below are from the schematic, simulated by the project's benches.
+The ring, divider, bias, pump and outgate rows come from the CI run of
+`signoff run signoff/maplock.toml` on a clean clone of commit eb7d6d1, whose
+blocks are unchanged since. The loop, model and logic rows come from single
+runs of `signoff sim signoff/maplock.toml BENCH --corner C` of the current
+blocks, logic and model, where BENCH and C are the bench and corner named.
+The corners are those of the specification (tt: 0.70 V, 25 C; ss: 0.665 V,
+105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%). Rows that are not met,
+and parts not built yet, are listed in `signoff/pending`, which CI prints.
+
+The table gives each row's figure at tt, ss and ff.
+
+| Row | Figure (bench) | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| ring_low | f_low_ghz (ring) | at most 4.0 GHz | 2.84 | 1.67 | 4.67 | missed at ff, pending |
+| ring_high | f_high_ghz (ring) | at least 6.0 GHz | 10.46 | 6.89 | 14.70 | met |
+| band_overlap | overlap_pct (ring) | at least 3% | 11.3 | 8.8 | 13.5 | met |
+| divider_fmax | fmax_ghz (divider) | at least 6 GHz | 33.9 | 24.0 | 40.4 | met |
+| divider_headroom | headroom_pct (divider) | at least 0% | 214 | 235 | 168 | met |
+| divider_ratio | ratio_errors (divider) | 0 | 0 | 0 | 0 | met |
+| bias_start | start_ns (bias) | at most 100 ns | 1.05 | 0.72 | 1.05 | met |
+| ref_spur | spur_dbc (pump) | at most -35 dBc | -90.6 | -83.4 | -87.5 | met |
+| static_phase (stretch) | static_phase_ps (pump, 20 seeds) | at most 30 ps | 58.7 | 64.0 | 49.5 | missed |
+| standby_pulse | min_pulse_pct (outgate) | at least 40% | 46.7 | 45.4 | 47.6 | met |
+| lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 28 | 28 | 40 | met |
+| check_count | count_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
+| check_correction | correction_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
+| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 0.93 | 2.77 | 1.33 | met |
+| power | power_mw (loop, ten-cycle run) | at most 20 mW | 3.11 | | | met |
+| model_agreement | agree_pct (loop, model against both runs) | at most 20% | 26.2 | 31.6 | 50.9 | missed, pending |
+| wake | wake_ns (model) | at most 500 ns | 300 | 280 | 272 | met |
+| relock (stretch) | wake_ns (model) | at most 300 ns | 300 | 280 | 272 | met, 0.02 ns to spare at tt |
+| cold_start | cold_lock_us (model) | at most 4 us | 3.24 | 3.45 | not printed | missed at ff, pending |
+| no_band_flag | no_band_flag (model) | at least 1 | 1 | 1 | 1 | met |
+| lor_flag | lor_flag_periods (model) | at most 4 | 2.69 | 2.67 | 2.39 | met |
+| lor_freeze | lor_freeze_periods (model) | at most 4 | 1.27 | 1.28 | 1.28 | met |
+| lor_hold | lor_drift_pct (model) | at most 1% | 0.14 | 0.16 | 0.20 | met |
+| trim_bandwidth | bw_error_pct (model) | at most 20% | 9.7 | 15.0 | 16.4 | met |
+| logic_bench | failures (logic, 45 cases, model) | 0 | 0 | | | met |
+| logic_reset | unknown_outputs (logic, Icarus) | 0 | 0 | | | met |
+
+fmax_ghz is the highest frequency passed in a sweep that doubles from 6 GHz
+and then bisects twice, so 24.0 at ss is a lower bound. Power excludes the
+logic, whose flow is not run yet. At ff no band reaches 4.0 GHz (ring_low), so
+N = 16 raises cal_fail and the model prints no cold-start time there; its
+other ff figures are taken over N = 20 and 24. The logic bench runs around the
+model with the plan's nominal block values at one corner. The jitter row, the
+flow's rows and the other open parts stand in `signoff/pending` with the
+reason.
+
+## 5 Closed loop on transistors
+
+maplock's loop bench (maplock/benches/loop.py, decks benches/loop_*.sp)
+starts from the band and control voltage of lock for N = 20, measured on the
+ring with its loads at the corner and its enable driven as in the loop, with
+the detector cleared until the reference arrives 50 ps after the first
+compared divider edge. A whole run of the gear sequence (16 cycles in gear 1,
+32 in gear 2, 40 in gear 3) with every block on transistors would take about
+two CPU hours a corner, so the bench makes the two runs that the
+specification allows in its place.
+
+- The settling run keeps the PFD, pump, filter, bias and the gear timing
+  logic (co-simulated in Icarus through d_cosim) and replaces the ring and
+  dividers by an oscillator fitted to the ring at that corner. It gives
+  lock_ns and step_phase_ps.
+- The check run has every block on transistors for ten reference cycles in
+  gear 3, started in lock with the same 50 ps error. It gives the count of
+  N = 20 ring cycles in every divider period, the sign of each correction,
+  and the power in lock.
+
+A correction is judged from the loop's balance phase, where the fitted kick
+on vctrl against phase error crosses zero (5.3 ps at tt, 12.6 ps at ss and
+1.2 ps at ff), because the detector and pump leave a net DN charge at zero
+error. Taken from zero, one cycle at tt and one at ss inside that offset
+would count as wrong (correction_errors_zero). The bench then measures the
+detector, pump, divider and filter fits and runs the model from each run's
+own start. agree_pct is the larger of the two comparisons, each the largest
+difference of the change of phase error as a share of the transistor run's
+own change. The ten-cycle comparison agrees within 3.9, 4.6 and 8.5% at tt,
+ss and ff. The settling comparison does not (26.2, 31.6 and 50.9%), for the
+reasons given in the design failure notes (7.11). The transistor and model
+runs took 29.5, 30.0 and 29.7 CPU minutes at tt, ss and ff
+(loop_cpu_minutes), and the lock point, fits and pre-runs come on top. The
+record of how the loop was closed block by block is doc/loop_swaps.rst.
+
+## 6 Set-up
+
+The project needs ngspice 45 with OSDI and XSPICE, OpenVAF, Verilator,
+Icarus Verilog, Yosys with read_slang, the ASAP7 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. Only a last line of SIGNOFF PASS
+from `signoff run` is signed off. SIGNOFF OPEN means that every failure is on
+the list of open items in `signoff/pending`.
+
+Two commands do all the set-up and work on a fresh machine:
+
+```
+make setup loop      # installs the Python packages, builds the logic and model, runs the closed loop at tt
+make test            # builds the logic and the model, and runs the tests
+```
+
+ngspice 45's Verilator layer tests each output bit of a d_cosim vector
+against a 32-bit mask, so bits 32 to 36 of maplock_ctrl's 37-bit output
+vector read wrong. `make cosim` therefore builds the library with a copy of
+that layer with 64-bit masks, made in a temporary folder outside the project.
+
+CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
+open items and then runs `signoff run signoff/maplock.toml`. The CI run of
+commit eb7d6d1 on a clean clone took about 47 minutes on 8 cores. This
+landing adds the model bench (11 to 14 CPU minutes a corner in
+single runs, against its budget of 12), the logic bench (7.4 CPU minutes,
+budget 8), the model fits and runs in the loop bench, and two faults.
+
+## 7 Layout of the repository
+
+The folders hold the following.
 
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a file, with the reason for each size |
-| rtl/ | SystemVerilog logic (gear timing so far) |
-| model/ | behavioural stand-ins of the blocks and the fitted oscillator |
-| maplock/ | Python benches and measurements, run by signoff |
+| benches/ | plain ngspice decks of the loop, model, logic and fit benches |
+| rtl/ | SystemVerilog logic, top maplock_ctrl, and the d_cosim wrapper |
+| tb/ | reset test and smoke testbench of the logic in Icarus |
+| model/ | Verilog-A ring, behavioural model, stand-ins and fitted oscillator |
+| maplock/ | Python benches, fits and measurements, run by signoff |
 | tests/ | pytest cases of every measurement, and the planted faults |
 | signoff/ | sign-off configuration, the locked limits and the open items |
-| doc/ | review table, design failures and the record of block swaps |
+| doc/ | review table, design failures, attempts and the record of block swaps |
