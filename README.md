@@ -102,15 +102,12 @@ own start beside the transistor runs (section 5).
 
 ## 4 Results
 
-The figures below are from the schematic, simulated by the project's benches.
-The ring, divider, bias, pump and outgate rows come from the CI run of
-`signoff run signoff/maplock.toml` on a clean clone of commit eb7d6d1, whose
-blocks are unchanged since. The loop, model and logic rows come from single
-runs of `signoff sim signoff/maplock.toml BENCH --corner C` of the current
-blocks, logic and model, where BENCH and C are the bench and corner named.
-The corners are those of the specification (tt: 0.70 V, 25 C; ss: 0.665 V,
-105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%). Rows that are not met,
-and parts not built yet, are listed in `signoff/pending`, which CI prints.
+The figures below are from the schematic, simulated by the project's benches
+in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
+commit 0c7eec5, at the three corners of the specification (tt: 0.70 V, 25 C;
+ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%). Rows
+that are not met, and parts not built yet, are listed in `signoff/pending`,
+which CI prints.
 
 The table gives each row's figure at tt, ss and ff.
 
@@ -183,7 +180,7 @@ difference of the change of phase error as a share of the transistor run's
 own change. The ten-cycle comparison agrees within 3.9, 4.6 and 8.5% at tt,
 ss and ff. The settling comparison does not (26.2, 31.6 and 50.9%), for the
 reasons given in the design failure notes (7.11). The transistor and model
-runs took 29.5, 30.0 and 29.7 CPU minutes at tt, ss and ff
+runs took 26.0, 27.2 and 27.0 CPU minutes at tt, ss and ff in the CI run
 (loop_cpu_minutes), and the lock point, fits and pre-runs come on top. The
 record of how the loop was closed block by block is doc/loop_swaps.rst.
 
@@ -209,10 +206,22 @@ that layer with 64-bit masks, made in a temporary folder outside the project.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
 open items and then runs `signoff run signoff/maplock.toml`. The CI run of
-commit eb7d6d1 on a clean clone took about 47 minutes on 8 cores. This
-landing adds the model bench (11 to 14 CPU minutes a corner in
-single runs, against its budget of 12), the logic bench (7.4 CPU minutes,
-budget 8), the model fits and runs in the loop bench, and two faults.
+commit 0c7eec5 on a clean clone took 51 minutes on 8 cores (318 CPU
+minutes), under the 70 minutes set for this landing and over the 30 that CI
+aims at. The three faults took 10 minutes of it.
+
+The benches' CPU minutes a corner in that run are given below against their
+budgets.
+
+| Bench | tt | ss | ff | Budget |
+|---|---|---|---|---|
+| loop, transistor and model runs (loop_cpu_minutes) | 26.0 | 27.2 | 27.0 | 35 with the fits |
+| model, fits included (model_cpu_minutes) | 13.0 | 15.8 | 14.1 | 12 |
+| logic (logic_cpu_minutes) | 7.9 | | | 8 |
+
+The model bench is over its budget at every corner. Its fits take 5 to
+6 CPU minutes against the 4 planned, most of it the 16 ring bands at a 3 ps
+step. Single runs of the bench outside CI took 11.2 to 13.6 CPU minutes.
 
 ## 7 Layout of the repository
 
