@@ -11,7 +11,7 @@ import subprocess
 import numpy as np
 
 from maplock import fits as block_fits
-from maplock import loop, model, spice, wave
+from maplock import cosim, loop, model, spice, wave
 
 FREF = 250e6
 TREF = 1 / FREF
@@ -161,11 +161,10 @@ def model_lock(fits, band, target, guess):
 
 
 def model_include(work, fits):
-    """Header, model subcircuit and compiled ring; the parameters go into
-    model_params.sp in the run folder, which the model decks include."""
-    osdi = spice.ROOT / "build" / "model" / "ring.osdi"
-    if not osdi.is_file():
-        raise spice.SimulationError(f"{osdi} is missing: run make model")
+    """Header, model subcircuit and the ring compiled into the run folder, as
+    the model bench has them; the parameters go into model_params.sp in the
+    run folder, which the model decks include."""
+    osdi = cosim.compile_ring(work)
     (work / "model_params.sp").write_text(
         "".join(f".param {name} = {value:.9g}\n" for name, value in model.parameters(fits).items()))
     return "\n".join([".control", f"pre_osdi {osdi}", ".endc", f'.include "{spice.environment("header")}"',
