@@ -1,6 +1,6 @@
 * maplock pump fit, forced current into a held vctrl
 * ----------------------------------------------------------------------------
-* fit_pump.sp   forced pump current over trim and gear codes
+* fit_pump.sp   forced pump current over trim and gear codes, and over vctrl
 * ----------------------------------------------------------------------------
 
 .param level = 0.5
@@ -69,6 +69,29 @@ foreach dir 0 1
     op
     let icp = i(vctrl)
     echo fit gear $code $dir $&icp >> fit_pump.txt
+  end
+end
+* Gear 3 at trim 8 with vctrl at 0.3, 0.4, 0.5, 0.6 and 0.7 of vdd: the
+* output conductance of each side, which moves the net charge at lock. The
+* sweep starts from an operating point at 0.3 of vdd, and each of its points
+* from the last.
+alter vgear dc = 3
+alter vcode dc = 8
+foreach dir 0 1
+  alter vdir dc = $dir
+  let held = v(vdd)*0.3
+  alter vctrl dc = $&held
+  op
+  let low = v(vdd)*0.3
+  let high = v(vdd)*0.70001
+  let step = v(vdd)*0.1
+  dc vctrl $&low $&high $&step
+  let icp = i(vctrl)
+  let point = 0
+  while point < length(icp)
+    let value = icp[point]
+    echo fit level $&point $dir $&value >> fit_pump.txt
+    let point = point + 1
   end
 end
 .endc

@@ -22,8 +22,14 @@
 * Supply, reference and releases
 * ----------------------------------------------------------------------------
 Vdd     vdd             0 {vdd}
-Vrefsrc refsrc          0 pulse(0 {vdd} {ref_first - 15p} 30p 30p {tref/2 - 30p} {tref})
-Rref    refsrc          ref 100
+* The reference comes from a kit inverter, as in the block fits, so that
+* the detector's two inputs have edges of one kind. Its source has 100 ohm,
+* without which the solver fails at the end of a pre-run at ss and ff.
+Vrefsrc refdrive        0 pulse({vdd} 0 {ref_first - 15p} 30p 30p {tref/2 - 30p} {tref})
+Rrefsrc refdrive        refsrc 100
+Nrefp   ref             refsrc vdd vdd pmos_lvt l=20n nfin=2
+Nrefn   ref             refsrc 0   0   nmos_lvt l=20n nfin=2
+Cref    ref             0 {cwire}
 Vclear  clear_drive     0 pwl(0 {vdd} {clear_free} {vdd} {clear_free + 30p} 0)
 Rclear  clear_drive     clear 1k
 Vring   ring_en_drive   0 pwl(0 0 50p 0 80p {vdd})

@@ -3,7 +3,8 @@
 * loop_settle.sp   transistor detector, pump, filter and bias, fitted ring
 * ----------------------------------------------------------------------------
 * The ring and dividers are the fitted stand-in, whose first divided edge is
-* at one reference period. The step stays at 3 ps or less, because the
+* at one reference period, and ref_first places the reference's edge so
+* that it reaches the detector a set time after that edge. The step stays at 3 ps or less, because the
 * detector's flip-flops stop the solver at a reference edge when it steps in
 * from 4 ps or more. The pump is cp_lumped from the run folder: the cells
 * that share every input simulated as one cell with a device multiplier.
@@ -13,11 +14,12 @@
 .param ratio     = 20
 .param vlock     = 0.35
 .param tref      = 4n
-.param skew      = 50p
+.param ref_first = 4.05n
 .param osc_f0    = 5e9
 .param osc_gain  = 2.5e9
 .param osc_v0    = 0.35
 .param osc_ratio = 20
+.param osc_floor = 0.3
 .param stop      = 356n
 
 .include "cp_lumped.sp"
@@ -28,8 +30,14 @@
 * Supply, reference and clear
 * ----------------------------------------------------------------------------
 Vdd     vdd          0 {vdd}
-Vrefsrc refsrc       0 pulse(0 {vdd} {tref + skew - 15p} 30p 30p {tref/2 - 30p} {tref})
-Rref    refsrc       ref 100
+* The reference comes from a kit inverter, as in the block fits, so that
+* the detector's two inputs have edges of one kind. Its source has 100 ohm,
+* without which the solver fails at the end of a pre-run at ss and ff.
+Vrefsrc refdrive        0 pulse({vdd} 0 {ref_first - 15p} 30p 30p {tref/2 - 30p} {tref})
+Rrefsrc refdrive        refsrc 100
+Nrefp   ref             refsrc vdd vdd pmos_lvt l=20n nfin=2
+Nrefn   ref             refsrc 0   0   nmos_lvt l=20n nfin=2
+Cref    ref             0 {cwire}
 Vclear  clear_drive  0 pwl(0 {vdd} {0.75*tref} {vdd} {0.75*tref + 30p} 0)
 Rclear  clear_drive  clear 1k
 
@@ -95,7 +103,15 @@ Xpfd    ref div clear up upb dn dnb vdd 0                                      p
 Xcp     up upb dn dnb gear1 gear0 force1 force0 freeze stby vctrl vbp vbn vdd 0 cp_lumped
 Xfilter vctrl gear1 gear0 freeze hold preset vsel1 vsel0 vdd 0                filter
 Xbias   stby trim3 trim2 trim1 trim0 vbp vbn vdd 0                             bias
-Xosc    vctrl div vdd 0                                                        osc_divider
+Xosc    vctrl divraw vdd 0                                                     osc_divider
+* The divided clock leaves through two kit inverters, as the counter's
+* flip-flop output would, so that its edge is of the reference's kind.
+Ndiv1p  divb divraw vdd vdd pmos_lvt l=20n nfin=2
+Ndiv1n  divb divraw 0   0   nmos_lvt l=20n nfin=2
+Ndiv2p  div  divb   vdd vdd pmos_lvt l=20n nfin=2
+Ndiv2n  div  divb   0   0   nmos_lvt l=20n nfin=2
+Cdivb   divb 0 {cwire}
+Cdiv    div  0 {cwire}
 
 .ic v(vctrl)={vlock} v(xfilter.tap)={vlock} v(xfilter.n2)={vlock} v(xfilter.cz)={vlock}
 .tran 2p {stop} 0 3p

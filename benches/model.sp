@@ -15,6 +15,8 @@
 .param rst_release      = 40n
 .param standby_on       = 1
 .param standby_off      = 1.1
+.param nap_on           = 1.2
+.param nap_off          = 1.3
 .param write_on         = 1
 .param write_addr       = 0
 .param write_data       = 20
@@ -159,7 +161,33 @@
 .param leak_low         = 1e-09
 .param leak_mid         = 1e-09
 .param leak_high        = 1e-09
-.param cp_overlap       = 0
+.param cp_pulse0        = 1
+.param cp_pulse1        = 1
+.param cp_pulse2        = 1
+.param cp_pulse3        = 1
+.param cp_overlap0      = 0
+.param cp_overlap1      = 0
+.param cp_overlap2      = 0
+.param cp_overlap3      = 0
+.param cp_inject0       = 0
+.param cp_inject1       = 0
+.param cp_inject2       = 0
+.param cp_inject3       = 0
+.param cp_level0        = 0.21
+.param cp_level1        = 0.28
+.param cp_level2        = 0.35
+.param cp_level3        = 0.42
+.param cp_level4        = 0.49
+.param cp_shape_up0     = 1
+.param cp_shape_up1     = 1
+.param cp_shape_up2     = 1
+.param cp_shape_up3     = 1
+.param cp_shape_up4     = 1
+.param cp_shape_dn0     = 1
+.param cp_shape_dn1     = 1
+.param cp_shape_dn2     = 1
+.param cp_shape_dn3     = 1
+.param cp_shape_dn4     = 1
 
 * Filter and preset buffer, ohm, F, V/s and s
 .param rz_gear0         = 1862.5
@@ -191,7 +219,9 @@ Rref    refsrc ref 100
 * start gives the co-simulation no edge.
 Vrst    rst_src 0 pwl(0 {vdd} 100p {vdd} {100p+edge} 0 {rst_release} 0 {rst_release+edge} {vdd})
 Rrst    rst_src rst_n 1k
-Vstby   stby_src 0 pwl(0 0 {standby_on} 0 {standby_on+edge} {vdd} {standby_off} {vdd} {standby_off+edge} 0)
+* Two standby windows, the second (the nap) after the first
+Vstby   stby_src 0 pwl(0 0 {standby_on} 0 {standby_on+edge} {vdd} {standby_off} {vdd} {standby_off+edge} 0
++                    {nap_on} 0 {nap_on+edge} {vdd} {nap_off} {vdd} {nap_off+edge} 0)
 Rstby   stby_src standby 1k
 
 * One write slot of one reference period, starting half a period ahead of

@@ -296,6 +296,77 @@ The model also settles 4.3 ps later than the settling run (7.2 against
 settling run's divided edge from the fitted oscillator. The row stays in
 signoff/pending with these figures.
 
+7.12 Causes of the settling comparison's miss
+---------------------------------------------
+
+Short runs of the settling run's first cycle (1.3 reference periods, with a
+0 V source between the pump and vctrl, and again with vctrl held) at tt and
+ff, and the charge-a-cycle deck at several held vctrl levels at tt, ss and
+ff, found four causes, each of which the model or the bench carried.
+
+- The model counted the UP and DN currents' difference over the reset
+  overlap twice: the net charge at zero error measured through the detector
+  holds it already, and the forced currents added it again. At ss, where DN
+  runs 2.1 uA above UP in gear 3, that added 0.28 fC to the 0.62 fC
+  measured, and the model settled at 25 ps against 10 ps on transistors.
+- Gear 1 is not gear 3 scaled. At ff the pump's gain through the detector
+  in gear 1 is 677 uA against 750 uA of forced current, and its net charge
+  at zero error -1.0 fC at 0.33 V against the -3.1 fC that scaling gear 3
+  gave, so the model's first DN pulse at -50 ps carried -40 fC against
+  -29 fC on transistors.
+- The net charge moves with vctrl (-4.5 fC/V in gear 3 at tt, -7.3 fC/V at
+  ss), through each side's output conductance, and the fit was taken at
+  vdd/2 while ss locks at 0.317 V.
+- The runs' edges and rings were not of one kind. The settling run's
+  reference came through 100 ohm and its divided clock straight from the
+  oscillator's tanh, which left its detector 2.7 ps apart from the fits'
+  kit-inverter edges, and the model's band was a cubic through the rails,
+  5 to 10% steeper below lock than the settling run's line.
+
+Fix: the charge a cycle is measured in each gear (at a 1 ns period, where it
+agrees with 4 ns within 1%), and the model carries each gear's gain through
+the detector and its net charge less what its currents give; each side's
+current follows vctrl as measured at five levels; every loop run takes its
+reference, and the settling run its divided clock, through kit inverters,
+and starts 50 ps late at its own detector from a pre-run; and in the loop
+bench the model's band in use is the settling run's own oscillator. The
+figures after the fix are in the third attempt at the model's agreement.
+
+7.13 Relock from a short standby over 300 ns at ss
+---------------------------------------------------
+
+Bench model at ss, with the pump fitted in each gear (7.12), printed a wake
+of 358 ns after the standby shorter than the renewal, against the stretch
+goal of 300 ns (298 ns at tt, 278 ns at ff; 280 ns at ss before the fix).
+The renewal's preset and clear end 206 ns after the release, as before; the
+rest is the settling in gear 1, where the phase error comes within 20 ps in
+40 ns but then walks by 6 ps over the next 80 ns as Cz settles, above the
+100 ppm of the lock criterion, until gear 2. The model before the fix
+scaled gear 1 from gear 3; the walk came with gear 1's own gain through the
+detector (7% below its forced current at ss) and its own net charge, and
+which of the two drives it was not separated. The stretch row stays printed as missed in
+signoff/pending; the wake row (500 ns) is met at every corner. A shorter
+preset after a release during the renewal, or a gear-1 zero that settles
+sooner, are the remedies, left to the pump and logic rework.
+
+7.14 Wake held frozen in two trials of the model at ss (open)
+-------------------------------------------------------------
+
+A trial of the model bench at ss with the ring fitted at four control
+levels (0 V, vdd/2, vdd - 0.2 V and vdd, to save CPU time) failed: after the
+2 us standby at N = 20 the loop never relocked. vctrl stayed at Vpre
+(0.332 V, where that fit put band 3 0.9% above 5 GHz), the freeze stayed on
+from the standby entry, and seq went from RELEASE to LOST and back every 66
+reference cycles, clearing the detector each time. N = 16 and 24 relocked.
+With the five-level fit (the bench as committed) the same wake relocks in
+162 ns, but a second trial, the five-level fit with the model's step bound
+at the detector's edges raised from 1 to 2 ps, hung the same way. seq
+leaves RELEASE only once the detector's freeze request has dropped, so the
+release is marginal; what decides it was not found. Both trials were
+dropped; the case stands open in signoff/pending until a logic-bench case
+with the ring off by about 1% at Vpre after a wake shows the release to be
+sound, or the sequence is changed.
+
 8 Planted fault
 ===============
 

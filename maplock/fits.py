@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from maplock import filter as filter_measure
-from maplock import spice, wave
+from maplock import model, spice, wave
 
 PARTS     = ("ring", "pump", "pfd", "divider", "filter")
 FREF      = 250e6
@@ -21,9 +21,9 @@ BANDS     = 16
 TRIMS     = 16
 GEARS     = 4
 INNER     = 0.2
-PERIODS   = 3
+PERIODS   = 2
 START     = 1.5
-DWELL     = 3.9
+DWELL     = 2.9
 SETTLE    = 0.3
 MARGIN    = 1.1
 FIRST_GHZ = 8.0
@@ -32,6 +32,8 @@ RETRIES   = 2
 CURRENT   = 10e-6
 TOLERANCE = 5e-3
 KICK_OFFSET = 30e-12
+KICK_TREF   = 1e-9
+KICK_GEARS  = (0, 1, 2)
 
 
 class FitError(ValueError):
@@ -113,7 +115,8 @@ def ring_levels(vdd, inner=INNER):
 def staircase(time, ring, vctrl, begin, dwell, settle, levels, threshold, periods=PERIODS):
     """Frequency of each step of the staircase, the k-th held from begin + k
     dwell, over whole periods between ring crossings after settle. Both edges
-    count, so a step needs only 3.5 periods for three. vctrl must hold the
+    count, so a step needs only periods + 0.5 ring periods. Two periods give
+    every band of the tt fits within 0.3% of three. vctrl must hold the
     expected level within a millivolt."""
     time, ring = wave.checked(time, ring, FitError)
     _, vctrl = wave.checked(time, vctrl, FitError)
@@ -244,7 +247,9 @@ def sweep_lines(text, kind):
         raise FitError(f"a {kind} point is not a number: {error}") from None
 
 
-def pump_currents(work, include):
+def pump_currents(work, include, vdd):
+    """Forced UP and DN currents by trim code and by gear, and in gear 3 at
+    trim 8 over the model's vctrl levels, fractions of vdd."""
     points = Path(work) / "fit_pump.txt"
     points.unlink(missing_ok=True)
     spice.run(lumped(spice.bench_deck("fit_pump", {}, include=include), work), work, "fit_pump")
@@ -253,7 +258,9 @@ def pump_currents(work, include):
     text = points.read_text()
     trim_up, trim_dn = forced(*sweep_lines(text, "trim"), TRIMS)
     gear_up, gear_dn = forced(*sweep_lines(text, "gear"), GEARS)
-    return {"trim_up": trim_up, "trim_dn": trim_dn, "gear_up": gear_up, "gear_dn": gear_dn}
+    level_up, level_dn = forced(*sweep_lines(text, "level"), len(model.LEVELS))
+    return {"trim_up": trim_up, "trim_dn": trim_dn, "gear_up": gear_up, "gear_dn": gear_dn,
+            "level_vctrl": [share * vdd for share in model.LEVELS], "level_up": level_up, "level_dn": level_dn}
 
 
 def pump_leak(work, include):
@@ -262,14 +269,17 @@ def pump_leak(work, include):
     return {"leak_vctrl": list(window), "leak": [leak_low, leak_high]}
 
 
-def cycle_charge(time, current, tref, cycles):
-    """Mean charge a cycle over the last two whole reference cycles."""
+def cycle_charge(time, current, tref, cycles, whole=2):
+    """Mean charge a cycle over the last whole reference cycles of a run of
+    cycles + 0.5 periods."""
     time, current = wave.checked(time, current, FitError)
-    start, stop = (cycles - 1.5) * tref, (cycles + 0.5) * tref
+    if not 1 <= whole <= cycles:
+        raise FitError(f"{whole} whole cycles do not fit in a run of {cycles}")
+    start, stop = (cycles - whole + 0.5) * tref, (cycles + 0.5) * tref
     if time[0] > start or time[-1] < stop * (1 - 1e-6):
         raise FitError(f"the run covers {time[0]:.4g} to {time[-1]:.4g} s, not {start:.4g} to {stop:.4g} s")
     inside = (time >= start) & (time <= stop)
-    return float(np.trapezoid(current[inside], time[inside])) / 2
+    return float(np.trapezoid(current[inside], time[inside])) / whole
 
 
 def pulse_fit(early, late, offset):
@@ -283,18 +293,27 @@ def pulse_fit(early, late, offset):
     return {"pulse_gain": float(gain), "pulse_offset": float((late + early) / 2)}
 
 
-def pump_kick(work, include, offset=KICK_OFFSET, cycles=4, tref=1 / FREF):
-    """The pump's gain and offset through the detector in gear 3, at trim 8."""
+def pump_kick(work, include, offset=KICK_OFFSET, cycles=1, tref=KICK_TREF):
+    """The pump's gain and net charge at zero offset through the detector at
+    trim 8 in each gear, by gear code; gear 3 has codes 2 and 3. The charge
+    is that of the first cycle after the detector's clear, at a 1 ns period:
+    it agrees with the steady cycle at 4 ns within 1% in gain and offset in
+    every gear at tt, where the second cycle at 1 ns is 2% off in offset."""
     decks = []
-    for name, value in (("fit_kick_early", -offset), ("fit_kick_late", offset)):
-        deck = spice.bench_deck("fit_kick", {"offset": value, "cycles": cycles, "tref": tref}, include=include)
-        decks.append((own_output(lumped(deck, work), "fit_kick", name), name))
+    for gear in KICK_GEARS:
+        for name, value in (("early", -offset), ("late", offset)):
+            deck = spice.bench_deck("fit_kick", {"offset": value, "cycles": cycles, "tref": tref, "gear": gear},
+                                    include=include)
+            run = f"fit_kick_g{gear}_{name}"
+            decks.append((own_output(lumped(deck, work), "fit_kick", run), run))
     spice.run_together(decks, work)
     charges = []
     for _, name in decks:
         data = table(work, name, ["ref", "current"], (cycles + 0.5) * tref)
-        charges.append(cycle_charge(data["time"], data["current"], tref, cycles))
-    return pulse_fit(charges[0], charges[1], offset)
+        charges.append(cycle_charge(data["time"], data["current"], tref, cycles, whole=1))
+    fits = [pulse_fit(early, late, offset) for early, late in zip(charges[::2], charges[1::2])]
+    fits.append(fits[-1])
+    return {"pulse_gain": [fit["pulse_gain"] for fit in fits], "pulse_offset": [fit["pulse_offset"] for fit in fits]}
 
 
 # ----------------------------------------------------------------------------
@@ -496,7 +515,7 @@ def measure(work, include, corner, parts=None, lock=None):
     if "ring" in parts:
         fits["ring"] = timed("ring", ring, work, include, vdd)
     if "pump" in parts:
-        fits["pump"] = timed("pump", pump_currents, work, include)
+        fits["pump"] = timed("pump", pump_currents, work, include, vdd)
         fits["pump"].update(timed("leak", pump_leak, work, include))
         fits["pump"].update(timed("kick", pump_kick, work, include))
     if "pfd" in parts:

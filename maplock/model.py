@@ -11,6 +11,7 @@ BANDS     = 16
 TRIMS     = 16
 GEARS     = 4
 WINDOW    = 0.2
+LEVELS    = (0.3, 0.4, 0.5, 0.6, 0.7)
 BANDWIDTH = 5e6
 STEP_MAX  = 100e-12
 
@@ -38,6 +39,8 @@ def nominal(vdd=0.7):
             "pump": {"trim_up": unit, "trim_dn": list(unit),
                      "gear_up": [cells * 40e-6 for cells in (16, 4, 1, 1)],
                      "gear_dn": [cells * 40e-6 for cells in (16, 4, 1, 1)],
+                     "level_vctrl": [share * vdd for share in LEVELS],
+                     "level_up": [40e-6] * len(LEVELS), "level_dn": [40e-6] * len(LEVELS),
                      "leak_vctrl": [WINDOW, vdd - WINDOW], "leak": [1e-9, 1e-9]},
             "pfd": {"reset_ps": 30.0, "delay_ps": 15.0},
             "divider": {"delay_ps": 25.0},
@@ -138,9 +141,33 @@ def parameters(fits):
     for name, level in (("leak_low", WINDOW), ("leak_mid", vdd / 2), ("leak_high", vdd - WINDOW)):
         values[name] = float(np.interp(level, points, leak))
 
-    # Net charge at zero phase error, spread over the detector's reset overlap
-    offset = float(_values(pump, "pulse_offset", 1, positive=False)[0]) if "pulse_offset" in pump else 0.0
-    values["cp_overlap"] = offset / values["pfd_reset"]
+    # Each side's current over vctrl in gear 3, as a share of its current at
+    # the level of the code sweeps (the middle level), which scales every code
+    levels = _values(pump, "level_vctrl", len(LEVELS))
+    if np.any(np.diff(levels) <= 0):
+        raise ModelError("level_vctrl must rise")
+    middle = len(LEVELS) // 2
+    for direction in ("up", "dn"):
+        currents = _values(pump, f"level_{direction}", len(LEVELS))
+        for index, (level, current) in enumerate(zip(levels, currents)):
+            values[f"cp_level{index}"] = float(level)
+            values[f"cp_shape_{direction}{index}"] = float(current / currents[middle])
+
+    # Through the detector, each gear's pump carries its measured gain in
+    # place of the mean of its forced currents, and at zero phase error its
+    # measured net charge; what the UP and DN currents do not give over the
+    # reset overlap is charge that the switches inject, spread over it.
+    # Both were measured at trim 8 with vctrl at the middle level.
+    gains = _values(pump, "pulse_gain", GEARS) if "pulse_gain" in pump else None
+    offsets = _values(pump, "pulse_offset", GEARS, positive=False) if "pulse_gain" in pump else np.zeros(GEARS)
+    for code in range(GEARS):
+        up, dn = values[f"cp_gear_up{code}"], values[f"cp_gear_dn{code}"]
+        scale = 1.0 if gains is None else float(gains[code] / ((up + dn) / 2))
+        values[f"cp_pulse{code}"] = scale
+        values[f"cp_overlap{code}"] = float(offsets[code] / values["pfd_reset"] - scale * (up - dn))
+        # The same per ampere of the gear's UP current, for the subcircuit,
+        # whose pwl points take no arithmetic
+        values[f"cp_inject{code}"] = values[f"cp_overlap{code}"] / up
 
     # Filter
     for code, ohm in enumerate(_values(filter_, "rz_ohm", GEARS)):

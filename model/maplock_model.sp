@@ -80,14 +80,24 @@ Bdn    pump_dn   vss v = pwl(v(trim_code), 0,{cp_dn0}, 1,{cp_dn1}, 2,{cp_dn2}, 3
 +                                  6,{cp_dn6}, 7,{cp_dn7}, 8,{cp_dn8}, 9,{cp_dn9}, 10,{cp_dn10}, 11,{cp_dn11},
 +                                  12,{cp_dn12}, 13,{cp_dn13}, 14,{cp_dn14}, 15,{cp_dn15})
 +                          *pwl(v(gear_code), 0,{cp_gear_dn0}, 1,{cp_gear_dn1}, 2,{cp_gear_dn2}, 3,{cp_gear_dn3})/{cp_dn8}
-* Each source fades out over the last 50 mV to its rail, as its devices
-* leave saturation. The detector's reset overlap adds the net charge that
-* the pump leaves at zero phase error, measured in gear 3 and scaled with
-* the gear's current.
+* Each side's current follows vctrl as its output conductance, measured in
+* gear 3 as a share of its current at the middle level (cp_shape), and
+* fades out over the last 50 mV to its rail, as its devices leave
+* saturation. The detector's pulses carry each gear's measured gain through
+* the detector over the mean of its forced currents (cp_pulse), and its
+* reset overlap the charge that the switches inject (cp_inject, per ampere
+* of UP current in the gear, so that it scales with the trim).
 Bpump  vss vctrl i = (v(freeze) < {vdd/2} && v(stby) < {vdd/2})
-+                    *(v(pump_up)*max(v(up), v(force1))*min(max(({vdd} - v(vctrl))/0.05, 0), 1)
-+                      - v(pump_dn)*max(v(dn), v(force0))*min(max(v(vctrl)/0.05, 0), 1)
-+                      + {cp_overlap}*v(pump_up)/{cp_gear_up2}*v(up)*v(dn)/{vdd})/{vdd}
++   *(v(pump_up)*pwl(v(vctrl), {cp_level0},{cp_shape_up0}, {cp_level1},{cp_shape_up1}, {cp_level2},{cp_shape_up2},
++                              {cp_level3},{cp_shape_up3}, {cp_level4},{cp_shape_up4})
++      *max(pwl(v(gear_code), 0,{cp_pulse0}, 1,{cp_pulse1}, 2,{cp_pulse2}, 3,{cp_pulse3})*v(up), v(force1))
++      *min(max(({vdd} - v(vctrl))/0.05, 0), 1)
++    - v(pump_dn)*pwl(v(vctrl), {cp_level0},{cp_shape_dn0}, {cp_level1},{cp_shape_dn1}, {cp_level2},{cp_shape_dn2},
++                              {cp_level3},{cp_shape_dn3}, {cp_level4},{cp_shape_dn4})
++      *max(pwl(v(gear_code), 0,{cp_pulse0}, 1,{cp_pulse1}, 2,{cp_pulse2}, 3,{cp_pulse3})*v(dn), v(force0))
++      *min(max(v(vctrl)/0.05, 0), 1)
++    + v(pump_up)*pwl(v(gear_code), 0,{cp_inject0}, 1,{cp_inject1}, 2,{cp_inject2}, 3,{cp_inject3})
++      *v(up)*v(dn)/{vdd})/{vdd}
 * The leakage starts with time, because vctrl has no DC path in the
 * operating point.
 Bleakv leak  vss v = pwl(v(vctrl), 0.2,{leak_low}, {vdd/2},{leak_mid}, {vdd-0.2},{leak_high})

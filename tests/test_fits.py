@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from maplock import fits
+from maplock import fits, model
 
 VDD = 0.7
 
@@ -60,11 +60,11 @@ def test_staircase_falling_steps_keep_their_order():
 
 def test_staircase_short_step_reports_its_period():
     levels = fits.ring_levels(VDD)
-    freqs = [1.2e9, 3e9, 4e9, 5e9, 6e9]
+    freqs = [0.9e9, 3e9, 4e9, 5e9, 6e9]
     time, ring, vctrl = staircase_run(freqs, levels)
     with pytest.raises(fits.ShortStep) as error:
         fits.staircase(time, ring, vctrl, BEGIN, DWELL, SETTLE, levels, VDD / 2)
-    assert error.value.period == pytest.approx(1 / 1.2e9, rel=1e-2)
+    assert error.value.period == pytest.approx(1 / 0.9e9, rel=1e-2)
     time, ring, vctrl = staircase_run([0.2e9, 3e9, 4e9, 5e9, 6e9], levels)
     with pytest.raises(fits.ShortStep) as error:
         fits.staircase(time, ring, vctrl, BEGIN, DWELL, SETTLE, levels, VDD / 2)
@@ -152,6 +152,17 @@ def test_forced_currents_by_code_and_direction():
     found_up, found_dn = fits.forced(*fits.sweep_lines(pump_log(up, dn), "trim"), 16)
     assert found_up == pytest.approx(up, rel=1e-6)
     assert found_dn == pytest.approx(dn, rel=1e-6)
+
+
+def test_level_points_kept_apart_from_the_code_sweeps():
+    up = [40.2e-6, 39.8e-6, 39.0e-6, 37.5e-6, 34.8e-6]
+    dn = [36.8e-6, 38.4e-6, 39.4e-6, 39.9e-6, 40.1e-6]
+    text = pump_log([39e-6] * 16, [39.4e-6] * 16) + pump_log(up, dn, "level")
+    found_up, found_dn = fits.forced(*fits.sweep_lines(text, "level"), len(model.LEVELS))
+    assert found_up == pytest.approx(up, rel=1e-6)
+    assert found_dn == pytest.approx(dn, rel=1e-6)
+    with pytest.raises(fits.FitError, match="DN at code 3"):
+        fits.forced(*fits.sweep_lines(text.replace("fit level 4 1", "fit level 3 1"), "level"), len(model.LEVELS))
 
 
 def test_forced_swapped_sign_fails():
@@ -332,9 +343,18 @@ def test_cycle_charge_of_known_pulses():
     assert fits.cycle_charge(time, -current, tref, 4) == pytest.approx(-4e-15, rel=0.02)
 
 
+def test_cycle_charge_of_the_first_cycle_alone():
+    tref = 1e-9
+    time = np.linspace(0, 1.5 * tref, 3001)
+    current = np.where((time >= tref) & (time < tref + 100e-12), -600e-6, 0.0)
+    assert fits.cycle_charge(time, current, tref, 1, whole=1) == pytest.approx(-60e-15, rel=0.02)
+
+
 def test_cycle_charge_short_run_fails():
     with pytest.raises(fits.FitError):
         fits.cycle_charge(np.linspace(0, 10e-9, 101), np.zeros(101), 4e-9, 4)
+    with pytest.raises(fits.FitError, match="whole cycles"):
+        fits.cycle_charge(np.linspace(0, 1.5e-9, 101), np.zeros(101), 1e-9, 1)
 
 
 def test_pulse_fit_gain_and_offset():

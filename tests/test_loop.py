@@ -191,3 +191,66 @@ def test_agreement_refuses_short_flat_or_garbled_runs():
         loop.agreement(np.linspace(0, 1e-11, 8), [0, np.nan, 0, 0, 0, 0, 0, 0])
     with pytest.raises(loop.LoopError):
         loop.agreement(np.linspace(0, 1e-11, 8), np.linspace(0, 1e-11, 8), cycles=9)
+
+
+# ----------------------------------------------------------------------------
+# Pre-run timing and the start of each run
+# ----------------------------------------------------------------------------
+
+def prerun_file(path, ref_cross, div_cross, stop=5.2e-9, points=5201):
+    """A wrdata file of ref and div with one rising edge each (30 ps ramps)."""
+    time = np.linspace(0, stop, points)
+    ramp = lambda cross: np.clip((time - cross) / 30e-12 + 0.5, 0, 1) * 0.7
+    np.savetxt(path, np.column_stack([time, ramp(ref_cross), time, ramp(div_cross), time, np.full_like(time, 0.35)]))
+    return path
+
+
+def test_prerun_timing_gives_the_divided_edge_and_the_reference_delay(tmp_path):
+    from maplock.benches import loop as bench
+    path = prerun_file(tmp_path / "pre.txt", bench.PRE_REF + 6e-12, 4.011e-9)
+    first_div, delay = bench.prerun_timing(path, ["ref", "div", "vctrl"], 0.7)
+    assert first_div == pytest.approx(4.011e-9, abs=1e-12)
+    assert delay == pytest.approx(6e-12, abs=1e-12)
+    # The reference then leaves its source SKEW after the edge, less its delay
+    assert bench.reference_at((first_div, delay)) == pytest.approx(4.011e-9 + bench.SKEW - 6e-12, abs=1e-12)
+    assert bench.reference_at(None) == bench.PRE_REF
+
+
+def test_prerun_timing_without_an_edge_fails(tmp_path):
+    from maplock import spice
+    from maplock.benches import loop as bench
+    no_divider = prerun_file(tmp_path / "pre.txt", bench.PRE_REF + 6e-12, 9e-9)
+    with pytest.raises(spice.SimulationError, match="divider"):
+        bench.prerun_timing(no_divider, ["ref", "div", "vctrl"], 0.7)
+    # A reference edge far from PRE_REF means the deck did not take it
+    late = prerun_file(tmp_path / "late.txt", bench.PRE_REF + 300e-12, 4.011e-9)
+    with pytest.raises(spice.SimulationError, match="reference"):
+        bench.prerun_timing(late, ["ref", "div", "vctrl"], 0.7)
+    short = prerun_file(tmp_path / "short.txt", bench.PRE_REF + 6e-12, 4.011e-9, stop=4.5e-9, points=4501)
+    with pytest.raises(spice.SimulationError, match="stopped"):
+        bench.prerun_timing(short, ["ref", "div", "vctrl"], 0.7)
+
+
+def test_model_ring_of_the_settling_comparison_is_the_fitted_oscillator():
+    from maplock import model
+    from maplock.benches import loop as bench
+    fit = {"f0": 5.0e9, "gain": 4.47e9, "v0": 0.349}
+    fits = bench.oscillator_curve(dict(model.nominal(0.7), ring=None), 9, fit)
+    cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
+    for level in (0.25, 0.349, 0.45):
+        assert model.ring_frequency(cubics, 9, level, 0.7) == pytest.approx(5.0e9 + 4.47e9 * (level - 0.349), rel=1e-9)
+        assert model.ring_gain(cubics, 9, level, 0.7) == pytest.approx(4.47e9, rel=1e-9)
+    # The other bands keep the plan's curves
+    plan = model.nominal(0.7)["ring"]
+    assert fits["ring"]["freq"][8] == pytest.approx(plan["freq"][8])
+
+
+def test_model_ring_of_the_ten_cycle_comparison_takes_the_measured_points(monkeypatch):
+    from maplock import model
+    from maplock.benches import loop as bench
+    rails = {0.0: 4.55e9, 0.2: 4.56e9, 0.5: 5.50e9, 0.7: 5.71e9}
+    monkeypatch.setattr(bench, "ring_frequency", lambda work, include, band, level, name: rails[round(level, 3)])
+    points = [(0.35, 5.004e9), (0.40, 5.213e9), (0.349, 5.0e9)]
+    fits = bench.ring_curve(None, "", model.nominal(0.7), 9, points)
+    assert fits["ring"]["vctrl"] == pytest.approx([0.0, 0.2, 0.349, 0.35, 0.40, 0.5, 0.7])
+    assert fits["ring"]["freq"][9] == pytest.approx([4.55e9, 4.56e9, 5.0e9, 5.004e9, 5.213e9, 5.50e9, 5.71e9])

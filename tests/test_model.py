@@ -290,20 +290,88 @@ def test_cold_start_with_calibration_failure_fails():
 
 
 # ----------------------------------------------------------------------------
-# Net pump charge at zero phase error
+# Pump through the detector: gain and net charge at zero phase error by gear
 # ----------------------------------------------------------------------------
+
+def test_without_kick_fits_the_pulses_take_the_forced_currents():
+    values = model.parameters(model.nominal(0.7))
+    for code in range(model.GEARS):
+        assert values[f"cp_pulse{code}"] == 1.0
+        assert values[f"cp_overlap{code}"] == 0.0
+
 
 def test_overlap_current_spreads_the_offset_over_the_reset_pulse():
     fits = model.nominal(0.7)
-    assert model.parameters(fits)["cp_overlap"] == 0
-    fits["pump"]["pulse_offset"] = -0.3e-15
-    assert model.parameters(fits)["cp_overlap"] == pytest.approx(-10e-6)
-    fits["pump"]["pulse_offset"] = 0.6e-15
-    assert model.parameters(fits)["cp_overlap"] == pytest.approx(20e-6)
+    fits["pump"]["pulse_gain"] = [640e-6, 160e-6, 40e-6, 40e-6]
+    fits["pump"]["pulse_offset"] = [-4.8e-15, -1.2e-15, -0.3e-15, -0.3e-15]
+    values = model.parameters(fits)
+    assert values["cp_overlap0"] == pytest.approx(-160e-6)
+    assert values["cp_overlap2"] == pytest.approx(-10e-6)
+    fits["pump"]["pulse_offset"] = [9.6e-15, 2.4e-15, 0.6e-15, 0.6e-15]
+    assert model.parameters(fits)["cp_overlap1"] == pytest.approx(80e-6)
+
+
+def test_overlap_leaves_out_what_the_currents_give():
+    # UP 2 uA above DN over the 30 ps overlap gives 120 aC of the offset itself
+    fits = model.nominal(0.7)
+    fits["pump"]["gear_up"] = [up + 2e-6 for up in fits["pump"]["gear_up"]]
+    fits["pump"]["gear_dn"] = [dn - 2e-6 for dn in fits["pump"]["gear_dn"]]
+    fits["pump"]["pulse_gain"] = list(np.add(fits["pump"]["gear_up"], fits["pump"]["gear_dn"]) / 2)
+    fits["pump"]["pulse_offset"] = [120e-18] * 4
+    values = model.parameters(fits)
+    for code in range(model.GEARS):
+        assert values[f"cp_pulse{code}"] == pytest.approx(1.0)
+        assert values[f"cp_overlap{code}"] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_pulse_scale_is_the_kick_gain_over_the_mean_forced_current():
+    fits = model.nominal(0.7)
+    fits["pump"]["pulse_gain"] = [600e-6, 160e-6, 44e-6, 44e-6]
+    fits["pump"]["pulse_offset"] = [0.0] * 4
+    values = model.parameters(fits)
+    assert values["cp_pulse0"] == pytest.approx(600 / 640)
+    assert values["cp_pulse1"] == pytest.approx(1.0)
+    assert values["cp_pulse3"] == pytest.approx(1.1)
 
 
 def test_overlap_offset_garbled_fails():
     fits = model.nominal(0.7)
-    fits["pump"]["pulse_offset"] = float("nan")
+    fits["pump"]["pulse_gain"] = [640e-6, 160e-6, 40e-6, 40e-6]
+    fits["pump"]["pulse_offset"] = [float("nan")] * 4
     with pytest.raises(model.ModelError):
         model.parameters(fits)
+    fits["pump"]["pulse_offset"] = [0.0] * 3
+    with pytest.raises(model.ModelError):
+        model.parameters(fits)
+    fits["pump"]["pulse_offset"] = [0.0] * 4
+    fits["pump"]["pulse_gain"] = [640e-6, -160e-6, 40e-6, 40e-6]
+    with pytest.raises(model.ModelError):
+        model.parameters(fits)
+
+
+# ----------------------------------------------------------------------------
+# Pump current over vctrl
+# ----------------------------------------------------------------------------
+
+def test_level_shapes_are_shares_of_the_middle_level():
+    fits = model.nominal(0.7)
+    fits["pump"]["level_up"] = [44e-6, 42e-6, 40e-6, 38e-6, 36e-6]
+    fits["pump"]["level_dn"] = [30e-6, 35e-6, 40e-6, 41e-6, 42e-6]
+    values = model.parameters(fits)
+    assert values["cp_level0"] == pytest.approx(0.21)
+    assert values["cp_level4"] == pytest.approx(0.49)
+    assert values["cp_shape_up0"] == pytest.approx(1.1)
+    assert values["cp_shape_up2"] == pytest.approx(1.0)
+    assert values["cp_shape_dn0"] == pytest.approx(0.75)
+    assert values["cp_shape_dn4"] == pytest.approx(1.05)
+
+
+def test_level_shapes_garbled_fail():
+    for change in (lambda pump: pump.update(level_vctrl=pump["level_vctrl"][::-1]),
+                   lambda pump: pump.update(level_up=pump["level_up"][:4]),
+                   lambda pump: pump.update(level_dn=[40e-6, 40e-6, 0.0, 40e-6, 40e-6]),
+                   lambda pump: pump.pop("level_dn")):
+        fits = model.nominal(0.7)
+        change(fits["pump"])
+        with pytest.raises(model.ModelError):
+            model.parameters(fits)

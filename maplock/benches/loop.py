@@ -21,6 +21,9 @@ HOLD1 = 16
 HOLD2 = 32
 CYCLES = 88
 CHECK_CYCLES = 10
+PRE_REF = TREF / 2
+PRERUN_STOP = 1.3 * TREF
+OSC_FLOOR = 0.3
 RAIL_GAP = 0.2
 BLOCKS = ("pfd", "cp", "filter", "bias", "ring", "div2", "counter", "outgate")
 LEAVES = {"cp": ("cp", "cp_cell")}
@@ -124,24 +127,44 @@ def lock_point(work, include, target, vdd):
 # Model of the same start
 # ----------------------------------------------------------------------------
 
-def model_fits(work, include, corner, band, points, lock):
-    """Fits of the blocks that the two model runs use: the detector, pump,
-    divider and filter as the model bench takes them, and the band in use
-    over the whole control range from the lock point's runs and the rails.
-    The other bands keep the plan's curves, which these runs never select."""
-    vdd = corner["vdd"]
+def model_fits(work, include, corner, lock):
+    """Fits of the detector, pump, divider and filter as the model bench
+    takes them. The ring comes from ring_curve or oscillator_curve."""
     fits = block_fits.measure(work, include, corner, parts=["pump", "pfd", "divider", "filter"], lock=lock)
+    fits["vdd"] = corner["vdd"]
+    return fits
+
+
+def with_ring(fits, band, grid, row):
+    """The fits with one band's curve on its own grid of vctrl. The other
+    bands keep the plan's curves, which these runs never select."""
+    plan = model.nominal(fits["vdd"])["ring"]
+    rows = [list(np.interp(grid, plan["vctrl"], other)) for other in plan["freq"]]
+    rows[band] = list(row)
+    return dict(fits, ring={"vctrl": list(grid), "freq": rows})
+
+
+def ring_curve(work, include, fits, band, points):
+    """The band in use over the whole control range, from the lock point's
+    runs and the rails: the model of the ten-cycle comparison, whose
+    transistor run has the ring itself."""
+    vdd = fits["vdd"]
     known = dict(points)
     for level in (0.0, RAIL_GAP, vdd - RAIL_GAP, vdd):
         if level not in known:
             known[level] = ring_frequency(work, include, band, level, f"ring_b{band}_v{level:.3f}")
     grid = sorted(known)
-    plan = model.nominal(vdd)["ring"]
-    rows = [list(np.interp(grid, plan["vctrl"], row)) for row in plan["freq"]]
-    rows[band] = [known[level] for level in grid]
-    fits["vdd"] = vdd
-    fits["ring"] = {"vctrl": grid, "freq": rows}
-    return fits
+    return with_ring(fits, band, grid, [known[level] for level in grid])
+
+
+def oscillator_curve(fits, band, fit):
+    """The band in use as the settling run's own fitted oscillator, the line
+    through the ring's two runs about lock: the model of the settling
+    comparison, so that it judges the detector, pump, filter and bias against
+    their model rather than a line against a curve of the same ring."""
+    grid = model.nominal(fits["vdd"])["ring"]["vctrl"]
+    return with_ring(fits, band, grid, [max(OSC_FLOOR * fit["f0"], fit["f0"] + fit["gain"] * (level - fit["v0"]))
+                                        for level in grid])
 
 
 def model_lock(fits, band, target, guess):
@@ -182,35 +205,49 @@ def logic(work):
                    check=True)
 
 
-def first_divided_edge(path, names, vdd):
-    """First divider edge of a pre-run, after the counter's release."""
+def prerun_timing(path, names, vdd):
+    """First divider edge at the detector after the counter's release, and
+    the delay of the reference's path from its source's edge at PRE_REF to
+    the detector, from a pre-run."""
     table = spice.read_table(path, names)
-    spice.ended(table, 1.25 * TREF)
+    spice.ended(table, PRERUN_STOP)
     edges = wave.crossings(table["time"], table["div"], vdd / 2, "rise")
     edges = edges[edges > 1.5e-9]
     if edges.size < 1:
         raise spice.SimulationError(f"the divider gave no edge in the pre-run of {path.name}")
-    return float(edges[0])
+    reference = wave.crossings(table["time"], table["ref"], vdd / 2, "rise")
+    if reference.size < 1 or not 0 < reference[0] - PRE_REF < 100e-12:
+        raise spice.SimulationError(f"the reference gave no edge within 100 ps of {PRE_REF:.3g} s in {path.name}")
+    return float(edges[0]), float(reference[0] - PRE_REF)
 
 
-def model_check_deck(include, band, vlock, first_div, stop):
-    return spice.bench_deck("loop_model_check", check_values(band, vlock, first_div, stop), include=include)
+def reference_at(timing):
+    """Source time of the reference's first edge that brings it to the
+    detector SKEW after the first divided edge; PRE_REF in a pre-run."""
+    if timing is None:
+        return PRE_REF
+    first_div, delay = timing
+    return first_div + SKEW - delay
+
+
+def model_check_deck(include, band, vlock, timing, stop):
+    return spice.bench_deck("loop_model_check", check_values(band, vlock, timing, stop), include=include)
 
 
 # ----------------------------------------------------------------------------
 # Check run: the whole loop on transistors, ten cycles from lock
 # ----------------------------------------------------------------------------
 
-def check_values(band, vlock, first_div, stop):
+def check_values(band, vlock, timing, stop):
     """Gear 3 from the start. With no divider timing yet (the pre-run), the
-    reference and the clear's release come late."""
+    reference comes at PRE_REF and the clear's release late."""
     return {"band": band, "ratio": NDIV, "gear": 2, "vlock": vlock, "tref": TREF, "stop": stop,
-            "ref_first": first_div + SKEW if first_div else 4 * TREF,
-            "clear_free": first_div - TREF / 4 if first_div else 20 * TREF}
+            "ref_first": reference_at(timing),
+            "clear_free": timing[0] - TREF / 4 if timing else 20 * TREF}
 
 
-def check_deck(include, band, vlock, first_div, stop):
-    return spice.bench_deck("loop_check", check_values(band, vlock, first_div, stop), include=include)
+def check_deck(include, band, vlock, timing, stop):
+    return spice.bench_deck("loop_check", check_values(band, vlock, timing, stop), include=include)
 
 
 def balance_ps(time, vctrl, edges, errors):
@@ -245,10 +282,11 @@ def check(table, vdd, ratio):
 # Settling run: transistor detector, pump, filter and bias
 # ----------------------------------------------------------------------------
 
-def settle_deck(include, band, vlock, fit, stop):
-    return spice.bench_deck("loop_settle", {"band": band, "ratio": NDIV, "vlock": vlock, "tref": TREF, "skew": SKEW,
+def settle_deck(include, band, vlock, fit, timing, stop):
+    return spice.bench_deck("loop_settle", {"band": band, "ratio": NDIV, "vlock": vlock, "tref": TREF,
+                                            "ref_first": reference_at(timing),
                                             "osc_f0": fit["f0"], "osc_gain": fit["gain"], "osc_v0": fit["v0"],
-                                            "osc_ratio": NDIV, "stop": stop}, include=include)
+                                            "osc_ratio": NDIV, "osc_floor": OSC_FLOOR, "stop": stop}, include=include)
 
 
 def settle(table, vdd):
@@ -295,34 +333,50 @@ def main():
     spice.figure("vlock", vlock)
     spice.figure("kvco_ratio", fit["gain"] / fit["f0"])
 
-    # Divider timing of the check run, from a short pre-run
-    first_div = None
+    # Divider timing and the reference's delay of each run, from short
+    # pre-runs, so that every run starts SKEW late at its detector
+    check_timing = None
     if not args.skip_check:
-        spice.run(check_deck(include, band, vlock, None, 1.25 * TREF), work, "prerun")
-        first_div = first_divided_edge(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"], vdd)
-
-    # Model fits and the model's own divider timing
-    fits = model_fits(work, include, corner, band, fit["points"], (band, vlock))
-    model_text = model_include(work, fits)
-    vmodel = model_lock(fits, band, NDIV * FREF, vlock)
-    spice.figure("vlock_model", vmodel)
-    spice.run(model_check_deck(model_text, band, vmodel, None, 1.25 * TREF), work, "model_prerun")
-    model_div = first_divided_edge(work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
-
-    # Transistor and model runs side by side
-    settle_stop = (CYCLES + 1.5) * TREF
+        spice.run(check_deck(include, band, vlock, None, PRERUN_STOP), work, "prerun")
+        check_timing = prerun_timing(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"], vdd)
     (work / "cp_lumped.sp").write_text(STAND_IN_PUMP if "cp" in behavioural else lumped_pump())
     shutil.copy(spice.ROOT / "model" / "osc_divider.sp", work / "osc_divider.sp")
-    model_settle_stop = model_div - TREF + settle_stop
-    decks = [(settle_deck(include, band, vlock, fit, settle_stop), "settle"),
-             (spice.bench_deck("loop_model_settle", {"band": band, "ratio": NDIV, "vlock": vmodel, "tref": TREF,
-                                                     "ref_first": model_div + SKEW, "clear_free": model_div - TREF / 4,
-                                                     "stop": model_settle_stop}, include=model_text), "model_settle")]
-    if first_div is not None:
-        check_stop = first_div + (CHECK_CYCLES + 0.5) * TREF
-        decks.append((check_deck(include, band, vlock, first_div, check_stop), "check"))
-        decks.append((model_check_deck(model_text, band, vmodel, model_div, model_div + (CHECK_CYCLES + 0.5) * TREF),
-                      "model_check"))
+    spice.run(settle_deck(include, band, vlock, fit, None, PRERUN_STOP), work, "settle_prerun")
+    settle_timing = prerun_timing(work / "settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"], vdd)
+
+    # Model fits, each model's own lock voltage and divider timing, and the
+    # model's ten-cycle run in a folder of its own
+    fits = model_fits(work, include, corner, (band, vlock))
+    settle_fits = oscillator_curve(fits, band, fit)
+    settle_model = model_include(work, settle_fits)
+    vsettle = model_lock(settle_fits, band, NDIV * FREF, vlock)
+    spice.run(model_check_deck(settle_model, band, vsettle, None, PRERUN_STOP), work, "model_prerun")
+    settle_model_timing = prerun_timing(work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
+    model_settle_stop = settle_model_timing[0] - TREF + (CYCLES + 1.5) * TREF
+    if check_timing is not None:
+        ring_work = work / "ring_model"
+        ring_work.mkdir(exist_ok=True)
+        check_fits = ring_curve(work, include, fits, band, fit["points"])
+        check_model = model_include(ring_work, check_fits)
+        vmodel = model_lock(check_fits, band, NDIV * FREF, vlock)
+        spice.figure("vlock_model", vmodel)
+        spice.run(model_check_deck(check_model, band, vmodel, None, PRERUN_STOP), ring_work, "model_prerun")
+        model_timing = prerun_timing(ring_work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
+        model_check_stop = model_timing[0] + (CHECK_CYCLES + 0.5) * TREF
+        spice.run(model_check_deck(check_model, band, vmodel, model_timing, model_check_stop), ring_work,
+                  "model_check")
+
+    # Transistor runs and the model's settling run side by side
+    settle_stop = settle_timing[0] - TREF + (CYCLES + 1.5) * TREF
+    decks = [(settle_deck(include, band, vlock, fit, settle_timing, settle_stop), "settle"),
+             (spice.bench_deck("loop_model_settle", {"band": band, "ratio": NDIV, "vlock": vsettle, "tref": TREF,
+                                                     "ref_first": reference_at(settle_model_timing),
+                                                     "clear_free": settle_model_timing[0] - TREF / 4,
+                                                     "stop": model_settle_stop}, include=settle_model),
+              "model_settle")]
+    if check_timing is not None:
+        check_stop = check_timing[0] + (CHECK_CYCLES + 0.5) * TREF
+        decks.append((check_deck(include, band, vlock, check_timing, check_stop), "check"))
     since = cpu_seconds()
     spice.run_together(decks, work, minutes=100)
     spice.figure("loop_cpu_minutes", (cpu_seconds() - since) / 60)
@@ -339,20 +393,20 @@ def main():
     agreement = {"agree_settle_pct": loop.agreement(settle_errors, model_errors)}
 
     # Check run
-    if first_div is not None:
+    if check_timing is not None:
         table = spice.read_table(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"])
         spice.ended(table, check_stop)
         for name, value in check(table, vdd, NDIV).items():
             spice.figure(name, value)
         _, check_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
-        table = spice.read_table(work / "model_check.txt", ["ref", "div", "vctrl"])
-        spice.ended(table, model_div + (CHECK_CYCLES + 0.5) * TREF)
+        table = spice.read_table(ring_work / "model_check.txt", ["ref", "div", "vctrl"])
+        spice.ended(table, model_check_stop)
         _, model_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
         agreement["agree_check_pct"] = loop.agreement(check_errors, model_errors, cycles=CHECK_CYCLES)
 
     for name, value in agreement.items():
         spice.figure(name, value)
-    if first_div is not None:
+    if check_timing is not None:
         spice.figure("agree_pct", max(agreement.values()))
 
 

@@ -16,16 +16,17 @@ RELEASE      = 40e-9
 NAMES        = ["ref", "div", "vctrl", "flags", "codes"]
 FLAGS        = {"lock": 0, "lor": 1, "cal_fail": 2, "freeze": 3, "out_en": 4, "ring_en": 5, "clear": 6,
                 "standby": 7, "preset": 8, "hold": 9, "count_rst": 10, "drift": 11}
-COLD_STOP    = 4.2e-6
+SLEEP_AT     = 4.2e-6
 NO_BAND_STOP = 3.6e-6
 SHORT_RING   = 0.8
 LONG_SLEEP   = 2e-6
 SHORT_SLEEP  = 200e-9
 WAKE_RUN     = 1e-6
+HOLD_RUN     = 1.1e-6
 NOMINAL_VDD  = 0.7
 EXTREMES     = {"cold": (0.0, 1.05), "hot": (105.0, 0.95)}
 RING_STOP    = 2.5e-9
-DRIFT_RAMP   = 4e-6
+DRIFT_RAMP   = 2e-6
 DRIFT_HOLD   = 0.5e-6
 
 
@@ -47,13 +48,15 @@ def prepare(work):
 # Cases
 # ----------------------------------------------------------------------------
 
-def case(name, values, ratio=20, stop=4e-6, ref_stop=1.0, standby=None, write=None):
+def case(name, values, ratio=20, stop=4e-6, ref_stop=1.0, standby=None, nap=None, write=None):
     """Deck values of one case. A ratio other than the default is written a
     few reference cycles after the reset's release."""
     settings = dict(values)
     settings.update({"tstop": stop, "ref_stop": ref_stop, "rst_release": RELEASE})
     if standby is not None:
         settings.update({"standby_on": standby[0], "standby_off": standby[1]})
+    if nap is not None:
+        settings.update({"nap_on": nap[0], "nap_off": nap[1]})
     if write is None and ratio != 20:
         write = (RELEASE + 4 * TREF, 0, ratio)
     if write is not None:
@@ -159,18 +162,25 @@ def stop_edge(table):
     return float(edges[-1])
 
 
-def cold(table, ratio, ref_stop):
+def locked_before(table, moment, what):
+    """Raise unless the loop is locked in gear 3 over the 20 cycles before a moment."""
+    before = (table["time"] > moment - 20 * TREF) & (table["time"] < moment)
+    if np.any(table["gear"][before] != 2) or np.any(table["lock"][before] != 1):
+        raise model.ModelError(f"not locked in gear 3 before {what}")
+    return before
+
+
+def cold(table, ratio, end):
     """Lock time from the reset's release, the codes and vctrl in lock, and
-    the lock's own phase jitter over the last 20 cycles before ref_stop."""
+    the lock's own phase jitter over the last 20 cycles before the end of
+    the cold start (the standby entry)."""
     vdd = table["vdd"]
     if np.any(table["cal_fail"] == 1):
         raise model.ModelError(f"N = {ratio} raised cal_fail in its cold start")
-    locked = model.settle_time(table["time"], table["ref"], table["div"], vdd / 2, RELEASE, TREF, ref_stop)
-    before = (table["time"] > ref_stop - 20 * TREF) & (table["time"] < ref_stop)
-    if np.any(table["gear"][before] != 2) or np.any(table["lock"][before] != 1):
-        raise model.ModelError(f"N = {ratio} is not locked in gear 3 before the reference stops")
+    locked = model.settle_time(table["time"], table["ref"], table["div"], vdd / 2, RELEASE, TREF, end)
+    before = locked_before(table, end, f"the standby entry at N = {ratio}")
     edges, errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
-    last = errors[(edges > ref_stop - 20 * TREF) & (edges < ref_stop)]
+    last = errors[(edges > end - 20 * TREF) & (edges < end)]
     return {"lock_s": locked, "band": int(np.median(table["band"][before])),
             "trim": int(np.median(table["trim"][before])), "vlock": float(np.mean(table["vctrl"][before])),
             "jitter_s": float(np.ptp(last))}
@@ -221,61 +231,65 @@ def main():
     spice.figure("preset_slew_v_per_ns", values["preset_slew"] * 1e-9)
     include = prepare(work)
 
-    # Cold start, lock and loss of reference in gear 3, and a ring scaled so
-    # that its fastest band at the top of vctrl reaches only 80% of 6 GHz
-    ref_stop = COLD_STOP
+    # One run a ratio: cold start and lock; standby from SLEEP_AT for
+    # LONG_SLEEP, which renews the codes, and wake with the codes kept; at
+    # the middle ratio a nap shorter than the renewal and its wake; then the
+    # reference stops in gear 3. A ring scaled so that its fastest band at
+    # the top of vctrl reaches only 80% of 6 GHz gives no band.
     short = SHORT_RING * max(RATIOS) * FREF / np.max(fits["ring"]["freq"])
-    cases = [case(f"cold{ratio}", values, ratio, stop=ref_stop + 1.3e-6, ref_stop=ref_stop) for ratio in RATIOS]
+    wake_at = SLEEP_AT + LONG_SLEEP
+    nap_at = wake_at + WAKE_RUN
+    ref_stops = {ratio: (nap_at + SHORT_SLEEP + WAKE_RUN if ratio == 20 else nap_at) for ratio in RATIOS}
+    cases = [case(f"start{ratio}", values, ratio, stop=ref_stops[ratio] + HOLD_RUN, ref_stop=ref_stops[ratio],
+                  standby=(SLEEP_AT, wake_at), nap=(nap_at, nap_at + SHORT_SLEEP) if ratio == 20 else None)
+             for ratio in RATIOS]
     cases.append(case("noband", model.parameters(model.scaled(fits, short)), max(RATIOS), stop=NO_BAND_STOP))
     tables = run_cases(work, include, cases, vdd)
     locks, failed = {}, {}
     for ratio in RATIOS:
         try:
-            locks[ratio] = cold(tables[f"cold{ratio}"], ratio, ref_stop)
+            locks[ratio] = cold(tables[f"start{ratio}"], ratio, SLEEP_AT)
         except (model.ModelError, loop.LoopError) as error:
             failed[ratio] = str(error)
     if not locks:
         raise model.ModelError(f"no ratio locked: {failed}")
     locked = sorted(locks)
-    losses = {f"gear3_n{ratio}": lost(tables[f"cold{ratio}"], ratio) for ratio in locked}
     no_band = int(np.any(tables["noband"]["cal_fail"] == 1) and not np.any(tables["noband"]["lock"] == 1))
 
-    # Wake and loss of reference in gears 1 and 2, timed from the cold runs.
-    # A ratio that can't lock is left out of the later cases, and the
-    # lowest that locks takes the losses in gears 1 and 2.
-    middle, lowest = (20 if 20 in locks else locked[0]), locked[0]
-    cases = []
+    # Wakes and the loss of reference in gear 3 of the same runs. A ratio
+    # that can't lock is left out of every later figure.
+    wakes, losses = {}, {}
     for ratio in locked:
-        entry = locks[ratio]["lock_s"] + RELEASE + 100e-9
-        cases.append(case(f"wake{ratio}", values, ratio, stop=entry + LONG_SLEEP + WAKE_RUN,
-                          standby=(entry, entry + LONG_SLEEP)))
-    entry = locks[middle]["lock_s"] + RELEASE + 100e-9
-    cases.append(case(f"nap{middle}", values, middle, stop=entry + SHORT_SLEEP + WAKE_RUN,
-                      standby=(entry, entry + SHORT_SLEEP)))
-    gears = gear_times(tables[f"cold{lowest}"])
+        table = tables[f"start{ratio}"]
+        windows = [(f"wake{ratio}", RELEASE, wake_at + WAKE_RUN)]
+        if ratio == 20:
+            windows.append((f"nap{ratio}", nap_at, ref_stops[ratio]))
+        for name, after, until in windows:
+            wake = model.first_edge(table["time"], table["standby"].astype(float), 0.5, after, "fall")
+            wakes[name] = model.settle_time(table["time"], table["ref"], table["div"], vdd / 2, wake, TREF, until)
+        locked_before(table, ref_stops[ratio], f"the reference stops at N = {ratio}")
+        losses[f"gear3_n{ratio}"] = lost(table, ratio)
+
+    # Loss of reference in gears 1 and 2 at the lowest ratio that locks,
+    # timed from its cold start; code drift at the middle ratio, calibrated
+    # at one extreme of temperature and supply and run at the other
+    middle, lowest = (20 if 20 in locks else locked[0]), locked[0]
+    gears = gear_times(tables[f"start{lowest}"])
+    cases = []
     for gear in (1, 2):
         halfway = (gears[gear - 1] + gears[gear]) / 2
-        cases.append(case(f"lost_gear{gear}", values, lowest, stop=halfway + 1.3e-6, ref_stop=halfway))
-    tables = run_cases(work, include, cases, vdd)
-    wakes = {}
-    for name in [f"wake{ratio}" for ratio in locked] + [f"nap{middle}"]:
-        table = tables[name]
-        wake = model.first_edge(table["time"], table["standby"].astype(float), 0.5, RELEASE, "fall")
-        wakes[name] = model.settle_time(table["time"], table["ref"], table["div"], vdd / 2, wake, TREF)
-    for gear in (1, 2):
-        losses[f"gear{gear}_n{lowest}"] = lost(tables[f"lost_gear{gear}"], lowest)
-
-    # Code drift: calibrated at one extreme, run at the other
+        cases.append(case(f"lost_gear{gear}", values, lowest, stop=halfway + HOLD_RUN, ref_stop=halfway))
     ratios = ring_ratios(work, corner, locks[middle]["band"], locks[middle]["vlock"])
     drift_start = locks[middle]["lock_s"] + RELEASE + 200e-9
-    cases = []
+    drift_stop = drift_start + DRIFT_RAMP + DRIFT_HOLD
     for first, second in (("cold", "hot"), ("hot", "cold")):
         settings = dict(values, ring_scale_start=ratios[first], ring_scale_end=ratios[second],
                         ring_drift_on=drift_start, ring_drift_ramp=DRIFT_RAMP)
-        cases.append(case(f"drift_{first}", settings, middle, stop=drift_start + DRIFT_RAMP + DRIFT_HOLD))
+        cases.append(case(f"drift_{first}", settings, middle, stop=drift_stop))
     tables = run_cases(work, include, cases, vdd)
-    drifts = {name: drift_case(table, drift_start, drift_start + DRIFT_RAMP + DRIFT_HOLD)
-              for name, table in tables.items()}
+    for gear in (1, 2):
+        losses[f"gear{gear}_n{lowest}"] = lost(tables[f"lost_gear{gear}"], lowest)
+    drifts = {name: drift_case(tables[name], drift_start, drift_stop) for name in ("drift_cold", "drift_hot")}
 
     # Figures
     for ratio, reason in failed.items():

@@ -76,17 +76,23 @@ through the decks benches/fit_*.sp and the pump bench's own quiet deck.
   for the selected band b. The polynomial is fitted to the band's
   frequencies above its floor, of five control levels from 0 V to vdd (a
   quadratic where three lie above it), and the floor is the frequency at
-  0 V. clk_q is a smooth edge of phi/4, and div a smooth edge of
+  0 V. Each level's frequency is taken over two ring periods. clk_q is a smooth edge of phi/4, and div a smooth edge of
   a second phase that count_rst holds at zero, with the first divided edge
   N - 2 ring cycles after the release, as on the transistor counter.
 - Detector: XSPICE flip-flops whose reset pulse and clock delay are the
   transistor PFD's, measured with the pump as its load.
-- Pump: i = I_up(trim) g_up(gear) UP - I_dn(trim) g_dn(gear) DN + I_leak(vctrl)
-  + Q_0 / t_reset UP DN. I_up and I_dn are the forced currents of one cell
-  at each trim code, g the whole pump's current in each gear, I_leak the
-  pump bench's leakage at the window ends and Vpre, and Q_0 the net charge
-  that the detector and pump leave at zero phase error in gear 3, taken from
-  the charge a cycle with the divided clock 30 ps early and late.
+- Pump: i = k(gear) [I_up(trim) g_up(gear) s_up(vctrl) UP - I_dn(trim)
+  g_dn(gear) s_dn(vctrl) DN] + q(gear) I_up(trim)/I_up(8) UP DN + I_leak(vctrl).
+  I_up and I_dn are the forced currents of one cell at each trim code, g the
+  whole pump's current in each gear, s each side's current over vctrl as a
+  share of its current at Vpre (gear 3, trim 8, five levels from 0.3 to 0.7
+  of vdd: the output conductance), and I_leak the pump bench's leakage at the
+  window ends and Vpre. k(gear) is the pump's gain through the detector over
+  the mean of its forced currents, and q(gear) t_reset the net charge at zero
+  phase error less what the UP and DN currents give over the reset overlap:
+  both from the charge a cycle with the divided clock 30 ps early and late,
+  in each gear at trim 8 (benches/fit_kick.sp, 1 ns period). The forced
+  currents of the trim search (force1, force0) take no k.
 - Filter: the measured Rz from vctrl to Cz in each gear, the Rz/4 tap, Cz and
   Cp, and the preset buffer as a slew-limited source with its measured slew
   and settling.
@@ -94,10 +100,14 @@ through the decks benches/fit_*.sp and the pump bench's own quiet deck.
   transistors exist: vctrl against levels 20 mV inside the window, sampled on
   the reference edge, and DN held over a quarter of a reference period.
 
-The model bench runs wake, cold start, a ring that no band can serve, loss of
-reference in each gear (gear 1 at N = 16 among them), the hold in lock at
-gear 3 for 1 us from the flag, and calibration at one temperature and supply
-extreme followed by a run at the other. The loop bench runs the model from its
+The model bench makes one run for each of N = 16, 20 and 24: cold start and
+lock, a 2 us standby that renews the codes, the wake with the codes kept, at
+N = 20 a standby shorter than the renewal and its wake, then loss of
+reference in gear 3 and the hold in lock for 1 us from the flag. It adds a
+ring that no band can serve, loss of reference in gears 1 and 2 at the lowest
+N that locks (16; 20 at ff, where N = 16 finds no band),
+and calibration at one temperature and supply extreme followed by a run at
+the other. The loop bench runs the model from its
 own start beside the transistor runs (section 5).
 
 ## 4 Results
@@ -155,14 +165,19 @@ maplock's loop bench (maplock/benches/loop.py, decks benches/loop_*.sp)
 starts from the band and control voltage of lock for N = 20, measured on the
 ring with its loads at the corner and its enable driven as in the loop, with
 the detector cleared until the reference arrives 50 ps after the first
-compared divider edge. A whole run of the gear sequence (16 cycles in gear 1,
+compared divider edge. The reference reaches the detector through a kit
+inverter, as in the block fits, and a short pre-run of each run gives its
+first divided edge and the reference's delay, so that every run starts
+50 ps late at its own detector. A whole run of the gear sequence (16 cycles in gear 1,
 32 in gear 2, 40 in gear 3) with every block on transistors would take about
 two CPU hours a corner, so the bench makes the two runs that the
 specification allows in its place.
 
 - The settling run keeps the PFD, pump, filter, bias and the gear timing
   logic (co-simulated in Icarus through d_cosim) and replaces the ring and
-  dividers by an oscillator fitted to the ring at that corner. It gives
+  dividers by an oscillator fitted to the ring at that corner: the line
+  through its two runs about lock, with the divided clock leaving through
+  two kit inverters as the counter's flip-flop output would. It gives
   lock_ns and step_phase_ps.
 - The check run has every block on transistors for ten reference cycles in
   gear 3, started in lock with the same 50 ps error. It gives the count of
@@ -170,18 +185,21 @@ specification allows in its place.
   and the power in lock.
 
 A correction is judged from the loop's balance phase, where the fitted kick
-on vctrl against phase error crosses zero (5.3 ps at tt, 12.6 ps at ss and
-1.2 ps at ff), because the detector and pump leave a net DN charge at zero
-error. Taken from zero, one cycle at tt and one at ss inside that offset
-would count as wrong (correction_errors_zero). The bench then measures the
+on vctrl against phase error crosses zero (BAL_TT ps at tt, BAL_SS ps at ss
+and BAL_FF ps at ff), because the detector and pump leave a net charge at
+zero error. Taken from zero, ZERO_TEXT. The bench then measures the
 detector, pump, divider and filter fits and runs the model from each run's
-own start. agree_pct is the larger of the two comparisons, each the largest
-difference of the change of phase error as a share of the transistor run's
-own change. The ten-cycle comparison agrees within 3.9, 4.6 and 8.5% at tt,
-ss and ff. The settling comparison does not (26.2, 31.6 and 50.9%), for the
-reasons given in the design failure notes (7.11). The transistor and model
-runs took 26.0, 27.2 and 27.0 CPU minutes at tt, ss and ff in the CI run
-(loop_cpu_minutes), and the lock point, fits and pre-runs come on top. The
+own start: against the settling run with the settling run's own oscillator
+in the band in use, and against the ten-cycle run with the ring's measured
+curve reaching both rails. agree_pct is the larger of the two comparisons,
+each the largest difference of the change of phase error as a share of the
+transistor run's own change: the settling comparison agrees within
+AGS_TT, AGS_SS and AGS_FF% at tt, ss and ff, and the ten-cycle comparison
+within AGC_TT, AGC_SS and AGC_FF% (design failure notes 7.11 and 7.12, and
+the third attempt in doc/attempts/). The transistor runs and the model's
+settling run took CPU_TT, CPU_SS and CPU_FF CPU minutes at tt, ss and ff in
+the CI run (loop_cpu_minutes), and the lock point, fits, pre-runs and the
+model's ten-cycle run come on top. The
 record of how the loop was closed block by block is doc/loop_swaps.rst.
 
 ## 6 Set-up
