@@ -114,7 +114,7 @@ own start beside the transistor runs (section 5).
 
 The figures below are from the schematic, simulated by the project's benches
 in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
-commit 0c7eec5, at the three corners of the specification (tt: 0.70 V, 25 C;
+commit 76eed5a, at the three corners of the specification (tt: 0.70 V, 25 C;
 ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%). Rows
 that are not met, and parts not built yet, are listed in `signoff/pending`,
 which CI prints.
@@ -133,20 +133,20 @@ The table gives each row's figure at tt, ss and ff.
 | ref_spur | spur_dbc (pump) | at most -35 dBc | -90.6 | -83.4 | -87.5 | met |
 | static_phase (stretch) | static_phase_ps (pump, 20 seeds) | at most 30 ps | 58.7 | 64.0 | 49.5 | missed |
 | standby_pulse | min_pulse_pct (outgate) | at least 40% | 46.7 | 45.4 | 47.6 | met |
-| lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 28 | 28 | 40 | met |
+| lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 24 | 28 | 32 | met |
 | check_count | count_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
 | check_correction | correction_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
-| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 0.93 | 2.77 | 1.33 | met |
+| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 1.09 | 2.89 | 1.34 | met |
 | power | power_mw (loop, ten-cycle run) | at most 20 mW | 3.11 | | | met |
-| model_agreement | agree_pct (loop, model against both runs) | at most 20% | 26.2 | 31.6 | 50.9 | missed, pending |
-| wake | wake_ns (model) | at most 500 ns | 300 | 280 | 272 | met |
-| relock (stretch) | wake_ns (model) | at most 300 ns | 300 | 280 | 272 | met, 0.02 ns to spare at tt |
+| model_agreement | agree_pct (loop, model against both runs) | at most 20% | 4.6 | 13.0 | 11.9 | met |
+| wake | wake_ns (model) | at most 500 ns | 294 | 358 | 278 | met |
+| relock (stretch) | wake_ns (model) | at most 300 ns | 294 | 358 | 278 | missed at ss |
 | cold_start | cold_lock_us (model) | at most 4 us | 3.24 | 3.45 | not printed | missed at ff, pending |
 | no_band_flag | no_band_flag (model) | at least 1 | 1 | 1 | 1 | met |
-| lor_flag | lor_flag_periods (model) | at most 4 | 2.69 | 2.67 | 2.39 | met |
-| lor_freeze | lor_freeze_periods (model) | at most 4 | 1.27 | 1.28 | 1.28 | met |
+| lor_flag | lor_flag_periods (model) | at most 4 | 2.81 | 2.72 | 2.35 | met |
+| lor_freeze | lor_freeze_periods (model) | at most 4 | 1.27 | 1.28 | 1.26 | met |
 | lor_hold | lor_drift_pct (model) | at most 1% | 0.14 | 0.16 | 0.20 | met |
-| trim_bandwidth | bw_error_pct (model) | at most 20% | 9.7 | 15.0 | 16.4 | met |
+| trim_bandwidth | bw_error_pct (model) | at most 20% | 9.8 | 15.3 | 16.4 | met |
 | logic_bench | failures (logic, 45 cases, model) | 0 | 0 | | | met |
 | logic_reset | unknown_outputs (logic, Icarus) | 0 | 0 | | | met |
 
@@ -154,7 +154,8 @@ fmax_ghz is the highest frequency passed in a sweep that doubles from 6 GHz
 and then bisects twice, so 24.0 at ss is a lower bound. Power excludes the
 logic, whose flow is not run yet. At ff no band reaches 4.0 GHz (ring_low), so
 N = 16 raises cal_fail and the model prints no cold-start time there; its
-other ff figures are taken over N = 20 and 24. The logic bench runs around the
+other ff figures are taken over N = 20 and 24. The relock stretch goal is missed at ss (358 ns,
+after a standby shorter than the renewal; design failure note 7.13). The logic bench runs around the
 model with the plan's nominal block values at one corner. The jitter row, the
 flow's rows and the other open parts stand in `signoff/pending` with the
 reason.
@@ -185,19 +186,20 @@ specification allows in its place.
   and the power in lock.
 
 A correction is judged from the loop's balance phase, where the fitted kick
-on vctrl against phase error crosses zero (BAL_TT ps at tt, BAL_SS ps at ss
-and BAL_FF ps at ff), because the detector and pump leave a net charge at
-zero error. Taken from zero, ZERO_TEXT. The bench then measures the
+on vctrl against phase error crosses zero (2.4 ps at tt, 10.0 ps at ss
+and -2.1 ps at ff), because the detector and pump leave a net charge at
+zero error. Taken from zero, one cycle at ss inside that offset would
+count as wrong (correction_errors_zero). The bench then measures the
 detector, pump, divider and filter fits and runs the model from each run's
 own start: against the settling run with the settling run's own oscillator
 in the band in use, and against the ten-cycle run with the ring's measured
 curve reaching both rails. agree_pct is the larger of the two comparisons,
 each the largest difference of the change of phase error as a share of the
 transistor run's own change: the settling comparison agrees within
-AGS_TT, AGS_SS and AGS_FF% at tt, ss and ff, and the ten-cycle comparison
-within AGC_TT, AGC_SS and AGC_FF% (design failure notes 7.11 and 7.12, and
+4.6, 6.7 and 11.9% at tt, ss and ff, and the ten-cycle comparison
+within 3.1, 13.0 and 11.8% (design failure notes 7.11 and 7.12, and
 the third attempt in doc/attempts/). The transistor runs and the model's
-settling run took CPU_TT, CPU_SS and CPU_FF CPU minutes at tt, ss and ff in
+settling run took 40.7, 44.2 and 37.5 CPU minutes at tt, ss and ff in
 the CI run (loop_cpu_minutes), and the lock point, fits, pre-runs and the
 model's ten-cycle run come on top. The
 record of how the loop was closed block by block is doc/loop_swaps.rst.
@@ -224,22 +226,34 @@ that layer with 64-bit masks, made in a temporary folder outside the project.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
 open items and then runs `signoff run signoff/maplock.toml`. The CI run of
-commit 0c7eec5 on a clean clone took 51 minutes on 8 cores (318 CPU
-minutes), under the 70 minutes set for this landing and over the 30 that CI
-aims at. The three faults took 10 minutes of it.
+commit 76eed5a on a clean clone took 80 minutes on 8 cores (the specification
+phase 63 minutes, the three faults 15), over the 70 minutes set for this
+landing and the 30 that CI aims at; the run of commit 0c7eec5 before it took
+51 minutes.
 
-The benches' CPU minutes a corner in that run are given below against their
-budgets.
+The benches' CPU minutes a corner in that run, as each bench prints them,
+are given below against their budgets.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop, transistor and model runs (loop_cpu_minutes) | 26.0 | 27.2 | 27.0 | 35 with the fits |
-| model, fits included (model_cpu_minutes) | 13.0 | 15.8 | 14.1 | 12 |
-| logic (logic_cpu_minutes) | 7.9 | | | 8 |
+| loop, transistor runs and the model's settling run (loop_cpu_minutes) | 40.7 | 44.2 | 37.5 | 35 with the fits |
+| model, fits included (model_cpu_minutes) | 15.5 | 17.8 | 15.8 | 12 |
+| logic (logic_cpu_minutes) | 11.5 | | | 8 |
 
-The model bench is over its budget at every corner. Its fits take 5 to
-6 CPU minutes against the 4 planned, most of it the 16 ring bands at a 3 ps
-step. Single runs of the bench outside CI took 11.2 to 13.6 CPU minutes.
+Every one of these is over its budget in that run, and each took more than
+in the run before (26 to 27, 13.0 to 15.8 and 7.9), though the model bench
+now makes fewer and shorter runs: one run a ratio in place of a cold start
+and a wake each, the charge a cycle at a 1 ns period, and the ring's
+frequencies over two periods in place of three. Runs outside CI, with one
+or two other benches beside them, took 11.7 (tt) to 15.5 (ss) CPU minutes
+for the model bench in its last three forms, and 8.6 to 10.0 for the logic
+bench; the logic bench's band-8 case alone took 4% more with this model
+than with the one before. The loop's three runs side by side took about a
+fifth more than before in runs outside CI under the same load (35.9 against
+29.5 at tt), with the clocks now through kit inverters and a pre-run more.
+CPU minutes rise with the load on the machine, so these figures move from
+run to run. Bringing CI back under its time is the work of the next round,
+as the plan's section on simulation time sets out.
 
 ## 7 Layout of the repository
 
