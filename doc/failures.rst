@@ -367,6 +367,17 @@ dropped; the case stands open in signoff/pending until a logic-bench case
 with the ring off by about 1% at Vpre after a wake shows the release to be
 sound, or the sequence is changed.
 
+7.15 Pre-run stopped by the solver at ss and ff
+------------------------------------------------
+
+Bench loop at ss and ff, with the reference's pulse source driving the kit
+inverter's gates directly, stopped its 1.3-period pre-run at the last time
+point with "Timestep too small" on the source's branch (at tt the same
+failure came with a 1.25-period pre-run). A 100 ohm source resistance
+before the inverter, as a clock driver has, cleared it in a run of the
+failing deck at ss; every loop deck now has it, and the loop bench then ran
+at tt, ss and ff, and in the CI run of 76eed5a.
+
 8 Planted fault
 ===============
 
