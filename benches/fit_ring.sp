@@ -3,24 +3,34 @@
 * fit_ring.sp   ring frequency of one band over vctrl
 * ----------------------------------------------------------------------------
 
-.param band  = 0
-.param dwell = 0.5n
-.param start = 0.2n
-.param stop  = {start+5*dwell}
-.param edge  = 20p
-.param inner = 0.2
-.param step  = 3p
+.param band   = 0
+.param start  = 0.2n
+.param dwell0 = 0.5n
+.param dwell1 = 0.5n
+.param dwell2 = 0.5n
+.param dwell3 = 0.5n
+.param dwell4 = 0.5n
+.param edge   = 20p
+.param inner  = 0.2
+.param step   = 3p
+
+* Each level is held for its own dwell, as long as a few of its periods.
+.param t1     = {start+dwell0}
+.param t2     = {t1+dwell1}
+.param t3     = {t2+dwell2}
+.param t4     = {t3+dwell3}
+.param stop   = {t4+dwell4}
 
 * ----------------------------------------------------------------------------
 * Staircase
 * ----------------------------------------------------------------------------
-* Five levels, each held for one dwell: 0, the window ends inner and
+* Five levels, each held for its dwell: 0, the window ends inner and
 * vdd - inner, vdd/2 between them, and vdd.
 Vctrl   vctrl  0  PWL(0 0 {start} 0
-+                   {start+1*dwell} 0            {start+1*dwell+edge} {inner}
-+                   {start+2*dwell} {inner}      {start+2*dwell+edge} {vdd/2}
-+                   {start+3*dwell} {vdd/2}      {start+3*dwell+edge} {vdd-inner}
-+                   {start+4*dwell} {vdd-inner}  {start+4*dwell+edge} {vdd})
++                   {t1} 0            {t1+edge} {inner}
++                   {t2} {inner}      {t2+edge} {vdd/2}
++                   {t3} {vdd/2}      {t3+edge} {vdd-inner}
++                   {t4} {vdd-inner}  {t4+edge} {vdd})
 
 * ----------------------------------------------------------------------------
 * Codes and enable
@@ -43,9 +53,11 @@ Xhalf   ring en half halfb vdd 0                            div2
 Xgate   ring en clk_out vdd 0                               outgate
 Cload   clk_out 0 20f
 
-* The step is held to 3 ps, because the kit stops the solver at the ring
-* bias node (xring.pbias) with steps of 5 ps or more, and at some bands of
-* the fast corner with 3 ps. Such a band is run again with a finer step.
+* The step is set by the fit, 50 steps a cycle of the band's fastest level
+* and from 3 to 5 ps. The kit stops the solver at the enable's start-up with
+* 4.2 ps or more in the slow bands at tt, with 5 ps at ff, and in some fast
+* bands at ff with 3 ps; such a band is run again at 3 ps, or at half its
+* step.
 .option method=trap
 .tran 1p {stop} 0 {step}
 .save v(ring) v(vctrl)

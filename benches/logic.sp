@@ -59,6 +59,11 @@
 .param tmax         = 100p
 .param tstop        = 3u
 .param edge         = 30p
+* The detector's bridges see an edge only at a time point, so the solver
+* takes 1 ps steps while the reference or the divided clock is between its
+* rails: a 4 ps edge costs four such steps where a 30 ps edge cost thirty.
+.param ref_edge     = 4p
+.param div_edge     = 4p
 
 .func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
 .func level(code, k) {vdd*bit(code, k)}
@@ -68,7 +73,7 @@
 * ----------------------------------------------------------------------------
 * The pulse count stops the reference after ref_stop, with its last edge whole.
 Vdd     vdd    0 {vdd}
-Vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay-edge/2} {edge} {edge} {tref/2-edge} {tref}
+Vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay-ref_edge/2} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref}
 +                      {max(1, ceil((ref_stop-ref_delay)/tref))})
 Rref    refsrc ref 100
 Cref    ref    0   2f

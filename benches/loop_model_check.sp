@@ -15,22 +15,19 @@
 .param ref_first  = 16n
 .param clear_free = 15n
 .param stop       = 50n
+* The divided clock's edge of the ring model. These runs are short, so they
+* keep the 20 ps edge that the agreement was first measured with.
+.param div_edge   = 20p
 
 .include "model_params.sp"
+.include "ref_driver.sp"
 .option method=trap
 
 * ----------------------------------------------------------------------------
 * Supply, reference and releases
 * ----------------------------------------------------------------------------
 Vdd     vdd             0 {vdd}
-* The reference comes from a kit inverter, as in the block fits, so that
-* the detector's two inputs have edges of one kind. Its source has 100 ohm,
-* without which the solver fails at the end of a pre-run at ss and ff.
-Vrefsrc refdrive        0 pulse({vdd} 0 {ref_first - 15p} 30p 30p {tref/2 - 30p} {tref})
-Rrefsrc refdrive        refsrc 100
-Nrefp   ref             refsrc vdd vdd pmos_lvt l=20n nfin=2
-Nrefn   ref             refsrc 0   0   nmos_lvt l=20n nfin=2
-Cref    ref             0 {cwire}
+Xref    ref vdd 0 ref_driver
 Vclear  clear_drive     0 pwl(0 {vdd} {clear_free} {vdd} {clear_free + 30p} 0)
 Rclear  clear_drive     clear 1k
 Vring   ring_en_drive   0 pwl(0 0 50p 0 80p {vdd})

@@ -24,20 +24,14 @@
 
 .include "cp_lumped.sp"
 .include "osc_divider.sp"
+.include "ref_driver.sp"
 .option method=trap
 
 * ----------------------------------------------------------------------------
 * Supply, reference and clear
 * ----------------------------------------------------------------------------
 Vdd     vdd          0 {vdd}
-* The reference comes from a kit inverter, as in the block fits, so that
-* the detector's two inputs have edges of one kind. Its source has 100 ohm,
-* without which the solver fails at the end of a pre-run at ss and ff.
-Vrefsrc refdrive        0 pulse({vdd} 0 {ref_first - 15p} 30p 30p {tref/2 - 30p} {tref})
-Rrefsrc refdrive        refsrc 100
-Nrefp   ref             refsrc vdd vdd pmos_lvt l=20n nfin=2
-Nrefn   ref             refsrc 0   0   nmos_lvt l=20n nfin=2
-Cref    ref             0 {cwire}
+Xref    ref vdd 0 ref_driver
 Vclear  clear_drive  0 pwl(0 {vdd} {0.75*tref} {vdd} {0.75*tref + 30p} 0)
 Rclear  clear_drive  clear 1k
 

@@ -29,6 +29,11 @@
 .param ring_drift_on    = 1
 .param ring_drift_ramp  = 1u
 .param edge             = 30p
+* The detector's bridges see an edge only at a time point, so the solver
+* takes 1 ps steps while the reference or the divided clock is between its
+* rails: a 4 ps edge costs four such steps where a 30 ps edge cost thirty.
+.param ref_edge         = 4p
+.param div_edge         = 4p
 
 * Ring, Hz as a cubic in vctrl
 .param ring_band0_a0    = 5.94e+09
@@ -165,10 +170,6 @@
 .param cp_pulse1        = 1
 .param cp_pulse2        = 1
 .param cp_pulse3        = 1
-.param cp_overlap0      = 0
-.param cp_overlap1      = 0
-.param cp_overlap2      = 0
-.param cp_overlap3      = 0
 .param cp_inject0       = 0
 .param cp_inject1       = 0
 .param cp_inject2       = 0
@@ -208,7 +209,7 @@
 * ----------------------------------------------------------------------------
 * The pulse count stops the reference at ref_stop with its last pulse whole.
 Vdd     vdd    0 {vdd}
-Vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay-edge/2} {edge} {edge} {0.5/fref-edge} {1/fref}
+Vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay-ref_edge/2} {ref_edge} {ref_edge} {0.5/fref-ref_edge} {1/fref}
 +                      {max(1, ceil((ref_stop-ref_delay)*fref))})
 Rref    refsrc ref 100
 

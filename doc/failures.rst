@@ -349,8 +349,20 @@ signoff/pending; the wake row (500 ns) is met at every corner. A shorter
 preset after a release during the renewal, or a gear-1 zero that settles
 sooner, are the remedies, left to the pump and logic rework.
 
-7.14 Wake held frozen in two trials of the model at ss (open)
--------------------------------------------------------------
+Fix: the 206 ns were seq's whole preset wait (the settle register, 48
+reference cycles), which it took after every release during the renewal,
+though the band count holds vctrl at Vpre through the preset from the
+standby entry on. seq now counts that wait from the standby entry and, on a
+release during the band count, waits only for what is left of it; a release
+during the trim, which forces vctrl off Vpre, still waits the whole of it.
+The logic bench's release-during-renewal case now also holds the lock flag
+to within 0.5 us of the release. Runs of the model bench with this change
+(signoff sim, one corner each) then printed 106 to 110 ns for that wake at
+tt, 170 and 174 ns at ss and 86 and 98 ns at ff, each within 8 ns of the
+wakes after a whole standby (294, 358 and 278 ns before).
+
+7.14 Wake held frozen in two trials of the model at ss
+------------------------------------------------------
 
 A trial of the model bench at ss with the ring fitted at four control
 levels (0 V, vdd/2, vdd - 0.2 V and vdd, to save CPU time) failed: after the
@@ -363,9 +375,31 @@ With the five-level fit (the bench as committed) the same wake relocks in
 at the detector's edges raised from 1 to 2 ps, hung the same way. seq
 leaves RELEASE only once the detector's freeze request has dropped, so the
 release is marginal; what decides it was not found. Both trials were
-dropped; the case stands open in signoff/pending until a logic-bench case
+dropped; the case stood open in signoff/pending until a logic-bench case
 with the ring off by about 1% at Vpre after a wake shows the release to be
 sound, or the sequence is changed.
+
+Cause, found in the first trial's own deck rerun with UP, DN and the freeze
+request saved: not the sequence but the model's detector. At the standby
+entry the clear rose 12 ps after a reference edge, while the divided clock
+rose and, as count_rst emptied the counter, crossed its threshold a few
+more times. From then on the XSPICE flip-flops' outputs, UP and DN, stayed
+high with the clear held; the AND of the two held the reset through the
+wake, so no clock edge reached them, DN at vdd held the freeze request, and
+seq could never leave RELEASE. The flip-flops' reset then came 1 ps after
+the reset input, sooner than their 25 to 33 ps clock delay. Saving the
+flip-flops' own inputs as well moved the solver's steps and the failure
+went away, so the order of events inside XSPICE was not observed, and a
+short deck with the same edges (tests/cases/detector_clear_race.sp) did not
+reproduce it.
+
+Fix: the detector is its own subcircuit, maplock_detector, whose flip-flops
+reset 1 ps later than their clock delay, with the AND gate's delay less by
+the same, so that the reset pulse and every normal edge keep their timing.
+The trial's deck, rerun to 6.6, 7.0 and 9.5 us, hung in each with the
+detector as it was and relocked at 6.52 us in each with the fix. The short
+deck stays as a test of the detector's timing and of its recovery after a
+clear that races both edges.
 
 7.15 Pre-run stopped by the solver at ss and ff
 ------------------------------------------------
@@ -377,6 +411,57 @@ failure came with a 1.25-period pre-run). A 100 ohm source resistance
 before the inverter, as a clock driver has, cleared it in a run of the
 failing deck at ss; every loop deck now has it, and the loop bench then ran
 at tt, ss and ff, and in the CI run of 76eed5a.
+
+7.16 Drift flag of the model's drift case decided by a few nanoseconds
+-----------------------------------------------------------------------
+
+Bench model at tt, after the reference's and divided clock's edges were
+shortened to 4 ps, printed drift_flagged 0: of the two drift cases, the one
+calibrated with the ring at its hot extreme and run to its cold one (25%
+faster over 2 us) lost lock without raising the drift bit, where the CI run
+of 76eed5a had raised it 4 ns before lock fell. In both runs both drift
+cases lose lock (drift_lock_kept 0, vctrl at a rail). A frequency ramp of
+25% in 2 us leaves a type-2 loop a phase error of about the ramp over the
+square of its natural frequency, about 0.5 ns at 5 MHz, which grows as vctrl
+nears the rail and the ring's gain falls; DN then stays high for over a
+quarter of a period, the detector's freeze request trips, and lock_det drops
+lock in the same few cycles in which vmon's win_lo is first sampled. The
+drift bit is raised only in lock (lock_det), so the outcome depends on
+which comes first. The ramp is a thousand times faster than any temperature
+drift, so the case tests the race rather than drift. It stands open in
+signoff/pending (case_drift_ramp) until the case runs a ramp slow enough
+for the loop to track within its lock window, or the drift bit is taken
+from the window while the loop runs rather than only in lock.
+
+7.17 Model and logic benches over their CPU budgets
+---------------------------------------------------
+
+The CI run of 76eed5a printed model_cpu_minutes of 15.5, 17.8 and 15.8 at
+tt, ss and ff against 12, and logic_cpu_minutes of 11.5 against 8. The fits
+took 8.4 to 10.5 of the model's minutes (the ring's 16 bands 4.3 to 6.2 of
+them), and the model's runs the rest. In the model's runs the solver took
+about 180 time points a reference period in lock: 1 ps steps while the
+reference (30 ps edges, both of them) and the divided clock (20 ps) crossed
+between their rails, because the detector's bridges see an edge only at a
+time point, and the 100 ps bound of clk_q's counting between them. Cause of
+the fits' share: each ring band held every control level for 2.9 of its
+slowest period, though the ring runs up to twice as fast at vdd, and ran at
+a 3 ps step even at ss, where the slowest band's period is 600 ps; the
+leakage came from the whole pump of 16 cells.
+
+Fix: the model and logic decks give the reference and the divided clock
+4 ps edges, which leaves 1 ps steps of the same timing only across 4 ps
+(113 time points a period, 0.61 of the run's CPU time on a start run at
+tt); each ring level is held for its own expected period, from the band
+measured before; a slow band runs at 50 steps a cycle of its fastest level,
+up to 5 ps (within 0.2% of 3 ps at ss; at tt the kit stops the solver above
+4.2 ps, and those bands run again at 3 ps); the leakage comes from the pump
+bench's quiet deck with the matched cells lumped, as the other pump fits
+are (within 2%, half the time); and the divider fit stops after the first
+divided edge. In runs of this change beside one to four other benches, the
+model bench took 10.9 to 12.7 CPU minutes and the logic bench 7.6; the CI
+figures are in the README. CPU minutes rise with the load on the machine by
+a third or more, which these budgets leave no room for.
 
 8 Planted fault
 ===============

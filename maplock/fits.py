@@ -26,8 +26,11 @@ START     = 1.5
 DWELL     = 2.9
 SETTLE    = 0.3
 MARGIN    = 1.1
+LEVEL_MARGIN = 1.1
+RAMP      = 20e-12
 FIRST_GHZ = 8.0
 STEP      = 3e-12
+STEP_SLOW = 5e-12
 RETRIES   = 2
 CURRENT   = 10e-6
 TOLERANCE = 5e-3
@@ -42,11 +45,12 @@ class FitError(ValueError):
 
 class ShortStep(FitError):
     """A staircase step too short for its edges, with the longest period seen
-    (None with fewer than three crossings)."""
+    (None with fewer than three crossings) and the step's index."""
 
-    def __init__(self, message, period):
+    def __init__(self, message, period, step=0):
         super().__init__(message)
         self.period = period
+        self.step = step
 
 
 # ----------------------------------------------------------------------------
@@ -76,7 +80,7 @@ def lumped(deck, work):
     """The deck with its pump swapped for the lumped pump of the loop bench.
     The cells that share every input are one cell with multiplied devices,
     which is exact with matched devices and a third of the solver's work."""
-    path = Path(work).resolve() / "cp_lumped.sp"
+    path = Path(work).resolve() / "fit_lumped.sp"
     path.write_text(bench("loop").lumped_pump())
     deck, count = re.subn(r"(?m)^(Xcp\s.*\s)cp\s*$", r"\1cp_lumped", deck)
     if count != 1:
@@ -112,18 +116,20 @@ def ring_levels(vdd, inner=INNER):
     return [0.0, inner, vdd / 2, vdd - inner, vdd]
 
 
-def staircase(time, ring, vctrl, begin, dwell, settle, levels, threshold, periods=PERIODS):
-    """Frequency of each step of the staircase, the k-th held from begin + k
-    dwell, over whole periods between ring crossings after settle. Both edges
-    count, so a step needs only periods + 0.5 ring periods. Two periods give
-    every band of the tt fits within 0.3% of three. vctrl must hold the
-    expected level within a millivolt."""
+def staircase(time, ring, vctrl, bounds, settles, levels, threshold, periods=PERIODS):
+    """Frequency of each step of the staircase, the k-th held from bounds[k]
+    to bounds[k + 1], over whole periods between ring crossings after its
+    settle. Both edges count, so a step needs only periods + 0.5 ring
+    periods. Two periods give every band of the tt fits within 0.3% of
+    three. vctrl must hold the expected level within a millivolt."""
+    if len(bounds) != len(levels) + 1 or len(settles) != len(levels):
+        raise FitError(f"{len(levels)} levels need {len(levels) + 1} bounds and {len(levels)} settles")
     time, ring = wave.checked(time, ring, FitError)
     _, vctrl = wave.checked(time, vctrl, FitError)
     crossings = wave.crossings(time, ring, threshold, "both")
     freqs = []
     for index, level in enumerate(levels):
-        low, high = begin + index * dwell + settle, begin + (index + 1) * dwell
+        low, high = bounds[index] + settles[index], bounds[index + 1]
         if time[-1] < high * (1 - 1e-6):
             raise FitError(f"the run ends at {time[-1]:.4g} s, inside step {index}")
         inside = (time >= low) & (time <= high)
@@ -133,39 +139,58 @@ def staircase(time, ring, vctrl, begin, dwell, settle, levels, threshold, period
         edges = crossings[(crossings >= low) & (crossings <= high)]
         if edges.size < 2 * periods + 1:
             period = 2 * np.diff(edges).max() if edges.size > 2 else None
-            raise ShortStep(f"step {index} has {edges.size} ring crossings, fewer than {2 * periods + 1}", period)
+            raise ShortStep(f"step {index} has {edges.size} ring crossings, fewer than {2 * periods + 1}", period, index)
         whole = (edges.size - 1) // 2
         freqs.append(whole / (edges[2 * whole] - edges[0]))
     return freqs
 
 
-def ring_deck(include, band, period, step):
-    """Deck of one band, with its start, dwell and settle. The times are
-    rounded as the deck receives them, so the steps line up with the run."""
-    start, dwell = (float(f"{value:.9g}") for value in (START * period, DWELL * period))
-    values = {"band": band, "dwell": dwell, "start": start, "inner": INNER, "step": step}
+def ring_deck(include, band, periods, step):
+    """Deck of one band, with the bounds and settles of its steps, each held
+    for DWELL of its own expected period after the RAMP of vctrl to it. The
+    times are rounded as the deck receives them, so the steps line up with
+    the run."""
+    start = float(f"{START * periods[0]:.9g}")
+    dwells = [float(f"{DWELL * period + RAMP:.9g}") for period in periods]
+    values = {"band": band, "start": start, "inner": INNER, "step": step, "edge": RAMP}
+    values.update({f"dwell{index}": dwell for index, dwell in enumerate(dwells)})
     deck = own_output(spice.bench_deck("fit_ring", values, include=include), "fit_ring", f"fit_ring_b{band}")
-    return deck, start, dwell, SETTLE * period
+    bounds = list(np.cumsum([start] + dwells))
+    return deck, bounds, [SETTLE * period + RAMP for period in periods]
 
 
-def ring_estimate(measured, band):
-    """Slowest period of a band, from the two nearest bands already measured
-    and the ratio between them."""
+def ring_estimate(measured, band, steps):
+    """Expected period at each step of a band. The slowest comes from the two
+    nearest bands already measured and the ratio between them; each faster
+    step is shorter by the nearest band's ratio of its slowest frequency to
+    that step's, times LEVEL_MARGIN, because the bands' curves differ in
+    shape (at ss the slowest band rises 1.25 times over the window, its
+    neighbour 1.55 times)."""
     known = sorted(measured, key=lambda other: abs(other - band))[:2]
     if len(known) < 2:
-        return MARGIN / (FIRST_GHZ * 1e9)
+        return [MARGIN / (FIRST_GHZ * 1e9)] * steps
     near, far = known
     ratio = (min(measured[far]) / min(measured[near])) ** (1 / (far - near))
-    return MARGIN / (min(measured[near]) * ratio ** (band - near))
+    slowest = MARGIN / (min(measured[near]) * ratio ** (band - near))
+    return [slowest * min(1.0, LEVEL_MARGIN * min(measured[near]) / freq) for freq in measured[near]]
+
+
+def ring_step(periods):
+    """Solver step of a band: 50 steps a cycle of its fastest level, from STEP
+    to STEP_SLOW. At ss the slow bands' frequencies at 5 ps are within 0.2%
+    of those at 3 ps; at tt the kit stops the solver at the slow bands' start
+    with 4.2 ps or more, and ring() then keeps to STEP."""
+    return min(max(min(periods) / 50, STEP), STEP_SLOW)
 
 
 def ring(work, include, vdd):
     """Frequency of every band over the staircase levels, two bands a run pair."""
     levels = ring_levels(vdd)
     measured = {}
+    ceiling = STEP_SLOW
     for pair in [(band, band + 1) for band in range(0, BANDS, 2)]:
-        periods = {band: ring_estimate(measured, band) for band in pair}
-        steps = {band: STEP for band in pair}
+        periods = {band: ring_estimate(measured, band, len(levels)) for band in pair}
+        steps = {band: min(ring_step(periods[band]), ceiling) for band in pair}
         for attempt in range(RETRIES + 1):
             waiting = [band for band in pair if band not in measured]
             if not waiting:
@@ -179,21 +204,27 @@ def ring(work, include, vdd):
                 if "Timestep too small" not in str(error) or attempt == RETRIES:
                     raise
             for band in waiting:
-                _, begin, dwell, settle = runs[band]
+                _, bounds, settles = runs[band]
                 log = (work / f"fit_ring_b{band}.log").read_text(errors="replace")
                 if spice.ERROR.search(log):
                     if "Timestep too small" not in log or attempt == RETRIES:
                         raise spice.SimulationError(f"band {band} failed, see {work / f'fit_ring_b{band}.log'}")
-                    steps[band] /= 2
+                    # A step above STEP that fails is not tried again on
+                    # this band or any later one
+                    if steps[band] > STEP:
+                        ceiling = STEP
+                    steps[band] = STEP if steps[band] > STEP else steps[band] / 2
                     continue
-                data = table(work, f"fit_ring_b{band}", ["ring", "vctrl"], begin + len(levels) * dwell)
+                data = table(work, f"fit_ring_b{band}", ["ring", "vctrl"], bounds[-1])
                 try:
-                    measured[band] = staircase(data["time"], data["ring"], data["vctrl"], begin, dwell, settle,
-                                               levels, vdd / 2)
+                    measured[band] = staircase(data["time"], data["ring"], data["vctrl"], bounds, settles, levels,
+                                               vdd / 2)
                 except ShortStep as error:
                     if attempt == RETRIES:
                         raise
-                    periods[band] = MARGIN * error.period if error.period else 2 * periods[band]
+                    short = periods[band][error.step]
+                    factor = max(MARGIN * error.period / short, 1.2) if error.period else 2.0
+                    periods[band] = [period * factor for period in periods[band]]
     return {"vctrl": levels, "freq": [measured[band] for band in range(BANDS)]}
 
 
@@ -264,8 +295,11 @@ def pump_currents(work, include, vdd):
 
 
 def pump_leak(work, include):
-    """Net current into vctrl at both window ends, from the pump bench's own run."""
-    _, _, leak_low, leak_high, window = bench("pump").quiet(include, work)
+    """Net current into vctrl at both window ends, from the pump bench's own
+    deck with the pump lumped, which halves its run: at tt the lumped pump's
+    leakage is within 2% of the whole pump's at the upper end (1.05 against
+    1.03 nA) and within 3 pA at the lower."""
+    _, _, leak_low, leak_high, window = bench("pump").quiet(include, work, lambda deck: lumped(deck, work))
     return {"leak_vctrl": list(window), "leak": [leak_low, leak_high]}
 
 
@@ -381,8 +415,10 @@ def divider_delay(time, ring, half, div, threshold, release):
 
 
 def divider(work, include, vdd, band, level):
+    # The first divided edge comes RATIO - 2 ring cycles and the counter's
+    # delay after the release, well inside RATIO + 1 cycles.
     release = 0.5e-9
-    stop = release + (RATIO + 6) / (RATIO * FREF)
+    stop = release + (RATIO + 1) / (RATIO * FREF)
     values = {"band": band, "level": level, "ratio": RATIO, "release": release, "stop": stop}
     finer(lambda step: spice.bench_deck("fit_divider", values | {"step": step}, include=include), work,
           "fit_divider")

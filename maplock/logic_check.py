@@ -17,6 +17,7 @@ WINDOW_EDGE = 0.2
 TRIM_SLACK  = 1
 LOR_PERIODS = 4
 COLD_LOCK   = 4e-6
+WAKE_LOCK   = 0.5e-6
 TRIM_GEAR   = 3
 
 VECTORS = ["flags", "mode", "band", "trim", "m", "rdata", "vctrl", "ref", "div", "standby"]
@@ -413,7 +414,8 @@ def renewal_lost(record, case):
 
 
 def renewal_released(record, case):
-    """Standby released during the renewal: old codes kept and relocked."""
+    """Standby released during the renewal: old codes kept, and the lock flag
+    back within the specification's wake time of the release."""
     kept = _locked_codes(record, case)
     release = case["standby_off"]
     reasons = []
@@ -422,8 +424,11 @@ def renewal_released(record, case):
     for name in ("band", "trim"):
         if record.changes(name, case["standby_on"]).size:
             reasons.append(f"{name} changed after standby")
-    if record.first("lock", 1, release) is None or not record.value("lock", record.stop):
+    lock = record.first("lock", 1, release)
+    if lock is None or not record.value("lock", record.stop):
         reasons.append("no relock")
+    elif lock - release > WAKE_LOCK:
+        reasons.append(f"locked {(lock - release) * 1e9:.0f} ns after the release")
     return reasons + _no_calibration(record, release)
 
 

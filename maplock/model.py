@@ -158,16 +158,19 @@ def parameters(fits):
     # measured net charge; what the UP and DN currents do not give over the
     # reset overlap is charge that the switches inject, spread over it.
     # Both were measured at trim 8 with vctrl at the middle level.
-    gains = _values(pump, "pulse_gain", GEARS) if "pulse_gain" in pump else None
-    offsets = _values(pump, "pulse_offset", GEARS, positive=False) if "pulse_gain" in pump else np.zeros(GEARS)
+    # The overlap's current goes to the subcircuit per ampere of the gear's
+    # UP current (cp_inject), because its pwl points take no arithmetic.
+    kicked = [name in pump for name in ("pulse_gain", "pulse_offset")]
+    if any(kicked) and not all(kicked):
+        raise ModelError("pulse_gain and pulse_offset come from one fit, and neither is used alone")
+    gains = _values(pump, "pulse_gain", GEARS) if all(kicked) else None
+    offsets = _values(pump, "pulse_offset", GEARS, positive=False) if all(kicked) else np.zeros(GEARS)
     for code in range(GEARS):
         up, dn = values[f"cp_gear_up{code}"], values[f"cp_gear_dn{code}"]
         scale = 1.0 if gains is None else float(gains[code] / ((up + dn) / 2))
+        overlap = offsets[code] / values["pfd_reset"] - scale * (up - dn)
         values[f"cp_pulse{code}"] = scale
-        values[f"cp_overlap{code}"] = float(offsets[code] / values["pfd_reset"] - scale * (up - dn))
-        # The same per ampere of the gear's UP current, for the subcircuit,
-        # whose pwl points take no arithmetic
-        values[f"cp_inject{code}"] = values[f"cp_overlap{code}"] / up
+        values[f"cp_inject{code}"] = float(overlap / up)
 
     # Filter
     for code, ohm in enumerate(_values(filter_, "rz_ohm", GEARS)):

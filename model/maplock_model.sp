@@ -2,9 +2,41 @@
 * maplock_model.sp   behavioural analog top for the model bench
 * ----------------------------------------------------------------------------
 * The parameters are global .params of the bench deck, fitted to the blocks
-* at the corner. The compiled ring (ring.osdi) must be loaded with pre_osdi.
+* at the corner, with div_edge, the divided clock's edge, set by the deck.
+* The compiled ring (ring.osdi) must be loaded with pre_osdi.
 * ngspice pastes the text of a brace expression into a B source (1/{a*4} is
 * 1/a*4), so a brace expression that could bind wrongly is put in parentheses.
+
+* ----------------------------------------------------------------------------
+* Detector
+* ----------------------------------------------------------------------------
+* XSPICE flip-flops whose clock delay (pfd_delay) and reset pulse
+* (pfd_reset) are the transistor PFD's, both global parameters. An XSPICE
+* flip-flop's output events are not inertial: a reset that came sooner
+* after a clock edge than the clock delay would leave the output high with
+* the flop's state low, and the two outputs, high, would hold the reset for
+* good. The reset delay therefore exceeds the clock delay by 1 ps, and the
+* AND gate carries the measured reset pulse less the reset delay and the
+* flip-flop's 1 ps output delay.
+.subckt maplock_detector ref div clear up dn vdd vss
+.model detector_bit   adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
+.model detector_level dac_bridge (out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
+.model detector_high  d_pullup
+.model detector_low   d_pulldown
+.model detector_flop  d_dff (clk_delay={pfd_delay} set_delay=1e-12 reset_delay={pfd_delay+1e-12}
++                            rise_delay=1e-12 fall_delay=1e-12 ic=0)
+.model detector_and   d_and (rise_delay={max(pfd_reset-pfd_delay-2e-12, 1e-12)} fall_delay=1e-12)
+.model detector_or    d_or  (rise_delay=1e-12 fall_delay=1e-12)
+
+Abits   [ref div clear] [dref ddiv dclear] detector_bit
+Ahigh   one  detector_high
+Alow    zero detector_low
+Aup     one dref zero reset qup qupb detector_flop
+Adn     one ddiv zero reset qdn qdnb detector_flop
+Aboth   [qup qdn] both detector_and
+Areset  [both dclear] reset detector_or
+Alevels [qup qdn] [up dn] detector_level
+.ends maplock_detector
 
 .subckt maplock_model ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
 + band3 band2 band1 band0 trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en
@@ -12,13 +44,12 @@
 
 .model model_bit   adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model model_level dac_bridge (out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
-.model model_high  d_pullup
 .model model_low   d_pulldown
 
 * ----------------------------------------------------------------------------
 * Ring, counter and clk_q
 * ----------------------------------------------------------------------------
-.model model_ring maplock_ring div_delay={div_delay} step_max={step_max}
+.model model_ring maplock_ring div_delay={div_delay} div_edge={div_edge} step_max={step_max}
 + band0_a0={ring_band0_a0} band0_a1={ring_band0_a1} band0_a2={ring_band0_a2} band0_a3={ring_band0_a3} band0_floor={ring_band0_floor}
 + band1_a0={ring_band1_a0} band1_a1={ring_band1_a1} band1_a2={ring_band1_a2} band1_a3={ring_band1_a3} band1_floor={ring_band1_floor}
 + band2_a0={ring_band2_a0} band2_a1={ring_band2_a1} band2_a2={ring_band2_a2} band2_a3={ring_band2_a3} band2_floor={ring_band2_floor}
@@ -42,28 +73,14 @@ Nring vctrl band3 band2 band1 band0 m3 m2 m1 m0 ring_en count_rst scale clk_q di
 Bscale scale vss v = pwl(time, 0,{ring_scale_start}, {ring_drift_on},{ring_scale_start},
 +                         {ring_drift_on + ring_drift_ramp},{ring_scale_end})
 
-* The reference's 30 ps edge is crossed inside one short step.
+* The solver takes 1 ps steps while the reference is between its rails.
 .model model_edge maplock_edge
 Nedge ref vdd vss model_edge
 
 * ----------------------------------------------------------------------------
 * Detector
 * ----------------------------------------------------------------------------
-* The AND gate carries the measured reset pulse less the flip-flop's
-* reset and output delays of 1 ps each.
-.model model_flop  d_dff (clk_delay={pfd_delay} set_delay=1e-12 reset_delay=1e-12
-+                         rise_delay=1e-12 fall_delay=1e-12 ic=0)
-.model model_and   d_and (rise_delay={max(pfd_reset-2e-12, 1e-12)} fall_delay=1e-12)
-.model model_or    d_or  (rise_delay=1e-12 fall_delay=1e-12)
-
-Abits   [ref div clear] [dref ddiv dclear] model_bit
-Ahigh   one  model_high
-Alow    zero model_low
-Aup     one dref zero reset qup qupb model_flop
-Adn     one ddiv zero reset qdn qdnb model_flop
-Aboth   [qup qdn] both model_and
-Areset  [both dclear] reset model_or
-Alevels [qup qdn] [up dn] model_level
+Xdetector ref div clear up dn vdd vss maplock_detector
 
 * ----------------------------------------------------------------------------
 * Pump
@@ -141,9 +158,12 @@ Bhold  level  tap   i = v(hold) > {vdd/2} ? (v(level) - v(tap))/1 : 0
 * when DN has been high for a quarter of a reference period.
 Bbelow below vss v = v(vctrl) < {0.2 + 0.02} ? {vdd} : 0
 Babove above vss v = v(vctrl) > {vdd - 0.2 - 0.02} ? {vdd} : 0
-Awindow [below above] [dbelow dabove] model_bit
-Alo     dbelow dref zero zero qlo qlob model_flop
-Ahi     dabove dref zero zero qhi qhib model_flop
+.model model_sample d_dff (clk_delay={pfd_delay} set_delay=1e-12 reset_delay=1e-12
++                          rise_delay=1e-12 fall_delay=1e-12 ic=0)
+Asample [ref below above] [dref dbelow dabove] model_bit
+Alow    zero model_low
+Alo     dbelow dref zero zero qlo qlob model_sample
+Ahi     dabove dref zero zero qhi qhib model_sample
 Aflags  [qlo qhi] [win_lo win_hi] model_level
 
 Btimer vss dn_time i = v(dn) > {vdd/2} ? (v(dn_time) < 1.5)*({4*fref*1p}) : -v(dn_time)*({1p/5p})

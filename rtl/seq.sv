@@ -208,14 +208,19 @@ module seq (
         if (next == RELEASE && state != RELEASE)
             timer_next = FREEZE_LIMIT;
 
-        // Standby entry
-        if (standby && (calibrating || running) && next != FAIL)
-            next = codes_ok && running ? RENEW_BAND : STANDBY;
+        // Standby entry. The timer counts the band count's preset to Vpre.
+        if (standby && (calibrating || running) && next != FAIL) begin
+            next       = codes_ok && running ? RENEW_BAND : STANDBY;
+            timer_next = settle;
+        end
 
-        // Standby released during the renewal keeps the old codes
+        // Standby released during the renewal keeps the old codes. The band
+        // count has held vctrl at Vpre, so the preset waits only for what
+        // is left of one settle from the standby entry; the trim has forced
+        // vctrl off Vpre, so it waits a whole settle.
         if (!standby && renewing) begin
             next       = PRESET;
-            timer_next = settle;
+            timer_next = state == RENEW_BAND ? timer : settle;
         end
 
         // Loss of reference, or a freeze that seq did not ask for

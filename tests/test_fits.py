@@ -27,16 +27,18 @@ def pulse(time, start, stop):
 BEGIN = 0.2e-9
 DWELL = 2e-9
 SETTLE = 0.2e-9
+BOUNDS = [BEGIN + index * DWELL for index in range(6)]
+SETTLES = [SETTLE] * 5
 
 
-def staircase_run(freqs, levels, duty=0.5):
-    time = np.arange(0, BEGIN + len(levels) * DWELL + 1e-12, 0.5e-12)
+def staircase_run(freqs, levels, duty=0.5, bounds=BOUNDS):
+    time = np.arange(0, bounds[-1] + 1e-12, 0.5e-12)
     vctrl = np.zeros_like(time)
     edges = []
     moment = 0.05e-9
     for index, (freq, level) in enumerate(zip(freqs, levels)):
-        vctrl[time >= BEGIN + index * DWELL if index else time >= 0] = level
-        while moment < BEGIN + (index + 1) * DWELL:
+        vctrl[time >= bounds[index] if index else time >= 0] = level
+        while moment < bounds[index + 1]:
             edges += [moment, moment + duty / freq]
             moment += 1 / freq
     return time, square(time, edges), vctrl
@@ -46,7 +48,7 @@ def test_staircase_known_frequencies():
     levels = fits.ring_levels(VDD)
     freqs = [3e9, 3.2e9, 4e9, 5e9, 5.5e9]
     time, ring, vctrl = staircase_run(freqs, levels, duty=0.4)
-    found = fits.staircase(time, ring, vctrl, BEGIN, DWELL, SETTLE, levels, VDD / 2)
+    found = fits.staircase(time, ring, vctrl, BOUNDS, SETTLES, levels, VDD / 2)
     assert found == pytest.approx(freqs, rel=2e-3)
 
 
@@ -54,7 +56,7 @@ def test_staircase_falling_steps_keep_their_order():
     levels = fits.ring_levels(VDD)
     freqs = [5.5e9, 5e9, 4e9, 3.2e9, 3e9]
     time, ring, vctrl = staircase_run(freqs, levels)
-    found = fits.staircase(time, ring, vctrl, BEGIN, DWELL, SETTLE, levels, VDD / 2)
+    found = fits.staircase(time, ring, vctrl, BOUNDS, SETTLES, levels, VDD / 2)
     assert found == pytest.approx(freqs, rel=2e-3)
 
 
@@ -63,11 +65,11 @@ def test_staircase_short_step_reports_its_period():
     freqs = [0.9e9, 3e9, 4e9, 5e9, 6e9]
     time, ring, vctrl = staircase_run(freqs, levels)
     with pytest.raises(fits.ShortStep) as error:
-        fits.staircase(time, ring, vctrl, BEGIN, DWELL, SETTLE, levels, VDD / 2)
+        fits.staircase(time, ring, vctrl, BOUNDS, SETTLES, levels, VDD / 2)
     assert error.value.period == pytest.approx(1 / 0.9e9, rel=1e-2)
     time, ring, vctrl = staircase_run([0.2e9, 3e9, 4e9, 5e9, 6e9], levels)
     with pytest.raises(fits.ShortStep) as error:
-        fits.staircase(time, ring, vctrl, BEGIN, DWELL, SETTLE, levels, VDD / 2)
+        fits.staircase(time, ring, vctrl, BOUNDS, SETTLES, levels, VDD / 2)
     assert error.value.period is None
 
 
@@ -75,7 +77,7 @@ def test_staircase_wrong_level_fails():
     levels = fits.ring_levels(VDD)
     time, ring, vctrl = staircase_run([3e9, 3.2e9, 4e9, 5e9, 5.5e9], levels)
     with pytest.raises(fits.FitError, match="holds vctrl"):
-        fits.staircase(time, ring, vctrl + 0.01, BEGIN, DWELL, SETTLE, levels, VDD / 2)
+        fits.staircase(time, ring, vctrl + 0.01, BOUNDS, SETTLES, levels, VDD / 2)
 
 
 def test_staircase_short_run_and_garbled_wave_fail():
@@ -83,18 +85,49 @@ def test_staircase_short_run_and_garbled_wave_fail():
     time, ring, vctrl = staircase_run([3e9, 3.2e9, 4e9, 5e9, 5.5e9], levels)
     end = time < BEGIN + 4.5 * DWELL
     with pytest.raises(fits.FitError, match="ends"):
-        fits.staircase(time[end], ring[end], vctrl[end], BEGIN, DWELL, SETTLE, levels, VDD / 2)
+        fits.staircase(time[end], ring[end], vctrl[end], BOUNDS, SETTLES, levels, VDD / 2)
     ring[100] = np.nan
     with pytest.raises(fits.FitError):
-        fits.staircase(time, ring, vctrl, BEGIN, DWELL, SETTLE, levels, VDD / 2)
+        fits.staircase(time, ring, vctrl, BOUNDS, SETTLES, levels, VDD / 2)
 
 
 def test_ring_estimate_follows_band_steps():
     measured = {0: [9e9, 10e9], 1: [8e9, 9e9]}
     # Each band is 8/9 of the last, and the estimate carries the margin
-    assert fits.ring_estimate(measured, 2) == pytest.approx(fits.MARGIN / (8e9 * 8 / 9))
-    assert fits.ring_estimate(measured, 3) == pytest.approx(fits.MARGIN / (8e9 * (8 / 9) ** 2))
-    assert fits.ring_estimate({}, 0) == pytest.approx(fits.MARGIN / (fits.FIRST_GHZ * 1e9))
+    assert fits.ring_estimate(measured, 2, 2)[0] == pytest.approx(fits.MARGIN / (8e9 * 8 / 9))
+    assert fits.ring_estimate(measured, 3, 2)[0] == pytest.approx(fits.MARGIN / (8e9 * (8 / 9) ** 2))
+    assert fits.ring_estimate({}, 0, 5) == pytest.approx([fits.MARGIN / (fits.FIRST_GHZ * 1e9)] * 5)
+
+
+def test_ring_estimate_shortens_faster_steps_by_the_nearest_band():
+    # The nearest band runs 1.5 times faster at its last step; that step's
+    # period is shorter by 1.5, less the level margin
+    measured = {0: [6e9, 9e9], 1: [5e9, 7.5e9]}
+    slowest, fastest = fits.ring_estimate(measured, 2, 2)
+    assert fastest == pytest.approx(slowest * fits.LEVEL_MARGIN / 1.5)
+    measured = {0: [6e9, 6.1e9], 1: [5e9, 5.05e9]}
+    slowest, fastest = fits.ring_estimate(measured, 2, 2)
+    assert fastest == pytest.approx(slowest)
+
+
+def test_ring_step_takes_fifty_steps_a_cycle_within_its_bounds():
+    assert fits.ring_step([400e-12, 200e-12]) == pytest.approx(4e-12)
+    assert fits.ring_step([100e-12]) == fits.STEP
+    assert fits.ring_step([600e-12, 500e-12]) == fits.STEP_SLOW
+
+
+def test_staircase_steps_of_their_own_lengths():
+    levels = fits.ring_levels(VDD)
+    freqs = [3e9, 3.2e9, 4e9, 5e9, 5.5e9]
+    bounds = [BEGIN, BEGIN + DWELL, BEGIN + 1.6 * DWELL, BEGIN + 2.2 * DWELL, BEGIN + 2.7 * DWELL, BEGIN + 3.2 * DWELL]
+    time, ring, vctrl = staircase_run(freqs, levels, bounds=bounds)
+    found = fits.staircase(time, ring, vctrl, bounds, SETTLES, levels, VDD / 2)
+    assert found == pytest.approx(freqs, rel=2e-3)
+    # The same run read with even steps finds a level where it is not held
+    with pytest.raises(fits.FitError, match="holds vctrl"):
+        fits.staircase(time, ring, vctrl, BOUNDS[:5] + [bounds[-1]], SETTLES, levels, VDD / 2)
+    with pytest.raises(fits.FitError, match="bounds"):
+        fits.staircase(time, ring, vctrl, BOUNDS[:-1], SETTLES, levels, VDD / 2)
 
 
 # ----------------------------------------------------------------------------

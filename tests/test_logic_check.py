@@ -368,17 +368,25 @@ def test_lor_during_the_renewal_keeps_the_codes():
     assert check.renewal_lost(record(moved, **options), case) == ["codes (4, 8) at the end, (4, 7) before standby"]
 
 
+def released_changes(release, relock):
+    """Lock and gate dropped at the standby entry and back relock after the release."""
+    return merged(cold_changes(), {"out_en": [(STANDBY + 1 * NS, 0), (release + relock, 1)],
+                                   "lock": [(STANDBY + 1 * NS, 0), (release + relock, 1)]})
+
+
 def test_release_during_the_renewal_keeps_codes_and_relocks():
     release = 3000 * NS
     case = {"release": RELEASE, "standby_on": STANDBY, "standby_off": release}
-    changes = merged(cold_changes(), {"out_en": [(STANDBY + 1 * NS, 0), (release + 200 * NS, 1)],
-                                      "lock": [(STANDBY + 1 * NS, 0), (release + 200 * NS, 1)]})
+    changes = released_changes(release, 200 * NS)
     options = {"stop": 3400 * NS, "standby": (STANDBY, release)}
     assert check.renewal_released(record(changes, **options), case) == []
     written = merged(changes, {"band": [(3100 * NS, 5)]})
     assert check.renewal_released(record(written, **options), case) == ["band changed after standby"]
     never = merged(changes, {"lock": [(release + 250 * NS, 0)]})
     assert check.renewal_released(record(never, **options), case) == ["no relock"]
+    late = released_changes(release, 520 * NS)
+    options["stop"] = 3700 * NS
+    assert check.renewal_released(record(late, **options), case) == ["locked 520 ns after the release"]
 
 
 # ----------------------------------------------------------------------------

@@ -297,18 +297,19 @@ def test_without_kick_fits_the_pulses_take_the_forced_currents():
     values = model.parameters(model.nominal(0.7))
     for code in range(model.GEARS):
         assert values[f"cp_pulse{code}"] == 1.0
-        assert values[f"cp_overlap{code}"] == 0.0
+        assert values[f"cp_inject{code}"] == 0.0
 
 
 def test_overlap_current_spreads_the_offset_over_the_reset_pulse():
+    # -4.8 fC over the 30 ps reset is -160 uA, a quarter of gear 1's 640 uA UP
     fits = model.nominal(0.7)
     fits["pump"]["pulse_gain"] = [640e-6, 160e-6, 40e-6, 40e-6]
     fits["pump"]["pulse_offset"] = [-4.8e-15, -1.2e-15, -0.3e-15, -0.3e-15]
     values = model.parameters(fits)
-    assert values["cp_overlap0"] == pytest.approx(-160e-6)
-    assert values["cp_overlap2"] == pytest.approx(-10e-6)
+    assert values["cp_inject0"] == pytest.approx(-0.25)
+    assert values["cp_inject2"] == pytest.approx(-0.25)
     fits["pump"]["pulse_offset"] = [9.6e-15, 2.4e-15, 0.6e-15, 0.6e-15]
-    assert model.parameters(fits)["cp_overlap1"] == pytest.approx(80e-6)
+    assert model.parameters(fits)["cp_inject1"] == pytest.approx(0.5)
 
 
 def test_overlap_leaves_out_what_the_currents_give():
@@ -321,7 +322,7 @@ def test_overlap_leaves_out_what_the_currents_give():
     values = model.parameters(fits)
     for code in range(model.GEARS):
         assert values[f"cp_pulse{code}"] == pytest.approx(1.0)
-        assert values[f"cp_overlap{code}"] == pytest.approx(0.0, abs=1e-12)
+        assert values[f"cp_inject{code}"] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_pulse_scale_is_the_kick_gain_over_the_mean_forced_current():
@@ -347,6 +348,14 @@ def test_overlap_offset_garbled_fails():
     fits["pump"]["pulse_gain"] = [640e-6, -160e-6, 40e-6, 40e-6]
     with pytest.raises(model.ModelError):
         model.parameters(fits)
+
+
+def test_kick_gain_or_offset_alone_fails():
+    for present in ("pulse_gain", "pulse_offset"):
+        fits = model.nominal(0.7)
+        fits["pump"][present] = [0.0] * 4 if present == "pulse_offset" else [640e-6, 160e-6, 40e-6, 40e-6]
+        with pytest.raises(model.ModelError):
+            model.parameters(fits)
 
 
 # ----------------------------------------------------------------------------

@@ -7,6 +7,7 @@ import re
 import resource
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -183,11 +184,10 @@ def model_lock(fits, band, target, guess):
     raise spice.SimulationError(f"the model's band {band} does not reach {target:.4g} Hz")
 
 
-def model_include(work, fits):
-    """Header, model subcircuit and the ring compiled into the run folder, as
-    the model bench has them; the parameters go into model_params.sp in the
-    run folder, which the model decks include."""
-    osdi = cosim.compile_ring(work)
+def model_include(work, fits, osdi):
+    """Header, model subcircuit and the compiled ring, as the model bench has
+    them; the parameters go into model_params.sp in the run folder, which
+    the model decks include."""
     (work / "model_params.sp").write_text(
         "".join(f".param {name} = {value:.9g}\n" for name, value in model.parameters(fits).items()))
     return "\n".join([".control", f"pre_osdi {osdi}", ".endc", f'.include "{spice.environment("header")}"',
@@ -321,11 +321,16 @@ def main():
     if unknown := set(behavioural) - set(BLOCKS):
         raise SystemExit(f"unknown blocks {sorted(unknown)}")
 
+    since = cpu_seconds()
     corner = spice.corner()
     vdd = corner["vdd"]
     work = spice.folder("loop")
     include = netlist(work, behavioural)
     logic(work)
+    ring_work = work / "ring_model"
+    ring_work.mkdir(exist_ok=True)
+    for folder in (work, ring_work):
+        shutil.copy(spice.ROOT / "benches" / "ref_driver.sp", folder / "ref_driver.sp")
 
     # Lock point and fit of the ring
     band, vlock, fit = lock_point(work, include, NDIV * FREF, vdd)
@@ -335,50 +340,54 @@ def main():
 
     # Divider timing and the reference's delay of each run, from short
     # pre-runs, so that every run starts SKEW late at its detector
-    check_timing = None
-    if not args.skip_check:
-        spice.run(check_deck(include, band, vlock, None, PRERUN_STOP), work, "prerun")
-        check_timing = prerun_timing(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"], vdd)
     (work / "cp_lumped.sp").write_text(STAND_IN_PUMP if "cp" in behavioural else lumped_pump())
     shutil.copy(spice.ROOT / "model" / "osc_divider.sp", work / "osc_divider.sp")
-    spice.run(settle_deck(include, band, vlock, fit, None, PRERUN_STOP), work, "settle_prerun")
+    preruns = [(settle_deck(include, band, vlock, fit, None, PRERUN_STOP), "settle_prerun")]
+    if not args.skip_check:
+        preruns.append((check_deck(include, band, vlock, None, PRERUN_STOP), "prerun"))
+    spice.run_together(preruns, work)
     settle_timing = prerun_timing(work / "settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"], vdd)
+    check_timing = None
+    if not args.skip_check:
+        check_timing = prerun_timing(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"], vdd)
 
-    # Model fits, each model's own lock voltage and divider timing, and the
-    # model's ten-cycle run in a folder of its own
-    fits = model_fits(work, include, corner, (band, vlock))
-    settle_fits = oscillator_curve(fits, band, fit)
-    settle_model = model_include(work, settle_fits)
-    vsettle = model_lock(settle_fits, band, NDIV * FREF, vlock)
-    spice.run(model_check_deck(settle_model, band, vsettle, None, PRERUN_STOP), work, "model_prerun")
-    settle_model_timing = prerun_timing(work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
-    model_settle_stop = settle_model_timing[0] - TREF + (CYCLES + 1.5) * TREF
-    if check_timing is not None:
-        ring_work = work / "ring_model"
-        ring_work.mkdir(exist_ok=True)
-        check_fits = ring_curve(work, include, fits, band, fit["points"])
-        check_model = model_include(ring_work, check_fits)
-        vmodel = model_lock(check_fits, band, NDIV * FREF, vlock)
-        spice.figure("vlock_model", vmodel)
-        spice.run(model_check_deck(check_model, band, vmodel, None, PRERUN_STOP), ring_work, "model_prerun")
-        model_timing = prerun_timing(ring_work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
-        model_check_stop = model_timing[0] + (CHECK_CYCLES + 0.5) * TREF
-        spice.run(model_check_deck(check_model, band, vmodel, model_timing, model_check_stop), ring_work,
-                  "model_check")
-
-    # Transistor runs and the model's settling run side by side
+    # The transistor runs need no model fit, so they run in the background
+    # from here, while the model is fitted and run beside them
     settle_stop = settle_timing[0] - TREF + (CYCLES + 1.5) * TREF
-    decks = [(settle_deck(include, band, vlock, fit, settle_timing, settle_stop), "settle"),
-             (spice.bench_deck("loop_model_settle", {"band": band, "ratio": NDIV, "vlock": vsettle, "tref": TREF,
-                                                     "ref_first": reference_at(settle_model_timing),
-                                                     "clear_free": settle_model_timing[0] - TREF / 4,
-                                                     "stop": model_settle_stop}, include=settle_model),
-              "model_settle")]
+    decks = [(settle_deck(include, band, vlock, fit, settle_timing, settle_stop), "settle")]
     if check_timing is not None:
         check_stop = check_timing[0] + (CHECK_CYCLES + 0.5) * TREF
         decks.append((check_deck(include, band, vlock, check_timing, check_stop), "check"))
-    since = cpu_seconds()
-    spice.run_together(decks, work, minutes=100)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistors = pool.submit(spice.run_together, decks, work, 100)
+
+        # Model fits, each model's own lock voltage and divider timing, and
+        # the model's ten-cycle run in a folder of its own
+        fits = model_fits(work, include, corner, (band, vlock))
+        settle_fits = oscillator_curve(fits, band, fit)
+        osdi = cosim.compile_ring(work)
+        settle_model = model_include(work, settle_fits, osdi)
+        vsettle = model_lock(settle_fits, band, NDIV * FREF, vlock)
+        spice.run(model_check_deck(settle_model, band, vsettle, None, PRERUN_STOP), work, "model_prerun")
+        settle_model_timing = prerun_timing(work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
+        model_settle_stop = settle_model_timing[0] - TREF + (CYCLES + 1.5) * TREF
+        decks = [(spice.bench_deck("loop_model_settle", {"band": band, "ratio": NDIV, "vlock": vsettle, "tref": TREF,
+                                                         "ref_first": reference_at(settle_model_timing),
+                                                         "clear_free": settle_model_timing[0] - TREF / 4,
+                                                         "stop": model_settle_stop}, include=settle_model),
+                  "model_settle")]
+        if check_timing is not None:
+            check_fits = ring_curve(work, include, fits, band, fit["points"])
+            check_model = model_include(ring_work, check_fits, osdi)
+            vmodel = model_lock(check_fits, band, NDIV * FREF, vlock)
+            spice.figure("vlock_model", vmodel)
+            spice.run(model_check_deck(check_model, band, vmodel, None, PRERUN_STOP), ring_work, "model_prerun")
+            model_timing = prerun_timing(ring_work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
+            model_check_stop = model_timing[0] + (CHECK_CYCLES + 0.5) * TREF
+            spice.run(model_check_deck(check_model, band, vmodel, model_timing, model_check_stop), ring_work,
+                      "model_check")
+        spice.run_together(decks, work)
+        transistors.result()
     spice.figure("loop_cpu_minutes", (cpu_seconds() - since) / 60)
 
     # Settling run

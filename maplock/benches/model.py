@@ -12,6 +12,7 @@ from maplock import cosim, loop, model, spice, wave
 FREF         = model.FREF
 TREF         = 1 / FREF
 RATIOS       = (16, 20, 24)
+NAP_RATIO    = 20
 RELEASE      = 40e-9
 NAMES        = ["ref", "div", "vctrl", "flags", "codes"]
 FLAGS        = {"lock": 0, "lor": 1, "cal_fail": 2, "freeze": 3, "out_en": 4, "ring_en": 5, "clear": 6,
@@ -21,7 +22,7 @@ NO_BAND_STOP = 3.6e-6
 SHORT_RING   = 0.8
 LONG_SLEEP   = 2e-6
 SHORT_SLEEP  = 200e-9
-WAKE_RUN     = 1e-6
+WAKE_RUN     = 0.7e-6
 HOLD_RUN     = 1.1e-6
 NOMINAL_VDD  = 0.7
 EXTREMES     = {"cold": (0.0, 1.05), "hot": (105.0, 0.95)}
@@ -233,15 +234,15 @@ def main():
 
     # One run a ratio: cold start and lock; standby from SLEEP_AT for
     # LONG_SLEEP, which renews the codes, and wake with the codes kept; at
-    # the middle ratio a nap shorter than the renewal and its wake; then the
+    # NAP_RATIO a nap shorter than the renewal and its wake; then the
     # reference stops in gear 3. A ring scaled so that its fastest band at
     # the top of vctrl reaches only 80% of 6 GHz gives no band.
     short = SHORT_RING * max(RATIOS) * FREF / np.max(fits["ring"]["freq"])
     wake_at = SLEEP_AT + LONG_SLEEP
     nap_at = wake_at + WAKE_RUN
-    ref_stops = {ratio: (nap_at + SHORT_SLEEP + WAKE_RUN if ratio == 20 else nap_at) for ratio in RATIOS}
+    ref_stops = {ratio: (nap_at + SHORT_SLEEP + WAKE_RUN if ratio == NAP_RATIO else nap_at) for ratio in RATIOS}
     cases = [case(f"start{ratio}", values, ratio, stop=ref_stops[ratio] + HOLD_RUN, ref_stop=ref_stops[ratio],
-                  standby=(SLEEP_AT, wake_at), nap=(nap_at, nap_at + SHORT_SLEEP) if ratio == 20 else None)
+                  standby=(SLEEP_AT, wake_at), nap=(nap_at, nap_at + SHORT_SLEEP) if ratio == NAP_RATIO else None)
              for ratio in RATIOS]
     cases.append(case("noband", model.parameters(model.scaled(fits, short)), max(RATIOS), stop=NO_BAND_STOP))
     tables = run_cases(work, include, cases, vdd)
@@ -262,7 +263,7 @@ def main():
     for ratio in locked:
         table = tables[f"start{ratio}"]
         windows = [(f"wake{ratio}", RELEASE, wake_at + WAKE_RUN)]
-        if ratio == 20:
+        if ratio == NAP_RATIO:
             windows.append((f"nap{ratio}", nap_at, ref_stops[ratio]))
         for name, after, until in windows:
             wake = model.first_edge(table["time"], table["standby"].astype(float), 0.5, after, "fall")
@@ -294,6 +295,8 @@ def main():
     # Figures
     for ratio, reason in failed.items():
         print(f"# N = {ratio}: no lock ({reason}), so it is left out of every figure and cold_lock_us is not printed")
+    if NAP_RATIO in failed:
+        print(f"# the standby shorter than the renewal runs only at N = {NAP_RATIO}, so wake_ns leaves it out")
     for ratio in locked:
         print(f"# N = {ratio}: band {locks[ratio]['band']}, trim {locks[ratio]['trim']}, "
               f"vlock {locks[ratio]['vlock']:.3f} V, lock {locks[ratio]['lock_s'] * 1e6:.3f} us")

@@ -180,10 +180,11 @@ def ripple(netlist, names, where, offset, cycles=4):
     return measure.fundamental(table["time"], table["vctrl"], FREF, start, 2)
 
 
-def quiet(netlist, where):
+def quiet(netlist, where, lump=None):
     """Cell 0 forced UP then DN at Vpre, then leakage at both window ends,
     from benches/pump_quiet.sp. Returns the two currents, the two leakages
-    and vctrl at the start of each leakage span."""
+    and vctrl at the start of each leakage span. lump, given, turns the
+    deck's pump into the loop bench's lumped pump."""
     vdd = spice.corner()["vdd"]
     up, down = (4e-9, 9e-9), (12e-9, 17e-9)
     hold, settle, span = 300e-9, 40e-9, 150e-9
@@ -192,7 +193,8 @@ def quiet(netlist, where):
     stop = high + hold + settle + span
     values = {"up_on": up[0], "up_off": up[1], "dn_on": down[0], "dn_off": down[1],
               "low": low, "hold": hold, "settle": settle, "span": span}
-    spice.run(spice.bench_deck("pump_quiet", values, include=netlist), where, "pump_quiet")
+    deck = spice.bench_deck("pump_quiet", values, include=netlist)
+    spice.run(lump(deck) if lump else deck, where, "pump_quiet")
     table = spice.read_table(Path(where) / "pump_quiet.txt", SAVED)
     spice.ended(table, stop)
     q = filter_charge(table)

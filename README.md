@@ -43,8 +43,11 @@ gears, and locks in 3.2 to 3.5 us in the model. The window-end counts follow
 the trim rather than the band search, so the trim starts with the tap already
 at Vpre and one preset wait is saved. Standby entry closes the gate,
 renews band and trim with the ring still running, then presets, freezes,
-clears the detector and stops the ring. Wake keeps the codes and starts the
-ring at once with lor_det armed. A written N marks the codes stale and reruns
+clears the detector and stops the ring. A release of standby during the
+renewal keeps the old codes; during the band count, which holds vctrl at
+Vpre, it waits only for what is left of the preset's settle from the
+standby entry. Wake keeps the codes and starts the ring at once with lor_det
+armed. A written N marks the codes stale and reruns
 the calibration, from lock or from standby. lor_det flags a reference lost
 from a count of clk_q since the last reference edge, and the detector's
 freeze request (a DN pulse held over about a quarter of a period) freezes the
@@ -76,18 +79,26 @@ through the decks benches/fit_*.sp and the pump bench's own quiet deck.
   for the selected band b. The polynomial is fitted to the band's
   frequencies above its floor, of five control levels from 0 V to vdd (a
   quadratic where three lie above it), and the floor is the frequency at
-  0 V. Each level's frequency is taken over two ring periods. clk_q is a smooth edge of phi/4, and div a smooth edge of
+  0 V. Each level is held for a few of its own periods, expected from the
+  band measured before, and its frequency is taken over two ring periods.
+  clk_q is a smooth edge of phi/4, and div a smooth edge of
   a second phase that count_rst holds at zero, with the first divided edge
   N - 2 ring cycles after the release, as on the transistor counter.
-- Detector: XSPICE flip-flops whose reset pulse and clock delay are the
-  transistor PFD's, measured with the pump as its load.
+- Detector (maplock_detector): XSPICE flip-flops whose reset pulse and
+  clock delay are the transistor PFD's, measured with the pump as its load.
+  Their reset acts 1 ps after their clock delay, because a reset that came
+  sooner held both outputs high in a model run (design failure note 7.14). The bridges before
+  them see an edge only at a time point, so the solver takes 1 ps steps
+  while the reference or div is between its rails; in the model and logic
+  benches both edges last 4 ps, so an edge costs four such steps.
 - Pump: i = k(gear) [I_up(trim) g_up(gear) s_up(vctrl) UP - I_dn(trim)
   g_dn(gear) s_dn(vctrl) DN] + q(gear) I_up(trim)/I_up(8) UP DN + I_leak(vctrl).
   I_up and I_dn are the forced currents of one cell at each trim code, g the
   whole pump's current in each gear, s each side's current over vctrl as a
   share of its current at Vpre (gear 3, trim 8, five levels from 0.3 to 0.7
   of vdd: the output conductance), and I_leak the pump bench's leakage at the
-  window ends and Vpre. k(gear) is the pump's gain through the detector over
+  window ends and Vpre, from its own quiet deck with the pump's matched cells
+  lumped into one. k(gear) is the pump's gain through the detector over
   the mean of its forced currents, and q(gear) t_reset the net charge at zero
   phase error less what the UP and DN currents give over the reset overlap:
   both from the charge a cycle with the divided clock 30 ps early and late,
@@ -189,9 +200,9 @@ A correction is judged from the loop's balance phase, where the fitted kick
 on vctrl against phase error crosses zero (2.4 ps at tt, 10.0 ps at ss
 and -2.1 ps at ff), because the detector and pump leave a net charge at
 zero error. Taken from zero, one cycle at ss inside that offset would
-count as wrong (correction_errors_zero). The bench then measures the
-detector, pump, divider and filter fits and runs the model from each run's
-own start: against the settling run with the settling run's own oscillator
+count as wrong (correction_errors_zero). While the two transistor runs
+go on, the bench measures the detector, pump, divider and filter fits and
+runs the model from each run's own start: against the settling run with the settling run's own oscillator
 in the band in use, and against the ten-cycle run with the ring's measured
 curve reaching both rails. agree_pct is the larger of the two comparisons,
 each the largest difference of the change of phase error as a share of the
