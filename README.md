@@ -125,7 +125,7 @@ own start beside the transistor runs (section 5).
 
 The figures below are from the schematic, simulated by the project's benches
 in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
-commit 76eed5a, at the three corners of the specification (tt: 0.70 V, 25 C;
+commit 60c0eb8, at the three corners of the specification (tt: 0.70 V, 25 C;
 ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%). Rows
 that are not met, and parts not built yet, are listed in `signoff/pending`,
 which CI prints.
@@ -150,14 +150,14 @@ The table gives each row's figure at tt, ss and ff.
 | gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 1.09 | 2.89 | 1.34 | met |
 | power | power_mw (loop, ten-cycle run) | at most 20 mW | 3.11 | | | met |
 | model_agreement | agree_pct (loop, model against both runs) | at most 20% | 4.6 | 13.0 | 11.9 | met |
-| wake | wake_ns (model) | at most 500 ns | 294 | 358 | 278 | met |
-| relock (stretch) | wake_ns (model) | at most 300 ns | 294 | 358 | 278 | missed at ss |
-| cold_start | cold_lock_us (model) | at most 4 us | 3.24 | 3.45 | not printed | missed at ff, pending |
+| wake | wake_ns (model) | at most 500 ns | 126 | 150 | 102 | met |
+| relock (stretch) | wake_ns (model) | at most 300 ns | 126 | 150 | 102 | met |
+| cold_start | cold_lock_us (model) | at most 4 us | 3.24 | 3.46 | not printed | missed at ff, pending |
 | no_band_flag | no_band_flag (model) | at least 1 | 1 | 1 | 1 | met |
-| lor_flag | lor_flag_periods (model) | at most 4 | 2.81 | 2.72 | 2.35 | met |
-| lor_freeze | lor_freeze_periods (model) | at most 4 | 1.27 | 1.28 | 1.26 | met |
+| lor_flag | lor_flag_periods (model) | at most 4 | 2.69 | 2.79 | 2.48 | met |
+| lor_freeze | lor_freeze_periods (model) | at most 4 | 1.27 | 1.28 | 1.27 | met |
 | lor_hold | lor_drift_pct (model) | at most 1% | 0.14 | 0.16 | 0.20 | met |
-| trim_bandwidth | bw_error_pct (model) | at most 20% | 9.8 | 15.3 | 16.4 | met |
+| trim_bandwidth | bw_error_pct (model) | at most 20% | 10.4 | 15.0 | 16.0 | met |
 | logic_bench | failures (logic, 45 cases, model) | 0 | 0 | | | met |
 | logic_reset | unknown_outputs (logic, Icarus) | 0 | 0 | | | met |
 
@@ -165,8 +165,10 @@ fmax_ghz is the highest frequency passed in a sweep that doubles from 6 GHz
 and then bisects twice, so 24.0 at ss is a lower bound. Power excludes the
 logic, whose flow is not run yet. At ff no band reaches 4.0 GHz (ring_low), so
 N = 16 raises cal_fail and the model prints no cold-start time there; its
-other ff figures are taken over N = 20 and 24. The relock stretch goal is missed at ss (358 ns,
-after a standby shorter than the renewal; design failure note 7.13). The logic bench runs around the
+other ff figures are taken over N = 20 and 24. The worst wake at every corner
+is the one after a standby shorter than the renewal, which now waits only the
+rest of the renewal's settling time (design failure note 7.13), so the relock
+stretch goal is met. The logic bench runs around the
 model with the plan's nominal block values at one corner. The jitter row, the
 flow's rows and the other open parts stand in `signoff/pending` with the
 reason.
@@ -209,10 +211,9 @@ each the largest difference of the change of phase error as a share of the
 transistor run's own change: the settling comparison agrees within
 4.6, 6.7 and 11.9% at tt, ss and ff, and the ten-cycle comparison
 within 3.1, 13.0 and 11.8% (design failure notes 7.11 and 7.12, and
-the third attempt in doc/attempts/). The transistor runs and the model's
-settling run took 40.7, 44.2 and 37.5 CPU minutes at tt, ss and ff in
-the CI run (loop_cpu_minutes), and the lock point, fits, pre-runs and the
-model's ten-cycle run come on top. The
+the third attempt in doc/attempts/). The whole bench, with the lock
+point, pre-runs, fits and both model runs, took 28.4, 31.1 and 29.6 CPU
+minutes at tt, ss and ff in the CI run of 60c0eb8 (loop_cpu_minutes). The
 record of how the loop was closed block by block is doc/loop_swaps.rst.
 
 ## 6 Set-up
@@ -237,34 +238,33 @@ that layer with 64-bit masks, made in a temporary folder outside the project.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
 open items and then runs `signoff run signoff/maplock.toml`. The CI run of
-commit 76eed5a on a clean clone took 80 minutes on 8 cores (the specification
-phase 63 minutes, the three faults 15), over the 70 minutes set for this
-landing and the 30 that CI aims at; the run of commit 0c7eec5 before it took
-51 minutes.
+commit 60c0eb8 on a clean clone took 43 minutes on 8 cores (the specification
+phase 33 minutes, the three faults 9.5), under the 70 minutes set for this
+landing and over the 30 that CI aims at; the run of commit 76eed5a before it
+took 80 minutes.
 
 The benches' CPU minutes a corner in that run, as each bench prints them,
 are given below against their budgets.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop, transistor runs and the model's settling run (loop_cpu_minutes) | 40.7 | 44.2 | 37.5 | 35 with the fits |
-| model, fits included (model_cpu_minutes) | 15.5 | 17.8 | 15.8 | 12 |
-| logic (logic_cpu_minutes) | 11.5 | | | 8 |
+| loop, the whole bench (loop_cpu_minutes) | 28.4 | 31.1 | 29.6 | 35 with the fits |
+| model, fits included (model_cpu_minutes) | 7.9 | 7.5 | 7.0 | 12 |
+| logic (logic_cpu_minutes) | 5.2 | | | 8 |
 
-Every one of these is over its budget in that run, and each took more than
-in the run before (26 to 27, 13.0 to 15.8 and 7.9), though the model bench
-now makes fewer and shorter runs: one run a ratio in place of a cold start
-and a wake each, the charge a cycle at a 1 ns period, and the ring's
-frequencies over two periods in place of three. Runs outside CI, with one
-or two other benches beside them, took 11.7 (tt) to 15.5 (ss) CPU minutes
-for the model bench in its last three forms, and 8.6 to 10.0 for the logic
-bench; the logic bench's band-8 case alone took 4% more with this model
-than with the one before. The loop's three runs side by side took about a
-fifth more than before in runs outside CI under the same load (35.9 against
-29.5 at tt), with the clocks now through kit inverters and a pre-run more.
-CPU minutes rise with the load on the machine, so these figures move from
-run to run. Bringing CI back under its time is the work of the next round,
-as the plan's section on simulation time sets out.
+All three are within their budgets in that run. The loop bench's figure now
+covers the whole bench, lock point, pre-runs, fits and both model runs with
+the two transistor runs, where before it covered only the transistor runs and
+the model's settling run (40.7 to 44.2 in the run of 76eed5a). The model
+bench took 15.5 to 17.8 and the logic bench 11.5 in that run; both are
+cheaper with the detector's 4 ps edges, each ring level held for its own
+period in the fit, and the leakage taken from a lumped pump (design failure
+note 7.17). An earlier CI run of 60c0eb8, cut off when its machine was shut
+down before the loop bench ended, printed 10.3, 7.7 and 7.6 for the model
+bench and 4.9 for the logic bench: CPU minutes rise with the load on the
+machine and move from run to run. Bringing CI to its aim by making the
+slowest benches cheaper is the work of the next round, as the plan's section
+on simulation time sets out.
 
 ## 7 Layout of the repository
 
