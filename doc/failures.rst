@@ -21,7 +21,11 @@ devices, so band 15 runs 1.64 times its tt frequency at ff and 0.59 times at
 ss. The coverage that a 9% band step allows, about 3.7:1 at tt, does not span
 that spread. The planned fix is to build the band cells, and perhaps the
 fixed node load, as switched MOS capacitors, whose value follows the devices
-rather than cscale. The row stays in signoff/pending until then.
+rather than cscale. The row stays in signoff/pending until then. It takes
+cold_start at ff with it: with no band at or below 4.0 GHz, the model
+bench's cold start at N = 16 raises cal_fail and prints no cold_lock_us at
+ff (CI run of 60c0eb8), and that row stands in signoff/pending beside this
+one.
 
 1.2 Ring bench too slow
 -----------------------
