@@ -369,7 +369,7 @@ def test_lor_during_the_renewal_keeps_the_codes():
 
 
 def released_changes(release, relock):
-    """Lock and gate dropped at the standby entry and back relock after the release."""
+    """Lock and gate dropped at the standby entry and raised again relock after the release."""
     return merged(cold_changes(), {"out_en": [(STANDBY + 1 * NS, 0), (release + relock, 1)],
                                    "lock": [(STANDBY + 1 * NS, 0), (release + relock, 1)]})
 

@@ -371,11 +371,12 @@ def main():
         spice.run(model_check_deck(settle_model, band, vsettle, None, PRERUN_STOP), work, "model_prerun")
         settle_model_timing = prerun_timing(work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
         model_settle_stop = settle_model_timing[0] - TREF + (CYCLES + 1.5) * TREF
-        decks = [(spice.bench_deck("loop_model_settle", {"band": band, "ratio": NDIV, "vlock": vsettle, "tref": TREF,
-                                                         "ref_first": reference_at(settle_model_timing),
-                                                         "clear_free": settle_model_timing[0] - TREF / 4,
-                                                         "stop": model_settle_stop}, include=settle_model),
-                  "model_settle")]
+        model_decks = [(spice.bench_deck("loop_model_settle",
+                                         {"band": band, "ratio": NDIV, "vlock": vsettle, "tref": TREF,
+                                          "ref_first": reference_at(settle_model_timing),
+                                          "clear_free": settle_model_timing[0] - TREF / 4,
+                                          "stop": model_settle_stop}, include=settle_model),
+                        "model_settle")]
         if check_timing is not None:
             check_fits = ring_curve(work, include, fits, band, fit["points"])
             check_model = model_include(ring_work, check_fits, osdi)
@@ -386,7 +387,7 @@ def main():
             model_check_stop = model_timing[0] + (CHECK_CYCLES + 0.5) * TREF
             spice.run(model_check_deck(check_model, band, vmodel, model_timing, model_check_stop), ring_work,
                       "model_check")
-        spice.run_together(decks, work)
+        spice.run_together(model_decks, work)
         transistors.result()
     spice.figure("loop_cpu_minutes", (cpu_seconds() - since) / 60)
 
