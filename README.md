@@ -125,7 +125,7 @@ own start beside the transistor runs (section 5).
 
 The figures below are from the schematic, simulated by the project's benches
 in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
-commit 60c0eb8, at the three corners of the specification (tt: 0.70 V, 25 C;
+commit a44c5d9 (the CI run of 60c0eb8 gave the same figures), at the three corners of the specification (tt: 0.70 V, 25 C;
 ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%). Rows
 that are not met, and parts not built yet, are listed in `signoff/pending`,
 which CI prints.
@@ -212,8 +212,8 @@ transistor run's own change: the settling comparison agrees within
 4.6, 6.7 and 11.9% at tt, ss and ff, and the ten-cycle comparison
 within 3.1, 13.0 and 11.8% (design failure notes 7.11 and 7.12, and
 the third attempt in doc/attempts/). The whole bench, with the lock
-point, pre-runs, fits and both model runs, took 28.4, 31.1 and 29.6 CPU
-minutes at tt, ss and ff in the CI run of 60c0eb8 (loop_cpu_minutes). The
+point, pre-runs, fits and both model runs, took 25.7, 28.0 and 26.3 CPU
+minutes at tt, ss and ff in the CI run of a44c5d9 (loop_cpu_minutes). The
 record of how the loop was closed block by block is doc/loop_swaps.rst.
 
 ## 6 Set-up
@@ -238,33 +238,42 @@ that layer with 64-bit masks, made in a temporary folder outside the project.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
 open items and then runs `signoff run signoff/maplock.toml`. The CI run of
-commit 60c0eb8 on a clean clone took 43 minutes on 8 cores (the specification
-phase 33 minutes, the three faults 9.5), under the 70 minutes set for this
-landing and over the 30 that CI aims at; the run of commit 76eed5a before it
-took 80 minutes.
+commit a44c5d9 on a clean clone took 40 minutes on 8 cores (the specification
+phase 31 minutes, the three faults 9), under the 70 minutes set for this
+landing and over the 30 that CI aims at. The CI run of 60c0eb8, whose code
+differs only in a variable's name, took 43 minutes, and the run of 76eed5a
+before it 80.
 
-The benches' CPU minutes a corner in that run, as each bench prints them,
-are given below against their budgets.
+The benches' CPU minutes a corner are given below against their budgets:
+the loop, model and logic benches as each prints them in the CI run of
+a44c5d9, and the block benches, which print no CPU time, from `time` around
+`signoff sim signoff/maplock.toml BENCH --corner tt` for each, the five run
+side by side after that CI run, at tt only.
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop, the whole bench (loop_cpu_minutes) | 28.4 | 31.1 | 29.6 | 35 with the fits |
-| model, fits included (model_cpu_minutes) | 7.9 | 7.5 | 7.0 | 12 |
-| logic (logic_cpu_minutes) | 5.2 | | | 8 |
+| loop, the whole bench (loop_cpu_minutes) | 25.7 | 28.0 | 26.3 | 35 with the fits |
+| model, fits included (model_cpu_minutes) | 6.4 | 7.5 | 7.4 | 12 |
+| logic (logic_cpu_minutes) | 4.8 | | | 8 |
+| ring | 5.0 | | | 7 |
+| divider | 14.9 | | | 8 |
+| pump, 20 seeds | 12.3 | | | 12 |
+| bias | 0.8 | | | 2 |
+| outgate | 3.7 | | | 2 |
 
-All three are within their budgets in that run. The loop bench's figure now
-covers the whole bench, lock point, pre-runs, fits and both model runs with
-the two transistor runs, where before it covered only the transistor runs and
-the model's settling run (40.7 to 44.2 in the run of 76eed5a). The model
-bench took 15.5 to 17.8 and the logic bench 11.5 in that run; both are
-cheaper with the detector's 4 ps edges, each ring level held for its own
-period in the fit, and the leakage taken from a lumped pump (design failure
-note 7.17). An earlier CI run of 60c0eb8, cut off when its machine was shut
-down before the loop bench ended, printed 10.3, 7.7 and 7.6 for the model
-bench and 4.9 for the logic bench: CPU minutes rise with the load on the
-machine and move from run to run. Bringing CI to its aim by making the
-slowest benches cheaper is the work of the next round, as the plan's section
-on simulation time sets out.
+The loop, model and logic benches are within their budgets in that run. The
+loop bench's figure now covers the whole bench, lock point, pre-runs, fits
+and both model runs with the two transistor runs, where before it covered
+only the transistor runs and the model's settling run (40.7 to 44.2 in the
+run of 76eed5a). The model bench took 15.5 to 17.8 and the logic bench 11.5
+in that run; both are cheaper with the detector's 4 ps edges, each ring level
+held for its own period in the fit, and the leakage taken from a lumped pump
+(design failure note 7.17). The divider, pump and outgate benches are over
+their budgets at tt, and the pump does not yet run its seeds in all three
+gears that its budget allows for; bringing them within budget is open in
+`signoff/pending` (bench_budgets). CPU minutes rise with the load on the
+machine and move from run to run: an earlier CI run of 60c0eb8, cut off when
+its machine was shut down, printed 10.3, 7.7 and 7.6 for the model bench.
 
 ## 7 Layout of the repository
 
