@@ -13,6 +13,7 @@
 .param tref         = 4n
 .param ref_delay    = 2n
 .param ref_stop     = 1
+.param ref_return   = 1
 .param rst_release  = 40n
 .param rst1_on      = 1.0
 .param rst1_off     = 1.1
@@ -71,10 +72,12 @@
 * ----------------------------------------------------------------------------
 * Supply and reference
 * ----------------------------------------------------------------------------
-* The pulse count stops the reference after ref_stop, with its last edge whole.
+* The pulse count stops the reference after ref_stop, with its last edge
+* whole, and the second source brings it back from ref_return on.
 Vdd     vdd    0 {vdd}
-Vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay-ref_edge/2} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref}
-+                      {max(1, ceil((ref_stop-ref_delay)/tref))})
+Vrefsrc refsrc back pulse(0 {vdd} {ref_delay-ref_edge/2} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref}
++                         {max(1, ceil((ref_stop-ref_delay)/tref))})
+Vback   back   0    pulse(0 {vdd} {ref_return-ref_edge/2} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref})
 Rref    refsrc ref 100
 Cref    ref    0   2f
 
@@ -139,14 +142,14 @@ Xwe     we     bus_line index=0 idle=0 a1={slot1_we}   a2={slot2_we}   a3={slot3
 .model logic_out dac_bridge (out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 .model logic_sim d_cosim delay=1p simulation="./maplock_cosim.so"
 
-Ain    [ref clk_q div rst_n standby addr3 addr2 addr1 addr0
+Ain    [wide ref clk_q div rst_n standby addr3 addr2 addr1 addr0
 +       wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 we
 +       up dn freeze_req win_lo_logic win_hi_logic]
-+      [d_ref d_clk_q d_div d_rst_n d_standby d_addr3 d_addr2 d_addr1 d_addr0
++      [d_wide d_ref d_clk_q d_div d_rst_n d_standby d_addr3 d_addr2 d_addr1 d_addr0
 +       d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we
 +       d_up d_dn d_freeze_req d_win_lo d_win_hi] logic_in
 
-Alogic [d_ref d_clk_q d_div d_rst_n d_standby d_addr3 d_addr2 d_addr1 d_addr0
+Alogic [d_wide d_ref d_clk_q d_div d_rst_n d_standby d_addr3 d_addr2 d_addr1 d_addr0
 +       d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we
 +       d_up d_dn d_freeze_req d_win_lo d_win_hi]
 +      [d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0
@@ -168,7 +171,7 @@ Aout   [d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0
 * ----------------------------------------------------------------------------
 Xmodel ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
 +      band3 band2 band1 band0 trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en
-+      clk_out clk_q div vctrl vdd 0 up dn freeze_req win_lo win_hi maplock_model
++      clk_out clk_q div vctrl vdd 0 up dn freeze_req win_lo win_hi wide maplock_model
 
 * ----------------------------------------------------------------------------
 * Probes
@@ -191,10 +194,10 @@ Brdata rdata 0 v = on(v(rdata0)) + 2*on(v(rdata1)) + 4*on(v(rdata2)) + 8*on(v(rd
 * operating point search spends longer than the transient.
 .options interp
 .tran {tstep} {tstop} 0 {tmax} uic
-.save v(flags) v(mode) v(band) v(trim) v(m) v(rdata) v(vctrl) v(ref) v(div) v(standby)
+.save v(flags) v(mode) v(band) v(trim) v(m) v(rdata) v(vctrl) v(ref) v(div) v(standby) v(wide)
 .control
 set num_threads=1
 run
-wrdata logic.txt v(flags) v(mode) v(band) v(trim) v(m) v(rdata) v(vctrl) v(ref) v(div) v(standby)
+wrdata logic.txt v(flags) v(mode) v(band) v(trim) v(m) v(rdata) v(vctrl) v(ref) v(div) v(standby) v(wide)
 .endc
 .end

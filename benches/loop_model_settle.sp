@@ -107,7 +107,7 @@ Rgear0 gear0_drive   gear0 1k
 * ----------------------------------------------------------------------------
 Xtop ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
 + band3 band2 band1 band0 trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en
-+ clk_out clk_q div vctrl vdd 0 up dn freeze_req win_lo win_hi maplock_model
++ clk_out clk_q div vctrl vdd 0 up dn freeze_req win_lo win_hi wide maplock_model
 
 .ic v(vctrl)={vlock} v(xtop.tap)={vlock} v(xtop.cz)={vlock}
 .tran 2p {stop} 0 5p

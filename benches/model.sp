@@ -255,14 +255,14 @@ Xwe     we     bus_line value={write_we}
 .model logic_out dac_bridge (out_low=0 out_high={vdd} t_rise=20p t_fall=20p)
 .model logic_sim d_cosim delay=1p simulation="./maplock_cosim.so"
 
-Ain    [ref clk_q div rst_n standby addr3 addr2 addr1 addr0
+Ain    [wide ref clk_q div rst_n standby addr3 addr2 addr1 addr0
 +       wdata7 wdata6 wdata5 wdata4 wdata3 wdata2 wdata1 wdata0 we
 +       up dn freeze_req win_lo win_hi]
-+      [d_ref d_clk_q d_div d_rst_n d_standby d_addr3 d_addr2 d_addr1 d_addr0
++      [d_wide d_ref d_clk_q d_div d_rst_n d_standby d_addr3 d_addr2 d_addr1 d_addr0
 +       d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we
 +       d_up d_dn d_freeze_req d_win_lo d_win_hi] logic_in
 
-Alogic [d_ref d_clk_q d_div d_rst_n d_standby d_addr3 d_addr2 d_addr1 d_addr0
+Alogic [d_wide d_ref d_clk_q d_div d_rst_n d_standby d_addr3 d_addr2 d_addr1 d_addr0
 +       d_wdata7 d_wdata6 d_wdata5 d_wdata4 d_wdata3 d_wdata2 d_wdata1 d_wdata0 d_we
 +       d_up d_dn d_freeze_req d_win_lo d_win_hi]
 +      [d_rdata7 d_rdata6 d_rdata5 d_rdata4 d_rdata3 d_rdata2 d_rdata1 d_rdata0
@@ -282,7 +282,7 @@ Aout   [d_rdata4 d_lock d_lor d_cal_fail d_clear d_gear1 d_gear0 d_force1 d_forc
 * ----------------------------------------------------------------------------
 Xmodel ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
 +      band3 band2 band1 band0 trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en
-+      clk_out clk_q div vctrl vdd 0 up dn freeze_req win_lo win_hi maplock_model
++      clk_out clk_q div vctrl vdd 0 up dn freeze_req win_lo win_hi wide maplock_model
 
 * ----------------------------------------------------------------------------
 * Record

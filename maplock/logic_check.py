@@ -20,7 +20,7 @@ COLD_LOCK   = 4e-6
 WAKE_LOCK   = 0.5e-6
 TRIM_GEAR   = 3
 
-VECTORS = ["flags", "mode", "band", "trim", "m", "rdata", "vctrl", "ref", "div", "standby"]
+VECTORS = ["flags", "mode", "band", "trim", "m", "rdata", "vctrl", "ref", "div", "standby", "wide"]
 FLAGS   = ["lock", "lor", "cal_fail", "out_en", "freeze", "ring_en", "clear", "stby", "hold", "preset",
            "count_rst"]
 FIELDS  = {"gear": (0, 2), "force": (2, 2), "vsel": (4, 2)}
@@ -56,8 +56,9 @@ def _codes(name, value, limit):
 
 
 class Record:
-    """One case run as decoded signals: every logic output as integers, and
-    vctrl, ref, div and standby as voltages. The status_* bits come from
+    """One case run as decoded signals: every logic output and the
+    detector's wide flag as integers, and vctrl, ref, div and standby as
+    voltages. The status_* bits come from
     reg_rdata, which shows the status register only while the bus rests on
     it, so a check reads them outside the bus slots."""
 
@@ -83,6 +84,7 @@ class Record:
             self.signals["status_" + name] = (self.signals["rdata"] >> bit) & 1
         for name in ("vctrl", "ref", "div", "standby"):
             self.signals[name] = np.asarray(table[name], float)
+        self.signals["wide"] = (np.asarray(table["wide"], float) > vdd / 2).astype(int)
 
     @property
     def stop(self):
@@ -354,8 +356,18 @@ def _flagged(record, start, label):
     return reasons
 
 
+def _lock_with_lor(record, after):
+    """lock low wherever lor is high, allowing one period for seq's flop."""
+    rise = record.first("lor", 1, after)
+    if rise is None:
+        return []
+    inside = (record.time >= rise + TREF) & (record.signals["lor"] == 1) & (record.signals["lock"] == 1)
+    return ["lock stayed high with lor"] if np.any(inside) else []
+
+
 def reference_lost(record, case):
-    """lor and freeze within four periods of the last reference edge, in the intended step."""
+    """lor and freeze within four periods of the last reference edge, in the
+    intended step, and lock low with lor."""
     last = _last_reference(record, case["release"])
     reasons = []
     step = step_at(record, case["release"], last)
@@ -363,7 +375,7 @@ def reference_lost(record, case):
         reasons.append(f"the reference stopped in step {step}, not {case['step']}")
     if record.seen("lor", [1], case["release"], last):
         reasons.append("lor raised while the reference ran")
-    return reasons + _flagged(record, last, "the last edge")
+    return reasons + _flagged(record, last, "the last edge") + _lock_with_lor(record, last)
 
 
 def _codes_at(record, time):
@@ -390,7 +402,9 @@ def _no_calibration(record, after):
 
 
 def standby_lost(record, case):
-    """Reference lost while asleep: lor and freeze within four periods of the wake request."""
+    """Reference lost while asleep: the ring restarts at the wake request
+    without a reference edge, freeze holds from the ring stop on, and lor
+    comes within four periods of the wake request."""
     wake = case["standby_off"]
     last = _last_reference(record, case["release"])
     reasons = []
@@ -398,7 +412,41 @@ def standby_lost(record, case):
         reasons.append("the ring was running when the reference stopped")
     if record.seen("lor", [1], case["release"], wake):
         reasons.append("lor raised before the wake request")
+    stop = record.first("ring_en", 0, case.get("standby_on", case["release"]))
+    if stop is not None and not record.always("freeze", 1, stop):
+        reasons.append("freeze released after the ring stopped")
+    start = record.first("ring_en", 1, wake)
+    if start is None or start > wake + TREF / 2:
+        reasons.append("the ring did not restart at the wake request")
     return reasons + _flagged(record, wake, "the wake request")
+
+
+def standby_without_reference(record, case):
+    """Standby while the reference is lost: gate closed and the ring stopped
+    within a period, lock low with lor held while asleep, and the ring back
+    at the wake request."""
+    on, off = case["standby_on"], case["standby_off"]
+    reasons = []
+    if record.value("lor", on) != 1:
+        return ["lor not raised before standby"]
+    if record.value("lock", on) != 0:
+        reasons.append("lock high with lor at the standby request")
+    closed = record.first("out_en", 0, on)
+    stopped = record.first("ring_en", 0, on)
+    if closed is None or closed > on + TREF:
+        reasons.append("output gate not closed within a period of standby")
+    if stopped is None or stopped > on + TREF:
+        reasons.append("ring not stopped within a period of standby")
+    elif closed is not None and stopped < closed:
+        reasons.append("ring stopped before the gate closed")
+    if stopped is not None and stopped < off:
+        for name, value in (("lor", 1), ("lock", 0), ("freeze", 1), ("out_en", 0), ("ring_en", 0)):
+            if not record.always(name, value, stopped + TREF / 2, off):
+                reasons.append(f"{name} left {value} while asleep")
+    start = record.first("ring_en", 1, off)
+    if start is None or start > off + TREF / 2:
+        reasons.append("the ring did not restart at the wake request")
+    return reasons
 
 
 def renewal_lost(record, case):
@@ -406,8 +454,10 @@ def renewal_lost(record, case):
     kept = _locked_codes(record, case)
     last = _last_reference(record, case["standby_on"])
     reasons = []
-    if not _renewing(record, last):
-        reasons.append("the reference stopped outside the renewal")
+    if not _renewing(record, last) or record.value("hold", last) != 1:
+        reasons.append("the reference stopped outside the renewal's trim")
+    if record.value("freeze", last) != 0:
+        reasons.append("freeze already set when the reference stopped")
     if _codes_at(record, record.stop) != kept:
         reasons.append(f"codes {_codes_at(record, record.stop)} at the end, {kept} before standby")
     return reasons + _flagged(record, last, "the last edge")
@@ -448,7 +498,7 @@ def wake_opening(record, wake, frequency):
 
 
 def standby_wake(record, case):
-    """Full standby and wake: codes of the renewal kept, no search, relock within 1 us."""
+    """Full standby and wake: codes of the renewal kept, no search, relock within the wake time."""
     _locked_codes(record, case)
     wake = case["standby_off"]
     stop = record.first("ring_en", 0, case["standby_on"], wake)
@@ -462,19 +512,25 @@ def standby_wake(record, case):
         if record.changes(name, stop).size:
             reasons.append(f"{name} changed after the ring stopped")
     lock = record.first("lock", 1, wake)
-    if lock is None or lock > wake + 1e-6:
-        reasons.append("no relock within 1 us of wake")
+    if lock is None or lock > wake + WAKE_LOCK:
+        reasons.append(f"no relock within {WAKE_LOCK * 1e6:.1f} us of wake")
     if _codes_at(record, record.stop) != renewed:
         reasons.append("codes at the end differ from the renewal")
     return reasons + _no_calibration(record, wake) + wake_opening(record, wake, case["n"] * FREF)
 
 
 def new_ratio(record, case):
-    """A new N written in lock or standby: stale, gate closed, search, trim, gears, lock at the new N."""
+    """A new N written in lock or standby: stale, gate closed, search, trim,
+    gears, lock at the new N. No gear runs and the gate stays closed until
+    the calibration is over."""
     write = case["write"]
     start = case.get("standby_off", write)
     reasons = []
-    if "standby_off" not in case and record.value("lock", write) != 1:
+    if "check_end" in case:
+        edge = case["check_end"]
+        if record.value("vsel", edge - TREF / 2) != 2 or record.value("vsel", edge + TREF / 2) != 0:
+            reasons.append("the write missed the window check's last cycle")
+    elif "standby_off" not in case and record.value("lock", write) != 1:
         reasons.append("not locked when N was written")
     if record.first("status_stale", 1, write, write + 4 * TREF) is None:
         reasons.append("stale not set by the write")
@@ -487,9 +543,52 @@ def new_ratio(record, case):
     geared = record.first("gear", 1, start)
     if geared is None or record.first("gear", 2, geared) is None:
         reasons.append("gears not rerun")
+    searched = record.first("vsel", 1, start)
+    if geared is not None and (searched is None or geared < searched):
+        reasons.append("gears ran before the calibration")
     relocked = record.falls("hold", start)
     after = relocked[-1] if relocked.size else start
+    closed = record.first("out_en", 0, write)
+    opened = record.first("out_en", 1, start if closed is None else max(start, closed))
+    if opened is not None and opened < after:
+        reasons.append(f"output gate opened at {opened * 1e9:.0f} ns, before the calibration ended")
     return reasons + reached(record, after, case["n"], case["band"], case["trim"])
+
+
+def renewal_ratio(record, case):
+    """A new N written during the renewal, and standby released before it
+    ends: the calibration runs for the new N within the cold start's time."""
+    reasons = []
+    if record.value("lock", case["standby_on"] - TREF) != 1:
+        reasons.append("not locked before standby")
+    for time, label in ((case["write"] + TREF, "write"), (case["standby_off"], "release")):
+        if not _renewing(record, time):
+            reasons.append(f"the {label} fell outside the renewal")
+    lock = record.first("lock", 1, case["standby_off"])
+    if lock is not None and lock - case["standby_off"] > COLD_LOCK:
+        reasons.append(f"locked {(lock - case['standby_off']) * 1e6:.2f} us after the release")
+    return reasons + new_ratio(record, case)
+
+
+def slipping(record, case):
+    """A loop that slips at the rail: lock falls and stays low, with wide
+    pulses, from 0.5 us after the ring has slowed."""
+    ramp_end = case["ramp_end"]
+    watch = ramp_end + 0.5e-6
+    reasons = []
+    if record.value("lock", ramp_end - 0.2e-6) != 1:
+        reasons.append("not locked before the ring slowed")
+    if record.stop < watch + 1e-6:
+        raise LogicError("the record ends within 1.5 us of the ramp")
+    if record.value("vctrl", record.stop) < record.vdd - 0.05:
+        reasons.append(f"vctrl at {record.value('vctrl', record.stop):.3f} V, not at the rail")
+    if not record.seen("wide", [1], watch):
+        reasons.append("no wide pulse while slipping")
+    high = (record.time >= watch) & (record.signals["lock"] == 1)
+    if np.any(high):
+        share = np.sum(np.diff(record.time, append=record.stop)[high]) / (record.stop - watch)
+        reasons.append(f"lock high {100 * share:.0f}% of the time while slipping")
+    return reasons
 
 
 def reset_value(record, release):
@@ -516,14 +615,50 @@ def restart(record, release, timeline):
     return reasons
 
 
+def _inside(record, case):
+    """Whether the reset fell in a state that the cold-start steps do not mark."""
+    time, step = case["rst_on"], case["step"]
+    if step == "renewal":
+        return _renewing(record, time)
+    if step == "standby":
+        return record.value("standby", time) > record.vdd / 2 and record.value("ring_en", time) == 0
+    if step == "fail":
+        return record.value("cal_fail", time) == 1 and record.value("ring_en", time) == 0
+    # Recovery: the reference is back, lor has been cleared and the gears
+    # have not started
+    back = case["ref_return"]
+    cleared = record.first("lor", 0, back)
+    return cleared is not None and cleared < time and record.always("clear", 1, cleared, time)
+
+
+def restarted(record, release):
+    """The bias wait and the search's first trial after a release: ring on,
+    status clear, band 0 in the wait and band 8 after it."""
+    reasons = []
+    if not record.always("ring_en", 1, release + 3 * TREF, record.stop):
+        reasons.append("the ring not running from three periods after the reset")
+    for name in ("lor", "lock", "cal_fail", "out_en"):
+        if record.seen(name, [1], release + TREF):
+            reasons.append(f"{name} raised after the reset")
+    search = release + BIAS_CYCLES * TREF
+    if record.stop < search + 4 * TREF:
+        raise LogicError("the record ends before the search")
+    if record.value("band", search - 2 * TREF) != 0:
+        reasons.append(f"band {record.value('band', search - 2 * TREF)} in the bias wait, not 0")
+    trial = record.first("band", 8, search - 2 * TREF)
+    if trial is None or trial > search + 4 * TREF:
+        reasons.append("no first band trial after the bias wait")
+    return reasons
+
+
 def reset_midway(record, case):
     """Reset inside a step: every output back to its reset value, then a
     clean cold start, to lock where the record allows and else as far as the
     next reset."""
     reasons = []
-    if case["step"] == "renewal":
-        if not _renewing(record, case["rst_on"]):
-            reasons.append("reset fell outside the renewal")
+    if case["step"] in ("renewal", "standby", "fail", "lost"):
+        if not _inside(record, case):
+            reasons.append(f"reset fell outside the {case['step']} state")
     elif step_at(record, case["release"], case["rst_on"]) != case["step"]:
         step = step_at(record, case["release"], case["rst_on"])
         reasons.append(f"reset fell in step {step}, not {case['step']}")
@@ -534,6 +669,8 @@ def reset_midway(record, case):
             reasons.append(f"{', '.join(wrong)} not at reset value {time * 1e9:.0f} ns")
     if "timeline" in case:
         return reasons + restart(record, case["rst_off"], case["timeline"])
+    if "n" not in case:
+        return reasons + restarted(record, case["rst_off"])
     return reasons + reached(record, case["rst_off"], case["n"], case["band"], case["trim"])
 
 
@@ -553,9 +690,15 @@ def ratio_refused(record, case):
 
 
 def readback(record, case):
-    """A register read over the bus returns what was written."""
-    value = record.value("rdata", 0.5 * (case["on"] + case["off"]))
-    return [] if value == case["value"] else [f"read {value}, wrote {case['value']}"]
+    """Each register read over the bus returns what was written before it."""
+    if not case["reads"]:
+        raise LogicError("the case reads nothing")
+    reasons = []
+    for on, off, wrote in case["reads"]:
+        value = record.value("rdata", 0.5 * (on + off))
+        if value != wrote:
+            reasons.append(f"read {value}, wrote {wrote}")
+    return reasons
 
 
 def drift(record, case):
@@ -579,7 +722,8 @@ RULES = {"cold_start": cold_start, "calibration_fails": calibration_fails, "band
          "reference_lost": reference_lost, "standby_lost": standby_lost, "renewal_lost": renewal_lost,
          "renewal_released": renewal_released, "standby_wake": standby_wake, "new_ratio": new_ratio,
          "reset_midway": reset_midway, "ratio_refused": ratio_refused, "drift": drift,
-         "readback": readback}
+         "readback": readback, "renewal_ratio": renewal_ratio, "slipping": slipping,
+         "standby_without_reference": standby_without_reference}
 
 
 def verdict(rule, record, case):

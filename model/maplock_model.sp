@@ -18,7 +18,7 @@
 * good. The reset delay therefore exceeds the clock delay by 1 ps, and the
 * AND gate carries the measured reset pulse less the reset delay and the
 * flip-flop's 1 ps output delay.
-.subckt maplock_detector ref div clear up dn vdd vss
+.subckt maplock_detector ref div clear up dn wide vdd vss width=100p
 .model detector_bit   adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model detector_level dac_bridge (out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 .model detector_high  d_pullup
@@ -36,11 +36,28 @@ Adn     one ddiv zero reset qdn qdnb detector_flop
 Aboth   [qup qdn] both detector_and
 Areset  [both dclear] reset detector_or
 Alevels [qup qdn] [up dn] detector_level
+
+* Width flag
+* Behavioural until the transistor flag exists. wide rises once UP or DN
+* has been high for width, 100 ps against a static phase of a few ps and a
+* reset pulse of 30 to 100 ps, and holds until 50 ps after the falling
+* reference edge, after the logic's sample on that edge. The timer reaches
+* vdd/2, the bridge's threshold, after width.
+.model detector_late d_inverter (rise_delay=50e-12 fall_delay=50e-12)
+.model detector_hold d_dff (clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12
++                           rise_delay=1e-12 fall_delay=1e-12 ic=0)
+Bwidth  vss width_time i = (v(up) > {vdd/2} || v(dn) > {vdd/2})
++                          ? (v(width_time) < {vdd})*({vdd/2*1e-12/width}) : -v(width_time)*({1e-12/5e-12})
+Cwidth  width_time vss 1p
+Along   [width_time] [long] detector_bit
+Alate   dref late detector_late
+Awide   zero late long zero held heldb detector_hold
+Aflag   [held] [wide] detector_level
 .ends maplock_detector
 
 .subckt maplock_model ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
 + band3 band2 band1 band0 trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en
-+ clk_out clk_q div vctrl vdd vss up dn freeze_req win_lo win_hi
++ clk_out clk_q div vctrl vdd vss up dn freeze_req win_lo win_hi wide
 
 .model model_bit   adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model model_level dac_bridge (out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
@@ -80,7 +97,7 @@ Nedge ref vdd vss model_edge
 * ----------------------------------------------------------------------------
 * Detector
 * ----------------------------------------------------------------------------
-Xdetector ref div clear up dn vdd vss maplock_detector
+Xdetector ref div clear up dn wide vdd vss maplock_detector
 
 * ----------------------------------------------------------------------------
 * Pump

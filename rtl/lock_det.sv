@@ -10,8 +10,7 @@ module lock_det (
     input  logic        enable,
     input  logic        settled,
     input  logic [3:0]  m,
-    input  logic        up,
-    input  logic        dn,
+    input  logic        wide,
     input  logic        win_lo,
     input  logic        win_hi,
     input  logic        count_ready,
@@ -23,18 +22,15 @@ module lock_det (
     output logic        drift
 );
 
-    localparam logic [6:0] WINDOW       = 7'd32;
-    localparam logic [1:0] GOOD_WINDOWS = 2'd2;
-    localparam logic [1:0] BAD_WINDOWS  = 2'd2;
+    localparam logic [6:0] WINDOW = 7'd32;
+    localparam logic [5:0] CLEAN  = 6'd32;
 
     logic        counting;
-    logic        up_fall;
-    logic        dn_fall;
-    logic        wide;
+    logic        wide_fall;
+    logic [5:0]  clean;
+    logic        matched;
     logic [11:0] target;
     logic        match;
-    logic [1:0]  good;
-    logic [1:0]  bad;
     logic        lo_sync;
     logic        hi_sync;
 
@@ -43,61 +39,47 @@ module lock_det (
     assign count_window = WINDOW;
     assign count_start  = enable && !counting && count_ready;
 
-    // Pulse width on the falling edge
-    // Both detector outputs low half a period after the reference edge means
-    // the pulses were narrow. The window logic reads these samples half a
-    // cycle later, which leaves them time to settle.
+    // Width flag at mid-period
+    // The detector holds wide from the pulse until just after the falling
+    // reference edge, and this sample is read half a period later.
     always_ff @(negedge clk_ref or negedge rst_n) begin
-        if (!rst_n) begin
-            up_fall <= 1'b0;
-            dn_fall <= 1'b0;
-        end else begin
-            up_fall <= up;
-            dn_fall <= dn;
-        end
+        if (!rst_n) wide_fall <= 1'b0;
+        else        wide_fall <= wide;
     end
 
-    // Window results
+    // Clean cycles and count
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             counting <= 1'b0;
-            wide     <= 1'b0;
-            good     <= 2'd0;
-            bad      <= 2'd0;
+            clean    <= 6'd0;
+            matched  <= 1'b0;
             lock     <= 1'b0;
         end else if (!enable) begin
             counting <= 1'b0;
-            wide     <= 1'b0;
-            good     <= 2'd0;
-            bad      <= 2'd0;
+            clean    <= 6'd0;
+            matched  <= 1'b0;
             lock     <= 1'b0;
         end else begin
-            if (count_start) begin
+            if (count_start)
                 counting <= 1'b1;
-                wide     <= 1'b0;
-            end else if (up_fall || dn_fall) begin
-                wide <= 1'b1;
-            end
-
             if (counting && count_done) begin
                 counting <= 1'b0;
-                if (match && !wide) begin
-                    bad <= 2'd0;
-                    if (good != GOOD_WINDOWS) good <= good + 2'd1;
-                    if (settled && good + 2'd1 >= GOOD_WINDOWS) lock <= 1'b1;
-                end else begin
-                    good <= 2'd0;
-                    if (bad != BAD_WINDOWS) bad <= bad + 2'd1;
-                    if (bad + 2'd1 >= BAD_WINDOWS) lock <= 1'b0;
-                end
+                matched  <= match;
             end
+
+            if (wide_fall)
+                clean <= 6'd0;
+            else if (clean != CLEAN)
+                clean <= clean + 6'd1;
+
+            lock <= settled && matched && !wide_fall && clean == CLEAN &&
+                    !(counting && count_done && !match);
         end
     end
 
     // Drift
-    // A comparator held outside the window for one synchronised sample
-    // raises drift. vmon samples once a reference period and holds its
-    // outputs for a whole period, which makes more filtering unnecessary.
+    // vmon holds its outputs for a whole period, so one synchronised sample
+    // outside the window raises drift.
     sync lo_meta (.clk(clk_ref), .rst_n(rst_n), .d(win_lo), .q(lo_sync));
     sync hi_meta (.clk(clk_ref), .rst_n(rst_n), .d(win_hi), .q(hi_sync));
 

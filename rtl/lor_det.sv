@@ -11,72 +11,120 @@ module lor_det (
     input  logic       rst_n,
     input  logic       arm,
     input  logic       clear,
-    input  logic       wide,
     input  logic [3:0] m,
     output logic       lor
 );
 
     logic       toggle;
-    logic       ready;
     logic       toggle_meta;
     logic       toggle_sync;
     logic       toggle_last;
-    logic [4:0] cycles;
-    logic [4:0] threshold;
+    logic       reference;
     logic       arm_n;
+    logic [3:0] m_meta;
+    logic [3:0] m_sync;
+    logic [3:0] m_last;
+    logic [1:0] quiet;
+    logic [1:0] edges;
+    logic [5:0] cycles;
+    logic [5:0] gap;
+    logic [6:0] wide;
+    logic [5:0] threshold;
+    logic [5:0] threshold_next;
 
+    // ------------------------------------------------------------------------
     // Reference toggle
+    // ------------------------------------------------------------------------
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) toggle <= 1'b0;
         else            toggle <= !toggle;
     end
 
+    // The second stage runs on the falling edge of clk_q, which saves a clk_q
+    // cycle of latency. It leaves half a cycle to resolve, at least 220 ps
+    // at the ring's top.
+    always_ff @(posedge clk_q or negedge arm_n) begin
+        if (!arm_n) toggle_meta <= 1'b0;
+        else        toggle_meta <= toggle;
+    end
+
+    always_ff @(negedge clk_q or negedge arm_n) begin
+        if (!arm_n) toggle_sync <= 1'b0;
+        else        toggle_sync <= toggle_meta;
+    end
+
+    // ------------------------------------------------------------------------
     // Arm and clear
-    // The detector is held reset while the ring is stopped and while seq
-    // clears it. arm is the ring enable itself. The detector is therefore
-    // armed the moment the ring starts at wake, before any reference edge.
+    // ------------------------------------------------------------------------
+    // arm is the ring enable itself, so the detector counts from the moment
+    // the ring starts at wake, before any reference edge.
     assign arm_n = rst_n && arm && !clear;
 
-    sync arm_sync (
-        .clk   (clk_q),
-        .rst_n (arm_n),
-        .d     (1'b1),
-        .q     (ready)
-    );
+    // ------------------------------------------------------------------------
+    // Ratio, synchronised
+    // ------------------------------------------------------------------------
+    // m comes from clk_ref flops. Its bits may arrive a cycle apart, so the
+    // compare waits two quiet cycles after any change.
+    always_ff @(posedge clk_q or negedge rst_n) begin
+        if (!rst_n) begin
+            m_meta <= 4'd0;
+            m_sync <= 4'd0;
+            m_last <= 4'd0;
+        end else begin
+            m_meta <= m;
+            m_sync <= m_meta;
+            m_last <= m_sync;
+        end
+    end
 
-    // Threshold in clk_q cycles
-    // A reference edge clears the count up to 3 clk_q cycles late, and lor is
-    // a flop after the compare. lor therefore rises threshold + 4 cycles
-    // after the last edge. Near lock a period holds N/4 clk_q cycles, and the
-    // synchroniser can add one.
-    //   N = 16: threshold 7, at most 5 counted, lor at 11 ns (2.75 Tref)
-    //   N = 24: threshold 9, at most 7 counted, lor at 8.7 ns (2.2 Tref)
-    // The freeze at about 1.25 Tref holds the ring near its lock frequency,
-    // and these times hold in every gear. A ring left at its 30% floor would
-    // still reach the threshold, but later. The trim, the window check and
-    // the renewal keep the ring within about 15% of the target, which still
-    // counts below the threshold. During the bias wait and the band search
-    // the ring can run at 2.2 GHz (9 cycles a period). 24 is used there,
-    // which flags at 12.7 ns at 2.2 GHz.
-    assign threshold = wide ? 5'd24 : ({1'b0, m} >> 1) + 5'd3;
+    // ------------------------------------------------------------------------
+    // Threshold
+    // ------------------------------------------------------------------------
+    // Until a whole reference period has been counted, the threshold is
+    // m + 2 clk_q cycles, twice a period at the target. After that it is the
+    // last period's count G as G + ceil(G/2) + 1, which a period of G + 2
+    // still passes. lor rises thr + 1 to thr + 2 cycles after the last edge:
+    //   ring at band 0's floor, 1.9 clk_q a period:  thr 4, lor by 3.2 Tref
+    //   N = 16 in lock, 4 a period:                   thr 7, lor by 2.3 Tref
+    //   N = 24 in lock, 6 a period:                   thr 10, lor by 2.0 Tref
+    assign wide           = {1'b0, gap} + 7'(gap[5:1]) + 7'(gap[0]) + 7'd1;
+    assign threshold_next = edges != 2'd2 ? {2'b00, m_sync} + 6'd2 :
+                            wide[6]       ? 6'd63 : wide[5:0];
 
+    // ------------------------------------------------------------------------
     // Count since the last reference edge
+    // ------------------------------------------------------------------------
+    assign reference = toggle_sync != toggle_last;
+
     always_ff @(posedge clk_q or negedge arm_n) begin
         if (!arm_n) begin
-            toggle_meta <= 1'b0;
-            toggle_sync <= 1'b0;
             toggle_last <= 1'b0;
-            cycles      <= 5'd0;
+            quiet       <= 2'd0;
+            edges       <= 2'd0;
+            cycles      <= 6'd0;
+            gap         <= 6'd0;
+            threshold   <= 6'd63;
             lor         <= 1'b0;
         end else begin
-            toggle_meta <= toggle;
-            toggle_sync <= toggle_meta;
             toggle_last <= toggle_sync;
-            if (!ready || toggle_sync != toggle_last)
-                cycles <= 5'd0;
-            else if (cycles != 5'd31)
-                cycles <= cycles + 5'd1;
-            if (ready && cycles >= threshold)
+            threshold   <= threshold_next;
+
+            if (m_sync != m_last || threshold_next != threshold)
+                quiet <= 2'd0;
+            else if (quiet != 2'd2)
+                quiet <= quiet + 2'd1;
+
+            // The first edge after arming starts the count, and the second
+            // gives the first period.
+            if (reference) begin
+                cycles <= 6'd0;
+                gap    <= cycles == 6'd63 ? cycles : cycles + 6'd1;
+                if (edges != 2'd2) edges <= edges + 2'd1;
+            end else if (cycles != 6'd63) begin
+                cycles <= cycles + 6'd1;
+            end
+
+            if (!reference && quiet == 2'd2 && {1'b0, cycles} + 7'd1 >= {1'b0, threshold})
                 lor <= 1'b1;
         end
     end

@@ -5,7 +5,7 @@
 `timescale 1ps/1ps
 
 module maplock_cosim (
-    input  [22:0] in,
+    input  [23:0] in,
     output [36:0] out
 );
 
@@ -23,6 +23,7 @@ module maplock_cosim (
         .freeze_req (in[2]),
         .win_lo     (in[1]),
         .win_hi     (in[0]),
+        .wide       (in[23]),
         .reg_rdata  (out[36:29]),
         .lock       (out[28]),
         .lor        (out[27]),

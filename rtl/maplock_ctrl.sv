@@ -13,11 +13,14 @@ module maplock_ctrl (
     input  logic [3:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
+    // up and dn keep their places on the wrapper's vector. The lock flag
+    // reads wide instead, so no logic uses them.
     input  logic       up,
     input  logic       dn,
     input  logic       freeze_req,
     input  logic       win_lo,
     input  logic       win_hi,
+    input  logic       wide,
     output logic [7:0] reg_rdata,
     output logic       lock,
     output logic       lor,
@@ -125,7 +128,7 @@ module maplock_ctrl (
     logic       ring_run;
     logic       parked;
     logic       lor_clear;
-    logic       lor_wide;
+    logic       lock_seq;
     logic       gate_lock;
     logic       wake_open;
 
@@ -164,7 +167,7 @@ module maplock_ctrl (
         .cal_fail       (cal_fail),
         .no_band        (no_band),
         .fresh          (fresh),
-        .lock           (lock),
+        .lock           (lock_seq),
         .loop_run       (loop_run),
         .gear_run       (gear_run),
         .gear_trim      (gear_trim),
@@ -181,7 +184,6 @@ module maplock_ctrl (
         .ring_run       (ring_run),
         .parked         (parked),
         .lor_clear      (lor_clear),
-        .lor_wide       (lor_wide),
         .gate_lock      (gate_lock),
         .wake_open      (wake_open)
     );
@@ -189,9 +191,9 @@ module maplock_ctrl (
     // ------------------------------------------------------------------------
     // Trim force
     // ------------------------------------------------------------------------
-    // The gear code moves half a reference period after seq asks for the
-    // trim gear, so the force waits for the code. Forced earlier, the 16
-    // cells of gear 1 drive Rz/4 and throw vctrl toward a rail.
+    // The force waits for the gear code, which moves half a period after
+    // seq asks for the trim gear. Forced earlier, the 16 cells of gear 1
+    // would throw vctrl toward a rail.
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
         if (!rst_ref_n) pump_force <= 2'b00;
         else            pump_force <= gear == 2'd3 ? seq_force : 2'b00;
@@ -289,8 +291,6 @@ module maplock_ctrl (
     // ------------------------------------------------------------------------
     // Gears
     // ------------------------------------------------------------------------
-    // The gear timer is held in reset between runs to start each run in
-    // gear 1. Its reset comes from a clk_ref flop and releases cleanly.
     logic gear_rst_n;
 
     assign gear_rst_n = rst_ref_n && gear_run;
@@ -315,8 +315,7 @@ module maplock_ctrl (
         .enable       (loop_run),
         .settled      (gear_done),
         .m            (m),
-        .up           (up),
-        .dn           (dn),
+        .wide         (wide),
         .win_lo       (win_lo),
         .win_hi       (win_hi),
         .count_ready  (count_ready),
@@ -328,6 +327,8 @@ module maplock_ctrl (
         .drift        (drift)
     );
 
+    logic lor_count;
+
     lor_det lor_detector (
         .clk_ref   (clk_ref),
         .rst_ref_n (rst_ref_n),
@@ -335,22 +336,47 @@ module maplock_ctrl (
         .rst_n     (rst_n),
         .arm       (ring_en),
         .clear     (lor_clear),
-        .wide      (lor_wide),
         .m         (m),
-        .lor       (lor)
+        .lor       (lor_count)
     );
+
+    // ------------------------------------------------------------------------
+    // Standby without a reference
+    // ------------------------------------------------------------------------
+    // seq cannot act while the reference is lost, so standby closes the gate
+    // and stops the ring from the clk_q side. The flag keeps lor up once the
+    // ring has stopped and lor_det is disarmed, until seq's recovery clears
+    // it. The stop itself ends with standby.
+    logic standby_q;
+    logic lost_asleep;
+    logic lost_rst_n;
+    logic stop_rst_n;
+    logic lost_stop;
+    logic lost_gate;
+
+    sync standby_q_sync (.clk(clk_q), .rst_n(rst_n), .d(standby), .q(standby_q));
+
+    assign lost_rst_n = rst_n && !lor_clear;
+    assign stop_rst_n = rst_n && standby;
+    assign lost_gate  = standby_q && (lor_count || lost_asleep);
+
+    always_ff @(posedge clk_q or negedge lost_rst_n) begin
+        if (!lost_rst_n)   lost_asleep <= 1'b0;
+        else if (lost_gate) lost_asleep <= 1'b1;
+    end
+
+    sync lost_ring (.clk(clk_q), .rst_n(stop_rst_n), .d(lost_asleep), .q(lost_stop));
+
+    assign lor  = lor_count || lost_asleep;
+    assign lock = lock_seq && !lor;
 
     // ------------------------------------------------------------------------
     // Freeze
     // ------------------------------------------------------------------------
-    // Any request sets freeze at once. It is released only on a rising div
-    // edge after seq has dropped freeze_hold, and the first compared edge
-    // meets a live pump. seq drops freeze_hold on the reference edge that
-    // also releases the counter. div cannot rise for about a reference
-    // period after that, which times the release safely. freeze_hold is
-    // asserted by reset, which sets the flop. The trim forces the pump with
-    // the counter held and no div edge, and pump_open masks the kept freeze
-    // instead.
+    // Any request sets freeze at once, and only a rising div edge after seq
+    // drops freeze_hold releases it, so the first compared edge meets a live
+    // pump. The trim forces the pump with no div edge, and pump_open masks
+    // the kept freeze instead.
     logic freeze_set;
     logic freeze_kept;
 
@@ -372,16 +398,18 @@ module maplock_ctrl (
 
     sync ring_stop (.clk(clk_q), .rst_n(rst_n), .d(ring_run), .q(ring_tail));
 
-    assign ring_en = ring_run || ring_tail || (parked && !standby);
+    assign ring_en = (ring_run || ring_tail || (parked && !standby)) && !lost_stop;
     assign stby    = !ring_en;
 
     // ------------------------------------------------------------------------
     // Output gate
     // ------------------------------------------------------------------------
-    // At wake the gate opens on the fourth clk_q edge after the ring starts,
-    // which is 16 ring cycles.
+    // At wake the gate opens on the fourth clk_q edge after the ring
+    // starts, 16 ring cycles. After a stop without a reference it waits the
+    // same count from the restart.
     logic       wake_arm_n;
     logic [3:0] wake_count;
+    logic [3:0] reopen;
 
     assign wake_arm_n = rst_n && ring_en && wake_open;
 
@@ -390,6 +418,12 @@ module maplock_ctrl (
         else             wake_count <= {wake_count[2:0], 1'b1};
     end
 
-    assign out_en = gate_lock || wake_count[3];
+    always_ff @(posedge clk_q or negedge rst_n) begin
+        if (!rst_n)         reopen <= 4'b1111;
+        else if (lost_gate) reopen <= 4'b0000;
+        else                reopen <= {reopen[2:0], 1'b1};
+    end
+
+    assign out_en = (gate_lock || wake_count[3]) && reopen[3];
 
 endmodule

@@ -68,7 +68,6 @@ module seq (
     output logic       ring_run,
     output logic       parked,
     output logic       lor_clear,
-    output logic       lor_wide,
     output logic       gate_lock,
     output logic       wake_open
 );
@@ -118,7 +117,7 @@ module seq (
     logic       running;
     logic       renewing;
 
-    // The bias wait also covers the first preset to Vpre before the search.
+    // The bias wait also covers the first preset to Vpre before the search
     assign bias_wait   = settle > BIAS_WAIT ? settle : BIAS_WAIT;
     assign codes_ok    = valid && !stale;
     assign calibrating = state == BIAS || state == SEARCH || state == TRIM || state == CHECK;
@@ -140,13 +139,12 @@ module seq (
                 timer_next = bias_wait;
             end
 
-            BIAS:    if (timer == 8'd0) next = SEARCH;
-            // The window ends are counted after the trim rather than before
-            // it. The trim then starts with the tap already at Vpre, and the
-            // preset buffer slews only for the check and the final preset.
-            SEARCH:  if (search_done) next = TRIM;
-            TRIM:    if (trim_done) next = trim_fail ? FAIL : CHECK;
+            BIAS:   if (timer == 8'd0) next = SEARCH;
+            SEARCH: if (search_done) next = TRIM;
+            TRIM:   if (trim_done) next = trim_fail ? FAIL : CHECK;
 
+            // The window ends are counted after the trim, which then starts
+            // with the tap already at Vpre and saves one preset wait.
             CHECK: begin
                 if (search_done) begin
                     next       = search_no_band ? FAIL : PRESET;
@@ -177,10 +175,9 @@ module seq (
             end
 
             // Recovery
-            // lor is cleared for the first half of the wait. A flag that comes
-            // back while the reference clocks seq means the ring runs too fast
-            // for the lock threshold. lor is then cleared once more with the
-            // calibration threshold, and the codes are measured again.
+            // lor is cleared over the first half of the wait. A flag that
+            // returns while the reference runs sends the ring back through
+            // the calibration.
             LOST: begin
                 if (timer == 8'd0) begin
                     if (lor) begin
@@ -208,16 +205,15 @@ module seq (
         if (next == RELEASE && state != RELEASE)
             timer_next = FREEZE_LIMIT;
 
-        // Standby entry. The timer counts the band count's preset to Vpre.
+        // Standby entry
         if (standby && (calibrating || running) && next != FAIL) begin
             next       = codes_ok && running ? RENEW_BAND : STANDBY;
             timer_next = settle;
         end
 
-        // Standby released during the renewal keeps the old codes. The band
-        // count has held vctrl at Vpre, so the preset waits only for what
-        // is left of one settle from the standby entry; the trim has forced
-        // vctrl off Vpre, so it waits a whole settle.
+        // Standby released during the renewal
+        // The band count has held vctrl at Vpre, so the preset waits only for
+        // what is left of the settle from the standby entry.
         if (!standby && renewing) begin
             next       = PRESET;
             timer_next = state == RENEW_BAND ? timer : settle;
@@ -233,9 +229,17 @@ module seq (
             end
         end
 
-        // A new ratio or a recalibration request
-        // The codes are stale from here on. Standby and the recovery from a
-        // lost reference pick up the calibration when they end.
+        // Stale codes
+        // Any way back to the loop with codes of another ratio calibrates
+        // first. fresh marks the cycle after a calibration's end, before
+        // regs has cleared stale.
+        if (stale && !fresh && state != CHECK &&
+            (next == PRESET || next == RELEASE || next == GEARS || next == LOCK)) begin
+            next       = BIAS;
+            timer_next = bias_wait;
+        end
+
+        // New ratio or recalibration request
         if (restart && (calibrating || running || state == FAIL)) begin
             next       = BIAS;
             timer_next = bias_wait;
@@ -250,7 +254,7 @@ module seq (
     // ------------------------------------------------------------------------
     // Codes
     // ------------------------------------------------------------------------
-    // A renewal writes both codes together at its end, or neither.
+    // A renewal writes both codes at its end, or neither.
     always_comb begin
         band_code_next = band_code;
         trim_code_next = trim_code_kept;
@@ -279,7 +283,7 @@ module seq (
     assign search_abort = (state == SEARCH || state == CHECK || state == RENEW_BAND) && next != state;
     assign trim_abort   = (state == TRIM || state == RENEW_TRIM) && next != state;
 
-    // Frequency counter owner: 0 lock detector, 1 band search, 2 trim
+    // Counter owner: 0 lock detector, 1 band search, 2 trim
     always_comb begin
         case (state)
             SEARCH, CHECK, RENEW_BAND: count_owner = 2'd1;
@@ -322,11 +326,12 @@ module seq (
 
             if (state == TRIM && trim_done && trim_fail)
                 cal_fail <= 1'b1;
+            // A ratio written on the calibration's last cycle keeps its mark
             if (state == CHECK && search_done) begin
                 no_band  <= search_no_band;
                 cal_fail <= search_no_band;
                 valid    <= !search_no_band;
-                fresh    <= !search_no_band;
+                fresh    <= !search_no_band && !restart;
             end
         end
     end
@@ -334,11 +339,8 @@ module seq (
     // ------------------------------------------------------------------------
     // Outputs
     // ------------------------------------------------------------------------
-    // Every output is a flop set from the next state, and the analog
-    // controls change together on the reference edge without glitches.
-    // lor_det takes its wide threshold only while the search may run the
-    // ring far from the target. From the trim on, the ring stays within
-    // about 15% of it.
+    // Every output is a flop set from the next state, so the analog
+    // controls change together on the reference edge.
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             pfd_clear   <= 1'b1;
@@ -357,7 +359,6 @@ module seq (
             ring_run    <= 1'b0;
             parked      <= 1'b0;
             lor_clear   <= 1'b0;
-            lor_wide    <= 1'b1;
             gate_lock   <= 1'b0;
             wake_open   <= 1'b0;
             busy        <= 1'b1;
@@ -379,14 +380,17 @@ module seq (
             ring_run    <= !(next == STANDBY || next == FAIL || next == RESET);
             parked      <= next == STANDBY || state == STANDBY;
             lor_clear   <= next == LOST && timer_next > LOST_CLEAR;
-            lor_wide    <= next == BIAS || next == SEARCH || next == LOST && retry_next;
             busy        <= !(next == LOCK || next == STANDBY || next == FAIL);
             lock        <= next == LOCK && locked;
 
             // Trial codes
-            // The search and trim modules load their first trial on the edge
-            // that enters their state, and that value is taken directly here.
+            // The search and trim load their first trial on the edge that
+            // enters their state, so that value is taken here directly. With
+            // no codes yet, the bias wait runs band 0, the fastest, because
+            // vctrl starts near 0 V and lor_det needs about two clk_q cycles
+            // a reference period.
             case (next)
+                BIAS:              band <= valid ? band_code_next : 4'd0;
                 SEARCH:            band <= state == SEARCH ? search_band : 4'b1000;
                 CHECK, RENEW_BAND: band <= state == next ? search_band : band_code_next;
                 RENEW_TRIM:        band <= candidate_next;
@@ -400,8 +404,8 @@ module seq (
             endcase
 
             // Output gate
-            // The wake gate is armed one cycle into standby, once the ring has
-            // had its two clk_q cycles to stop, and counts only the restart.
+            // The wake gate is armed one cycle into standby, after the ring
+            // has had its two clk_q cycles to stop.
             if (next == LOCK && state == LOCK && locked)
                 gate_lock <= 1'b1;
             else if (!(next == LOCK || next == GEARS || next == RELEASE || next == LOST))

@@ -22,6 +22,7 @@ module reset_test;
     logic       freeze_req = 1'b0;
     logic       win_lo     = 1'b0;
     logic       win_hi     = 1'b0;
+    logic       wide       = 1'b0;
 
     logic [7:0] reg_rdata;
     logic       lock;

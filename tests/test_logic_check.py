@@ -35,7 +35,7 @@ def build(stop, changes, ref_stop=None, standby=(), step=0.1 * NS):
         level[(time >= standby[0]) & (time < standby[1])] = 0.7
     table = {"time": time, "flags": flags, "mode": mode, "band": values["band"], "trim": values["trim"],
              "m": values["m"], "rdata": rdata, "vctrl": np.full(time.size, 0.35), "ref": ref, "div": ref,
-             "standby": level}
+             "standby": level, "wide": np.zeros(time.size)}
     return table
 
 
@@ -265,7 +265,8 @@ def test_band_choice_reads_the_band_at_trim():
 def lost(delay_lor, delay_freeze, ref_stop=2600 * NS):
     """Reference stopped in gear 2; its last rising edge is at 2598 ns."""
     last = 2598 * NS
-    changes = merged(cold_changes(), {"lor": [(last + delay_lor * T, 1)], "freeze": [(last + delay_freeze * T, 1)]})
+    changes = merged(cold_changes(lock=4000 * NS), {"lor": [(last + delay_lor * T, 1)],
+                                                     "freeze": [(last + delay_freeze * T, 1)]})
     return record(changes, ref_stop=ref_stop)
 
 
@@ -289,6 +290,16 @@ def test_lor_in_the_wrong_step_or_too_short_a_record_fails():
     assert "not gear1" in check.reference_lost(lost(3.0, 1.5), {"release": RELEASE, "step": "gear1"})[0]
     short = lost(3.0, 1.5, ref_stop=2985 * NS)
     assert "five periods" in check.verdict("reference_lost", short, {"release": RELEASE, "step": "gear2"})[0]
+
+
+def test_lock_held_beside_lor_fails():
+    last = 2598 * NS
+    rec = record(merged(cold_changes(lock=2500 * NS), {"lor": [(last + 3 * T, 1)], "freeze": [(last + T, 1)]}),
+                 ref_stop=2600 * NS)
+    assert check.reference_lost(rec, {"release": RELEASE, "step": "gear2"}) == ["lock stayed high with lor"]
+    fell = merged(cold_changes(lock=2500 * NS), {"lor": [(last + 3 * T, 1)], "freeze": [(last + T, 1)],
+                                                 "lock": [(last + 3 * T + 2 * NS, 0)]})
+    assert check.reference_lost(record(fell, ref_stop=2600 * NS), {"release": RELEASE, "step": "gear2"}) == []
 
 
 def test_lor_before_the_reference_stopped_fails():
@@ -360,12 +371,17 @@ def test_lor_in_standby_counts_from_the_wake_request():
 def test_lor_during_the_renewal_keeps_the_codes():
     last = 3098 * NS
     case = {"release": RELEASE, "standby_on": STANDBY}
-    base = asleep_changes(stop_ring=3300 * NS, wake=None)
+    base = merged(asleep_changes(stop_ring=3300 * NS, wake=None), {"hold": [(3000 * NS, 1)]})
     kept = merged(base, {"lor": [(last + 3 * T, 1)], "freeze": [(last + 2 * T, 1)]})
     options = {"stop": 3400 * NS, "ref_stop": 3100 * NS, "standby": (STANDBY, 4000 * NS)}
     assert check.renewal_lost(record(kept, **options), case) == []
     moved = merged(kept, {"trim": [(3200 * NS, 8)]})
     assert check.renewal_lost(record(moved, **options), case) == ["codes (4, 8) at the end, (4, 7) before standby"]
+    held = merged(base, {"lor": [(last + 3 * T, 1)], "freeze": [(3050 * NS, 1)]})
+    assert check.renewal_lost(record(held, **options), case) == ["freeze already set when the reference stopped"]
+    banded = merged(asleep_changes(stop_ring=3300 * NS, wake=None), {"lor": [(last + 3 * T, 1)],
+                                                                     "freeze": [(last + 2 * T, 1)]})
+    assert check.renewal_lost(record(banded, **options), case) == ["the reference stopped outside the renewal's trim"]
 
 
 def released_changes(release, relock):
@@ -420,7 +436,8 @@ def test_new_ratio_faults_fail():
     assert check.new_ratio(record(quiet, stop=6000 * NS), case) == ["stale not set by the write"]
     kept = rerun_changes()
     kept["vsel"] = [pair for pair in kept["vsel"] if pair[0] < 2900 * NS]
-    assert check.new_ratio(record(kept, stop=6000 * NS), case) == ["no band search after the write"]
+    assert check.new_ratio(record(kept, stop=6000 * NS), case) == ["no band search after the write",
+                                                                   "gears ran before the calibration"]
 
 
 def reset_changes(on=1790 * NS, off=1806 * NS, stuck=None):
@@ -516,6 +533,124 @@ def test_a_chained_restart_is_held_to_the_cold_start_timeline():
 
 
 def test_readback_compares_every_bit():
-    rec = record({"status_busy": [(10 * NS, 1)], "status_lock": [(10 * NS, 1)]}, stop=50 * NS)
-    assert check.readback(rec, {"on": 20 * NS, "off": 30 * NS, "value": 65}) == []
-    assert check.readback(rec, {"on": 20 * NS, "off": 30 * NS, "value": 48}) == ["read 65, wrote 48"]
+    rec = record({"status_busy": [(10 * NS, 1)], "status_lock": [(10 * NS, 1)], "status_n_refused": [(40 * NS, 1)],
+                  "status_busy ": []}, stop=50 * NS)
+    assert check.readback(rec, {"reads": [(20 * NS, 30 * NS, 65), (40 * NS, 45 * NS, 97)]}) == []
+    assert check.readback(rec, {"reads": [(20 * NS, 30 * NS, 65), (40 * NS, 45 * NS, 65)]}) == ["read 97, wrote 65"]
+    assert check.readback(rec, {"reads": [(20 * NS, 30 * NS, 48)]}) == ["read 65, wrote 48"]
+    with pytest.raises(check.LogicError):
+        check.readback(rec, {"reads": []})
+
+
+# ----------------------------------------------------------------------------
+# Repairs of the review of the logic
+# ----------------------------------------------------------------------------
+
+def test_a_new_ratio_with_gears_or_gate_ahead_of_the_calibration_fails():
+    case = {"release": RELEASE, "write": 2900 * NS, "n": 24, "band": 1, "trim": 7}
+    early = merged(rerun_changes(), {"gear": [(3000 * NS, 1), (3100 * NS, 0)]})
+    assert check.new_ratio(record(early, stop=6000 * NS), case) == ["gears ran before the calibration"]
+    opened = merged(rerun_changes(), {"out_en": [(3000 * NS, 1), (3100 * NS, 0)]})
+    reasons = check.new_ratio(record(opened, stop=6000 * NS), case)
+    assert reasons == ["output gate opened at 3000 ns, before the calibration ended"]
+
+
+def test_a_write_off_the_window_checks_last_cycle_fails():
+    case = {"release": RELEASE, "write": 2900 * NS, "n": 24, "band": 1, "trim": 7, "standby_off": 2950 * NS}
+    changes = merged(rerun_changes(), {"vsel": [(2898 * NS, 2), (2902 * NS, 0)]})
+    assert check.new_ratio(record(changes, stop=6000 * NS), dict(case, check_end=2902 * NS)) == []
+    reasons = check.new_ratio(record(changes, stop=6000 * NS), dict(case, check_end=2910 * NS))
+    assert reasons == ["the write missed the window check's last cycle"]
+
+
+def renewal_case(release=3000 * NS):
+    return {"release": RELEASE, "standby_on": STANDBY, "write": 2950 * NS, "standby_off": release, "n": 24,
+            "band": 1, "trim": 7}
+
+
+def test_a_new_ratio_in_the_renewal_reruns_the_calibration():
+    changes = merged(rerun_changes(write=2950 * NS), {"out_en": [(STANDBY + 1 * NS, 0)], "ring_en": [(0, 1)]})
+    options = {"stop": 6500 * NS, "standby": (STANDBY, 3000 * NS)}
+    assert check.renewal_ratio(record(changes, **options), renewal_case()) == []
+    options["standby"] = (STANDBY, 2990 * NS)
+    reasons = check.renewal_ratio(record(changes, **options), renewal_case())
+    assert reasons == ["the release fell outside the renewal"]
+
+
+def test_a_new_ratio_in_the_renewal_that_locks_on_old_codes_fails():
+    stale = merged(cold_changes(), {"out_en": [(STANDBY + 1 * NS, 0), (3200 * NS, 1)],
+                                    "gear": [(3100 * NS, 0), (3150 * NS, 1), (3180 * NS, 2)],
+                                    "status_stale": [(2952 * NS, 1)]})
+    options = {"stop": 6500 * NS, "standby": (STANDBY, 3000 * NS)}
+    reasons = check.renewal_ratio(record(stale, **options), renewal_case())
+    assert "no band search after the write" in reasons and "gears ran before the calibration" in reasons
+
+
+def slip_changes(relock=None, vctrl=0.699):
+    changes = merged(cold_changes(), {"lock": [(3050 * NS, 0)], "wide": [(3050 * NS, 1), (3054 * NS, 0),
+                                                                       (3900 * NS, 1), (3904 * NS, 0)]})
+    if relock is not None:
+        changes["lock"].append((relock, 1))
+    table = build(5000 * NS, {name: pairs for name, pairs in changes.items() if name != "wide"})
+    table["wide"] = np.zeros(table["time"].size)
+    for start, stop in ((3050 * NS, 3054 * NS), (3900 * NS, 3904 * NS)):
+        table["wide"][(table["time"] >= start) & (table["time"] < stop)] = 0.7
+    table["vctrl"] = np.full(table["time"].size, vctrl)
+    return check.Record(table)
+
+
+def test_a_slipping_loop_passes_only_with_lock_held_low():
+    case = {"ramp_end": 3000 * NS}
+    assert check.slipping(slip_changes(), case) == []
+    assert check.slipping(slip_changes(relock=4000 * NS), case) == ["lock high 67% of the time while slipping"]
+    assert check.slipping(slip_changes(vctrl=0.5), case) == ["vctrl at 0.500 V, not at the rail"]
+    with pytest.raises(check.LogicError):
+        check.slipping(slip_changes(), {"ramp_end": 3600 * NS})
+
+
+def lost_asleep_changes(closed=3010 * NS, stopped=3011 * NS, lock_low=2990 * NS):
+    return merged(cold_changes(), {"lor": [(2980 * NS, 1)], "freeze": [(2975 * NS, 1)], "lock": [(lock_low, 0)],
+                                   "out_en": [(closed, 0), (3210 * NS, 1)],
+                                   "ring_en": [(stopped, 0), (3200.5 * NS, 1)]})
+
+
+def test_standby_without_a_reference_closes_the_gate_and_stops_the_ring():
+    case = {"standby_on": 3008 * NS, "standby_off": 3200 * NS}
+    options = {"stop": 3400 * NS, "ref_stop": 2972 * NS, "standby": (3008 * NS, 3200 * NS)}
+    assert check.standby_without_reference(record(lost_asleep_changes(), **options), case) == []
+    late = check.standby_without_reference(record(lost_asleep_changes(closed=3020 * NS, stopped=3022 * NS),
+                                                  **options), case)
+    assert late == ["output gate not closed within a period of standby", "ring not stopped within a period of standby"]
+    order = check.standby_without_reference(record(lost_asleep_changes(closed=3011 * NS, stopped=3010 * NS),
+                                                   **options), case)
+    assert order == ["ring stopped before the gate closed"]
+    held = check.standby_without_reference(record(lost_asleep_changes(lock_low=3100 * NS), **options), case)
+    assert held == ["lock high with lor at the standby request", "lock left 0 while asleep"]
+
+
+def test_lor_in_standby_needs_the_ring_at_once_and_freeze_held():
+    wake = 3600 * NS
+    case = {"release": RELEASE, "standby_on": STANDBY, "standby_off": wake}
+    options = {"stop": 3800 * NS, "ref_stop": 3500 * NS, "standby": (STANDBY, wake)}
+    slow = merged(asleep_changes(wake=None), {"lor": [(wake + 3.5 * T, 1)], "ring_en": [(wake + 8 * NS, 1)]})
+    assert check.standby_lost(record(slow, **options), case) == ["the ring did not restart at the wake request"]
+    released = merged(asleep_changes(wake=None), {"lor": [(wake + 3.5 * T, 1)], "ring_en": [(wake + 1 * NS, 1)],
+                                                  "freeze": [(wake + 2 * NS, 0), (wake + 3.5 * T, 1)]})
+    reasons = check.standby_lost(record(released, **options), case)
+    assert reasons == ["freeze released after the ring stopped", "freeze fell again"]
+
+
+def test_reset_in_a_state_without_a_step_restarts_the_bias_wait():
+    on, off = 3000 * NS, 3016 * NS
+    base = merged(failing_changes(), {"ring_en": [(2400 * NS, 0), (off + 8 * NS, 1)], "cal_fail": [(on, 0)],
+                                      "status_no_band": [(on, 0)], "status_cal_fail": [(on, 0)],
+                                      "band": [(on, 0), (off + 200 * NS, 8)]})
+    case = {"release": RELEASE, "step": "fail", "rst_on": on, "rst_off": off}
+    assert check.reset_midway(record(base, stop=off + 240 * NS), case) == []
+    stuck = merged(base, {"band": [(off + 8 * NS, 8)]})
+    reasons = check.reset_midway(record(stuck, stop=off + 240 * NS), case)
+    assert reasons == ["band 8 in the bias wait, not 0"]
+    with pytest.raises(check.LogicError):
+        check.reset_midway(record(base, stop=off + 100 * NS), case)
+    awake = check.reset_midway(record(base, stop=off + 240 * NS), dict(case, rst_on=2300 * NS))
+    assert awake[0] == "reset fell outside the fail state"

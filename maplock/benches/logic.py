@@ -27,6 +27,7 @@ RATIO          = 0
 STATUS         = 1
 SETTLE         = 7
 SETTLE_DEFAULT = 48
+PATTERN        = 0xCF
 
 # Case lengths and gaps in reference cycles
 TAIL          = 10
@@ -37,11 +38,22 @@ FAIL_CYCLES   = 820
 RENEWAL_GUESS = 340
 LOCK_MARGIN   = 40
 INSIDE        = 60
+RENEW_TRIM    = 200
+RESTART       = 60
+BIAS_LOSS     = 25
+SEARCH_LOSS   = 80
+
+# Slipping loop: the ring falls over RAMP until the top of its band at the
+# rail is SHORT below the target, and the case watches for SLIP after that
+RAMP  = 100e-9
+SHORT = 1e-3
+SLIP  = 3e-6
 
 VECTORS = check.VECTORS
 PLANNED = (["drift_lo", "drift_hi", "lor_gear3", "standby_wake", "new_n_lock", "release_renewal", "lor_renewal",
-            "lor_gear1", "lor_gear2", "new_n_standby", "lor_standby"]
-           + [f"reset_{step}" for step in check.STEPS + ["renewal"]])
+            "lor_gear1", "lor_gear2", "new_n_standby", "lor_standby", "standby_lost_reference", "stale_at_check_end",
+            "new_n_renewal_24_16"]
+           + [f"reset_{step}" for step in check.STEPS + ["renewal", "lost", "standby"]])
 
 
 # ----------------------------------------------------------------------------
@@ -105,9 +117,10 @@ def ratio_write(release, n):
 class Run:
     """One simulation, with the named cases judged on its record."""
 
-    def __init__(self, name, stop, scale=1.0, slots=(), resets=(), standby=(), **values):
+    def __init__(self, name, stop, scale=1.0, slots=(), resets=(), standby=(), ring=None, **values):
         self.name = name
         self.scale = scale
+        self.ring = dict(ring or {})
         self.values = {"tstop": stop, "rst_release": RELEASE, "ref_delay": REF_DELAY, "tref": TREF}
         self.values.update(bus(slots))
         self.values.update(pulses("rst", resets, 5))
@@ -128,19 +141,53 @@ def expected(fits, n):
     return {"n": n, "band": band, "trim": check.ideal_trim(fits, n, VDD)}
 
 
+def slipping(fits, n, start):
+    """Model settings that slow the ring from start, over RAMP, until the
+    band chosen for n tops out at the rail SHORT below the target."""
+    band, _ = check.best_band(fits, n * FREF, VDD)
+    top = check.band_frequencies(fits, VDD)[band]
+    return {"ring_scale_start": 1.0, "ring_scale_end": (1 - SHORT) * n * FREF / top, "ring_drift_on": start,
+            "ring_drift_ramp": RAMP}
+
+
+def renewal_writes(lock, n):
+    """Standby after lock, a write of n inside the renewal and a release
+    before it ends."""
+    standby = lock + LOCK_MARGIN * TREF
+    write = slot(standby + 2 * INSIDE // 3 * TREF, RATIO, n)
+    return standby, write, standby + INSIDE * TREF
+
+
 def colds(fits):
     runs = []
-    for n in (20, 16, 24):
-        stop = RELEASE + COLD_CYCLES * TREF
-        run = Run(f"cold_n{n}", stop, slots=ratio_write(RELEASE, n)).judge(f"cold_n{n}", "cold_start",
-                                                                         **expected(fits, n))
-        runs.append(run)
-    # The settle register is written with its default and read back, which
-    # tries all eight bits of reg_rdata without changing the sequence.
-    write = slot(RELEASE + 8 * TREF, SETTLE, SETTLE_DEFAULT)
-    back = slot(RELEASE + 12 * TREF, SETTLE, write=False, periods=2)
-    runs[0].values.update(bus([write, back]))
-    runs[0].judge("register_readback", "readback", on=back["on"], off=back["off"], value=SETTLE_DEFAULT)
+    stop = RELEASE + COLD_CYCLES * TREF
+    cold = Run("cold_n20", stop).judge("cold_n20", "cold_start", **expected(fits, 20))
+
+    # A pattern unlike the default in every bit, then its complement, read
+    # back from the settle register inside the bias wait, before its use
+    slots = [slot(RELEASE + 6 * TREF, SETTLE, PATTERN), slot(RELEASE + 10 * TREF, SETTLE, write=False, periods=2),
+             slot(RELEASE + 16 * TREF, SETTLE, SETTLE_DEFAULT),
+             slot(RELEASE + 20 * TREF, SETTLE, write=False, periods=2)]
+    cold.values.update(bus(slots))
+    cold.judge("register_readback", "readback", reads=[(slots[1]["on"], slots[1]["off"], PATTERN),
+                                                        (slots[3]["on"], slots[3]["off"], SETTLE_DEFAULT)])
+    runs.append(cold)
+
+    # N = 16, then a new N of 24 written inside the renewal
+    standby, write, release = renewal_writes(stop - LOCK_MARGIN * TREF, 24)
+    end = release + COLD_CYCLES * TREF
+    run = Run("cold_n16", end, slots=ratio_write(RELEASE, 16) + [write], standby=[(standby, release)])
+    run.judge("cold_n16", "cold_start", until=standby, **expected(fits, 16))
+    run.judge("new_n_renewal_16_24", "renewal_ratio", standby_on=standby, write=write["on"], standby_off=release,
+              **expected(fits, 24))
+    runs.append(run)
+
+    # N = 24, then a ring that slows until the loop slips at the rail
+    ring = slipping(fits, 24, stop)
+    run = Run("cold_n24", stop + RAMP + SLIP, slots=ratio_write(RELEASE, 24), ring=ring)
+    run.judge("cold_n24", "cold_start", until=stop, **expected(fits, 24))
+    run.judge("lock_slipping", "slipping", ramp_end=stop + RAMP)
+    runs.append(run)
     return runs
 
 
@@ -158,9 +205,31 @@ def searches(fits):
         name = f"band_{band}_{band + 1}"
         cycles = SEARCH_CYCLES + (SLOW_TRIAL if chosen == 0 else 0)
         runs.append(Run(name, RELEASE + cycles * TREF, scale).judge(name, "band_choice", band=chosen))
+
+    # Each ends in the fail state, where a reset starts the bias wait again
     for end, name in ((0, "cal_fail_above_band0"), (15, "cal_fail_below_band15")):
         scale = check.beyond(fits, target, end, VDD)
-        runs.append(Run(name, RELEASE + FAIL_CYCLES * TREF, scale).judge(name, "calibration_fails", band=end))
+        stop = RELEASE + FAIL_CYCLES * TREF
+        if end == 0:
+            off = aligned(stop + 4 * TREF)
+            run = Run(name, off + RESTART * TREF, scale, resets=[(stop, off)])
+            run.judge(name, "calibration_fails", band=end, until=stop)
+            run.judge("reset_fail", "reset_midway", step="fail", rst_on=stop, rst_off=off)
+        else:
+            run = Run(name, stop, scale).judge(name, "calibration_fails", band=end)
+        runs.append(run)
+    return runs
+
+
+def early_losses():
+    """Reference lost in the bias wait and at the first band trial."""
+    runs = []
+    for n in (16, 24):
+        for step, cycles in (("bias", BIAS_LOSS), ("band", SEARCH_LOSS)):
+            name = f"lor_{step}_n{n}"
+            ref_stop = RELEASE + cycles * TREF
+            run = Run(name, ref_stop + TAIL * TREF, slots=ratio_write(RELEASE, n), ref_stop=ref_stop)
+            runs.append(run.judge(name, "reference_lost", step=step))
     return runs
 
 
@@ -186,6 +255,17 @@ def timeline(run):
     return {name: (start - RELEASE, stop - RELEASE) for name, (start, stop) in windows.items()}
 
 
+def check_end(run):
+    """The reference edge on which the cold start's window check ends, when
+    vsel leaves the window's high end, or None."""
+    if run.record is None:
+        return None
+    changes = run.record.changes("vsel", RELEASE)
+    ends = [time for time in changes if run.record.value("vsel", time) == 0 and
+            run.record.value("vsel", time - TREF / 2) == 2]
+    return edge(int((ends[0] - REF_DELAY) // TREF)) if ends else None
+
+
 def in_lock(fits, offsets):
     """Cases timed from the locked cold start at the default ratio."""
     lock = RELEASE + offsets["lock"][0]
@@ -195,26 +275,38 @@ def in_lock(fits, offsets):
     relock = offsets["lock"][0] - offsets["gear1"][0] + (SETTLE_DEFAULT + LOCK_MARGIN) * TREF
     runs = []
 
-    # Standby and wake, a new N in lock, window flags, then loss of reference in lock
+    # Standby and wake, a new N in lock, window flags, loss of reference in
+    # lock, standby while it is lost, and a reset in the recovery once it
+    # returns
     standby = lock + 8 * TREF
     wake = standby + RENEWAL_GUESS * TREF
     write = slot(wake + relock, RATIO, 24)
     lo_on = write["on"] + cold + LOCK_MARGIN * TREF
     clear_at, hi_on, ref_stop = lo_on + 12 * TREF, lo_on + 20 * TREF, lo_on + 36 * TREF
-    run = Run("standby_chain", ref_stop + TAIL * TREF, slots=[write, slot(clear_at, STATUS, 1 << 4)],
-              standby=[(standby, wake)], win_lo_on=lo_on, win_lo_off=lo_on + 8 * TREF, win_hi_on=hi_on,
-              win_hi_off=hi_on + 8 * TREF, ref_stop=ref_stop)
+    asleep = (ref_stop + 6 * TREF, ref_stop + 16 * TREF)
+    ref_return = edge(next_edge(ref_stop + 24 * TREF))
+    rst_on = ref_return + 8 * TREF
+    rst_off = aligned(rst_on + 4 * TREF)
+    run = Run("standby_chain", rst_off + RESTART * TREF, slots=[write, slot(clear_at, STATUS, 1 << 4)],
+              standby=[(standby, wake), asleep], resets=[(rst_on, rst_off)], win_lo_on=lo_on,
+              win_lo_off=lo_on + 8 * TREF, win_hi_on=hi_on, win_hi_off=hi_on + 8 * TREF, ref_stop=ref_stop,
+              ref_return=ref_return)
     run.judge("standby_wake", "standby_wake", n=DEFAULT_N, standby_on=standby, standby_off=wake, until=write["on"])
     run.judge("new_n_lock", "new_ratio", write=write["on"], until=lo_on, **expected(fits, 24))
     run.judge("drift_lo", "drift", force_on=lo_on, until=clear_at)
     run.judge("drift_hi", "drift", force_on=hi_on, until=ref_stop)
-    run.judge("lor_gear3", "reference_lost", step="lock", release=write["on"])
+    run.judge("lor_gear3", "reference_lost", step="lock", release=write["on"], until=asleep[0])
+    run.judge("standby_lost_reference", "standby_without_reference", standby_on=asleep[0], standby_off=asleep[1],
+              until=ref_return)
+    run.judge("reset_lost", "reset_midway", step="lost", ref_return=ref_return, rst_on=rst_on, rst_off=rst_off,
+              first_release=RELEASE)
     runs.append(run)
 
-    # Release of standby, then loss of reference, during the renewal
+    # Release of standby, then loss of reference in the renewal's trim, where
+    # freeze is open
     first = (standby, standby + INSIDE * TREF)
     second = first[1] + relock + 8 * TREF
-    ref_stop = second + INSIDE * TREF
+    ref_stop = second + RENEW_TRIM * TREF
     run = Run("renewal_chain", ref_stop + 3 * TAIL * TREF, standby=[first, (second, 1.0)], ref_stop=ref_stop)
     run.judge("release_renewal", "renewal_released", standby_on=first[0], standby_off=first[1], until=second)
     run.judge("lor_renewal", "renewal_lost", standby_on=second)
@@ -225,6 +317,22 @@ def in_lock(fits, offsets):
     runs.append(Run("lor_gear1", ref_stop + TAIL * TREF, slots=ratio_write(RELEASE, 16), ref_stop=ref_stop)
                 .judge("lor_gear1", "reference_lost", step="gear1"))
     return runs
+
+
+def stale_chain(fits, offsets, check_edge):
+    """N = 24 written on the window check's last cycle, a standby inside the
+    calibration that follows, then N = 16 written inside the renewal."""
+    write = slot(check_edge - TREF / 2, RATIO, 24)
+    asleep = (check_edge + 12 * TREF, check_edge + 24 * TREF)
+    lock = asleep[1] + offsets["lock"][0] + 4 * TREF
+    standby, renewal, release = renewal_writes(lock, 16)
+    run = Run("stale_chain", release + offsets["lock"][0] + LOCK_MARGIN * TREF, slots=[write, renewal],
+              standby=[asleep, (standby, release)])
+    run.judge("stale_at_check_end", "new_ratio", write=write["on"], check_end=check_edge, standby_off=asleep[1],
+              until=standby, **expected(fits, 24))
+    run.judge("new_n_renewal_24_16", "renewal_ratio", standby_on=standby, write=renewal["on"], standby_off=release,
+              **expected(fits, 16))
+    return [run]
 
 
 def reset_chain(chain, offsets, codes):
@@ -276,19 +384,25 @@ def late_resets(fits, offsets, renewal):
               ref_stop=ref_stop)
     for name, case in cases:
         run.judge(name, "reset_midway", **case)
-    run.judge("lor_standby", "standby_lost", standby_off=wake, release=release)
+    run.judge("lor_standby", "standby_lost", standby_on=sleep, standby_off=wake, release=release)
     return [run]
 
 
 def asleep(fits, offsets, renewal):
-    """A new N written in standby, timed from the ring stop of the standby chain."""
+    """A new N written in standby, timed from the ring stop of the standby
+    chain, then a reset in the standby after the relock."""
     lock = RELEASE + offsets["lock"][0]
     standby = lock + 8 * TREF
     write = slot(standby + renewal + 8 * TREF, RATIO, 16)
     wake = write["off"] + 8 * TREF
-    stop = wake + offsets["lock"][0] + LOCK_MARGIN * TREF
-    run = Run("asleep_chain", stop, slots=[write], standby=[(standby, wake)])
-    run.judge("new_n_standby", "new_ratio", write=write["on"], standby_off=wake, **expected(fits, 16))
+    again = wake + offsets["lock"][0] + LOCK_MARGIN * TREF
+    rst_on = again + renewal + 16 * TREF
+    rst_off = aligned(rst_on + 4 * TREF)
+    run = Run("asleep_chain", rst_off + RESTART * TREF, slots=[write], standby=[(standby, wake), (again, rst_off)],
+              resets=[(rst_on, rst_off)])
+    run.judge("new_n_standby", "new_ratio", write=write["on"], standby_off=wake, until=again, **expected(fits, 16))
+    run.judge("reset_standby", "reset_midway", step="standby", standby_on=again, rst_on=rst_on, rst_off=rst_off,
+              first_release=RELEASE)
     return [run]
 
 
@@ -302,16 +416,20 @@ def prepare(work):
     return osdi
 
 
-def header(osdi, fits):
+def header(osdi, fits, ring=None):
+    values = model.parameters(fits)
+    if set(ring or {}) - set(values):
+        raise model.ModelError(f"the model has no {', '.join(sorted(set(ring) - set(values)))}")
+    values.update(ring or {})
     lines = [".control", f"pre_osdi {osdi}", ".endc"]
-    lines += [f".param {name} = {value:.9g}" for name, value in model.parameters(fits).items()]
+    lines += [f".param {name} = {value:.9g}" for name, value in values.items()]
     lines.append(f'.include "{spice.ROOT / "model" / "maplock_model.sp"}"')
     return "\n".join(lines)
 
 
 def simulate(work, osdi, fits, run):
     try:
-        deck = spice.bench_deck("logic", run.values, include=header(osdi, check.scaled(fits, run.scale)))
+        deck = spice.bench_deck("logic", run.values, include=header(osdi, check.scaled(fits, run.scale), run.ring))
         deck = deck.replace("wrdata logic.txt", f"wrdata {run.name}.txt")
         spice.run(deck, work, run.name, minutes=CASE_MINUTES)
         table = spice.read_table(work / f"{run.name}.txt", VECTORS)
@@ -373,13 +491,15 @@ def main():
     fits = model.nominal(VDD)
     osdi = prepare(work)
 
-    # Cold starts, band choice and refusals
-    first = colds(fits) + searches(fits) + refusals()
+    # Cold starts, band choice, early losses and refusals
+    first = colds(fits) + searches(fits) + early_losses() + refusals()
     simulate_all(work, osdi, fits, first)
     offsets = timeline(first[0])
+    ending = check_end(first[0])
 
     # Cases timed from the cold start at the default ratio
     second = in_lock(fits, offsets) + early_resets(fits, offsets) if offsets else []
+    second += stale_chain(fits, offsets, ending) if offsets and ending else []
     simulate_all(work, osdi, fits, second)
 
     # Cases timed from the ring stop in standby, with the later resets

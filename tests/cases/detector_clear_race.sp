@@ -20,7 +20,7 @@ Vdd    vdd   0 {vdd}
 Vref   ref   0 pwl(0 0 0.998n 0 1.002n {vdd} 2n {vdd} 2.004n 0 4.998n 0 5.002n {vdd} 6n {vdd} 6.004n 0)
 Vdiv   div   0 pwl(0 0 1.005n 0 1.009n {vdd} 2n {vdd} 2.004n 0 5.098n 0 5.102n {vdd} 6n {vdd} 6.004n 0)
 Vclear clear 0 pwl(0 0 1.008n 0 1.012n {vdd} 3n {vdd} 3.004n 0)
-Xdet   ref div clear up dn vdd 0 maplock_detector
+Xdet   ref div clear up dn wide vdd 0 maplock_detector
 
 .tran 1p 8n 0 1p
 .control
