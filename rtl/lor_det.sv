@@ -11,6 +11,7 @@ module lor_det (
     input  logic       rst_n,
     input  logic       arm,
     input  logic       clear,
+    input  logic       cold,
     input  logic [3:0] m,
     output logic       lor
 );
@@ -21,14 +22,14 @@ module lor_det (
     logic       toggle_last;
     logic       reference;
     logic       arm_n;
-    logic [3:0] m_meta;
-    logic [3:0] m_sync;
-    logic [3:0] m_last;
+    logic [4:0] setting_meta;
+    logic [4:0] setting_sync;
+    logic [4:0] setting_last;
     logic [1:0] quiet;
     logic [1:0] edges;
     logic [5:0] cycles;
     logic [5:0] gap;
-    logic [6:0] wide;
+    logic [6:0] margin;
     logic [5:0] threshold;
     logic [5:0] threshold_next;
 
@@ -61,35 +62,36 @@ module lor_det (
     assign arm_n = rst_n && arm && !clear;
 
     // ------------------------------------------------------------------------
-    // Ratio, synchronised
+    // Ratio and cold flag, synchronised
     // ------------------------------------------------------------------------
-    // m comes from clk_ref flops. Its bits may arrive a cycle apart, so the
-    // compare waits two quiet cycles after any change.
+    // Both come from clk_ref flops. Their bits may arrive a cycle apart, so
+    // the compare waits two quiet cycles after any change.
     always_ff @(posedge clk_q or negedge rst_n) begin
         if (!rst_n) begin
-            m_meta <= 4'd0;
-            m_sync <= 4'd0;
-            m_last <= 4'd0;
+            setting_meta <= 5'b10000;
+            setting_sync <= 5'b10000;
+            setting_last <= 5'b10000;
         end else begin
-            m_meta <= m;
-            m_sync <= m_meta;
-            m_last <= m_sync;
+            setting_meta <= {cold, m};
+            setting_sync <= setting_meta;
+            setting_last <= setting_sync;
         end
     end
 
     // ------------------------------------------------------------------------
     // Threshold
     // ------------------------------------------------------------------------
-    // Until a whole reference period has been counted, the threshold is
-    // m + 2 clk_q cycles, twice a period at the target. After that it is the
-    // last period's count G as G + ceil(G/2) + 1, which a period of G + 2
-    // still passes. lor rises thr + 1 to thr + 2 cycles after the last edge:
-    //   ring at band 0's floor, 1.9 clk_q a period:  thr 4, lor by 3.2 Tref
-    //   N = 16 in lock, 4 a period:                   thr 7, lor by 2.3 Tref
-    //   N = 24 in lock, 6 a period:                   thr 10, lor by 2.0 Tref
-    assign wide           = {1'b0, gap} + 7'(gap[5:1]) + 7'(gap[0]) + 7'd1;
-    assign threshold_next = edges != 2'd2 ? {2'b00, m_sync} + 6'd2 :
-                            wide[6]       ? 6'd63 : wide[5:0];
+    // Once a whole reference period has been counted, the threshold is that
+    // count G as G + ceil(G/2) + 1, which a period of G + 2 still passes.
+    // Before that it is m + 2, twice a period at the target, or the full
+    // count while no codes exist and the ring may run far from the target.
+    // lor rises thr + 1 to thr + 2 clk_q cycles after the last edge.
+    //   ring at band 0's floor at ss, 1.9 a period   G 2   thr 4    3.2 Tref
+    //   N = 16 in lock, 4 a period                   G 4   thr 7    2.3 Tref
+    //   N = 24 in lock, 6 a period                   G 6   thr 10   2.0 Tref
+    assign margin         = {1'b0, gap} + 7'(gap[5:1]) + 7'(gap[0]) + 7'd1;
+    assign threshold_next = edges == 2'd2  ? (margin[6] ? 6'd63 : margin[5:0]) :
+                            setting_sync[4] ? 6'd63 : {2'b00, setting_sync[3:0]} + 6'd2;
 
     // ------------------------------------------------------------------------
     // Count since the last reference edge
@@ -109,7 +111,7 @@ module lor_det (
             toggle_last <= toggle_sync;
             threshold   <= threshold_next;
 
-            if (m_sync != m_last || threshold_next != threshold)
+            if (setting_sync != setting_last || threshold_next != threshold)
                 quiet <= 2'd0;
             else if (quiet != 2'd2)
                 quiet <= quiet + 2'd1;

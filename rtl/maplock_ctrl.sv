@@ -128,6 +128,7 @@ module maplock_ctrl (
     logic       ring_run;
     logic       parked;
     logic       lor_clear;
+    logic       lor_cold;
     logic       lock_seq;
     logic       gate_lock;
     logic       wake_open;
@@ -184,6 +185,7 @@ module maplock_ctrl (
         .ring_run       (ring_run),
         .parked         (parked),
         .lor_clear      (lor_clear),
+        .lor_cold       (lor_cold),
         .gate_lock      (gate_lock),
         .wake_open      (wake_open)
     );
@@ -336,6 +338,7 @@ module maplock_ctrl (
         .rst_n     (rst_n),
         .arm       (ring_en),
         .clear     (lor_clear),
+        .cold      (lor_cold),
         .m         (m),
         .lor       (lor_count)
     );

@@ -68,6 +68,7 @@ module seq (
     output logic       ring_run,
     output logic       parked,
     output logic       lor_clear,
+    output logic       lor_cold,
     output logic       gate_lock,
     output logic       wake_open
 );
@@ -359,6 +360,7 @@ module seq (
             ring_run    <= 1'b0;
             parked      <= 1'b0;
             lor_clear   <= 1'b0;
+            lor_cold    <= 1'b1;
             gate_lock   <= 1'b0;
             wake_open   <= 1'b0;
             busy        <= 1'b1;
@@ -380,6 +382,7 @@ module seq (
             ring_run    <= !(next == STANDBY || next == FAIL || next == RESET);
             parked      <= next == STANDBY || state == STANDBY;
             lor_clear   <= next == LOST && timer_next > LOST_CLEAR;
+            lor_cold    <= !valid;
             busy        <= !(next == LOCK || next == STANDBY || next == FAIL);
             lock        <= next == LOCK && locked;
 
