@@ -90,7 +90,7 @@ module lor_det (
     //   N = 16 in lock, 4 a period                   G 4   thr 7    2.3 Tref
     //   N = 24 in lock, 6 a period                   G 6   thr 10   2.0 Tref
     assign margin         = {1'b0, gap} + 7'(gap[5:1]) + 7'(gap[0]) + 7'd1;
-    assign threshold_next = edges == 2'd2  ? (margin[6] ? 6'd63 : margin[5:0]) :
+    assign threshold_next = edges == 2'd3  ? (margin[6] ? 6'd63 : margin[5:0]) :
                             setting_sync[4] ? 6'd63 : {2'b00, setting_sync[3:0]} + 6'd2;
 
     // ------------------------------------------------------------------------
@@ -116,12 +116,13 @@ module lor_det (
             else if (quiet != 2'd2)
                 quiet <= quiet + 2'd1;
 
-            // The first edge after arming starts the count, and the second
-            // gives the first period.
+            // The first change after arming may be the synchroniser taking
+            // up the toggle rather than an edge, so the third gives the first
+            // whole period.
             if (reference) begin
                 cycles <= 6'd0;
                 gap    <= cycles == 6'd63 ? cycles : cycles + 6'd1;
-                if (edges != 2'd2) edges <= edges + 2'd1;
+                if (edges != 2'd3) edges <= edges + 2'd1;
             end else if (cycles != 6'd63) begin
                 cycles <= cycles + 6'd1;
             end

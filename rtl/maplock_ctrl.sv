@@ -346,10 +346,9 @@ module maplock_ctrl (
     // ------------------------------------------------------------------------
     // Standby without a reference
     // ------------------------------------------------------------------------
-    // seq cannot act while the reference is lost, so standby closes the gate
-    // and stops the ring from the clk_q side. The flag keeps lor up once the
-    // ring has stopped and lor_det is disarmed, until seq's recovery clears
-    // it. The stop itself ends with standby.
+    // seq has no clock while the reference is lost, so this side closes the
+    // gate and stops the ring. lost_asleep holds lor after lor_det is
+    // disarmed, until seq's recovery clears it.
     logic standby_q;
     logic lost_asleep;
     logic lost_rst_n;
@@ -376,10 +375,8 @@ module maplock_ctrl (
     // ------------------------------------------------------------------------
     // Freeze
     // ------------------------------------------------------------------------
-    // Any request sets freeze at once, and only a rising div edge after seq
-    // drops freeze_hold releases it, so the first compared edge meets a live
-    // pump. The trim forces the pump with no div edge, and pump_open masks
-    // the kept freeze instead.
+    // Released only on a rising div edge, so the first compared edge meets a
+    // live pump. The trim has no div edge, and pump_open masks it instead.
     logic freeze_set;
     logic freeze_kept;
 
@@ -407,9 +404,8 @@ module maplock_ctrl (
     // ------------------------------------------------------------------------
     // Output gate
     // ------------------------------------------------------------------------
-    // At wake the gate opens on the fourth clk_q edge after the ring
-    // starts, 16 ring cycles. After a stop without a reference it waits the
-    // same count from the restart.
+    // Opens 16 ring cycles after the ring restarts, from standby or from a
+    // stop without a reference
     logic       wake_arm_n;
     logic [3:0] wake_count;
     logic [3:0] reopen;

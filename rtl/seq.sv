@@ -144,8 +144,7 @@ module seq (
             SEARCH: if (search_done) next = TRIM;
             TRIM:   if (trim_done) next = trim_fail ? FAIL : CHECK;
 
-            // The window ends are counted after the trim, which then starts
-            // with the tap already at Vpre and saves one preset wait.
+            // Window ends after the trim, which saves one preset wait
             CHECK: begin
                 if (search_done) begin
                     next       = search_no_band ? FAIL : PRESET;
@@ -175,10 +174,7 @@ module seq (
                 end
             end
 
-            // Recovery
-            // lor is cleared over the first half of the wait. A flag that
-            // returns while the reference runs sends the ring back through
-            // the calibration.
+            // Recovery, lor cleared over the first half of the wait
             LOST: begin
                 if (timer == 8'd0) begin
                     if (lor) begin
@@ -230,10 +226,9 @@ module seq (
             end
         end
 
-        // Stale codes
-        // Any way back to the loop with codes of another ratio calibrates
-        // first. fresh marks the cycle after a calibration's end, before
-        // regs has cleared stale.
+        // Stale codes calibrate first
+        // fresh covers the cycle after a calibration's end, before regs has
+        // cleared stale.
         if (stale && !fresh && state != CHECK &&
             (next == PRESET || next == RELEASE || next == GEARS || next == LOCK)) begin
             next       = BIAS;
@@ -255,7 +250,7 @@ module seq (
     // ------------------------------------------------------------------------
     // Codes
     // ------------------------------------------------------------------------
-    // A renewal writes both codes at its end, or neither.
+    // Renewal writes both at its end, or neither
     always_comb begin
         band_code_next = band_code;
         trim_code_next = trim_code_kept;
@@ -327,7 +322,7 @@ module seq (
 
             if (state == TRIM && trim_done && trim_fail)
                 cal_fail <= 1'b1;
-            // A ratio written on the calibration's last cycle keeps its mark
+            // Write on the last cycle keeps stale
             if (state == CHECK && search_done) begin
                 no_band  <= search_no_band;
                 cal_fail <= search_no_band;
@@ -340,8 +335,7 @@ module seq (
     // ------------------------------------------------------------------------
     // Outputs
     // ------------------------------------------------------------------------
-    // Every output is a flop set from the next state, so the analog
-    // controls change together on the reference edge.
+    // Flops from the next state, so the analog controls move together
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             pfd_clear   <= 1'b1;
@@ -387,11 +381,9 @@ module seq (
             lock        <= next == LOCK && locked;
 
             // Trial codes
-            // The search and trim load their first trial on the edge that
-            // enters their state, so that value is taken here directly. With
-            // no codes yet, the bias wait runs band 0, the fastest, because
-            // vctrl starts near 0 V and lor_det needs about two clk_q cycles
-            // a reference period.
+            // With no codes yet, the bias wait runs band 0, the fastest,
+            // because vctrl starts near 0 V and lor_det needs about two clk_q
+            // cycles a reference period.
             case (next)
                 BIAS:              band <= valid ? band_code_next : 4'd0;
                 SEARCH:            band <= state == SEARCH ? search_band : 4'b1000;
