@@ -14,6 +14,7 @@
 .param ref_delay    = 2n
 .param ref_stop     = 1
 .param ref_return   = 1
+.param tref_back    = 4n
 .param rst_release  = 40n
 .param rst1_on      = 1.0
 .param rst1_off     = 1.1
@@ -73,11 +74,12 @@
 * Supply and reference
 * ----------------------------------------------------------------------------
 * The pulse count stops the reference after ref_stop, with its last edge
-* whole, and the second source brings it back from ref_return on.
+* whole, and the second source brings it back from ref_return on, with a
+* period of tref_back.
 Vdd     vdd    0 {vdd}
 Vrefsrc refsrc back pulse(0 {vdd} {ref_delay-ref_edge/2} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref}
 +                         {max(1, ceil((ref_stop-ref_delay)/tref))})
-Vback   back   0    pulse(0 {vdd} {ref_return-ref_edge/2} {ref_edge} {ref_edge} {tref/2-ref_edge} {tref})
+Vback   back   0    pulse(0 {vdd} {ref_return-ref_edge/2} {ref_edge} {ref_edge} {tref_back/2-ref_edge} {tref_back})
 Rref    refsrc ref 100
 Cref    ref    0   2f
 

@@ -572,14 +572,14 @@ def renewal_ratio(record, case):
 
 def slipping(record, case):
     """A loop that slips at the rail: lock falls and stays low, with wide
-    pulses, from 0.5 us after the ring has slowed."""
-    ramp_end = case["ramp_end"]
-    watch = ramp_end + 0.5e-6
+    pulses, from 0.5 us after the reference stepped beyond its reach."""
+    step = case["step"]
+    watch = step + 0.5e-6
     reasons = []
-    if record.value("lock", ramp_end - 0.2e-6) != 1:
-        reasons.append("not locked before the ring slowed")
+    if record.value("lock", step - TREF) != 1:
+        reasons.append("not locked before the reference stepped")
     if record.stop < watch + 1e-6:
-        raise LogicError("the record ends within 1.5 us of the ramp")
+        raise LogicError("the record ends within 1.5 us of the step")
     if record.value("vctrl", record.stop) < record.vdd - 0.05:
         reasons.append(f"vctrl at {record.value('vctrl', record.stop):.3f} V, not at the rail")
     if not record.seen("wide", [1], watch):

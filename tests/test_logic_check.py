@@ -600,12 +600,12 @@ def slip_changes(relock=None, vctrl=0.699):
 
 
 def test_a_slipping_loop_passes_only_with_lock_held_low():
-    case = {"ramp_end": 3000 * NS}
+    case = {"step": 3000 * NS}
     assert check.slipping(slip_changes(), case) == []
     assert check.slipping(slip_changes(relock=4000 * NS), case) == ["lock high 67% of the time while slipping"]
     assert check.slipping(slip_changes(vctrl=0.5), case) == ["vctrl at 0.500 V, not at the rail"]
     with pytest.raises(check.LogicError):
-        check.slipping(slip_changes(), {"ramp_end": 3600 * NS})
+        check.slipping(slip_changes(), {"step": 3600 * NS})
 
 
 def lost_asleep_changes(closed=3010 * NS, stopped=3011 * NS, lock_low=2990 * NS):

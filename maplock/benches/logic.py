@@ -43,11 +43,11 @@ RESTART       = 60
 BIAS_LOSS     = 25
 SEARCH_LOSS   = 80
 
-# Slipping loop: the ring falls over RAMP until the top of its band at the
-# rail is SHORT below the target, and the case watches for SLIP after that
-RAMP  = 100e-9
+# Slipping loop: the reference steps up until the top of the band at the
+# rail is SHORT below its target, and the case watches the lock flag for
+# SLIP after that
 SHORT = 1e-3
-SLIP  = 3e-6
+SLIP  = 3.5e-6
 
 VECTORS = check.VECTORS
 PLANNED = (["drift_lo", "drift_hi", "lor_gear3", "standby_wake", "new_n_lock", "release_renewal", "lor_renewal",
@@ -117,10 +117,9 @@ def ratio_write(release, n):
 class Run:
     """One simulation, with the named cases judged on its record."""
 
-    def __init__(self, name, stop, scale=1.0, slots=(), resets=(), standby=(), ring=None, **values):
+    def __init__(self, name, stop, scale=1.0, slots=(), resets=(), standby=(), **values):
         self.name = name
         self.scale = scale
-        self.ring = dict(ring or {})
         self.values = {"tstop": stop, "rst_release": RELEASE, "ref_delay": REF_DELAY, "tref": TREF}
         self.values.update(bus(slots))
         self.values.update(pulses("rst", resets, 5))
@@ -141,13 +140,14 @@ def expected(fits, n):
     return {"n": n, "band": band, "trim": check.ideal_trim(fits, n, VDD)}
 
 
-def slipping(fits, n, start):
-    """Model settings that slow the ring from start, over RAMP, until the
-    band chosen for n tops out at the rail SHORT below the target."""
+def slipping(fits, n, time):
+    """Deck values that step the reference period at the first edge after
+    time, so the band chosen for n tops out at the rail SHORT below N times
+    the new reference."""
     band, _ = check.best_band(fits, n * FREF, VDD)
     top = check.band_frequencies(fits, VDD)[band]
-    return {"ring_scale_start": 1.0, "ring_scale_end": (1 - SHORT) * n * FREF / top, "ring_drift_on": start,
-            "ring_drift_ramp": RAMP}
+    step = edge(next_edge(time))
+    return {"ref_stop": step - TREF / 4, "ref_return": step, "tref_back": (1 - SHORT) * n / top}
 
 
 def renewal_writes(lock, n):
@@ -182,11 +182,12 @@ def colds(fits):
               **expected(fits, 24))
     runs.append(run)
 
-    # N = 24, then a ring that slows until the loop slips at the rail
-    ring = slipping(fits, 24, stop)
-    run = Run("cold_n24", stop + RAMP + SLIP, slots=ratio_write(RELEASE, 24), ring=ring)
-    run.judge("cold_n24", "cold_start", until=stop, **expected(fits, 24))
-    run.judge("lock_slipping", "slipping", ramp_end=stop + RAMP)
+    # N = 24, then a faster reference that the loop can follow only to the
+    # rail, where it slips
+    step = slipping(fits, 24, stop)
+    run = Run("cold_n24", step["ref_return"] + SLIP, slots=ratio_write(RELEASE, 24), **step)
+    run.judge("cold_n24", "cold_start", until=step["ref_stop"], **expected(fits, 24))
+    run.judge("lock_slipping", "slipping", step=step["ref_return"])
     runs.append(run)
     return runs
 
@@ -416,20 +417,16 @@ def prepare(work):
     return osdi
 
 
-def header(osdi, fits, ring=None):
-    values = model.parameters(fits)
-    if set(ring or {}) - set(values):
-        raise model.ModelError(f"the model has no {', '.join(sorted(set(ring) - set(values)))}")
-    values.update(ring or {})
+def header(osdi, fits):
     lines = [".control", f"pre_osdi {osdi}", ".endc"]
-    lines += [f".param {name} = {value:.9g}" for name, value in values.items()]
+    lines += [f".param {name} = {value:.9g}" for name, value in model.parameters(fits).items()]
     lines.append(f'.include "{spice.ROOT / "model" / "maplock_model.sp"}"')
     return "\n".join(lines)
 
 
 def simulate(work, osdi, fits, run):
     try:
-        deck = spice.bench_deck("logic", run.values, include=header(osdi, check.scaled(fits, run.scale), run.ring))
+        deck = spice.bench_deck("logic", run.values, include=header(osdi, check.scaled(fits, run.scale)))
         deck = deck.replace("wrdata logic.txt", f"wrdata {run.name}.txt")
         spice.run(deck, work, run.name, minutes=CASE_MINUTES)
         table = spice.read_table(work / f"{run.name}.txt", VECTORS)
