@@ -511,3 +511,152 @@ Icarus through d_cosim was no way round it, at about 50 times the CPU time.
 Once the Verilator build moved outside the project, `make cosim` on a clean
 clone failed to move the library into build/cosim, which no step had made.
 The rule now makes the folder first.
+
+9.4 Stale codes kept through a release during the renewal
+---------------------------------------------------------
+
+At the review of the logic, a run locked at N = 16, with N = 24 written
+during the standby renewal and standby released before the renewal ended,
+sat in lock state on band 7 with lock, cal_fail and busy low and stale high.
+The release from the renewal went to the preset and the gears without
+looking at the stale mark. Every way from the renewal, standby, recovery and
+the gears into the preset, release, gears or lock now goes to the bias wait
+while the codes are stale, except the window check's own end, which clears
+the mark. The logic bench's cases new_n_renewal_16_24 (in the run cold_n16)
+and new_n_renewal_24_16 (in stale_chain) write the new N inside the renewal
+and release standby 20 periods later. On a copy of the RTL of f877efb, built
+under build/ with the present bench, new_n_renewal_16_24 failed with no band
+search, no trim and gears run before any calibration, and no lock to the
+end of the run. The same copy in a run locked at N = 24 with N = 16 written
+in the renewal failed new_n_renewal_24_16 on the gears run before the
+calibration.
+
+9.5 Gate and ring left on by a standby while the reference was lost
+-------------------------------------------------------------------
+
+seq and the gate flop run on clk_ref, so with the reference lost a standby
+request reached neither, and out_en, ring_en and lock stayed high beside
+lor. The top now synchronises standby into clk_q. When lor and standby meet
+there, the gate closes on that clk_q edge through the glitch-free gate, and
+the ring stops two clk_q cycles later. A flag in clk_q keeps lor high after
+the stopped ring has disarmed lor_det, until seq's recovery clears it once
+the reference returns, and lock is the sequencer's flag gated by lor. The
+stop ends when standby falls, and the gate reopens 16 ring cycles after the
+restart. The case standby_lost_reference (in standby_chain) raises standby
+six periods after the loss in lock. On the copy of the RTL of f877efb it
+failed with lock high beside lor, the gate still open and the ring still
+running a period after the request, and lor_gear3 failed on lock held beside
+lor.
+
+9.6 Loss of reference flagged late in the bias wait and the search
+------------------------------------------------------------------
+
+lor_det compared its clk_q count with a fixed 24 cycles while seq held its
+wide threshold, so at nominal values a reference lost in the bias wait or at
+the first band trial was flagged 7.67 and 7.75 periods after the last edge
+(cases lor_bias_n16, lor_bias_n24, lor_band_n16 and lor_band_n24, run on the
+copy of the RTL of f877efb), against 4. At ss the ring spends the bias wait
+near its floor, about 30% of the band's frequency, which is worse still.
+
+lor_det now keeps the count G of clk_q cycles between the last two reference
+edges and flags lor when the count since the last edge reaches
+G + ceil(G/2) + 1. Until a whole period has been counted, the threshold is
+m + 2, or the full count of 63 while no codes exist yet, because the band
+search's trials and band 0 can run the ring at twice the target. The
+toggle's second synchroniser stage runs on the falling clk_q edge, which
+saves a cycle. lor comes thr + 1 to thr + 2 clk_q cycles after the last
+edge. With no codes, the bias wait runs band 0, the fastest band, with
+vctrl preset toward Vpre as before: band 0 is chosen rather than a faster
+preset because the preset buffer's slew, not its level, sets vctrl in the
+first hundred nanoseconds. At ss, band 0 at its floor (about 1.9 clk_q
+cycles a period) gives G = 2, a threshold of 4 and lor within 3.2 periods;
+a ring under 1.5 clk_q cycles a period would not make 4. The same cases at
+nominal values now flag after 1.97 and 2.00 periods.
+
+In the first logic bench run of the change, band_12_13, band_13_14,
+band_14_15 and cal_fail_below_band15 failed: their rings, scaled to put 5
+GHz on the slow bands, ran band 0 at 14 GHz in the bias wait, and the first
+threshold of m + 2 raised a false lor before a period had been counted. The
+full count before the first period while no codes exist mended them.
+
+9.7 lor_det's threshold read across clock domains
+-------------------------------------------------
+
+The clk_q comparator read m and the wide flag straight from clk_ref flops.
+m and a flag for cold codes now pass through two clk_q flops, and the
+compare is held off for two clk_q cycles after any change of them or of the
+threshold. After arming, the first change of the synchronised toggle may be
+the synchroniser taking up the toggle's level rather than an edge, so the
+first whole period is taken between the second and third changes. This was
+found by reading, and no bench case covers it, because the model's logic
+has no skew between bits.
+
+9.8 A ratio write lost at the end of the window check
+------------------------------------------------------
+
+A ratio written on the last cycle of the window check set stale, and the
+calibration's end, registered one cycle later, cleared it, so a standby
+during the following calibration woke on the old ratio's codes. The end of
+the check now marks the codes fresh only when no write or recalibration
+request arrives on that cycle. The case stale_at_check_end (in stale_chain)
+writes N = 24 on the reference edge on which the cold start's window check
+ends, taken from the run cold_n20, which is identical up to that edge, and
+raises standby 12 periods later for 12 periods. On the copy of the RTL of
+f877efb it failed with no band search after the wake, band 4 at lock where
+band 2 has the least error, and the gate opened at the release before any
+calibration.
+
+9.9 Lock flag passing a slipping loop
+-------------------------------------
+
+lock needed a count within one of the target and both detector outputs low
+at mid-period, so a loop slipping at the rail 0.1% below its target passed
+about half the time. The detector model now raises wide when UP or DN has
+been high for 100 ps, and holds it until 50 ps after the falling reference
+edge, where the logic samples it once a period. lock needs wide low over 32
+consecutive reference cycles with the last count window matched, and one
+wide sample or one mismatched window drops it. 100 ps is well above the few
+ps of static phase at nominal values and covers the reset pulse of 30 to
+100 ps. The flag stands in the model until the transistor detector has its
+own.
+
+The case lock_slipping (in cold_n24) steps the reference, once the loop is
+locked at N = 24, to a period at which band 2 at the rail runs 0.1% below N
+times the reference, and requires lock low from 0.5 us after the step to the
+end, 3 us later. A first form of the case ramped the ring's scale down over
+100 ns; the model's scale is a pwl of three points and runs on past the last
+one, so the ring kept slowing and the divided clock stopped about 0.6 us
+later. The reference step replaced it. On the copy of the RTL of f877efb the
+case RESULT_OLD_SLIP
+
+Lock now comes with the end of the gears when the loop has been clean for
+32 cycles, 3.41 us after the release in the cold starts and 288 ns after the
+wake in standby_wake, within 4 us and 0.5 us.
+
+A first run of cold_n16 failed with lock and out_en high for one 0.1 ns
+sample in gear 1: wide had been packed into the flags code, and a sample
+interpolated between two codes decoded as a third. wide is now recorded as
+a vector of its own.
+
+9.10 Bench cases that could not fail
+------------------------------------
+
+register_readback wrote the settle register's reset value, 48, so a
+register that ignored writes passed. It now writes 0xCF, unlike the default
+in every bit, then the default, its complement, and reads each back inside
+the bias wait, before the register is used. The freeze checks of
+lor_renewal and lor_standby were met before the loss, because freeze was
+already held. lor_renewal now stops the reference in the renewal's trim,
+where freeze is open, and requires freeze low at the last edge. In
+lor_standby the standby entry itself freezes the pump, so the case now
+requires freeze held from the ring stop to the end and the ring restarted
+within half a period of the wake request. new_n_standby checked the gate
+only inside standby, and now requires it closed from the wake until the new
+calibration ends. standby_wake allowed 1 us and now allows 0.5 us. Resets
+were added in standby (reset_standby, in asleep_chain), in the recovery
+after a reference returns (reset_lost, in standby_chain, which the deck's
+second reference source now allows) and in the fail state (reset_fail, in
+cal_fail_above_band0). Each restart must run band 0 in the bias wait and
+start the search on band 8 with lor, lock, cal_fail and the gate low.
+
+RESULT_FAULTS

@@ -521,8 +521,8 @@ def standby_wake(record, case):
 
 def new_ratio(record, case):
     """A new N written in lock or standby: stale, gate closed, search, trim,
-    gears, lock at the new N. No gear runs and the gate stays closed until
-    the calibration is over."""
+    gears, lock at the new N. The detector stays cleared and the gate
+    closed until the calibration is over."""
     write = case["write"]
     start = case.get("standby_off", write)
     reasons = []
@@ -544,8 +544,10 @@ def new_ratio(record, case):
     if geared is None or record.first("gear", 2, geared) is None:
         reasons.append("gears not rerun")
     searched = record.first("vsel", 1, start)
-    if geared is not None and (searched is None or geared < searched):
-        reasons.append("gears ran before the calibration")
+    cleared = record.first("clear", 1, start)
+    closed = None if cleared is None else record.first("clear", 0, cleared)
+    if closed is not None and (searched is None or closed < searched):
+        reasons.append("loop closed before the calibration")
     relocked = record.falls("hold", start)
     after = relocked[-1] if relocked.size else start
     closed = record.first("out_en", 0, write)

@@ -437,7 +437,7 @@ def test_new_ratio_faults_fail():
     kept = rerun_changes()
     kept["vsel"] = [pair for pair in kept["vsel"] if pair[0] < 2900 * NS]
     assert check.new_ratio(record(kept, stop=6000 * NS), case) == ["no band search after the write",
-                                                                   "gears ran before the calibration"]
+                                                                   "loop closed before the calibration"]
 
 
 def reset_changes(on=1790 * NS, off=1806 * NS, stuck=None):
@@ -548,8 +548,8 @@ def test_readback_compares_every_bit():
 
 def test_a_new_ratio_with_gears_or_gate_ahead_of_the_calibration_fails():
     case = {"release": RELEASE, "write": 2900 * NS, "n": 24, "band": 1, "trim": 7}
-    early = merged(rerun_changes(), {"gear": [(3000 * NS, 1), (3100 * NS, 0)]})
-    assert check.new_ratio(record(early, stop=6000 * NS), case) == ["gears ran before the calibration"]
+    early = merged(rerun_changes(), {"clear": [(3000 * NS, 0), (3100 * NS, 1)]})
+    assert check.new_ratio(record(early, stop=6000 * NS), case) == ["loop closed before the calibration"]
     opened = merged(rerun_changes(), {"out_en": [(3000 * NS, 1), (3100 * NS, 0)]})
     reasons = check.new_ratio(record(opened, stop=6000 * NS), case)
     assert reasons == ["output gate opened at 3000 ns, before the calibration ended"]
@@ -579,11 +579,12 @@ def test_a_new_ratio_in_the_renewal_reruns_the_calibration():
 
 def test_a_new_ratio_in_the_renewal_that_locks_on_old_codes_fails():
     stale = merged(cold_changes(), {"out_en": [(STANDBY + 1 * NS, 0), (3200 * NS, 1)],
+                                    "clear": [(2960 * NS, 1), (3100 * NS, 0)],
                                     "gear": [(3100 * NS, 0), (3150 * NS, 1), (3180 * NS, 2)],
                                     "status_stale": [(2952 * NS, 1)]})
     options = {"stop": 6500 * NS, "standby": (STANDBY, 3000 * NS)}
     reasons = check.renewal_ratio(record(stale, **options), renewal_case())
-    assert "no band search after the write" in reasons and "gears ran before the calibration" in reasons
+    assert "no band search after the write" in reasons and "loop closed before the calibration" in reasons
 
 
 def slip_changes(relock=None, vctrl=0.699):
