@@ -627,7 +627,7 @@ end, 3 us later. A first form of the case ramped the ring's scale down over
 100 ns; the model's scale is a pwl of three points and runs on past the last
 one, so the ring kept slowing and the divided clock stopped about 0.6 us
 later. The reference step replaced it. On the copy of the RTL of f877efb the
-case RESULT_OLD_SLIP
+case failed with lock high 37% of the time over those 3 us.
 
 Lock now comes with the end of the gears when the loop has been clean for
 32 cycles, 3.41 us after the release in the cold starts and 288 ns after the

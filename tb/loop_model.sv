@@ -23,6 +23,7 @@ module loop_model (
     output logic       up,
     output logic       dn,
     output logic       freeze_req,
+    output logic       wide,
     output logic       win_lo,
     output logic       win_hi
 );
@@ -44,6 +45,8 @@ module loop_model (
     localparam real SLEW       = 1.4e6;
     localparam real PFD_RESET  = 40.0;
     localparam real FREEZE_DN  = 1000.0;
+    localparam real WIDE       = 100.0;
+    localparam real WIDE_CLEAR = 50.0;
 
     real scale   = 1.0;
     real drift   = 0.0;
@@ -199,6 +202,18 @@ module loop_model (
 
     assign #(FREEZE_DN) dn_late = dn_set;
     assign freeze_req = dn_set && dn_late;
+
+    // Width flag, held to just after the falling reference edge
+    logic up_long;
+    logic dn_long;
+
+    assign #(WIDE) up_long = up_set;
+    assign #(WIDE) dn_long = dn_set;
+
+    initial wide = 1'b0;
+
+    always @(posedge up_long or posedge dn_long) if (up_set || dn_set) wide = 1'b1;
+    always @(negedge clk_ref) wide <= #(WIDE_CLEAR) 1'b0;
 
     // ------------------------------------------------------------------------
     // Window comparators

@@ -23,6 +23,7 @@ module smoke_test;
     logic       freeze_req;
     logic       win_lo;
     logic       win_hi;
+    logic       wide;
     logic [7:0] reg_rdata;
     logic       lock;
     logic       lor;
