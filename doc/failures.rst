@@ -659,4 +659,27 @@ second reference source now allows) and in the fail state (reset_fail, in
 cal_fail_above_band0). Each restart must run band 0 in the bias wait and
 start the search on band 8 with lor, lock, cal_fail and the gate low.
 
-RESULT_FAULTS
+Each mended or new case of this note was run on a copy of the present RTL,
+built under build/ and never committed, with one fault that it guards. The
+table below gives the fault, the case and the reason it printed. Faults that
+shared a copy act in different runs.
+
+=======================================  ======================  ==========================================
+Fault in the copy                        Case                    Result
+=======================================  ======================  ==========================================
+settle register ignores writes           register_readback       read 48, wrote 207
+freeze set without lor                   lor_renewal             freeze never rose
+freeze gated off by stby                 lor_standby             freeze released after the ring stopped
+wake gate armed on valid, not stale      new_n_standby           gate opened before the calibration ended
+release waits its whole 64 periods       standby_wake            no relock within 0.5 us (536 ns)
+cal_fail left out of seq's reset         reset_fail              cal_fail and reg_rdata not at reset value
+valid left out of seq's reset            reset_standby           band 8 in the bias wait, not 0
+gate_lock left out of seq's reset        reset_lost              out_en not at reset value, then raised
+=======================================  ======================  ==========================================
+
+Read against the cases as they stood before these changes, the first five
+faults pass, though none of those copies was run with the old cases:
+register_readback wrote 48, lor_renewal stopped the reference in the band
+count, where freeze is held, lor_standby only asked for freeze after the
+wake, new_n_standby looked at the gate only inside standby, and standby_wake
+allowed 1 us.
