@@ -39,14 +39,15 @@ Alevels [qup qdn] [up dn] detector_level
 
 * Width flag
 * Behavioural until the transistor flag exists. wide rises once UP or DN
-* has been high for width, 100 ps against a static phase of a few ps and a
-* reset pulse of 30 to 100 ps, and holds until 50 ps after the falling
-* reference edge, after the logic's sample on that edge. The timer reaches
-* vdd/2, the bridge's threshold, after width.
+* has been high alone for width, so the reset request comes that long after
+* the earlier edge. The reset overlap of 30 to 100 ps is not counted, and
+* 100 ps stands well above the lock's static phase of a few ps. wide holds
+* until 50 ps after the falling reference edge, after the logic's sample on
+* that edge. The timer reaches vdd/2, the bridge's threshold, after width.
 .model detector_late d_inverter (rise_delay=50e-12 fall_delay=50e-12)
 .model detector_hold d_dff (clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12
 +                           rise_delay=1e-12 fall_delay=1e-12 ic=0)
-Bwidth  vss width_time i = (v(up) > {vdd/2} || v(dn) > {vdd/2})
+Bwidth  vss width_time i = ((v(up) > {vdd/2}) + (v(dn) > {vdd/2}) == 1)
 +                          ? (v(width_time) < {vdd})*({vdd/2*1e-12/width}) : -v(width_time)*({1e-12/5e-12})
 Cwidth  width_time vss 1p
 Along   [width_time] [long] detector_bit

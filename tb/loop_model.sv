@@ -203,16 +203,17 @@ module loop_model (
     assign #(FREEZE_DN) dn_late = dn_set;
     assign freeze_req = dn_set && dn_late;
 
-    // Width flag, held to just after the falling reference edge
-    logic up_long;
-    logic dn_long;
+    // Width flag, one output high alone for WIDE, held to just after the
+    // falling reference edge
+    logic alone;
+    logic alone_long;
 
-    assign #(WIDE) up_long = up_set;
-    assign #(WIDE) dn_long = dn_set;
+    assign alone = up_set ^ dn_set;
+    assign #(WIDE) alone_long = alone;
 
     initial wide = 1'b0;
 
-    always @(posedge up_long or posedge dn_long) if (up_set || dn_set) wide = 1'b1;
+    always @(posedge alone_long) if (alone) wide = 1'b1;
     always @(negedge clk_ref) wide <= #(WIDE_CLEAR) 1'b0;
 
     // ------------------------------------------------------------------------
