@@ -526,9 +526,11 @@ the mark. The logic bench's cases new_n_renewal_16_24 (in the run cold_n16)
 and new_n_renewal_24_16 (in stale_chain) write the new N inside the renewal
 and release standby 20 periods later. On a copy of the RTL of f877efb, built
 under build/ with the present bench, new_n_renewal_16_24 failed with no band
-search, no trim and gears run before any calibration, and no lock to the
-end of the run. The same copy in a run locked at N = 24 with N = 16 written
-in the renewal failed new_n_renewal_24_16 on the gears run before the
+search, no trim and the detector released before any calibration, and no
+lock to the end of the run. The same copy in a run locked at N = 24 with N = 16 written
+in the renewal failed new_n_renewal_24_16 with the detector released before
+any calibration: the release ran the preset and gear 1 on N = 24's codes,
+and only the detector's freeze request sent it to the recovery and the
 calibration.
 
 9.5 Gate and ring left on by a standby while the reference was lost
@@ -612,13 +614,19 @@ calibration.
 lock needed a count within one of the target and both detector outputs low
 at mid-period, so a loop slipping at the rail 0.1% below its target passed
 about half the time. The detector model now raises wide when UP or DN has
-been high for 100 ps, and holds it until 50 ps after the falling reference
-edge, where the logic samples it once a period. lock needs wide low over 32
-consecutive reference cycles with the last count window matched, and one
-wide sample or one mismatched window drops it. 100 ps is well above the few
-ps of static phase at nominal values and covers the reset pulse of 30 to
-100 ps. The flag stands in the model until the transistor detector has its
-own.
+been high alone for 100 ps, that is when the later edge, and the reset
+request it makes, comes 100 ps after the earlier one, and holds it until
+50 ps after the falling reference edge, where the logic samples it once a
+period. lock needs wide low over 32 consecutive reference cycles with the
+last count window matched, and one wide sample or one mismatched window
+drops it. The reset overlap, 30 ps at nominal values and about 95 ps in the
+fitted detector, is not counted, because a first form that timed the whole
+pulse would have flagged the fitted detector in lock. 100 ps stands well
+above the lock's static phase of a few ps with matched devices and above
+the 64 ps of the worst mismatch seed in the pump bench. The flag stands in
+the model until the transistor detector has its own. A scratch run of the
+detector's test input with the divided edge 300 ps late raised wide 108 ps
+after UP and cleared it 61 ps after the falling reference edge.
 
 The case lock_slipping (in cold_n24) steps the reference, once the loop is
 locked at N = 24, to a period at which band 2 at the rail runs 0.1% below N
