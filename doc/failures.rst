@@ -527,11 +527,11 @@ and new_n_renewal_24_16 (in stale_chain) write the new N inside the renewal
 and release standby 20 periods later. On a copy of the RTL of f877efb, built
 under build/ with the present bench, new_n_renewal_16_24 failed with no band
 search, no trim and the detector released before any calibration, and no
-lock to the end of the run. The same copy in a run locked at N = 24 with N = 16 written
-in the renewal failed new_n_renewal_24_16 with the detector released before
-any calibration: the release ran the preset and gear 1 on N = 24's codes,
-and only the detector's freeze request sent it to the recovery and the
-calibration.
+lock to the end of the run. The same copy, in a scratch run locked at
+N = 24 with N = 16 written in the renewal, failed new_n_renewal_24_16 with
+the detector released before any calibration: the release ran the preset
+and gear 1 on N = 24's codes, and only the detector's freeze request sent
+it to the recovery and the calibration.
 
 9.5 Gate and ring left on by a standby while the reference was lost
 -------------------------------------------------------------------
@@ -574,6 +574,13 @@ first hundred nanoseconds. At ss, band 0 at its floor (about 1.9 clk_q
 cycles a period) gives G = 2, a threshold of 4 and lor within 3.2 periods;
 a ring under 1.5 clk_q cycles a period would not make 4. The same cases at
 nominal values now flag after 1.97 and 2.00 periods.
+
+The model bench after these changes, schematic fits, printed
+lor_flag_periods of 2.17 at tt and 2.19 at ss (build/model-tt and
+build/model-ss of commit 11c3708), against 2.69 and 2.79 in the CI run of
+a44c5d9, with lor_freeze_periods of 1.28 and 1.29. The earlier flag leaves
+more of Cp's excess charge to the hold, and lor_drift_pct rose from 0.14 to
+0.25% at tt and from 0.16 to 0.29% at ss, against 1%.
 
 In the first logic bench run of the change, band_12_13, band_13_14,
 band_14_15 and cal_fail_below_band15 failed: their rings, scaled to put 5
@@ -619,9 +626,10 @@ request it makes, comes 100 ps after the earlier one, and holds it until
 50 ps after the falling reference edge, where the logic samples it once a
 period. lock needs wide low over 32 consecutive reference cycles with the
 last count window matched, and one wide sample or one mismatched window
-drops it. The reset overlap, 30 ps at nominal values and about 95 ps in the
-fitted detector, is not counted, because a first form that timed the whole
-pulse would have flagged the fitted detector in lock. 100 ps stands well
+drops it. The reset overlap, 30 ps at nominal values and 96 ps in the
+detector fitted at tt, is not counted. A first form timed the whole pulse,
+which with the fitted reset would have flagged the loop in lock; it was
+found by reading and replaced before any model bench run. 100 ps stands well
 above the lock's static phase of a few ps with matched devices and above
 the 64 ps of the worst mismatch seed in the pump bench. The flag stands in
 the model until the transistor detector has its own. A scratch run of the
@@ -639,7 +647,9 @@ case failed with lock high 37% of the time over those 3 us.
 
 Lock now comes with the end of the gears when the loop has been clean for
 32 cycles, 3.41 us after the release in the cold starts and 288 ns after the
-wake in standby_wake, within 4 us and 0.5 us.
+wake in standby_wake, within 4 us and 0.5 us. The model bench at tt and ss
+(the runs of note 9.6) printed cold_lock_us of 3.24 and 3.45 and wake_ns of
+114 and 166, against 3.24, 3.46, 126 and 150 in the CI run of a44c5d9.
 
 A first run of cold_n16 failed with lock and out_en high for one 0.1 ns
 sample in gear 1: wide had been packed into the flags code, and a sample
