@@ -573,7 +573,18 @@ preset because the preset buffer's slew, not its level, sets vctrl in the
 first hundred nanoseconds. At ss, band 0 at its floor (about 1.9 clk_q
 cycles a period) gives G = 2, a threshold of 4 and lor within 3.2 periods;
 a ring under 1.5 clk_q cycles a period would not make 4. The same cases at
-nominal values now flag after 1.97 and 2.00 periods.
+nominal values now flag after 1.97 and 2.00 periods. A further case,
+lor_bias_floor, runs every band at 0.86 of the plan's frequency and holds
+it at 30% below about 0.13 V, so that band 0 sits at 1.86 GHz, 1.9 clk_q
+cycles a period, while the preset brings vctrl up from 0 V. The reference
+stops six periods after the release, with vctrl at 0.12 V, and lor comes
+2.92 periods after the last edge. The copy of the RTL of f877efb gave no lor
+within the ten periods that the run lasts.
+
+A reference lost before the ring has seen three reference edges after it
+starts from reset is flagged only at the full count, 63 clk_q cycles,
+because no period is known yet. The bias wait's first three periods are
+the only place where this applies.
 
 The model bench after these changes, schematic fits, printed
 lor_flag_periods of 2.17 at tt and 2.19 at ss (build/model-tt and

@@ -375,6 +375,8 @@ def reference_lost(record, case):
         reasons.append(f"the reference stopped in step {step}, not {case['step']}")
     if record.seen("lor", [1], case["release"], last):
         reasons.append("lor raised while the reference ran")
+    if "vctrl_below" in case and record.value("vctrl", last) >= case["vctrl_below"]:
+        reasons.append(f"vctrl at {record.value('vctrl', last):.3f} V when the reference stopped")
     return reasons + _flagged(record, last, "the last edge") + _lock_with_lor(record, last)
 
 

@@ -302,6 +302,23 @@ def test_lock_held_beside_lor_fails():
     assert check.reference_lost(record(fell, ref_stop=2600 * NS), {"release": RELEASE, "step": "gear2"}) == []
 
 
+def test_lor_with_the_ring_held_at_its_floor_needs_vctrl_low():
+    rec = lost(3.0, 1.5)
+    assert check.reference_lost(rec, {"release": RELEASE, "step": "gear2", "vctrl_below": 0.4}) == []
+    reasons = check.reference_lost(rec, {"release": RELEASE, "step": "gear2", "vctrl_below": 0.3})
+    assert reasons == ["vctrl at 0.350 V when the reference stopped"]
+
+
+def test_the_floor_ring_sits_at_30_percent_below_the_knee():
+    ring = bench.floored(FITS)
+    low = check.band_frequencies(ring, 0.0)
+    assert low[0] == pytest.approx(0.86 * 0.3 * 7.2e9, rel=1e-9)
+    assert check.band_frequencies(ring, 0.35) == pytest.approx(0.86 * 7.2e9 / 1.09 ** np.arange(16), rel=1e-9)
+    odd = {"ring": {"vctrl": [0.0, 0.35, 0.7], "freq": FITS["ring"]["freq"]}}
+    with pytest.raises(check.LogicError):
+        bench.floored(odd)
+
+
 def test_lor_before_the_reference_stopped_fails():
     rec = record(merged(cold_changes(), {"lor": [(2500 * NS, 1)], "freeze": [(2500 * NS, 1)]}), ref_stop=2600 * NS)
     assert "lor raised while the reference ran" in check.reference_lost(rec, {"release": RELEASE, "step": "gear2"})

@@ -2,6 +2,7 @@
 # logic.py   self-checking logic bench around the model
 # ----------------------------------------------------------------------------
 
+import copy
 import resource
 import subprocess
 import sys
@@ -42,6 +43,15 @@ RENEW_TRIM    = 200
 RESTART       = 60
 BIAS_LOSS     = 25
 SEARCH_LOSS   = 80
+
+# Ring at its floor in the bias wait, as at ss: every band at 0.86 of the
+# plan's and held at 30% of its frequency below about 0.13 V, on the eight
+# levels of the nominal fits. vctrl climbs from 0 V at reset, so the
+# reference stops six periods after the release.
+FLOOR_SHAPE = [0.3, 0.3, 0.6, 0.975, 1.025, 1.075, 1.125, 1.175]
+FLOOR_SCALE = 0.86
+FLOOR_LOSS  = 6
+FLOOR_VCTRL = 0.13
 
 # Slipping loop: the reference steps up until the top of the band at the
 # rail is SHORT below its target, and the case watches the lock flag for
@@ -117,9 +127,10 @@ def ratio_write(release, n):
 class Run:
     """One simulation, with the named cases judged on its record."""
 
-    def __init__(self, name, stop, scale=1.0, slots=(), resets=(), standby=(), **values):
+    def __init__(self, name, stop, scale=1.0, slots=(), resets=(), standby=(), floor=False, **values):
         self.name = name
         self.scale = scale
+        self.floor = floor
         self.values = {"tstop": stop, "rst_release": RELEASE, "ref_delay": REF_DELAY, "tref": TREF}
         self.values.update(bus(slots))
         self.values.update(pulses("rst", resets, 5))
@@ -222,8 +233,20 @@ def searches(fits):
     return runs
 
 
+def floored(fits):
+    """A copy of the fits with the ring of FLOOR_SHAPE."""
+    vctrl = np.asarray(fits["ring"]["vctrl"], float)
+    if vctrl.size != len(FLOOR_SHAPE) or not np.allclose(vctrl, np.linspace(0, VDD, vctrl.size)):
+        raise check.LogicError("the floor ring needs the nominal fits' eight levels from 0 V to vdd")
+    result = copy.deepcopy(fits)
+    centre = check.band_frequencies(fits, VDD / 2)
+    result["ring"]["freq"] = [[FLOOR_SCALE * frequency * share for share in FLOOR_SHAPE] for frequency in centre]
+    return result
+
+
 def early_losses():
-    """Reference lost in the bias wait and at the first band trial."""
+    """Reference lost in the bias wait and at the first band trial, and in
+    the bias wait with the ring at its floor."""
     runs = []
     for n in (16, 24):
         for step, cycles in (("bias", BIAS_LOSS), ("band", SEARCH_LOSS)):
@@ -231,6 +254,9 @@ def early_losses():
             ref_stop = RELEASE + cycles * TREF
             run = Run(name, ref_stop + TAIL * TREF, slots=ratio_write(RELEASE, n), ref_stop=ref_stop)
             runs.append(run.judge(name, "reference_lost", step=step))
+    ref_stop = RELEASE + FLOOR_LOSS * TREF
+    run = Run("lor_bias_floor", ref_stop + TAIL * TREF, floor=True, ref_stop=ref_stop)
+    runs.append(run.judge("lor_bias_floor", "reference_lost", step="bias", vctrl_below=FLOOR_VCTRL))
     return runs
 
 
@@ -426,7 +452,7 @@ def header(osdi, fits):
 
 def simulate(work, osdi, fits, run):
     try:
-        deck = spice.bench_deck("logic", run.values, include=header(osdi, check.scaled(fits, run.scale)))
+        deck = spice.bench_deck("logic", run.values, include=header(osdi, check.scaled(floored(fits) if run.floor else fits, run.scale)))
         deck = deck.replace("wrdata logic.txt", f"wrdata {run.name}.txt")
         spice.run(deck, work, run.name, minutes=CASE_MINUTES)
         table = spice.read_table(work / f"{run.name}.txt", VECTORS)
