@@ -29,3 +29,10 @@ wait, 2.00 at the first band trial, 2.22 in gear 1, 2.12 in gear 2, 1.97 in
 lock and 2.05 in the renewal's trim, where freeze followed 2.05 periods
 after the edge with lor, and 1.27 periods in the gears, from the
 detector's freeze request.
+
+With the case lor_bias_floor added, the same command at commit fdccf03
+(build/logic3) printed cases = 58, failures = 0, unknown_outputs = 0 and
+logic_cpu_minutes = 10.73, with a load average near 3 from the other
+engineers' runs. That is 23% above the 8.71 of the bench at f877efb in this
+session, and the bench's budget is 8 CPU minutes; scaled from the 4.8 that
+the bench at f877efb took on a quiet machine, it would be about 5.9.
