@@ -200,16 +200,128 @@ def parameters(fits):
     return values
 
 
-def bandwidth(fits, band, trim, vlock, ratio):
-    """Gear-3 bandwidth Icp*Rz*Kvco/(2*pi*N) with the trimmed code, the
-    mean of UP and DN, and the ring's gain at the lock point."""
+# ----------------------------------------------------------------------------
+# Linear loop in gear 3
+# ----------------------------------------------------------------------------
+
+def open_loop(frequency, pump, rz, cz, cp, kvco, ratio):
+    """Open-loop gain of the charge-pump loop at the given frequencies, with
+    the pump current in A, the filter in ohm and F and the ring's gain in
+    Hz/V."""
+    s = 2j * np.pi * np.asarray(frequency, float)
+    impedance = (1 + s * rz * cz) / (s * (cz + cp) + s ** 2 * rz * cz * cp)
+    return pump * kvco * impedance / (s * ratio)
+
+
+def _loop_checked(pump, rz, cz, cp, kvco, ratio):
+    terms = np.array([pump, rz, cz, kvco, ratio], float)
+    if not (np.all(np.isfinite(terms)) and np.all(terms > 0) and np.isfinite(cp) and cp >= 0):
+        raise ModelError(f"the loop needs a positive current, Rz, Cz, gain and ratio and a Cp of at least 0, "
+                         f"not {pump}, {rz}, {cz}, {cp}, {kvco}, {ratio}")
+
+
+def crossover(pump, rz, cz, cp, kvco, ratio):
+    """Unity-gain frequency of the open loop, whose magnitude falls with
+    frequency, by bisection on a log scale."""
+    _loop_checked(pump, rz, cz, cp, kvco, ratio)
+    low, high = 1.0, 1e12
+    if not abs(open_loop(low, pump, rz, cz, cp, kvco, ratio)) > 1 > abs(open_loop(high, pump, rz, cz, cp, kvco, ratio)):
+        raise ModelError("the open loop does not cross unity between 1 Hz and 1 THz")
+    for _ in range(100):
+        middle = np.sqrt(low * high)
+        if abs(open_loop(middle, pump, rz, cz, cp, kvco, ratio)) > 1:
+            low = middle
+        else:
+            high = middle
+    return float(np.sqrt(low * high))
+
+
+def phase_margin(pump, rz, cz, cp, kvco, ratio):
+    frequency = crossover(pump, rz, cz, cp, kvco, ratio)
+    return float(180 + np.degrees(np.angle(open_loop(frequency, pump, rz, cz, cp, kvco, ratio))))
+
+
+def step_response(time, pump, rz, cz, cp, kvco, ratio):
+    """Output phase of the closed loop after a unit step of reference phase,
+    from the partial fractions of H(s)/s."""
+    _loop_checked(pump, rz, cz, cp, kvco, ratio)
+    gain = pump * kvco / (ratio * (cz + cp))
+    zero = rz * cz
+    pole = rz * cz * cp / (cz + cp)
+    numerator = np.array([gain * zero, gain])
+    denominator = np.array([pole, 1.0, gain * zero, gain])
+    poles = np.roots(denominator)
+    time = np.asarray(time, float)
+    response = np.ones(time.shape, complex)
+    for root in poles:
+        residue = np.polyval(numerator, root) / (root * np.polyval(np.polyder(denominator), root))
+        response += residue * np.exp(root * time)
+    return response.real
+
+
+def loop_terms(fits, band, trim, vlock, ratio):
+    """The gear-3 loop of the fits with the trimmed code at the lock point:
+    the pump's gain through the detector at vlock (the mean of UP and DN),
+    the gear's Rz, Cz, Cp and the band's gain at vlock."""
     if not (0 <= band < BANDS and 0 <= trim < TRIMS) or ratio <= 0:
         raise ModelError(f"band {band}, trim {trim} or ratio {ratio} is out of range")
     values = parameters(fits)
+    levels = [values[f"cp_level{index}"] for index in range(len(LEVELS))]
+    currents = []
+    for side in ("up", "dn"):
+        shape = np.interp(vlock, levels, [values[f"cp_shape_{side}{index}"] for index in range(len(LEVELS))])
+        currents.append(values[f"cp_gear_{side}2"] * values[f"cp_{side}{trim}"] / values[f"cp_{side}8"] * shape)
     cubics = ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
-    gain = ring_gain(cubics, band, vlock, fits["vdd"])
-    pump = np.mean([values[f"cp_gear_{d}2"] * values[f"cp_{d}{trim}"] / values[f"cp_{d}8"] for d in ("up", "dn")])
-    return pump * values["rz_gear2"] * gain / (2 * np.pi * ratio)
+    kvco = float(ring_gain(cubics, band, vlock, fits["vdd"]))
+    if kvco <= 0:
+        raise ModelError(f"band {band} has no gain at {vlock:.3f} V, so the loop is open there")
+    return {"pump": float(np.mean(currents)) * values["cp_pulse2"], "rz": values["rz_gear2"],
+            "cz": values["filter_cz"], "cp": values["filter_cp"], "kvco": kvco, "ratio": ratio}
+
+
+def bandwidth(fits, band, trim, vlock, ratio):
+    """Unity-gain crossover of the fitted gear-3 loop at the lock point."""
+    return crossover(**loop_terms(fits, band, trim, vlock, ratio))
+
+
+def signed_error_pct(frequency, target=BANDWIDTH):
+    if not (np.isfinite(frequency) and frequency > 0 and target > 0):
+        raise ModelError(f"a bandwidth of {frequency} can't be compared with {target}")
+    return float((frequency / target - 1) * 100)
+
+
+def fit_step(edges, errors, step_at, size, terms, span=400e-9, before=20):
+    """Loop-gain factor that best fits the phase errors after a reference
+    phase step (size s, later edges), with the static error taken from the
+    cycles before it. Returns the factor and the rms misfit over the step."""
+    edges, errors = np.asarray(edges, float), np.asarray(errors, float)
+    if edges.size != errors.size or not np.all(np.isfinite(errors)) or not size > 0:
+        raise ModelError("the step needs equal edges and errors and a positive size")
+    ahead = errors[edges < step_at][-before:]
+    kept = (edges >= step_at) & (edges <= step_at + span)
+    if ahead.size < before or np.count_nonzero(kept) < 20:
+        raise ModelError(f"too few cycles around the step at {step_at:.4g} s")
+    time = edges[kept] - edges[kept][0]
+    measured = (errors[kept] - np.mean(ahead)) / size + 1
+    if abs(measured[0]) > 0.25:
+        raise ModelError(f"the first edge after the step reads {measured[0]:.2f} of the step, not about 0")
+
+    def misfit(factor):
+        scaled = dict(terms, pump=terms["pump"] * factor)
+        return float(np.sqrt(np.mean((measured - step_response(time, **scaled)) ** 2)))
+
+    low, high = np.log(0.2), np.log(5.0)
+    golden = (np.sqrt(5) - 1) / 2
+    for _ in range(60):
+        first, second = high - golden * (high - low), low + golden * (high - low)
+        if misfit(np.exp(first)) < misfit(np.exp(second)):
+            high = second
+        else:
+            low = first
+    factor = float(np.exp((low + high) / 2))
+    if min(factor / 0.2, 5.0 / factor) < 1.01:
+        raise ModelError(f"the step's best loop-gain factor {factor:.3f} lies at the end of the search")
+    return factor, misfit(factor)
 
 
 def scaled(fits, factor):

@@ -7,7 +7,7 @@ import copy
 import numpy as np
 import pytest
 
-from maplock import model
+from maplock import fits, model, spice
 from maplock.benches import model as bench
 
 TREF = 4e-9
@@ -138,16 +138,113 @@ def test_garbled_fits_fail(damage):
         model.parameters(fits)
 
 
-def test_bandwidth_formula():
+# ----------------------------------------------------------------------------
+# Linear loop
+# ----------------------------------------------------------------------------
+
+PLAN = {"pump": 40e-6, "rz": 6.85e3, "cz": 16.1e-12, "cp": 1.46e-12, "kvco": 2.5e9, "ratio": 20}
+
+
+def test_crossover_of_a_loop_solved_by_hand():
+    # With Cp = 0, |L| = A sqrt(1 + (w tz)^2) / w^2 with A = Icp Kv / (N Cz).
+    # A = 10 uA * 707.107 MHz/V / (10 * 10 pF) = 7.07107e13 and tz = 100 ns
+    # give |L| = 1 at w = 1e7 rad/s.
+    loop = {"pump": 10e-6, "rz": 10e3, "cz": 10e-12, "cp": 0.0, "kvco": 707.10678e6, "ratio": 10}
+    assert model.crossover(**loop) == pytest.approx(1e7 / (2 * np.pi), rel=1e-6)
+    assert model.crossover(**dict(loop, pump=20e-6)) > 1.4 * model.crossover(**loop)
+
+
+def test_plan_loop_crosses_below_the_formula():
+    formula = 40e-6 * 6.85e3 * 2.5e9 / (2 * np.pi * 20)
+    assert formula == pytest.approx(5.45e6, rel=1e-3)
+    assert model.crossover(**PLAN) == pytest.approx(5.00e6, rel=2e-3)
+    assert model.phase_margin(**PLAN) == pytest.approx(58, abs=0.5)
+
+
+def test_signed_error_in_both_directions():
+    assert model.signed_error_pct(4.5e6) == pytest.approx(-10)
+    assert model.signed_error_pct(5.5e6) == pytest.approx(10)
+    assert model.signed_error_pct(model.crossover(**dict(PLAN, pump=20e-6))) < -25
+    with pytest.raises(model.ModelError):
+        model.signed_error_pct(float("nan"))
+
+
+@pytest.mark.parametrize("damage", [{"pump": 0.0}, {"cz": -1e-12}, {"cp": float("nan")}, {"kvco": 0.0},
+                                    {"ratio": 0}])
+def test_loop_with_a_missing_term_fails(damage):
+    with pytest.raises(model.ModelError):
+        model.crossover(**dict(PLAN, **damage))
+
+
+def test_bandwidth_of_fits_takes_the_whole_loop():
     fits = model.nominal(0.7)
     cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
-    gain = model.ring_gain(cubics, 4, 0.31, 0.7)
-    expected = 40e-6 * 6.85e3 * gain / (2 * np.pi * 20)
-    assert model.bandwidth(fits, 4, 8, 0.31, 20) == pytest.approx(expected, rel=1e-9)
-    assert model.bandwidth(fits, 4, 8, 0.31, 10) == pytest.approx(2 * expected, rel=1e-9)
+    gain = float(model.ring_gain(cubics, 4, 0.31, 0.7))
+    expected = model.crossover(40e-6, 6.85e3, 16.1e-12, 1.46e-12, gain, 20)
+    assert model.bandwidth(fits, 4, 8, 0.31, 20) == pytest.approx(expected, rel=1e-6)
+    formula = 40e-6 * 6.85e3 * gain / (2 * np.pi * 20)
+    assert model.bandwidth(fits, 4, 8, 0.31, 20) / formula == pytest.approx(0.917, abs=0.01)
     assert model.bandwidth(fits, 4, 12, 0.31, 20) > expected
     with pytest.raises(model.ModelError):
         model.bandwidth(fits, 16, 8, 0.31, 20)
+
+
+def test_bandwidth_takes_the_pump_shape_and_pulse_gain():
+    fits = copy.deepcopy(model.nominal(0.7))
+    plain = model.loop_terms(fits, 4, 8, 0.35, 20)["pump"]
+    fits["pump"]["level_up"] = [40e-6, 40e-6, 40e-6, 30e-6, 20e-6]
+    assert model.loop_terms(fits, 4, 8, 0.49, 20)["pump"] == pytest.approx(plain * 0.75)
+    fits["pump"]["pulse_gain"] = [80e-6, 80e-6, 20e-6, 20e-6]
+    fits["pump"]["pulse_offset"] = [0.0] * 4
+    assert model.loop_terms(fits, 4, 8, 0.35, 20)["pump"] == pytest.approx(plain / 2)
+
+
+def test_bandwidth_below_the_ring_floor_fails():
+    fits = model.nominal(0.7)
+    with pytest.raises(model.ModelError):
+        model.loop_terms(fits, 4, 8, 0.0, 20)
+
+
+def step_record(factor, size=25e-12, offset=3e-12, sign=1):
+    """Phase errors of a loop of PLAN times factor around a reference step
+    at the 30th edge."""
+    edges = 1e-6 + TREF * np.arange(150)
+    step_at = edges[30] - TREF / 4
+    response = model.step_response(edges[30:] - edges[30], **dict(PLAN, pump=PLAN["pump"] * factor))
+    errors = np.full(edges.size, offset)
+    errors[30:] += sign * size * (response - 1)
+    return edges, errors, step_at
+
+
+@pytest.mark.parametrize("factor", [0.7, 1.4])
+def test_step_fit_recovers_the_loop_gain(factor):
+    edges, errors, step_at = step_record(factor)
+    found, misfit = model.fit_step(edges, errors, step_at, 25e-12, PLAN)
+    assert found == pytest.approx(factor, rel=1e-3)
+    assert misfit < 1e-3
+
+
+def test_step_response_of_a_second_order_loop():
+    # With Cp = 0, H = (2 s sigma + wn^2) / (s^2 + 2 s sigma + wn^2), whose
+    # step response is 1 - exp(-sigma t) (cos wd t - sigma / wd sin wd t).
+    loop = {"pump": 10e-6, "rz": 10e3, "cz": 10e-12, "cp": 0.0, "kvco": 707.10678e6, "ratio": 10}
+    natural = 10e-6 * 707.10678e6 / (10 * 10e-12)
+    sigma = natural * 100e-9 / 2
+    damped = np.sqrt(natural - sigma ** 2)
+    time = np.linspace(0, 1e-6, 51)
+    expected = 1 - np.exp(-sigma * time) * (np.cos(damped * time) - sigma / damped * np.sin(damped * time))
+    assert model.step_response(time, **loop) == pytest.approx(expected, abs=1e-9)
+
+
+def test_step_of_the_wrong_sign_or_too_short_fails():
+    edges, errors, step_at = step_record(1.0, sign=-1)
+    with pytest.raises(model.ModelError):
+        model.fit_step(edges, errors, step_at, 25e-12, PLAN)
+    edges, errors, step_at = step_record(1.0)
+    with pytest.raises(model.ModelError):
+        model.fit_step(edges[:40], errors[:40], step_at, 25e-12, PLAN)
+    with pytest.raises(model.ModelError):
+        model.fit_step(edges, errors, step_at, 0.0, PLAN)
 
 
 def test_scaled_ring_leaves_original():
@@ -238,15 +335,16 @@ def test_gear_times_after_release():
         bench.gear_times({"time": time, "clear": clear, "gear": np.zeros_like(gear)})
 
 
-def lost_table(lor_delay, freeze_delay, speed=1.01):
-    """Reference stopping after ten edges, its flags after the last edge,
-    and a divider running fast by a known share."""
+def lost_table(lor_delay, freeze_delay, speed=1.01, gear=3):
+    """Reference stopping after ten edges in a gear, its flags after the last
+    edge, and a divider running fast by a known share."""
     time = np.arange(0.0, 1.2e-6, 5e-12)
     ref_edges = 2e-9 + TREF * np.arange(10)
     last = ref_edges[-1]
     ref = np.interp(time, *square(ref_edges, time[-1]))
     div = np.interp(time, *square(2e-9 + TREF / speed * np.arange(400), time[-1], width=1e-9))
-    return {"time": time, "ref": ref, "div": div, "vdd": VDD,
+    return {"time": time, "ref": ref, "div": div, "vdd": VDD, "gear": np.full(time.size, gear - 1),
+            "clear": np.zeros(time.size, int), "vsel": np.zeros(time.size, int),
             "lor": (time > last + lor_delay).astype(int), "freeze": (time > last + freeze_delay).astype(int)}
 
 
@@ -265,17 +363,86 @@ def test_lost_reference_without_flag_fails():
         bench.lost(table, 20)
 
 
-def test_drift_case_lock_and_vctrl():
+@pytest.mark.parametrize("named, ran", [(1, 2), (2, 1), (2, 3)])
+def test_lost_reference_in_another_gear_fails(named, ran):
+    assert bench.lost(lost_table(2 * TREF, TREF, gear=named), 16, named)["flag"] == pytest.approx(2, abs=0.01)
+    with pytest.raises(model.ModelError):
+        bench.lost(lost_table(2 * TREF, TREF, gear=ran), 16, named)
+
+
+def test_lost_reference_with_the_detector_clear_fails():
+    table = lost_table(2 * TREF, TREF, gear=1)
+    table["clear"][:] = 1
+    with pytest.raises(model.ModelError):
+        bench.lost(table, 16, 1)
+
+
+def test_lost_reference_in_the_bias_wait():
+    # The reference's last edge is at 38 ns, so a wait from 0 holds it.
+    table = lost_table(7.65 * TREF, TREF)
+    assert bench.lost_in_bias(table, release=0.0) == pytest.approx(7.65, abs=0.01)
+    with pytest.raises(model.ModelError):
+        bench.lost_in_bias(table, release=40e-9)
+    table["vsel"][table["time"] > 30e-9] = 1
+    with pytest.raises(model.ModelError):
+        bench.lost_in_bias(table, release=0.0)
+
+
+def drift_table(raised, leaves, unlocked=None, vdd=VDD):
+    """vctrl ramping from 0.35 V up past the window's top, the drift bit from
+    a time and lock lost from another, and the phase error of every cycle
+    (10 ps before the ramp, 40 ps on it)."""
     time = np.linspace(0, 2e-6, 2001)
-    lock = np.ones_like(time, dtype=int)
-    drift = (time > 1.2e-6).astype(int)
-    vctrl = np.where(time < 1e-6, 0.3, 0.45)
-    table = {"time": time, "lock": lock, "drift": drift, "vctrl": vctrl}
-    assert bench.drift_case(table, 0.5e-6, 2e-6) == {"lock_kept": 1, "flagged": 1, "vctrl": pytest.approx(0.45)}
-    lock[1500] = 0
-    drift[:] = 0
-    assert bench.drift_case(table, 0.5e-6, 2e-6)["lock_kept"] == 0
-    assert bench.drift_case(table, 0.5e-6, 2e-6)["flagged"] == 0
+    vctrl = 0.35 + (time - leaves) * 0.1e6 + (vdd - model.WINDOW - 0.35)
+    vctrl = np.where(time < 0.2e-6, 0.35, np.maximum(vctrl, 0.35))
+    lock = np.ones(time.size, int) if unlocked is None else (time < unlocked).astype(int)
+    edges = TREF * np.arange(500)
+    errors = np.where(edges < 0.3e-6, 10e-12, 40e-12)
+    return {"time": time, "vctrl": vctrl, "lock": lock, "drift": (time >= raised).astype(int)}, edges, errors
+
+
+def test_drift_case_raised_inside_the_window():
+    table, edges, errors = drift_table(1.0e-6, 1.2e-6)
+    result = bench.drift_case(table, 0.3e-6, VDD, edges, errors)
+    assert (result["lock_kept"], result["flagged"]) == (1, 1)
+    assert result["margin"] == pytest.approx(0.02, abs=1e-3)
+    assert result["vctrl"] == pytest.approx(VDD - model.WINDOW - 0.02, abs=1e-3)
+    assert result["phase"] == pytest.approx(30e-12)
+
+
+def test_drift_case_raised_after_the_window_is_left():
+    table, edges, errors = drift_table(1.2e-6, 1.0e-6)
+    result = bench.drift_case(table, 0.3e-6, VDD, edges, errors)
+    assert result["flagged"] == 0
+    assert result["margin"] == pytest.approx(-0.02, abs=1e-3)
+
+
+@pytest.mark.parametrize("unlocked, kept", [(0.9e-6, 0), (1.1e-6, 1)])
+def test_drift_case_lock_until_the_flag(unlocked, kept):
+    table, edges, errors = drift_table(1.0e-6, 1.2e-6, unlocked)
+    assert bench.drift_case(table, 0.3e-6, VDD, edges, errors)["lock_kept"] == kept
+
+
+@pytest.mark.parametrize("slipped, kept", [(0.9e-6, 0), (1.1e-6, 1)])
+def test_drift_case_slip_before_the_flag_loses_lock(slipped, kept):
+    table, edges, errors = drift_table(1.0e-6, 1.2e-6)
+    errors = np.where(edges > slipped, -1.5e-9, errors)
+    result = bench.drift_case(table, 0.3e-6, VDD, edges, errors)
+    assert result["lock_kept"] == kept
+    assert (result["phase"] > bench.SLIP) == (not kept)
+
+
+def test_drift_case_never_raised():
+    table, edges, errors = drift_table(5e-6, 5e-6)
+    result = bench.drift_case(table, 0.3e-6, VDD, edges, errors)
+    assert result["flagged"] == 0
+    assert result["lock_kept"] == 1
+
+
+def test_drift_case_without_cycles_fails():
+    table, edges, errors = drift_table(1.0e-6, 1.2e-6)
+    with pytest.raises(model.ModelError):
+        bench.drift_case(table, 0.3e-6, VDD, edges[:50], errors[:50])
 
 
 def test_cold_start_with_calibration_failure_fails():
@@ -384,3 +551,62 @@ def test_level_shapes_garbled_fail():
         change(fits["pump"])
         with pytest.raises(model.ModelError):
             model.parameters(fits)
+
+
+# ----------------------------------------------------------------------------
+# Case settings
+# ----------------------------------------------------------------------------
+
+def test_step_time_lies_three_quarters_after_an_edge():
+    moment = bench.step_time(5.3e-6)
+    assert moment < 5.3e-6 + TREF
+    assert ((moment - 2e-9) / TREF) % 1 == pytest.approx(0.75)
+    with pytest.raises(model.ModelError):
+        bench.case("four", {}, sleeps=[(1e-6, 2e-6)] * 4)
+
+
+def test_three_standby_windows_in_turn():
+    _, settings = bench.case("three", {}, 24, sleeps=[(1e-6, 2e-6), (3e-6, 4e-6), (5e-6, 6e-6)])
+    assert (settings["standby_on"], settings["nap_on"], settings["rest_off"]) == (1e-6, 3e-6, 6e-6)
+    assert settings["write_data"] == 24
+
+
+@pytest.mark.parametrize("scale, ratio", [(1.0, 20), (1.09 ** 2, 20), (1.0, 16)])
+def test_calibrated_band_nearest_the_target(scale, ratio):
+    fits = model.nominal(0.7)
+    band = bench.calibrated_band(fits, scale, ratio)
+    # Nominal bands are 7.2 GHz / 1.09^band at Vpre
+    expected = int(np.argmin(np.abs(scale * 7.2e9 / 1.09 ** np.arange(16) - ratio * 250e6)))
+    assert band == expected
+    assert bench.calibrated_band(fits, scale * 1.09, ratio) == expected + 1
+
+
+@pytest.mark.parametrize("first, second", [(1.1, 0.9), (0.9, 1.1)])
+def test_drift_ramp_ends_past_the_window_edge(first, second):
+    fits = model.nominal(0.7)
+    band, end, duration = bench.drift_ramp(fits, 8, 20, first, second)
+    cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
+    edge = 0.5 if second < first else 0.2
+    beyond = bench.DRIFT_BEYOND * np.sign(second - first)
+    assert (end - beyond) * model.ring_frequency(cubics, band, edge, 0.7) == pytest.approx(5e9, rel=1e-6)
+    assert 0 < duration <= bench.DRIFT_LONGEST
+
+
+def test_ring_moved_while_running_fails():
+    time = np.linspace(0, 1e-6, 101)
+    table = {"time": time, "ring_en": (time > 0.6e-6).astype(int)}
+    bench.moved(table, 0.2e-6, 0.5e-6)
+    with pytest.raises(model.ModelError):
+        bench.moved(table, 0.5e-6, 0.7e-6)
+
+
+def test_frozen_quiet_deck():
+    deck = ".param trim    = 8\n.param freeze  = 0\nXcp a b cp\n"
+    frozen = fits.frozen_deck(deck, 3)
+    assert ".param trim    = 3" in frozen and ".param freeze  = 1" in frozen
+    with pytest.raises(fits.FitError):
+        fits.frozen_deck(deck.replace(".param freeze  = 0\n", ""), 3)
+    with pytest.raises(fits.FitError):
+        fits.frozen_deck(deck, 16)
+    text = (spice.BENCHES / "pump_quiet.sp").read_text()
+    assert ".param trim    = 8" in fits.frozen_deck(text, 8)
