@@ -17,17 +17,26 @@
 .param before  = 20p
 .param high    = {low+hold+settle+span}
 .param stop    = {high+hold+settle+span}
+.param trim    = 8
+.param freeze  = 0
 
-Vvdd vdd 0 {vdd}
-Vhigh high 0 {vdd}
+.func bit(code, k) {floor(code/2**k) - 2*floor(code/2**(k+1))}
+
+Vvdd    vdd    0 {vdd}
+Vhigh   high   0 {vdd}
+Vtrim3  trim3  0 {vdd*bit(trim, 3)}
+Vtrim2  trim2  0 {vdd*bit(trim, 2)}
+Vtrim1  trim1  0 {vdd*bit(trim, 1)}
+Vtrim0  trim0  0 {vdd*bit(trim, 0)}
+Vfreeze frozen 0 {vdd*freeze}
 
 * ----------------------------------------------------------------------------
 * Detector, pump, filter and bias
 * ----------------------------------------------------------------------------
-* trim code 8, gear 3, no standby, no freeze, no hold
-Xbias 0 high 0 0 0 vbp vbn vdd 0 bias
+* Gear 3, no standby, no hold. A frozen pump forces no current.
+Xbias 0 trim3 trim2 trim1 trim0 vbp vbn vdd 0 bias
 Xpfd ref div clear up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb high 0 force1 force0 0 0 vctrl vbp vbn vdd 0 cp
+Xcp up upb dn dnb high 0 force1 force0 frozen 0 vctrl vbp vbn vdd 0 cp
 Xf vctrl high 0 0 0 preset vsel1 vsel0 vdd 0 filter
 
 * starving gates of the three ring stages

@@ -303,6 +303,28 @@ def pump_leak(work, include):
     return {"leak_vctrl": list(window), "leak": [leak_low, leak_high]}
 
 
+def frozen_deck(deck, trim):
+    """The quiet deck with the pump frozen at a trim code."""
+    if not 0 <= int(trim) < TRIMS:
+        raise FitError(f"trim code {trim} is out of range")
+    deck, count = re.subn(r"(?m)^\.param\s+trim\s*=.*$", f".param trim    = {int(trim)}", deck)
+    deck, found = re.subn(r"(?m)^\.param\s+freeze\s*=.*$", ".param freeze  = 1", deck)
+    if count != 1 or found != 1:
+        raise FitError("the quiet deck has no single .param trim and freeze to set")
+    return deck
+
+
+def frozen_leak(work, include, trim):
+    """Net current into vctrl at both window ends with the pump frozen at a
+    trim code, from the same deck in a folder of its own. A frozen pump
+    forces no current, so the deck's forced currents are not used."""
+    where = Path(work) / f"frozen{int(trim)}"
+    where.mkdir(parents=True, exist_ok=True)
+    quiet = bench("pump").quiet
+    _, _, leak_low, leak_high, window = quiet(include, where, lambda deck: lumped(frozen_deck(deck, trim), where))
+    return {"vctrl": list(window), "leak": [leak_low, leak_high], "trim": int(trim)}
+
+
 def cycle_charge(time, current, tref, cycles, whole=2):
     """Mean charge a cycle over the last whole reference cycles of a run of
     cycles + 0.5 periods."""
