@@ -2,9 +2,6 @@
 * ----------------------------------------------------------------------------
 * model.sp   maplock_model closed by maplock_ctrl
 * ----------------------------------------------------------------------------
-* The header gives vdd. Load ring.osdi with pre_osdi and include
-* model/maplock_model.sp ahead of this deck, and keep maplock_cosim.so in the
-* run folder.
 
 * ----------------------------------------------------------------------------
 * Case
@@ -12,11 +9,15 @@
 .param fref             = 250e6
 .param ref_delay        = 2n
 .param ref_stop         = 1
+.param ref_step         = 0
+.param ref_step_at      = 1
 .param rst_release      = 40n
 .param standby_on       = 1
 .param standby_off      = 1.1
 .param nap_on           = 1.2
 .param nap_off          = 1.3
+.param rest_on          = 1.4
+.param rest_off         = 1.5
 .param write_on         = 1
 .param write_addr       = 0
 .param write_data       = 20
@@ -28,10 +29,12 @@
 .param ring_scale_end   = 1
 .param ring_drift_on    = 1
 .param ring_drift_ramp  = 1u
+.param leak_frozen      = 0
+.param leak_frozen_on   = 0
 .param edge             = 30p
-* The detector's bridges see an edge only at a time point, so the solver
-* takes 1 ps steps while the reference or the divided clock is between its
-* rails: a 4 ps edge costs four such steps where a 30 ps edge cost thirty.
+
+* The detector's bridges see an edge only at a time point, so both clocks
+* get 4 ps edges to keep the 1 ps steps across them few.
 .param ref_edge         = 4p
 .param div_edge         = 4p
 
@@ -207,27 +210,33 @@
 * ----------------------------------------------------------------------------
 * Supply and reference
 * ----------------------------------------------------------------------------
-* The pulse count stops the reference at ref_stop with its last pulse whole.
 Vdd     vdd    0 {vdd}
-Vrefsrc refsrc 0 pulse(0 {vdd} {ref_delay-ref_edge/2} {ref_edge} {ref_edge} {0.5/fref-ref_edge} {1/fref}
-+                      {max(1, ceil((ref_stop-ref_delay)*fref))})
+
+* The reference's last pulse is whole. From the first edge after
+* ref_step_at on, its edges come ref_step later.
+.param ref_first = {ceil((ref_step_at-ref_delay)*fref)}
+.param ref_count = {ceil((ref_stop-ref_delay)*fref)}
+Vrefa   refa   0 pulse(0 {vdd} {ref_delay-ref_edge/2} {ref_edge} {ref_edge} {0.5/fref-ref_edge} {1/fref}
++                      {max(1, min(ref_count, ref_first))})
+Vrefb   refb   0 pulse(0 {vdd} {ref_delay-ref_edge/2+ref_step+ref_first/fref} {ref_edge} {ref_edge}
++                      {0.5/fref-ref_edge} {1/fref} {max(1, ref_count-ref_first)})
+Bref    refsrc 0 v = time < {ref_step_at} ? v(refa) : v(refb)
 Rref    refsrc ref 100
 
 * ----------------------------------------------------------------------------
 * Reset, standby and register bus
 * ----------------------------------------------------------------------------
-* rst_n falls just after time zero, because a reset that is low from the
-* start gives the co-simulation no edge.
+* rst_n falls just after time zero, because the co-simulation needs an edge.
 Vrst    rst_src 0 pwl(0 {vdd} 100p {vdd} {100p+edge} 0 {rst_release} 0 {rst_release+edge} {vdd})
 Rrst    rst_src rst_n 1k
-* Two standby windows, the second (the nap) after the first
+* Three standby windows in turn
 Vstby   stby_src 0 pwl(0 0 {standby_on} 0 {standby_on+edge} {vdd} {standby_off} {vdd} {standby_off+edge} 0
-+                    {nap_on} 0 {nap_on+edge} {vdd} {nap_off} {vdd} {nap_off+edge} 0)
++                    {nap_on} 0 {nap_on+edge} {vdd} {nap_off} {vdd} {nap_off+edge} 0
++                    {rest_on} 0 {rest_on+edge} {vdd} {rest_off} {vdd} {rest_off+edge} 0)
 Rstby   stby_src standby 1k
 
-* One write slot of one reference period, starting half a period ahead of
-* the reference edge that takes it. Outside the slot the address rests on
-* read_addr, so reg_rdata follows that register.
+* One write slot, half a period ahead of the edge that takes it. Outside it
+* the address rests on read_addr.
 .subckt bus_line out value=0 idle=0
 Vline line 0 pwl(0 {vdd*idle} {write_on} {vdd*idle} {write_on+edge} {vdd*value} {write_on+1/fref} {vdd*value}
 +                {write_on+1/fref+edge} {vdd*idle})
@@ -287,8 +296,8 @@ Xmodel ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
 * ----------------------------------------------------------------------------
 * Record
 * ----------------------------------------------------------------------------
-* The flags and codes are packed into two vectors to keep the record small.
-* rdata4 is the drift bit of the status register at read_addr 1.
+* Flags and codes packed in two vectors. rdata4 is the status register's
+* drift bit.
 .func on(node) {node > vdd/2}
 Bflags flags 0 v = on(v(lock)) + 2*on(v(lor)) + 4*on(v(cal_fail)) + 8*on(v(freeze))
 +                + 16*on(v(out_en)) + 32*on(v(ring_en)) + 64*on(v(clear)) + 128*on(v(standby))

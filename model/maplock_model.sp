@@ -1,11 +1,8 @@
 * ----------------------------------------------------------------------------
 * maplock_model.sp   behavioural analog top for the model bench
 * ----------------------------------------------------------------------------
-* The parameters are global .params of the bench deck, fitted to the blocks
-* at the corner, with div_edge, the divided clock's edge, set by the deck.
-* The compiled ring (ring.osdi) must be loaded with pre_osdi.
-* ngspice pastes the text of a brace expression into a B source (1/{a*4} is
-* 1/a*4), so a brace expression that could bind wrongly is put in parentheses.
+* ngspice pastes a brace expression into a B source as text (1/{a*4} is
+* 1/a*4), so every brace expression that could bind wrongly is in parentheses.
 
 * ----------------------------------------------------------------------------
 * Detector
@@ -68,12 +65,13 @@ Alevels [qup qdn] [up dn] detector_level
 + band15_a0={ring_band15_a0} band15_a1={ring_band15_a1} band15_a2={ring_band15_a2} band15_a3={ring_band15_a3} band15_floor={ring_band15_floor}
 Nring vctrl band3 band2 band1 band0 m3 m2 m1 m0 ring_en count_rst scale clk_q div vdd vss model_ring
 
-* The ring's frequency scale ramps once, from ring_scale_start at
-* ring_drift_on to ring_scale_end, for the case of codes that drift.
+* Ring scale, one ramp from ring_drift_on. The last point holds the end,
+* because pwl extrapolates the last segment.
 Bscale scale vss v = pwl(time, 0,{ring_scale_start}, {ring_drift_on},{ring_scale_start},
-+                         {ring_drift_on + ring_drift_ramp},{ring_scale_end})
++                         {ring_drift_on + ring_drift_ramp},{ring_scale_end},
++                         {ring_drift_on + ring_drift_ramp + 1},{ring_scale_end})
 
-* The solver takes 1 ps steps while the reference is between its rails.
+* 1 ps steps while the reference is between its rails
 .model model_edge maplock_edge
 Nedge ref vdd vss model_edge
 
@@ -85,8 +83,7 @@ Xdetector ref div clear up dn vdd vss maplock_detector
 * ----------------------------------------------------------------------------
 * Pump
 * ----------------------------------------------------------------------------
-* Each pump current is one cell's current at the trim code, times the whole
-* pump's current in the gear over one cell's at trim 8.
+* One cell at the trim code, times the gear's pump over one cell at trim 8
 Btrim  trim_code vss v = 8*(v(trim3) > {vdd/2}) + 4*(v(trim2) > {vdd/2}) + 2*(v(trim1) > {vdd/2}) + (v(trim0) > {vdd/2})
 Bgear  gear_code vss v = 2*(v(gear1) > {vdd/2}) + (v(gear0) > {vdd/2})
 Bup    pump_up   vss v = pwl(v(trim_code), 0,{cp_up0}, 1,{cp_up1}, 2,{cp_up2}, 3,{cp_up3}, 4,{cp_up4}, 5,{cp_up5},
@@ -97,13 +94,10 @@ Bdn    pump_dn   vss v = pwl(v(trim_code), 0,{cp_dn0}, 1,{cp_dn1}, 2,{cp_dn2}, 3
 +                                  6,{cp_dn6}, 7,{cp_dn7}, 8,{cp_dn8}, 9,{cp_dn9}, 10,{cp_dn10}, 11,{cp_dn11},
 +                                  12,{cp_dn12}, 13,{cp_dn13}, 14,{cp_dn14}, 15,{cp_dn15})
 +                          *pwl(v(gear_code), 0,{cp_gear_dn0}, 1,{cp_gear_dn1}, 2,{cp_gear_dn2}, 3,{cp_gear_dn3})/{cp_dn8}
-* Each side's current follows vctrl as its output conductance, measured in
-* gear 3 as a share of its current at the middle level (cp_shape), and
-* fades out over the last 50 mV to its rail, as its devices leave
-* saturation. The detector's pulses carry each gear's measured gain through
-* the detector over the mean of its forced currents (cp_pulse), and its
-* reset overlap the charge that the switches inject (cp_inject, per ampere
-* of UP current in the gear, so that it scales with the trim).
+* Output conductance (cp_shape), gain through the detector (cp_pulse) and the
+* switches' charge over the reset overlap (cp_inject, per ampere of UP). Each
+* side fades out over its last 50 mV to the rail as its devices leave
+* saturation.
 Bpump  vss vctrl i = (v(freeze) < {vdd/2} && v(stby) < {vdd/2})
 +   *(v(pump_up)*pwl(v(vctrl), {cp_level0},{cp_shape_up0}, {cp_level1},{cp_shape_up1}, {cp_level2},{cp_shape_up2},
 +                              {cp_level3},{cp_shape_up3}, {cp_level4},{cp_shape_up4})
@@ -115,17 +109,17 @@ Bpump  vss vctrl i = (v(freeze) < {vdd/2} && v(stby) < {vdd/2})
 +      *min(max(v(vctrl)/0.05, 0), 1)
 +    + v(pump_up)*pwl(v(gear_code), 0,{cp_inject0}, 1,{cp_inject1}, 2,{cp_inject2}, 3,{cp_inject3})
 +      *v(up)*v(dn)/{vdd})/{vdd}
-* The leakage starts with time, because vctrl has no DC path in the
-* operating point.
+* The leakage starts after time zero, because vctrl has no DC path in the
+* operating point. With leak_frozen_on it is the constant leak_frozen while
+* the pump is frozen.
 Bleakv leak  vss v = pwl(v(vctrl), 0.2,{leak_low}, {vdd/2},{leak_mid}, {vdd-0.2},{leak_high})
-Bleak  vss vctrl i = (time > 0)*v(leak)
+Bleak  vss vctrl i = (time > 0)*((v(freeze) > {vdd/2} && {leak_frozen_on} > 0.5) ? {leak_frozen} : v(leak))
 
 * ----------------------------------------------------------------------------
 * Filter
 * ----------------------------------------------------------------------------
-* rz_tap lies between vctrl and the tap, and the rest of each gear's
-* measured Rz between the tap and Cz. freeze closes the gear-1 bypass in
-* any gear.
+* rz_tap from vctrl to the tap, the rest of the gear's Rz on to Cz. freeze
+* closes the gear-1 bypass in any gear.
 Rtap   vctrl tap {rz_tap}
 Brest  tap cz i = (v(tap) - v(cz))/(v(freeze) > {vdd/2} ? ({rz_gear0 - rz_tap}) :
 +                 v(gear_code) > 2.5 ? ({rz_gear3 - rz_tap}) : v(gear_code) > 1.5 ? ({rz_gear2 - rz_tap}) :
@@ -133,29 +127,28 @@ Brest  tap cz i = (v(tap) - v(cz))/(v(freeze) > {vdd/2} ? ({rz_gear0 - rz_tap}) 
 Ccz    cz    vss {filter_cz}
 Ccp    vctrl vss {filter_cp}
 
-* A DC path for the operating point, 0.35 pA at Vpre
+* DC path for the operating point, 0.35 pA at Vpre
 Rdcz   cz    vss 1e12
 Rdcp   vctrl vss 1e12
 
 * ----------------------------------------------------------------------------
 * Ladder, preset and hold
 * ----------------------------------------------------------------------------
-* The buffer drives Cz at its measured slew and settles with preset_tau.
 * hold senses the tap inside the buffer's loop, so the tap is tied to the
 * level through a nominal 1 ohm rather than the switch.
 Blevel level  vss v = v(vsel1) > {vdd/2} ? {vdd-0.2} : v(vsel0) > {vdd/2} ? 0.2 : {vdd/2}
 Bbuf   vss buffer i = ({preset_slew*(filter_cz + filter_cp)})*tanh((v(level) - v(buffer))/({preset_slew*preset_tau}))
 Cbuf   buffer vss 10f
 Bprez  buffer cz    i = v(preset) > {vdd/2} ? (v(buffer) - v(cz))/{switch_ohm} : 0
-* vctrl has its own preset switch, a third of the width of the one on Cz.
+* vctrl's own preset switch, a third of the width of Cz's
 Bprev  buffer vctrl i = v(preset) > {vdd/2} ? (v(buffer) - v(vctrl))/({3*switch_ohm}) : 0
 Bhold  level  tap   i = v(hold) > {vdd/2} ? (v(level) - v(tap))/1 : 0
 
 * ----------------------------------------------------------------------------
 * vmon and freeze request
 * ----------------------------------------------------------------------------
-* Both window flags are sampled on the reference edge. freeze_req rises
-* when DN has been high for a quarter of a reference period.
+* Window flags sampled on the reference edge, and freeze_req after DN has
+* been high for a quarter of a reference period
 Bbelow below vss v = v(vctrl) < {0.2 + 0.02} ? {vdd} : 0
 Babove above vss v = v(vctrl) > {vdd - 0.2 - 0.02} ? {vdd} : 0
 .model model_sample d_dff (clk_delay={pfd_delay} set_delay=1e-12 reset_delay=1e-12
@@ -173,7 +166,7 @@ Bfreeze freeze_req vss v = {vdd/2}*(1 + tanh((v(dn_time) - 1)/0.01))
 * ----------------------------------------------------------------------------
 * Output gate
 * ----------------------------------------------------------------------------
-* clk_out carries the gate's state as a level, which keeps the steps long.
+* clk_out carries the gate's state as a level to keep the steps long.
 Bout   clk_out vss v = (v(out_en) > {vdd/2} && v(ring_en) > {vdd/2}) ? {vdd} : 0
 
 .ends maplock_model

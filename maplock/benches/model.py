@@ -9,26 +9,40 @@ import numpy as np
 
 from maplock import cosim, loop, model, spice, wave
 
-FREF         = model.FREF
-TREF         = 1 / FREF
-RATIOS       = (16, 20, 24)
-NAP_RATIO    = 20
-RELEASE      = 40e-9
-NAMES        = ["ref", "div", "vctrl", "flags", "codes"]
-FLAGS        = {"lock": 0, "lor": 1, "cal_fail": 2, "freeze": 3, "out_en": 4, "ring_en": 5, "clear": 6,
-                "standby": 7, "preset": 8, "hold": 9, "count_rst": 10, "drift": 11}
-SLEEP_AT     = 4.2e-6
-NO_BAND_STOP = 3.6e-6
-SHORT_RING   = 0.8
-LONG_SLEEP   = 2e-6
-SHORT_SLEEP  = 200e-9
-WAKE_RUN     = 0.7e-6
-HOLD_RUN     = 1.1e-6
-NOMINAL_VDD  = 0.7
-EXTREMES     = {"cold": (0.0, 1.05), "hot": (105.0, 0.95)}
-RING_STOP    = 2.5e-9
-DRIFT_RAMP   = 2e-6
-DRIFT_HOLD   = 0.5e-6
+FREF          = model.FREF
+TREF          = 1 / FREF
+RATIOS        = (16, 20, 24)
+NAP_RATIO     = 20
+RELEASE       = 40e-9
+NAMES         = ["ref", "div", "vctrl", "flags", "codes"]
+FLAGS         = {"lock": 0, "lor": 1, "cal_fail": 2, "freeze": 3, "out_en": 4, "ring_en": 5, "clear": 6,
+                 "standby": 7, "preset": 8, "hold": 9, "count_rst": 10, "drift": 11}
+SLEEP_AT      = 4.2e-6
+LONG_SLEEP    = 2e-6
+SHORT_SLEEP   = 200e-9
+WAKE_RUN      = 0.7e-6
+HOLD_RUN      = 1.1e-6
+NO_BAND_STOP  = 3.6e-6
+SHORT_RING    = 0.8
+MOVES         = {20: -0.045, 24: 0.045}
+MOVED_SLEEP   = 1.7e-6
+MOVE_LEAD     = 200e-9
+MOVE_RAMP     = 100e-9
+STEP_SIZE     = 25e-12
+STEP_RUN      = 0.6e-6
+BIAS_WAIT     = 50 * TREF
+BIAS_STOP     = 25 * TREF
+BIAS_RUN      = 0.5e-6
+HOLD_SETTLE   = 0.4e-6
+NOMINAL_VDD   = 0.7
+EXTREMES      = {"cold": (0.0, 1.05), "hot": (105.0, 0.95)}
+RING_STOP     = 2.5e-9
+VMON_INSIDE   = 0.02
+DRIFT_ERROR   = 40e-12
+DRIFT_BEYOND  = 0.01
+DRIFT_SETTLE  = 0.3e-6
+DRIFT_LONGEST = 8e-6
+SLIP          = 250e-12
 
 
 # ----------------------------------------------------------------------------
@@ -49,20 +63,22 @@ def prepare(work):
 # Cases
 # ----------------------------------------------------------------------------
 
-def case(name, values, ratio=20, stop=4e-6, ref_stop=1.0, standby=None, nap=None, write=None):
-    """Deck values of one case. A ratio other than the default is written a
-    few reference cycles after the reset's release."""
+def case(name, values, ratio=20, stop=4e-6, ref_stop=1.0, sleeps=(), write=None, **more):
+    """Deck values of one case, with up to three standby windows. A ratio
+    other than the default is written a few reference cycles after the
+    reset's release."""
     settings = dict(values)
     settings.update({"tstop": stop, "ref_stop": ref_stop, "rst_release": RELEASE})
-    if standby is not None:
-        settings.update({"standby_on": standby[0], "standby_off": standby[1]})
-    if nap is not None:
-        settings.update({"nap_on": nap[0], "nap_off": nap[1]})
+    if len(sleeps) > 3:
+        raise model.ModelError("the deck has three standby windows")
+    for window, (start, end) in zip(("standby", "nap", "rest"), sleeps):
+        settings.update({f"{window}_on": start, f"{window}_off": end})
     if write is None and ratio != 20:
         write = (RELEASE + 4 * TREF, 0, ratio)
     if write is not None:
         settings.update({"write_on": write[0] - TREF / 2, "write_addr": write[1], "write_data": write[2],
                          "write_we": 1})
+    settings.update(more)
     return name, settings
 
 
@@ -104,6 +120,19 @@ def rise(table, name, after=0.0):
     return model.first_edge(table["time"], table[name].astype(float), 0.5, after)
 
 
+def value_at(table, name, moment):
+    index = np.searchsorted(table["time"], moment)
+    if not 0 < index < table["time"].size:
+        raise model.ModelError(f"{moment:.4g} s lies outside the run")
+    return int(table[name][index - 1])
+
+
+def step_time(moment):
+    """Three quarters of a reference period after the edge before a moment,
+    where the reference is low, so that a phase step there makes no glitch."""
+    return 2e-9 + (np.floor((moment - 2e-9) * FREF) + 0.75) * TREF
+
+
 # ----------------------------------------------------------------------------
 # Code drift
 # ----------------------------------------------------------------------------
@@ -129,18 +158,64 @@ def ring_ratios(work, corner, band, vctrl):
     return {name: frequency[name] / frequency["corner"] for name in EXTREMES}
 
 
-def drift_case(table, drift_start, stop):
-    """Whether lock held through the ring's drift, whether the status
-    register's drift bit was raised, and vctrl at the end."""
+def calibrated_band(fits, scale, ratio):
+    """Band that the search chooses with the ring at a scale: the one whose
+    frequency at Vpre lies nearest the target."""
+    cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
+    frequencies = [scale * float(model.ring_frequency(cubics, band, fits["vdd"] / 2, fits["vdd"]))
+                   for band in range(model.BANDS)]
+    return int(np.argmin(np.abs(np.array(frequencies) - ratio * FREF)))
+
+
+def drift_ramp(fits, trim, ratio, first, second):
+    """Ring scale ramp of a drift case calibrated at scale first, toward
+    second: slow enough that the loop tracks it within DRIFT_ERROR with the
+    band's gain at the window's edge, and ending DRIFT_BEYOND past the scale
+    that puts vctrl at that edge (or at second, where the window holds).
+    Returns the band, the end scale and the ramp's duration."""
+    vdd = fits["vdd"]
+    cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
+    band = calibrated_band(fits, first, ratio)
+    edge = vdd - model.WINDOW if second < first else model.WINDOW
+    toward = np.sign(second - first)
+    end = ratio * FREF / float(model.ring_frequency(cubics, band, edge, vdd)) + toward * DRIFT_BEYOND
+    end = min(end, second) if toward > 0 else max(end, second)
+    slowest = None
+    for level in (vdd / 2, edge):
+        gain = float(model.ring_gain(cubics, band, level, vdd))
+        if gain > 0:
+            terms = model.loop_terms(fits, band, trim, level, ratio)
+            natural = terms["pump"] * terms["kvco"] / (ratio * (terms["cz"] + terms["cp"]))
+            slowest = natural if slowest is None else min(slowest, natural)
+    if slowest is None:
+        raise model.ModelError(f"band {band} has no gain at Vpre or at the window's edge")
+    duration = min(abs(end - first) / (DRIFT_ERROR * slowest), DRIFT_LONGEST)
+    return band, end, duration
+
+
+def drift_case(table, drift_start, vdd, edges, errors):
+    """Whether lock held until the drift bit rose (the lock flag, and the
+    phase within SLIP of where it stood before the drift), whether the bit
+    rose before vctrl left the window, and vctrl and its margin inside the
+    window when it rose (the last ones when it never did)."""
     after = table["time"] >= drift_start
-    settled = table["time"] >= stop - 100e-9
-    return {"lock_kept": int(np.all(table["lock"][after] == 1)),
-            "flagged": int(np.any(table["drift"][after] == 1)),
-            "vctrl": float(np.mean(table["vctrl"][settled]))}
+    time, vctrl = table["time"][after], table["vctrl"][after]
+    raised = np.nonzero(table["drift"][after] == 1)[0]
+    outside = np.nonzero((vctrl < model.WINDOW) | (vctrl > vdd - model.WINDOW))[0]
+    until = raised[0] if raised.size else time.size - 1
+    static = errors[(edges < drift_start) & (edges > drift_start - 20 * TREF)]
+    tracked = errors[(edges >= drift_start) & (edges <= time[until])]
+    if static.size < 10 or tracked.size < 10:
+        raise model.ModelError("too few cycles before or during the drift")
+    phase = float(np.max(np.abs(tracked - np.mean(static))))
+    margin = min(vctrl[until] - model.WINDOW, vdd - model.WINDOW - vctrl[until])
+    return {"lock_kept": int(np.all(table["lock"][after][:until + 1] == 1) and phase < SLIP),
+            "flagged": int(raised.size > 0 and (outside.size == 0 or raised[0] <= outside[0])),
+            "margin": float(margin), "vctrl": float(vctrl[until]), "phase": phase}
 
 
 # ----------------------------------------------------------------------------
-# Bench
+# Measures
 # ----------------------------------------------------------------------------
 
 def cpu_seconds():
@@ -187,15 +262,34 @@ def cold(table, ratio, end):
             "jitter_s": float(np.ptp(last))}
 
 
-def lost(table, ratio):
-    """Loss of reference: flag and freeze in reference periods after the last
-    reference edge, and the output's drift over 1 us from the flag."""
+def lost(table, ratio, gear=3):
+    """Loss of reference in a named gear (1 to 3): flag and freeze in
+    reference periods after the last reference edge, and the output's drift
+    over 1 us from the flag. The detector must be running in that gear at
+    the last edge."""
     last = stop_edge(table)
+    code, clear = value_at(table, "gear", last), value_at(table, "clear", last)
+    if code != gear - 1 or clear:
+        raise model.ModelError(f"the reference stopped in gear code {code} with clear {clear}, not in gear {gear}")
     flag = rise(table, "lor", last)
     freeze = rise(table, "freeze", last)
     drift = model.drift_pct(table["time"], table["div"], table["vdd"] / 2, flag, flag + 1e-6, FREF)
     return {"flag": model.periods_after(last, flag, TREF), "freeze": model.periods_after(last, freeze, TREF),
             "drift": drift}
+
+
+def lost_in_bias(table, release=RELEASE):
+    """Loss of reference during the bias wait: the flag in reference periods
+    after the last reference edge, which must fall inside the wait with the
+    band search not started."""
+    last = stop_edge(table)
+    if not release < last < release + BIAS_WAIT:
+        raise model.ModelError(f"the reference stopped at {last:.4g} s, outside the bias wait")
+    flag = rise(table, "lor", last)
+    searching = (table["time"] > release) & (table["time"] < flag) & (table["vsel"] != 0)
+    if np.any(searching):
+        raise model.ModelError("the band search moved the preset level before the flag")
+    return model.periods_after(last, flag, TREF)
 
 
 def gear_times(table):
@@ -210,6 +304,28 @@ def gear_times(table):
             raise model.ModelError(f"gear code {code} never follows the release")
         times.append(float(table["time"][index[0]]))
     return times
+
+
+def moved(table, start, stop):
+    """Raise unless the ring was stopped over the whole of its move."""
+    during = (table["time"] >= start) & (table["time"] <= stop)
+    if not np.any(during) or np.any(table["ring_en"][during] == 1):
+        raise model.ModelError(f"the ring ran while it was moved from {start:.4g} s")
+
+
+def stepped(table, fits, lock, ratio, step_at):
+    """Crossover of the loop fitted to the model's response to the reference
+    phase step, and the linear loop's own crossover at the same lock point."""
+    before = locked_before(table, step_at, f"the phase step at N = {ratio}")
+    vlock = float(np.mean(table["vctrl"][before]))
+    band, trim = int(np.median(table["band"][before])), int(np.median(table["trim"][before]))
+    terms = model.loop_terms(fits, band, trim, vlock, ratio)
+    edges, errors = loop.phase_errors(table["time"], table["ref"], table["div"], table["vdd"] / 2)
+    factor, misfit = model.fit_step(edges, errors, step_at, STEP_SIZE, terms)
+    if misfit > 0.1:
+        raise model.ModelError(f"the fitted loop misses the step response by {misfit:.3f} rms of the step")
+    return {"step": model.crossover(**dict(terms, pump=terms["pump"] * factor)),
+            "linear": model.crossover(**terms), "factor": factor, "misfit": misfit}
 
 
 def main():
@@ -232,18 +348,27 @@ def main():
     spice.figure("preset_slew_v_per_ns", values["preset_slew"] * 1e-9)
     include = prepare(work)
 
-    # One run a ratio: cold start and lock; standby from SLEEP_AT for
-    # LONG_SLEEP, which renews the codes, and wake with the codes kept; at
-    # NAP_RATIO a nap shorter than the renewal and its wake; then the
-    # reference stops in gear 3. A ring scaled so that its fastest band at
-    # the top of vctrl reaches only 80% of 6 GHz gives no band.
-    short = SHORT_RING * max(RATIOS) * FREF / np.max(fits["ring"]["freq"])
+    # Start runs
     wake_at = SLEEP_AT + LONG_SLEEP
     nap_at = wake_at + WAKE_RUN
-    ref_stops = {ratio: (nap_at + SHORT_SLEEP + WAKE_RUN if ratio == NAP_RATIO else nap_at) for ratio in RATIOS}
-    cases = [case(f"start{ratio}", values, ratio, stop=ref_stops[ratio] + HOLD_RUN, ref_stop=ref_stops[ratio],
-                  standby=(SLEEP_AT, wake_at), nap=(nap_at, nap_at + SHORT_SLEEP) if ratio == NAP_RATIO else None)
-             for ratio in RATIOS]
+    step_at = step_time(nap_at)
+    sleeps = {16: [(SLEEP_AT, wake_at)],
+              20: [(SLEEP_AT, wake_at), (nap_at, nap_at + SHORT_SLEEP),
+                   (nap_at + SHORT_SLEEP + WAKE_RUN, nap_at + SHORT_SLEEP + WAKE_RUN + MOVED_SLEEP)],
+              24: [(SLEEP_AT, wake_at), (step_at + STEP_RUN, step_at + STEP_RUN + MOVED_SLEEP)]}
+    ref_stops = {ratio: windows[-1][1] + WAKE_RUN if len(windows) > 1 else nap_at for ratio, windows in sleeps.items()}
+    cases = []
+    for ratio in RATIOS:
+        more = {}
+        if ratio in MOVES:
+            woken = sleeps[ratio][-1][1]
+            more = {"ring_scale_end": 1 + MOVES[ratio], "ring_drift_on": woken - MOVE_LEAD,
+                    "ring_drift_ramp": MOVE_RAMP}
+        if ratio == 24:
+            more.update(ref_step=STEP_SIZE, ref_step_at=step_at)
+        cases.append(case(f"start{ratio}", values, ratio, stop=ref_stops[ratio] + HOLD_RUN,
+                          ref_stop=ref_stops[ratio], sleeps=sleeps[ratio], **more))
+    short = SHORT_RING * max(RATIOS) * FREF / np.max(fits["ring"]["freq"])
     cases.append(case("noband", model.parameters(model.scaled(fits, short)), max(RATIOS), stop=NO_BAND_STOP))
     tables = run_cases(work, include, cases, vdd)
     locks, failed = {}, {}
@@ -257,71 +382,119 @@ def main():
     locked = sorted(locks)
     no_band = int(np.any(tables["noband"]["cal_fail"] == 1) and not np.any(tables["noband"]["lock"] == 1))
 
-    # Wakes and the loss of reference in gear 3 of the same runs. A ratio
-    # that can't lock is left out of every later figure.
-    wakes, losses = {}, {}
+    # Wakes, the phase step and the loss of reference in gear 3
+    wakes, losses, steps = {}, {}, {}
     for ratio in locked:
         table = tables[f"start{ratio}"]
-        windows = [(f"wake{ratio}", RELEASE, wake_at + WAKE_RUN)]
-        if ratio == NAP_RATIO:
-            windows.append((f"nap{ratio}", nap_at, ref_stops[ratio]))
-        for name, after, until in windows:
-            wake = model.first_edge(table["time"], table["standby"].astype(float), 0.5, after, "fall")
-            wakes[name] = model.settle_time(table["time"], table["ref"], table["div"], vdd / 2, wake, TREF, until)
+        names = ["wake", "nap", "moved"] if ratio == NAP_RATIO else ["wake", "moved"]
+        for name, (start, end) in zip(names, sleeps[ratio]):
+            until = ref_stops[ratio] if (start, end) == sleeps[ratio][-1] else end + WAKE_RUN
+            if ratio == 24 and name == "wake":
+                until = step_at
+            if name == "moved":
+                moved(table, end - MOVE_LEAD, end - MOVE_LEAD + MOVE_RAMP)
+                name = f"moved{MOVES[ratio] * 100:+.1f}pct"
+            wake = model.first_edge(table["time"], table["standby"].astype(float), 0.5, end - 10e-9, "fall")
+            wakes[f"{name}{ratio}"] = model.settle_time(table["time"], table["ref"], table["div"], vdd / 2, wake,
+                                                       TREF, until)
+        if ratio == 24:
+            steps[ratio] = stepped(table, fits, locks[ratio], ratio, step_at)
         locked_before(table, ref_stops[ratio], f"the reference stops at N = {ratio}")
         losses[f"gear3_n{ratio}"] = lost(table, ratio)
 
-    # Loss of reference in gears 1 and 2 at the lowest ratio that locks,
-    # timed from its cold start; code drift at the middle ratio, calibrated
-    # at one extreme of temperature and supply and run at the other
+    # The hold with the frozen pump's worst leakage at the trimmed code, of
+    # either sign; loss of reference in gears 1 and 2 at the lowest ratio
+    # that locks and in the bias wait at N = 16; code drift at the middle
+    # ratio, calibrated at one extreme of temperature and supply and run
+    # toward the other
     middle, lowest = (20 if 20 in locks else locked[0]), locked[0]
-    gears = gear_times(tables[f"start{lowest}"])
+    from maplock import fits as block
+    frozen = block.frozen_leak(work / "fits", spice.includes("cp"), locks[middle]["trim"]) \
+        if not args.nominal else {"vctrl": [model.WINDOW, vdd - model.WINDOW], "leak": [1e-9, -1e-9]}
+    leak = float(np.max(np.abs(frozen["leak"])))
+    hold_stop = locks[middle]["lock_s"] + RELEASE + HOLD_SETTLE
     cases = []
+    for sign, name in ((1, "hold_plus"), (-1, "hold_minus")):
+        cases.append(case(name, values, middle, stop=hold_stop + HOLD_RUN, ref_stop=hold_stop,
+                          leak_frozen=sign * leak, leak_frozen_on=1))
+    ratios = ring_ratios(work, corner, locks[middle]["band"], locks[middle]["vlock"])
+    drift_start = locks[middle]["lock_s"] + RELEASE + DRIFT_SETTLE
+    ramps, bands = {}, {}
+    for first, second in (("cold", "hot"), ("hot", "cold")):
+        bands[first], end, duration = drift_ramp(fits, locks[middle]["trim"], middle, ratios[first], ratios[second])
+        ramps[first] = (drift_start, duration)
+        settings = dict(values, ring_scale_start=ratios[first], ring_scale_end=end,
+                        ring_drift_on=drift_start, ring_drift_ramp=duration)
+        cases.append(case(f"drift_{first}", settings, middle, stop=drift_start + duration + DRIFT_SETTLE))
+    gears = gear_times(tables[f"start{lowest}"])
     for gear in (1, 2):
         halfway = (gears[gear - 1] + gears[gear]) / 2
         cases.append(case(f"lost_gear{gear}", values, lowest, stop=halfway + HOLD_RUN, ref_stop=halfway))
-    ratios = ring_ratios(work, corner, locks[middle]["band"], locks[middle]["vlock"])
-    drift_start = locks[middle]["lock_s"] + RELEASE + 200e-9
-    drift_stop = drift_start + DRIFT_RAMP + DRIFT_HOLD
-    for first, second in (("cold", "hot"), ("hot", "cold")):
-        settings = dict(values, ring_scale_start=ratios[first], ring_scale_end=ratios[second],
-                        ring_drift_on=drift_start, ring_drift_ramp=DRIFT_RAMP)
-        cases.append(case(f"drift_{first}", settings, middle, stop=drift_stop))
-    tables = run_cases(work, include, cases, vdd)
+    cases.append(case("lost_bias", values, 16, stop=RELEASE + BIAS_STOP + BIAS_RUN, ref_stop=RELEASE + BIAS_STOP))
+    cases.sort(key=lambda item: -item[1]["tstop"])
+    tables.update(run_cases(work, include, cases, vdd))
+    for name in ("hold_plus", "hold_minus"):
+        before = locked_before(tables[name], hold_stop, f"the reference stops in {name}")
+        if "trim" in frozen and np.any(tables[name]["trim"][before] != frozen["trim"]):
+            raise model.ModelError(f"{name} holds a trim code other than {frozen['trim']}, where its leakage was taken")
+        losses[f"{name}_n{middle}"] = lost(tables[name], middle)
     for gear in (1, 2):
-        losses[f"gear{gear}_n{lowest}"] = lost(tables[f"lost_gear{gear}"], lowest)
-    drifts = {name: drift_case(tables[name], drift_start, drift_stop) for name in ("drift_cold", "drift_hot")}
+        losses[f"gear{gear}_n{lowest}"] = lost(tables[f"lost_gear{gear}"], lowest, gear)
+    bias_flag = lost_in_bias(tables["lost_bias"])
+    drifts = {}
+    for first, (start, duration) in ramps.items():
+        table = tables[f"drift_{first}"]
+        before = locked_before(table, start, f"the drift from {first}")
+        if int(np.median(table["band"][before])) != bands[first]:
+            raise model.ModelError(f"the drift from {first} calibrated band {int(np.median(table['band'][before]))}, "
+                                   f"not the band {bands[first]} its ramp was set for")
+        edges, errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
+        drifts[first] = drift_case(table, start, vdd, edges, errors)
 
     # Figures
     for ratio, reason in failed.items():
         print(f"# N = {ratio}: no lock ({reason}), so it is left out of every figure and cold_lock_us is not printed")
-    if NAP_RATIO in failed:
-        print(f"# the standby shorter than the renewal runs only at N = {NAP_RATIO}, so wake_ns leaves it out")
     for ratio in locked:
+        error = model.signed_error_pct(model.bandwidth(fits, locks[ratio]["band"], locks[ratio]["trim"],
+                                                       locks[ratio]["vlock"], ratio))
+        locks[ratio]["bw_pct"] = error
         print(f"# N = {ratio}: band {locks[ratio]['band']}, trim {locks[ratio]['trim']}, "
-              f"vlock {locks[ratio]['vlock']:.3f} V, lock {locks[ratio]['lock_s'] * 1e6:.3f} us")
+              f"vlock {locks[ratio]['vlock']:.3f} V, lock {locks[ratio]['lock_s'] * 1e6:.3f} us, "
+              f"crossover {error:+.1f}% from 5 MHz")
     for name, loss in losses.items():
         print(f"# lor {name}: flag {loss['flag']:.2f}, freeze {loss['freeze']:.2f} periods, drift {loss['drift']:.3f}%")
+    print(f"# lor in the bias wait at N = 16: flag {bias_flag:.2f} periods")
+    print(f"# frozen leakage at trim {frozen['trim'] if 'trim' in frozen else '-'}: "
+          + ", ".join(f"{current * 1e9:+.3f} nA at {level:.3f} V" for level, current in zip(frozen["vctrl"], frozen["leak"])))
     for name, time in wakes.items():
         print(f"# {name}: {time * 1e9:.1f} ns")
+    for ratio, step in steps.items():
+        print(f"# phase step at N = {ratio}: crossover {step['step'] / 1e6:.3f} MHz fitted, "
+              f"{step['linear'] / 1e6:.3f} MHz linear, loop-gain factor {step['factor']:.3f}, misfit {step['misfit']:.3f}")
     print(f"# ring over its corner frequency: {ratios['cold']:.4f} cold, {ratios['hot']:.4f} hot")
-    for name, drift in drifts.items():
-        print(f"# {name}: lock kept {drift['lock_kept']}, drift flagged {drift['flagged']}, "
-              f"vctrl {drift['vctrl']:.3f} V")
+    for first, drift in drifts.items():
+        print(f"# drift from {first} over {ramps[first][1] * 1e6:.1f} us: lock kept {drift['lock_kept']}, "
+              f"flagged {drift['flagged']}, vctrl {drift['vctrl']:.3f} V and phase moved "
+              f"{drift['phase'] * 1e12:.0f} ps when raised")
     spice.figure("wake_ns", model.worst(wakes.values()) * 1e9)
     if not failed:
         spice.figure("cold_lock_us", model.worst(lock["lock_s"] for lock in locks.values()) * 1e6)
     spice.figure("no_band_flag", no_band)
-    spice.figure("lor_flag_periods", model.worst(loss["flag"] for loss in losses.values()))
+    spice.figure("lor_flag_periods", model.worst([bias_flag] + [loss["flag"] for loss in losses.values()]))
+    spice.figure("lor_flag_bias_periods", bias_flag)
     spice.figure("lor_freeze_periods", model.worst(loss["freeze"] for loss in losses.values()))
-    spice.figure("lor_drift_pct", model.worst(losses[f"gear3_n{ratio}"]["drift"] for ratio in locked))
-    errors = [abs(model.bandwidth(fits, lock["band"], lock["trim"], lock["vlock"], ratio) / model.BANDWIDTH - 1) * 100
-              for ratio, lock in locks.items()]
-    spice.figure("bw_error_pct", model.worst(errors))
+    spice.figure("lor_drift_pct", model.worst(loss["drift"] for name, loss in losses.items() if "gear3" in name
+                                              or "hold" in name))
+    spice.figure("bw_error_pct", model.worst(abs(lock["bw_pct"]) for lock in locks.values()))
+    for ratio in locked:
+        spice.figure(f"bw_signed_n{ratio}_pct", locks[ratio]["bw_pct"])
+    for ratio, step in steps.items():
+        spice.figure("bw_step_pct", model.signed_error_pct(step["step"]))
+        spice.figure("bw_linear_at_step_pct", model.signed_error_pct(step["linear"]))
     spice.figure("drift_lock_kept", min(drift["lock_kept"] for drift in drifts.values()))
     spice.figure("drift_flagged", min(drift["flagged"] for drift in drifts.values()))
-    spice.figure("drift_vctrl_margin_v", min(min(drift["vctrl"] - model.WINDOW, vdd - model.WINDOW - drift["vctrl"])
-                                             for drift in drifts.values()))
+    spice.figure("drift_vctrl_margin_v", min(drift["margin"] for drift in drifts.values()))
+    spice.figure("drift_phase_ps", model.worst(drift["phase"] for drift in drifts.values()) * 1e12)
     spice.figure("lock_jitter_ps", model.worst(lock["jitter_s"] for lock in locks.values()) * 1e12)
     spice.figure("model_cpu_minutes", (cpu_seconds() - since) / 60)
 
