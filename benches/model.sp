@@ -29,6 +29,8 @@
 .param ring_scale_end   = 1
 .param ring_drift_on    = 1
 .param ring_drift_ramp  = 1u
+.param ring_drift_knee  = {ring_drift_on+ring_drift_ramp/2}
+.param ring_scale_knee  = {(ring_scale_start+ring_scale_end)/2}
 .param leak_frozen      = 0
 .param leak_frozen_on   = 0
 .param edge             = 30p

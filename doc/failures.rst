@@ -511,3 +511,78 @@ Icarus through d_cosim was no way round it, at about 50 times the CPU time.
 Once the Verilator build moved outside the project, `make cosim` on a clean
 clone failed to move the library into build/cosim, which no step had made.
 The rule now makes the folder first.
+
+10 Model bench
+==============
+
+10.1 Bandwidth taken from the open-loop formula
+-----------------------------------------------
+
+bw_error_pct was Icp·Rz·Kvco/(2πN) on the fitted constants against 5 MHz,
+unsigned, and the trim aimed its count difference at the same formula. With
+the plan's values (40 uA, 6.85 kohm, 16.1 pF, 1.46 pF, 2.5 GHz/V, N = 20)
+the formula reads 5.45 MHz, while the whole loop crosses unity at 5.00 MHz
+with 58 degrees, so a trim that read 0% left the crossover about 8% low.
+
+Cause: the formula leaves out Cz/(Cz+Cp), which sets the gain above the
+zero, and the zero and Cp pole, which nearly cancel at 5 MHz.
+
+Fix: the bandwidth is the unity-gain crossover of the fitted gear-3 loop
+(Cz, Cp, the gear's Rz, the pump's current through the detector at the lock
+point for the trimmed code, and the band's gain there), printed signed at
+every N. The trim's target count is 1.0905 times the old one, (Cz+Cp)/Cz
+with the zero and pole terms at 5 MHz (TARGET_Q8 1029 to 1123). At N = 24
+the model's response to a 25 ps reference phase step in gear 3 is fitted
+with the same loop and one free gain factor, whose crossover is printed
+beside the linear one.
+
+10.2 Ring scale kept ramping after the end of its ramp
+------------------------------------------------------
+
+A trial run of the model bench at tt (schematic fits of an earlier run at
+tt) did not relock after the wake from the ring moved by -4.5% at N = 20.
+vctrl went to 0.69 V in gear 1 and stayed there, while the ring's frequency
+taken from the divided clock fell from 4.58 to 3.29 GHz over 0.5 us.
+
+Cause: ngspice's pwl function extrapolates its last segment, so the ring's
+scale went on falling at the ramp's slope after the ramp's end. The drift
+case had the same fault, so its 0.5 us hold after the 2 us ramp carried the
+ring a quarter of the ramp further.
+
+Fix: the scale's pwl ends with a point 1 s after the ramp, at the end
+value. The rerun at tt relocked that wake in 110 ns.
+
+10.3 Loss of reference in the bias wait flagged after 4 periods
+---------------------------------------------------------------
+
+The new case of lor_flag, with the reference stopped 25 periods into the
+bias wait at N = 16, flags lor 5.17 periods after the last reference edge at
+tt (model, schematic fits) against 4.
+
+Cause: lor_det waits a fixed 24 clk_q cycles until the first count exists,
+and in the bias wait vctrl climbs from 0 V, so the ring runs near its floor.
+
+Fix: in the logic, the threshold follows the previous reference period's
+own count in every state. The case stays in lor_flag's cases and misses
+until that change is merged.
+
+10.4 Drift toward the ring's floor slips before the drift bit
+-------------------------------------------------------------
+
+The drift case was taken again as a slow ramp (case_drift_ramp): calibrated
+at one extreme of temperature and supply, with the ring's scale ramped
+toward the other in two segments, each slow enough that the loop tracks it
+within about 40 ps, up to 6 us. From the cold extreme toward the hot one
+the drift bit rose at vctrl 0.481 V with lock held and the phase within
+122 ps of its place before the ramp (tt, 8 us ramp). From the hot extreme
+toward the cold one it rose at 0.216 V, inside the window, but the phase
+had moved 554 ps by then, while the lock flag stayed high.
+
+Cause: the fitted band reaches its floor at about 0.26 V, below which the
+model's ring has no gain, where the transistor ring keeps about 0.27 of f
+per volt. The loop can't follow below the knee and slips until vctrl falls
+past vmon's level. lock_det passes a loop that slips.
+
+Fix: the ring's fit with levels near the floor's knee, and the lock flag
+that drops on a slip, both in other work. drift_lock_kept counts a phase
+move over 250 ps as lost lock, so it reads 0 until then.

@@ -65,10 +65,10 @@ Alevels [qup qdn] [up dn] detector_level
 + band15_a0={ring_band15_a0} band15_a1={ring_band15_a1} band15_a2={ring_band15_a2} band15_a3={ring_band15_a3} band15_floor={ring_band15_floor}
 Nring vctrl band3 band2 band1 band0 m3 m2 m1 m0 ring_en count_rst scale clk_q div vdd vss model_ring
 
-* Ring scale, one ramp from ring_drift_on. The last point holds the end,
-* because pwl extrapolates the last segment.
+* Ring scale, one ramp from ring_drift_on with a knee. The last point holds
+* the end, because pwl extrapolates the last segment.
 Bscale scale vss v = pwl(time, 0,{ring_scale_start}, {ring_drift_on},{ring_scale_start},
-+                         {ring_drift_on + ring_drift_ramp},{ring_scale_end},
++                         {ring_drift_knee},{ring_scale_knee}, {ring_drift_on + ring_drift_ramp},{ring_scale_end},
 +                         {ring_drift_on + ring_drift_ramp + 1},{ring_scale_end})
 
 * 1 ps steps while the reference is between its rails

@@ -584,12 +584,16 @@ def test_calibrated_band_nearest_the_target(scale, ratio):
 @pytest.mark.parametrize("first, second", [(1.1, 0.9), (0.9, 1.1)])
 def test_drift_ramp_ends_past_the_window_edge(first, second):
     fits = model.nominal(0.7)
-    band, end, duration = bench.drift_ramp(fits, 8, 20, first, second)
+    band, knee, until, end, duration = bench.drift_ramp(fits, 8, 20, first, second)
     cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
     edge = 0.5 if second < first else 0.2
     beyond = bench.DRIFT_BEYOND * np.sign(second - first)
     assert (end - beyond) * model.ring_frequency(cubics, band, edge, 0.7) == pytest.approx(5e9, rel=1e-6)
-    assert 0 < duration <= bench.DRIFT_LONGEST
+    assert knee * model.ring_frequency(cubics, band, (0.35 + edge) / 2, 0.7) == pytest.approx(5e9, rel=1e-6)
+    assert 0 < until < duration <= bench.DRIFT_LONGEST
+    # The nominal ring's gain is the same at every level, so both segments
+    # run at one rate.
+    assert abs(knee - first) / until == pytest.approx(abs(end - knee) / (duration - until), rel=1e-6)
 
 
 def test_ring_moved_while_running_fails():

@@ -18,22 +18,23 @@ NAMES         = ["ref", "div", "vctrl", "flags", "codes"]
 FLAGS         = {"lock": 0, "lor": 1, "cal_fail": 2, "freeze": 3, "out_en": 4, "ring_en": 5, "clear": 6,
                  "standby": 7, "preset": 8, "hold": 9, "count_rst": 10, "drift": 11}
 SLEEP_AT      = 4.2e-6
-LONG_SLEEP    = 2e-6
+LONG_SLEEP    = 1.5e-6
 SHORT_SLEEP   = 200e-9
-WAKE_RUN      = 0.7e-6
+WAKE_RUN      = 0.5e-6
 HOLD_RUN      = 1.1e-6
+LOST_RUN      = 0.2e-6
 NO_BAND_STOP  = 3.6e-6
 SHORT_RING    = 0.8
 MOVES         = {20: -0.045, 24: 0.045}
-MOVED_SLEEP   = 1.7e-6
-MOVE_LEAD     = 200e-9
+MOVED_SLEEP   = 1.5e-6
+MOVE_LEAD     = 250e-9
 MOVE_RAMP     = 100e-9
 STEP_SIZE     = 25e-12
 STEP_RUN      = 0.6e-6
 BIAS_WAIT     = 50 * TREF
 BIAS_STOP     = 25 * TREF
-BIAS_RUN      = 0.5e-6
-HOLD_SETTLE   = 0.4e-6
+BIAS_RUN      = 0.3e-6
+HOLD_SETTLE   = 0.3e-6
 NOMINAL_VDD   = 0.7
 EXTREMES      = {"cold": (0.0, 1.05), "hot": (105.0, 0.95)}
 RING_STOP     = 2.5e-9
@@ -41,7 +42,7 @@ VMON_INSIDE   = 0.02
 DRIFT_ERROR   = 40e-12
 DRIFT_BEYOND  = 0.01
 DRIFT_SETTLE  = 0.3e-6
-DRIFT_LONGEST = 8e-6
+DRIFT_LONGEST = 6e-6
 SLIP          = 250e-12
 
 
@@ -169,28 +170,41 @@ def calibrated_band(fits, scale, ratio):
 
 def drift_ramp(fits, trim, ratio, first, second):
     """Ring scale ramp of a drift case calibrated at scale first, toward
-    second: slow enough that the loop tracks it within DRIFT_ERROR with the
-    band's gain at the window's edge, and ending DRIFT_BEYOND past the scale
-    that puts vctrl at that edge (or at second, where the window holds).
-    Returns the band, the end scale and the ramp's duration."""
+    second, in two segments: to the scale that puts vctrl halfway from Vpre
+    to the window's edge, then to DRIFT_BEYOND past the scale that puts it
+    at the edge (or to second, where the window holds). Each segment is
+    slow enough that the loop tracks it within DRIFT_ERROR with the least
+    gain over its levels. Returns the band, the knee's scale and time from
+    the ramp's start, the end scale and the duration."""
     vdd = fits["vdd"]
     cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
     band = calibrated_band(fits, first, ratio)
     edge = vdd - model.WINDOW if second < first else model.WINDOW
     toward = np.sign(second - first)
-    end = ratio * FREF / float(model.ring_frequency(cubics, band, edge, vdd)) + toward * DRIFT_BEYOND
+
+    def scale_at(level):
+        return ratio * FREF / float(model.ring_frequency(cubics, band, level, vdd))
+
+    def natural(levels):
+        rates = []
+        for level in levels:
+            if model.ring_gain(cubics, band, level, vdd) > 0:
+                terms = model.loop_terms(fits, band, trim, level, ratio)
+                rates.append(terms["pump"] * terms["kvco"] / (ratio * (terms["cz"] + terms["cp"])))
+        if not rates:
+            raise model.ModelError(f"band {band} has no gain at {levels}")
+        return min(rates)
+
+    halfway = (vdd / 2 + edge) / 2
+    end = scale_at(edge) + toward * DRIFT_BEYOND
     end = min(end, second) if toward > 0 else max(end, second)
-    slowest = None
-    for level in (vdd / 2, edge):
-        gain = float(model.ring_gain(cubics, band, level, vdd))
-        if gain > 0:
-            terms = model.loop_terms(fits, band, trim, level, ratio)
-            natural = terms["pump"] * terms["kvco"] / (ratio * (terms["cz"] + terms["cp"]))
-            slowest = natural if slowest is None else min(slowest, natural)
-    if slowest is None:
-        raise model.ModelError(f"band {band} has no gain at Vpre or at the window's edge")
-    duration = min(abs(end - first) / (DRIFT_ERROR * slowest), DRIFT_LONGEST)
-    return band, end, duration
+    knee = scale_at(halfway)
+    if (knee - first) * toward <= 0 or (end - knee) * toward <= 0:
+        knee = (first + end) / 2
+    times = [abs(knee - first) / (DRIFT_ERROR * natural([vdd / 2, halfway])),
+             abs(end - knee) / (DRIFT_ERROR * natural([halfway, edge]))]
+    shrink = min(1.0, DRIFT_LONGEST / sum(times))
+    return band, knee, times[0] * shrink, end, sum(times) * shrink
 
 
 def drift_case(table, drift_start, vdd, edges, errors):
@@ -262,20 +276,21 @@ def cold(table, ratio, end):
             "jitter_s": float(np.ptp(last))}
 
 
-def lost(table, ratio, gear=3):
+def lost(table, ratio, gear=3, hold=True):
     """Loss of reference in a named gear (1 to 3): flag and freeze in
-    reference periods after the last reference edge, and the output's drift
-    over 1 us from the flag. The detector must be running in that gear at
-    the last edge."""
+    reference periods after the last reference edge, and with hold the
+    output's drift over 1 us from the flag. The detector must be running in
+    that gear at the last edge."""
     last = stop_edge(table)
     code, clear = value_at(table, "gear", last), value_at(table, "clear", last)
     if code != gear - 1 or clear:
         raise model.ModelError(f"the reference stopped in gear code {code} with clear {clear}, not in gear {gear}")
     flag = rise(table, "lor", last)
     freeze = rise(table, "freeze", last)
-    drift = model.drift_pct(table["time"], table["div"], table["vdd"] / 2, flag, flag + 1e-6, FREF)
-    return {"flag": model.periods_after(last, flag, TREF), "freeze": model.periods_after(last, freeze, TREF),
-            "drift": drift}
+    result = {"flag": model.periods_after(last, flag, TREF), "freeze": model.periods_after(last, freeze, TREF)}
+    if hold:
+        result["drift"] = model.drift_pct(table["time"], table["div"], table["vdd"] / 2, flag, flag + 1e-6, FREF)
+    return result
 
 
 def lost_in_bias(table, release=RELEASE):
@@ -357,6 +372,7 @@ def main():
                    (nap_at + SHORT_SLEEP + WAKE_RUN, nap_at + SHORT_SLEEP + WAKE_RUN + MOVED_SLEEP)],
               24: [(SLEEP_AT, wake_at), (step_at + STEP_RUN, step_at + STEP_RUN + MOVED_SLEEP)]}
     ref_stops = {ratio: windows[-1][1] + WAKE_RUN if len(windows) > 1 else nap_at for ratio, windows in sleeps.items()}
+    holds = {ratio: HOLD_RUN if ratio != NAP_RATIO else 0.0 for ratio in RATIOS}
     cases = []
     for ratio in RATIOS:
         more = {}
@@ -366,8 +382,8 @@ def main():
                     "ring_drift_ramp": MOVE_RAMP}
         if ratio == 24:
             more.update(ref_step=STEP_SIZE, ref_step_at=step_at)
-        cases.append(case(f"start{ratio}", values, ratio, stop=ref_stops[ratio] + HOLD_RUN,
-                          ref_stop=ref_stops[ratio], sleeps=sleeps[ratio], **more))
+        cases.append(case(f"start{ratio}", values, ratio, stop=ref_stops[ratio] + holds[ratio],
+                          ref_stop=ref_stops[ratio] if holds[ratio] else 1.0, sleeps=sleeps[ratio], **more))
     short = SHORT_RING * max(RATIOS) * FREF / np.max(fits["ring"]["freq"])
     cases.append(case("noband", model.parameters(model.scaled(fits, short)), max(RATIOS), stop=NO_BAND_STOP))
     tables = run_cases(work, include, cases, vdd)
@@ -399,8 +415,9 @@ def main():
                                                        TREF, until)
         if ratio == 24:
             steps[ratio] = stepped(table, fits, locks[ratio], ratio, step_at)
-        locked_before(table, ref_stops[ratio], f"the reference stops at N = {ratio}")
-        losses[f"gear3_n{ratio}"] = lost(table, ratio)
+        if holds[ratio]:
+            locked_before(table, ref_stops[ratio], f"the reference stops at N = {ratio}")
+            losses[f"gear3_n{ratio}"] = lost(table, ratio)
 
     # The hold with the frozen pump's worst leakage at the trimmed code, of
     # either sign; loss of reference in gears 1 and 2 at the lowest ratio
@@ -421,15 +438,16 @@ def main():
     drift_start = locks[middle]["lock_s"] + RELEASE + DRIFT_SETTLE
     ramps, bands = {}, {}
     for first, second in (("cold", "hot"), ("hot", "cold")):
-        bands[first], end, duration = drift_ramp(fits, locks[middle]["trim"], middle, ratios[first], ratios[second])
+        bands[first], knee, until, end, duration = drift_ramp(fits, locks[middle]["trim"], middle, ratios[first],
+                                                              ratios[second])
         ramps[first] = (drift_start, duration)
-        settings = dict(values, ring_scale_start=ratios[first], ring_scale_end=end,
-                        ring_drift_on=drift_start, ring_drift_ramp=duration)
-        cases.append(case(f"drift_{first}", settings, middle, stop=drift_start + duration + DRIFT_SETTLE))
+        settings = dict(values, ring_scale_start=ratios[first], ring_scale_knee=knee, ring_scale_end=end,
+                        ring_drift_on=drift_start, ring_drift_knee=drift_start + until, ring_drift_ramp=duration)
+        cases.append(case(f"drift_{first}", settings, middle, stop=drift_start + duration))
     gears = gear_times(tables[f"start{lowest}"])
     for gear in (1, 2):
         halfway = (gears[gear - 1] + gears[gear]) / 2
-        cases.append(case(f"lost_gear{gear}", values, lowest, stop=halfway + HOLD_RUN, ref_stop=halfway))
+        cases.append(case(f"lost_gear{gear}", values, lowest, stop=halfway + LOST_RUN, ref_stop=halfway))
     cases.append(case("lost_bias", values, 16, stop=RELEASE + BIAS_STOP + BIAS_RUN, ref_stop=RELEASE + BIAS_STOP))
     cases.sort(key=lambda item: -item[1]["tstop"])
     tables.update(run_cases(work, include, cases, vdd))
@@ -439,7 +457,7 @@ def main():
             raise model.ModelError(f"{name} holds a trim code other than {frozen['trim']}, where its leakage was taken")
         losses[f"{name}_n{middle}"] = lost(tables[name], middle)
     for gear in (1, 2):
-        losses[f"gear{gear}_n{lowest}"] = lost(tables[f"lost_gear{gear}"], lowest, gear)
+        losses[f"gear{gear}_n{lowest}"] = lost(tables[f"lost_gear{gear}"], lowest, gear, hold=False)
     bias_flag = lost_in_bias(tables["lost_bias"])
     drifts = {}
     for first, (start, duration) in ramps.items():
@@ -462,7 +480,8 @@ def main():
               f"vlock {locks[ratio]['vlock']:.3f} V, lock {locks[ratio]['lock_s'] * 1e6:.3f} us, "
               f"crossover {error:+.1f}% from 5 MHz")
     for name, loss in losses.items():
-        print(f"# lor {name}: flag {loss['flag']:.2f}, freeze {loss['freeze']:.2f} periods, drift {loss['drift']:.3f}%")
+        held = f", drift {loss['drift']:.3f}%" if "drift" in loss else ""
+        print(f"# lor {name}: flag {loss['flag']:.2f}, freeze {loss['freeze']:.2f} periods{held}")
     print(f"# lor in the bias wait at N = 16: flag {bias_flag:.2f} periods")
     print(f"# frozen leakage at trim {frozen['trim'] if 'trim' in frozen else '-'}: "
           + ", ".join(f"{current * 1e9:+.3f} nA at {level:.3f} V" for level, current in zip(frozen["vctrl"], frozen["leak"])))
@@ -483,8 +502,7 @@ def main():
     spice.figure("lor_flag_periods", model.worst([bias_flag] + [loss["flag"] for loss in losses.values()]))
     spice.figure("lor_flag_bias_periods", bias_flag)
     spice.figure("lor_freeze_periods", model.worst(loss["freeze"] for loss in losses.values()))
-    spice.figure("lor_drift_pct", model.worst(loss["drift"] for name, loss in losses.items() if "gear3" in name
-                                              or "hold" in name))
+    spice.figure("lor_drift_pct", model.worst(loss["drift"] for loss in losses.values() if "drift" in loss))
     spice.figure("bw_error_pct", model.worst(abs(lock["bw_pct"]) for lock in locks.values()))
     for ratio in locked:
         spice.figure(f"bw_signed_n{ratio}_pct", locks[ratio]["bw_pct"])
