@@ -13,6 +13,7 @@ FREF          = model.FREF
 TREF          = 1 / FREF
 RATIOS        = (16, 20, 24)
 NAP_RATIO     = 20
+STEP_RATIO    = 24
 RELEASE       = 40e-9
 NAMES         = ["ref", "div", "vctrl", "flags", "codes"]
 FLAGS         = {"lock": 0, "lor": 1, "cal_fail": 2, "freeze": 3, "out_en": 4, "ring_en": 5, "clear": 6,
@@ -244,6 +245,13 @@ def block_fits(work, corner, nominal):
     return fits.measure(work / "fits", spice.includes("cp"), corner)
 
 
+def frozen_leak(work, trim, vdd, nominal):
+    if nominal:
+        return {"vctrl": [model.WINDOW, vdd - model.WINDOW], "leak": [1e-9, -1e-9]}
+    from maplock import fits
+    return fits.frozen_leak(work / "fits", spice.includes("cp"), trim)
+
+
 def stop_edge(table):
     """Last reference edge of a run whose reference was stopped."""
     edges = wave.crossings(table["time"], table["ref"], table["vdd"] / 2, "rise")
@@ -370,7 +378,7 @@ def main():
     sleeps = {16: [(SLEEP_AT, wake_at)],
               20: [(SLEEP_AT, wake_at), (nap_at, nap_at + SHORT_SLEEP),
                    (nap_at + SHORT_SLEEP + WAKE_RUN, nap_at + SHORT_SLEEP + WAKE_RUN + MOVED_SLEEP)],
-              24: [(SLEEP_AT, wake_at), (step_at + STEP_RUN, step_at + STEP_RUN + MOVED_SLEEP)]}
+              STEP_RATIO: [(SLEEP_AT, wake_at), (step_at + STEP_RUN, step_at + STEP_RUN + MOVED_SLEEP)]}
     ref_stops = {ratio: windows[-1][1] + WAKE_RUN if len(windows) > 1 else nap_at for ratio, windows in sleeps.items()}
     holds = {ratio: HOLD_RUN if ratio != NAP_RATIO else 0.0 for ratio in RATIOS}
     cases = []
@@ -380,7 +388,7 @@ def main():
             woken = sleeps[ratio][-1][1]
             more = {"ring_scale_end": 1 + MOVES[ratio], "ring_drift_on": woken - MOVE_LEAD,
                     "ring_drift_ramp": MOVE_RAMP}
-        if ratio == 24:
+        if ratio == STEP_RATIO:
             more.update(ref_step=STEP_SIZE, ref_step_at=step_at)
         cases.append(case(f"start{ratio}", values, ratio, stop=ref_stops[ratio] + holds[ratio],
                           ref_stop=ref_stops[ratio] if holds[ratio] else 1.0, sleeps=sleeps[ratio], **more))
@@ -405,7 +413,7 @@ def main():
         names = ["wake", "nap", "moved"] if ratio == NAP_RATIO else ["wake", "moved"]
         for name, (start, end) in zip(names, sleeps[ratio]):
             until = ref_stops[ratio] if (start, end) == sleeps[ratio][-1] else end + WAKE_RUN
-            if ratio == 24 and name == "wake":
+            if ratio == STEP_RATIO and name == "wake":
                 until = step_at
             if name == "moved":
                 moved(table, end - MOVE_LEAD, end - MOVE_LEAD + MOVE_RAMP)
@@ -413,27 +421,23 @@ def main():
             wake = model.first_edge(table["time"], table["standby"].astype(float), 0.5, end - 10e-9, "fall")
             wakes[f"{name}{ratio}"] = model.settle_time(table["time"], table["ref"], table["div"], vdd / 2, wake,
                                                        TREF, until)
-        if ratio == 24:
+        if ratio == STEP_RATIO:
             steps[ratio] = stepped(table, fits, locks[ratio], ratio, step_at)
         if holds[ratio]:
             locked_before(table, ref_stops[ratio], f"the reference stops at N = {ratio}")
             losses[f"gear3_n{ratio}"] = lost(table, ratio)
 
-    # The hold with the frozen pump's worst leakage at the trimmed code, of
-    # either sign; loss of reference in gears 1 and 2 at the lowest ratio
-    # that locks and in the bias wait at N = 16; code drift at the middle
-    # ratio, calibrated at one extreme of temperature and supply and run
-    # toward the other
-    middle, lowest = (20 if 20 in locks else locked[0]), locked[0]
-    from maplock import fits as block
-    frozen = block.frozen_leak(work / "fits", spice.includes("cp"), locks[middle]["trim"]) \
-        if not args.nominal else {"vctrl": [model.WINDOW, vdd - model.WINDOW], "leak": [1e-9, -1e-9]}
+    # Holds with the frozen leakage of either sign
+    middle, lowest = (NAP_RATIO if NAP_RATIO in locks else locked[0]), locked[0]
+    frozen = frozen_leak(work, locks[middle]["trim"], vdd, args.nominal)
     leak = float(np.max(np.abs(frozen["leak"])))
     hold_stop = locks[middle]["lock_s"] + RELEASE + HOLD_SETTLE
     cases = []
     for sign, name in ((1, "hold_plus"), (-1, "hold_minus")):
         cases.append(case(name, values, middle, stop=hold_stop + HOLD_RUN, ref_stop=hold_stop,
                           leak_frozen=sign * leak, leak_frozen_on=1))
+
+    # Code drift, calibrated at one extreme and ramped toward the other
     ratios = ring_ratios(work, corner, locks[middle]["band"], locks[middle]["vlock"])
     drift_start = locks[middle]["lock_s"] + RELEASE + DRIFT_SETTLE
     ramps, bands = {}, {}
@@ -444,6 +448,8 @@ def main():
         settings = dict(values, ring_scale_start=ratios[first], ring_scale_knee=knee, ring_scale_end=end,
                         ring_drift_on=drift_start, ring_drift_knee=drift_start + until, ring_drift_ramp=duration)
         cases.append(case(f"drift_{first}", settings, middle, stop=drift_start + duration))
+
+    # Loss of reference in gears 1 and 2 and in the bias wait
     gears = gear_times(tables[f"start{lowest}"])
     for gear in (1, 2):
         halfway = (gears[gear - 1] + gears[gear]) / 2
