@@ -431,7 +431,8 @@ def main():
     middle, lowest = (NAP_RATIO if NAP_RATIO in locks else locked[0]), locked[0]
     frozen = frozen_leak(work, locks[middle]["trim"], vdd, args.nominal)
     leak = float(np.max(np.abs(frozen["leak"])))
-    hold_stop = locks[middle]["lock_s"] + RELEASE + HOLD_SETTLE
+    locked_at = rise(tables[f"start{middle}"], "lock", RELEASE)
+    hold_stop = locked_at + HOLD_SETTLE
     cases = []
     for sign, name in ((1, "hold_plus"), (-1, "hold_minus")):
         cases.append(case(name, values, middle, stop=hold_stop + HOLD_RUN, ref_stop=hold_stop,
@@ -439,7 +440,7 @@ def main():
 
     # Code drift, calibrated at one extreme and ramped toward the other
     ratios = ring_ratios(work, corner, locks[middle]["band"], locks[middle]["vlock"])
-    drift_start = locks[middle]["lock_s"] + RELEASE + DRIFT_SETTLE
+    drift_start = locked_at + DRIFT_SETTLE
     ramps, bands = {}, {}
     for first, second in (("cold", "hot"), ("hot", "cold")):
         bands[first], knee, until, end, duration = drift_ramp(fits, locks[middle]["trim"], middle, ratios[first],
