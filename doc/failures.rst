@@ -586,3 +586,34 @@ past vmon's level. lock_det passes a loop that slips.
 Fix: the ring's fit with levels near the floor's knee, and the lock flag
 that drops on a slip, both in other work. drift_lock_kept counts a phase
 move over 250 ps as lost lock, so it reads 0 until then.
+
+10.5 Hold runs at ff stopped before gear 3 held lock
+----------------------------------------------------
+
+Bench model at ff stopped with "not locked in gear 3 before the reference
+stops in hold_plus". The hold runs stopped the reference 0.3 us after the
+cold start's settling time at N = 20, which at ff comes in gear 1 (3.24 us),
+so the stop fell 56 ns after the lock flag, short of the 20 locked cycles
+in gear 3 that the hold asks for.
+
+Fix: the holds stop the reference, and the drift ramps start, 0.3 us after
+the lock flag of the cold start at N = 20.
+
+10.6 Bandwidth 20.0% high at ff, N = 20
+---------------------------------------
+
+Bench model at ff, with the crossover of 10.1 and the trim target of 1123,
+printed bw_error_pct 20.0 against at most 20 (+20.0% at N = 20, trim 3,
+band 15; +4.3% at N = 24). At tt the signed figures were -1.2, +3.8 and
+-3.1% and at ss -9.8, +6.6 and -7.9% at N = 16, 20 and 24.
+
+Cause: three terms stack at ff, N = 20. The passives at -20% move the zero
+and the Cp pole up, which raises the crossover by about 8% for the same
+Icp·Rz·Kvco (at ss they lower it by about 6%), and the trim can't see the
+capacitors. The trim takes the ring's secant gain about Vpre, while the
+loop locks 40 mV lower, where band 15's fitted gain is 12% higher. The
+count difference at trim 3 lay 2.8% above the target, against 5.4% below
+at trim 2.
+
+Fix: the target is lowered by 2.5% (TARGET_Q8 1095), which centres the
+spread over the corners, so the trim chooses code 2 at ff, N = 20.
