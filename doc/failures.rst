@@ -531,10 +531,10 @@ Fix: the bandwidth is the unity-gain crossover of the fitted gear-3 loop
 (Cz, Cp, the gear's Rz, the pump's current through the detector at the lock
 point for the trimmed code, and the band's gain there), printed signed at
 every N. The trim's target count is 1.0905 times the old one, (Cz+Cp)/Cz
-with the zero and pole terms at 5 MHz (TARGET_Q8 1029 to 1123). At N = 24
-the model's response to a 25 ps reference phase step in gear 3 is fitted
-with the same loop and one free gain factor, whose crossover is printed
-beside the linear one.
+with the zero and pole terms at 5 MHz (TARGET_Q8 1029 to 1123, then 1095 by
+note 10.6). At N = 24 the model's response to a 25 ps reference phase step
+in gear 3 is fitted with the same loop and one free gain factor, whose
+crossover is printed beside the linear one.
 
 10.2 Ring scale kept ramping after the end of its ramp
 ------------------------------------------------------
@@ -556,8 +556,8 @@ value. The rerun at tt relocked that wake in 110 ns.
 ---------------------------------------------------------------
 
 The new case of lor_flag, with the reference stopped 25 periods into the
-bias wait at N = 16, flags lor 5.17 periods after the last reference edge at
-tt (model, schematic fits) against 4.
+bias wait at N = 16, flags lor 5.17, 8.35 and 3.30 periods after the last
+reference edge at tt, ss and ff (model bench, schematic fits) against 4.
 
 Cause: lor_det waits a fixed 24 clk_q cycles until the first count exists,
 and in the bias wait vctrl climbs from 0 V, so the ring runs near its floor.
@@ -573,10 +573,11 @@ The drift case was taken again as a slow ramp (case_drift_ramp): calibrated
 at one extreme of temperature and supply, with the ring's scale ramped
 toward the other in two segments, each slow enough that the loop tracks it
 within about 40 ps, up to 6 us. From the cold extreme toward the hot one
-the drift bit rose at vctrl 0.481 V with lock held and the phase within
-122 ps of its place before the ramp (tt, 8 us ramp). From the hot extreme
-toward the cold one it rose at 0.216 V, inside the window, but the phase
-had moved 554 ps by then, while the lock flag stayed high.
+the drift bit rose at vctrl 0.481 V at tt with lock held and the phase
+within 139 ps of its place before the ramp (6 us ramp). From the hot
+extreme toward the cold one it rose at 0.215 V, inside the window, but the
+phase had moved 575 ps by then, while the lock flag stayed high. ff gave
+the same (110 and 619 ps, the bit at 0.516 and 0.214 V).
 
 Cause: the fitted band reaches its floor at about 0.26 V, below which the
 model's ring has no gain, where the transistor ring keeps about 0.27 of f
