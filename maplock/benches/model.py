@@ -39,7 +39,6 @@ HOLD_SETTLE   = 0.3e-6
 NOMINAL_VDD   = 0.7
 EXTREMES      = {"cold": (0.0, 1.05), "hot": (105.0, 0.95)}
 RING_STOP     = 2.5e-9
-VMON_INSIDE   = 0.02
 DRIFT_ERROR   = 40e-12
 DRIFT_BEYOND  = 0.01
 DRIFT_SETTLE  = 0.3e-6
