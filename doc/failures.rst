@@ -617,4 +617,7 @@ count difference at trim 3 lay 2.8% above the target, against 5.4% below
 at trim 2.
 
 Fix: the target is lowered by 2.5% (TARGET_Q8 1095), which centres the
-spread over the corners, so the trim chooses code 2 at ff, N = 20.
+spread over the corners, so the trim chooses code 2 at ff, N = 20. The
+model bench then printed bw_error_pct 9.7, 9.8 and 11.9 at tt, ss and ff
+(signed -8.1, -3.4 and -9.7% at tt, -9.8, -0.4 and -7.9% at ss, +11.9 and
++4.3% at ff, at N = 16, 20 and 24).
