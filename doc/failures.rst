@@ -621,3 +621,15 @@ spread over the corners, so the trim chooses code 2 at ff, N = 20. The
 model bench then printed bw_error_pct 9.7, 9.8 and 11.9 at tt, ss and ff
 (signed -8.1, -3.4 and -9.7% at tt, -9.8, -0.4 and -7.9% at ss, +11.9 and
 +4.3% at ff, at N = 16, 20 and 24).
+
+10.7 Logic bench stopped on the model's new parameters
+------------------------------------------------------
+
+Bench logic (signoff sim, one run) stopped at its first case with
+"Undefined parameter [ring_drift_knee]" and "[leak_frozen_on]", after the
+model gained the drift ramp's knee and the frozen leakage. The logic and
+loop benches give maplock_model its globals from the model's parameters,
+which did not hold the new ones.
+
+Fix: the parameters carry a straight ramp's knee and no frozen leakage by
+default, and the model bench sets the knee of any ramp it moves.

@@ -196,7 +196,8 @@ def parameters(fits):
     # Settings of the subcircuit that no block fit gives
     values["fref"] = FREF
     values["step_max"] = STEP_MAX
-    values.update(ring_scale_start=1.0, ring_scale_end=1.0, ring_drift_on=1.0, ring_drift_ramp=1e-6)
+    values.update(ring_scale_start=1.0, ring_scale_end=1.0, ring_drift_on=1.0, ring_drift_ramp=1e-6,
+                  ring_drift_knee=1.0 + 0.5e-6, ring_scale_knee=1.0, leak_frozen=0.0, leak_frozen_on=0.0)
     return values
 
 

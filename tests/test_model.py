@@ -614,3 +614,13 @@ def test_frozen_quiet_deck():
         fits.frozen_deck(deck, 16)
     text = (spice.BENCHES / "pump_quiet.sp").read_text()
     assert ".param trim    = 8" in fits.frozen_deck(text, 8)
+
+
+def test_ramp_without_a_knee_is_straight():
+    values = model.parameters(model.nominal(0.7))
+    _, settings = bench.case("moved", values, ring_scale_end=1.045, ring_drift_on=5e-6, ring_drift_ramp=100e-9)
+    assert settings["ring_drift_knee"] == pytest.approx(5.05e-6)
+    assert settings["ring_scale_knee"] == pytest.approx(1.0225)
+    _, settings = bench.case("drift", dict(values, ring_drift_on=3e-6, ring_drift_ramp=6e-6, ring_drift_knee=4e-6,
+                                           ring_scale_start=1.1, ring_scale_knee=1.05, ring_scale_end=0.95))
+    assert (settings["ring_drift_knee"], settings["ring_scale_knee"]) == (4e-6, 1.05)

@@ -80,6 +80,12 @@ def case(name, values, ratio=20, stop=4e-6, ref_stop=1.0, sleeps=(), write=None,
         settings.update({"write_on": write[0] - TREF / 2, "write_addr": write[1], "write_data": write[2],
                          "write_we": 1})
     settings.update(more)
+
+    # A ramp set without its knee is straight
+    on, ramp = settings.get("ring_drift_on", 1.0), settings.get("ring_drift_ramp", 1e-6)
+    if not on < settings.get("ring_drift_knee", 0.0) < on + ramp:
+        settings["ring_drift_knee"] = on + ramp / 2
+        settings["ring_scale_knee"] = (settings.get("ring_scale_start", 1.0) + settings.get("ring_scale_end", 1.0)) / 2
     return name, settings
 
 
