@@ -712,3 +712,125 @@ register_readback wrote 48, lor_renewal stopped the reference in the band
 count, where freeze is held, lor_standby only asked for freeze after the
 wake, new_n_standby looked at the gate only inside standby, and standby_wake
 allowed 1 us.
+
+10 Model bench
+==============
+
+10.1 Bandwidth taken from the open-loop formula
+-----------------------------------------------
+
+bw_error_pct was Icp·Rz·Kvco/(2πN) on the fitted constants against 5 MHz,
+unsigned, and the trim aimed its count difference at the same formula. With
+the plan's values (40 uA, 6.85 kohm, 16.1 pF, 1.46 pF, 2.5 GHz/V, N = 20)
+the formula reads 5.45 MHz, while the whole loop crosses unity at 5.00 MHz
+with 58 degrees, so a trim that read 0% left the crossover about 8% low.
+
+Cause: the formula leaves out Cz/(Cz+Cp), which sets the gain above the
+zero, and the zero and Cp pole, which nearly cancel at 5 MHz.
+
+Fix: the bandwidth is the unity-gain crossover of the fitted gear-3 loop
+(Cz, Cp, the gear's Rz, the pump's current through the detector at the lock
+point for the trimmed code, and the band's gain there), printed signed at
+every N. The trim's target count is 1.0905 times the old one, (Cz+Cp)/Cz
+with the zero and pole terms at 5 MHz (TARGET_Q8 1029 to 1123, then 1095 by
+note 10.6). At N = 24 the model's response to a 25 ps reference phase step
+in gear 3 is fitted with the same loop and one free gain factor, whose
+crossover is printed beside the linear one.
+
+10.2 Ring scale kept ramping after the end of its ramp
+------------------------------------------------------
+
+A trial run of the model bench at tt (schematic fits of an earlier run at
+tt) did not relock after the wake from the ring moved by -4.5% at N = 20.
+vctrl went to 0.69 V in gear 1 and stayed there, while the ring's frequency
+taken from the divided clock fell from 4.58 to 3.29 GHz over 0.5 us.
+
+Cause: ngspice's pwl function extrapolates its last segment, so the ring's
+scale went on falling at the ramp's slope after the ramp's end. The drift
+case had the same fault, so its 0.5 us hold after the 2 us ramp carried the
+ring a quarter of the ramp further.
+
+Fix: the scale's pwl ends with a point 1 s after the ramp, at the end
+value. The rerun at tt relocked that wake in 110 ns.
+
+10.3 Loss of reference in the bias wait flagged after 4 periods
+---------------------------------------------------------------
+
+The new case of lor_flag, with the reference stopped 25 periods into the
+bias wait at N = 16, flags lor 5.17, 8.35 and 3.30 periods after the last
+reference edge at tt, ss and ff (model bench, schematic fits) against 4.
+
+Cause: lor_det waits a fixed 24 clk_q cycles until the first count exists,
+and in the bias wait vctrl climbs from 0 V, so the ring runs near its floor.
+
+Fix: in the logic, the threshold follows the previous reference period's
+own count in every state. The case stays in lor_flag's cases and misses
+until that change is merged.
+
+10.4 Drift toward the ring's floor slips before the drift bit
+-------------------------------------------------------------
+
+The drift case was taken again as a slow ramp (case_drift_ramp): calibrated
+at one extreme of temperature and supply, with the ring's scale ramped
+toward the other in two segments, each slow enough that the loop tracks it
+within about 40 ps, up to 6 us. From the cold extreme toward the hot one
+the drift bit rose at vctrl 0.481 V at tt with lock held and the phase
+within 139 ps of its place before the ramp (6 us ramp). From the hot
+extreme toward the cold one it rose at 0.215 V, inside the window, but the
+phase had moved 575 ps by then, while the lock flag stayed high. ff gave
+the same (110 and 619 ps, the bit at 0.516 and 0.214 V).
+
+Cause: the fitted band reaches its floor at about 0.26 V, below which the
+model's ring has no gain, where the transistor ring keeps about 0.27 of f
+per volt. The loop can't follow below the knee and slips until vctrl falls
+past vmon's level. lock_det passes a loop that slips.
+
+Fix: the ring's fit with levels near the floor's knee, and the lock flag
+that drops on a slip, both in other work. drift_lock_kept counts a phase
+move over 250 ps as lost lock, so it reads 0 until then.
+
+10.5 Hold runs at ff stopped before gear 3 held lock
+----------------------------------------------------
+
+Bench model at ff stopped with "not locked in gear 3 before the reference
+stops in hold_plus". The hold runs stopped the reference 0.3 us after the
+cold start's settling time at N = 20, which at ff comes in gear 1 (3.24 us),
+so the stop fell 56 ns after the lock flag, short of the 20 locked cycles
+in gear 3 that the hold asks for.
+
+Fix: the holds stop the reference, and the drift ramps start, 0.3 us after
+the lock flag of the cold start at N = 20.
+
+10.6 Bandwidth 20.0% high at ff, N = 20
+---------------------------------------
+
+Bench model at ff, with the crossover of 10.1 and the trim target of 1123,
+printed bw_error_pct 20.0 against at most 20 (+20.0% at N = 20, trim 3,
+band 15; +4.3% at N = 24). At tt the signed figures were -1.2, +3.8 and
+-3.1% and at ss -9.8, +6.6 and -7.9% at N = 16, 20 and 24.
+
+Cause: three terms stack at ff, N = 20. The passives at -20% move the zero
+and the Cp pole up, which raises the crossover by about 8% for the same
+Icp·Rz·Kvco (at ss they lower it by about 6%), and the trim can't see the
+capacitors. The trim takes the ring's secant gain about Vpre, while the
+loop locks 40 mV lower, where band 15's fitted gain is 12% higher. The
+count difference at trim 3 lay 2.8% above the target, against 5.4% below
+at trim 2.
+
+Fix: the target is lowered by 2.5% (TARGET_Q8 1095), which centres the
+spread over the corners, so the trim chooses code 2 at ff, N = 20. The
+model bench then printed bw_error_pct 9.7, 9.8 and 11.9 at tt, ss and ff
+(signed -8.1, -3.4 and -9.7% at tt, -9.8, -0.4 and -7.9% at ss, +11.9 and
++4.3% at ff, at N = 16, 20 and 24).
+
+10.7 Logic bench stopped on the model's new parameters
+------------------------------------------------------
+
+Bench logic (signoff sim, one run) stopped at its first case with
+"Undefined parameter [ring_drift_knee]" and "[leak_frozen_on]", after the
+model gained the drift ramp's knee and the frozen leakage. The logic and
+loop benches give maplock_model its globals from the model's parameters,
+which did not hold the new ones.
+
+Fix: the parameters carry a straight ramp's knee and no frozen leakage by
+default, and the model bench sets the knee of any ramp it moves.
