@@ -5,32 +5,52 @@
 
 .param band   = 0
 .param start  = 0.2n
+.param edge   = 20p
+.param step   = 3p
+
+* ----------------------------------------------------------------------------
+* Levels and dwells
+* ----------------------------------------------------------------------------
+* The floor, the window's lower end and the knee above it, Vpre and 50 mV
+* either side of it, the window's upper end and vdd.
+.param level0 = 0
+.param level1 = 0.2
+.param level2 = 0.25
+.param level3 = {vdd/2-0.05}
+.param level4 = {vdd/2}
+.param level5 = {vdd/2+0.05}
+.param level6 = {vdd-0.2}
+.param level7 = {vdd}
+
 .param dwell0 = 0.5n
 .param dwell1 = 0.5n
 .param dwell2 = 0.5n
 .param dwell3 = 0.5n
 .param dwell4 = 0.5n
-.param edge   = 20p
-.param inner  = 0.2
-.param step   = 3p
+.param dwell5 = 0.5n
+.param dwell6 = 0.5n
+.param dwell7 = 0.5n
 
-* Each level is held for its own dwell, as long as a few of its periods.
-.param t1     = {start+dwell0}
-.param t2     = {t1+dwell1}
-.param t3     = {t2+dwell2}
-.param t4     = {t3+dwell3}
-.param stop   = {t4+dwell4}
+.param t1     = {start + dwell0}
+.param t2     = {t1 + dwell1}
+.param t3     = {t2 + dwell2}
+.param t4     = {t3 + dwell3}
+.param t5     = {t4 + dwell4}
+.param t6     = {t5 + dwell5}
+.param t7     = {t6 + dwell6}
+.param stop   = {t7 + dwell7}
 
 * ----------------------------------------------------------------------------
 * Staircase
 * ----------------------------------------------------------------------------
-* Five levels, each held for its dwell: 0, the window ends inner and
-* vdd - inner, vdd/2 between them, and vdd.
-Vctrl   vctrl  0  PWL(0 0 {start} 0
-+                   {t1} 0            {t1+edge} {inner}
-+                   {t2} {inner}      {t2+edge} {vdd/2}
-+                   {t3} {vdd/2}      {t3+edge} {vdd-inner}
-+                   {t4} {vdd-inner}  {t4+edge} {vdd})
+Vctrl   vctrl  0  PWL(0 {level0} {start} {level0}
++                   {t1} {level0}  {t1 + edge} {level1}
++                   {t2} {level1}  {t2 + edge} {level2}
++                   {t3} {level2}  {t3 + edge} {level3}
++                   {t4} {level3}  {t4 + edge} {level4}
++                   {t5} {level4}  {t5 + edge} {level5}
++                   {t6} {level5}  {t6 + edge} {level6}
++                   {t7} {level6}  {t7 + edge} {level7})
 
 * ----------------------------------------------------------------------------
 * Codes and enable

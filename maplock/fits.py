@@ -21,6 +21,8 @@ BANDS     = 16
 TRIMS     = 16
 GEARS     = 4
 INNER     = 0.2
+KNEE      = 0.25
+PRESET_SPAN = 0.05
 PERIODS   = 2
 START     = 1.5
 DWELL     = 2.9
@@ -113,7 +115,12 @@ def table(work, name, names, stop=None):
 # ----------------------------------------------------------------------------
 
 def ring_levels(vdd, inner=INNER):
-    return [0.0, inner, vdd / 2, vdd - inner, vdd]
+    """Staircase levels of the ring fit: the floor, the window's lower end
+    and the knee above it, Vpre and PRESET_SPAN either side, the window's
+    upper end and vdd. The knee and Vpre are sampled closer than the window,
+    because the model's gain at the lock point and near the floor comes from
+    these levels."""
+    return [0.0, inner, KNEE, vdd / 2 - PRESET_SPAN, vdd / 2, vdd / 2 + PRESET_SPAN, vdd - inner, vdd]
 
 
 def staircase(time, ring, vctrl, bounds, settles, levels, threshold, periods=PERIODS):
@@ -145,14 +152,15 @@ def staircase(time, ring, vctrl, bounds, settles, levels, threshold, periods=PER
     return freqs
 
 
-def ring_deck(include, band, periods, step):
+def ring_deck(include, band, levels, periods, step):
     """Deck of one band, with the bounds and settles of its steps, each held
     for DWELL of its own expected period after the RAMP of vctrl to it. The
     times are rounded as the deck receives them, so the steps line up with
     the run."""
     start = float(f"{START * periods[0]:.9g}")
     dwells = [float(f"{DWELL * period + RAMP:.9g}") for period in periods]
-    values = {"band": band, "start": start, "inner": INNER, "step": step, "edge": RAMP}
+    values = {"band": band, "start": start, "step": step, "edge": RAMP}
+    values.update({f"level{index}": level for index, level in enumerate(levels)})
     values.update({f"dwell{index}": dwell for index, dwell in enumerate(dwells)})
     deck = own_output(spice.bench_deck("fit_ring", values, include=include), "fit_ring", f"fit_ring_b{band}")
     bounds = list(np.cumsum([start] + dwells))
@@ -195,7 +203,7 @@ def ring(work, include, vdd):
             waiting = [band for band in pair if band not in measured]
             if not waiting:
                 break
-            runs = {band: ring_deck(include, band, periods[band], steps[band]) for band in waiting}
+            runs = {band: ring_deck(include, band, levels, periods[band], steps[band]) for band in waiting}
             for band in waiting:
                 (work / f"fit_ring_b{band}.txt").unlink(missing_ok=True)
             try:

@@ -70,18 +70,23 @@ def _section(fits, name):
     return fits[name]
 
 
-def ring_cubics(vctrl, freq, rise=0.01):
+def ring_cubics(vctrl, freq, rise=0.01, span=0.05, weight=4.0):
     """Each band's curve as ascending cubic coefficients and a floor, the
     last of five numbers. The floor is the frequency at the lowest vctrl,
-    and the polynomial is fitted to the points more than rise above it, so
-    the knee of the starved ring does not bend the fit where the loop locks.
-    With three such points the cubic term is zero."""
+    and the polynomial is fitted to the points more than rise above it.
+    The points within span of the middle of the range (Vpre) count weight
+    times, so that the gain at the lock point follows the ring. One cubic
+    can't follow both the knee and the flat top of the starved ring, and
+    the lock point comes first. With three such points the cubic term is
+    zero."""
     vctrl = np.asarray(vctrl, float)
     freq = np.asarray(freq, float)
     if vctrl.ndim != 1 or vctrl.size < 5 or np.any(np.diff(vctrl) <= 0):
         raise ModelError("the ring's vctrl points must rise, five or more")
     if freq.shape != (BANDS, vctrl.size) or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
         raise ModelError(f"the ring's frequencies must be {BANDS} positive rows of {vctrl.size}")
+    middle = (vctrl[0] + vctrl[-1]) / 2
+    weights = np.where(np.abs(vctrl - middle) <= span + 1e-6, weight, 1.0)
     curves = []
     for band, row in enumerate(freq):
         floor = row[0]
@@ -90,7 +95,8 @@ def ring_cubics(vctrl, freq, rise=0.01):
             raise ModelError(f"band {band} rises above its floor at fewer than three points")
         degree = min(3, np.count_nonzero(above) - 1)
         coefficients = np.zeros(4)
-        coefficients[:degree + 1] = np.polynomial.polynomial.polyfit(vctrl[above], row[above], degree)
+        coefficients[:degree + 1] = np.polynomial.polynomial.polyfit(vctrl[above], row[above], degree,
+                                                                     w=np.sqrt(weights[above]))
         curves.append(np.append(coefficients, floor))
     return curves
 

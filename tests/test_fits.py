@@ -2,6 +2,8 @@
 # test_fits.py   block fit measures on synthetic waveforms
 # ----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
@@ -29,6 +31,7 @@ DWELL = 2e-9
 SETTLE = 0.2e-9
 BOUNDS = [BEGIN + index * DWELL for index in range(6)]
 SETTLES = [SETTLE] * 5
+STEPS = [0.0, 0.2, 0.35, 0.5, 0.7]
 
 
 def staircase_run(freqs, levels, duty=0.5, bounds=BOUNDS):
@@ -45,7 +48,7 @@ def staircase_run(freqs, levels, duty=0.5, bounds=BOUNDS):
 
 
 def test_staircase_known_frequencies():
-    levels = fits.ring_levels(VDD)
+    levels = STEPS
     freqs = [3e9, 3.2e9, 4e9, 5e9, 5.5e9]
     time, ring, vctrl = staircase_run(freqs, levels, duty=0.4)
     found = fits.staircase(time, ring, vctrl, BOUNDS, SETTLES, levels, VDD / 2)
@@ -53,7 +56,7 @@ def test_staircase_known_frequencies():
 
 
 def test_staircase_falling_steps_keep_their_order():
-    levels = fits.ring_levels(VDD)
+    levels = STEPS
     freqs = [5.5e9, 5e9, 4e9, 3.2e9, 3e9]
     time, ring, vctrl = staircase_run(freqs, levels)
     found = fits.staircase(time, ring, vctrl, BOUNDS, SETTLES, levels, VDD / 2)
@@ -61,7 +64,7 @@ def test_staircase_falling_steps_keep_their_order():
 
 
 def test_staircase_short_step_reports_its_period():
-    levels = fits.ring_levels(VDD)
+    levels = STEPS
     freqs = [0.9e9, 3e9, 4e9, 5e9, 6e9]
     time, ring, vctrl = staircase_run(freqs, levels)
     with pytest.raises(fits.ShortStep) as error:
@@ -74,14 +77,14 @@ def test_staircase_short_step_reports_its_period():
 
 
 def test_staircase_wrong_level_fails():
-    levels = fits.ring_levels(VDD)
+    levels = STEPS
     time, ring, vctrl = staircase_run([3e9, 3.2e9, 4e9, 5e9, 5.5e9], levels)
     with pytest.raises(fits.FitError, match="holds vctrl"):
         fits.staircase(time, ring, vctrl + 0.01, BOUNDS, SETTLES, levels, VDD / 2)
 
 
 def test_staircase_short_run_and_garbled_wave_fail():
-    levels = fits.ring_levels(VDD)
+    levels = STEPS
     time, ring, vctrl = staircase_run([3e9, 3.2e9, 4e9, 5e9, 5.5e9], levels)
     end = time < BEGIN + 4.5 * DWELL
     with pytest.raises(fits.FitError, match="ends"):
@@ -117,7 +120,7 @@ def test_ring_step_takes_fifty_steps_a_cycle_within_its_bounds():
 
 
 def test_staircase_steps_of_their_own_lengths():
-    levels = fits.ring_levels(VDD)
+    levels = STEPS
     freqs = [3e9, 3.2e9, 4e9, 5e9, 5.5e9]
     bounds = [BEGIN, BEGIN + DWELL, BEGIN + 1.6 * DWELL, BEGIN + 2.2 * DWELL, BEGIN + 2.7 * DWELL, BEGIN + 3.2 * DWELL]
     time, ring, vctrl = staircase_run(freqs, levels, bounds=bounds)
@@ -128,6 +131,60 @@ def test_staircase_steps_of_their_own_lengths():
         fits.staircase(time, ring, vctrl, BOUNDS[:5] + [bounds[-1]], SETTLES, levels, VDD / 2)
     with pytest.raises(fits.FitError, match="bounds"):
         fits.staircase(time, ring, vctrl, BOUNDS[:-1], SETTLES, levels, VDD / 2)
+
+
+# ----------------------------------------------------------------------------
+# Ring levels and the model's curve
+# ----------------------------------------------------------------------------
+
+# Band 9 at tt held at each vctrl (loop_ring loads, 25 mV apart), GHz
+BAND9_VCTRL = [0.0, 0.2, 0.225, 0.25, 0.275, 0.3, 0.325, 0.35, 0.375, 0.4, 0.425, 0.45, 0.475, 0.5, 0.55,
+               0.6, 0.65, 0.7]
+BAND9_GHZ = [4.5472, 4.5627, 4.5813, 4.6196, 4.6894, 4.7814, 4.8920, 5.0036, 5.1115, 5.2127, 5.2962, 5.3769,
+             5.4424, 5.4972, 5.5788, 5.6344, 5.6786, 5.7103]
+
+
+def band9(levels):
+    return np.interp(levels, BAND9_VCTRL, BAND9_GHZ) * 1e9
+
+
+def band9_gain(level, half=0.025):
+    return (band9(level + half) - band9(level - half)) / (2 * half)
+
+
+@pytest.mark.parametrize("vdd", [0.665, 0.7, 0.735])
+def test_ring_levels_take_the_knee_and_vpre(vdd):
+    levels = fits.ring_levels(vdd)
+    assert np.all(np.diff(levels) > 0.02)
+    assert levels[0] == 0 and levels[-1] == vdd
+    for level in (fits.INNER, fits.KNEE, vdd / 2 - 0.05, vdd / 2, vdd / 2 + 0.05, vdd - fits.INNER):
+        assert min(abs(np.asarray(levels) - level)) < 1e-9
+
+
+def test_ring_levels_fill_the_deck():
+    deck = (fits.spice.BENCHES / "fit_ring.sp").read_text()
+    assert len(re.findall(r"(?m)^\.param level\d+ ", deck)) == len(fits.ring_levels(VDD))
+    assert len(re.findall(r"(?m)^\.param dwell\d+ ", deck)) == len(fits.ring_levels(VDD))
+
+
+def test_model_gain_follows_the_ring_about_vpre():
+    levels = fits.ring_levels(VDD)
+    cubics = model.ring_cubics(levels, [band9(levels) / 1.09 ** band for band in range(16)])
+    for level in (0.3, 0.325, 0.35, 0.375, 0.4):
+        ratio = model.ring_gain(cubics, 0, level, VDD) / band9_gain(level)
+        assert 0.9 < ratio < 1.15, level
+    assert model.ring_frequency(cubics, 0, 0.35, VDD) == pytest.approx(band9(0.35), rel=2e-3)
+    # The knee rises within 60 mV of the floor's end, and the fit keeps rising
+    # over the window
+    assert model.ring_gain(cubics, 0, 0.26, VDD) > 0
+    assert np.all(model.ring_gain(cubics, 0, np.linspace(0.26, VDD - fits.INNER, 50), VDD) > 0)
+    assert model.ring_frequency(cubics, 0, VDD, VDD) == pytest.approx(band9(VDD), rel=5e-3)
+
+
+def test_model_gain_of_an_unweighted_fit_misses_at_vpre():
+    levels = fits.ring_levels(VDD)
+    cubics = model.ring_cubics(levels, [band9(levels)] * 16, weight=1.0)
+    assert model.ring_gain(cubics, 0, 0.35, VDD) / band9_gain(0.35) < 0.9
 
 
 # ----------------------------------------------------------------------------

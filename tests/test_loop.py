@@ -2,6 +2,8 @@
 # test_loop.py   phase error, lock time and step moves
 # ----------------------------------------------------------------------------
 
+import re
+
 import numpy as np
 import pytest
 
@@ -231,26 +233,18 @@ def test_prerun_timing_without_an_edge_fails(tmp_path):
         bench.prerun_timing(short, ["ref", "div", "vctrl"], 0.7)
 
 
-def test_model_ring_of_the_settling_comparison_is_the_fitted_oscillator():
-    from maplock import model
+def test_every_loop_deck_takes_the_trim_code():
+    from maplock import spice
     from maplock.benches import loop as bench
-    fit = {"f0": 5.0e9, "gain": 4.47e9, "v0": 0.349}
-    fits = bench.oscillator_curve(dict(model.nominal(0.7), ring=None), 9, fit)
-    cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
-    for level in (0.25, 0.349, 0.45):
-        assert model.ring_frequency(cubics, 9, level, 0.7) == pytest.approx(5.0e9 + 4.47e9 * (level - 0.349), rel=1e-9)
-        assert model.ring_gain(cubics, 9, level, 0.7) == pytest.approx(4.47e9, rel=1e-9)
-    # The other bands keep the plan's curves
-    plan = model.nominal(0.7)["ring"]
-    assert fits["ring"]["freq"][8] == pytest.approx(plan["freq"][8])
-
-
-def test_model_ring_of_the_ten_cycle_comparison_takes_the_measured_points(monkeypatch):
-    from maplock import model
-    from maplock.benches import loop as bench
-    rails = {0.0: 4.55e9, 0.2: 4.56e9, 0.5: 5.50e9, 0.7: 5.71e9}
-    monkeypatch.setattr(bench, "ring_frequency", lambda work, include, band, level, name: rails[round(level, 3)])
-    points = [(0.35, 5.004e9), (0.40, 5.213e9), (0.349, 5.0e9)]
-    fits = bench.ring_curve(None, "", model.nominal(0.7), 9, points)
-    assert fits["ring"]["vctrl"] == pytest.approx([0.0, 0.2, 0.349, 0.35, 0.40, 0.5, 0.7])
-    assert fits["ring"]["freq"][9] == pytest.approx([4.55e9, 4.56e9, 5.0e9, 5.004e9, 5.213e9, 5.50e9, 5.71e9])
+    fit = {"f0": 5.0e9, "gain": 4.4e9, "v0": 0.35}
+    timing = (4.011e-9, 6e-12)
+    decks = [bench.check_deck("", 9, 1, 0.35, timing, 50e-9),
+             bench.settle_deck("", 9, 1, 0.35, fit, timing, 356e-9),
+             bench.model_check_deck("", 9, 1, 0.35, timing, 50e-9),
+             bench.model_settle_deck("", 9, 1, 0.35, timing, 356e-9)]
+    for deck in decks:
+        assert re.search(r"(?m)^\.param trim\s*=\s*1\s*$", deck)
+        assert re.search(r"(?m)^\.param band\s*=\s*9\s*$", deck)
+    # A deck that does not hold a value passed to it can't run unset
+    with pytest.raises(spice.SimulationError, match="no .param"):
+        spice.bench_deck("loop_ring", {"trim": 1}, include="")

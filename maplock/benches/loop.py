@@ -12,7 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 from maplock import fits as block_fits
-from maplock import cosim, loop, model, spice, wave
+from maplock import loop, model, spice, wave
+from maplock.benches import model as model_bench
 
 FREF = 250e6
 TREF = 1 / FREF
@@ -25,7 +26,6 @@ CHECK_CYCLES = 10
 PRE_REF = TREF / 2
 PRERUN_STOP = 1.3 * TREF
 OSC_FLOOR = 0.3
-RAIL_GAP = 0.2
 BLOCKS = ("pfd", "cp", "filter", "bias", "ring", "div2", "counter", "outgate")
 LEAVES = {"cp": ("cp", "cp_cell")}
 STAND_IN_PUMP = """.subckt cp_lumped up upb dn dnb gear1 gear0 force1 force0 freeze stby out vbp vbn vdd vss
@@ -128,44 +128,14 @@ def lock_point(work, include, target, vdd):
 # Model of the same start
 # ----------------------------------------------------------------------------
 
-def model_fits(work, include, corner, lock):
-    """Fits of the detector, pump, divider and filter as the model bench
-    takes them. The ring comes from ring_curve or oscillator_curve."""
-    fits = block_fits.measure(work, include, corner, parts=["pump", "pfd", "divider", "filter"], lock=lock)
-    fits["vdd"] = corner["vdd"]
-    return fits
-
-
-def with_ring(fits, band, grid, row):
-    """The fits with one band's curve on its own grid of vctrl. The other
-    bands keep the plan's curves, which these runs never select."""
-    plan = model.nominal(fits["vdd"])["ring"]
-    rows = [list(np.interp(grid, plan["vctrl"], other)) for other in plan["freq"]]
-    rows[band] = list(row)
-    return dict(fits, ring={"vctrl": list(grid), "freq": rows})
-
-
-def ring_curve(work, include, fits, band, points):
-    """The band in use over the whole control range, from the lock point's
-    runs and the rails: the model of the ten-cycle comparison, whose
-    transistor run has the ring itself."""
-    vdd = fits["vdd"]
-    known = dict(points)
-    for level in (0.0, RAIL_GAP, vdd - RAIL_GAP, vdd):
-        if level not in known:
-            known[level] = ring_frequency(work, include, band, level, f"ring_b{band}_v{level:.3f}")
-    grid = sorted(known)
-    return with_ring(fits, band, grid, [known[level] for level in grid])
-
-
-def oscillator_curve(fits, band, fit):
-    """The band in use as the settling run's own fitted oscillator, the line
-    through the ring's two runs about lock: the model of the settling
-    comparison, so that it judges the detector, pump, filter and bias against
-    their model rather than a line against a curve of the same ring."""
-    grid = model.nominal(fits["vdd"])["ring"]["vctrl"]
-    return with_ring(fits, band, grid, [max(OSC_FLOOR * fit["f0"], fit["f0"] + fit["gain"] * (level - fit["v0"]))
-                                        for level in grid])
+def calibration(work, fits, vdd):
+    """Band, trim code and lock voltage that the model's own cold start at
+    NDIV chooses, with the model bench's deck and the same fits. The loop
+    runs take the trim code from here, because the product runs that code."""
+    include = model_bench.prepare(work)
+    start = model_bench.case("cold", model.parameters(fits), NDIV, stop=model_bench.SLEEP_AT)
+    table = model_bench.run_cases(work, include, [start], vdd)["cold"]
+    return model_bench.cold(table, NDIV, model_bench.SLEEP_AT)
 
 
 def model_lock(fits, band, target, guess):
@@ -230,24 +200,31 @@ def reference_at(timing):
     return first_div + SKEW - delay
 
 
-def model_check_deck(include, band, vlock, timing, stop):
-    return spice.bench_deck("loop_model_check", check_values(band, vlock, timing, stop), include=include)
+def model_check_deck(include, band, trim, vlock, timing, stop):
+    return spice.bench_deck("loop_model_check", check_values(band, trim, vlock, timing, stop), include=include)
+
+
+def model_settle_deck(include, band, trim, vlock, timing, stop):
+    return spice.bench_deck("loop_model_settle", {"band": band, "trim": trim, "ratio": NDIV, "vlock": vlock,
+                                                  "tref": TREF, "ref_first": reference_at(timing),
+                                                  "clear_free": timing[0] - TREF / 4, "stop": stop},
+                            include=include)
 
 
 # ----------------------------------------------------------------------------
 # Check run: the whole loop on transistors, ten cycles from lock
 # ----------------------------------------------------------------------------
 
-def check_values(band, vlock, timing, stop):
+def check_values(band, trim, vlock, timing, stop):
     """Gear 3 from the start. With no divider timing yet (the pre-run), the
     reference comes at PRE_REF and the clear's release late."""
-    return {"band": band, "ratio": NDIV, "gear": 2, "vlock": vlock, "tref": TREF, "stop": stop,
+    return {"band": band, "trim": trim, "ratio": NDIV, "gear": 2, "vlock": vlock, "tref": TREF, "stop": stop,
             "ref_first": reference_at(timing),
             "clear_free": timing[0] - TREF / 4 if timing else 20 * TREF}
 
 
-def check_deck(include, band, vlock, timing, stop):
-    return spice.bench_deck("loop_check", check_values(band, vlock, timing, stop), include=include)
+def check_deck(include, band, trim, vlock, timing, stop):
+    return spice.bench_deck("loop_check", check_values(band, trim, vlock, timing, stop), include=include)
 
 
 def balance_ps(time, vctrl, edges, errors):
@@ -282,8 +259,8 @@ def check(table, vdd, ratio):
 # Settling run: transistor detector, pump, filter and bias
 # ----------------------------------------------------------------------------
 
-def settle_deck(include, band, vlock, fit, timing, stop):
-    return spice.bench_deck("loop_settle", {"band": band, "ratio": NDIV, "vlock": vlock, "tref": TREF,
+def settle_deck(include, band, trim, vlock, fit, timing, stop):
+    return spice.bench_deck("loop_settle", {"band": band, "trim": trim, "ratio": NDIV, "vlock": vlock, "tref": TREF,
                                             "ref_first": reference_at(timing),
                                             "osc_f0": fit["f0"], "osc_gain": fit["gain"], "osc_v0": fit["v0"],
                                             "osc_ratio": NDIV, "osc_floor": OSC_FLOOR, "stop": stop}, include=include)
@@ -326,10 +303,10 @@ def main():
     vdd = corner["vdd"]
     work = spice.folder("loop")
     include = netlist(work, behavioural)
-    logic(work)
-    ring_work = work / "ring_model"
-    ring_work.mkdir(exist_ok=True)
-    for folder in (work, ring_work):
+    model_work = work / "model"
+    model_work.mkdir(exist_ok=True)
+    for folder in (work, model_work):
+        logic(folder)
         shutil.copy(spice.ROOT / "benches" / "ref_driver.sp", folder / "ref_driver.sp")
 
     # Lock point and fit of the ring
@@ -338,56 +315,50 @@ def main():
     spice.figure("vlock", vlock)
     spice.figure("kvco_ratio", fit["gain"] / fit["f0"])
 
+    # The model bench's fits, and the trim code of the model's own cold start
+    fits = block_fits.measure(work / "fits", include, corner)
+    calibrated = calibration(work / "calibration", fits, vdd)
+    trim = calibrated["trim"]
+    spice.figure("trim", trim)
+    print(f"# the model's cold start at N = {NDIV}: band {calibrated['band']}, trim {trim}, "
+          f"vlock {calibrated['vlock']:.3f} V")
+
     # Divider timing and the reference's delay of each run, from short
     # pre-runs, so that every run starts SKEW late at its detector
     (work / "cp_lumped.sp").write_text(STAND_IN_PUMP if "cp" in behavioural else lumped_pump())
     shutil.copy(spice.ROOT / "model" / "osc_divider.sp", work / "osc_divider.sp")
-    preruns = [(settle_deck(include, band, vlock, fit, None, PRERUN_STOP), "settle_prerun")]
+    preruns = [(settle_deck(include, band, trim, vlock, fit, None, PRERUN_STOP), "settle_prerun")]
     if not args.skip_check:
-        preruns.append((check_deck(include, band, vlock, None, PRERUN_STOP), "prerun"))
+        preruns.append((check_deck(include, band, trim, vlock, None, PRERUN_STOP), "prerun"))
     spice.run_together(preruns, work)
     settle_timing = prerun_timing(work / "settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"], vdd)
     check_timing = None
     if not args.skip_check:
         check_timing = prerun_timing(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"], vdd)
 
-    # The transistor runs need no model fit, so they run in the background
-    # from here, while the model is fitted and run beside them
+    # The transistor runs go on in the background while the model runs the
+    # same starts, one run at a time
     settle_stop = settle_timing[0] - TREF + (CYCLES + 1.5) * TREF
-    decks = [(settle_deck(include, band, vlock, fit, settle_timing, settle_stop), "settle")]
+    decks = [(settle_deck(include, band, trim, vlock, fit, settle_timing, settle_stop), "settle")]
     if check_timing is not None:
         check_stop = check_timing[0] + (CHECK_CYCLES + 0.5) * TREF
-        decks.append((check_deck(include, band, vlock, check_timing, check_stop), "check"))
+        decks.append((check_deck(include, band, trim, vlock, check_timing, check_stop), "check"))
     with ThreadPoolExecutor(max_workers=1) as pool:
         transistors = pool.submit(spice.run_together, decks, work, 100)
 
-        # Model fits, each model's own lock voltage and divider timing, and
-        # the model's ten-cycle run in a folder of its own
-        fits = model_fits(work, include, corner, (band, vlock))
-        settle_fits = oscillator_curve(fits, band, fit)
-        osdi = cosim.compile_ring(work)
-        settle_model = model_include(work, settle_fits, osdi)
-        vsettle = model_lock(settle_fits, band, NDIV * FREF, vlock)
-        spice.run(model_check_deck(settle_model, band, vsettle, None, PRERUN_STOP), work, "model_prerun")
-        settle_model_timing = prerun_timing(work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
-        model_settle_stop = settle_model_timing[0] - TREF + (CYCLES + 1.5) * TREF
-        model_decks = [(spice.bench_deck("loop_model_settle",
-                                         {"band": band, "ratio": NDIV, "vlock": vsettle, "tref": TREF,
-                                          "ref_first": reference_at(settle_model_timing),
-                                          "clear_free": settle_model_timing[0] - TREF / 4,
-                                          "stop": model_settle_stop}, include=settle_model),
-                        "model_settle")]
+        model_include_lines = model_include(model_work, fits, work / "calibration" / "ring.osdi")
+        vmodel = model_lock(fits, band, NDIV * FREF, vlock)
+        spice.figure("vlock_model", vmodel)
+        spice.run(model_check_deck(model_include_lines, band, trim, vmodel, None, PRERUN_STOP), model_work,
+                  "model_prerun")
+        model_timing = prerun_timing(model_work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
+        model_settle_stop = model_timing[0] - TREF + (CYCLES + 1.5) * TREF
+        spice.run(model_settle_deck(model_include_lines, band, trim, vmodel, model_timing, model_settle_stop),
+                  model_work, "model_settle")
         if check_timing is not None:
-            check_fits = ring_curve(work, include, fits, band, fit["points"])
-            check_model = model_include(ring_work, check_fits, osdi)
-            vmodel = model_lock(check_fits, band, NDIV * FREF, vlock)
-            spice.figure("vlock_model", vmodel)
-            spice.run(model_check_deck(check_model, band, vmodel, None, PRERUN_STOP), ring_work, "model_prerun")
-            model_timing = prerun_timing(ring_work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
             model_check_stop = model_timing[0] + (CHECK_CYCLES + 0.5) * TREF
-            spice.run(model_check_deck(check_model, band, vmodel, model_timing, model_check_stop), ring_work,
-                      "model_check")
-        spice.run_together(model_decks, work)
+            spice.run(model_check_deck(model_include_lines, band, trim, vmodel, model_timing, model_check_stop),
+                      model_work, "model_check")
         transistors.result()
     spice.figure("loop_cpu_minutes", (cpu_seconds() - since) / 60)
 
@@ -397,7 +368,7 @@ def main():
     for name, value in settle(table, vdd).items():
         spice.figure(name, value)
     _, settle_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
-    table = spice.read_table(work / "model_settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"])
+    table = spice.read_table(model_work / "model_settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"])
     spice.ended(table, model_settle_stop)
     _, model_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
     agreement = {"agree_settle_pct": loop.agreement(settle_errors, model_errors)}
@@ -409,7 +380,7 @@ def main():
         for name, value in check(table, vdd, NDIV).items():
             spice.figure(name, value)
         _, check_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
-        table = spice.read_table(ring_work / "model_check.txt", ["ref", "div", "vctrl"])
+        table = spice.read_table(model_work / "model_check.txt", ["ref", "div", "vctrl"])
         spice.ended(table, model_check_stop)
         _, model_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
         agreement["agree_check_pct"] = loop.agreement(check_errors, model_errors, cycles=CHECK_CYCLES)
