@@ -28,8 +28,8 @@ module trim (
     localparam logic [3:0] SETTLE = 4'd8;
     localparam logic [3:0] START  = 4'd8;
 
-    // Target difference of 4.02 M counts (5 MHz over 64 cycles), in Q8
-    localparam logic [10:0] TARGET_Q8 = 11'd1029;
+    // 4.39 M counts in Q8, 5 MHz over 64 cycles times 1.0905 for (Cz+Cp)/Cz and the Cp pole
+    localparam logic [10:0] TARGET_Q8 = 11'd1123;
 
     localparam logic [1:0] FORCE_OFF = 2'b00;
     localparam logic [1:0] FORCE_UP  = 2'b10;
