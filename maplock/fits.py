@@ -14,31 +14,31 @@ import numpy as np
 from maplock import filter as filter_measure
 from maplock import model, spice, wave
 
-PARTS     = ("ring", "pump", "pfd", "divider", "filter")
-FREF      = 250e6
-RATIO     = 20
-BANDS     = 16
-TRIMS     = 16
-GEARS     = 4
-INNER     = 0.2
-KNEE      = 0.25
-PRESET_SPAN = 0.05
-PERIODS   = 2
-START     = 1.5
-DWELL     = 2.9
-SETTLE    = 0.3
-MARGIN    = 1.1
+PARTS        = ("ring", "pump", "pfd", "divider", "filter")
+FREF         = 250e6
+RATIO        = 20
+BANDS        = 16
+TRIMS        = 16
+GEARS        = 4
+INNER        = 0.2
+KNEE         = 0.25
+PRESET_SPAN  = 0.05
+PERIODS      = 2
+START        = 1.5
+DWELL        = 2.9
+SETTLE       = 0.3
+MARGIN       = 1.1
 LEVEL_MARGIN = 1.1
-RAMP      = 20e-12
-FIRST_GHZ = 8.0
-STEP      = 3e-12
-STEP_SLOW = 5e-12
-RETRIES   = 2
-CURRENT   = 10e-6
-TOLERANCE = 5e-3
-KICK_OFFSET = 30e-12
-KICK_TREF   = 1e-9
-KICK_GEARS  = (0, 1, 2)
+RAMP         = 20e-12
+FIRST_GHZ    = 8.0
+STEP         = 3e-12
+STEP_SLOW    = 5e-12
+RETRIES      = 2
+CURRENT      = 10e-6
+TOLERANCE    = 5e-3
+KICK_OFFSET  = 30e-12
+KICK_TREF    = 1e-9
+KICK_GEARS   = (0, 1, 2)
 
 
 class FitError(ValueError):

@@ -15,19 +15,17 @@ from maplock import fits as block_fits
 from maplock import loop, model, spice, wave
 from maplock.benches import model as model_bench
 
-FREF = 250e6
-TREF = 1 / FREF
-NDIV = 20
-SKEW = 50e-12
-HOLD1 = 16
-HOLD2 = 32
-CYCLES = 88
+FREF         = 250e6
+TREF         = 1 / FREF
+NDIV         = 20
+SKEW         = 50e-12
+CYCLES       = 88
 CHECK_CYCLES = 10
-PRE_REF = TREF / 2
-PRERUN_STOP = 1.3 * TREF
-OSC_FLOOR = 0.3
-BLOCKS = ("pfd", "cp", "filter", "bias", "ring", "div2", "counter", "outgate")
-LEAVES = {"cp": ("cp", "cp_cell")}
+PRE_REF      = TREF / 2
+PRERUN_STOP  = 1.3 * TREF
+OSC_FLOOR    = 0.3
+BLOCKS       = ("pfd", "cp", "filter", "bias", "ring", "div2", "counter", "outgate")
+LEAVES       = {"cp": ("cp", "cp_cell")}
 STAND_IN_PUMP = """.subckt cp_lumped up upb dn dnb gear1 gear0 force1 force0 freeze stby out vbp vbn vdd vss
 Xcp up upb dn dnb gear1 gear0 force1 force0 freeze stby out vbp vbn vdd vss cp
 .ends cp_lumped
@@ -39,8 +37,9 @@ Xcp up upb dn dnb gear1 gear0 force1 force0 freeze stby out vbp vbn vdd vss cp
 # ----------------------------------------------------------------------------
 
 def netlist(work, behavioural):
-    """The leaf netlist with the behavioural stand-ins in place of the named blocks.
-    Used only for the record of block swaps; the sign-off run swaps nothing."""
+    """The leaf netlist with the behavioural stand-ins in place of the named
+    blocks. Only the record of block swaps uses it, and the sign-off run
+    swaps nothing."""
     if not behavioural:
         return spice.includes("cp", "maplock_analog")
     text = open(spice.environment("netlist")).read()
@@ -121,7 +120,7 @@ def lock_point(work, include, target, vdd):
         points.append((guess, ring_frequency(work, include, band, guess, f"ring_b{band}_lock{step}")))
     (v0, f0), (v1, f1) = points[-2:]
     gain = (f1 - f0) / (v1 - v0) if v1 != v0 else (points[1][1] - points[0][1]) / 0.05
-    return band, v1 + (target - f1) / gain, {"f0": f1, "gain": gain, "v0": v1, "points": points}
+    return band, v1 + (target - f1) / gain, {"f0": f1, "gain": gain, "v0": v1}
 
 
 # ----------------------------------------------------------------------------
