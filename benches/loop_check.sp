@@ -2,9 +2,6 @@
 * ----------------------------------------------------------------------------
 * loop_check.sp   ten reference cycles of the whole loop
 * ----------------------------------------------------------------------------
-* The loop starts in gear 3 with vctrl at its lock voltage, and the reference
-* arrives skew after the first divided edge, so the detector's first
-* comparison asks for a correction of known sign.
 
 .param band       = 9
 .param trim       = 8

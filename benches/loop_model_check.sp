@@ -2,9 +2,8 @@
 * ----------------------------------------------------------------------------
 * loop_model_check.sp   the check run's start on the model
 * ----------------------------------------------------------------------------
-* The same start as the check run on transistors, with the model's blocks
-* fitted at the corner. Its parameters are in model_params.sp, written into
-* the run folder from the fits.
+* The bench writes the model's parameters into model_params.sp in the run
+* folder.
 
 .param band       = 9
 .param trim       = 8

@@ -2,21 +2,17 @@
 * ----------------------------------------------------------------------------
 * loop_model_settle.sp   the settling run's start on the model
 * ----------------------------------------------------------------------------
-* The same start and gear timing as the settling run, with the model's
-* blocks fitted at the corner in place of the transistor detector, pump,
-* filter and bias, and the model's ring and counter in place of the fitted
-* oscillator. The model's counter starts from its reset, so the reference
-* and the releases follow its first divided edge, found in a pre-run, as in
-* the check run.
+* The model's counter starts from its reset, so the reference and the
+* releases follow its first divided edge, found in a pre-run.
 
-.param band      = 9
-.param trim      = 8
-.param ratio     = 20
-.param vlock     = 0.35
-.param tref      = 4n
+.param band       = 9
+.param trim       = 8
+.param ratio      = 20
+.param vlock      = 0.35
+.param tref       = 4n
 .param ref_first  = 4.05n
 .param clear_free = 3n
-.param stop      = 356n
+.param stop       = 356n
 * The divided clock's edge of the ring model. These runs are short, so they
 * keep the 20 ps edge that the agreement was first measured with.
 .param div_edge   = 20p

@@ -2,12 +2,8 @@
 * ----------------------------------------------------------------------------
 * loop_settle.sp   transistor detector, pump, filter and bias, fitted ring
 * ----------------------------------------------------------------------------
-* The ring and dividers are the fitted stand-in, whose first divided edge is
-* at one reference period, and ref_first places the reference's edge so
-* that it reaches the detector a set time after that edge. The step stays at 3 ps or less, because the
-* detector's flip-flops stop the solver at a reference edge when it steps in
-* from 4 ps or more. The pump is cp_lumped from the run folder: the cells
-* that share every input simulated as one cell with a device multiplier.
+* The step stays at 3 ps or less, because the detector's flip-flops stop
+* the solver at a reference edge when it steps in from 4 ps or more.
 
 .param band      = 9
 .param trim      = 8
@@ -22,6 +18,8 @@
 .param osc_floor = 0.3
 .param stop      = 356n
 
+* The bench writes cp_lumped.sp into the run folder, with the pump cells that
+* share every input lumped into one cell with a device multiplier.
 .include "cp_lumped.sp"
 .include "osc_divider.sp"
 .include "ref_driver.sp"
