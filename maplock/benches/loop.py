@@ -131,6 +131,7 @@ def calibration(work, fits, vdd):
     """Band, trim code and lock voltage that the model's own cold start at
     NDIV chooses, with the model bench's deck and the same fits. The loop
     runs take the trim code from here, because the product runs that code."""
+    work.mkdir(parents=True, exist_ok=True)
     include = model_bench.prepare(work)
     start = model_bench.case("cold", model.parameters(fits), NDIV, stop=model_bench.SLEEP_AT)
     table = model_bench.run_cases(work, include, [start], vdd)["cold"]
