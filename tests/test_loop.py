@@ -248,3 +248,22 @@ def test_every_loop_deck_takes_the_trim_code():
     # A deck that does not hold a value passed to it can't run unset
     with pytest.raises(spice.SimulationError, match="no .param"):
         spice.bench_deck("loop_ring", {"trim": 1}, include="")
+
+
+def test_lock_point_in_a_given_band_or_by_bisection(monkeypatch):
+    from maplock.benches import loop as bench
+    runs = []
+
+    def ring(work, include, band, level, name):
+        runs.append(band)
+        return 7.2e9 / 1.09 ** band * (1 + 0.9 * (level - 0.35))
+
+    monkeypatch.setattr(bench, "ring_frequency", ring)
+    band, vlock, fit = bench.lock_point(None, "", 5e9, 0.7, band=4)
+    assert (band, len(runs)) == (4, 4)
+    assert ring(None, "", 4, vlock, "") == pytest.approx(5e9, rel=1e-9)
+    assert fit["gain"] == pytest.approx(7.2e9 / 1.09 ** 4 * 0.9, rel=1e-9)
+    runs.clear()
+    band, vlock, _ = bench.lock_point(None, "", 5e9, 0.7)
+    assert band == 4 and len(runs) > 4
+    assert ring(None, "", 4, vlock, "") == pytest.approx(5e9, rel=1e-9)

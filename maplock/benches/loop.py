@@ -97,19 +97,23 @@ def ring_frequency(work, include, band, vctrl, name):
     return wave.frequency(table["time"], table["ring"], float(spice.environment("vdd")) / 2, start=1e-9)
 
 
-def lock_point(work, include, target, vdd):
-    """Band nearest the target at Vpre, by bisection on a falling curve, then
-    the control voltage of the target by two secant steps in that band. The
-    fit of the settling run's oscillator is the last secant, about lock."""
-    low, high = 0, 15
-    while high - low > 1:
-        middle = (low + high) // 2
-        if ring_frequency(work, include, middle, vdd / 2, f"ring_b{middle}") > target:
-            low = middle
-        else:
-            high = middle
-    measured = {band: ring_frequency(work, include, band, vdd / 2, f"ring_b{band}_mid") for band in (low, high)}
-    band = min(measured, key=lambda code: abs(measured[code] - target))
+def lock_point(work, include, target, vdd, band=None):
+    """Band nearest the target at Vpre, by bisection on a falling curve
+    unless it is given, then the control voltage of the target by two secant
+    steps in that band. The fit of the settling run's oscillator is the last
+    secant, about lock."""
+    if band is None:
+        low, high = 0, 15
+        while high - low > 1:
+            middle = (low + high) // 2
+            if ring_frequency(work, include, middle, vdd / 2, f"ring_b{middle}") > target:
+                low = middle
+            else:
+                high = middle
+        measured = {code: ring_frequency(work, include, code, vdd / 2, f"ring_b{code}_mid") for code in (low, high)}
+        band = min(measured, key=lambda code: abs(measured[code] - target))
+    else:
+        measured = {band: ring_frequency(work, include, band, vdd / 2, f"ring_b{band}_mid")}
     points = [(vdd / 2, measured[band]), (vdd / 2 + 0.05, ring_frequency(work, include, band, vdd / 2 + 0.05, f"ring_b{band}_up"))]
     for step in range(2):
         (v0, f0), (v1, f1) = points[-2:]
@@ -309,14 +313,15 @@ def main():
         logic(folder)
         shutil.copy(spice.ROOT / "benches" / "ref_driver.sp", folder / "ref_driver.sp")
 
-    # Lock point and fit of the ring
-    band, vlock, fit = lock_point(work, include, NDIV * FREF, vdd)
+    # The model bench's fits, then the lock point of the transistor ring in
+    # the band that the ring's fit puts nearest the target at Vpre
+    fits = block_fits.measure(work / "fits", include, corner)
+    band, vlock, fit = lock_point(work, include, NDIV * FREF, vdd, block_fits.lock_point(fits["ring"], NDIV * FREF)[0])
     spice.figure("band", band)
     spice.figure("vlock", vlock)
     spice.figure("kvco_ratio", fit["gain"] / fit["f0"])
 
-    # The model bench's fits, and the trim code of the model's own cold start
-    fits = block_fits.measure(work / "fits", include, corner)
+    # Trim code of the model's own cold start
     calibrated = calibration(work / "calibration", fits, vdd)
     trim = calibrated["trim"]
     spice.figure("trim", trim)
