@@ -511,3 +511,30 @@ Icarus through d_cosim was no way round it, at about 50 times the CPU time.
 Once the Verilator build moved outside the project, `make cosim` on a clean
 clone failed to move the library into build/cosim, which no step had made.
 The rule now makes the folder first.
+
+11 Model agreement
+==================
+
+11.1 Loop bench over its CPU budget at tt
+-----------------------------------------
+
+Bench loop at tt, with the model bench's whole fit and the model's cold
+start added, printed loop_cpu_minutes = 49.0 against a budget of 35 (commit
+f6b2552, beside two other engineers' runs, load average 3 to 8 on 8 cores).
+Its parts, from the run's own log and file times: the fits 9.0 CPU minutes
+(the ring's 16 bands at eight levels 5.8 of them), the lock point's ten ring
+runs about 1.5, the cold start 0.3, the two pre-runs about 2.5, and the two
+transistor runs about 35. The bench before this change printed 25.7 at tt
+in the CI run of a44c5d9, and 43.9 at tt on another machine with nothing
+else running (Toolkit notes, Seen at the review of the logic and model), so
+most of the excess comes with the machine. The ring fit's
+eight levels cost 1.37 times its five (346.8 against 253.9 CPU seconds at
+tt, both beside other runs).
+
+Fix: the lock point starts in the band that the ring's fit puts nearest the
+target at Vpre, which drops six of its ring runs (about 1.1 CPU minutes),
+and the ring runs of the ten-cycle comparison's curve are gone. On the CI
+machine of a44c5d9 the bench is estimated at 28 CPU minutes a corner (25.7
+plus about 3.8 for the ring fit, less about 1.5 for the runs dropped), an
+estimate until a CI run prints it. On this machine the budget is not met,
+and the transistor runs alone take it.

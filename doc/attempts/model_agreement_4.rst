@@ -1,0 +1,52 @@
+.. ----------------------------------------------------------------------------
+.. model_agreement_4.rst   fourth attempt at the model's agreement
+.. ----------------------------------------------------------------------------
+
+==========================================================================
+model_agreement, attempt 4: the model bench's own fits at the trimmed code
+==========================================================================
+
+Until the third attempt, each comparison gave the model a ring of its own:
+the settling comparison the settling run's fitted oscillator, the ten-cycle
+comparison a curve through the lock point's runs and the rails, both at
+trim 8. The model bench's own ring fit was never compared. In this attempt
+both comparisons run the model with the fits that the model bench takes
+(fits.measure, every part at its levels), and every run takes the trim code
+of the model's own cold start at N = 20.
+
+The following was changed:
+
+- The loop bench measures all the model bench's fits and runs the model's
+  cold start at N = 20 with the model bench's deck. Its trim code is given to
+  both transistor runs and both model runs, and printed as trim.
+- The ring fit holds eight levels in place of five: 0 V, the window's lower
+  end, the knee at 0.25 V, Vpre and 50 mV either side of it, the window's
+  upper end and vdd (benches/fit_ring.sp).
+- The cubic of each band weights the three levels about Vpre four times.
+  Band 9 at tt, held at 25 mV steps from 0.2 to 0.7 V, shows the ring's gain
+  rising from 0.4 GHz/V at 0.2 V to 4.4 GHz/V at 0.33 V and falling to
+  0.3 GHz/V at vdd. One cubic can't follow both bends, and the weight keeps
+  its gain about Vpre within 7% of the ring's.
+- The trim target of the logic was raised by 9% (the whole loop's 5 MHz
+  crossover), which this attempt takes.
+
+Runs: `signoff sim signoff/maplock.toml loop --corner tt`, `--corner ss` and
+`--corner ff`, schematic, one corner at a time beside the other engineers'
+runs. The tt and ss runs are of commit f6b2552, and the ff run of f3113c5,
+whose lock point starts in the band of the ring's fit rather than from a
+bisection on transistors.
+
+The two comparisons and the trim code at each corner are given below.
+
+======  ====  ================  ===============  ==========  =================
+Corner  trim  agree_settle_pct  agree_check_pct  agree_pct   loop_cpu_minutes
+======  ====  ================  ===============  ==========  =================
+tt      3     7.8               7.5              7.8         49.0
+======  ====  ================  ===============  ==========  =================
+
+At tt the cold start chose band 9 and trim 3, where the pump runs at 0.65 of
+its current at trim 8. The largest difference of the settling comparison is
+the gear-1 overshoot, which the model carries 4.5 ps further (13.5 against
+8.9 ps seven cycles in) and then settles to within 0.1 ps of the
+transistors' static phase (4.4 against 4.3 ps). The ten-cycle comparison's
+largest difference is its last cycle, 3.6 ps of a 47.4 ps change.
