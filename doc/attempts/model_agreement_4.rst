@@ -42,6 +42,7 @@ The two comparisons and the trim code at each corner are given below.
 Corner  trim  agree_settle_pct  agree_check_pct  agree_pct   loop_cpu_minutes
 ======  ====  ================  ===============  ==========  =================
 tt      3     7.8               7.5              7.8         49.0
+ss      1     13.8              10.6             13.8        54.8
 ======  ====  ================  ===============  ==========  =================
 
 At tt the cold start chose band 9 and trim 3, where the pump runs at 0.65 of
@@ -50,3 +51,9 @@ the gear-1 overshoot, which the model carries 4.5 ps further (13.5 against
 8.9 ps seven cycles in) and then settles to within 0.1 ps of the
 transistors' static phase (4.4 against 4.3 ps). The ten-cycle comparison's
 largest difference is its last cycle, 3.6 ps of a 47.4 ps change.
+
+At ss the cold start chose band 3 and trim 1 (0.55 of the current at trim
+8). The model again carries the gear-1 overshoot further (18.6 against
+10.9 ps seven cycles in) and settles 2.2 ps later (7.9 against 5.7 ps). In
+the ten-cycle run the model corrects more slowly, 40.7 ps of change against
+45.5 ps over the ten cycles, which is the largest difference (4.8 ps).
