@@ -43,6 +43,7 @@ Corner  trim  agree_settle_pct  agree_check_pct  agree_pct   loop_cpu_minutes
 ======  ====  ================  ===============  ==========  =================
 tt      3     7.8               7.5              7.8         49.0
 ss      1     13.8              10.6             13.8        54.8
+ff      3     15.2              1.1              15.2        48.5
 ======  ====  ================  ===============  ==========  =================
 
 At tt the cold start chose band 9 and trim 3, where the pump runs at 0.65 of
@@ -57,3 +58,16 @@ At ss the cold start chose band 3 and trim 1 (0.55 of the current at trim
 10.9 ps seven cycles in) and settles 2.2 ps later (7.9 against 5.7 ps). In
 the ten-cycle run the model corrects more slowly, 40.7 ps of change against
 45.5 ps over the ten cycles, which is the largest difference (4.8 ps).
+
+At ff the cold start chose band 15 and trim 3. The ten-cycle comparison
+agrees within 0.6 ps, and the settling comparison again differs most in the
+gear-1 overshoot (11.3 against 3.7 ps seven cycles in), which the model
+settles to within 0.4 ps of the transistors (0.4 against 0.8 ps).
+
+Every comparison is within the 20% of the row, and every other row of the
+loop bench is met at every corner (lock_ns 72, step_phase_ps 1.5, 2.0 and
+3.5, no count or correction errors, power 3.07 mW at tt). The gear-1
+overshoot, which the model carries 4.5 to 7.6 ps further than the
+transistors at every corner, is what is left to mend in the model's gear-1
+pump or filter. The loop bench's CPU time is over its budget on this
+machine (design failure note 11.1).
