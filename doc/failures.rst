@@ -537,4 +537,5 @@ and the ring runs of the ten-cycle comparison's curve are gone. On the CI
 machine of a44c5d9 the bench is estimated at 28 CPU minutes a corner (25.7
 plus about 3.8 for the ring fit, less about 1.5 for the runs dropped), an
 estimate until a CI run prints it. On this machine the budget is not met,
-and the transistor runs alone take it.
+and the transistor runs alone take it. The ss run of the same commit printed
+54.8, and the ff run, with the fix, 48.5 (its ring fit 381.7 CPU seconds).
