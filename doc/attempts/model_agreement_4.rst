@@ -71,3 +71,10 @@ overshoot, which the model carries 4.5 to 7.6 ps further than the
 transistors at every corner, is what is left to mend in the model's gear-1
 pump or filter. The loop bench's CPU time is over its budget on this
 machine (design failure note 11.1).
+
+Each new test was run once on a scratch copy of the repository with the
+fault it guards, and failed there: the ring levels and the deck's level
+count on a copy with the five levels of before (which also failed the gain
+test), the model's gain about Vpre on a copy whose cubic weights every level
+alike (0.89 of the ring's gain at Vpre), and the trim code of every loop deck
+on a copy whose ten-cycle decks leave the trim unset.
