@@ -527,9 +527,10 @@ runs about 1.5, the cold start 0.3, the two pre-runs about 2.5, and the two
 transistor runs about 35. The bench before this change printed 25.7 at tt
 in the CI run of a44c5d9, and 43.9 at tt on another machine with nothing
 else running (Toolkit notes, Seen at the review of the logic and model), so
-most of the excess comes with the machine. The ring fit's
-eight levels cost 1.37 times its five (346.8 against 253.9 CPU seconds at
-tt, both beside other runs).
+most of the excess comes with the machine. In runs of the model
+bench at tt beside other runs, the ring fit's eight levels took 303.0 CPU
+seconds against 253.9 for its five, and the whole bench 11.7 CPU minutes
+against 12.2 before (its budget is 12).
 
 Fix: the lock point starts in the band that the ring's fit puts nearest the
 target at Vpre, which drops six of its ring runs (about 1.1 CPU minutes),

@@ -72,6 +72,14 @@ transistors at every corner, is what is left to mend in the model's gear-1
 pump or filter. The loop bench's CPU time is over its budget on this
 machine (design failure note 11.1).
 
+The model bench, run at tt with these fits (commit 634828b), met every
+row it prints: wake_ns 122, cold_lock_us 3.25, lor_flag_periods 2.71,
+lor_drift_pct 0.15 and bw_error_pct 16.9 (10.4 in the CI run of a44c5d9,
+before the trim target was raised), with trim 3 at N = 16, 20 and 24. Its
+ring fit took 303.0 CPU seconds at eight levels against 253.9 at five in a
+run before the change, and the bench 11.7 CPU minutes against 12.2, both
+beside other engineers' runs.
+
 Each new test was run once on a scratch copy of the repository with the
 fault it guards, and failed there: the ring levels and the deck's level
 count on a copy with the five levels of before (which also failed the gain
