@@ -72,7 +72,7 @@ transistors at every corner, is what is left to mend in the model's gear-1
 pump or filter. The loop bench's CPU time is over its budget on this
 machine (design failure note 11.1).
 
-The model bench, run at tt with these fits (commit 634828b), met every
+The model bench, run at tt with these fits (commit e601320), met every
 row it prints: wake_ns 122, cold_lock_us 3.25, lor_flag_periods 2.71,
 lor_drift_pct 0.15 and bw_error_pct 16.9 (10.4 in the CI run of a44c5d9,
 before the trim target was raised), with trim 3 at N = 16, 20 and 24. Its
