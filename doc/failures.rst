@@ -522,7 +522,7 @@ Bench loop at tt, with the model bench's whole fit and the model's cold
 start added, printed loop_cpu_minutes = 49.0 against a budget of 35 (commit
 f6b2552, beside two other engineers' runs, load average 3 to 8 on 8 cores).
 Its parts, from the run's own log and file times: the fits 9.0 CPU minutes
-(the ring's 16 bands at eight levels 5.8 of them), the lock point's ten ring
+(the ring's 16 bands at eight levels 5.8 of them), the lock point's nine ring
 runs about 1.5, the cold start 0.3, the two pre-runs about 2.5, and the two
 transistor runs about 35. The bench before this change printed 25.7 at tt
 in the CI run of a44c5d9, and 43.9 at tt on another machine with nothing
@@ -533,7 +533,7 @@ seconds against 253.9 for its five, and the whole bench 11.7 CPU minutes
 against 12.2 before (its budget is 12).
 
 Fix: the lock point starts in the band that the ring's fit puts nearest the
-target at Vpre, which drops six of its ring runs (about 1.1 CPU minutes),
+target at Vpre, which drops five of its nine ring runs (about 1.1 CPU minutes),
 and the ring runs of the ten-cycle comparison's curve are gone. On the CI
 machine of a44c5d9 the bench is estimated at 28 CPU minutes a corner (25.7
 plus about 3.8 for the ring fit, less about 1.5 for the runs dropped), an

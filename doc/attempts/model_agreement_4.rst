@@ -6,7 +6,7 @@
 model_agreement, attempt 4: the model bench's own fits at the trimmed code
 ==========================================================================
 
-Until the third attempt, each comparison gave the model a ring of its own:
+Up to the third attempt, each comparison gave the model a ring of its own:
 the settling comparison the settling run's fitted oscillator, the ten-cycle
 comparison a curve through the lock point's runs and the rails, both at
 trim 8. The model bench's own ring fit was never compared. In this attempt
@@ -32,8 +32,8 @@ The following was changed:
 
 Runs: `signoff sim signoff/maplock.toml loop --corner tt`, `--corner ss` and
 `--corner ff`, schematic, one corner at a time beside the other engineers'
-runs. The tt and ss runs are of commit f6b2552, and the ff run of f3113c5,
-whose lock point starts in the band of the ring's fit rather than from a
+runs. The tt and ss runs are of commit f6b2552, and the ff run of b2f8d08, whose
+code is that of f3113c5, whose lock point starts in the band of the ring's fit rather than from a
 bisection on transistors.
 
 The two comparisons and the trim code at each corner are given below.
