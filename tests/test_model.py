@@ -200,7 +200,8 @@ def test_bandwidth_takes_the_pump_shape_and_pulse_gain():
 
 
 def test_bandwidth_below_the_ring_floor_fails():
-    fits = model.nominal(0.7)
+    fits = copy.deepcopy(model.nominal(0.7))
+    fits["ring"]["freq"] = [[max(value, row[2]) for value in row] for row in fits["ring"]["freq"]]
     with pytest.raises(model.ModelError):
         model.loop_terms(fits, 4, 8, 0.0, 20)
 
