@@ -273,3 +273,155 @@ each finding now.
      - The pump bench measures the ring's gain itself and prints the spur of
        the worst seed beside the matched case.
      - pending: case_spur_gain
+
+4 Review of the logic and the model
+===================================
+
+The logic and the model were read with their decks, fits and measures, and
+maplock_ctrl was run around the logic's loop model in Icarus. The plan was
+changed for each finding and no limit was eased. The table below continues
+the numbering and names the row, logic-bench case or pending item that covers
+each finding now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Covered by
+   * - 27
+     - Locked at N = 16, standby, N = 24 written during the renewal, standby
+       released before it ends: seq went on to the preset and the gears and
+       sat in lock on band 7 with stale set and no flag.
+     - high
+     - Every exit from the renewal, standby, recovery and the gears goes to
+       the calibration while the codes are stale.
+     - logic-bench cases new_n_renewal_16_24 and new_n_renewal_24_16
+   * - 28
+     - Standby with the reference lost kept out_en, ring_en and lock high,
+       because seq and the gate flop run on clk_ref.
+     - medium
+     - Standby closes the gate and stops the ring from the clk_q side, and
+       lock falls with lor.
+     - logic-bench cases standby_lost_reference and lor_gear3
+   * - 29
+     - A reference lost in the bias wait or the search was flagged after
+       7.65 periods, because the threshold was a fixed 24 clk_q cycles.
+     - medium
+     - The threshold follows the previous reference period's own count.
+     - logic-bench cases lor_bias_n16, lor_bias_n24, lor_band_n16 and
+       lor_band_n24; pending: case_lor_first_periods
+   * - 30
+     - lor_det's clk_q comparator read its threshold from clk_ref flops with
+       no synchroniser.
+     - medium
+     - The threshold is registered in clk_q from synchronised inputs, and the
+       compare is held off for two clk_q cycles after a change.
+     - read only (no skew between bits in the model); pending: flow for
+       the crossing constraints
+   * - 31
+     - A ratio write on the last cycle of the window check lost its stale
+       mark to the calibration's end.
+     - low
+     - A write wins over a calibration that ends on the same cycle.
+     - logic-bench case stale_at_check_end
+   * - 32
+     - A loop slipping 0.12% below 6.00 GHz read lock about half of the
+       time, because a count within one and one sample passed it.
+     - medium
+     - lock needs the detector's wide flag low over 32 consecutive reference
+       cycles with the count matching, and one wide pulse drops it.
+     - logic-bench case lock_slipping
+   * - 33
+     - Four logic-bench cases could not fail as written, and reset was not
+       tried in standby, recovery or fail.
+     - medium
+     - Each check made able to fail, reset tried in every state, each shown
+       failing on a copy with its fault.
+     - logic-bench cases register_readback, lor_renewal, lor_standby,
+       new_n_standby, standby_wake, reset_standby, reset_lost and
+       reset_fail
+   * - 34
+     - bw_error_pct was Icp·Rz·Kvco/(2πN), 8% above the loop's unity
+       crossover, and unsigned, and the trim aimed at the same formula.
+     - high
+     - The bandwidth is the crossover of the whole fitted linear loop, signed
+       at every N and confirmed by the model's own response to a reference
+       phase step, and the trim's target carries the same terms.
+     - row trim_bandwidth (signed figures at N = 16, 20 and 24 and the
+       phase step at N = 24 printed beside it); pending: trim_range
+   * - 35
+     - The agreement row compared models other than the one that makes the
+       rows, at trim 8 rather than the trimmed code.
+     - medium
+     - Both comparisons use the model bench's own fits at the trimmed code,
+       and the ring fit has levels near the floor's knee and at Vpre ± 50 mV.
+     - row model_agreement at every corner
+   * - 36
+     - At ff N = 16 finds no band and drops out of every figure, which hides
+       the worst case of lor_flag, wake and bw_error there.
+     - medium
+     - A ratio that drops out leaves unprinted every figure whose worst case
+       it could be, with the ring's rework that makes N = 16 lock at ff.
+     - pending: ring_low, cold_start and dropped_ratio
+   * - 37
+     - Every wake started 0.1% from lock, while the plan budgets a start up
+       to 4.8% away.
+     - medium
+     - Wakes with the ring moved by +4.5% and -4.5% during the standby.
+     - row wake (moved-ring wakes at N = 20 and 24)
+   * - 38
+     - The hold applied the mean of the two window-end leakages near Vpre,
+       measured with freeze off, and the gear of the gear-1 and gear-2 loss
+       cases was never checked.
+     - low
+     - The hold runs with plus and minus the worst leakage measured with
+       freeze on at the trimmed code, and each loss case checks its gear.
+     - rows lor_hold and lor_flag
+   * - 39
+     - The trim chose codes 0 to 2 of 0 to 15 at every corner, because the
+       ring's gain is twice the plan's, so the code saturates at ss.
+     - high
+     - The ring's gain back near 0.5 of f per volt, or the DAC's unit
+       current moved, so the code at tt sits within two codes of the middle.
+     - pending: ring_gain and trim_range
+   * - 40
+     - The quadrature line would balance the PLL's detector and pump offset
+       and put p270 about 16 degrees off at 6 GHz at ss.
+     - high
+     - Its own detector with a short reset and a replica-matched pump, with
+       an offset budget printed by its bench.
+     - pending: quadrature
+   * - 41
+     - The quadrature line's and the pump's seeds could not fit their CPU
+       budgets, and the budgets summed past a 45-minute CI.
+     - high
+     - Budgets from the cost per device and time step, the line's seeds from
+       short delay sweeps and the pump's from short static runs per gear.
+     - pending: quadrature and bench_budgets; CI time in the README
+   * - 42
+     - Leaving figures of a dropped ratio unprinted, or moving only the model
+       to the trimmed code, would have sent met rows back to pending.
+     - high
+     - The dropped-ratio rule lands with the ring's rework, and the
+       transistor runs and both comparisons take the trimmed code.
+     - rows lor_flag, wake, trim_bandwidth and model_agreement at every
+       corner; pending: dropped_ratio
+   * - 43
+     - At ss the ring spends the bias wait near its floor, about 1 GHz, so a
+       fixed threshold flags a lost reference after about 14 periods.
+     - medium
+     - The threshold follows the previous period's count, the ring counts in
+       the bias wait, and the model loses the reference in the bias wait.
+     - row lor_flag (bias-wait loss at N = 16); logic-bench cases
+       lor_bias_n16, lor_bias_n24 and lor_bias_floor
+   * - 44
+     - clk_q resolves about 400 ps of phase at N = 16, so a width test in the
+       logic can't see a loop 0.1% off.
+     - medium
+     - The detector gives a wide flag, which the model drives until its
+       transistors exist, sampled once a reference period.
+     - logic-bench case lock_slipping; pending: width_flag

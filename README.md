@@ -36,23 +36,34 @@ when the detector's pulses are over, so no pump pulse is cut by a step.
 
 The logic (rtl/, top maplock_ctrl) runs in two clock domains, clk_ref at
 250 MHz and clk_q at a quarter of the ring, with two-flop synchronisers where
-a signal crosses and a third asynchronous input, div, which releases the
-pump's freeze. Cold start runs the bias wait, a binary band search with vctrl
-preset to Vpre, the trim, counts at both window ends, the preset and the three
-gears, and locks in 3.2 to 3.5 us in the model. The window-end counts follow
-the trim rather than the band search, so the trim starts with the tap already
-at Vpre and one preset wait is saved. Standby entry closes the gate,
-renews band and trim with the ring still running, then presets, freezes,
-clears the detector and stops the ring. A release of standby during the
-renewal keeps the old codes; during the band count, which holds vctrl at
-Vpre, it waits only for what is left of the preset's settle from the
-standby entry. Wake keeps the codes and starts the ring at once with lor_det
-armed. A written N marks the codes stale and reruns
-the calibration, from lock or from standby. lor_det flags a reference lost
-from a count of clk_q since the last reference edge, and the detector's
-freeze request (a DN pulse held over about a quarter of a period) freezes the
-pump at once. `make rtl` synthesises the top with Yosys and fails on any
-latch.
+a signal crosses, and two asynchronous inputs from the detector: div, which
+releases the pump's freeze, and wide, the width flag. Cold start runs the
+bias wait on band 0, a binary band search with vctrl preset to Vpre, the
+trim, counts at both window ends, the preset and the three gears. The
+window-end counts follow the trim rather than the band search, so the trim
+starts with the tap already at Vpre and one preset wait is saved.
+
+Standby entry closes the gate, renews band and trim with the ring still
+running, then presets, freezes, clears the detector and stops the ring. A
+release of standby during the renewal keeps the old codes, and during the
+band count, which holds vctrl at Vpre, it waits only for what is left of the
+preset's settle from the standby entry. Wake keeps the codes and starts the
+ring at once with lor_det armed. A written N marks the codes stale, and
+every exit from the renewal, standby, recovery and the gears goes to the
+calibration while they are stale. A write on the cycle that a calibration
+ends keeps its stale mark.
+
+lock needs wide low over 32 consecutive reference cycles with the last
+frequency count matched, and one wide sample or one mismatched count drops
+it. lor_det counts clk_q cycles between the last two reference edges and
+flags lor when the count since the last edge reaches 1.5 times that plus one
+(m + 2 before a period has been counted, or 63 while no codes exist). The
+threshold is built in clk_q from synchronised inputs, and the compare is held
+off for two clk_q cycles after a change. A standby that arrives while the
+reference is lost closes the gate and stops the ring from the clk_q side,
+and lock falls with lor. The detector's freeze request (a DN pulse held over
+about a quarter of a period) freezes the pump at once. `make rtl`
+synthesises the top with Yosys and fails on any latch.
 
 The registers below sit on a parallel bus in the clk_ref domain.
 
@@ -77,9 +88,12 @@ through the decks benches/fit_*.sp and the pump bench's own quiet deck.
 - Ring (model/ring.va, compiled by OpenVAF): the phase in ring cycles obeys
   dphi/dt = f_b(vctrl), where f_b = max(a0 + a1 v + a2 v^2 + a3 v^3, f_floor)
   for the selected band b. The polynomial is fitted to the band's
-  frequencies above its floor, of five control levels from 0 V to vdd (a
-  quadratic where three lie above it), and the floor is the frequency at
-  0 V. Each level is held for a few of its own periods, expected from the
+  frequencies above its floor, of eight control levels (0 V, the window's
+  lower end, 0.25 V near the knee, Vpre and 50 mV either side of it, the
+  window's upper end and vdd), with the three levels about Vpre weighted four
+  times so that the gain at the lock point follows the ring, and the floor is
+  the frequency at 0 V. One cubic can't follow both the knee and the flat top
+  of the starved ring, so below about 0.25 V the fitted band has no gain. Each level is held for a few of its own periods, expected from the
   band measured before, and its frequency is taken over two ring periods.
   clk_q is a smooth edge of phi/4, and div a smooth edge of
   a second phase that count_rst holds at zero, with the first divided edge
@@ -90,7 +104,10 @@ through the decks benches/fit_*.sp and the pump bench's own quiet deck.
   sooner held both outputs high in a model run (design failure note 7.14). The bridges before
   them see an edge only at a time point, so the solver takes 1 ps steps
   while the reference or div is between its rails; in the model and logic
-  benches both edges last 4 ps, so an edge costs four such steps.
+  benches both edges last 4 ps, so an edge costs four such steps. wide
+  rises when UP or DN has been high alone for 100 ps and is held until 50 ps
+  after the falling reference edge, where the logic samples it. The reset
+  overlap is not counted.
 - Pump: i = k(gear) [I_up(trim) g_up(gear) s_up(vctrl) UP - I_dn(trim)
   g_dn(gear) s_dn(vctrl) DN] + q(gear) I_up(trim)/I_up(8) UP DN + I_leak(vctrl).
   I_up and I_dn are the forced currents of one cell at each trim code, g the
@@ -103,23 +120,39 @@ through the decks benches/fit_*.sp and the pump bench's own quiet deck.
   phase error less what the UP and DN currents give over the reset overlap:
   both from the charge a cycle with the divided clock 30 ps early and late,
   in each gear at trim 8 (benches/fit_kick.sp, 1 ns period). The forced
-  currents of the trim search (force1, force0) take no k.
+  currents of the trim search (force1, force0) take no k. While frozen, the
+  hold runs replace I_leak by plus and minus the worst leakage of the quiet
+  deck with freeze on at the trimmed code.
 - Filter: the measured Rz from vctrl to Cz in each gear, the Rz/4 tap, Cz and
   Cp, and the preset buffer as a slew-limited source with its measured slew
   and settling.
-- vmon and the detector's freeze request are behavioural until their
-  transistors exist: vctrl against levels 20 mV inside the window, sampled on
+- vmon, the detector's freeze request and its width flag are behavioural
+  until their transistors exist: vctrl against levels 20 mV inside the window, sampled on
   the reference edge, and DN held over a quarter of a reference period.
 
+The loop's bandwidth is the unity crossover of the fitted gear-3 loop at the
+lock point: Cz, Cp, the gear's Rz, the pump's current through the detector
+for the trimmed code and the band's gain at vlock. The formula
+Icp·Rz·Kvco/(2πN) reads 9% above that crossover, so the trim's target count
+carries (Cz+Cp)/Cz and the zero and Cp-pole terms, less 2.5% to centre the
+spread over the corners (design failure notes 10.1 and 10.6). bw_error_pct
+is the worst magnitude over N of the signed error against 5 MHz.
+
 The model bench makes one run for each of N = 16, 20 and 24: cold start and
-lock, a 2 us standby that renews the codes, the wake with the codes kept, at
-N = 20 a standby shorter than the renewal and its wake, then loss of
-reference in gear 3 and the hold in lock for 1 us from the flag. It adds a
-ring that no band can serve, loss of reference in gears 1 and 2 at the lowest
-N that locks (16; 20 at ff, where N = 16 finds no band),
-and calibration at one temperature and supply extreme followed by a run at
-the other. The loop bench runs the model from its
-own start beside the transistor runs (section 5).
+lock, a 1.5 us standby that renews the codes, and the wake with the codes
+kept. N = 20 adds a standby shorter than the renewal and a standby during
+which the ring moves by -4.5%, each with its wake. N = 24 adds a 25 ps
+reference phase step in gear 3, whose response is fitted with the linear loop
+and one gain factor to confirm the crossover, and a standby during which the
+ring moves by +4.5%. N = 16 and 24 end with loss of reference in gear 3 and
+the hold for 1 us from the flag. Further runs give the hold at N = 20 with
+plus and minus the worst frozen leakage, a ring that no band can serve, loss
+of reference in gears 1 and 2 at the lowest N that locks (each checking the
+gear in use when the reference stopped), loss of reference in the bias wait
+at N = 16, and code drift: calibration at one extreme of temperature and
+supply, then the ring ramped toward the other slowly enough that the loop
+tracks it within about 40 ps. The loop bench runs the model with the model
+bench's own fits at the trimmed code beside the transistor runs (section 5).
 
 ## 4 Results
 
