@@ -209,8 +209,11 @@ reason.
 ## 5 Closed loop on transistors
 
 maplock's loop bench (maplock/benches/loop.py, decks benches/loop_*.sp)
-starts from the band and control voltage of lock for N = 20, measured on the
-ring with its loads at the corner and its enable driven as in the loop, with
+first measures the model bench's own fits at the corner and runs the model's
+cold start at N = 20, whose trim code every run of the bench then takes. It
+starts from the control voltage of lock for N = 20 in the band that the
+ring's fit puts nearest the target, measured on the ring with its loads at
+the corner and its enable driven as in the loop, with
 the detector cleared until the reference arrives 50 ps after the first
 compared divider edge. The reference reaches the detector through a kit
 inverter, as in the block fits, and a short pre-run of each run gives its
@@ -236,10 +239,9 @@ on vctrl against phase error crosses zero (2.4 ps at tt, 10.0 ps at ss
 and -2.1 ps at ff), because the detector and pump leave a net charge at
 zero error. Taken from zero, one cycle at ss inside that offset would
 count as wrong (correction_errors_zero). While the two transistor runs
-go on, the bench measures the detector, pump, divider and filter fits and
-runs the model from each run's own start: against the settling run with the settling run's own oscillator
-in the band in use, and against the ten-cycle run with the ring's measured
-curve reaching both rails. agree_pct is the larger of the two comparisons,
+go on, the bench runs the model from each run's own start with the model
+bench's fits at the trimmed code, so the model that makes the model rows is
+the one compared. agree_pct is the larger of the two comparisons,
 each the largest difference of the change of phase error as a share of the
 transistor run's own change: the settling comparison agrees within
 4.6, 6.7 and 11.9% at tt, ss and ff, and the ten-cycle comparison
