@@ -158,10 +158,12 @@ bench's own fits at the trimmed code beside the transistor runs (section 5).
 
 The figures below are from the schematic, simulated by the project's benches
 in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
-commit a44c5d9 (the CI run of 60c0eb8 gave the same figures), at the three corners of the specification (tt: 0.70 V, 25 C;
-ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%). Rows
-that are not met, and parts not built yet, are listed in `signoff/pending`,
-which CI prints.
+commit 8893f3e, at the three corners of the specification (tt: 0.70 V, 25 C;
+ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%). The
+model rows come from the behavioural model fitted to the schematic blocks at
+each corner, and the logic rows from the logic bench around the model with
+the plan's nominal block values. Rows that are not met, and parts not built
+yet, are listed in `signoff/pending`, which CI prints.
 
 The table gives each row's figure at tt, ss and ff.
 
@@ -177,32 +179,52 @@ The table gives each row's figure at tt, ss and ff.
 | ref_spur | spur_dbc (pump) | at most -35 dBc | -90.6 | -83.4 | -87.5 | met |
 | static_phase (stretch) | static_phase_ps (pump, 20 seeds) | at most 30 ps | 58.7 | 64.0 | 49.5 | missed |
 | standby_pulse | min_pulse_pct (outgate) | at least 40% | 46.7 | 45.4 | 47.6 | met |
-| lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 24 | 28 | 32 | met |
+| lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 72 | 72 | 72 | met |
 | check_count | count_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
 | check_correction | correction_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
-| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 1.09 | 2.89 | 1.34 | met |
-| power | power_mw (loop, ten-cycle run) | at most 20 mW | 3.11 | | | met |
-| model_agreement | agree_pct (loop, model against both runs) | at most 20% | 4.6 | 13.0 | 11.9 | met |
-| wake | wake_ns (model) | at most 500 ns | 126 | 150 | 102 | met |
-| relock (stretch) | wake_ns (model) | at most 300 ns | 126 | 150 | 102 | met |
-| cold_start | cold_lock_us (model) | at most 4 us | 3.24 | 3.46 | not printed | missed at ff, pending |
+| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 1.99 | 1.97 | 3.51 | met |
+| power | power_mw (loop, ten-cycle run) | at most 20 mW | 3.07 | | | met |
+| model_agreement | agree_pct (loop, model against both runs) | at most 20% | 7.8 | 14.5 | 15.2 | met |
+| wake | wake_ns (model) | at most 500 ns | 118 | 206 | 106 | met |
+| relock (stretch) | wake_ns (model) | at most 300 ns | 118 | 206 | 106 | met |
+| cold_start | cold_lock_us (model) | at most 4 us | 3.24 | 3.45 | not printed | missed at ff, pending |
 | no_band_flag | no_band_flag (model) | at least 1 | 1 | 1 | 1 | met |
-| lor_flag | lor_flag_periods (model) | at most 4 | 2.69 | 2.79 | 2.48 | met |
-| lor_freeze | lor_freeze_periods (model) | at most 4 | 1.27 | 1.28 | 1.27 | met |
-| lor_hold | lor_drift_pct (model) | at most 1% | 0.14 | 0.16 | 0.20 | met |
-| trim_bandwidth | bw_error_pct (model) | at most 20% | 10.4 | 15.0 | 16.0 | met |
-| logic_bench | failures (logic, 45 cases, model) | 0 | 0 | | | met |
+| lor_flag | lor_flag_periods (model) | at most 4 | 2.17 | 2.24 | 2.11 | met |
+| lor_freeze | lor_freeze_periods (model) | at most 4 | 1.28 | 1.29 | 1.27 | met |
+| lor_hold | lor_drift_pct (model) | at most 1% | 0.31 | 0.31 | 0.29 | met |
+| trim_bandwidth | bw_error_pct (model) | at most 20% | 8.7 | 5.7 | 10.7 | met |
+| logic_bench | failures (logic, 58 cases, model) | 0 | 0 | | | met |
 | logic_reset | unknown_outputs (logic, Icarus) | 0 | 0 | | | met |
 
 fmax_ghz is the highest frequency passed in a sweep that doubles from 6 GHz
 and then bisects twice, so 24.0 at ss is a lower bound. Power excludes the
 logic, whose flow is not run yet. At ff no band reaches 4.0 GHz (ring_low), so
 N = 16 raises cal_fail and the model prints no cold-start time there; its
-other ff figures are taken over N = 20 and 24. The worst wake at every corner
-is the one after a standby shorter than the renewal, which now waits only the
-rest of the renewal's settling time (design failure note 7.13), so the relock
-stretch goal is met. The logic bench runs around the
-model with the plan's nominal block values at one corner. The jitter row, the
+other ff figures are taken over N = 20 and 24, except the loss of reference
+in the bias wait, which needs no lock and runs at N = 16. The worst wake is
+the one from a ring moved by -4.5% during the standby at ss and ff, and at
+tt three wakes tie at 118 ns. The loss of reference in the bias wait
+is flagged after 1.72, 1.77 and 1.67 periods (lor_flag_bias_periods), and
+the worst flag of every loss comes in gear 3. The hold takes plus and minus
+the worst frozen leakage at the trimmed code (1.05, 1.29 and 1.73 nA).
+
+The bandwidth after trim is given below as the signed error of the fitted
+gear-3 loop's unity crossover against 5 MHz, with the trim code chosen by
+the model's calibration at each N.
+
+| Corner | N = 16 | N = 20 | N = 24 | Phase step at N = 24 (linear loop) |
+|---|---|---|---|---|
+| tt | -4.2% (trim 2) | -1.0% (trim 2) | -8.7% (trim 2) | +2.0% (-2.0%) |
+| ss | -5.7% (trim 1) | -0.3% (trim 1) | -2.8% (trim 2) | -5.2% (-9.1%) |
+| ff | no lock | +10.7% (trim 3) | +3.2% (trim 3) | +6.8% (+3.2%) |
+
+The phase-step column fits the model's own response to a 25 ps reference
+phase step in gear 3 with the linear loop and one free gain factor, and
+gives that loop's crossover error beside the linear loop's at the same lock
+point. The two agree within 4.0, 3.9 and 3.6 points. The trim sits one to
+three codes above the bottom of its DAC at every corner, which leaves little
+range at ss (pending: trim_range). The logic bench runs around the model
+with the plan's nominal block values at one corner. The jitter row, the
 flow's rows and the other open parts stand in `signoff/pending` with the
 reason.
 
@@ -235,20 +257,24 @@ specification allows in its place.
   and the power in lock.
 
 A correction is judged from the loop's balance phase, where the fitted kick
-on vctrl against phase error crosses zero (2.4 ps at tt, 10.0 ps at ss
-and -2.1 ps at ff), because the detector and pump leave a net charge at
-zero error. Taken from zero, one cycle at ss inside that offset would
-count as wrong (correction_errors_zero). While the two transistor runs
+on vctrl against phase error crosses zero (-2.4 ps at tt, 7.7 ps at ss
+and -7.1 ps at ff at the trimmed code), because the detector and pump leave
+a net charge at zero error. Taken from zero, no cycle of this run would
+count as wrong (correction_errors_zero is 0 at every corner). While the two transistor runs
 go on, the bench runs the model from each run's own start with the model
 bench's fits at the trimmed code, so the model that makes the model rows is
 the one compared. agree_pct is the larger of the two comparisons,
 each the largest difference of the change of phase error as a share of the
-transistor run's own change: the settling comparison agrees within
-4.6, 6.7 and 11.9% at tt, ss and ff, and the ten-cycle comparison
-within 3.1, 13.0 and 11.8% (design failure notes 7.11 and 7.12, and
-the third attempt in doc/attempts/). The whole bench, with the lock
-point, pre-runs, fits and both model runs, took 25.7, 28.0 and 26.3 CPU
-minutes at tt, ss and ff in the CI run of a44c5d9 (loop_cpu_minutes). The
+transistor run's own change. The model's cold start chose trim 2, 1 and 3
+at tt, ss and ff. The settling comparison agrees within 7.8, 14.5 and 15.2%
+at tt, ss and ff, and the ten-cycle comparison within 7.8, 11.2 and 0.9%
+(design failure notes 7.11 and 7.12, and the fourth attempt in
+doc/attempts/). In the runs of that attempt the largest difference left
+was the overshoot in gear 1, which the model carried 4.5 to 7.6 ps further
+than the transistors. The whole bench, with the model bench's fits, the model's
+cold start, the lock point, pre-runs and both model runs, took 47.3, 47.6
+and 49.3 CPU minutes at tt, ss and ff in the CI run of 8893f3e
+(loop_cpu_minutes), over its budget of 35 (design failure note 11.1). The
 record of how the loop was closed block by block is doc/loop_swaps.rst.
 
 ## 6 Set-up
