@@ -835,6 +835,30 @@ which did not hold the new ones.
 Fix: the parameters carry a straight ramp's knee and no frozen leakage by
 default, and the model bench sets the knee of any ramp it moves.
 
+10.8 Drift ramp drops lock before the drift bit
+-----------------------------------------------
+
+Bench model at tt, ss and ff on the merged logic and model (commit bf1e4ab,
+outside CI) raised the drift bit in only two of the six ramps: from hot
+toward cold at ss and from cold toward hot at ff. In the others lock fell
+while vctrl was still inside the window, at a phase error of 96 to 112 ps
+(at tt, from cold, 5.73 us into the run at vctrl 0.384 V), and drift, which
+the logic raises only in lock, never rose. Two ramps then ran vctrl out of
+the window (0.015 V at tt and 0.024 V at ff, from hot).
+
+Cause: a type-2 loop follows a frequency ramp with a steady phase error of
+the ramp's rate over the square of its natural frequency, about 100 ps for
+10% of the ring in 6 us at gear 3. That reaches the detector's 100 ps width
+flag, so the new lock flag drops as it should for a loop that far from
+phase. Temperature moves the ring many orders of magnitude more slowly. The
+fitted ring's missing gain below its knee near 0.25 V adds the slips of note
+10.4 on the way toward the cold extreme.
+
+Fix: not made. A ramp slow enough to keep the error under half the width
+flag costs about twice the simulated time, which the model bench's CPU
+budget can't hold, and the knee waits for the ring's fit. The case stays
+open (case_drift_ramp).
+
 11 Model agreement
 ==================
 
@@ -863,27 +887,3 @@ plus about 3.8 for the ring fit, less about 1.5 for the runs dropped), an
 estimate until a CI run prints it. On this machine the budget is not met,
 and the transistor runs alone take it. The ss run of the same commit printed
 54.8, and the ff run, with the fix, 48.5 (its ring fit 381.7 CPU seconds).
-
-10.8 Drift ramp drops lock before the drift bit
------------------------------------------------
-
-Bench model at tt, ss and ff on the merged logic and model (commit bf1e4ab,
-outside CI) raised the drift bit in only two of the six ramps: from hot
-toward cold at ss and from cold toward hot at ff. In the others lock fell
-while vctrl was still inside the window, at a phase error of 96 to 112 ps
-(at tt, from cold, 5.73 us into the run at vctrl 0.384 V), and drift, which
-the logic raises only in lock, never rose. Two ramps then ran vctrl out of
-the window (0.015 V at tt and 0.024 V at ff, from hot).
-
-Cause: a type-2 loop follows a frequency ramp with a steady phase error of
-the ramp's rate over the square of its natural frequency, about 100 ps for
-10% of the ring in 6 us at gear 3. That reaches the detector's 100 ps width
-flag, so the new lock flag drops as it should for a loop that far from
-phase. Temperature moves the ring many orders of magnitude more slowly. The
-fitted ring's missing gain below its knee near 0.25 V adds the slips of note
-10.4 on the way toward the cold extreme.
-
-Fix: not made. A ramp slow enough to keep the error under half the width
-flag costs about twice the simulated time, which the model bench's CPU
-budget can't hold, and the knee waits for the ring's fit. The case stays
-open (case_drift_ramp).
