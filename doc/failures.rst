@@ -859,6 +859,58 @@ flag costs about twice the simulated time, which the model bench's CPU
 budget can't hold, and the knee waits for the ring's fit. The case stays
 open (case_drift_ramp).
 
+10.9 Drift case lost lock and missed the drift bit at tt
+--------------------------------------------------------
+
+Bench model at tt on commit 1276e0f (signoff sim, one run, outside CI,
+beside other benches) printed drift_lock_kept 0, drift_flagged 0,
+drift_vctrl_margin_v -0.185 and drift_phase_ps 1107. The ring at the cold
+and hot extremes ran 1.104 and 0.882 times its corner frequency. From the
+cold extreme the 6.0 us ramp carried vctrl to 0.521 V, past the window,
+with lock lost and the drift bit never raised. From the hot extreme the
+5.2 us ramp took vctrl to 0.015 V and the phase 1107 ps from its place
+before the ramp.
+
+Cause: both ramps were shrunk to fit 6 us, so the loop followed them about
+100 ps behind, at the detector's width flag, and lock fell before vmon's
+level was reached (note 10.8). Toward the cold extreme the fitted band had
+no gain below about 0.25 V (note 10.4), so the loop slipped once vctrl
+fell there.
+
+Fix: the case is taken quasi-statically. The loop is calibrated at one
+extreme by a cold start, and a standby that keeps the codes moves the ring
+while it is stopped to the scale that puts vctrl 30 mV inside the window's
+end. After the wake has relocked, the ring ramps on toward the scale of the
+window's end at the rate that the loop follows within 40 ps, with the least
+gain over those 30 mV and no shrink, and the run stops where vctrl is
+expected 10 mV inside the end, past vmon's level 20 mV inside it. A drift
+bit that is still low there counts as missed. Below the lowest level of the
+three about Vpre each band is now straight between its measured points (0 V,
+the window's lower end and the knee) and the cubic at that level, so the
+band keeps the transistor ring's gain below the knee (about 0.27 of f per
+volt in band 9 at tt).
+
+10.10 Model bench over its CPU budget
+-------------------------------------
+
+The same run printed model_cpu_minutes 13.05 against 12 (the CI run of
+8893f3e printed 15.7, 16.3 and 16.0 at tt, ss and ff). From the bench's
+own stderr and the file times of its run folder, the fits took 389 CPU
+seconds: the ring's 16 bands 224.1, the pump's kick 63.5, the divider
+38.7, the leakage 25.0, the forced currents 22.5, the detector 8.2 and the
+filter 6.4. The frozen leakage took about 25 s more and the ring at the
+drift case's extremes about 25 s. The model's runs took about 354 s, of
+which the two drift cases took 72 and 64 s for 9.7 and 8.9 us, about 7 s a
+simulated microsecond against 5 s in the runs that stay locked. The kick's
+six runs went side by side, six ngspice processes at once.
+
+Cause: the drift cases ran the longest simulated time and slipped over
+their last microseconds, and each ring level was held for 2.9 of its
+expected periods, which the estimates from the neighbouring bands leave 1.10
+to 1.21 times the measured period.
+
+Fix: see doc/attempts/model_cpu_1.rst and after.
+
 11 Model agreement
 ==================
 
