@@ -31,6 +31,7 @@
 .param ring_drift_ramp  = 1u
 .param ring_drift_knee  = {ring_drift_on+ring_drift_ramp/2}
 .param ring_scale_knee  = {(ring_scale_start+ring_scale_end)/2}
+.param ring_drift_hold  = {ring_drift_knee+1p}
 .param leak_frozen      = 0
 .param leak_frozen_on   = 0
 .param edge             = 30p
@@ -40,87 +41,123 @@
 .param ref_edge         = 4p
 .param div_edge         = 4p
 
-* Ring, Hz as a cubic in vctrl
+* Ring, Hz as a cubic in vctrl from the join at ring_knee3, and straight
+* through the floor, f1 and f2 at 0 V, ring_knee1 and ring_knee2 below it
+.param ring_knee1       = 0
+.param ring_knee2       = 0
+.param ring_knee3       = 0
 .param ring_band0_a0    = 5.94e+09
 .param ring_band0_a1    = 3.6e+09
 .param ring_band0_a2    = 0
 .param ring_band0_a3    = 0
 .param ring_band0_floor = 5.94e+09
+.param ring_band0_f1    = 5.94e+09
+.param ring_band0_f2    = 5.94e+09
 .param ring_band1_a0    = 5.44954e+09
 .param ring_band1_a1    = 3.30275e+09
 .param ring_band1_a2    = 0
 .param ring_band1_a3    = 0
 .param ring_band1_floor = 5.44954e+09
+.param ring_band1_f1    = 5.44954e+09
+.param ring_band1_f2    = 5.44954e+09
 .param ring_band2_a0    = 4.99958e+09
 .param ring_band2_a1    = 3.03005e+09
 .param ring_band2_a2    = 0
 .param ring_band2_a3    = 0
 .param ring_band2_floor = 4.99958e+09
+.param ring_band2_f1    = 4.99958e+09
+.param ring_band2_f2    = 4.99958e+09
 .param ring_band3_a0    = 4.58677e+09
 .param ring_band3_a1    = 2.77986e+09
 .param ring_band3_a2    = 0
 .param ring_band3_a3    = 0
 .param ring_band3_floor = 4.58677e+09
+.param ring_band3_f1    = 4.58677e+09
+.param ring_band3_f2    = 4.58677e+09
 .param ring_band4_a0    = 4.20805e+09
 .param ring_band4_a1    = 2.55033e+09
 .param ring_band4_a2    = 0
 .param ring_band4_a3    = 0
 .param ring_band4_floor = 4.20805e+09
+.param ring_band4_f1    = 4.20805e+09
+.param ring_band4_f2    = 4.20805e+09
 .param ring_band5_a0    = 3.86059e+09
 .param ring_band5_a1    = 2.33975e+09
 .param ring_band5_a2    = 0
 .param ring_band5_a3    = 0
 .param ring_band5_floor = 3.86059e+09
+.param ring_band5_f1    = 3.86059e+09
+.param ring_band5_f2    = 3.86059e+09
 .param ring_band6_a0    = 3.54183e+09
 .param ring_band6_a1    = 2.14656e+09
 .param ring_band6_a2    = 0
 .param ring_band6_a3    = 0
 .param ring_band6_floor = 3.54183e+09
+.param ring_band6_f1    = 3.54183e+09
+.param ring_band6_f2    = 3.54183e+09
 .param ring_band7_a0    = 3.24938e+09
 .param ring_band7_a1    = 1.96932e+09
 .param ring_band7_a2    = 0
 .param ring_band7_a3    = 0
 .param ring_band7_floor = 3.24938e+09
+.param ring_band7_f1    = 3.24938e+09
+.param ring_band7_f2    = 3.24938e+09
 .param ring_band8_a0    = 2.98109e+09
 .param ring_band8_a1    = 1.80672e+09
 .param ring_band8_a2    = 0
 .param ring_band8_a3    = 0
 .param ring_band8_floor = 2.98109e+09
+.param ring_band8_f1    = 2.98109e+09
+.param ring_band8_f2    = 2.98109e+09
 .param ring_band9_a0    = 2.73494e+09
 .param ring_band9_a1    = 1.65754e+09
 .param ring_band9_a2    = 0
 .param ring_band9_a3    = 0
 .param ring_band9_floor = 2.73494e+09
+.param ring_band9_f1    = 2.73494e+09
+.param ring_band9_f2    = 2.73494e+09
 .param ring_band10_a0   = 2.50912e+09
 .param ring_band10_a1   = 1.52068e+09
 .param ring_band10_a2   = 0
 .param ring_band10_a3   = 0
 .param ring_band10_floor = 2.50912e+09
+.param ring_band10_f1   = 2.50912e+09
+.param ring_band10_f2   = 2.50912e+09
 .param ring_band11_a0   = 2.30195e+09
 .param ring_band11_a1   = 1.39512e+09
 .param ring_band11_a2   = 0
 .param ring_band11_a3   = 0
 .param ring_band11_floor = 2.30195e+09
+.param ring_band11_f1   = 2.30195e+09
+.param ring_band11_f2   = 2.30195e+09
 .param ring_band12_a0   = 2.11188e+09
 .param ring_band12_a1   = 1.27993e+09
 .param ring_band12_a2   = 0
 .param ring_band12_a3   = 0
 .param ring_band12_floor = 2.11188e+09
+.param ring_band12_f1   = 2.11188e+09
+.param ring_band12_f2   = 2.11188e+09
 .param ring_band13_a0   = 1.9375e+09
 .param ring_band13_a1   = 1.17424e+09
 .param ring_band13_a2   = 0
 .param ring_band13_a3   = 0
 .param ring_band13_floor = 1.9375e+09
+.param ring_band13_f1   = 1.9375e+09
+.param ring_band13_f2   = 1.9375e+09
 .param ring_band14_a0   = 1.77752e+09
 .param ring_band14_a1   = 1.07729e+09
 .param ring_band14_a2   = 0
 .param ring_band14_a3   = 0
 .param ring_band14_floor = 1.77752e+09
+.param ring_band14_f1   = 1.77752e+09
+.param ring_band14_f2   = 1.77752e+09
 .param ring_band15_a0   = 1.63076e+09
 .param ring_band15_a1   = 9.88337e+08
 .param ring_band15_a2   = 0
 .param ring_band15_a3   = 0
 .param ring_band15_floor = 1.63076e+09
+.param ring_band15_f1   = 1.63076e+09
+.param ring_band15_f2   = 1.63076e+09
 
 * Detector and counter, s
 .param pfd_reset        = 3e-11

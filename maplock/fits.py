@@ -25,7 +25,7 @@ KNEE         = 0.25
 PRESET_SPAN  = 0.05
 PERIODS      = 2
 START        = 1.5
-DWELL        = 2.9
+DWELL        = 2.75
 SETTLE       = 0.3
 MARGIN       = 1.1
 LEVEL_MARGIN = 1.1
@@ -370,7 +370,8 @@ def pump_kick(work, include, offset=KICK_OFFSET, cycles=1, tref=KICK_TREF):
                                     include=include)
             run = f"fit_kick_g{gear}_{name}"
             decks.append((own_output(lumped(deck, work), "fit_kick", run), run))
-    spice.run_together(decks, work)
+    for start in range(0, len(decks), 2):
+        spice.run_together(decks[start:start + 2], work)
     charges = []
     for _, name in decks:
         data = table(work, name, ["ref", "current"], (cycles + 0.5) * tref)

@@ -71,14 +71,16 @@ def _section(fits, name):
 
 
 def ring_cubics(vctrl, freq, rise=0.01, span=0.05, weight=4.0):
-    """Each band's curve as ascending cubic coefficients and a floor, the
-    last of five numbers. The floor is the frequency at the lowest vctrl,
-    and the polynomial is fitted to the points more than rise above it.
-    The points within span of the middle of the range (Vpre) count weight
-    times, so that the gain at the lock point follows the ring. One cubic
-    can't follow both the knee and the flat top of the starved ring, and
-    the lock point comes first. With three such points the cubic term is
-    zero."""
+    """Each band's curve as ten numbers: ascending cubic coefficients, the
+    floor, the band's frequencies at the two levels below the join, and the
+    three levels (the join last). The cubic is fitted to the points more
+    than rise above the floor, those within span of Vpre counting weight
+    times, so that the gain at the lock point follows the ring. It holds
+    from the join, the lowest level within span of Vpre, up. Below the join
+    the band is straight between its own points, from the floor at the
+    lowest level to the cubic at the join, because one cubic can't follow
+    both the knee and the flat top of the starved ring. With three points
+    above the floor the cubic term is zero."""
     vctrl = np.asarray(vctrl, float)
     freq = np.asarray(freq, float)
     if vctrl.ndim != 1 or vctrl.size < 5 or np.any(np.diff(vctrl) <= 0):
@@ -87,6 +89,9 @@ def ring_cubics(vctrl, freq, rise=0.01, span=0.05, weight=4.0):
         raise ModelError(f"the ring's frequencies must be {BANDS} positive rows of {vctrl.size}")
     middle = (vctrl[0] + vctrl[-1]) / 2
     weights = np.where(np.abs(vctrl - middle) <= span + 1e-6, weight, 1.0)
+    join = int(np.argmax(vctrl >= middle - span - 1e-6))
+    if join != 3:
+        raise ModelError(f"the ring needs three levels below {middle - span:.3f} V, not {join}")
     curves = []
     for band, row in enumerate(freq):
         floor = row[0]
@@ -97,21 +102,40 @@ def ring_cubics(vctrl, freq, rise=0.01, span=0.05, weight=4.0):
         coefficients = np.zeros(4)
         coefficients[:degree + 1] = np.polynomial.polynomial.polyfit(vctrl[above], row[above], degree,
                                                                      w=np.sqrt(weights[above]))
-        curves.append(np.append(coefficients, floor))
+
+        # The knee rises from the floor and never above the cubic at the join
+        top = max(float(np.polynomial.polynomial.polyval(vctrl[join], coefficients)), floor)
+        low = np.clip(np.maximum.accumulate(row[:join]), floor, top)
+        curves.append(np.concatenate([coefficients, low, vctrl[1:join + 1]]))
     return curves
 
 
+def _knee(curve, x):
+    """Frequency and gain of a band below its join."""
+    floor, first, second = curve[4:7]
+    levels = np.concatenate([[0.0], curve[7:10]])
+    top = max(float(np.polynomial.polynomial.polyval(levels[3], curve[:4])), floor)
+    points = np.array([floor, first, second, top])
+    index = np.clip(np.searchsorted(levels, x, side="right") - 1, 0, 2)
+    slope = (points[index + 1] - points[index]) / (levels[index + 1] - levels[index])
+    return points[index] + slope * (x - levels[index]), slope
+
+
 def ring_frequency(cubics, band, vctrl, vdd):
-    """Band frequency at vctrl, held at the floor below and at the fitted
-    ends outside 0 .. vdd."""
+    """Band frequency at vctrl, straight between the band's points below the
+    join, held at the floor, and at the fitted ends outside 0 .. vdd."""
+    curve = cubics[band]
     x = np.clip(vctrl, 0.0, vdd)
-    return np.maximum(np.polynomial.polynomial.polyval(x, cubics[band][:4]), cubics[band][4])
+    above = np.maximum(np.polynomial.polynomial.polyval(x, curve[:4]), curve[4])
+    return np.where(x >= curve[9], above, _knee(curve, x)[0])
 
 
 def ring_gain(cubics, band, vctrl, vdd):
+    curve = cubics[band]
     x = np.clip(vctrl, 0.0, vdd)
-    slope = np.polynomial.polynomial.polyval(x, np.polynomial.polynomial.polyder(cubics[band][:4]))
-    return np.where(np.polynomial.polynomial.polyval(x, cubics[band][:4]) > cubics[band][4], slope, 0.0)
+    slope = np.polynomial.polynomial.polyval(x, np.polynomial.polynomial.polyder(curve[:4]))
+    above = np.where(np.polynomial.polynomial.polyval(x, curve[:4]) > curve[4], slope, 0.0)
+    return np.where(x >= curve[9], above, _knee(curve, x)[1])
 
 
 def parameters(fits):
@@ -128,6 +152,10 @@ def parameters(fits):
         for power, coefficient in enumerate(curve[:4]):
             values[f"ring_band{band}_a{power}"] = float(coefficient)
         values[f"ring_band{band}_floor"] = float(curve[4])
+        values[f"ring_band{band}_f1"] = float(curve[5])
+        values[f"ring_band{band}_f2"] = float(curve[6])
+        for index, level in enumerate(curve[7:10], 1):
+            values[f"ring_knee{index}"] = float(level)
 
     # Detector and divider
     values["pfd_reset"] = float(_values(pfd, "reset_ps", 1)[0]) * 1e-12
@@ -203,7 +231,8 @@ def parameters(fits):
     values["fref"] = FREF
     values["step_max"] = STEP_MAX
     values.update(ring_scale_start=1.0, ring_scale_end=1.0, ring_drift_on=1.0, ring_drift_ramp=1e-6,
-                  ring_drift_knee=1.0 + 0.5e-6, ring_scale_knee=1.0, leak_frozen=0.0, leak_frozen_on=0.0)
+                  ring_drift_knee=1.0 + 0.5e-6, ring_drift_hold=1.0 + 0.5e-6 + 1e-12, ring_scale_knee=1.0,
+                  leak_frozen=0.0, leak_frozen_on=0.0)
     return values
 
 

@@ -65,28 +65,31 @@ Aflag   [held] [wide] detector_level
 * Ring, counter and clk_q
 * ----------------------------------------------------------------------------
 .model model_ring maplock_ring div_delay={div_delay} div_edge={div_edge} step_max={step_max}
-+ band0_a0={ring_band0_a0} band0_a1={ring_band0_a1} band0_a2={ring_band0_a2} band0_a3={ring_band0_a3} band0_floor={ring_band0_floor}
-+ band1_a0={ring_band1_a0} band1_a1={ring_band1_a1} band1_a2={ring_band1_a2} band1_a3={ring_band1_a3} band1_floor={ring_band1_floor}
-+ band2_a0={ring_band2_a0} band2_a1={ring_band2_a1} band2_a2={ring_band2_a2} band2_a3={ring_band2_a3} band2_floor={ring_band2_floor}
-+ band3_a0={ring_band3_a0} band3_a1={ring_band3_a1} band3_a2={ring_band3_a2} band3_a3={ring_band3_a3} band3_floor={ring_band3_floor}
-+ band4_a0={ring_band4_a0} band4_a1={ring_band4_a1} band4_a2={ring_band4_a2} band4_a3={ring_band4_a3} band4_floor={ring_band4_floor}
-+ band5_a0={ring_band5_a0} band5_a1={ring_band5_a1} band5_a2={ring_band5_a2} band5_a3={ring_band5_a3} band5_floor={ring_band5_floor}
-+ band6_a0={ring_band6_a0} band6_a1={ring_band6_a1} band6_a2={ring_band6_a2} band6_a3={ring_band6_a3} band6_floor={ring_band6_floor}
-+ band7_a0={ring_band7_a0} band7_a1={ring_band7_a1} band7_a2={ring_band7_a2} band7_a3={ring_band7_a3} band7_floor={ring_band7_floor}
-+ band8_a0={ring_band8_a0} band8_a1={ring_band8_a1} band8_a2={ring_band8_a2} band8_a3={ring_band8_a3} band8_floor={ring_band8_floor}
-+ band9_a0={ring_band9_a0} band9_a1={ring_band9_a1} band9_a2={ring_band9_a2} band9_a3={ring_band9_a3} band9_floor={ring_band9_floor}
-+ band10_a0={ring_band10_a0} band10_a1={ring_band10_a1} band10_a2={ring_band10_a2} band10_a3={ring_band10_a3} band10_floor={ring_band10_floor}
-+ band11_a0={ring_band11_a0} band11_a1={ring_band11_a1} band11_a2={ring_band11_a2} band11_a3={ring_band11_a3} band11_floor={ring_band11_floor}
-+ band12_a0={ring_band12_a0} band12_a1={ring_band12_a1} band12_a2={ring_band12_a2} band12_a3={ring_band12_a3} band12_floor={ring_band12_floor}
-+ band13_a0={ring_band13_a0} band13_a1={ring_band13_a1} band13_a2={ring_band13_a2} band13_a3={ring_band13_a3} band13_floor={ring_band13_floor}
-+ band14_a0={ring_band14_a0} band14_a1={ring_band14_a1} band14_a2={ring_band14_a2} band14_a3={ring_band14_a3} band14_floor={ring_band14_floor}
-+ band15_a0={ring_band15_a0} band15_a1={ring_band15_a1} band15_a2={ring_band15_a2} band15_a3={ring_band15_a3} band15_floor={ring_band15_floor}
++ knee1={ring_knee1} knee2={ring_knee2} knee3={ring_knee3}
++ band0_a0={ring_band0_a0} band0_a1={ring_band0_a1} band0_a2={ring_band0_a2} band0_a3={ring_band0_a3} band0_floor={ring_band0_floor} band0_f1={ring_band0_f1} band0_f2={ring_band0_f2}
++ band1_a0={ring_band1_a0} band1_a1={ring_band1_a1} band1_a2={ring_band1_a2} band1_a3={ring_band1_a3} band1_floor={ring_band1_floor} band1_f1={ring_band1_f1} band1_f2={ring_band1_f2}
++ band2_a0={ring_band2_a0} band2_a1={ring_band2_a1} band2_a2={ring_band2_a2} band2_a3={ring_band2_a3} band2_floor={ring_band2_floor} band2_f1={ring_band2_f1} band2_f2={ring_band2_f2}
++ band3_a0={ring_band3_a0} band3_a1={ring_band3_a1} band3_a2={ring_band3_a2} band3_a3={ring_band3_a3} band3_floor={ring_band3_floor} band3_f1={ring_band3_f1} band3_f2={ring_band3_f2}
++ band4_a0={ring_band4_a0} band4_a1={ring_band4_a1} band4_a2={ring_band4_a2} band4_a3={ring_band4_a3} band4_floor={ring_band4_floor} band4_f1={ring_band4_f1} band4_f2={ring_band4_f2}
++ band5_a0={ring_band5_a0} band5_a1={ring_band5_a1} band5_a2={ring_band5_a2} band5_a3={ring_band5_a3} band5_floor={ring_band5_floor} band5_f1={ring_band5_f1} band5_f2={ring_band5_f2}
++ band6_a0={ring_band6_a0} band6_a1={ring_band6_a1} band6_a2={ring_band6_a2} band6_a3={ring_band6_a3} band6_floor={ring_band6_floor} band6_f1={ring_band6_f1} band6_f2={ring_band6_f2}
++ band7_a0={ring_band7_a0} band7_a1={ring_band7_a1} band7_a2={ring_band7_a2} band7_a3={ring_band7_a3} band7_floor={ring_band7_floor} band7_f1={ring_band7_f1} band7_f2={ring_band7_f2}
++ band8_a0={ring_band8_a0} band8_a1={ring_band8_a1} band8_a2={ring_band8_a2} band8_a3={ring_band8_a3} band8_floor={ring_band8_floor} band8_f1={ring_band8_f1} band8_f2={ring_band8_f2}
++ band9_a0={ring_band9_a0} band9_a1={ring_band9_a1} band9_a2={ring_band9_a2} band9_a3={ring_band9_a3} band9_floor={ring_band9_floor} band9_f1={ring_band9_f1} band9_f2={ring_band9_f2}
++ band10_a0={ring_band10_a0} band10_a1={ring_band10_a1} band10_a2={ring_band10_a2} band10_a3={ring_band10_a3} band10_floor={ring_band10_floor} band10_f1={ring_band10_f1} band10_f2={ring_band10_f2}
++ band11_a0={ring_band11_a0} band11_a1={ring_band11_a1} band11_a2={ring_band11_a2} band11_a3={ring_band11_a3} band11_floor={ring_band11_floor} band11_f1={ring_band11_f1} band11_f2={ring_band11_f2}
++ band12_a0={ring_band12_a0} band12_a1={ring_band12_a1} band12_a2={ring_band12_a2} band12_a3={ring_band12_a3} band12_floor={ring_band12_floor} band12_f1={ring_band12_f1} band12_f2={ring_band12_f2}
++ band13_a0={ring_band13_a0} band13_a1={ring_band13_a1} band13_a2={ring_band13_a2} band13_a3={ring_band13_a3} band13_floor={ring_band13_floor} band13_f1={ring_band13_f1} band13_f2={ring_band13_f2}
++ band14_a0={ring_band14_a0} band14_a1={ring_band14_a1} band14_a2={ring_band14_a2} band14_a3={ring_band14_a3} band14_floor={ring_band14_floor} band14_f1={ring_band14_f1} band14_f2={ring_band14_f2}
++ band15_a0={ring_band15_a0} band15_a1={ring_band15_a1} band15_a2={ring_band15_a2} band15_a3={ring_band15_a3} band15_floor={ring_band15_floor} band15_f1={ring_band15_f1} band15_f2={ring_band15_f2}
 Nring vctrl band3 band2 band1 band0 m3 m2 m1 m0 ring_en count_rst scale clk_q div vdd vss model_ring
 
-* Ring scale, one ramp from ring_drift_on with a knee. The last point holds
-* the end, because pwl extrapolates the last segment.
+* Ring scale, one ramp from ring_drift_on with a knee, held at the knee
+* until ring_drift_hold. The last point holds the end, because pwl
+* extrapolates the last segment.
 Bscale scale vss v = pwl(time, 0,{ring_scale_start}, {ring_drift_on},{ring_scale_start},
-+                         {ring_drift_knee},{ring_scale_knee}, {ring_drift_on + ring_drift_ramp},{ring_scale_end},
++                         {ring_drift_knee},{ring_scale_knee}, {ring_drift_hold},{ring_scale_knee},
++                         {ring_drift_on + ring_drift_ramp},{ring_scale_end},
 +                         {ring_drift_on + ring_drift_ramp + 1},{ring_scale_end})
 
 * 1 ps steps while the reference is between its rails

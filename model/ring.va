@@ -15,7 +15,7 @@ module maplock_ring(vctrl, band3, band2, band1, band0, m3, m2, m1, m0, en, count
   electrical phase, count;
 
   // --------------------------------------------------------------------------
-  // Band fits, Hz as a cubic in vctrl (V) over 0 .. vdd, above the floor
+  // Band fits, Hz as a cubic in vctrl (V), from the join up to vdd
   // --------------------------------------------------------------------------
   parameter real band0_a0  = 5.9400e+09, band0_a1  = 3.6000e+09, band0_a2  = 0, band0_a3  = 0;
   parameter real band1_a0  = 5.4495e+09, band1_a1  = 3.3028e+09, band1_a2  = 0, band1_a3  = 0;
@@ -34,23 +34,26 @@ module maplock_ring(vctrl, band3, band2, band1, band0, m3, m2, m1, m0, en, count
   parameter real band14_a0 = 1.7775e+09, band14_a1 = 1.0773e+09, band14_a2 = 0, band14_a3 = 0;
   parameter real band15_a0 = 1.6308e+09, band15_a1 = 9.8834e+08, band15_a2 = 0, band15_a3 = 0;
 
-  // Floors, Hz, below which each band holds
-  parameter real band0_floor  = 1e6;
-  parameter real band1_floor  = 1e6;
-  parameter real band2_floor  = 1e6;
-  parameter real band3_floor  = 1e6;
-  parameter real band4_floor  = 1e6;
-  parameter real band5_floor  = 1e6;
-  parameter real band6_floor  = 1e6;
-  parameter real band7_floor  = 1e6;
-  parameter real band8_floor  = 1e6;
-  parameter real band9_floor  = 1e6;
-  parameter real band10_floor = 1e6;
-  parameter real band11_floor = 1e6;
-  parameter real band12_floor = 1e6;
-  parameter real band13_floor = 1e6;
-  parameter real band14_floor = 1e6;
-  parameter real band15_floor = 1e6;
+  // Knee, Hz at 0 V (the floor) and at the two levels below the join, V.
+  // Below the join each band is straight between these points and the
+  // cubic at the join. With the join at 0 V the cubic holds everywhere.
+  parameter real band0_floor  = 1e6, band0_f1  = 1e6, band0_f2  = 1e6;
+  parameter real band1_floor  = 1e6, band1_f1  = 1e6, band1_f2  = 1e6;
+  parameter real band2_floor  = 1e6, band2_f1  = 1e6, band2_f2  = 1e6;
+  parameter real band3_floor  = 1e6, band3_f1  = 1e6, band3_f2  = 1e6;
+  parameter real band4_floor  = 1e6, band4_f1  = 1e6, band4_f2  = 1e6;
+  parameter real band5_floor  = 1e6, band5_f1  = 1e6, band5_f2  = 1e6;
+  parameter real band6_floor  = 1e6, band6_f1  = 1e6, band6_f2  = 1e6;
+  parameter real band7_floor  = 1e6, band7_f1  = 1e6, band7_f2  = 1e6;
+  parameter real band8_floor  = 1e6, band8_f1  = 1e6, band8_f2  = 1e6;
+  parameter real band9_floor  = 1e6, band9_f1  = 1e6, band9_f2  = 1e6;
+  parameter real band10_floor = 1e6, band10_f1 = 1e6, band10_f2 = 1e6;
+  parameter real band11_floor = 1e6, band11_f1 = 1e6, band11_f2 = 1e6;
+  parameter real band12_floor = 1e6, band12_f1 = 1e6, band12_f2 = 1e6;
+  parameter real band13_floor = 1e6, band13_f1 = 1e6, band13_f2 = 1e6;
+  parameter real band14_floor = 1e6, band14_f1 = 1e6, band14_f2 = 1e6;
+  parameter real band15_floor = 1e6, band15_f1 = 1e6, band15_f2 = 1e6;
+  parameter real knee1 = 0, knee2 = 0, knee3 = 0;
 
   // --------------------------------------------------------------------------
   // Edges and solver steps
@@ -62,6 +65,7 @@ module maplock_ring(vctrl, band3, band2, band1, band0, m3, m2, m1, m0, en, count
   parameter real reset_time  = 5e-12;
   parameter real step_edge   = 1e-12;
   parameter real step_max    = 100e-12;
+  parameter real clk_share   = 0.4;
 
   // The divided clock is high while sin(theta) exceeds duty_offset, so its
   // edges stay clear of the gate that holds the first half-period low.
@@ -71,6 +75,22 @@ module maplock_ring(vctrl, band3, band2, band1, band0, m3, m2, m1, m0, en, count
     input x, a0, a1, a2, a3;
     real x, a0, a1, a2, a3;
     cubic = a0 + x*(a1 + x*(a2 + x*a3));
+  endfunction
+
+  analog function real band;
+    input x, a0, a1, a2, a3, f0, f1, f2, v1, v2, v3;
+    real x, a0, a1, a2, a3, f0, f1, f2, v1, v2, v3, top;
+    if (x >= v3)
+      band = max(cubic(x, a0, a1, a2, a3), f0);
+    else begin
+      top = max(cubic(v3, a0, a1, a2, a3), f0);
+      if (x >= v2)
+        band = f2 + (top - f2)*(x - v2)/(v3 - v2);
+      else if (x >= v1)
+        band = f1 + (f2 - f1)*(x - v1)/(v2 - v1);
+      else
+        band = f0 + (f1 - f0)*x/v1;
+    end
   endfunction
 
   real vhalf, x, b3, b2, b1, b0, n3, n2, n1, n0, f, run, reset, ratio;
@@ -84,22 +104,22 @@ module maplock_ring(vctrl, band3, band2, band1, band0, m3, m2, m1, m0, en, count
     b3 = `LEVEL(band3); b2 = `LEVEL(band2); b1 = `LEVEL(band1); b0 = `LEVEL(band0);
     n3 = 1 - b3;        n2 = 1 - b2;        n1 = 1 - b1;        n0 = 1 - b0;
 
-    f =  n3*n2*n1*n0*max(cubic(x, band0_a0, band0_a1, band0_a2, band0_a3), band0_floor)
-       + n3*n2*n1*b0*max(cubic(x, band1_a0, band1_a1, band1_a2, band1_a3), band1_floor)
-       + n3*n2*b1*n0*max(cubic(x, band2_a0, band2_a1, band2_a2, band2_a3), band2_floor)
-       + n3*n2*b1*b0*max(cubic(x, band3_a0, band3_a1, band3_a2, band3_a3), band3_floor)
-       + n3*b2*n1*n0*max(cubic(x, band4_a0, band4_a1, band4_a2, band4_a3), band4_floor)
-       + n3*b2*n1*b0*max(cubic(x, band5_a0, band5_a1, band5_a2, band5_a3), band5_floor)
-       + n3*b2*b1*n0*max(cubic(x, band6_a0, band6_a1, band6_a2, band6_a3), band6_floor)
-       + n3*b2*b1*b0*max(cubic(x, band7_a0, band7_a1, band7_a2, band7_a3), band7_floor)
-       + b3*n2*n1*n0*max(cubic(x, band8_a0, band8_a1, band8_a2, band8_a3), band8_floor)
-       + b3*n2*n1*b0*max(cubic(x, band9_a0, band9_a1, band9_a2, band9_a3), band9_floor)
-       + b3*n2*b1*n0*max(cubic(x, band10_a0, band10_a1, band10_a2, band10_a3), band10_floor)
-       + b3*n2*b1*b0*max(cubic(x, band11_a0, band11_a1, band11_a2, band11_a3), band11_floor)
-       + b3*b2*n1*n0*max(cubic(x, band12_a0, band12_a1, band12_a2, band12_a3), band12_floor)
-       + b3*b2*n1*b0*max(cubic(x, band13_a0, band13_a1, band13_a2, band13_a3), band13_floor)
-       + b3*b2*b1*n0*max(cubic(x, band14_a0, band14_a1, band14_a2, band14_a3), band14_floor)
-       + b3*b2*b1*b0*max(cubic(x, band15_a0, band15_a1, band15_a2, band15_a3), band15_floor);
+    f =  n3*n2*n1*n0*band(x, band0_a0, band0_a1, band0_a2, band0_a3, band0_floor, band0_f1, band0_f2, knee1, knee2, knee3)
+       + n3*n2*n1*b0*band(x, band1_a0, band1_a1, band1_a2, band1_a3, band1_floor, band1_f1, band1_f2, knee1, knee2, knee3)
+       + n3*n2*b1*n0*band(x, band2_a0, band2_a1, band2_a2, band2_a3, band2_floor, band2_f1, band2_f2, knee1, knee2, knee3)
+       + n3*n2*b1*b0*band(x, band3_a0, band3_a1, band3_a2, band3_a3, band3_floor, band3_f1, band3_f2, knee1, knee2, knee3)
+       + n3*b2*n1*n0*band(x, band4_a0, band4_a1, band4_a2, band4_a3, band4_floor, band4_f1, band4_f2, knee1, knee2, knee3)
+       + n3*b2*n1*b0*band(x, band5_a0, band5_a1, band5_a2, band5_a3, band5_floor, band5_f1, band5_f2, knee1, knee2, knee3)
+       + n3*b2*b1*n0*band(x, band6_a0, band6_a1, band6_a2, band6_a3, band6_floor, band6_f1, band6_f2, knee1, knee2, knee3)
+       + n3*b2*b1*b0*band(x, band7_a0, band7_a1, band7_a2, band7_a3, band7_floor, band7_f1, band7_f2, knee1, knee2, knee3)
+       + b3*n2*n1*n0*band(x, band8_a0, band8_a1, band8_a2, band8_a3, band8_floor, band8_f1, band8_f2, knee1, knee2, knee3)
+       + b3*n2*n1*b0*band(x, band9_a0, band9_a1, band9_a2, band9_a3, band9_floor, band9_f1, band9_f2, knee1, knee2, knee3)
+       + b3*n2*b1*n0*band(x, band10_a0, band10_a1, band10_a2, band10_a3, band10_floor, band10_f1, band10_f2, knee1, knee2, knee3)
+       + b3*n2*b1*b0*band(x, band11_a0, band11_a1, band11_a2, band11_a3, band11_floor, band11_f1, band11_f2, knee1, knee2, knee3)
+       + b3*b2*n1*n0*band(x, band12_a0, band12_a1, band12_a2, band12_a3, band12_floor, band12_f1, band12_f2, knee1, knee2, knee3)
+       + b3*b2*n1*b0*band(x, band13_a0, band13_a1, band13_a2, band13_a3, band13_floor, band13_f1, band13_f2, knee1, knee2, knee3)
+       + b3*b2*b1*n0*band(x, band14_a0, band14_a1, band14_a2, band14_a3, band14_floor, band14_f1, band14_f2, knee1, knee2, knee3)
+       + b3*b2*b1*b0*band(x, band15_a0, band15_a1, band15_a2, band15_a3, band15_floor, band15_f1, band15_f2, knee1, knee2, knee3);
     f = max(f*V(scale, vss), 1e6);
 
     // The operating point has no ddt, so the phases stand still until time
@@ -137,6 +157,11 @@ module maplock_ring(vctrl, band3, band2, band1, band0, m3, m2, m1, m0, en, count
       else
         bound = min(step_max, max(step_edge, 0.5*(until - div_edge)));
     end
+
+    // clk_q is counted by the logic through an adc_bridge, so every half
+    // period of it holds a few time points.
+    if (run > 0.5)
+      bound = min(bound, clk_share*2/f);
     $bound_step(bound);
   end
 endmodule

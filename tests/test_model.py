@@ -87,6 +87,51 @@ def test_ring_held_at_its_floor_below_the_knee():
     assert model.ring_frequency(curves, 2, 0.5, 0.7) == pytest.approx(5.7e9 / 1.09 ** 2, rel=1e-6)
 
 
+def test_ring_follows_its_knee_below_the_join():
+    # The transistor ring of band 9 at tt: flat to 0.2 V, then 0.27 of f per
+    # volt to the knee at 0.25 V, then steeper
+    vctrl = np.array([0.0, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.7])
+    row = np.array([4.547, 4.551, 4.618, 4.778, 5.000, 5.209, 5.501, 5.707]) * 1e9
+    curves = model.ring_cubics(vctrl, [row / 1.09 ** band for band in range(16)])
+    assert model.ring_gain(curves, 0, 0.225, 0.7) / 5e9 == pytest.approx(0.268, abs=0.002)
+    assert model.ring_frequency(curves, 0, 0.2, 0.7) == pytest.approx(4.551e9)
+    assert model.ring_frequency(curves, 0, 0.25, 0.7) == pytest.approx(4.618e9)
+    assert model.ring_frequency(curves, 0, 0.1, 0.7) == pytest.approx(4.549e9)
+    # The knee meets the cubic at the join, which holds from there up
+    join = float(np.polynomial.polynomial.polyval(0.3, curves[0][:4]))
+    assert model.ring_frequency(curves, 0, 0.3 - 1e-9, 0.7) == pytest.approx(join, rel=1e-6)
+    assert model.ring_frequency(curves, 0, 0.42, 0.7) == pytest.approx(
+        np.polynomial.polynomial.polyval(0.42, curves[0][:4]))
+    levels = np.linspace(0, 0.5, 501)
+    assert np.all(np.diff(model.ring_frequency(curves, 0, levels, 0.7)) >= 0)
+
+
+def test_ring_knee_never_falls_below_its_floor_or_above_the_join():
+    vctrl = np.array([0.0, 0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.7])
+    row = np.array([4.6, 4.5, 5.1, 4.9, 5.1, 5.3, 5.6, 5.8]) * 1e9
+    curves = model.ring_cubics(vctrl, [row] * 16)
+    join = float(np.polynomial.polynomial.polyval(0.3, curves[0][:4]))
+    assert curves[0][5] == pytest.approx(4.6e9)
+    assert curves[0][6] == pytest.approx(min(5.1e9, join))
+    assert np.all(model.ring_gain(curves, 0, np.linspace(0, 0.3, 31), 0.7) >= 0)
+
+
+def test_ring_knee_reaches_the_deck():
+    values = model.parameters(model.nominal(0.7))
+    assert (values["ring_knee1"], values["ring_knee2"], values["ring_knee3"]) == pytest.approx((0.1, 0.2, 0.3))
+    assert values["ring_band3_f2"] > values["ring_band3_f1"] > values["ring_band3_floor"]
+    deck = spice.bench_deck("model", values, include="")
+    assert ".param ring_band15_f2" in deck and ".param ring_knee3" in deck
+    text = (spice.ROOT / "model" / "maplock_model.sp").read_text()
+    assert "band15_f2={ring_band15_f2}" in text and "knee3={ring_knee3}" in text
+
+
+def test_ring_without_three_levels_below_the_join_fails():
+    vctrl = np.array([0.0, 0.25, 0.3, 0.35, 0.4, 0.5, 0.7])
+    with pytest.raises(model.ModelError):
+        model.ring_cubics(vctrl, [np.linspace(4e9, 6e9, 7)] * 16)
+
+
 def test_ring_with_too_few_points_above_its_floor_fails():
     vctrl = np.linspace(0, 0.7, 6)
     row = np.where(vctrl > 0.6, 5e9, 4.5e9)
@@ -440,6 +485,12 @@ def test_drift_case_never_raised():
     assert result["lock_kept"] == 1
 
 
+def test_drift_bit_high_before_the_drift_does_not_count():
+    table, edges, errors = drift_table(0.1e-6, 1.2e-6)
+    result = bench.drift_case(table, 0.3e-6, VDD, edges, errors)
+    assert result["flagged"] == 0
+
+
 def test_drift_case_without_cycles_fails():
     table, edges, errors = drift_table(1.0e-6, 1.2e-6)
     with pytest.raises(model.ModelError):
@@ -583,18 +634,50 @@ def test_calibrated_band_nearest_the_target(scale, ratio):
 
 
 @pytest.mark.parametrize("first, second", [(1.1, 0.9), (0.9, 1.1)])
-def test_drift_ramp_ends_past_the_window_edge(first, second):
+def test_drift_ramp_relocks_inside_the_window_end(first, second):
     fits = model.nominal(0.7)
-    band, knee, until, end, duration = bench.drift_ramp(fits, 8, 20, first, second)
+    ramp = bench.drift_ramp(fits, 8, 20, first, second)
     cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
-    edge = 0.5 if second < first else 0.2
-    beyond = bench.DRIFT_BEYOND * np.sign(second - first)
-    assert (end - beyond) * model.ring_frequency(cubics, band, edge, 0.7) == pytest.approx(5e9, rel=1e-6)
-    assert knee * model.ring_frequency(cubics, band, (0.35 + edge) / 2, 0.7) == pytest.approx(5e9, rel=1e-6)
-    assert 0 < until < duration <= bench.DRIFT_LONGEST
-    # The nominal ring's gain is the same at every level, so both segments
-    # run at one rate.
-    assert abs(knee - first) / until == pytest.approx(abs(end - knee) / (duration - until), rel=1e-6)
+    edge, inward = (0.5, -1) if second < first else (0.2, 1)
+    for name, level in (("relock", edge + inward * bench.DRIFT_RELOCK), ("end", edge),
+                        ("stop", edge + inward * bench.DRIFT_STOP)):
+        assert ramp[name] * model.ring_frequency(cubics, ramp["band"], level, 0.7) == pytest.approx(5e9, rel=1e-6)
+    # The ramp moves the other way from the calibration, and the run stops
+    # two thirds of the way along it
+    assert (ramp["relock"] - first) * (second - first) > 0
+    assert (ramp["end"] - ramp["relock"]) * (second - first) > 0
+    assert 0 < ramp["until"] < ramp["duration"]
+
+
+def test_drift_ramp_rate_tracks_within_the_error():
+    fits = model.nominal(0.7)
+    ramp = bench.drift_ramp(fits, 8, 20, 1.1, 0.9)
+    terms = model.loop_terms(fits, ramp["band"], 8, 0.5, 20)
+    natural = terms["pump"] * terms["kvco"] / (20 * (terms["cz"] + terms["cp"]))
+    rate = abs(ramp["end"] - ramp["relock"]) / ramp["duration"]
+    # A type-2 loop trails a ramp of the scale by its rate over the square
+    # of its natural frequency, in seconds of the reference
+    assert rate / natural == pytest.approx(bench.DRIFT_ERROR, rel=0.02)
+
+
+def test_drift_ramp_ends_at_the_other_extreme_inside_the_window():
+    fits = model.nominal(0.7)
+    ramp = bench.drift_ramp(fits, 8, 20, 1.0, 0.97)
+    assert ramp["end"] == ramp["stop"] == 0.97
+    assert ramp["until"] == pytest.approx(ramp["duration"])
+
+
+def test_drift_ramp_already_past_its_relock_fails():
+    # Bands 30% apart leave the calibration at 5.6 GHz at Vpre in band 1,
+    # where the loop locks below the relock level of a faster ring
+    fits = model.nominal(0.7)
+    fits["ring"]["freq"] = [[7.2e9 * 1.3 ** -band * (1 + 0.5 * (v - 0.35)) for v in fits["ring"]["vctrl"]]
+                            for band in range(16)]
+    first = 5.6e9 / (7.2e9 / 1.3)
+    assert bench.calibrated_band(fits, first, 20) == 1
+    with pytest.raises(model.ModelError):
+        bench.drift_ramp(fits, 8, 20, first, 1.2)
+    assert bench.drift_ramp(fits, 8, 20, first, 0.8)["band"] == 1
 
 
 def test_ring_moved_while_running_fails():
@@ -625,3 +708,17 @@ def test_ramp_without_a_knee_is_straight():
     _, settings = bench.case("drift", dict(values, ring_drift_on=3e-6, ring_drift_ramp=6e-6, ring_drift_knee=4e-6,
                                            ring_scale_start=1.1, ring_scale_knee=1.05, ring_scale_end=0.95))
     assert (settings["ring_drift_knee"], settings["ring_scale_knee"]) == (4e-6, 1.05)
+    assert settings["ring_drift_hold"] == pytest.approx(4e-6 + 1e-12)
+
+
+def test_ramp_held_at_its_knee():
+    values = model.parameters(model.nominal(0.7))
+    _, settings = bench.case("drift", dict(values, ring_drift_on=5e-6, ring_drift_ramp=3e-6, ring_drift_knee=5.1e-6,
+                                           ring_drift_hold=5.7e-6, ring_scale_knee=0.99))
+    assert settings["ring_drift_hold"] == 5.7e-6
+    # A hold ahead of the knee or past the ramp's end is dropped
+    _, settings = bench.case("drift", dict(values, ring_drift_on=5e-6, ring_drift_ramp=3e-6, ring_drift_knee=5.1e-6,
+                                           ring_drift_hold=9e-6))
+    assert settings["ring_drift_hold"] == pytest.approx(5.1e-6 + 1e-12)
+    deck = spice.bench_deck("model", settings, include="")
+    assert ".param ring_drift_hold  = 5.1e-06" in deck or "ring_drift_hold  = 5.100001e-06" in deck

@@ -39,10 +39,15 @@ HOLD_SETTLE   = 0.3e-6
 NOMINAL_VDD   = 0.7
 EXTREMES      = {"cold": (0.0, 1.05), "hot": (105.0, 0.95)}
 RING_STOP     = 2.5e-9
+
+# The ring model also bounds each step to 0.4 of clk_q's half period, which
+# is 160 ps at 5 GHz, so the model's cases take the wider bound.
+STEP_MAX      = 200e-12
 DRIFT_ERROR   = 40e-12
-DRIFT_BEYOND  = 0.01
+DRIFT_RELOCK  = 0.03
+DRIFT_STOP    = 0.01
 DRIFT_SETTLE  = 0.3e-6
-DRIFT_LONGEST = 6e-6
+DRIFT_WAKE    = 0.8e-6
 SLIP          = 250e-12
 
 
@@ -69,7 +74,7 @@ def case(name, values, ratio=20, stop=4e-6, ref_stop=1.0, sleeps=(), write=None,
     other than the default is written a few reference cycles after the
     reset's release."""
     settings = dict(values)
-    settings.update({"tstop": stop, "ref_stop": ref_stop, "rst_release": RELEASE})
+    settings.update({"tstop": stop, "ref_stop": ref_stop, "rst_release": RELEASE, "step_max": STEP_MAX})
     if len(sleeps) > 3:
         raise model.ModelError("the deck has three standby windows")
     for window, (start, end) in zip(("standby", "nap", "rest"), sleeps):
@@ -81,11 +86,14 @@ def case(name, values, ratio=20, stop=4e-6, ref_stop=1.0, sleeps=(), write=None,
                          "write_we": 1})
     settings.update(more)
 
-    # A ramp set without its knee is straight
+    # A ramp set without its knee is straight, and one without its hold
+    # leaves the knee at once
     on, ramp = settings.get("ring_drift_on", 1.0), settings.get("ring_drift_ramp", 1e-6)
     if not on < settings.get("ring_drift_knee", 0.0) < on + ramp:
         settings["ring_drift_knee"] = on + ramp / 2
         settings["ring_scale_knee"] = (settings.get("ring_scale_start", 1.0) + settings.get("ring_scale_end", 1.0)) / 2
+    if not settings["ring_drift_knee"] < settings.get("ring_drift_hold", 0.0) < on + ramp:
+        settings["ring_drift_hold"] = settings["ring_drift_knee"] + 1e-12
     return name, settings
 
 
@@ -175,52 +183,53 @@ def calibrated_band(fits, scale, ratio):
 
 
 def drift_ramp(fits, trim, ratio, first, second):
-    """Ring scale ramp of a drift case calibrated at scale first, toward
-    second, in two segments: to the scale that puts vctrl halfway from Vpre
-    to the window's edge, then to DRIFT_BEYOND past the scale that puts it
-    at the edge (or to second, where the window holds). Each segment is
-    slow enough that the loop tracks it within DRIFT_ERROR with the least
-    gain over its levels. Returns the band, the knee's scale and time from
-    the ramp's start, the end scale and the duration."""
+    """Ring scales and times of a drift case calibrated at scale first and
+    moved toward second. The wake relocks with vctrl DRIFT_RELOCK inside the
+    window's end, and the ramp runs on toward the scale that puts vctrl at
+    the end, slow enough that the loop tracks it within DRIFT_ERROR with the
+    least gain between the two. The run stops where vctrl is expected
+    DRIFT_STOP inside the end, past vmon's level 20 mV inside it. Where the
+    other extreme keeps vctrl inside, the ramp ends there and the run with
+    it. Returns the band, the relock, end and stop scales, the ramp's
+    duration and the time from its start to the stop."""
     vdd = fits["vdd"]
     cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
     band = calibrated_band(fits, first, ratio)
-    edge = vdd - model.WINDOW if second < first else model.WINDOW
     toward = np.sign(second - first)
+    edge = vdd - model.WINDOW if toward < 0 else model.WINDOW
+    inward = -1 if toward < 0 else 1
 
     def scale_at(level):
         return ratio * FREF / float(model.ring_frequency(cubics, band, level, vdd))
 
-    def natural(levels):
-        rates = []
-        for level in levels:
-            if model.ring_gain(cubics, band, level, vdd) > 0:
-                terms = model.loop_terms(fits, band, trim, level, ratio)
-                rates.append(terms["pump"] * terms["kvco"] / (ratio * (terms["cz"] + terms["cp"])))
-        if not rates:
-            raise model.ModelError(f"band {band} has no gain at {levels}")
-        return min(rates)
-
-    halfway = (vdd / 2 + edge) / 2
-    end = scale_at(edge) + toward * DRIFT_BEYOND
-    end = min(end, second) if toward > 0 else max(end, second)
-    knee = scale_at(halfway)
-    if (knee - first) * toward <= 0 or (end - knee) * toward <= 0:
-        knee = (first + end) / 2
-    times = [abs(knee - first) / (DRIFT_ERROR * natural([vdd / 2, halfway])),
-             abs(end - knee) / (DRIFT_ERROR * natural([halfway, edge]))]
-    shrink = min(1.0, DRIFT_LONGEST / sum(times))
-    return band, knee, times[0] * shrink, end, sum(times) * shrink
+    relock_level = edge + inward * DRIFT_RELOCK
+    relock, end, stop = scale_at(relock_level), scale_at(edge), scale_at(edge + inward * DRIFT_STOP)
+    if (relock - first) * toward <= 0:
+        raise model.ModelError(f"the drift from {first:.4f} toward {second:.4f} starts beyond its relock point")
+    if (end - second) * toward > 0:
+        end = second
+        stop = second
+    rates = []
+    for level in np.linspace(relock_level, edge, 7):
+        if model.ring_gain(cubics, band, level, vdd) <= 0:
+            raise model.ModelError(f"band {band} has no gain at {level:.3f} V")
+        terms = model.loop_terms(fits, band, trim, level, ratio)
+        rates.append(terms["pump"] * terms["kvco"] / (ratio * (terms["cz"] + terms["cp"])))
+    duration = abs(end - relock) / (DRIFT_ERROR * min(rates))
+    return {"band": band, "relock": relock, "end": end, "stop": stop, "duration": duration,
+            "until": duration * abs(stop - relock) / abs(end - relock)}
 
 
 def drift_case(table, drift_start, vdd, edges, errors):
     """Whether lock held until the drift bit rose (the lock flag, and the
     phase within SLIP of where it stood before the drift), whether the bit
     rose before vctrl left the window, and vctrl and its margin inside the
-    window when it rose (the last ones when it never did)."""
+    window when it rose (the last ones when it never did). A bit already
+    high at the start does not count."""
     after = table["time"] >= drift_start
     time, vctrl = table["time"][after], table["vctrl"][after]
-    raised = np.nonzero(table["drift"][after] == 1)[0]
+    bit = table["drift"][after]
+    raised = np.nonzero(bit == 1)[0] if bit[0] == 0 else np.array([], int)
     outside = np.nonzero((vctrl < model.WINDOW) | (vctrl > vdd - model.WINDOW))[0]
     until = raised[0] if raised.size else time.size - 1
     static = errors[(edges < drift_start) & (edges > drift_start - 20 * TREF)]
@@ -443,17 +452,22 @@ def main():
         cases.append(case(name, values, middle, stop=hold_stop + HOLD_RUN, ref_stop=hold_stop,
                           leak_frozen=sign * leak, leak_frozen_on=1))
 
-    # Code drift, calibrated at one extreme and ramped toward the other
+    # Code drift, calibrated at one extreme, moved part of the way in a
+    # standby and then ramped slowly toward the other
     ratios = ring_ratios(work, corner, locks[middle]["band"], locks[middle]["vlock"])
-    drift_start = locked_at + DRIFT_SETTLE
-    ramps, bands = {}, {}
+    drift_sleep = locked_at + DRIFT_SETTLE
+    drift_wake = drift_sleep + MOVED_SLEEP
+    ramp_on = drift_wake + DRIFT_WAKE
+    ramps = {}
     for first, second in (("cold", "hot"), ("hot", "cold")):
-        bands[first], knee, until, end, duration = drift_ramp(fits, locks[middle]["trim"], middle, ratios[first],
-                                                              ratios[second])
-        ramps[first] = (drift_start, duration)
-        settings = dict(values, ring_scale_start=ratios[first], ring_scale_knee=knee, ring_scale_end=end,
-                        ring_drift_on=drift_start, ring_drift_knee=drift_start + until, ring_drift_ramp=duration)
-        cases.append(case(f"drift_{first}", settings, middle, stop=drift_start + duration))
+        ramp = drift_ramp(fits, locks[middle]["trim"], middle, ratios[first], ratios[second])
+        ramps[first] = ramp
+        settings = dict(values, ring_scale_start=ratios[first], ring_scale_knee=ramp["relock"],
+                        ring_scale_end=ramp["end"], ring_drift_on=drift_wake - MOVE_LEAD,
+                        ring_drift_knee=drift_wake - MOVE_LEAD + MOVE_RAMP, ring_drift_hold=ramp_on,
+                        ring_drift_ramp=ramp_on + ramp["duration"] - (drift_wake - MOVE_LEAD))
+        cases.append(case(f"drift_{first}", settings, middle, stop=ramp_on + ramp["until"],
+                          sleeps=[(drift_sleep, drift_wake)]))
 
     # Loss of reference in gears 1 and 2 and in the bias wait
     gears = gear_times(tables[f"start{lowest}"])
@@ -472,14 +486,18 @@ def main():
         losses[f"gear{gear}_n{lowest}"] = lost(tables[f"lost_gear{gear}"], lowest, gear, hold=False)
     bias_flag = lost_in_bias(tables["lost_bias"])
     drifts = {}
-    for first, (start, duration) in ramps.items():
+    for first, ramp in ramps.items():
         table = tables[f"drift_{first}"]
-        before = locked_before(table, start, f"the drift from {first}")
-        if int(np.median(table["band"][before])) != bands[first]:
+        locked_before(table, drift_sleep, f"the standby of the drift from {first}")
+        moved(table, drift_wake - MOVE_LEAD, drift_wake - MOVE_LEAD + MOVE_RAMP)
+        before = locked_before(table, ramp_on, f"the drift from {first}")
+        if int(np.median(table["band"][before])) != ramp["band"]:
             raise model.ModelError(f"the drift from {first} calibrated band {int(np.median(table['band'][before]))}, "
-                                   f"not the band {bands[first]} its ramp was set for")
+                                   f"not the band {ramp['band']} its ramp was set for")
         edges, errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
-        drifts[first] = drift_case(table, start, vdd, edges, errors)
+        drifts[first] = drift_case(table, ramp_on, vdd, edges, errors)
+        wake = model.first_edge(table["time"], table["standby"].astype(float), 0.5, drift_wake - 10e-9, "fall")
+        drifts[first]["relock"] = rise(table, "lock", wake) - wake
 
     # Figures
     for ratio, reason in failed.items():
@@ -504,8 +522,11 @@ def main():
               f"{step['linear'] / 1e6:.3f} MHz linear, loop-gain factor {step['factor']:.3f}, misfit {step['misfit']:.3f}")
     print(f"# ring over its corner frequency: {ratios['cold']:.4f} cold, {ratios['hot']:.4f} hot")
     for first, drift in drifts.items():
-        print(f"# drift from {first} over {ramps[first][1] * 1e6:.1f} us: lock kept {drift['lock_kept']}, "
-              f"flagged {drift['flagged']}, vctrl {drift['vctrl']:.3f} V and phase moved "
+        ramp = ramps[first]
+        print(f"# drift from {first}: band {ramp['band']}, moved to {ramp['relock']:.4f} in the standby and "
+              f"locked {drift['relock'] * 1e9:.0f} ns after the wake, then toward {ramp['end']:.4f} over "
+              f"{ramp['duration'] * 1e6:.2f} us, stopped after {ramp['until'] * 1e6:.2f} us: lock kept "
+              f"{drift['lock_kept']}, flagged {drift['flagged']}, vctrl {drift['vctrl']:.3f} V and phase moved "
               f"{drift['phase'] * 1e12:.0f} ps when raised")
     spice.figure("wake_ns", model.worst(wakes.values()) * 1e9)
     if not failed:
