@@ -667,6 +667,16 @@ def test_drift_ramp_ends_at_the_other_extreme_inside_the_window():
     assert ramp["until"] == pytest.approx(ramp["duration"])
 
 
+def test_drift_ramp_rate_from_the_levels_with_gain():
+    # Flat below 0.3 V, so only the join has gain toward the lower end
+    fits = model.nominal(0.7)
+    fits["ring"]["freq"] = [[7.2e9 * 1.09 ** -band * (1 + 0.5 * (max(v, 0.3) - 0.35)) for v in fits["ring"]["vctrl"]]
+                            for band in range(16)]
+    with pytest.raises(model.ModelError):
+        bench.drift_ramp(fits, 8, 20, 0.95, 1.2)
+    assert bench.drift_ramp(fits, 8, 20, 1.05, 0.8)["duration"] > 0
+
+
 def test_drift_ramp_already_past_its_relock_fails():
     # Bands 30% apart leave the calibration at 5.6 GHz at Vpre in band 1,
     # where the loop locks below the relock level of a faster ring

@@ -209,12 +209,14 @@ def drift_ramp(fits, trim, ratio, first, second):
     if (end - second) * toward > 0:
         end = second
         stop = second
+    # A level without gain sets no rate, and the loop will slip there
     rates = []
     for level in np.linspace(relock_level, edge, 7):
-        if model.ring_gain(cubics, band, level, vdd) <= 0:
-            raise model.ModelError(f"band {band} has no gain at {level:.3f} V")
-        terms = model.loop_terms(fits, band, trim, level, ratio)
-        rates.append(terms["pump"] * terms["kvco"] / (ratio * (terms["cz"] + terms["cp"])))
+        if model.ring_gain(cubics, band, level, vdd) > 1e-3 * model.ring_frequency(cubics, band, level, vdd):
+            terms = model.loop_terms(fits, band, trim, level, ratio)
+            rates.append(terms["pump"] * terms["kvco"] / (ratio * (terms["cz"] + terms["cp"])))
+    if not rates:
+        raise model.ModelError(f"band {band} has no gain from {relock_level:.3f} to {edge:.3f} V")
     duration = abs(end - relock) / (DRIFT_ERROR * min(rates))
     return {"band": band, "relock": relock, "end": end, "stop": stop, "duration": duration,
             "until": duration * abs(stop - relock) / abs(end - relock)}
