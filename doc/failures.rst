@@ -888,7 +888,9 @@ bit that is still low there counts as missed. Below the lowest level of the
 three about Vpre each band is now straight between its measured points (0 V,
 the window's lower end and the knee) and the cubic at that level, so the
 band keeps the transistor ring's gain below the knee (about 0.27 of f per
-volt in band 9 at tt).
+volt in band 9 at tt). The run of commit 98afdd9 at tt printed
+drift_lock_kept 1, drift_flagged 1, drift_vctrl_margin_v 0.0196 and
+drift_phase_ps 68.5 (the drift_case attempts).
 
 10.10 Model bench over its CPU budget
 -------------------------------------
@@ -909,7 +911,14 @@ their last microseconds, and each ring level was held for 2.9 of its
 expected periods, which the estimates from the neighbouring bands leave 1.10
 to 1.21 times the measured period.
 
-Fix: see doc/attempts/model_cpu_1.rst and after.
+Fix: the drift case of note 10.9, which runs shorter and no longer slips,
+each ring level held for 2.75 of its expected periods, the kick's runs two
+at a time, and in the model's cases a step bound of 200 ps, with the ring
+model bounding each step to 0.4 of clk_q's half period (the model_cpu
+attempts). The run of commit 98afdd9 at tt printed 15.06 with a load
+average of 5 to 7 on the 8 cores, in which the parts that did not change
+took up to 1.6 times as long as in the run above. The budget is not shown
+met on this machine.
 
 11 Model agreement
 ==================

@@ -34,9 +34,9 @@ module maplock_ring(vctrl, band3, band2, band1, band0, m3, m2, m1, m0, en, count
   parameter real band14_a0 = 1.7775e+09, band14_a1 = 1.0773e+09, band14_a2 = 0, band14_a3 = 0;
   parameter real band15_a0 = 1.6308e+09, band15_a1 = 9.8834e+08, band15_a2 = 0, band15_a3 = 0;
 
-  // Knee, Hz at 0 V (the floor) and at the two levels below the join, V.
-  // Below the join each band is straight between these points and the
-  // cubic at the join. With the join at 0 V the cubic holds everywhere.
+  // Knee below the join at knee3 (V): each band is straight through its
+  // floor at 0 V, f1 at knee1 and f2 at knee2 (Hz) up to the cubic at the
+  // join. With the join at 0 V the cubic holds everywhere.
   parameter real band0_floor  = 1e6, band0_f1  = 1e6, band0_f2  = 1e6;
   parameter real band1_floor  = 1e6, band1_f1  = 1e6, band1_f2  = 1e6;
   parameter real band2_floor  = 1e6, band2_f1  = 1e6, band2_f2  = 1e6;

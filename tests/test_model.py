@@ -667,8 +667,8 @@ def test_drift_ramp_ends_at_the_other_extreme_inside_the_window():
     assert ramp["until"] == pytest.approx(ramp["duration"])
 
 
-def test_drift_ramp_rate_from_the_levels_with_gain():
-    # Flat below 0.3 V, so only the join has gain toward the lower end
+def test_drift_ramp_toward_a_flat_floor_fails():
+    # Flat below 0.3 V, so the ring can't be ramped toward the lower end
     fits = model.nominal(0.7)
     fits["ring"]["freq"] = [[7.2e9 * 1.09 ** -band * (1 + 0.5 * (max(v, 0.3) - 0.35)) for v in fits["ring"]["vctrl"]]
                             for band in range(16)]
@@ -677,17 +677,32 @@ def test_drift_ramp_rate_from_the_levels_with_gain():
     assert bench.drift_ramp(fits, 8, 20, 1.05, 0.8)["duration"] > 0
 
 
-def test_drift_ramp_already_past_its_relock_fails():
-    # Bands 30% apart leave the calibration at 5.6 GHz at Vpre in band 1,
-    # where the loop locks below the relock level of a faster ring
+def nominal_bands(ratio):
     fits = model.nominal(0.7)
-    fits["ring"]["freq"] = [[7.2e9 * 1.3 ** -band * (1 + 0.5 * (v - 0.35)) for v in fits["ring"]["vctrl"]]
+    fits["ring"]["freq"] = [[7.2e9 * ratio ** -band * (1 + 0.5 * (v - 0.35)) for v in fits["ring"]["vctrl"]]
                             for band in range(16)]
+    return fits
+
+
+def test_drift_ramp_already_past_its_relock_is_not_moved():
+    # Bands 30% apart leave the calibration in band 1 at 0.22 V, between the
+    # relock level of a faster ring and its stop
+    fits = nominal_bands(1.3)
+    first = 5e9 / (7.2e9 / 1.3 * (1 + 0.5 * (0.22 - 0.35)))
+    assert bench.calibrated_band(fits, first, 20) == 1
+    ramp = bench.drift_ramp(fits, 8, 20, first, 1.2)
+    assert ramp["relock"] == first
+    assert ramp["band"] == 1 and ramp["end"] > ramp["stop"] > first
+    assert bench.drift_ramp(fits, 8, 20, first, 0.8)["relock"] < first
+
+
+def test_drift_ramp_past_its_stop_fails():
+    # Calibrated in band 1 at 0.136 V, below the stop at 0.21 V
+    fits = nominal_bands(1.3)
     first = 5.6e9 / (7.2e9 / 1.3)
     assert bench.calibrated_band(fits, first, 20) == 1
     with pytest.raises(model.ModelError):
         bench.drift_ramp(fits, 8, 20, first, 1.2)
-    assert bench.drift_ramp(fits, 8, 20, first, 0.8)["band"] == 1
 
 
 def test_ring_moved_while_running_fails():

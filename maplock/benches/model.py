@@ -190,8 +190,9 @@ def drift_ramp(fits, trim, ratio, first, second):
     least gain between the two. The run stops where vctrl is expected
     DRIFT_STOP inside the end, past vmon's level 20 mV inside it. Where the
     other extreme keeps vctrl inside, the ramp ends there and the run with
-    it. Returns the band, the relock, end and stop scales, the ramp's
-    duration and the time from its start to the stop."""
+    it. A calibration already past the relock point is not moved. Returns
+    the band, the relock, end and stop scales, the ramp's duration and the
+    time from its start to the stop."""
     vdd = fits["vdd"]
     cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
     band = calibrated_band(fits, first, ratio)
@@ -205,7 +206,9 @@ def drift_ramp(fits, trim, ratio, first, second):
     relock_level = edge + inward * DRIFT_RELOCK
     relock, end, stop = scale_at(relock_level), scale_at(edge), scale_at(edge + inward * DRIFT_STOP)
     if (relock - first) * toward <= 0:
-        raise model.ModelError(f"the drift from {first:.4f} toward {second:.4f} starts beyond its relock point")
+        relock = first
+    if (stop - relock) * toward <= 0:
+        raise model.ModelError(f"the drift from {first:.4f} toward {second:.4f} starts beyond its stop")
     if (end - second) * toward > 0:
         end = second
         stop = second
