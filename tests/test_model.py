@@ -747,3 +747,14 @@ def test_ramp_held_at_its_knee():
     assert settings["ring_drift_hold"] == pytest.approx(5.1e-6 + 1e-12)
     deck = spice.bench_deck("model", settings, include="")
     assert ".param ring_drift_hold  = 5.1e-06" in deck or "ring_drift_hold  = 5.100001e-06" in deck
+
+
+def test_model_cases_take_the_clk_q_bound():
+    _, settings = bench.case("start", model.parameters(model.nominal(0.7)))
+    assert settings["step_max"] == bench.STEP_MAX == 200e-12
+    assert model.parameters(model.nominal(0.7))["step_max"] == 100e-12
+    text = (spice.ROOT / "model" / "ring.va").read_text()
+    assert "bound = min(bound, clk_share*2/f);" in text
+    # 0.4 of clk_q's half period at the fastest ring of any corner stays
+    # under the logic's own 100 ps
+    assert 0.4 * 2 / 14.7e9 < 100e-12 < 0.4 * 2 / 5e9 < bench.STEP_MAX
