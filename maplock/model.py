@@ -76,7 +76,7 @@ def ring_cubics(vctrl, freq, rise=0.01, span=0.05, weight=4.0):
     three levels (the join last). The cubic is fitted to the points more
     than rise above the floor, those within span of Vpre counting weight
     times, so that the gain at the lock point follows the ring. It holds
-    from the join, the lowest level within span of Vpre, up. Below the join
+    from the join, the lowest level no more than span below Vpre. Below it
     the band is straight between its own points, from the floor at the
     lowest level to the cubic at the join, because one cubic can't follow
     both the knee and the flat top of the starved ring. With three points
