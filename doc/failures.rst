@@ -920,6 +920,33 @@ average of 5 to 7 on the 8 cores, in which the parts that did not change
 took up to 1.6 times as long as in the run above. The budget is not shown
 met on this machine.
 
+10.11 Drift case at ff stopped the bench before its figures
+-----------------------------------------------------------
+
+Bench model at ff of commit e05a528 (signoff sim, one run, outside CI)
+stopped with "not locked in gear 3 before the drift from hot" and printed
+no figure, so every model row at ff went unmeasured in that run. The ring
+ran 0.806 of its corner frequency at the hot extreme, and the standby moved
+it by 6.7% to put vctrl 30 mV above the window's lower end. The wake from
+Vpre carried vctrl to 0.014 V in gear 1, where the fitted band has no gain,
+and the lock flag rose 0.79 us after the wake, within the 20 cycles before
+the ramp at 0.8 us (DRIFT_WAKE).
+
+Cause: the relock toward the lower end runs in the band below its knee,
+at about a third of the gain at Vpre, and the wait before the ramp left no
+margin at ff. The check that the loop was locked before the ramp raised an
+error that ended the bench, although the drift figures are no row.
+
+Fix: the ramp starts 1.2 us after the wake. A drift case whose loop is not
+locked in gear 3 over the 20 cycles before its ramp now counts as lock
+lost, and one that can't be judged (no lock before the standby, a ring that
+ran while moved, another band) fails drift_lock_kept and drift_flagged and
+leaves its margin and phase unprinted, while the other figures are printed.
+The two drift decks of that ff run, rerun by hand outside signoff with the
+ramp 0.4 us later, both kept lock and raised the drift bit (lock 288 and
+764 ns after the wake, vctrl 19.6 and 19.2 mV inside the window, phase 53
+and 61 ps). The bench at ff was not run again.
+
 11 Model agreement
 ==================
 
