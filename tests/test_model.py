@@ -758,3 +758,43 @@ def test_model_cases_take_the_clk_q_bound():
     # 0.4 of clk_q's half period at the fastest ring of any corner stays
     # under the logic's own 100 ps
     assert 0.4 * 2 / 14.7e9 < 100e-12 < 0.4 * 2 / 5e9 < bench.STEP_MAX
+
+
+def drift_run(relock_gap=None, band=5):
+    """drift_table with the standby from 10 to 270 ns, the ring stopped over
+    it, gear 3 throughout and lock low over a gap before the ramp."""
+    table, edges, errors = drift_table(1.0e-6, 1.2e-6)
+    time = table["time"]
+    table["standby"] = ((time > 10e-9) & (time < 270e-9)).astype(int)
+    table["ring_en"] = 1 - ((time > 15e-9) & (time < 270e-9)).astype(int)
+    table["gear"] = np.full(time.size, 2)
+    table["band"] = np.full(time.size, band)
+    table["vdd"] = VDD
+    if relock_gap is not None:
+        table["lock"] = np.where((time > relock_gap[0]) & (time < relock_gap[1]), 0, table["lock"])
+    return table, edges, errors
+
+
+def test_drift_result_of_a_relocked_loop():
+    table, edges, errors = drift_run()
+    result = bench.drift_result(table, 5, 10e-9, 270e-9, 0.3e-6, edges, errors)
+    assert (result["relocked"], result["lock_kept"], result["flagged"]) == (1, 1, 1)
+    assert np.isnan(result["relock"])
+
+
+def test_drift_result_without_lock_before_the_ramp():
+    table, edges, errors = drift_run((250e-9, 290e-9))
+    result = bench.drift_result(table, 5, 10e-9, 270e-9, 0.3e-6, edges, errors)
+    assert (result["relocked"], result["lock_kept"], result["flagged"]) == (0, 0, 1)
+    assert result["relock"] == pytest.approx(20e-9, abs=2e-9)
+
+
+@pytest.mark.parametrize("damage", ["band", "ring", "calibration"])
+def test_drift_result_that_cannot_be_judged_fails(damage):
+    table, edges, errors = drift_run(band=6 if damage == "band" else 5)
+    if damage == "ring":
+        table["ring_en"][:] = 1
+    if damage == "calibration":
+        table["lock"][table["time"] < 20e-9] = 0
+    with pytest.raises(model.ModelError):
+        bench.drift_result(table, 5, 10e-9, 270e-9, 0.3e-6, edges, errors)

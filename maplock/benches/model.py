@@ -47,7 +47,7 @@ DRIFT_ERROR   = 40e-12
 DRIFT_RELOCK  = 0.03
 DRIFT_STOP    = 0.01
 DRIFT_SETTLE  = 0.3e-6
-DRIFT_WAKE    = 0.8e-6
+DRIFT_WAKE    = 1.2e-6
 SLIP          = 250e-12
 
 
@@ -246,6 +246,31 @@ def drift_case(table, drift_start, vdd, edges, errors):
     return {"lock_kept": int(np.all(table["lock"][after][:until + 1] == 1) and phase < SLIP),
             "flagged": int(raised.size > 0 and (outside.size == 0 or raised[0] <= outside[0])),
             "margin": float(margin), "vctrl": float(vctrl[until]), "phase": phase}
+
+
+def drift_result(table, band, sleep, wake, ramp_on, edges, errors):
+    """The drift case of one run, with lock counted as lost when the loop was
+    not locked in gear 3 over the 20 cycles before the ramp, and the lock
+    flag's delay after the wake (nan when it never rose). Raises ModelError
+    when the calibration did not lock before the standby, the ring ran while
+    it was moved, or the loop ran another band than the ramp was set for."""
+    locked_before(table, sleep, "the standby of the drift case")
+    moved(table, wake - MOVE_LEAD, wake - MOVE_LEAD + MOVE_RAMP)
+    if value_at(table, "band", ramp_on) != band:
+        raise model.ModelError(f"the drift case ran band {value_at(table, 'band', ramp_on)}, not the band {band} "
+                               f"its ramp was set for")
+    result = drift_case(table, ramp_on, table["vdd"], edges, errors)
+    try:
+        locked_before(table, ramp_on, "the ramp")
+        result["relocked"] = 1
+    except model.ModelError:
+        result.update(relocked=0, lock_kept=0)
+    woken = model.first_edge(table["time"], table["standby"].astype(float), 0.5, wake - 10e-9, "fall")
+    try:
+        result["relock"] = rise(table, "lock", woken) - woken
+    except model.ModelError:
+        result["relock"] = float("nan")
+    return result
 
 
 # ----------------------------------------------------------------------------
@@ -490,19 +515,16 @@ def main():
     for gear in (1, 2):
         losses[f"gear{gear}_n{lowest}"] = lost(tables[f"lost_gear{gear}"], lowest, gear, hold=False)
     bias_flag = lost_in_bias(tables["lost_bias"])
-    drifts = {}
+    # A drift case that can't be judged fails its two flags and leaves its
+    # margin and phase unprinted, and the other figures stand
+    drifts, unjudged = {}, {}
     for first, ramp in ramps.items():
         table = tables[f"drift_{first}"]
-        locked_before(table, drift_sleep, f"the standby of the drift from {first}")
-        moved(table, drift_wake - MOVE_LEAD, drift_wake - MOVE_LEAD + MOVE_RAMP)
-        before = locked_before(table, ramp_on, f"the drift from {first}")
-        if int(np.median(table["band"][before])) != ramp["band"]:
-            raise model.ModelError(f"the drift from {first} calibrated band {int(np.median(table['band'][before]))}, "
-                                   f"not the band {ramp['band']} its ramp was set for")
         edges, errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
-        drifts[first] = drift_case(table, ramp_on, vdd, edges, errors)
-        wake = model.first_edge(table["time"], table["standby"].astype(float), 0.5, drift_wake - 10e-9, "fall")
-        drifts[first]["relock"] = rise(table, "lock", wake) - wake
+        try:
+            drifts[first] = drift_result(table, ramp["band"], drift_sleep, drift_wake, ramp_on, edges, errors)
+        except model.ModelError as error:
+            unjudged[first] = str(error)
 
     # Figures
     for ratio, reason in failed.items():
@@ -526,10 +548,13 @@ def main():
         print(f"# phase step at N = {ratio}: crossover {step['step'] / 1e6:.3f} MHz fitted, "
               f"{step['linear'] / 1e6:.3f} MHz linear, loop-gain factor {step['factor']:.3f}, misfit {step['misfit']:.3f}")
     print(f"# ring over its corner frequency: {ratios['cold']:.4f} cold, {ratios['hot']:.4f} hot")
+    for first, reason in unjudged.items():
+        print(f"# drift from {first}: not judged ({reason}), so it fails drift_lock_kept and drift_flagged")
     for first, drift in drifts.items():
         ramp = ramps[first]
+        relocked = "" if drift["relocked"] else " (not locked in gear 3 over the 20 cycles before the ramp)"
         print(f"# drift from {first}: band {ramp['band']}, moved to {ramp['relock']:.4f} in the standby and "
-              f"locked {drift['relock'] * 1e9:.0f} ns after the wake, then toward {ramp['end']:.4f} over "
+              f"locked {drift['relock'] * 1e9:.0f} ns after the wake{relocked}, then toward {ramp['end']:.4f} over "
               f"{ramp['duration'] * 1e6:.2f} us, stopped after {ramp['until'] * 1e6:.2f} us: lock kept "
               f"{drift['lock_kept']}, flagged {drift['flagged']}, vctrl {drift['vctrl']:.3f} V and phase moved "
               f"{drift['phase'] * 1e12:.0f} ps when raised")
@@ -547,10 +572,11 @@ def main():
     for ratio, step in steps.items():
         spice.figure("bw_step_pct", model.signed_error_pct(step["step"]))
         spice.figure("bw_linear_at_step_pct", model.signed_error_pct(step["linear"]))
-    spice.figure("drift_lock_kept", min(drift["lock_kept"] for drift in drifts.values()))
-    spice.figure("drift_flagged", min(drift["flagged"] for drift in drifts.values()))
-    spice.figure("drift_vctrl_margin_v", min(drift["margin"] for drift in drifts.values()))
-    spice.figure("drift_phase_ps", model.worst(drift["phase"] for drift in drifts.values()) * 1e12)
+    spice.figure("drift_lock_kept", min([drift["lock_kept"] for drift in drifts.values()] + [0] * len(unjudged)))
+    spice.figure("drift_flagged", min([drift["flagged"] for drift in drifts.values()] + [0] * len(unjudged)))
+    if not unjudged:
+        spice.figure("drift_vctrl_margin_v", min(drift["margin"] for drift in drifts.values()))
+        spice.figure("drift_phase_ps", model.worst(drift["phase"] for drift in drifts.values()) * 1e12)
     spice.figure("lock_jitter_ps", model.worst(lock["jitter_s"] for lock in locks.values()) * 1e12)
     spice.figure("model_cpu_minutes", (cpu_seconds() - since) / 60)
 
