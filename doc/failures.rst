@@ -888,9 +888,10 @@ bit that is still low there counts as missed. Below the lowest level of the
 three about Vpre each band is now straight between its measured points (0 V,
 the window's lower end and the knee) and the cubic at that level, so the
 band keeps the transistor ring's gain below the knee (about 0.27 of f per
-volt in band 9 at tt). The run of commit 98afdd9 at tt printed
-drift_lock_kept 1, drift_flagged 1, drift_vctrl_margin_v 0.0196 and
-drift_phase_ps 68.5 (the drift_case attempts).
+volt in band 9 at tt). The runs of commit 3824a6e at tt and 8d089e8 at
+ss printed drift_lock_kept 1, drift_flagged 1, drift_vctrl_margin_v
+0.0196 and 0.0197 and drift_phase_ps 54.2 and 39.9 (the drift_case
+attempts). At ff see note 10.11.
 
 10.10 Model bench over its CPU budget
 -------------------------------------
@@ -915,15 +916,17 @@ Fix: the drift case of note 10.9, which runs shorter and no longer slips,
 each ring level held for 2.75 of its expected periods, the kick's runs two
 at a time, and in the model's cases a step bound of 200 ps, with the ring
 model bounding each step to 0.4 of clk_q's half period (the model_cpu
-attempts). The run of commit 98afdd9 at tt printed 15.06 with a load
-average of 5 to 7 on the 8 cores, in which the parts that did not change
-took up to 1.6 times as long as in the run above. The budget is not shown
-met on this machine.
+attempts). The model's runs at tt took 337 CPU seconds in the run of
+commit 3824a6e against 379 above, on a machine that ran every unchanged
+transistor fit 1.1 to 1.6 times slower. That run printed 14.86 at tt and
+the run of 8d089e8 at ss printed 14.43, so the budget is not met on this
+machine. The fits, about 9.4 of the 14.86 minutes, are now the larger
+part, the ring's 16 bands alone 5.7.
 
 10.11 Drift case at ff stopped the bench before its figures
 -----------------------------------------------------------
 
-Bench model at ff of commit e05a528 (signoff sim, one run, outside CI)
+Bench model at ff of commit 8d089e8 (signoff sim, one run, outside CI)
 stopped with "not locked in gear 3 before the drift from hot" and printed
 no figure, so every model row at ff went unmeasured in that run. The ring
 ran 0.806 of its corner frequency at the hot extreme, and the standby moved

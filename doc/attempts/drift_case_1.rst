@@ -2,9 +2,9 @@
 .. drift_case_1.rst   first attempt at the quasi-static drift case
 .. ----------------------------------------------------------------------------
 
-==================================================================
+===================================================================
 drift_case, attempt 1: a moved standby, then a ramp at 40 ps of lag
-==================================================================
+===================================================================
 
 The drift case calibrates the loop at N = 20 by a cold start with the ring
 at one extreme of temperature and supply (0 C and 1.05 vdd, or 105 C and

@@ -2,9 +2,9 @@
 .. drift_case_2.rst   second attempt at the quasi-static drift case
 .. ----------------------------------------------------------------------------
 
-==========================================================
+=======================================================
 drift_case, attempt 2: 0.8 us to relock before the ramp
-==========================================================
+=======================================================
 
 The case is that of the first attempt, with 0.8 us from the wake to the
 ramp (DRIFT_WAKE) in place of 0.6 us, because the loop locked 408 ns after

@@ -2,9 +2,9 @@
 .. model_cpu_2.rst   second attempt at the model bench's CPU budget
 .. ----------------------------------------------------------------------------
 
-===================================================
+=====================================================
 model_cpu, attempt 2: the model's step bound by clk_q
-===================================================
+=====================================================
 
 In the model's runs a step of 100 ps bounded the solver between the
 edges, because the logic counts clk_q through an adc_bridge. In this
