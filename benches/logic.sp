@@ -179,17 +179,20 @@ Xmodel ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
 * Probes
 * ----------------------------------------------------------------------------
 * The 37 output bits are packed into six codes to keep the record small.
-.func on(node) {node > vdd/2}
-Bflags flags 0 v = on(v(lock)) + 2*on(v(lor)) + 4*on(v(cal_fail)) + 8*on(v(out_en))
-+                + 16*on(v(freeze)) + 32*on(v(ring_en)) + 64*on(v(clear)) + 128*on(v(stby))
-+                + 256*on(v(hold)) + 512*on(v(preset)) + 1024*on(v(count_rst))
-Bmode  mode  0 v = on(v(gear0)) + 2*on(v(gear1)) + 4*on(v(force0)) + 8*on(v(force1))
-+                + 16*on(v(vsel0)) + 32*on(v(vsel1))
-Bband  band  0 v = on(v(band0)) + 2*on(v(band1)) + 4*on(v(band2)) + 8*on(v(band3))
-Btrim  trim  0 v = on(v(trim0)) + 2*on(v(trim1)) + 4*on(v(trim2)) + 8*on(v(trim3))
-Bm     m     0 v = on(v(m0)) + 2*on(v(m1)) + 4*on(v(m2)) + 8*on(v(m3))
-Brdata rdata 0 v = on(v(rdata0)) + 2*on(v(rdata1)) + 4*on(v(rdata2)) + 8*on(v(rdata3))
-+                + 16*on(v(rdata4)) + 32*on(v(rdata5)) + 64*on(v(rdata6)) + 128*on(v(rdata7))
+* XSPICE summers add the bridges' levels, because a B source here is
+* evaluated at every iteration and cost about 5% of the run. A sample taken
+* on a bridge's 20 ps edge falls between two codes, and the reader keeps the
+* code before it.
+.model probe_11 summer (in_gain=[1 2 4 8 16 32 64 128 256 512 1024] out_gain={1/vdd})
+.model probe_8  summer (in_gain=[1 2 4 8 16 32 64 128] out_gain={1/vdd})
+.model probe_6  summer (in_gain=[1 2 4 8 16 32] out_gain={1/vdd})
+.model probe_4  summer (in_gain=[1 2 4 8] out_gain={1/vdd})
+Aflags [lock lor cal_fail out_en freeze ring_en clear stby hold preset count_rst] flags probe_11
+Amode  [gear0 gear1 force0 force1 vsel0 vsel1] mode probe_6
+Aband  [band0 band1 band2 band3] band probe_4
+Atrim  [trim0 trim1 trim2 trim3] trim probe_4
+Am     [m0 m1 m2 m3] m probe_4
+Ardata [rdata0 rdata1 rdata2 rdata3 rdata4 rdata5 rdata6 rdata7] rdata probe_8
 
 * The run starts from zero without an operating point, like a power-up,
 * because the model's Cz node has no DC path while preset is open and the

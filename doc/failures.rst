@@ -713,6 +713,54 @@ count, where freeze is held, lor_standby only asked for freeze after the
 wake, new_n_standby looked at the gate only inside standby, and standby_wake
 allowed 1 us.
 
+9.11 Logic bench over its CPU budget
+------------------------------------
+
+The logic bench printed logic_cpu_minutes = 11.4 in the CI run of 8893f3e,
+against a budget of 8, with failures = 0 over 58 cases. The same command at
+1276e0f in this work (`signoff sim signoff/maplock.toml logic --out
+build/logic-base -j 1`, model with the plan's nominal block values, with
+other runs on the machine) printed 9.48. Its 34 ngspice runs simulate
+113.6 us in all, at 4.2 to 5.1 CPU seconds a simulated microsecond, except
+the slipping loop of cold_n24, which costs about 16.
+
+The runs that cost most are listed below, from the times of each deck and
+log in the run folder of build/logic-base.
+
+==================  ============  ==========  ==============================
+Run                 Simulated us  Seconds     Cases
+==================  ============  ==========  ==============================
+reset_chain_b       18.68         90.5        4 resets, lor_standby
+cold_n24            7.58          73.2        cold_n24, lock_slipping
+reset_chain_a       11.66         59.2        5 resets, lor_gear2
+stale_chain         10.46         52.5        2
+standby_chain       9.57          49.1        7
+asleep_chain        9.77          43.4        2
+cold_n16            8.36          34.9        2
+renewal_chain       5.30          25.6        2
+15 band runs        16.4          70.0        one each
+==================  ============  ==========  ==============================
+
+A run of cold_n20 with ngspice's rusage took 88 331 time points over
+4.08 us, 190 us of CPU each, most of it in the evaluation of the model's B
+sources. During calibration a reference period takes about 70 points: the
+ring caps the step at 100 ps, and each reference edge costs about 14, four
+1 ps steps across the edge and ten more as the step doubles back from
+0.1 ps after the source's breakpoint. In lock the divided edge and the
+detector's pulses raise that to about 107. These steps belong to the model
+and were not changed. Most of the simulated time is calibration, about
+3.4 us for each cold start, and renewal_chain began with the same cold start
+that cold_n20 had already run to lock and then left idle. lock_slipping
+watched the slipping loop for 3.5 us where its rule needs 1.5 us. The band
+searches ran 102 ns past the hand-over to the trim, and the failed
+calibrations up to 346 ns past cal_fail. The six B sources that packed the
+logic outputs for the record were evaluated at every iteration.
+
+The fix moves the cases of renewal_chain onto the end of cold_n20, watches
+the slipping loop for 1.6 us, stops the band and failure runs closer to
+what their rules read, and packs the outputs with XSPICE summers
+(doc/attempts/logic_cpu_1.rst).
+
 10 Model bench
 ==============
 

@@ -672,3 +672,59 @@ def test_reset_in_a_state_without_a_step_restarts_the_bias_wait():
         check.reset_midway(record(base, stop=off + 100 * NS), case)
     awake = check.reset_midway(record(base, stop=off + 240 * NS), dict(case, rst_on=2300 * NS))
     assert awake[0] == "reset fell outside the fail state"
+
+
+# ----------------------------------------------------------------------------
+# Run plan
+# ----------------------------------------------------------------------------
+
+OFFSETS = {"bias": (0, 200 * NS), "band": (200 * NS, 938 * NS), "trim": (938 * NS, 2250 * NS),
+           "preset": (2250 * NS, 3130 * NS), "gear1": (3130 * NS, 3272 * NS), "gear2": (3272 * NS, 3400 * NS),
+           "gear3": (3400 * NS, 3406 * NS), "lock": (3406 * NS, 4040 * NS)}
+RENEWAL = 1169 * NS
+CHECK_END = 2974 * NS
+
+
+def plan():
+    """Every run of the bench, timed from a cold start like the nominal one."""
+    runs = bench.colds(FITS) + bench.searches(FITS) + bench.early_losses() + bench.refusals()
+    runs += bench.in_lock(FITS, OFFSETS) + bench.early_resets(FITS, OFFSETS)
+    runs += bench.stale_chain(FITS, OFFSETS, CHECK_END)
+    runs += bench.asleep(FITS, OFFSETS, RENEWAL) + bench.late_resets(FITS, OFFSETS, RENEWAL)
+    return runs
+
+
+def cases(run):
+    return {name: case for name, _, case in run.cases}
+
+
+def test_the_plan_judges_every_case_once():
+    names = [name for run in plan() for name, _, _ in run.cases]
+    assert len(names) == len(set(names)) == 58
+    assert set(bench.PLANNED) <= set(names)
+
+
+def test_every_case_ends_inside_its_run():
+    for run in plan():
+        for name, case in cases(run).items():
+            assert case.get("until", 0) <= run.values["tstop"], name
+
+
+def test_the_renewal_cases_follow_the_whole_cold_start():
+    cold = plan()[0]
+    judged = cases(cold)
+    assert cold.name == "cold_n20" and judged["cold_n20"]["until"] >= RELEASE + check.COLD_LOCK
+    released = judged["release_renewal"]
+    assert released["standby_on"] == judged["cold_n20"]["until"]
+    assert released["until"] - released["standby_off"] >= check.WAKE_LOCK
+    assert judged["lor_renewal"]["standby_on"] == released["until"]
+    assert cold.values["ref_stop"] > judged["lor_renewal"]["standby_on"]
+
+
+def test_the_slipping_loop_is_watched_as_long_as_its_rule_needs():
+    run = next(run for run in plan() if run.name == "cold_n24")
+    step = cases(run)["lock_slipping"]["step"]
+    assert run.values["tstop"] - step >= 1.5e-6
+    short = record(cold_changes(lock=2000 * NS), stop=2000 * NS + 1.4e-6)
+    with pytest.raises(check.LogicError):
+        check.slipping(short, {"step": 2000 * NS})

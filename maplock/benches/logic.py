@@ -33,9 +33,9 @@ PATTERN        = 0xCF
 # Case lengths and gaps in reference cycles
 TAIL          = 10
 COLD_CYCLES   = round(check.COLD_LOCK / TREF) + TAIL
-SEARCH_CYCLES = 260
+SEARCH_CYCLES = 240
 SLOW_TRIAL    = 50
-FAIL_CYCLES   = 820
+FAIL_CYCLES   = 800
 RENEWAL_GUESS = 340
 LOCK_MARGIN   = 40
 INSIDE        = 60
@@ -55,9 +55,10 @@ FLOOR_VCTRL = 0.13
 
 # Slipping loop: the reference steps up until the top of the band at the
 # rail is SHORT below its target, and the case watches the lock flag for
-# SLIP after that
+# SLIP after that. The phase error grows by 4 ps a period, so it stays under
+# one period for 4 us and the loop can't pass through lock in this run.
 SHORT = 1e-3
-SLIP  = 3.5e-6
+SLIP  = 1.6e-6
 
 VECTORS = check.VECTORS
 PLANNED = (["drift_lo", "drift_hi", "lor_gear3", "standby_wake", "new_n_lock", "release_renewal", "lor_renewal",
@@ -172,7 +173,17 @@ def renewal_writes(lock, n):
 def colds(fits):
     runs = []
     stop = RELEASE + COLD_CYCLES * TREF
-    cold = Run("cold_n20", stop).judge("cold_n20", "cold_start", **expected(fits, 20))
+
+    # After the cold start, a release of standby during the renewal, then a
+    # loss of reference in the renewal's trim, where freeze is open. The
+    # second standby waits out the wake time that release_renewal allows.
+    first = (stop, stop + INSIDE * TREF)
+    second = first[1] + check.WAKE_LOCK + 8 * TREF
+    ref_stop = second + RENEW_TRIM * TREF
+    cold = Run("cold_n20", ref_stop + 3 * TAIL * TREF, standby=[first, (second, 1.0)], ref_stop=ref_stop)
+    cold.judge("cold_n20", "cold_start", until=first[0], **expected(fits, 20))
+    cold.judge("release_renewal", "renewal_released", standby_on=first[0], standby_off=first[1], until=second)
+    cold.judge("lor_renewal", "renewal_lost", standby_on=second)
 
     # A pattern unlike the default in every bit, then its complement, read
     # back from the settle register inside the bias wait, before its use
@@ -327,16 +338,6 @@ def in_lock(fits, offsets):
               until=ref_return)
     run.judge("reset_lost", "reset_midway", step="lost", ref_return=ref_return, rst_on=rst_on, rst_off=rst_off,
               first_release=RELEASE)
-    runs.append(run)
-
-    # Release of standby, then loss of reference in the renewal's trim, where
-    # freeze is open
-    first = (standby, standby + INSIDE * TREF)
-    second = first[1] + relock + 8 * TREF
-    ref_stop = second + RENEW_TRIM * TREF
-    run = Run("renewal_chain", ref_stop + 3 * TAIL * TREF, standby=[first, (second, 1.0)], ref_stop=ref_stop)
-    run.judge("release_renewal", "renewal_released", standby_on=first[0], standby_off=first[1], until=second)
-    run.judge("lor_renewal", "renewal_lost", standby_on=second)
     runs.append(run)
 
     # Loss of reference in gear 1
