@@ -179,10 +179,9 @@ Xmodel ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
 * Probes
 * ----------------------------------------------------------------------------
 * The 37 output bits are packed into six codes to keep the record small.
-* XSPICE summers add the bridges' levels, because a B source here is
-* evaluated at every iteration and cost about 5% of the run. A sample taken
-* on a bridge's 20 ps edge falls between two codes, and the reader keeps the
-* code before it.
+* XSPICE summers add the bridges' levels, because B sources would be
+* evaluated at every iteration. A sample taken on a bridge's 20 ps edge falls
+* between two codes, and the reader keeps the code before it.
 .model probe_11 summer (in_gain=[1 2 4 8 16 32 64 128 256 512 1024] out_gain={1/vdd})
 .model probe_8  summer (in_gain=[1 2 4 8 16 32 64 128] out_gain={1/vdd})
 .model probe_6  summer (in_gain=[1 2 4 8 16 32] out_gain={1/vdd})

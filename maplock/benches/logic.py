@@ -30,7 +30,9 @@ SETTLE         = 7
 SETTLE_DEFAULT = 48
 PATTERN        = 0xCF
 
-# Case lengths and gaps in reference cycles
+# Case lengths and gaps in reference cycles. At nominal values the search
+# hands over to the trim 235 cycles after the release (280 with the extra
+# trial) and a failing calibration stops its ring within 780.
 TAIL          = 10
 COLD_CYCLES   = round(check.COLD_LOCK / TREF) + TAIL
 SEARCH_CYCLES = 240
@@ -55,8 +57,8 @@ FLOOR_VCTRL = 0.13
 
 # Slipping loop: the reference steps up until the top of the band at the
 # rail is SHORT below its target, and the case watches the lock flag for
-# SLIP after that. The phase error grows by 4 ps a period, so it stays under
-# one period for 4 us and the loop can't pass through lock in this run.
+# SLIP after that. The phase error grows by 4 ps a period, so it does not
+# come back near zero within the run.
 SHORT = 1e-3
 SLIP  = 1.6e-6
 
