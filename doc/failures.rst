@@ -721,11 +721,13 @@ against a budget of 8, with failures = 0 over 58 cases. The same command at
 1276e0f in this work (`signoff sim signoff/maplock.toml logic --out
 build/logic-base -j 1`, model with the plan's nominal block values, with
 other runs on the machine) printed 9.48. Its 34 ngspice runs simulate
-113.6 us in all, at 4.2 to 5.1 CPU seconds a simulated microsecond, except
-the slipping loop of cold_n24, which costs about 16.
+113.6 us in all, and each took 4.2 to 5.1 seconds a simulated microsecond,
+except the slipping loop of cold_n24, which took about 16.
 
-The runs that cost most are listed below, from the times of each deck and
-log in the run folder of build/logic-base.
+The runs that cost most are listed below, with the seconds between the
+writing of each deck and the end of its log in build/logic-base, two runs
+side by side. Their sum, 568 s, is close to the 569 s that the bench
+printed.
 
 ==================  ============  ==========  ==============================
 Run                 Simulated us  Seconds     Cases
@@ -738,28 +740,49 @@ standby_chain       9.57          49.1        7
 asleep_chain        9.77          43.4        2
 cold_n16            8.36          34.9        2
 renewal_chain       5.30          25.6        2
-15 band runs        16.4          70.0        one each
+15 band runs        16.4          71.2        one each
 ==================  ============  ==========  ==============================
 
 A run of cold_n20 with ngspice's rusage took 88 331 time points over
-4.08 us, 190 us of CPU each, most of it in the evaluation of the model's B
-sources. During calibration a reference period takes about 70 points: the
-ring caps the step at 100 ps, and each reference edge costs about 14, four
-1 ps steps across the edge and ten more as the step doubles back from
-0.1 ps after the source's breakpoint. In lock the divided edge and the
-detector's pulses raise that to about 107. These steps belong to the model
-and were not changed. Most of the simulated time is calibration, about
-3.4 us for each cold start, and renewal_chain began with the same cold start
-that cold_n20 had already run to lock and then left idle. lock_slipping
-watched the slipping loop for 3.5 us where its rule needs 1.5 us. The band
-searches ran 102 ns past the hand-over to the trim, and the failed
-calibrations up to 346 ns past cal_fail. The six B sources that packed the
-logic outputs for the record were evaluated at every iteration.
+4.08 us, 190 us of CPU each. A perf profile put most of that in ngspice's
+own code, at what reads as its evaluator of B-source expressions, nearly
+all of which are the model's. During calibration a reference period takes
+about 70 points. The ring caps the step at 100 ps, and each reference edge
+costs about 14, four 1 ps steps across the edge and ten more as the step
+doubles back from 0.1 ps after the source's breakpoint. In lock the divided
+edge and the detector's pulses raise that to about 107. These steps belong
+to the model and were not changed. Most of the simulated time is
+calibration, about 3.4 us for each cold start, and renewal_chain began with
+the same cold start that cold_n20 had already run to lock and then left
+idle. lock_slipping watched the slipping loop for 3.5 us where its rule
+needs 1.5 us. The band searches ran 102 ns past the hand-over to the trim,
+and the failed calibrations up to 346 ns past cal_fail. The six B sources
+that packed the logic outputs for the record were evaluated at every
+iteration.
 
-The fix moves the cases of renewal_chain onto the end of cold_n20, watches
-the slipping loop for 1.6 us, stops the band and failure runs closer to
-what their rules read, and packs the outputs with XSPICE summers
-(doc/attempts/logic_cpu_1.rst).
+The first fix moves the cases of renewal_chain onto the end of cold_n20,
+watches the slipping loop for 1.6 us, stops the band and failure runs closer
+to what their rules read, and packs the outputs with XSPICE summers
+(doc/attempts/logic_cpu_1.rst). Every case keeps its rule and expected
+values. Run side by side with the old decks under the same load, the new
+decks took 9.19 CPU minutes against 10.97, 16% less, and the bench at
+811906e printed logic_cpu_minutes = 8.92 (build/logic-2, load average 6 to
+7), still over 8, with failures = 0. The bench stays over its budget.
+
+What is left is the model's cost per step and the calibrations that the
+cases need, and neither was changed here. Three changes to the model would
+cut the steps, and the first two cost accuracy. Those two were tried only
+in scratch copies of cold_n20's and cold_n24's decks, not in the bench, and
+the third was not tried. A step
+cap of 200 ps in place of the ring's 100 ps took 25% fewer time points in
+1.5 us of calibration, but the logic samples clk_q only at time points, and
+in the band cases the fastest band's clk_q half-period at Vpre is 117 ps. ngspice's
+xtrtol = 7, in place of the trtol of 1 that it sets for XSPICE devices,
+took 11% fewer time points in the first 5 us of cold_n24 and 4% fewer in
+the calibration run. A reference edge without the breakpoint's restart from
+0.1 ps would save about ten points an edge, over a quarter of a calibration
+period's points, and needs the model's edge guard to bound the step ahead
+of the edge.
 
 10 Model bench
 ==============
