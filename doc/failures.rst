@@ -784,6 +784,12 @@ the calibration run. A reference edge without the breakpoint's restart from
 period's points, and needs the model's edge guard to bound the step ahead
 of the edge.
 
+The same reading found that stale_chain's record ended 3.57 us after the
+release of standby, while new_n_renewal_24_16 allows a lock up to 4 us
+after it, so a design that locked late inside that limit would have failed
+the case. The run now lasts the cold start's whole 4.04 us after the
+release, about 0.47 us more, and a test holds it there.
+
 10 Model bench
 ==============
 

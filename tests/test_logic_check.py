@@ -728,3 +728,9 @@ def test_the_slipping_loop_is_watched_as_long_as_its_rule_needs():
     short = record(cold_changes(lock=2000 * NS), stop=2000 * NS + 1.4e-6)
     with pytest.raises(check.LogicError):
         check.slipping(short, {"step": 2000 * NS})
+
+
+def test_a_ratio_written_in_the_renewal_has_the_whole_cold_start_to_lock():
+    run = next(run for run in plan() if run.name == "stale_chain")
+    release = cases(run)["new_n_renewal_24_16"]["standby_off"]
+    assert run.values["tstop"] - release >= check.COLD_LOCK

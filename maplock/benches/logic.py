@@ -356,7 +356,7 @@ def stale_chain(fits, offsets, check_edge):
     asleep = (check_edge + 12 * TREF, check_edge + 24 * TREF)
     lock = asleep[1] + offsets["lock"][0] + 4 * TREF
     standby, renewal, release = renewal_writes(lock, 16)
-    run = Run("stale_chain", release + offsets["lock"][0] + LOCK_MARGIN * TREF, slots=[write, renewal],
+    run = Run("stale_chain", release + COLD_CYCLES * TREF, slots=[write, renewal],
               standby=[asleep, (standby, release)])
     run.judge("stale_at_check_end", "new_ratio", write=write["on"], check_end=check_edge, standby_off=asleep[1],
               until=standby, **expected(fits, 24))

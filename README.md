@@ -86,25 +86,30 @@ transistor blocks at the bench's own corner, measured by maplock/fits.py
 through the decks benches/fit_*.sp and the pump bench's own quiet deck.
 
 - Ring (model/ring.va, compiled by OpenVAF): the phase in ring cycles obeys
-  dphi/dt = f_b(vctrl), where f_b = max(a0 + a1 v + a2 v^2 + a3 v^3, f_floor)
-  for the selected band b. The polynomial is fitted to the band's
-  frequencies above its floor, of eight control levels (0 V, the window's
-  lower end, 0.25 V near the knee, Vpre and 50 mV either side of it, the
-  window's upper end and vdd), with the three levels about Vpre weighted four
-  times so that the gain at the lock point follows the ring, and the floor is
-  the frequency at 0 V. One cubic can't follow both the knee and the flat top
-  of the starved ring, so below about 0.25 V the fitted band has no gain. Each level is held for a few of its own periods, expected from the
-  band measured before, and its frequency is taken over two ring periods.
-  clk_q is a smooth edge of phi/4, and div a smooth edge of
-  a second phase that count_rst holds at zero, with the first divided edge
-  N - 2 ring cycles after the release, as on the transistor counter.
+  dphi/dt = f_b(vctrl) for the selected band b. Above the lowest of the
+  three levels about Vpre, f_b is a cubic fitted to the band's frequencies at
+  eight control levels (0 V, the window's lower end, 0.25 V near the knee,
+  Vpre and 50 mV either side of it, the window's upper end and vdd), with the
+  three levels about Vpre weighted four times so that the gain at the lock
+  point follows the ring. Below that level the band is straight between its
+  measured points at 0 V, the window's lower end and the knee, up to the
+  cubic, because one cubic can't follow both the knee and the flat top of
+  the starved ring. Each level is held for 2.75 of its own periods, expected
+  from the band measured before, and its frequency is taken over two ring
+  periods. clk_q is a smooth edge of phi/4, and div a smooth edge of a
+  second phase that count_rst holds at zero, with the first divided edge
+  N - 2 ring cycles after the release, as on the transistor counter. The
+  ring bounds each solver step to 0.4 of clk_q's half period, and the model
+  bench's runs to 200 ps.
 - Detector (maplock_detector): XSPICE flip-flops whose reset pulse and
   clock delay are the transistor PFD's, measured with the pump as its load.
   Their reset acts 1 ps after their clock delay, because a reset that came
   sooner held both outputs high in a model run (design failure note 7.14). The bridges before
   them see an edge only at a time point, so the solver takes 1 ps steps
   while the reference or div is between its rails; in the model and logic
-  benches both edges last 4 ps, so an edge costs four such steps. wide
+  benches both edges last 4 ps. With the step's restart after each source
+breakpoint a reference edge costs about 14 time points in the logic bench
+(design failure note 9.11). wide
   rises when UP or DN has been high alone for 100 ps and is held until 50 ps
   after the falling reference edge, where the logic samples it. The reset
   overlap is not counted.
@@ -149,9 +154,13 @@ the hold for 1 us from the flag. Further runs give the hold at N = 20 with
 plus and minus the worst frozen leakage, a ring that no band can serve, loss
 of reference in gears 1 and 2 at the lowest N that locks (each checking the
 gear in use when the reference stopped), loss of reference in the bias wait
-at N = 16, and code drift: calibration at one extreme of temperature and
-supply, then the ring ramped toward the other slowly enough that the loop
-tracks it within about 40 ps. The loop bench runs the model with the model
+at N = 16, and code drift in both directions: calibration by a cold start at
+one extreme of temperature and supply, a standby that keeps the codes while
+the stopped ring moves to the scale that puts vctrl 30 mV inside the
+window's end, the wake, and then a ramp toward the window's end slow enough
+that the loop tracks it within about 40 ps. The drift bit must rise before
+vctrl leaves the window, with lock held until then (design failure notes
+10.8 to 10.11). The loop bench runs the model with the model
 bench's own fits at the trimmed code beside the transistor runs (section 5).
 
 ## 4 Results
