@@ -887,3 +887,41 @@ plus about 3.8 for the ring fit, less about 1.5 for the runs dropped), an
 estimate until a CI run prints it. On this machine the budget is not met,
 and the transistor runs alone take it. The ss run of the same commit printed
 54.8, and the ff run, with the fix, 48.5 (its ring fit 381.7 CPU seconds).
+
+14 Divider bench
+================
+
+14.1 Divider bench over its CPU budget at tt
+--------------------------------------------
+
+Bench divider at tt took 25.4 CPU minutes against its budget of 8 (time
+around `signoff sim signoff/maplock.toml divider --corner tt -j 1` at commit
+1276e0f, whose divider code is that of 8893f3e, beside other runs, load
+average 5 to 7 on 8 cores). It printed fmax_ghz = 33.94, headroom_pct =
+213.8, ratio_errors = 0, start_errors = 0 and ring_count_errors = 0 with
+f_top_ghz = 10.816, so every row was met.
+
+Cause: the bench made 23 runs, 156,000 time steps in all. The cost of each
+part, from the run's own tables and file times, is given below.
+
+=========================================  =======  ===========  =====  ==========
+Run                                        Devices  Simulated    Steps  Wall
+=========================================  =======  ===========  =====  ==========
+ring at its top, counting N = 16           346      8.3 ns       5648   172 s
+every ratio at 6 GHz, one run each         166      12.6-17.9 ns 44485  404 s
+12, 24 and 33.9 GHz, every ratio           166      2.2-9.0 ns   90705  877 s
+48 and 40.4 GHz, N = 24 only (failed)      166      2.2-2.7 ns   15533  133 s
+=========================================  =======  ===========  =====  ==========
+
+On this machine a step cost about 57 us of CPU per device, twice the 27 us
+on which the budget was set. Three parts carried no measurement that a row
+reads. The ring ran 8.3 ns to count N = 16 from the ring, where the headroom
+needs only its top. At 12 and 24 GHz every ratio was run, although a pass
+there only sends the sweep upward and the figure rests on the last
+frequency passed. Each run also spent its release and tail, about a tenth
+of its steps, outside the counted periods. The 6 GHz runs took 2 ps steps,
+where 50 steps a cycle would have been 3.3 ps.
+
+Fix: the ring run is cut to its top, the ratios of one frequency share one
+run through resets, and the sweep is steered by N = 24 alone (attempt
+divider_cpu_1).

@@ -10,6 +10,9 @@ from maplock import wave
 
 RATIOS = (16, 18, 20, 22, 24)
 PERIODS = 3
+SEGMENTS = 5
+RELEASE_PERIODS = 5.5
+SETTLE = 0.1e-9
 
 
 class DividerError(ValueError):
@@ -50,6 +53,64 @@ def first_count(time, clock, div, level, release):
     if div_edges.size == 0:
         return 0
     return int(np.count_nonzero((clock_edges > release) & (clock_edges < div_edges[0])))
+
+
+def even_frequency(time, value, level, start, periods=6):
+    """Mean frequency over an even number of whole periods after start.
+
+    The ring's periods alternate, because div2 loads its rising edges in
+    turn, so an odd count would carry half of that difference."""
+    edges = rising(time, value, level)
+    edges = edges[edges >= start]
+    if edges.size % 2 == 0:
+        edges = edges[:-1]
+    if edges.size < periods + 1:
+        raise DividerError(f"only {edges.size} rising edges after {start:g} s")
+    return (edges.size - 1) / (edges[-1] - edges[0])
+
+
+# ----------------------------------------------------------------------------
+# Reset segments
+# ----------------------------------------------------------------------------
+
+def whole_periods(frequency, least, periods):
+    """At least `periods` input periods and at least `least` seconds, in whole periods."""
+    return max(periods, math.ceil(least * frequency - 1e-9))
+
+
+def segments(frequency, ratios, periods):
+    """Release, ratio and end of each reset segment, and the reset gap.
+
+    Every release falls at the same clock phase as the first, RELEASE_PERIODS
+    after the start, so each segment starts as a run of its own would. A
+    segment holds the first division from reset and `periods` whole periods
+    more, then SETTLE or two periods for the last edge."""
+    if not 1 <= len(ratios) <= SEGMENTS:
+        raise DividerError(f"one run holds 1 to {SEGMENTS} ratios, not {len(ratios)}")
+    if periods < 1:
+        raise DividerError("a segment needs one whole period after the first division")
+    gap = whole_periods(frequency, SETTLE, 2)
+    tail = whole_periods(frequency, SETTLE, 2)
+    start = RELEASE_PERIODS
+    rows = []
+    for ratio in ratios:
+        length = ratio * (periods + 1) + tail
+        rows.append((start / frequency, ratio, (start + length) / frequency))
+        start += length + gap
+    return rows, gap / frequency
+
+
+def segment_result(time, clock, counter_clock, div, level, segment, periods):
+    """Whether a segment's whole periods each hold its ratio, and whether its
+    first division came after M counter clocks."""
+    release, ratio, end = segment
+    inside = (time >= release) & (time <= end)
+    if np.count_nonzero(inside) < 2:
+        raise DividerError(f"the run holds no points from {release:.4g} s to {end:.4g} s")
+    time, clock, counter_clock, div = time[inside], clock[inside], counter_clock[inside], div[inside]
+    right = counts_right(time, clock, div, level, ratio, periods)
+    first = first_count(time, counter_clock, div, level, release)
+    return right, first == ratio // 2
 
 
 # ----------------------------------------------------------------------------

@@ -2,6 +2,9 @@
 # test_divider.py   divider ratio checks and speed search
 # ----------------------------------------------------------------------------
 
+import math
+import re
+
 import numpy as np
 import pytest
 
@@ -85,36 +88,142 @@ def test_no_div_edge_counts_zero():
 
 
 # ----------------------------------------------------------------------------
-# One chain
+# One reset segment
 # ----------------------------------------------------------------------------
 
-def chain(ratio, actual):
-    stop = (actual * 5 + 12) * CLOCK
-    time = np.arange(0, stop, CLOCK / 50)
+def chain(ratio, actual, periods=1):
     release = 2.0e-9
+    end = release + (ratio * (periods + 1) + 2) * CLOCK
+    time = np.arange(0, end + 3 * CLOCK, CLOCK / 50)
     first = release + 0.5e-9 + (actual - 1) * CLOCK + 0.25e-9
     data = {"time": time,
             "in": square(time, CLOCK, 0.5 * CLOCK),
             "q": square(time, 2 * CLOCK, 0.5 * CLOCK),
             "div": square(time, actual * CLOCK, first, high=2 / actual)}
-    return data, release
+    return data, (release, ratio, end)
+
+
+def result(data, segment, periods=1):
+    return divider.segment_result(data["time"], data["in"], data["q"], data["div"], LEVEL, segment, periods)
 
 
 def test_right_chain():
-    data, release = chain(20, 20)
-    assert bench.ratio_result(data, release, VDD, 20) == (True, True)
+    data, segment = chain(20, 20)
+    assert result(data, segment) == (True, True)
 
 
 @pytest.mark.parametrize("ratio, actual", [(20, 22), (22, 20), (16, 8), (24, 48)])
 def test_wrong_chain(ratio, actual):
-    data, release = chain(ratio, actual)
-    assert bench.ratio_result(data, release, VDD, ratio) == (False, False)
+    data, segment = chain(ratio, actual)
+    assert result(data, segment) == (False, False)
 
 
-def test_ratio_bits():
-    assert bench.bits(16) == ["vdd", "vss", "vss", "vss"]
-    assert bench.bits(22) == ["vdd", "vss", "vdd", "vdd"]
-    assert bench.bits(24) == ["vdd", "vdd", "vss", "vss"]
+def test_segment_ignores_edges_outside_it():
+    data, segment = chain(20, 20)
+    late = data["time"] > segment[2]
+    data["div"] = np.where(late, VDD - data["div"], data["div"])
+    assert result(data, segment) == (True, True)
+
+
+def test_segment_needs_its_whole_periods():
+    data, (release, ratio, end) = chain(20, 20)
+    assert result(data, (release, ratio, end - 15 * CLOCK)) == (False, True)
+
+
+def test_segment_outside_the_run_raises():
+    data, _ = chain(20, 20)
+    with pytest.raises(divider.DividerError):
+        result(data, (1.0, 20, 2.0))
+
+
+def deck_bit(code, weight):
+    text = (spice.BENCHES / "divider_ratios.sp").read_text()
+    body = re.search(r"(?m)^\.func bit\(code, weight\) = (.+)$", text)[1]
+    return eval(body, {"floor": math.floor, "code": code, "weight": weight})
+
+
+@pytest.mark.parametrize("ratio, bits", [(16, (1, 0, 0, 0)), (22, (1, 0, 1, 1)), (24, (1, 1, 0, 0))])
+def test_ratio_bits(ratio, bits):
+    assert tuple(deck_bit(ratio / 2, weight) for weight in (8, 4, 2, 1)) == bits
+
+
+# ----------------------------------------------------------------------------
+# Segments of one run
+# ----------------------------------------------------------------------------
+
+def test_segments_hold_their_periods():
+    rows, gap = divider.segments(6e9, [24, 16], 1)
+    (first, ratio, end), (second, _, _) = rows
+    assert first == pytest.approx(5.5 / 6e9)
+    assert ratio == 24
+    assert end - first >= 2 * 24 / 6e9
+    assert second - end == pytest.approx(gap)
+
+
+def test_segments_release_at_one_phase():
+    for frequency in (6e9, 33.9e9, 48e9):
+        rows, _ = divider.segments(frequency, [24, 22, 20, 18, 16], 1)
+        for release, _, _ in rows:
+            assert (release * frequency) % 1 == pytest.approx(0.5)
+
+
+def test_segments_reset_for_at_least_the_settle():
+    _, gap = divider.segments(48e9, [24], 1)
+    assert gap >= divider.SETTLE
+
+
+@pytest.mark.parametrize("ratios, periods", [([], 1), ([16] * 6, 1), ([16], 0)])
+def test_segments_refuse(ratios, periods):
+    with pytest.raises(divider.DividerError):
+        divider.segments(6e9, ratios, periods)
+
+
+def test_unused_segments_start_after_the_run():
+    values, rows = bench.ratio_values(12e9, [24])
+    assert values["stop"] == rows[-1][2]
+    releases = [values[f"s{index}"] for index in range(1, 6)]
+    assert releases == sorted(releases)
+    assert all(release - values["gap"] > values["stop"] for release in releases[1:])
+    assert [values[f"r{index}"] for index in range(1, 6)] == [24] * 5
+
+
+def test_clock_edge_off_the_quarter_period():
+    values, _ = bench.ratio_values(24e9, [24])
+    assert values["rise"] == pytest.approx(10.42e-12)
+    assert values["rise"] != 0.25 / 24e9
+    assert bench.ratio_values(6e9, [24])[0]["rise"] == pytest.approx(30e-12)
+
+
+@pytest.mark.parametrize("frequency", [6e9, 33.9e9, 57.1e9])
+def test_reset_source_keeps_its_order(frequency):
+    values, _ = bench.ratio_values(frequency, [24])
+    edge = 30e-12
+    points = [values["s1"] - edge / 2, values["s1"] + edge / 2]
+    for index in range(2, 6):
+        release = values[f"s{index}"]
+        points += [release - values["gap"] - edge / 2, release - values["gap"] + edge / 2,
+                   release - edge / 2, release + edge / 2]
+    assert all(later > earlier for earlier, later in zip(points, points[1:]))
+
+
+def test_step_per_cycle_and_cap():
+    assert bench.step(6e9) == pytest.approx(3.3e-12)
+    assert bench.step(40e9) == pytest.approx(1e-12)
+    assert bench.step(6e9, fine=True) == pytest.approx(2e-12)
+    assert bench.step(40e9, fine=True) == pytest.approx(0.5e-12)
+
+
+@pytest.mark.parametrize("frequency", [24e9, 48e9, 33.941e9])
+def test_step_off_the_period(frequency):
+    for fine in (False, True):
+        share = 1 / frequency / bench.step(frequency, fine)
+        assert abs(share - round(share)) > 1e-4
+
+
+def test_deck_takes_every_value():
+    values, _ = bench.ratio_values(6e9, [24, 22, 20, 18, 16])
+    deck = spice.bench_deck("divider_ratios", values, include="* none")
+    assert ".param s5 = " in deck and "set num_threads=1" in deck
 
 
 # ----------------------------------------------------------------------------
@@ -178,3 +287,40 @@ def test_dead_clock_raises():
 def test_missing_table_raises(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.read_table(tmp_path / "ratios.txt", ["in0", "q0", "div0"])
+
+
+# ----------------------------------------------------------------------------
+# Ring top
+# ----------------------------------------------------------------------------
+
+def alternating(count, short=90e-12, long=100e-12):
+    edges = np.cumsum([short if index % 2 else long for index in range(count)])
+    time = np.arange(0, edges[-1] + 50e-12, 1e-12)
+    value = np.zeros_like(time)
+    for edge in edges:
+        value[(time >= edge) & (time < edge + 40e-12)] = VDD
+    return time, value
+
+
+def test_ring_top_over_even_periods():
+    time, value = alternating(16)
+    assert divider.even_frequency(time, value, LEVEL, 0.0) == pytest.approx(1 / 95e-12, rel=1e-3)
+
+
+def test_ring_top_drops_an_odd_period():
+    time, value = alternating(17)
+    assert divider.even_frequency(time, value, LEVEL, 0.0) == pytest.approx(1 / 95e-12, rel=1e-3)
+
+
+def test_ring_top_after_start():
+    time, value = alternating(20)
+    late = divider.even_frequency(time, value, LEVEL, 0.5e-9)
+    assert late == pytest.approx(1 / 95e-12, rel=1e-3)
+
+
+def test_ring_top_needs_edges():
+    time, value = alternating(5)
+    with pytest.raises(divider.DividerError):
+        divider.even_frequency(time, value, LEVEL, 0.0)
+    with pytest.raises(divider.DividerError):
+        divider.even_frequency(time, np.zeros_like(time), LEVEL, 0.0)

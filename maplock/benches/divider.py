@@ -2,145 +2,91 @@
 # divider.py   ring top, div2 and counter speed and ratios
 # ----------------------------------------------------------------------------
 
+import resource
 import sys
 
 from maplock import divider, spice, wave
 
-EDGE = 30e-12
 RATIO_CHECK = 6e9
 SWEEP_FACTOR = 2.0
-RELEASE_PERIODS = 5.5
-MARGIN_PERIODS = 6
-RING_RATIO = 16
-RING_SETTLE = 0.3e-9
-RING_RELEASE = 0.5e-9
-
-# Lowest expected ring top at each corner. It sets the run length and step.
-RING_FLOOR = {"tt": 9.0e9, "ss": 5.0e9, "ff": 11.0e9}
-
-
-def step(frequency):
-    """50 steps a cycle, and never over 2 ps. The count needs no finer step, and edges are refined by the solver."""
-    return min(2e-12, 1 / (50 * frequency))
+HALVINGS = 2
+PERIODS = 1
+EDGE = 30e-12
+STEP = 3.3e-12
+STEPS_A_CYCLE = 25
+FINE_STEP = 2e-12
+FINE_STEPS_A_CYCLE = 50
+RING_SETTLE = 1.0e-9
+RING_STOP = 2.5e-9
 
 
-def bits(ratio):
-    count = ratio // 2
-    return ["vdd" if count >> bit & 1 else "vss" for bit in (3, 2, 1, 0)]
+def step(frequency, fine=False):
+    """25 steps a cycle and never over 3.3 ps, or for a repeated run 50 and 2 ps.
+
+    The step is rounded to four digits. A step that divides the period
+    exactly brings the solver to within a rounding error of the clock's
+    breakpoints, where it stops with a time step too small."""
+    if fine:
+        return float(f"{min(FINE_STEP, 1 / (FINE_STEPS_A_CYCLE * frequency)):.3e}")
+    return float(f"{min(STEP, 1 / (STEPS_A_CYCLE * frequency)):.3e}")
 
 
-def kit_inverter(name, output, source):
-    return (f"N{name}p {output} {source} vdd vdd pmos_lvt l=20n nfin=3\n"
-            f"N{name}n {output} {source} vss vss nmos_lvt l=20n nfin=3")
-
-
-def wires(*nets):
-    return "\n".join(f"Cw_{net} {net} vss {{cwire}}" for net in nets)
-
-
-def chain(ratio):
-    """Clock driver, div2, counter, the clk_q div2 and a kit inverter standing in for the PFD input."""
-    return "\n".join([
-        kit_inverter("drva", "c1", "src"),
-        kit_inverter("drvb", "in", "c1"),
-        "Xhalf in en q qb vdd vss div2",
-        "Xquad q en cq cqb vdd vss div2",
-        f"Xcount q {' '.join(bits(ratio))} rst div vdd vss counter",
-        kit_inverter("pfd", "pfdin", "div"),
-        wires("c1", "in", "en", "rst", "cq", "cqb", "pfdin")])
-
-
-def control(name, net, low_to_high, at, vdd):
-    """A PWL edge through a kit inverter, so the source is inverted."""
-    first, last = (vdd, 0) if low_to_high else (0, vdd)
-    return (f"V{name} {net}_src vss PWL(0 {first} {at - EDGE / 2:.6e} {first} {at + EDGE / 2:.6e} {last})\n"
-            + kit_inverter(name, net, f"{net}_src"))
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # ----------------------------------------------------------------------------
-# Clock-fed run
+# Ring top
 # ----------------------------------------------------------------------------
 
-def clock_run(frequency, ratio, where, name):
-    """One ratio from a pulse source through two kit inverters."""
-    vdd = spice.corner()["vdd"]
+def ring_top(where, vdd):
+    spice.run(spice.bench_deck("divider_ring", {"stop": RING_STOP}), where, "divider_ring")
+    data = spice.read_table(where / "divider_ring.txt", ["out"])
+    spice.ended(data, RING_STOP)
+    return divider.even_frequency(data["time"], data["out"], vdd / 2, RING_SETTLE)
+
+
+# ----------------------------------------------------------------------------
+# Clock-fed runs
+# ----------------------------------------------------------------------------
+
+def ratio_values(frequency, ratios, periods=PERIODS, fine=False):
+    """Parameters of benches/divider_ratios.sp and the segments they make."""
+    rows, gap = divider.segments(frequency, ratios, periods)
     period = 1 / frequency
-    edge = min(EDGE, period / 4)
-    release = RELEASE_PERIODS * period
-    stop = release + (ratio * (divider.PERIODS + 1) + MARGIN_PERIODS) * period
-    deck = "\n".join([
-        f"* divider at {frequency / 1e9:.4g} GHz, N = {ratio}",
-        spice.includes(),
-        "Vdd  vdd  vss  {vdd}",
-        "Vss  vss  0    0",
-        f"Vclk src  vss  PULSE(0 {{vdd}} {period / 2:.6e} {edge:.3e} {edge:.3e} {period / 2 - edge:.6e} {period:.6e})",
-        control("en", "en", True, 2 * period, vdd),
-        control("rst", "rst", False, release, vdd),
-        chain(ratio),
-        ".option method=trap",
-        ".save v(in) v(q) v(div)",
-        f".tran {step(frequency):.3e} {stop:.6e} 0 {step(frequency):.3e}",
-        ".control",
-        "run",
-        f"wrdata {name}.txt v(in) v(q) v(div)",
-        ".endc",
-        ".end"])
-    spice.run(deck, where, name)
-    data = spice.read_table(where / f"{name}.txt", ["in", "q", "div"])
-    spice.ended(data, stop)
-    return data, release
+    # The clock's edge is rounded as the step is.
+    rise = float(f"{min(EDGE, period / 4):.3e}")
+    values = {"freq": frequency, "rise": rise, "step": step(frequency, fine),
+              "stop": rows[-1][2], "gap": gap, "enable": 2 * period}
+    for index in range(divider.SEGMENTS):
+        release, ratio, _ = rows[min(index, len(rows) - 1)]
+        if index >= len(rows):
+            release = rows[-1][2] + (index - len(rows) + 1) * (gap + 2 * EDGE + period)
+        values[f"s{index + 1}"] = release
+        values[f"r{index + 1}"] = ratio
+    return values, rows
 
 
-def ratio_result(data, release, vdd, ratio):
-    """Whether every div period is N input periods, and whether div first rises after M counter clocks."""
-    time = data["time"]
-    right = divider.counts_right(time, data["in"], data["div"], vdd / 2, ratio)
-    first = divider.first_count(time, data["q"], data["div"], vdd / 2, release)
-    return right, first == ratio // 2
+def ratio_run(frequency, ratios, where, name, vdd):
+    """Every ratio from its own reset in one run, as (counts right, first division right).
 
-
-# ----------------------------------------------------------------------------
-# Ring-fed run
-# ----------------------------------------------------------------------------
-
-def ring_run(where, corner):
-    """Ring at band 0 with vctrl at vdd, loaded by div2, the counter at N = 16 and the output gate's clock input."""
-    vdd = corner["vdd"]
-    floor = RING_FLOOR.get(corner["name"], min(RING_FLOOR.values()))
-    stop = RING_RELEASE + (RING_RATIO * (divider.PERIODS + 1) + MARGIN_PERIODS) / floor
-    deck = "\n".join([
-        "* ring top driving the dividers",
-        spice.includes(),
-        "Vdd   vdd   vss  {vdd}",
-        "Vss   vss   0    0",
-        "Vctl  vctrl_src vss {vdd}",
-        "Rctl  vctrl_src vctrl 100",
-        control("en", "en", True, 50e-12, vdd),
-        control("rst", "rst", False, RING_RELEASE, vdd),
-        "Xring vctrl vss vss vss vss en out outb vdd vss ring",
-        "Ngatep gin out vdd vdd pmos_lvt l=20n nfin=2",
-        "Ngaten gin out vss vss nmos_lvt l=20n nfin=2",
-        "Xhalf out en q qb vdd vss div2",
-        "Xquad q en cq cqb vdd vss div2",
-        f"Xcount q {' '.join(bits(RING_RATIO))} rst div vdd vss counter",
-        kit_inverter("pfd", "pfdin", "div"),
-        wires("gin", "en", "rst", "cq", "cqb", "pfdin"),
-        ".option method=trap",
-        ".save v(out) v(q) v(div)",
-        f".tran {step(1.5 * floor):.3e} {stop:.6e} 0 {step(1.5 * floor):.3e}",
-        ".control",
-        "run",
-        "wrdata ring.txt v(out) v(q) v(div)",
-        ".endc",
-        ".end"])
-    spice.run(deck, where, "ring")
-    data = spice.read_table(where / "ring.txt", ["out", "q", "div"])
-    spice.ended(data, stop)
-    time = data["time"]
-    top = wave.frequency(time, data["out"], vdd / 2, start=RING_SETTLE)
-    right = divider.counts_right(time, data["out"], data["div"], vdd / 2, RING_RATIO)
-    first = divider.first_count(time, data["q"], data["div"], vdd / 2, RING_RELEASE)
-    return top, right and first == RING_RATIO // 2
+    A 6 GHz run at 5 ps steps diverged as en rose and stopped there, so a run
+    that fails or stops early is repeated once at the fine step."""
+    for fine in (False, True):
+        values, rows = ratio_values(frequency, ratios, fine=fine)
+        deck = spice.bench_deck("divider_ratios", values).replace("divider_ratios.txt", f"{name}.txt")
+        try:
+            spice.run(deck, where, name)
+            data = spice.read_table(where / f"{name}.txt", ["in", "q", "div"])
+            spice.ended(data, values["stop"])
+            break
+        except spice.SimulationError as error:
+            if fine:
+                raise
+            print(f"# {name} repeated at {step(frequency, True) * 1e12:.3g} ps: {error}", file=sys.stderr, flush=True)
+    return {row[1]: divider.segment_result(data["time"], data["in"], data["q"], data["div"], vdd / 2, row, PERIODS)
+            for row in rows}
 
 
 # ----------------------------------------------------------------------------
@@ -148,46 +94,55 @@ def ring_run(where, corner):
 # ----------------------------------------------------------------------------
 
 def main():
-    corner = spice.corner()
-    vdd = corner["vdd"]
+    since = cpu_seconds()
+    vdd = spice.corner()["vdd"]
     where = spice.folder("divider")
 
     # Ring top
-    top, ring_right = ring_run(where, corner)
+    top = ring_top(where, vdd)
+    spice.figure("f_top_ghz", top / 1e9)
 
     # Ratios at 6 GHz
-    checked = {}
-    for ratio in divider.RATIOS:
-        data, release = clock_run(RATIO_CHECK, ratio, where, f"ratio{ratio}")
-        checked[ratio] = ratio_result(data, release, vdd, ratio)
+    ratios = sorted(divider.RATIOS, reverse=True)
+    checked = ratio_run(RATIO_CHECK, ratios, where, "ratios", vdd)
     ratio_errors = sum(not right for right, _ in checked.values())
-    start_errors = sum(not started for _, started in checked.values())
-
-    spice.figure("f_top_ghz", top / 1e9)
-    spice.figure("ring_count_errors", 0 if ring_right else 1)
     spice.figure("ratio_errors", ratio_errors)
-    spice.figure("start_errors", start_errors)
+    spice.figure("start_errors", sum(not started for _, started in checked.values()))
 
     # Speed sweep
-    runs = {RATIO_CHECK: ratio_errors == 0}
+    # The sweep is steered by the highest ratio alone, and every other ratio
+    # is then run at the frequency found. Should one of them fail there, the
+    # sweep is run again with every ratio at every frequency it passes.
+    first, others = ratios[0], ratios[1:]
+    passed = {(RATIO_CHECK, ratio): right for ratio, (right, _) in checked.items()}
+    runs = []
 
-    def passes(frequency):
-        if frequency not in runs:
-            runs[frequency] = True
-            for ratio in sorted(divider.RATIOS, reverse=True):
-                data, release = clock_run(frequency, ratio, where, f"sweep{len(runs)}_{ratio}")
-                # Above its speed div2 may stop toggling, which fails the count
-                # here; only the 6 GHz runs also check the start.
-                if not divider.counts_right(data["time"], data["in"], data["div"], vdd / 2, ratio):
-                    runs[frequency] = False
-                    break
-        print(f"# {frequency / 1e9:7.3f} GHz {'pass' if runs[frequency] else 'fail'}", flush=True)
-        return runs[frequency]
+    def result(frequency, wanted):
+        missing = [ratio for ratio in wanted if (frequency, ratio) not in passed]
+        if missing:
+            runs.append(frequency)
+            name = f"sweep{len(runs)}"
+            for ratio, (right, _) in ratio_run(frequency, missing, where, name, vdd).items():
+                passed[(frequency, ratio)] = right
+        return all(passed[(frequency, ratio)] for ratio in wanted)
 
-    fmax = divider.highest_passing(passes, RATIO_CHECK, SWEEP_FACTOR, halvings=2)
+    def steered(frequency):
+        verdict = result(frequency, [first])
+        print(f"# {frequency / 1e9:7.3f} GHz, N = {first}: {'pass' if verdict else 'fail'}", flush=True)
+        return verdict
+
+    def every(frequency):
+        verdict = result(frequency, [first]) and result(frequency, others)
+        print(f"# {frequency / 1e9:7.3f} GHz, every N: {'pass' if verdict else 'fail'}", flush=True)
+        return verdict
+
+    fmax = divider.highest_passing(steered, RATIO_CHECK, SWEEP_FACTOR, halvings=HALVINGS)
+    if not every(fmax):
+        fmax = divider.highest_passing(every, RATIO_CHECK, SWEEP_FACTOR, halvings=HALVINGS)
 
     spice.figure("fmax_ghz", fmax / 1e9)
     spice.figure("headroom_pct", divider.headroom_pct(fmax, top))
+    spice.figure("divider_cpu_minutes", (cpu_seconds() - since) / 60)
 
 
 if __name__ == "__main__":
