@@ -109,8 +109,14 @@ def segment_result(time, clock, counter_clock, div, level, segment, periods):
         raise DividerError(f"the run holds no points from {release:.4g} s to {end:.4g} s")
     time, clock, counter_clock, div = time[inside], clock[inside], counter_clock[inside], div[inside]
     right = counts_right(time, clock, div, level, ratio, periods)
-    first = first_count(time, counter_clock, div, level, release)
-    return right, first == ratio // 2
+
+    # Above its speed div2 can stop toggling, which leaves the counter
+    # without a clock. That is a failed start, not a failed run.
+    try:
+        started = first_count(time, counter_clock, div, level, release) == ratio // 2
+    except DividerError:
+        started = False
+    return right, started
 
 
 # ----------------------------------------------------------------------------

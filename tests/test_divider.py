@@ -130,6 +130,13 @@ def test_segment_needs_its_whole_periods():
     assert result(data, (release, ratio, end - 15 * CLOCK)) == (False, True)
 
 
+def test_segment_without_counter_clock_fails():
+    data, segment = chain(20, 20)
+    data["q"] = np.zeros_like(data["q"])
+    data["div"] = np.zeros_like(data["div"])
+    assert result(data, segment) == (False, False)
+
+
 def test_segment_outside_the_run_raises():
     data, _ = chain(20, 20)
     with pytest.raises(divider.DividerError):
