@@ -923,5 +923,8 @@ of its steps, outside the counted periods. The 6 GHz runs took 2 ps steps,
 where 50 steps a cycle would have been 3.3 ps.
 
 Fix: the ring run is cut to its top, the ratios of one frequency share one
-run through resets, and the sweep is steered by N = 24 alone (attempt
-divider_cpu_1).
+run through resets, and the sweep is steered by N = 24 alone, with every
+ratio run at 6 GHz and at the frequency found (attempt divider_cpu_1). At
+commit 5fbc3b1 the bench printed divider_cpu_minutes = 6.41 at tt on this
+machine under the same load, with fmax_ghz = 33.94, headroom_pct = 213.3
+and ratio_errors = 0.
