@@ -10,7 +10,7 @@ from maplock import divider, spice, wave
 RATIO_CHECK = 6e9
 SWEEP_FACTOR = 2.0
 HALVINGS = 2
-PERIODS = 1
+PERIODS = 3
 EDGE = 30e-12
 STEP = 3.3e-12
 STEPS_A_CYCLE = 25
