@@ -928,3 +928,35 @@ ratio run at 6 GHz and at the frequency found (attempt divider_cpu_1). At
 commit 5fbc3b1 the bench printed divider_cpu_minutes = 6.41 at tt on this
 machine under the same load, with fmax_ghz = 33.94, headroom_pct = 213.3
 and ratio_errors = 0.
+
+14.2 One period a ratio missed a miscount at ss
+-----------------------------------------------
+
+Bench divider at ss at commit 5fbc3b1 (attempt divider_cpu_1) printed
+fmax_ghz = 28.54 and headroom_pct = 297.9, where the CI run of 8893f3e
+printed 24.0 and 235. A run of benches/divider_ratios.sp at ss and
+28.54 GHz with three whole periods a ratio and 50 steps a cycle, outside
+the bench, counted 18 and then 20 input periods at N = 18. Ratios 16, 20,
+22 and 24 counted right.
+
+Cause: near its limit the chain is not yet periodic after its first
+division, so a wrong period can follow a right one. Attempt 1 counted one
+whole period a ratio and passed 28.54 GHz.
+
+Fix: three whole periods a ratio again, as before attempt 1 (commit
+ec5cc5d, attempt divider_cpu_2).
+
+14.3 Rows not measured at ff after a repeated run
+-------------------------------------------------
+
+Bench divider at ff at commit 5fbc3b1 printed every figure (fmax_ghz =
+40.36, headroom_pct = 167.5, ratio_errors = 0, divider_cpu_minutes = 7.49),
+and signoff still reported the three rows as not measured. The 6 GHz run at
+3.3 ps steps had stopped at 13.1 ns with a time step too small, and the
+bench repeated it at 2 ps steps as designed, but the line that reported the
+repetition carried ngspice's error message, which signoff took as the
+bench's failure. The repetition and the stopped run also cost about 1.5 CPU
+minutes over the tt and ss runs.
+
+Fix: the line names only the repetition (commit after ec5cc5d). The cause
+of the stop at ff is not found, so the coarse step at 6 GHz stays open.

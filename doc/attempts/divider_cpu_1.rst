@@ -82,3 +82,19 @@ N = 16 to 22 at 33.9 GHz               166      5.5 ns      6895   68 s
 
 The 6 GHz run is now the largest part. Its 37 ns hold 200 counted periods
 and steps of at most 3.3 ps, because a 6 GHz run at 5 ps diverged.
+
+The runs at ss and ff, one after the other at the same commit, are given
+below beside the CI run of 8893f3e.
+
+======  ===========  ========  ================  ============  ===========
+Corner  f_top_ghz    fmax_ghz  headroom_pct      ratio_errors  CPU minutes
+======  ===========  ========  ================  ============  ===========
+ss      7.173        28.54     297.9 (CI 235)    0             6.04
+ff      15.087       40.36     167.5 (CI 168)    0             7.49
+======  ===========  ========  ================  ============  ===========
+
+At ff signoff reported the rows as not measured, although the bench printed
+them (design failure note 14.3). At ss the sweep passed 28.54 GHz, where the CI run failed and stopped at
+24.0. The one-period count missed a miscount in the second whole period at
+N = 18 there (design failure note 14.2), so this attempt does not keep the
+figure's meaning and is replaced by the second.

@@ -81,10 +81,12 @@ def ratio_run(frequency, ratios, where, name, vdd):
             data = spice.read_table(where / f"{name}.txt", ["in", "q", "div"])
             spice.ended(data, values["stop"])
             break
-        except spice.SimulationError as error:
+        except spice.SimulationError:
             if fine:
                 raise
-            print(f"# {name} repeated at {step(frequency, True) * 1e12:.3g} ps: {error}", file=sys.stderr, flush=True)
+            # With the solver's message in the output, signoff took the ff run
+            # as failed, so only the repetition is reported.
+            print(f"# {name} repeated at {step(frequency, True) * 1e12:.3g} ps steps", file=sys.stderr, flush=True)
     return {row[1]: divider.segment_result(data["time"], data["in"], data["q"], data["div"], vdd / 2, row, PERIODS)
             for row in rows}
 
