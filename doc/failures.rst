@@ -944,7 +944,10 @@ division, so a wrong period can follow a right one. Attempt 1 counted one
 whole period a ratio and passed 28.54 GHz.
 
 Fix: three whole periods a ratio again, as before attempt 1 (commit
-ec5cc5d, attempt divider_cpu_2).
+ec5cc5d, attempt divider_cpu_2). The tt run of that commit printed the
+figures of the run before attempt 1 (fmax_ghz = 33.94, ratio_errors = 0)
+and divider_cpu_minutes = 8.86, so note 14.1 stays open. It was not run at
+ss or ff.
 
 14.3 Rows not measured at ff after a repeated run
 -------------------------------------------------
@@ -958,5 +961,5 @@ repetition carried ngspice's error message, which signoff took as the
 bench's failure. The repetition and the stopped run also cost about 1.5 CPU
 minutes over the tt and ss runs.
 
-Fix: the line names only the repetition (commit after ec5cc5d). The cause
+Fix: the line names only the repetition (commit af395bc). The cause
 of the stop at ff is not found, so the coarse step at 6 GHz stays open.
