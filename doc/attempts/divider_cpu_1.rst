@@ -28,8 +28,8 @@ The following was changed.
   change in the middle of that reset, so every segment starts as a run of
   its own would. A segment holds the first division from reset (start
   check) and one whole period more (count check), where the runs before held
-  three. The chain is in a periodic steady state after its first division,
-  so later periods repeat the first whole one.
+  three, on the reasoning that the chain is periodic after its first division
+  (shown wrong at ss, design failure note 14.2).
 - The sweep is steered by N = 24 alone, the ratio that failed first at 48
   and 40.4 GHz in the run before. The other four ratios are then run at the
   frequency found. Should one of them fail there, the sweep is repeated with
