@@ -1055,3 +1055,79 @@ plus about 3.8 for the ring fit, less about 1.5 for the runs dropped), an
 estimate until a CI run prints it. On this machine the budget is not met,
 and the transistor runs alone take it. The ss run of the same commit printed
 54.8, and the ff run, with the fix, 48.5 (its ring fit 381.7 CPU seconds).
+
+14 Divider bench
+================
+
+14.1 Divider bench over its CPU budget at tt
+--------------------------------------------
+
+Bench divider at tt took 25.4 CPU minutes against its budget of 8 (time
+around `signoff sim signoff/maplock.toml divider --corner tt -j 1` at commit
+1276e0f, whose divider code is that of 8893f3e, beside other runs, load
+average 5 to 7 on 8 cores). It printed fmax_ghz = 33.94, headroom_pct =
+213.8, ratio_errors = 0, start_errors = 0 and ring_count_errors = 0 with
+f_top_ghz = 10.816, so every row was met.
+
+Cause: the bench made 23 runs, 156,000 time steps in all. The cost of each
+part, from the run's own tables and file times, is given below.
+
+=========================================  =======  ===========  =====  ==========
+Run                                        Devices  Simulated    Steps  Wall
+=========================================  =======  ===========  =====  ==========
+ring at its top, counting N = 16           346      8.3 ns       5648   172 s
+every ratio at 6 GHz, one run each         166      12.6-17.9 ns 44485  404 s
+12, 24 and 33.9 GHz, every ratio           166      2.2-9.0 ns   90705  877 s
+48 and 40.4 GHz, N = 24 only (failed)      166      2.2-2.7 ns   15533  133 s
+=========================================  =======  ===========  =====  ==========
+
+On this machine a step cost about 57 us of CPU per device, twice the 27 us
+on which the budget was set. Three parts carried no measurement that a row
+reads. The ring ran 8.3 ns to count N = 16 from the ring, where the headroom
+needs only its top. At 12 and 24 GHz every ratio was run, although a pass
+there only sends the sweep upward and the figure rests on the last
+frequency passed. Each run also spent its release and tail, about a tenth
+of its steps, outside the counted periods. The 6 GHz runs took 2 ps steps,
+where 50 steps a cycle would have been 3.3 ps.
+
+Fix: the ring run is cut to its top, the ratios of one frequency share one
+run through resets, and the sweep is steered by N = 24 alone, with every
+ratio run at 6 GHz and at the frequency found (attempt divider_cpu_1). At
+commit 5fbc3b1 the bench printed divider_cpu_minutes = 6.41 at tt on this
+machine under the same load, with fmax_ghz = 33.94, headroom_pct = 213.3
+and ratio_errors = 0.
+
+14.2 One period a ratio missed a miscount at ss
+-----------------------------------------------
+
+Bench divider at ss at commit 5fbc3b1 (attempt divider_cpu_1) printed
+fmax_ghz = 28.54 and headroom_pct = 297.9, where the CI run of 8893f3e
+printed 24.0 and 235. A run of benches/divider_ratios.sp at ss and
+28.54 GHz with three whole periods a ratio and 50 steps a cycle, outside
+the bench, counted 18 and then 20 input periods at N = 18. Ratios 16, 20,
+22 and 24 counted right.
+
+Cause: near its limit the chain is not yet periodic after its first
+division, so a wrong period can follow a right one. Attempt 1 counted one
+whole period a ratio and passed 28.54 GHz.
+
+Fix: three whole periods a ratio again, as before attempt 1 (commit
+ec5cc5d, attempt divider_cpu_2). The tt run of that commit printed the
+figures of the run before attempt 1 (fmax_ghz = 33.94, ratio_errors = 0)
+and divider_cpu_minutes = 8.86, so note 14.1 stays open. It was not run at
+ss or ff.
+
+14.3 Rows not measured at ff after a repeated run
+-------------------------------------------------
+
+Bench divider at ff at commit 5fbc3b1 printed every figure (fmax_ghz =
+40.36, headroom_pct = 167.5, ratio_errors = 0, divider_cpu_minutes = 7.49),
+and signoff still reported the three rows as not measured. The 6 GHz run at
+3.3 ps steps had stopped at 13.1 ns with a time step too small, and the
+bench repeated it at 2 ps steps as designed, but the line that reported the
+repetition carried ngspice's error message, which signoff took as the
+bench's failure. The repetition and the stopped run also cost about 1.5 CPU
+minutes over the tt and ss runs.
+
+Fix: the line names only the repetition (commit af395bc). The cause
+of the stop at ff is not found, so the coarse step at 6 GHz stays open.
