@@ -95,5 +95,6 @@ Cload clk_out 0 20f
 set num_threads=1
 run
 wrdata check.txt v(ref) v(div) v(vctrl) v(xtop.ring) i(vdd)
+rusage tranpoints traniter trantime
 .endc
 .end

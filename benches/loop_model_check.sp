@@ -100,5 +100,6 @@ Xtop ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
 set num_threads=1
 run
 wrdata model_check.txt v(ref) v(div) v(vctrl)
+rusage tranpoints traniter trantime
 .endc
 .end

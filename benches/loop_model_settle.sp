@@ -112,5 +112,6 @@ Xtop ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
 set num_threads=1
 run
 wrdata model_settle.txt v(ref) v(div) v(vctrl) v(gear1) v(gear0)
+rusage tranpoints traniter trantime
 .endc
 .end

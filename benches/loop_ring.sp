@@ -43,5 +43,6 @@ Cload  clk_out 0 20f
 set num_threads=1
 run
 wrdata ring.txt v(ring)
+rusage tranpoints traniter trantime
 .endc
 .end

@@ -112,5 +112,6 @@ Cdiv    div  0 {cwire}
 set num_threads=1
 run
 wrdata settle.txt v(ref) v(div) v(vctrl) v(gear1) v(gear0)
+rusage tranpoints traniter trantime
 .endc
 .end

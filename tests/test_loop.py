@@ -267,3 +267,77 @@ def test_lock_point_in_a_given_band_or_by_bisection(monkeypatch):
     band, vlock, _ = bench.lock_point(None, "", 5e9, 0.7)
     assert band == 4 and len(runs) > 4
     assert ring(None, "", 4, vlock, "") == pytest.approx(5e9, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Runs of the bench
+# ----------------------------------------------------------------------------
+
+RUSAGE = """Transient timepoints = 120345
+Accepted timepoints = 120300
+Rejected timepoints = 45
+Transient iterations = 410020
+Transient iterations for the last time point = 0
+Transient analysis time = 951.25
+"""
+
+
+def test_cost_reads_the_run_from_its_log():
+    from maplock.benches import loop as bench
+    assert bench.cost("ngspice output\n" + RUSAGE) == {"points": 120345, "iterations": 410020, "seconds": 951.25}
+    # A deck without rusage gives nothing rather than a zero
+    assert bench.cost("No. of Data Rows : 2633\n") is None
+    assert bench.cost(RUSAGE.replace("Transient iterations = 410020\n", "")) is None
+
+
+def test_limited_keeps_every_thread_to_the_slots():
+    import threading
+    import time as clock
+    from concurrent.futures import ThreadPoolExecutor
+    from maplock.benches import loop as bench
+    lock = threading.Lock()
+    state = {"now": 0, "most": 0}
+
+    def fake(decks, where, minutes=30):
+        with lock:
+            state["now"] += len(decks)
+            state["most"] = max(state["most"], state["now"])
+        clock.sleep(0.02)
+        with lock:
+            state["now"] -= len(decks)
+        return [f"log of {name}" for _, name in decks]
+
+    run = bench.limited(fake)
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        batches = [pool.submit(run, [("", f"{lane}_{k}") for k in range(6)], ".") for lane in range(3)]
+        results = [batch.result() for batch in batches]
+    assert state["most"] == bench.RUNS
+    assert results[1] == [f"log of 1_{k}" for k in range(6)]
+
+
+def test_limited_raises_every_failure():
+    from maplock import spice
+    from maplock.benches import loop as bench
+
+    def fake(decks, where, minutes=30):
+        if decks[0][1] == "bad":
+            raise spice.SimulationError("ngspice failed on bad.sp (exit 1): ['Timestep too small']")
+        return ["fine"]
+
+    with pytest.raises(spice.SimulationError, match="Timestep too small"):
+        bench.limited(fake)([("", "good"), ("", "bad")], ".")
+
+
+def test_check_netlist_takes_the_lumped_pump_as_cp(tmp_path):
+    from maplock import spice
+    from maplock.benches import loop as bench
+    whole = f'.include "{spice.BLOCKS / "cp.sp"}"'
+    include = "\n".join(['.include "header"', '.include "cells"', whole, '.include "maplock_analog.sp"'])
+    swapped = bench.check_netlist(tmp_path, include)
+    assert whole not in swapped and f'.include "{tmp_path / "cp_whole.sp"}"' in swapped
+    text = (tmp_path / "cp_whole.sp").read_text()
+    assert re.search(r"(?m)^\.subckt cp up upb dn dnb ", text) and re.search(r"(?m)^\.ends cp\b", text)
+    assert "cp_lumped" not in text
+    # With the pump behavioural there is no cp.sp to swap
+    stand_in = include.replace(whole, "")
+    assert bench.check_netlist(tmp_path, stand_in) == stand_in

@@ -7,6 +7,8 @@ import re
 import resource
 import shutil
 import subprocess
+import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -24,6 +26,7 @@ CHECK_CYCLES = 10
 PRE_REF      = TREF / 2
 PRERUN_STOP  = 1.3 * TREF
 OSC_FLOOR    = 0.3
+RUNS         = 2
 BLOCKS       = ("pfd", "cp", "filter", "bias", "ring", "div2", "counter", "outgate")
 LEAVES       = {"cp": ("cp", "cp_cell")}
 STAND_IN_PUMP = """.subckt cp_lumped up upb dn dnb gear1 gear0 force1 force0 freeze stby out vbp vbn vdd vss
@@ -61,18 +64,18 @@ def netlist(work, behavioural):
     return "\n".join(lines)
 
 
-def lumped_pump():
-    """cp and cp_cell for the settling run, with the cells that share every
-    input simulated as one cell whose devices and wire loads carry a
-    multiplier. With matched devices this is exact, and it halves the
-    devices that the solver evaluates at each time point."""
+def lumped_pump(name="cp_lumped"):
+    """cp and cp_cell with the cells that share every input simulated as one
+    cell whose devices and wire loads carry a multiplier, as subcircuit
+    name. With matched devices this is exact. It leaves 122 of the pump's
+    434 devices for the solver to evaluate at each time point."""
     cell = (spice.BLOCKS / "cp_cell.sp").read_text()
     cell = re.sub(r"(?m)^\.subckt cp_cell (.*)$", r".subckt cp_cell_lumped \1 mult=1", cell)
     cell = re.sub(r"(?m)^\.ends cp_cell\b", ".ends cp_cell_lumped", cell)
     cell = re.sub(r"(?m)^([NC]\S*\s[^;\n]*?)(\s*;.*)?$", lambda match: f"{match[1]} m={{mult}}{match[2] or ''}", cell)
     pump = (spice.BLOCKS / "cp.sp").read_text()
-    pump = re.sub(r"(?m)^\.subckt cp ", ".subckt cp_lumped ", pump)
-    pump = re.sub(r"(?m)^\.ends cp\b", ".ends cp_lumped", pump)
+    pump = re.sub(r"(?m)^\.subckt cp ", f".subckt {name} ", pump)
+    pump = re.sub(r"(?m)^\.ends cp\b", f".ends {name}", pump)
     groups = {}
     for match in re.finditer(r"(?m)^X\S+\s+(.*?)\s+cp_cell\s*$", pump):
         groups.setdefault(" ".join(match[1].split()), []).append(match[0])
@@ -285,12 +288,66 @@ def settle(table, vdd):
 
 
 # ----------------------------------------------------------------------------
-# Bench
+# Runs
 # ----------------------------------------------------------------------------
+
+SLOTS = threading.BoundedSemaphore(RUNS)
+COST  = re.compile(r"(?m)^Transient (timepoints|iterations|analysis time) = ([-+\d.eE]+)")
+
+
+def limited(run_together):
+    """run_together with every deck waiting for one of RUNS slots, shared by
+    every thread of the bench. The fits start up to six decks at once, and
+    the machine takes two ngspice processes from each bench."""
+    def run(decks, where, minutes=30):
+        def one(pair):
+            with SLOTS:
+                return run_together([pair], where, minutes)[0]
+        with ThreadPoolExecutor(max_workers=max(len(decks), 1)) as pool:
+            futures = [pool.submit(one, pair) for pair in decks]
+        failures = [str(future.exception()) for future in futures if future.exception() is not None]
+        if failures:
+            raise spice.SimulationError("; ".join(failures))
+        return [future.result() for future in futures]
+    return run
+
+
+def cost(text):
+    """Time points, Newton iterations and CPU seconds of the transient in an
+    ngspice log that ran rusage; None where the deck did not."""
+    found = {name.split()[0]: float(value) for name, value in COST.findall(text)}
+    if len(found) < 3:
+        return None
+    return {"points": int(found["timepoints"]), "iterations": int(found["iterations"]), "seconds": found["analysis"]}
+
+
+def timed(deck, work, name, minutes=30):
+    """One run, with its time points, iterations and CPU seconds on stderr."""
+    text = spice.run(deck, work, name, minutes)
+    if used := cost(text):
+        print(f"# run {name}: {used['points']} points, {used['iterations']} iterations, {used['seconds']:.1f} CPU s",
+              file=sys.stderr, flush=True)
+    return text
+
 
 def cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime
+
+
+# ----------------------------------------------------------------------------
+# Bench
+# ----------------------------------------------------------------------------
+
+def check_netlist(work, include):
+    """The netlist with the pump's parent in its lumped form under its own
+    name, so that the check run's top takes it."""
+    whole = f'.include "{spice.BLOCKS / "cp.sp"}"'
+    if include.count(whole) != 1:
+        return include
+    path = work / "cp_whole.sp"
+    path.write_text(lumped_pump("cp"))
+    return include.replace(whole, f'.include "{path}"')
 
 
 def main():
@@ -301,22 +358,30 @@ def main():
     behavioural = [block for block in args.behavioural.split(",") if block]
     if unknown := set(behavioural) - set(BLOCKS):
         raise SystemExit(f"unknown blocks {sorted(unknown)}")
+    spice.run_together = limited(spice.run_together)
 
     since = cpu_seconds()
     corner = spice.corner()
     vdd = corner["vdd"]
     work = spice.folder("loop")
     include = netlist(work, behavioural)
+    check_include = check_netlist(work, include)
     model_work = work / "model"
     model_work.mkdir(exist_ok=True)
     for folder in (work, model_work):
         logic(folder)
         shutil.copy(spice.ROOT / "benches" / "ref_driver.sp", folder / "ref_driver.sp")
 
-    # The model bench's fits, then the lock point of the transistor ring in
-    # the band that the ring's fit puts nearest the target at Vpre
-    fits = block_fits.measure(work / "fits", include, corner)
-    band, vlock, fit = lock_point(work, include, NDIV * FREF, vdd, block_fits.lock_point(fits["ring"], NDIV * FREF)[0])
+    # Ring fit, then the other fits beside the lock point of the transistor
+    # ring in the band that the ring's fit puts nearest the target at Vpre
+    fits = block_fits.measure(work / "fits", include, corner, parts=["ring"])
+    guess = block_fits.lock_point(fits["ring"], NDIV * FREF)
+    others = [part for part in block_fits.PARTS if part != "ring"]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        measured = pool.submit(block_fits.measure, work / "fits", include, corner, others, guess)
+        locked = pool.submit(lock_point, work, include, NDIV * FREF, vdd, guess[0])
+        fits.update(measured.result())
+        band, vlock, fit = locked.result()
     spice.figure("band", band)
     spice.figure("vlock", vlock)
     spice.figure("kvco_ratio", fit["gain"] / fit["f0"])
@@ -328,71 +393,72 @@ def main():
     print(f"# the model's cold start at N = {NDIV}: band {calibrated['band']}, trim {trim}, "
           f"vlock {calibrated['vlock']:.3f} V")
 
-    # Divider timing and the reference's delay of each run, from short
-    # pre-runs, so that every run starts SKEW late at its detector
     (work / "cp_lumped.sp").write_text(STAND_IN_PUMP if "cp" in behavioural else lumped_pump())
     shutil.copy(spice.ROOT / "model" / "osc_divider.sp", work / "osc_divider.sp")
-    preruns = [(settle_deck(include, band, trim, vlock, fit, None, PRERUN_STOP), "settle_prerun")]
-    if not args.skip_check:
-        preruns.append((check_deck(include, band, trim, vlock, None, PRERUN_STOP), "prerun"))
-    spice.run_together(preruns, work)
-    settle_timing = prerun_timing(work / "settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"], vdd)
-    check_timing = None
-    if not args.skip_check:
-        check_timing = prerun_timing(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"], vdd)
+    model_include_lines = model_include(model_work, fits, work / "calibration" / "ring.osdi")
+    vmodel = model_lock(fits, band, NDIV * FREF, vlock)
+    spice.figure("vlock_model", vmodel)
+    stops = {}
 
-    # The transistor runs go on in the background while the model runs the
-    # same starts, one run at a time
-    settle_stop = settle_timing[0] - TREF + (CYCLES + 1.5) * TREF
-    decks = [(settle_deck(include, band, trim, vlock, fit, settle_timing, settle_stop), "settle")]
-    if check_timing is not None:
-        check_stop = check_timing[0] + (CHECK_CYCLES + 0.5) * TREF
-        decks.append((check_deck(include, band, trim, vlock, check_timing, check_stop), "check"))
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        transistors = pool.submit(spice.run_together, decks, work, 100)
+    # Each run takes its divider timing and the reference's delay from a
+    # short pre-run of its own, so that it starts SKEW late at its detector
+    def settling():
+        timed(settle_deck(include, band, trim, vlock, fit, None, PRERUN_STOP), work, "settle_prerun")
+        timing = prerun_timing(work / "settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"], vdd)
+        stops["settle"] = timing[0] - TREF + (CYCLES + 1.5) * TREF
+        timed(settle_deck(include, band, trim, vlock, fit, timing, stops["settle"]), work, "settle", 100)
 
-        model_include_lines = model_include(model_work, fits, work / "calibration" / "ring.osdi")
-        vmodel = model_lock(fits, band, NDIV * FREF, vlock)
-        spice.figure("vlock_model", vmodel)
-        spice.run(model_check_deck(model_include_lines, band, trim, vmodel, None, PRERUN_STOP), model_work,
-                  "model_prerun")
-        model_timing = prerun_timing(model_work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
-        model_settle_stop = model_timing[0] - TREF + (CYCLES + 1.5) * TREF
-        spice.run(model_settle_deck(model_include_lines, band, trim, vmodel, model_timing, model_settle_stop),
-                  model_work, "model_settle")
-        if check_timing is not None:
-            model_check_stop = model_timing[0] + (CHECK_CYCLES + 0.5) * TREF
-            spice.run(model_check_deck(model_include_lines, band, trim, vmodel, model_timing, model_check_stop),
-                      model_work, "model_check")
-        transistors.result()
+    def checking():
+        if not args.skip_check:
+            timed(check_deck(check_include, band, trim, vlock, None, PRERUN_STOP), work, "prerun")
+            timing = prerun_timing(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"], vdd)
+            stops["check"] = timing[0] + (CHECK_CYCLES + 0.5) * TREF
+            timed(check_deck(check_include, band, trim, vlock, timing, stops["check"]), work, "check", 100)
+
+        # The model runs the same starts after the check run
+        timed(model_check_deck(model_include_lines, band, trim, vmodel, None, PRERUN_STOP), model_work,
+              "model_prerun")
+        timing = prerun_timing(model_work / "model_check.txt", ["ref", "div", "vctrl"], vdd)
+        stops["model_settle"] = timing[0] - TREF + (CYCLES + 1.5) * TREF
+        timed(model_settle_deck(model_include_lines, band, trim, vmodel, timing, stops["model_settle"]), model_work,
+              "model_settle")
+        if not args.skip_check:
+            stops["model_check"] = timing[0] + (CHECK_CYCLES + 0.5) * TREF
+            timed(model_check_deck(model_include_lines, band, trim, vmodel, timing, stops["model_check"]),
+                  model_work, "model_check")
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        lanes = [pool.submit(settling), pool.submit(checking)]
+        for lane in lanes:
+            lane.result()
     spice.figure("loop_cpu_minutes", (cpu_seconds() - since) / 60)
 
     # Settling run
     table = spice.read_table(work / "settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"])
-    spice.ended(table, settle_stop)
+    spice.ended(table, stops["settle"])
     for name, value in settle(table, vdd).items():
         spice.figure(name, value)
     _, settle_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
     table = spice.read_table(model_work / "model_settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"])
-    spice.ended(table, model_settle_stop)
+    spice.ended(table, stops["model_settle"])
     _, model_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
     agreement = {"agree_settle_pct": loop.agreement(settle_errors, model_errors)}
 
     # Check run
-    if check_timing is not None:
+    if not args.skip_check:
         table = spice.read_table(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"])
-        spice.ended(table, check_stop)
+        spice.ended(table, stops["check"])
         for name, value in check(table, vdd, NDIV).items():
             spice.figure(name, value)
         _, check_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
         table = spice.read_table(model_work / "model_check.txt", ["ref", "div", "vctrl"])
-        spice.ended(table, model_check_stop)
+        spice.ended(table, stops["model_check"])
         _, model_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
         agreement["agree_check_pct"] = loop.agreement(check_errors, model_errors, cycles=CHECK_CYCLES)
 
     for name, value in agreement.items():
         spice.figure(name, value)
-    if check_timing is not None:
+    if not args.skip_check:
         spice.figure("agree_pct", max(agreement.values()))
 
 
