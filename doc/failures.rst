@@ -887,3 +887,43 @@ plus about 3.8 for the ring fit, less about 1.5 for the runs dropped), an
 estimate until a CI run prints it. On this machine the budget is not met,
 and the transistor runs alone take it. The ss run of the same commit printed
 54.8, and the ff run, with the fix, 48.5 (its ring fit 381.7 CPU seconds).
+
+11.2 Loop bench over its CPU budget with the lumped check run
+-------------------------------------------------------------
+
+Bench loop at tt (commit 158a7ad, beside the other helpers' runs, load
+average 4 to 7 on 8 cores) printed loop_cpu_minutes = 43.5 against a budget
+of 35, with every row of the bench met (lock_ns 72, step_phase_ps 1.99,
+power_mw 3.07, count_errors 0, correction_errors 0, agree_pct 7.8, schematic).
+The bench took 26.6 minutes of wall time. Its runs are given below from
+their own ngspice logs, whose analysis times add up to about 5% more than
+the CPU time that the bench counts.
+
+=======================  ===========  ======  ==========  =========
+Run                      Simulated    Points  Iterations  Seconds
+=======================  ===========  ======  ==========  =========
+settling run             358 ns       120489  269833      1194
+check run                46 ns        23147   82632       788
+check pre-run            5.2 ns       2633    9268        86
+settling pre-run         5.2 ns       1765    3961        19
+model, three runs        409 ns       92777   214180      35
+=======================  ===========  ======  ==========  =========
+
+The fits, with the lock point's four ring runs beside them, took 566 CPU
+seconds, and the model's cold start about 28 seconds of wall time.
+
+Cause: the settling run holds a 3 ps step ceiling over 358 ns, and nearly
+every one of its points sits at that ceiling, between edges where nothing
+in the detector or pump switches. A ceiling of 5 ps or more stops the
+solver at the first divided edge (attempt 1 of loop_cpu), so the largest
+run of the bench can't be made shorter. The check run keeps 2 ps over its
+689 transistors.
+
+Fix: not found in this work. The same check deck with the whole pump, run
+outside the bench at a similar load, took 1000 seconds (977 CPU seconds),
+so the lumped pump takes about a fifth from the check run, and it left the
+run's figures within 0.001 ps (attempt 2 of loop_cpu). A step that is
+fine only around the detector's edges, or the cause of the solver's stop
+above 4 ps, is what the settling run needs next. The check run's ceiling
+was not tried at 3 ps, because the lock point's ring runs would have to
+move with it and be shown to give the same lock.
