@@ -18,13 +18,13 @@ average 4 to 6 on 8 cores).
 
 The table below gives the cost of each run as ngspice reported it.
 
-=====================  ===========  ======  =========  =====================
-Run                    Simulated    Points  CPU s      Points at the ceiling
-=====================  ===========  ======  =========  =====================
-check, every block     46 ns        23147   977        nearly all, at 2 ps
-check pre-run          5.2 ns       2633    92 (KLU)   nearly all, at 2 ps
-settling pre-run       5.2 ns       1765    not taken  1714 of 1765, at 3 ps
-=====================  ===========  ======  =========  =====================
+=====================  ===========  ======  =====================  =====================
+Run                    Simulated    Points  Seconds                Points at the ceiling
+=====================  ===========  ======  =====================  =====================
+check, every block     46 ns        23147   977 CPU, 1000 wall     nearly all, at 2 ps
+check pre-run          5.2 ns       2633    92 analysis, KLU       nearly all, at 2 ps
+settling pre-run       5.2 ns       1765    not taken              1714 of 1765, at 3 ps
+=====================  ===========  ======  =====================  =====================
 
 Both decks spend nearly every point at their step ceiling, and the
 settling run's points between the detector's edges carry no event. In the

@@ -296,9 +296,9 @@ COST  = re.compile(r"(?m)^Transient (timepoints|iterations|analysis time) = ([-+
 
 
 def limited(run_together):
-    """run_together with every deck waiting for one of RUNS slots, shared by
-    every thread of the bench. The fits start up to six decks at once, and
-    the machine takes two ngspice processes from each bench."""
+    """run_together with each deck waiting for one of RUNS slots shared by
+    every thread of the bench. The fits start their six kick decks at once,
+    and a bench may hold no more than RUNS ngspice processes."""
     def run(decks, where, minutes=30):
         def one(pair):
             with SLOTS:
@@ -313,8 +313,10 @@ def limited(run_together):
 
 
 def cost(text):
-    """Time points, Newton iterations and CPU seconds of the transient in an
-    ngspice log that ran rusage; None where the deck did not."""
+    """Time points, Newton iterations and analysis seconds of the transient
+    in an ngspice log that ran rusage; None where the deck did not. The
+    seconds add up to about 5% more than the bench's CPU time on a loaded
+    machine."""
     found = {name.split()[0]: float(value) for name, value in COST.findall(text)}
     if len(found) < 3:
         return None
@@ -322,10 +324,10 @@ def cost(text):
 
 
 def timed(deck, work, name, minutes=30):
-    """One run, with its time points, iterations and CPU seconds on stderr."""
+    """One run, with its time points, iterations and analysis seconds on stderr."""
     text = spice.run(deck, work, name, minutes)
     if used := cost(text):
-        print(f"# run {name}: {used['points']} points, {used['iterations']} iterations, {used['seconds']:.1f} CPU s",
+        print(f"# run {name}: {used['points']} points, {used['iterations']} iterations, {used['seconds']:.1f} s",
               file=sys.stderr, flush=True)
     return text
 
@@ -358,6 +360,9 @@ def main():
     behavioural = [block for block in args.behavioural.split(",") if block]
     if unknown := set(behavioural) - set(BLOCKS):
         raise SystemExit(f"unknown blocks {sorted(unknown)}")
+
+    # The fits call spice.run_together themselves, so the limit takes its
+    # place for the whole process
     spice.run_together = limited(spice.run_together)
 
     since = cpu_seconds()
