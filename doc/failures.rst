@@ -927,3 +927,7 @@ fine only around the detector's edges, or the cause of the solver's stop
 above 4 ps, is what the settling run needs next. The check run's ceiling
 was not tried at 3 ps, because the lock point's ring runs would have to
 move with it and be shown to give the same lock.
+
+The ss and ff runs of the same commit, one after the other, printed
+loop_cpu_minutes = 41.8 and 39.0, with every row of the bench met there too
+(attempt 2 of loop_cpu).
