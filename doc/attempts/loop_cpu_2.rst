@@ -93,6 +93,6 @@ before this change was not measured on this machine.
 4 Result
 ========
 
-Not met: 43.5, 41.8 and 39.0 CPU minutes a corner against 35 (design failure note
-11.2). Every row of the bench is met at every corner with the figures it
-had before.
+Not met: 43.5, 41.8 and 39.0 CPU minutes at tt, ss and ff against 35
+(design failure note 11.2). Every row of the bench is met at every corner
+with the figures it had before.
