@@ -1100,10 +1100,10 @@ The ss and ff runs of the same commit, one after the other, printed
 loop_cpu_minutes = 41.8 and 39.0, with every row of the bench met there too
 (attempt 2 of loop_cpu).
 
-14 Divider bench
+12 Divider bench
 ================
 
-14.1 Divider bench over its CPU budget at tt
+12.1 Divider bench over its CPU budget at tt
 --------------------------------------------
 
 Bench divider at tt took 25.4 CPU minutes against its budget of 8 (time
@@ -1141,7 +1141,7 @@ commit 5fbc3b1 the bench printed divider_cpu_minutes = 6.41 at tt on this
 machine under the same load, with fmax_ghz = 33.94, headroom_pct = 213.3
 and ratio_errors = 0.
 
-14.2 One period a ratio missed a miscount at ss
+12.2 One period a ratio missed a miscount at ss
 -----------------------------------------------
 
 Bench divider at ss at commit 5fbc3b1 (attempt divider_cpu_1) printed
@@ -1158,10 +1158,10 @@ whole period a ratio and passed 28.54 GHz.
 Fix: three whole periods a ratio again, as before attempt 1 (commit
 ec5cc5d, attempt divider_cpu_2). The tt run of that commit printed the
 figures of the run before attempt 1 (fmax_ghz = 33.94, ratio_errors = 0)
-and divider_cpu_minutes = 8.86, so note 14.1 stays open. It was not run at
+and divider_cpu_minutes = 8.86, so note 12.1 stays open. It was not run at
 ss or ff.
 
-14.3 Rows not measured at ff after a repeated run
+12.3 Rows not measured at ff after a repeated run
 -------------------------------------------------
 
 Bench divider at ff at commit 5fbc3b1 printed every figure (fmax_ghz =

@@ -29,7 +29,7 @@ The following was changed.
   its own would. A segment holds the first division from reset (start
   check) and one whole period more (count check), where the runs before held
   three, on the reasoning that the chain is periodic after its first division
-  (shown wrong at ss, design failure note 14.2).
+  (shown wrong at ss, design failure note 12.2).
 - The sweep is steered by N = 24 alone, the ratio that failed first at 48
   and 40.4 GHz in the run before. The other four ratios are then run at the
   frequency found. Should one of them fail there, the sweep is repeated with
@@ -94,7 +94,7 @@ ff      15.087       40.36     167.5 (CI 168)    0             7.49
 ======  ===========  ========  ================  ============  ===========
 
 At ff signoff reported the rows as not measured, although the bench printed
-them (design failure note 14.3). At ss the sweep passed 28.54 GHz, where the CI run failed and stopped at
+them (design failure note 12.3). At ss the sweep passed 28.54 GHz, where the CI run failed and stopped at
 24.0. The one-period count missed a miscount in the second whole period at
-N = 18 there (design failure note 14.2), so this attempt does not keep the
+N = 18 there (design failure note 12.2), so this attempt does not keep the
 figure's meaning and is replaced by the second.

@@ -10,7 +10,7 @@ This attempt keeps the decks, the short ring run, the shared runs through
 resets and the sweep steered by N = 24 of the first attempt, and counts
 three whole periods after each ratio's first division again, as the bench
 did before the first attempt. One period missed a miscount at N = 18 at ss
-(design failure note 14.2).
+(design failure note 12.2).
 
 Run: `signoff sim signoff/maplock.toml divider --corner tt -j 1` at commit
 ec5cc5d, schematic, beside other runs with a load average of 5 to 7 on 8
