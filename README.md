@@ -205,8 +205,12 @@ The table gives each row's figure at tt, ss and ff.
 | logic_bench | failures (logic, 58 cases, model) | 0 | 0 | | | met |
 | logic_reset | unknown_outputs (logic, Icarus) | 0 | 0 | | | met |
 
-fmax_ghz is the highest frequency passed in a sweep that doubles from 6 GHz
-and then bisects twice, so 24.0 at ss is a lower bound. Power excludes the
+fmax_ghz is the highest frequency of a driven clock that div2 and the
+counter divide correctly at every ratio, three whole periods a ratio, in a
+sweep that doubles from 6 GHz and then bisects twice, steered by N = 24 with
+every ratio run at 6 GHz and at the frequency found, so 24.0 at ss is a
+lower bound. headroom_pct compares it with the ring's own top, band 0 at
+vctrl = vdd, from a short run of the ring with its loads. Power excludes the
 logic, whose flow is not run yet. At ff no band reaches 4.0 GHz (ring_low), so
 N = 16 raises cal_fail and the model prints no cold-start time there; its
 other ff figures are taken over N = 20 and 24, except the loss of reference
