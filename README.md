@@ -167,7 +167,7 @@ bench's own fits at the trimmed code beside the transistor runs (section 5).
 
 The figures below are from the schematic, simulated by the project's benches
 in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
-commit 8893f3e, at the three corners of the specification (tt: 0.70 V, 25 C;
+commit 2d38758, at the three corners of the specification (tt: 0.70 V, 25 C;
 ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%). The
 model rows come from the behavioural model fitted to the schematic blocks at
 each corner, and the logic rows from the logic bench around the model with
@@ -182,7 +182,7 @@ The table gives each row's figure at tt, ss and ff.
 | ring_high | f_high_ghz (ring) | at least 6.0 GHz | 10.46 | 6.89 | 14.70 | met |
 | band_overlap | overlap_pct (ring) | at least 3% | 11.3 | 8.8 | 13.5 | met |
 | divider_fmax | fmax_ghz (divider) | at least 6 GHz | 33.9 | 24.0 | 40.4 | met |
-| divider_headroom | headroom_pct (divider) | at least 0% | 214 | 235 | 168 | met |
+| divider_headroom | headroom_pct (divider) | at least 0% | 213 | 235 | 168 | met |
 | divider_ratio | ratio_errors (divider) | 0 | 0 | 0 | 0 | met |
 | bias_start | start_ns (bias) | at most 100 ns | 1.05 | 0.72 | 1.05 | met |
 | ref_spur | spur_dbc (pump) | at most -35 dBc | -90.6 | -83.4 | -87.5 | met |
@@ -193,15 +193,15 @@ The table gives each row's figure at tt, ss and ff.
 | check_correction | correction_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
 | gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 1.99 | 1.97 | 3.51 | met |
 | power | power_mw (loop, ten-cycle run) | at most 20 mW | 3.07 | | | met |
-| model_agreement | agree_pct (loop, model against both runs) | at most 20% | 7.8 | 14.5 | 15.2 | met |
-| wake | wake_ns (model) | at most 500 ns | 118 | 206 | 106 | met |
-| relock (stretch) | wake_ns (model) | at most 300 ns | 118 | 206 | 106 | met |
-| cold_start | cold_lock_us (model) | at most 4 us | 3.24 | 3.45 | not printed | missed at ff, pending |
+| model_agreement | agree_pct (loop, model against both runs) | at most 20% | 8.5 | 14.3 | 15.1 | met |
+| wake | wake_ns (model) | at most 500 ns | 122 | 210 | 106 | met |
+| relock (stretch) | wake_ns (model) | at most 300 ns | 122 | 210 | 106 | met |
+| cold_start | cold_lock_us (model) | at most 4 us | 3.25 | 3.45 | not printed | missed at ff, pending |
 | no_band_flag | no_band_flag (model) | at least 1 | 1 | 1 | 1 | met |
-| lor_flag | lor_flag_periods (model) | at most 4 | 2.17 | 2.24 | 2.11 | met |
-| lor_freeze | lor_freeze_periods (model) | at most 4 | 1.28 | 1.29 | 1.27 | met |
-| lor_hold | lor_drift_pct (model) | at most 1% | 0.31 | 0.31 | 0.29 | met |
-| trim_bandwidth | bw_error_pct (model) | at most 20% | 8.7 | 5.7 | 10.7 | met |
+| lor_flag | lor_flag_periods (model) | at most 4 | 2.31 | 2.32 | 2.22 | met |
+| lor_freeze | lor_freeze_periods (model) | at most 4 | 1.29 | 1.29 | 1.28 | met |
+| lor_hold | lor_drift_pct (model) | at most 1% | 0.31 | 0.34 | 0.29 | met |
+| trim_bandwidth | bw_error_pct (model) | at most 20% | 3.8 | 3.8 | 11.2 | met |
 | logic_bench | failures (logic, 58 cases, model) | 0 | 0 | | | met |
 | logic_reset | unknown_outputs (logic, Icarus) | 0 | 0 | | | met |
 
@@ -216,9 +216,11 @@ N = 16 raises cal_fail and the model prints no cold-start time there; its
 other ff figures are taken over N = 20 and 24, except the loss of reference
 in the bias wait, which needs no lock and runs at N = 16. The worst wake is
 the one from a ring moved by -4.5% during the standby at ss and ff, and at
-tt three wakes tie at 118 ns. The loss of reference in the bias wait
-is flagged after 1.72, 1.77 and 1.67 periods (lor_flag_bias_periods), and
-the worst flag of every loss comes in gear 3. The hold takes plus and minus
+tt the wake at N = 24 (122 ns). The loss of reference in the bias wait
+is flagged after 1.88, 1.85 and 1.65 periods (lor_flag_bias_periods), and
+the worst flag of every loss comes in gear 1. The code-drift case, from
+each extreme toward the other, kept lock and raised drift with vctrl 19 to
+20 mV inside the window at every corner, the phase moving 31 to 61 ps. The hold takes plus and minus
 the worst frozen leakage at the trimmed code (1.05, 1.29 and 1.73 nA).
 
 The bandwidth after trim is given below as the signed error of the fitted
@@ -227,14 +229,14 @@ the model's calibration at each N.
 
 | Corner | N = 16 | N = 20 | N = 24 | Phase step at N = 24 (linear loop) |
 |---|---|---|---|---|
-| tt | -4.2% (trim 2) | -1.0% (trim 2) | -8.7% (trim 2) | +2.0% (-2.0%) |
-| ss | -5.7% (trim 1) | -0.3% (trim 1) | -2.8% (trim 2) | -5.2% (-9.1%) |
-| ff | no lock | +10.7% (trim 3) | +3.2% (trim 3) | +6.8% (+3.2%) |
+| tt | -3.8% (trim 2) | -1.6% (trim 2) | -2.6% (trim 3) | +0.8% (-2.6%) |
+| ss | +0.7% (trim 2) | -1.4% (trim 1) | -3.8% (trim 2) | +1.7% (-3.8%) |
+| ff | no lock | +11.2% (trim 3) | +2.5% (trim 3) | +9.5% (+2.5%) |
 
 The phase-step column fits the model's own response to a 25 ps reference
 phase step in gear 3 with the linear loop and one free gain factor, and
 gives that loop's crossover error beside the linear loop's at the same lock
-point. The two agree within 4.0, 3.9 and 3.6 points. The trim sits one to
+point. The two agree within 3.4, 5.5 and 6.9 points at tt, ss and ff. The trim sits one to
 three codes above the bottom of its DAC at every corner, which leaves little
 range at ss (pending: trim_range). The logic bench runs around the model
 with the plan's nominal block values at one corner. The jitter row, the
@@ -265,7 +267,9 @@ specification allows in its place.
   two kit inverters as the counter's flip-flop output would. It gives
   lock_ns and step_phase_ps.
 - The check run has every block on transistors for ten reference cycles in
-  gear 3, started in lock with the same 50 ps error. It gives the count of
+  gear 3, started in lock with the same 50 ps error. Its pump's identical
+  cells are simulated as one cell with a device multiplier, which is exact
+  with matched devices (design failure note 11.2). It gives the count of
   N = 20 ring cycles in every divider period, the sign of each correction,
   and the power in lock.
 
@@ -279,15 +283,20 @@ bench's fits at the trimmed code, so the model that makes the model rows is
 the one compared. agree_pct is the larger of the two comparisons,
 each the largest difference of the change of phase error as a share of the
 transistor run's own change. The model's cold start chose trim 2, 1 and 3
-at tt, ss and ff. The settling comparison agrees within 7.8, 14.5 and 15.2%
-at tt, ss and ff, and the ten-cycle comparison within 7.8, 11.2 and 0.9%
+at tt, ss and ff. In the CI run of 2d38758 the settling comparison agrees
+within 8.5, 14.3 and 15.1% at tt, ss and ff, and the ten-cycle comparison
+within 8.4, 11.5 and 0.9%
 (design failure notes 7.11 and 7.12, and the fourth attempt in
 doc/attempts/). In the runs of that attempt the largest difference left
 was the overshoot in gear 1, which the model carried 4.5 to 7.6 ps further
 than the transistors. The whole bench, with the model bench's fits, the model's
-cold start, the lock point, pre-runs and both model runs, took 47.3, 47.6
-and 49.3 CPU minutes at tt, ss and ff in the CI run of 8893f3e
-(loop_cpu_minutes), over its budget of 35 (design failure note 11.1). The
+cold start, the lock point, pre-runs and both model runs, took 42.4, 43.4
+and 43.4 CPU minutes at tt, ss and ff in the CI run of 2d38758
+(loop_cpu_minutes), over its budget of 35, and 34 to 36 minutes of wall
+time, with never more than two ngspice runs at once (design failure notes
+11.1 and 11.2). Nearly all of the settling run's 120 000 time points sit at
+its 3 ps step ceiling, and every larger ceiling tried stopped the solver at
+the first divided edge. The
 record of how the loop was closed block by block is doc/loop_swaps.rst.
 
 ## 6 Set-up
@@ -312,42 +321,44 @@ that layer with 64-bit masks, made in a temporary folder outside the project.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
 open items and then runs `signoff run signoff/maplock.toml`. The CI run of
-commit a44c5d9 on a clean clone took 40 minutes on 8 cores (the specification
-phase 31 minutes, the three faults 9), under the 70 minutes set for this
-landing and over the 30 that CI aims at. The CI run of 60c0eb8, whose code
-differs only in a variable's name, took 43 minutes, and the run of 76eed5a
-before it 80.
+commit 2d38758 on a clean clone took 54.5 minutes on 8 cores (3269 s: the
+tests under a minute, the specification phase 44.4 minutes, the three faults
+9.1), with a load average of 9 to 11.5 through most of it (median 9.6 of one
+reading a minute). That is under the 60 minutes set for each landing and
+over the 30 that CI aims at. The loop benches ran from the start for 34 to
+36 minutes and the model benches started only as they ended, so the loop
+bench, the model bench and then the faults make the run's length (the ring
+fault's run at ff ended last). The CI run of 8893f3e was cut off in its fault phase, about 57
+minutes in, when its machine was shut down.
 
-The benches' CPU minutes a corner are given below against their budgets:
-the loop, model and logic benches as each prints them in the CI run of
-a44c5d9, and the block benches, which print no CPU time, from `time` around
-`signoff sim signoff/maplock.toml BENCH --corner tt` for each, the five run
-side by side after that CI run, at tt only.
+The benches' CPU minutes a corner are given below against their budgets
+(maplock architecture, section 11): the loop, model, logic and divider
+benches as each prints them in the CI run of 2d38758, and the ring, pump,
+bias and outgate benches, which print no CPU time, from `time` around
+`signoff sim signoff/maplock.toml BENCH --corner tt` for each at commit
+1c4b49a, one after another beside other work (load average 3 to 7).
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop, the whole bench (loop_cpu_minutes) | 25.7 | 28.0 | 26.3 | 35 with the fits |
-| model, fits included (model_cpu_minutes) | 6.4 | 7.5 | 7.4 | 12 |
-| logic (logic_cpu_minutes) | 4.8 | | | 8 |
-| ring | 5.0 | | | 7 |
-| divider | 14.9 | | | 8 |
-| pump, 20 seeds | 12.3 | | | 12 |
-| bias | 0.8 | | | 2 |
-| outgate | 3.7 | | | 2 |
+| loop, the whole bench (loop_cpu_minutes) | 42.4 | 43.4 | 43.4 | 35 with the fits |
+| model, fits included (model_cpu_minutes) | 13.3 | 13.9 | 12.1 | 12 |
+| logic (logic_cpu_minutes) | 9.8 | | | 8 |
+| divider (divider_cpu_minutes) | 10.0 | 13.8 | 14.2 | 8 |
+| ring | 5.1 | | | 7 |
+| pump, 20 seeds | 20.4 | | | 12 |
+| bias | 1.2 | | | 2 |
+| outgate | 5.1 | | | 2 |
 
-The loop, model and logic benches are within their budgets in that run. The
-loop bench's figure now covers the whole bench, lock point, pre-runs, fits
-and both model runs with the two transistor runs, where before it covered
-only the transistor runs and the model's settling run (40.7 to 44.2 in the
-run of 76eed5a). The model bench took 15.5 to 17.8 and the logic bench 11.5
-in that run; both are cheaper with the detector's 4 ps edges, each ring level
-held for its own period in the fit, and the leakage taken from a lumped pump
-(design failure note 7.17). The divider, pump and outgate benches are over
-their budgets at tt, and the pump does not yet run its seeds in all three
-gears that its budget allows for; bringing them within budget is open in
-`signoff/pending` (bench_budgets). CPU minutes rise with the load on the
-machine and move from run to run: an earlier CI run of 60c0eb8, cut off when
-its machine was shut down, printed 10.3, 7.7 and 7.6 for the model bench.
+The loop, model, logic, divider, pump and outgate benches are over their
+budgets, and the pump does not yet run its seeds in all three gears that its
+budget allows for; they are open in `signoff/pending` (bench_budgets), with
+three recorded attempts at the model's and the logic's budgets in
+doc/attempts/. About two thirds of the model bench's CPU is its fits, and
+the ring's 16 bands at eight levels take 5.7 CPU minutes of them (design
+failure note 10.10); the logic bench's is the model's cost at each time
+point, most of it in its B sources (note 9.11). CPU minutes rise with the
+load on the machine and move from run to run: the logic bench printed 8.7
+on its own at a load of 3 to 4 and 9.8 in this CI run.
 
 ## 7 Layout of the repository
 
