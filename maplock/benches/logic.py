@@ -47,8 +47,8 @@ BIAS_LOSS     = 25
 SEARCH_LOSS   = 80
 
 # Ring at its floor in the bias wait, as at ss: every band at 0.86 of the
-# plan's and held at 30% of its frequency below about 0.13 V, on the eight
-# levels of the nominal fits. vctrl climbs from 0 V at reset, so the
+# plan's, held at 30% of its frequency up to 0.1 V and rising straight to
+# 60% at 0.2 V, on the eight levels of the nominal fits. vctrl climbs from 0 V at reset, so the
 # reference stops six periods after the release.
 FLOOR_SHAPE = [0.3, 0.3, 0.6, 0.975, 1.025, 1.075, 1.125, 1.175]
 FLOOR_SCALE = 0.86
