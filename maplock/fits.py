@@ -370,8 +370,7 @@ def pump_kick(work, include, offset=KICK_OFFSET, cycles=1, tref=KICK_TREF):
                                     include=include)
             run = f"fit_kick_g{gear}_{name}"
             decks.append((own_output(lumped(deck, work), "fit_kick", run), run))
-    for start in range(0, len(decks), 2):
-        spice.run_together(decks[start:start + 2], work)
+    spice.run_together(decks, work)
     charges = []
     for _, name in decks:
         data = table(work, name, ["ref", "current"], (cycles + 0.5) * tref)
@@ -531,8 +530,7 @@ def filter_(work, include, vdd):
                   "stop": preset_stop, "step": 1e-9}
         deck = own_output(spice.bench_deck("fit_filter", values, include=include), "fit_filter", f"fit_filter_{name}")
         decks.append((deck, f"fit_filter_{name}"))
-    for start in range(0, len(decks), 2):
-        spice.run_together(decks[start:start + 2], work)
+    spice.run_together(decks, work)
 
     rz, results = [], {}
     for gear in range(GEARS):

@@ -5,6 +5,8 @@
 import os
 import re
 import subprocess
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -92,34 +94,47 @@ def run(deck, where, name, minutes=30):
     return run_together([(deck, name)], where, minutes)[0]
 
 
-def run_together(decks, where, minutes=30):
-    """Run (deck, name) pairs side by side, one ngspice process each, and
-    return their logs in order once all have ended."""
-    where = Path(where)
-    where.mkdir(parents=True, exist_ok=True)
-    started = []
-    for deck, name in decks:
-        path = where / f"{name}.sp"
-        path.write_text(deck if deck.endswith("\n") else deck + "\n")
-        log = open(where / f"{name}.log", "w")
-        started.append((path, log, subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=where, stdout=log,
-                                                    stderr=subprocess.STDOUT)))
-    texts, failures = [], []
-    for path, log, process in started:
+# A bench holds no more than RUNS ngspice processes, over all its threads
+RUNS  = 2
+SLOTS = threading.BoundedSemaphore(RUNS)
+
+
+def run_one(deck, name, where, minutes):
+    """One ngspice process on a deck; its log, and the failure line or None."""
+    path = where / f"{name}.sp"
+    path.write_text(deck if deck.endswith("\n") else deck + "\n")
+    with open(where / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["stdbuf", "-oL", "ngspice", "-b", path.name], cwd=where, stdout=log,
+                                   stderr=subprocess.STDOUT)
         try:
             code = process.wait(timeout=minutes * 60)
         except subprocess.TimeoutExpired:
             process.kill()
+            process.wait()
             code = "timeout"
-        log.close()
-        text = Path(log.name).read_text(errors="replace")
-        texts.append(text)
-        if code != 0 or ERROR.search(text):
-            lines = [line for line in text.split("\n") if ERROR.search(line)][:3]
-            failures.append(f"ngspice failed on {path} (exit {code}): {lines}")
+    text = (where / f"{name}.log").read_text(errors="replace")
+    if code != 0 or ERROR.search(text):
+        lines = [line for line in text.split("\n") if ERROR.search(line)][:3]
+        return text, f"ngspice failed on {path} (exit {code}): {lines}"
+    return text, None
+
+
+def run_together(decks, where, minutes=30):
+    """Run (deck, name) pairs side by side, each deck waiting for one of
+    RUNS slots, and return their logs in order once all have ended."""
+    where = Path(where)
+    where.mkdir(parents=True, exist_ok=True)
+
+    def one(pair):
+        with SLOTS:
+            return run_one(pair[0], pair[1], where, minutes)
+
+    with ThreadPoolExecutor(max_workers=max(len(decks), 1)) as pool:
+        results = list(pool.map(one, decks))
+    failures = [failure for _, failure in results if failure]
     if failures:
         raise SimulationError("; ".join(failures))
-    return texts
+    return [text for text, _ in results]
 
 
 def read_table(path, names):

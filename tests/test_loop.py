@@ -290,42 +290,43 @@ def test_cost_reads_the_run_from_its_log():
     assert bench.cost(RUSAGE.replace("Transient iterations = 410020\n", "")) is None
 
 
-def test_limited_keeps_every_thread_to_the_slots():
+def test_run_together_keeps_every_thread_to_the_slots(tmp_path, monkeypatch):
     import threading
     import time as clock
     from concurrent.futures import ThreadPoolExecutor
-    from maplock.benches import loop as bench
+    from maplock import spice
     lock = threading.Lock()
     state = {"now": 0, "most": 0}
 
-    def fake(decks, where, minutes=30):
+    def fake(deck, name, where, minutes):
         with lock:
-            state["now"] += len(decks)
+            state["now"] += 1
             state["most"] = max(state["most"], state["now"])
         clock.sleep(0.02)
         with lock:
-            state["now"] -= len(decks)
-        return [f"log of {name}" for _, name in decks]
+            state["now"] -= 1
+        return f"log of {name}", None
 
-    run = bench.limited(fake)
+    monkeypatch.setattr(spice, "run_one", fake)
     with ThreadPoolExecutor(max_workers=3) as pool:
-        batches = [pool.submit(run, [("", f"{lane}_{k}") for k in range(6)], ".") for lane in range(3)]
+        batches = [pool.submit(spice.run_together, [("", f"{lane}_{k}") for k in range(6)], tmp_path)
+                   for lane in range(3)]
         results = [batch.result() for batch in batches]
-    assert state["most"] == bench.RUNS
+    assert state["most"] == spice.RUNS
     assert results[1] == [f"log of 1_{k}" for k in range(6)]
 
 
-def test_limited_raises_every_failure():
+def test_run_together_raises_every_failure(tmp_path, monkeypatch):
     from maplock import spice
-    from maplock.benches import loop as bench
 
-    def fake(decks, where, minutes=30):
-        if decks[0][1] == "bad":
-            raise spice.SimulationError("ngspice failed on bad.sp (exit 1): ['Timestep too small']")
-        return ["fine"]
+    def fake(deck, name, where, minutes):
+        if name == "bad":
+            return "log", "ngspice failed on bad.sp (exit 1): ['Timestep too small']"
+        return "fine", None
 
+    monkeypatch.setattr(spice, "run_one", fake)
     with pytest.raises(spice.SimulationError, match="Timestep too small"):
-        bench.limited(fake)([("", "good"), ("", "bad")], ".")
+        spice.run_together([("", "good"), ("", "bad")], tmp_path)
 
 
 def test_check_netlist_takes_the_lumped_pump_as_cp(tmp_path):

@@ -8,7 +8,6 @@ import resource
 import shutil
 import subprocess
 import sys
-import threading
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -26,7 +25,6 @@ CHECK_CYCLES = 10
 PRE_REF      = TREF / 2
 PRERUN_STOP  = 1.3 * TREF
 OSC_FLOOR    = 0.3
-RUNS         = 2
 BLOCKS       = ("pfd", "cp", "filter", "bias", "ring", "div2", "counter", "outgate")
 LEAVES       = {"cp": ("cp", "cp_cell")}
 STAND_IN_PUMP = """.subckt cp_lumped up upb dn dnb gear1 gear0 force1 force0 freeze stby out vbp vbn vdd vss
@@ -291,25 +289,7 @@ def settle(table, vdd):
 # Runs
 # ----------------------------------------------------------------------------
 
-SLOTS = threading.BoundedSemaphore(RUNS)
-COST  = re.compile(r"(?m)^Transient (timepoints|iterations|analysis time) = ([-+\d.eE]+)")
-
-
-def limited(run_together):
-    """run_together with each deck waiting for one of RUNS slots shared by
-    every thread of the bench. The fits start their six kick decks at once,
-    and a bench may hold no more than RUNS ngspice processes."""
-    def run(decks, where, minutes=30):
-        def one(pair):
-            with SLOTS:
-                return run_together([pair], where, minutes)[0]
-        with ThreadPoolExecutor(max_workers=max(len(decks), 1)) as pool:
-            futures = [pool.submit(one, pair) for pair in decks]
-        failures = [str(future.exception()) for future in futures if future.exception() is not None]
-        if failures:
-            raise spice.SimulationError("; ".join(failures))
-        return [future.result() for future in futures]
-    return run
+COST = re.compile(r"(?m)^Transient (timepoints|iterations|analysis time) = ([-+\d.eE]+)")
 
 
 def cost(text):
@@ -360,10 +340,6 @@ def main():
     behavioural = [block for block in args.behavioural.split(",") if block]
     if unknown := set(behavioural) - set(BLOCKS):
         raise SystemExit(f"unknown blocks {sorted(unknown)}")
-
-    # The fits call spice.run_together themselves, so the limit takes its
-    # place for the whole process
-    spice.run_together = limited(spice.run_together)
 
     since = cpu_seconds()
     corner = spice.corner()

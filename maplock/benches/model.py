@@ -163,8 +163,7 @@ def ring_ratios(work, corner, band, vctrl):
                              f".param vdd = {supply:.4f}", f'.include "{spice.environment("netlist")}"'])
         deck = spice.bench_deck("loop_ring", {"band": band, "vhold": vctrl, "stop": RING_STOP}, include=include)
         decks.append((deck.replace("ring.txt", f"ring_{name}.txt"), f"ring_{name}"))
-    for start in range(0, len(decks), 2):
-        spice.run_together(decks[start:start + 2], work)
+    spice.run_together(decks, work)
     frequency = {}
     for name in runs:
         table = spice.read_table(work / f"ring_{name}.txt", ["ring"])
