@@ -84,17 +84,16 @@ def segments(frequency, ratios, periods):
     Every release falls at the same clock phase as the first, RELEASE_PERIODS
     after the start, so each segment starts as a run of its own would. A
     segment holds the first division from reset and `periods` whole periods
-    more, then SETTLE or two periods for the last edge."""
+    more, then the gap's SETTLE or two periods for the last edge."""
     if not 1 <= len(ratios) <= SEGMENTS:
         raise DividerError(f"one run holds 1 to {SEGMENTS} ratios, not {len(ratios)}")
     if periods < 1:
         raise DividerError("a segment needs one whole period after the first division")
     gap = whole_periods(frequency, SETTLE, 2)
-    tail = whole_periods(frequency, SETTLE, 2)
     start = RELEASE_PERIODS
     rows = []
     for ratio in ratios:
-        length = ratio * (periods + 1) + tail
+        length = ratio * (periods + 1) + gap
         rows.append((start / frequency, ratio, (start + length) / frequency))
         start += length + gap
     return rows, gap / frequency
