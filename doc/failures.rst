@@ -784,6 +784,12 @@ the calibration run. A reference edge without the breakpoint's restart from
 period's points, and needs the model's edge guard to bound the step ahead
 of the edge.
 
+After the model bench's step bound was merged, the bench printed 8.69 at
+0d9835e. A 200 ps step ceiling then gave 6.90 with 18 failures, and
+xtrtol = 7 gave 8.51 with none, a saving within the spread between runs,
+so neither was kept (doc/attempts/logic_cpu_2.rst and logic_cpu_3.rst). The
+CI run of 2d38758 printed 9.8, and the budget stays open.
+
 The same reading found that stale_chain's record ended 3.57 us after the
 release of standby, while new_n_renewal_24_16 allows a lock up to 4 us
 after it, so a design that locked late inside that limit would have failed
