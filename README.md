@@ -167,7 +167,7 @@ bench's own fits at the trimmed code beside the transistor runs (section 5).
 
 The figures below are from the schematic, simulated by the project's benches
 in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
-commit 2d38758, at the three corners of the specification (tt: 0.70 V, 25 C;
+commit 3b84db4 (the CI run of 2d38758 gave the same figures), at the three corners of the specification (tt: 0.70 V, 25 C;
 ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%). The
 model rows come from the behavioural model fitted to the schematic blocks at
 each corner, and the logic rows from the logic bench around the model with
@@ -283,17 +283,18 @@ bench's fits at the trimmed code, so the model that makes the model rows is
 the one compared. agree_pct is the larger of the two comparisons,
 each the largest difference of the change of phase error as a share of the
 transistor run's own change. The model's cold start chose trim 2, 1 and 3
-at tt, ss and ff. In the CI run of 2d38758 the settling comparison agrees
+at tt, ss and ff. In the CI run of 3b84db4 the settling comparison agrees
 within 8.5, 14.3 and 15.1% at tt, ss and ff, and the ten-cycle comparison
 within 8.4, 11.5 and 0.9%
 (design failure notes 7.11 and 7.12, and the fourth attempt in
 doc/attempts/). In the runs of that attempt the largest difference left
 was the overshoot in gear 1, which the model carried 4.5 to 7.6 ps further
 than the transistors. The whole bench, with the model bench's fits, the model's
-cold start, the lock point, pre-runs and both model runs, took 42.4, 43.4
-and 43.4 CPU minutes at tt, ss and ff in the CI run of 2d38758
-(loop_cpu_minutes), over its budget of 35, and 34 to 36 minutes of wall
-time, with never more than two ngspice runs at once (design failure notes
+cold start, the lock point, pre-runs and both model runs, took 32.6, 32.7
+and 32.9 CPU minutes at tt, ss and ff in the CI run of 3b84db4
+(loop_cpu_minutes), within its budget of 35, and 25 to 26 minutes of wall
+time, with never more than two ngspice runs at once. The CI run of 2d38758,
+with the same figures, printed 42.4 to 43.4 and took 34 to 36 minutes (design failure notes
 11.1 and 11.2). Nearly all of the settling run's 120 000 time points sit at
 its 3 ps step ceiling, and every larger ceiling tried stopped the solver at
 the first divided edge. The
@@ -321,44 +322,48 @@ that layer with 64-bit masks, made in a temporary folder outside the project.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
 open items and then runs `signoff run signoff/maplock.toml`. The CI run of
-commit 2d38758 on a clean clone took 54.5 minutes on 8 cores (3269 s: the
-tests under a minute, the specification phase 44.4 minutes, the three faults
-9.1), with a load average of 9 to 11.5 through most of it (median 9.6 of one
-reading a minute). That is under the 60 minutes set for each landing and
-over the 30 that CI aims at. The loop benches ran from the start for 34 to
-36 minutes and the model benches started only as they ended, so the loop
-bench, the model bench and then the faults make the run's length (the ring
-fault's run at ff ended last). The CI run of 8893f3e was cut off in its fault phase, about 57
-minutes in, when its machine was shut down.
+commit 3b84db4 on a clean clone took 44.6 minutes on 8 cores (2673 s: the
+tests under a minute, the specification phase 34.0 minutes, the three faults
+10.0), with a load average of 8 to 11 through most of it (median 8.6 of one
+reading a minute from its tenth minute on). That is under the 60 minutes set
+for each landing and over the 30 that CI aims at. The loop benches ran from
+the start for 25 to 26 minutes and the model benches started only as they
+ended, so the loop bench, the model bench and then the faults make the
+run's length (the ring fault's run at ff ended last). The CI run of 2d38758,
+whose code differs only in how the ngspice runs are limited to two at once
+and in one computation of the divider's segments, took 54.5 minutes (load
+median 9.6) with the same figures.
 
 The benches' CPU minutes a corner are given below against their budgets
 (maplock architecture, section 11): the loop, model, logic and divider
-benches as each prints them in the CI run of 2d38758, and the ring, pump,
-bias and outgate benches, which print no CPU time, from `time` around
-`signoff sim signoff/maplock.toml BENCH --corner tt` for each at commit
-1c4b49a, one after another beside other work (load average 3 to 7).
+benches as each prints them in the CI runs of 3b84db4 and, in parentheses,
+of 2d38758, and the ring, pump, bias and outgate benches, which print no CPU
+time, from `time` around `signoff sim signoff/maplock.toml BENCH --corner
+tt` for each at commit 1c4b49a, one after another beside other work (load
+average 3 to 7).
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop, the whole bench (loop_cpu_minutes) | 42.4 | 43.4 | 43.4 | 35 with the fits |
-| model, fits included (model_cpu_minutes) | 13.3 | 13.9 | 12.1 | 12 |
-| logic (logic_cpu_minutes) | 9.8 | | | 8 |
-| divider (divider_cpu_minutes) | 10.0 | 13.8 | 14.2 | 8 |
+| loop, the whole bench (loop_cpu_minutes) | 32.6 (42.4) | 32.7 (43.4) | 32.9 (43.4) | 35 with the fits |
+| model, fits included (model_cpu_minutes) | 10.5 (13.3) | 11.6 (13.9) | 10.7 (12.1) | 12 |
+| logic (logic_cpu_minutes) | 7.9 (9.8) | | | 8 |
+| divider (divider_cpu_minutes) | 7.5 (10.0) | 10.9 (13.8) | 11.2 (14.2) | 8 |
 | ring | 5.1 | | | 7 |
 | pump, 20 seeds | 20.4 | | | 12 |
 | bias | 1.2 | | | 2 |
 | outgate | 5.1 | | | 2 |
 
-The loop, model, logic, divider, pump and outgate benches are over their
-budgets, and the pump does not yet run its seeds in all three gears that its
-budget allows for; they are open in `signoff/pending` (bench_budgets), with
-three recorded attempts at the model's and the logic's budgets in
-doc/attempts/. About two thirds of the model bench's CPU is its fits, and
-the ring's 16 bands at eight levels take 5.7 CPU minutes of them (design
-failure note 10.10); the logic bench's is the model's cost at each time
-point, most of it in its B sources (note 9.11). CPU minutes rise with the
-load on the machine and move from run to run: the logic bench printed 8.7
-on its own at a load of 3 to 4 and 9.8 in this CI run.
+The two CI runs made the same figures, and the CPU minutes of every bench
+moved by about a quarter between them, so the loop, model and logic
+benches, within their budgets in the later run, hold them by less than the
+spread between runs. The divider at ss and ff, the pump and the outgate
+are over their budgets, and the pump does not yet run its seeds in all
+three gears that its budget allows for; these stay open in
+`signoff/pending` (bench_budgets), with the attempts in doc/attempts/.
+About two thirds of the model bench's CPU is its fits, and the ring's 16
+bands at eight levels take most of them (design failure note 10.10), and
+the logic bench's is the model's cost at each time point, most of it in its
+B sources (note 9.11).
 
 ## 7 Layout of the repository
 
