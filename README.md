@@ -332,8 +332,7 @@ ended, so the loop bench, the model bench and then the faults make the
 run's length (the ring fault's run at ff ended last). The CI run of 2d38758,
 whose code differs only in how the ngspice runs are limited to two at
 once, one computation of the divider's segments and a comment, took 54.5
-minutes (load
-median 9.6) with the same figures.
+minutes (load median 9.6) with the same figures.
 
 The benches' CPU minutes a corner are given below against their budgets
 (maplock architecture, section 11): the loop, model, logic and divider
