@@ -63,6 +63,16 @@ def step_move(edges, errors, step, settle=4):
     return float(np.max(np.abs(after - before.mean())))
 
 
+def overshoot(edges, errors, step):
+    """Largest phase error past zero, of the sign opposite to the first
+    cycle's error, before a gear step; 0 when the phase never crosses."""
+    edges, errors = np.asarray(edges, float), np.asarray(errors, float)
+    before = errors[edges < step]
+    if before.size < 2 or errors[0] == 0:
+        raise LoopError(f"too few cycles or no starting error before the step at {step:.4g} s")
+    return float(max(0.0, np.max(-np.sign(errors[0]) * before)))
+
+
 def kicks(time, vctrl, edges, errors, before=100e-12, after=500e-12):
     """Each whole cycle's movement of vctrl over its detector pulses, as
     (phase error, movement) pairs."""

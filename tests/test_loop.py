@@ -70,6 +70,27 @@ def test_step_move_takes_the_largest_either_sign():
     assert loop.step_move(edges, errors, 12.5 * TREF) == pytest.approx(7e-12)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overshoot_past_zero_before_the_step(sign):
+    edges = TREF * np.arange(1, 21)
+    errors = sign * np.array([-50, -30, -8, 12, 26, 15, 4, -3, 0, 1] + [0] * 10) * 1e-12
+    assert loop.overshoot(edges, errors, 10.5 * TREF) == pytest.approx(26e-12)
+    assert loop.overshoot(edges, errors, 3.5 * TREF) == 0.0
+
+
+def test_overshoot_takes_no_cycle_after_the_step():
+    edges = TREF * np.arange(1, 21)
+    errors = np.array([-50, -20, -5, -1] + [40] * 16) * 1e-12
+    assert loop.overshoot(edges, errors, 4.5 * TREF) == 0.0
+
+
+def test_overshoot_without_cycles_fails():
+    with pytest.raises(loop.LoopError):
+        loop.overshoot(TREF * np.arange(1, 6), np.zeros(5), 3.5 * TREF)
+    with pytest.raises(loop.LoopError):
+        loop.overshoot(TREF * np.arange(1, 6), -np.ones(5), 1.5 * TREF)
+
+
 def test_garbled_input_fails():
     time, ref, div = clocks([0.0] * 4)
     with pytest.raises(ValueError):

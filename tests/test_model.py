@@ -798,3 +798,30 @@ def test_drift_result_that_cannot_be_judged_fails(damage):
         table["lock"][table["time"] < 20e-9] = 0
     with pytest.raises(model.ModelError):
         bench.drift_result(table, 5, 10e-9, 270e-9, 0.3e-6, edges, errors)
+
+
+# ----------------------------------------------------------------------------
+# Figures over the ratios
+# ----------------------------------------------------------------------------
+
+def over_ratios(value=1.0):
+    return {name: value for name in bench.OVER_RATIOS}
+
+
+def test_worst_cases_printed_when_every_ratio_locks():
+    assert bench.printed_over_ratios(over_ratios(), {}) == over_ratios()
+
+
+def test_worst_cases_left_unprinted_when_a_ratio_fails():
+    assert bench.printed_over_ratios(over_ratios(), {16: "cal_fail"}) == {}
+
+
+@pytest.mark.parametrize("change", ["missing", "extra"])
+def test_worst_cases_off_their_list_fail(change):
+    worst = over_ratios()
+    if change == "missing":
+        worst.pop("wake_ns")
+    else:
+        worst["cold_start_ns"] = 1.0
+    with pytest.raises(model.ModelError):
+        bench.printed_over_ratios(worst, {})

@@ -272,7 +272,8 @@ def settle_deck(include, band, trim, vlock, fit, timing, stop):
 
 
 def settle(table, vdd):
-    """Lock time, and the larger phase move of the two gear steps."""
+    """Lock time, gear 1's overshoot past zero, and the larger phase move
+    of the two gear steps."""
     edges, errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
     steps = [wave.crossings(table["time"], table["gear0"], vdd / 2, "rise"),
              wave.crossings(table["time"], table["gear1"], vdd / 2, "rise")]
@@ -280,6 +281,7 @@ def settle(table, vdd):
         raise loop.LoopError(f"expected one step into each of gears 2 and 3, found {[step.size for step in steps]}")
     moves = [loop.step_move(edges, errors, float(step[0])) for step in steps]
     return {"start_error_ps": errors[0] * 1e12,
+            "gear1_overshoot_ps": loop.overshoot(edges, errors, float(steps[0][0])) * 1e12,
             "lock_ns": loop.lock_time(edges, errors, TREF) * 1e9,
             "step_phase_ps": max(moves) * 1e12,
             "final_error_ps": errors[-4:].mean() * 1e12}

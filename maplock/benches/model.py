@@ -49,6 +49,12 @@ DRIFT_STOP    = 0.01
 DRIFT_SETTLE  = 0.3e-6
 DRIFT_WAKE    = 1.2e-6
 SLIP          = 250e-12
+TRIM_MIDDLE   = 8
+
+# Worst cases over the ratios, left unprinted when a ratio does not lock,
+# because the ratio left out could hold the worst case
+OVER_RATIOS   = ("wake_ns", "cold_lock_us", "lor_flag_periods", "lor_freeze_periods", "lor_drift_pct",
+                 "bw_error_pct", "lock_jitter_ps", "trim_spare_codes", "trim_from_middle")
 
 
 # ----------------------------------------------------------------------------
@@ -394,6 +400,14 @@ def stepped(table, fits, lock, ratio, step_at):
             "linear": model.crossover(**terms), "factor": factor, "misfit": misfit}
 
 
+def printed_over_ratios(worst, failed):
+    """The worst cases over the ratios that may be printed: none when a ratio
+    failed to lock."""
+    if set(worst) != set(OVER_RATIOS):
+        raise model.ModelError(f"the figures taken over the ratios are {sorted(worst)}, not {sorted(OVER_RATIOS)}")
+    return {} if failed else dict(worst)
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--nominal", action="store_true", help="the plan's block values in place of the fits")
@@ -527,7 +541,8 @@ def main():
 
     # Figures
     for ratio, reason in failed.items():
-        print(f"# N = {ratio}: no lock ({reason}), so it is left out of every figure and cold_lock_us is not printed")
+        print(f"# N = {ratio}: no lock ({reason}), so every figure that is a worst case over the ratios is left "
+              f"unprinted: {', '.join(OVER_RATIOS)}")
     for ratio in locked:
         error = model.signed_error_pct(model.bandwidth(fits, locks[ratio]["band"], locks[ratio]["trim"],
                                                        locks[ratio]["vlock"], ratio))
@@ -557,17 +572,22 @@ def main():
               f"{ramp['duration'] * 1e6:.2f} us, stopped after {ramp['until'] * 1e6:.2f} us: lock kept "
               f"{drift['lock_kept']}, flagged {drift['flagged']}, vctrl {drift['vctrl']:.3f} V and phase moved "
               f"{drift['phase'] * 1e12:.0f} ps when raised")
-    spice.figure("wake_ns", model.worst(wakes.values()) * 1e9)
-    if not failed:
-        spice.figure("cold_lock_us", model.worst(lock["lock_s"] for lock in locks.values()) * 1e6)
+    worst = {"wake_ns": model.worst(wakes.values()) * 1e9,
+             "cold_lock_us": model.worst(lock["lock_s"] for lock in locks.values()) * 1e6,
+             "lor_flag_periods": model.worst([bias_flag] + [loss["flag"] for loss in losses.values()]),
+             "lor_freeze_periods": model.worst(loss["freeze"] for loss in losses.values()),
+             "lor_drift_pct": model.worst(loss["drift"] for loss in losses.values() if "drift" in loss),
+             "bw_error_pct": model.worst(abs(lock["bw_pct"]) for lock in locks.values()),
+             "lock_jitter_ps": model.worst(lock["jitter_s"] for lock in locks.values()) * 1e12,
+             "trim_spare_codes": min(min(lock["trim"], model.TRIMS - 1 - lock["trim"]) for lock in locks.values()),
+             "trim_from_middle": max(abs(lock["trim"] - TRIM_MIDDLE) for lock in locks.values())}
+    for name, value in printed_over_ratios(worst, failed).items():
+        spice.figure(name, value)
     spice.figure("no_band_flag", no_band)
-    spice.figure("lor_flag_periods", model.worst([bias_flag] + [loss["flag"] for loss in losses.values()]))
     spice.figure("lor_flag_bias_periods", bias_flag)
-    spice.figure("lor_freeze_periods", model.worst(loss["freeze"] for loss in losses.values()))
-    spice.figure("lor_drift_pct", model.worst(loss["drift"] for loss in losses.values() if "drift" in loss))
-    spice.figure("bw_error_pct", model.worst(abs(lock["bw_pct"]) for lock in locks.values()))
     for ratio in locked:
         spice.figure(f"bw_signed_n{ratio}_pct", locks[ratio]["bw_pct"])
+        spice.figure(f"trim_n{ratio}", locks[ratio]["trim"])
     for ratio, step in steps.items():
         spice.figure("bw_step_pct", model.signed_error_pct(step["step"]))
         spice.figure("bw_linear_at_step_pct", model.signed_error_pct(step["linear"]))
@@ -576,7 +596,6 @@ def main():
     if not unjudged:
         spice.figure("drift_vctrl_margin_v", min(drift["margin"] for drift in drifts.values()))
         spice.figure("drift_phase_ps", model.worst(drift["phase"] for drift in drifts.values()) * 1e12)
-    spice.figure("lock_jitter_ps", model.worst(lock["jitter_s"] for lock in locks.values()) * 1e12)
     spice.figure("model_cpu_minutes", (cpu_seconds() - since) / 60)
 
 
