@@ -118,14 +118,18 @@ Bdn    pump_dn   vss v = pwl(v(trim_code), 0,{cp_dn0}, 1,{cp_dn1}, 2,{cp_dn2}, 3
 * Output conductance (cp_shape), gain through the detector (cp_pulse) and the
 * switches' charge over the reset overlap (cp_inject, per ampere of UP). Each
 * side fades out over its last 50 mV to the rail as its devices leave
-* saturation.
+* saturation. The shape and the leakage hold their outer levels beyond
+* them, as the bandwidth's interpolation does, because pwl would extend
+* the outer segments.
 Bpump  vss vctrl i = (v(freeze) < {vdd/2} && v(stby) < {vdd/2})
-+   *(v(pump_up)*pwl(v(vctrl), {cp_level0},{cp_shape_up0}, {cp_level1},{cp_shape_up1}, {cp_level2},{cp_shape_up2},
-+                              {cp_level3},{cp_shape_up3}, {cp_level4},{cp_shape_up4})
++   *(v(pump_up)*pwl(min(max(v(vctrl), {cp_level0}), {cp_level4}),
++                  {cp_level0},{cp_shape_up0}, {cp_level1},{cp_shape_up1}, {cp_level2},{cp_shape_up2},
++                  {cp_level3},{cp_shape_up3}, {cp_level4},{cp_shape_up4})
 +      *max(pwl(v(gear_code), 0,{cp_pulse0}, 1,{cp_pulse1}, 2,{cp_pulse2}, 3,{cp_pulse3})*v(up), v(force1))
 +      *min(max(({vdd} - v(vctrl))/0.05, 0), 1)
-+    - v(pump_dn)*pwl(v(vctrl), {cp_level0},{cp_shape_dn0}, {cp_level1},{cp_shape_dn1}, {cp_level2},{cp_shape_dn2},
-+                              {cp_level3},{cp_shape_dn3}, {cp_level4},{cp_shape_dn4})
++    - v(pump_dn)*pwl(min(max(v(vctrl), {cp_level0}), {cp_level4}),
++                  {cp_level0},{cp_shape_dn0}, {cp_level1},{cp_shape_dn1}, {cp_level2},{cp_shape_dn2},
++                  {cp_level3},{cp_shape_dn3}, {cp_level4},{cp_shape_dn4})
 +      *max(pwl(v(gear_code), 0,{cp_pulse0}, 1,{cp_pulse1}, 2,{cp_pulse2}, 3,{cp_pulse3})*v(dn), v(force0))
 +      *min(max(v(vctrl)/0.05, 0), 1)
 +    + v(pump_up)*pwl(v(gear_code), 0,{cp_inject0}, 1,{cp_inject1}, 2,{cp_inject2}, 3,{cp_inject3})
@@ -133,7 +137,7 @@ Bpump  vss vctrl i = (v(freeze) < {vdd/2} && v(stby) < {vdd/2})
 * The leakage starts after time zero, because vctrl has no DC path in the
 * operating point. With leak_frozen_on it is the constant leak_frozen while
 * the pump is frozen.
-Bleakv leak  vss v = pwl(v(vctrl), 0.2,{leak_low}, {vdd/2},{leak_mid}, {vdd-0.2},{leak_high})
+Bleakv leak  vss v = pwl(min(max(v(vctrl), 0.2), {vdd-0.2}), 0.2,{leak_low}, {vdd/2},{leak_mid}, {vdd-0.2},{leak_high})
 Bleak  vss vctrl i = (time > 0)*((v(freeze) > {vdd/2} && {leak_frozen_on} > 0.5) ? {leak_frozen} : v(leak))
 
 * ----------------------------------------------------------------------------
