@@ -146,6 +146,62 @@ def highest_passing(passes, start, factor=1.5, limit=80e9, halvings=3):
     return low
 
 
+class Verdicts:
+    """Whether each ratio divided right at each frequency run, read as
+    monotone in frequency: a pass holds at every lower frequency and a
+    failure at every higher one."""
+
+    def __init__(self):
+        self.runs = {}
+
+    def add(self, frequency, ratio, right):
+        self.runs[(frequency, ratio)] = bool(right)
+
+    def known(self, frequency, ratio):
+        """True or False where a run or the monotone reading decides, else None.
+
+        A ratio that fails below a frequency where it passes breaks that
+        reading, and the sweep can't be trusted, so it raises."""
+        passes = [at for (at, each), right in self.runs.items() if each == ratio and right and at >= frequency]
+        fails = [at for (at, each), right in self.runs.items() if each == ratio and not right and at <= frequency]
+        if passes and fails:
+            raise DividerError(f"N = {ratio} fails at {min(fails) / 1e9:.4g} GHz and passes at "
+                               f"{max(passes) / 1e9:.4g} GHz")
+        if passes:
+            return True
+        if fails:
+            return False
+        return None
+
+
+def steered_search(run, verdicts, ratios, steer, start, factor=2.0, halvings=2):
+    """Speed sweep over every ratio, steered by a few.
+
+    run(frequency, ratios) returns {ratio: right} from one run. The sweep
+    runs the steering ratios at each frequency it visits and every other
+    ratio only at the frequency found, where a pass also stands for the lower
+    frequencies. A ratio that fails there joins the steering ratios and the
+    sweep is repeated, reusing every run made so far. Returns the frequency
+    found."""
+    steering = [steer]
+
+    def verdict(frequency, wanted):
+        states = {ratio: verdicts.known(frequency, ratio) for ratio in wanted}
+        if False in states.values():
+            return False
+        missing = [ratio for ratio, state in states.items() if state is None]
+        if missing:
+            for ratio, right in run(frequency, missing).items():
+                verdicts.add(frequency, ratio, right)
+        return all(verdicts.known(frequency, ratio) for ratio in wanted)
+
+    while True:
+        found = highest_passing(lambda frequency: verdict(frequency, steering), start, factor, halvings=halvings)
+        if verdict(found, ratios):
+            return found
+        steering += [ratio for ratio in ratios if verdicts.known(found, ratio) is False]
+
+
 def headroom_pct(fmax, ftop):
     if not (fmax > 0 and ftop > 0):
         raise DividerError(f"frequencies must be positive, not {fmax} and {ftop}")

@@ -144,7 +144,7 @@ def test_segment_outside_the_run_raises():
 
 
 def deck_bit(code, weight):
-    text = (spice.BENCHES / "divider_ratios.sp").read_text()
+    text = (spice.BENCHES / "divider_clock.sp").read_text()
     body = re.search(r"(?m)^\.func bit\(code, weight\) = (.+)$", text)[1]
     return eval(body, {"floor": math.floor, "code": code, "weight": weight})
 
@@ -194,11 +194,21 @@ def test_unused_segments_start_after_the_run():
     assert [values[f"r{index}"] for index in range(1, 6)] == [24] * 5
 
 
-def test_clock_edge_off_the_quarter_period():
-    values, _ = bench.ratio_values(24e9, [24])
-    assert values["rise"] == pytest.approx(10.42e-12)
-    assert values["rise"] != 0.25 / 24e9
-    assert bench.ratio_values(6e9, [24])[0]["rise"] == pytest.approx(30e-12)
+def test_clock_crossing_half_an_edge_late():
+    assert bench.ratio_values(6e9, [24])[0]["cross"] == pytest.approx(0.5 / 6e9 + 15e-12)
+    assert bench.ratio_values(24e9, [24])[0]["cross"] == pytest.approx(0.625 / 24e9)
+
+
+def test_clock_starts_low_and_rises_at_the_crossing():
+    text = (spice.BENCHES / "divider_clock.sp").read_text()
+    line = re.search(r"(?m)^Vclk .*SIN\((.+)\)$", text)[1]
+    offset, amplitude, _, delay, _, phase = [part.strip("{}") for part in line.split()]
+    names = {"vdd": VDD, "freq": 6e9, "cross": 98e-12}
+    offset, amplitude, delay = (eval(part, {}, names) for part in (offset, amplitude, delay))
+    phase = float(phase)
+    assert offset + amplitude * math.sin(math.radians(phase)) == pytest.approx(0.0)
+    crossing = delay - math.radians(phase) / (2 * math.pi * 6e9)
+    assert crossing == pytest.approx(98e-12)
 
 
 @pytest.mark.parametrize("frequency", [6e9, 33.9e9, 57.1e9])
@@ -229,7 +239,7 @@ def test_step_off_the_period(frequency):
 
 def test_deck_takes_every_value():
     values, _ = bench.ratio_values(6e9, [24, 22, 20, 18, 16])
-    deck = spice.bench_deck("divider_ratios", values, include="* none")
+    deck = spice.bench_deck("divider_clock", values, include="* none")
     assert ".param s5 = " in deck and "set num_threads=1" in deck
 
 

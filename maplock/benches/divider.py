@@ -10,6 +10,7 @@ from maplock import divider, spice, wave
 RATIO_CHECK = 6e9
 SWEEP_FACTOR = 2.0
 HALVINGS = 2
+STEER = 24
 PERIODS = 3
 EDGE = 30e-12
 STEP = 3.3e-12
@@ -24,7 +25,7 @@ def step(frequency, fine=False):
     """25 steps a cycle and never over 3.3 ps, or for a repeated run 50 and 2 ps.
 
     The step is rounded to four digits. A step that divides the period
-    exactly brings the solver to within a rounding error of the clock's
+    exactly brings the solver to within a rounding error of the resets'
     breakpoints, where it stops with a time step too small."""
     if fine:
         return float(f"{min(FINE_STEP, 1 / (FINE_STEPS_A_CYCLE * frequency)):.3e}")
@@ -52,12 +53,13 @@ def ring_top(where, vdd):
 # ----------------------------------------------------------------------------
 
 def ratio_values(frequency, ratios, periods=PERIODS, fine=False):
-    """Parameters of benches/divider_ratios.sp and the segments they make."""
+    """Parameters of benches/divider_clock.sp and the segments they make."""
     rows, gap = divider.segments(frequency, ratios, periods)
     period = 1 / frequency
-    # The clock's edge is rounded as the step is.
-    rise = float(f"{min(EDGE, period / 4):.3e}")
-    values = {"freq": frequency, "rise": rise, "step": step(frequency, fine),
+    # The clock's rising crossings sit half an edge after each half period,
+    # with the edge 30 ps or a quarter period, as the resets were timed for.
+    cross = period / 2 + min(EDGE, period / 4) / 2
+    values = {"freq": frequency, "cross": cross, "step": step(frequency, fine),
               "stop": rows[-1][2], "gap": gap, "enable": 2 * period}
     for index in range(divider.SEGMENTS):
         release, ratio, _ = rows[min(index, len(rows) - 1)]
@@ -68,27 +70,50 @@ def ratio_values(frequency, ratios, periods=PERIODS, fine=False):
     return values, rows
 
 
-def ratio_run(frequency, ratios, where, name, vdd):
-    """Every ratio from its own reset in one run, as (counts right, first division right).
+def finished(data, rows):
+    """Segments that end inside a run's table, which may stop early."""
+    last = data["time"][-1]
+    return [row for row in rows if row[2] <= last]
 
-    A 6 GHz run at 5 ps steps diverged as en rose and stopped there, so a run
-    that fails or stops early is repeated once at the fine step."""
-    for fine in (False, True):
-        values, rows = ratio_values(frequency, ratios, fine=fine)
-        deck = spice.bench_deck("divider_ratios", values).replace("divider_ratios.txt", f"{name}.txt")
+
+def ratio_run(frequency, ratios, where, name, vdd):
+    """Every ratio from its own reset, as {ratio: (counts right, first division right)}.
+
+    At ff the solver stopped long runs at random points at 3.3 ps steps. A
+    run that stops keeps the segments it finished, and the rest are run
+    again, at the fine step once a run finishes none."""
+    results = {}
+    left = list(ratios)
+    fine = False
+    attempt = 0
+    while left:
+        attempt += 1
+        label = name if attempt == 1 else f"{name}_{attempt}"
+        values, rows = ratio_values(frequency, left, fine=fine)
+        deck = spice.bench_deck("divider_clock", values).replace("divider_clock.txt", f"{label}.txt")
         try:
-            spice.run(deck, where, name)
-            data = spice.read_table(where / f"{name}.txt", ["in", "q", "div"])
+            spice.run(deck, where, label)
+            data = spice.read_table(where / f"{label}.txt", ["in", "q", "div"])
             spice.ended(data, values["stop"])
-            break
+            done = rows
         except spice.SimulationError:
-            if fine:
+            try:
+                data = spice.read_table(where / f"{label}.txt", ["in", "q", "div"])
+                done = finished(data, rows)
+            except spice.SimulationError:
+                done = []
+            if not done and fine:
                 raise
             # With the solver's message in the output, signoff took the ff run
-            # as failed, so only the repetition is reported.
-            print(f"# {name} repeated at {step(frequency, True) * 1e12:.3g} ps steps", file=sys.stderr, flush=True)
-    return {row[1]: divider.segment_result(data["time"], data["in"], data["q"], data["div"], vdd / 2, row, PERIODS)
-            for row in rows}
+            # as failed, so only the stop and what follows are reported.
+            fine = fine or not done
+            print(f"# {label} stopped after {len(done)} of {len(rows)} segments, the rest run again"
+                  f" at {step(frequency, fine) * 1e12:.3g} ps steps", file=sys.stderr, flush=True)
+        for row in done:
+            results[row[1]] = divider.segment_result(data["time"], data["in"], data["q"], data["div"], vdd / 2,
+                                                      row, PERIODS)
+        left = [ratio for ratio in left if ratio not in results]
+    return results
 
 
 # ----------------------------------------------------------------------------
@@ -112,35 +137,19 @@ def main():
     spice.figure("start_errors", sum(not started for _, started in checked.values()))
 
     # Speed sweep
-    # The sweep is steered by the highest ratio alone, and every other ratio
-    # is then run at the frequency found. Should one of them fail there, the
-    # sweep is run again with every ratio at every frequency it passes.
-    first, others = ratios[0], ratios[1:]
-    passed = {(RATIO_CHECK, ratio): right for ratio, (right, _) in checked.items()}
+    verdicts = divider.Verdicts()
+    for ratio, (right, _) in checked.items():
+        verdicts.add(RATIO_CHECK, ratio, right)
     runs = []
 
-    def result(frequency, wanted):
-        missing = [ratio for ratio in wanted if (frequency, ratio) not in passed]
-        if missing:
-            runs.append(frequency)
-            name = f"sweep{len(runs)}"
-            for ratio, (right, _) in ratio_run(frequency, missing, where, name, vdd).items():
-                passed[(frequency, ratio)] = right
-        return all(passed[(frequency, ratio)] for ratio in wanted)
+    def run(frequency, wanted):
+        runs.append(frequency)
+        found = ratio_run(frequency, wanted, where, f"sweep{len(runs)}", vdd)
+        verdict = ", ".join(f"{ratio} {'pass' if right else 'fail'}" for ratio, (right, _) in found.items())
+        print(f"# {frequency / 1e9:7.3f} GHz, N = {verdict}", flush=True)
+        return {ratio: right for ratio, (right, _) in found.items()}
 
-    def steered(frequency):
-        verdict = result(frequency, [first])
-        print(f"# {frequency / 1e9:7.3f} GHz, N = {first}: {'pass' if verdict else 'fail'}", flush=True)
-        return verdict
-
-    def every(frequency):
-        verdict = result(frequency, [first]) and result(frequency, others)
-        print(f"# {frequency / 1e9:7.3f} GHz, every N: {'pass' if verdict else 'fail'}", flush=True)
-        return verdict
-
-    fmax = divider.highest_passing(steered, RATIO_CHECK, SWEEP_FACTOR, halvings=HALVINGS)
-    if not every(fmax):
-        fmax = divider.highest_passing(every, RATIO_CHECK, SWEEP_FACTOR, halvings=HALVINGS)
+    fmax = divider.steered_search(run, verdicts, ratios, STEER, RATIO_CHECK, SWEEP_FACTOR, HALVINGS)
 
     spice.figure("fmax_ghz", fmax / 1e9)
     spice.figure("headroom_pct", divider.headroom_pct(fmax, top))
