@@ -1181,3 +1181,47 @@ minutes over the tt and ss runs.
 
 Fix: the line names only the repetition (commit af395bc). The cause
 of the stop at ff is not found, so the coarse step at 6 GHz stays open.
+
+12.4 Divider bench over its CPU budget at ss and ff
+---------------------------------------------------
+
+In the CI run of 3b84db4 the divider bench printed divider_cpu_minutes =
+7.5, 10.9 and 11.2 at tt, ss and ff against its budget of 8, with every row
+met. The same divider code (b06165f) printed 7.09 at tt on this machine
+(`signoff sim signoff/maplock.toml divider --corner tt --out
+build/divider-tt-base -j 1`, load average 1 to 4). Its runs are given below,
+with the wall time of each from its files.
+
+========================================  =======  ==========  =====  ====
+Run                                       Devices  Simulated   Steps  Wall
+========================================  =======  ==========  =====  ====
+ring at its top                           346      2.5 ns      2546   59 s
+every ratio at 6 GHz                      166      70.6 ns     26559  172 s
+N = 24 at 12, 24, 48, 33.9 and 40.4 GHz   166      2.2-8.6 ns  19226  129 s
+N = 16 to 22 at 33.9 GHz                  166      9.9 ns      12438  65 s
+========================================  =======  ==========  =====  ====
+
+Cause: three things added to this at ss and ff, as the logs of an earlier
+ss and ff run in the build folder of this worktree show (commit not
+recorded, divider_cpu_minutes 13.79 and 14.08).
+
+- At ss N = 24 passed 28.5 GHz where N = 18 failed, so the sweep was run
+  again with every ratio at every frequency it passed, which added every
+  ratio at 12 and 24 GHz (23,900 steps).
+- At ff the 6 GHz run stopped with a time step too small and was repeated
+  whole at 2 ps, 41,232 steps against 26,500.
+- Each pulse clock cost about 36 steps a cycle at 25 steps a cycle of
+  ceiling, because the solver shortens its step after each of the pulse's
+  four corners.
+
+A run of the 6 GHz deck at ff outside the bench stopped at 28.5 ns at
+3.3 ps steps, and with a sine clock at 42.8 ns (3.3 ps) and 64.8 ns
+(2.8 ps), each time with a time step too small. It ran through at 2.5 ps.
+Steps of 5 ps and more stopped at the first clock edge or as en rose at tt.
+The stops fall at random points of steady counting, so the cause is taken
+to be the solver with the kit's devices rather than the circuit.
+
+Fix: the clock is a sine, which sets no breakpoints, a run that stops keeps
+the segments it finished and runs only the rest again, and the sweep is
+steered by every ratio that has failed at the frequency found, in place of
+the repeated sweep over every ratio (attempt divider_cpu_3).

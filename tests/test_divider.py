@@ -341,3 +341,157 @@ def test_ring_top_needs_edges():
         divider.even_frequency(time, value, LEVEL, 0.0)
     with pytest.raises(divider.DividerError):
         divider.even_frequency(time, np.zeros_like(time), LEVEL, 0.0)
+
+
+# ----------------------------------------------------------------------------
+# Steered sweep
+# ----------------------------------------------------------------------------
+
+LIMITS = {24: 30e9, 22: 35e9, 20: 40e9, 18: 26e9, 16: 50e9}
+
+
+def chain_runs(limits):
+    made = []
+
+    def run(frequency, wanted):
+        made.append((frequency, tuple(wanted)))
+        return {ratio: frequency <= limits[ratio] for ratio in wanted}
+
+    return run, made
+
+
+def first_six(limits):
+    verdicts = divider.Verdicts()
+    for ratio in limits:
+        verdicts.add(6e9, ratio, 6e9 <= limits[ratio])
+    return verdicts
+
+
+def every_ratio(limits):
+    return divider.highest_passing(lambda frequency: all(frequency <= limit for limit in limits.values()),
+                                   6e9, 2.0, halvings=2)
+
+
+def test_verdicts_read_monotone():
+    verdicts = divider.Verdicts()
+    verdicts.add(24e9, 18, True)
+    verdicts.add(33.9e9, 18, False)
+    assert verdicts.known(12e9, 18) is True
+    assert verdicts.known(48e9, 18) is False
+    assert verdicts.known(28.5e9, 18) is None
+    assert verdicts.known(12e9, 24) is None
+
+
+def test_verdicts_refuse_a_pass_above_a_failure():
+    verdicts = divider.Verdicts()
+    verdicts.add(12e9, 20, False)
+    verdicts.add(24e9, 20, True)
+    with pytest.raises(divider.DividerError):
+        verdicts.known(18e9, 20)
+
+
+def test_steered_sweep_when_the_steer_fails_first():
+    limits = {ratio: 45e9 for ratio in LIMITS} | {24: 36e9}
+    run, made = chain_runs(limits)
+    found = divider.steered_search(run, first_six(limits), list(limits), 24, 6e9)
+    assert found == pytest.approx(every_ratio(limits))
+    assert [wanted for _, wanted in made] == [(24,)] * 5 + [(22, 20, 18, 16)]
+
+
+def test_steered_sweep_when_another_ratio_fails_first():
+    run, made = chain_runs(LIMITS)
+    found = divider.steered_search(run, first_six(LIMITS), list(LIMITS), 24, 6e9)
+    assert found == pytest.approx(every_ratio(LIMITS)) == pytest.approx(24e9)
+    again = [wanted for _, wanted in made[6:]]
+    assert again == [(18,), (18,)]
+
+
+@pytest.mark.parametrize("limits", [{24: 7e9, 22: 13e9, 20: 60e9, 18: 60e9, 16: 60e9},
+                                    {24: 45e9, 22: 60e9, 20: 9e9, 18: 60e9, 16: 25e9},
+                                    {24: 44e9, 22: 70e9, 20: 70e9, 18: 70e9, 16: 15e9}])
+def test_steered_sweep_matches_every_ratio(limits):
+    run, _ = chain_runs(limits)
+    assert divider.steered_search(run, first_six(limits), list(limits), 24, 6e9) == \
+        pytest.approx(every_ratio(limits))
+
+
+def test_steered_sweep_fails_where_a_ratio_fails_at_the_start():
+    limits = LIMITS | {20: 5e9}
+    run, _ = chain_runs(limits)
+    with pytest.raises(divider.DividerError):
+        divider.steered_search(run, first_six(limits), list(limits), 24, 6e9)
+
+
+def test_steered_sweep_refuses_a_chain_that_passes_above_a_failure():
+    run, _ = chain_runs(LIMITS)
+    verdicts = first_six(LIMITS)
+    verdicts.add(12e9, 24, False)
+    verdicts.add(24e9, 24, True)
+    with pytest.raises(divider.DividerError):
+        divider.steered_search(run, verdicts, list(LIMITS), 24, 6e9)
+
+
+# ----------------------------------------------------------------------------
+# Runs that stop
+# ----------------------------------------------------------------------------
+
+def stopping_runs(monkeypatch, tmp_path, stops):
+    """spice.run replaced by runs that write a table up to each stop in turn
+    (None for a run that ends) and fail when they stop early."""
+    made = []
+
+    def run(deck, where, name):
+        values = {key: float(value) for key, value in re.findall(r"(?m)^\.param (\w+)\s*=\s*(\S+)$", deck)}
+        made.append((name, values))
+        stop = stops[len(made) - 1]
+        if stop == "no table":
+            raise spice.SimulationError("Timestep too small")
+        end = values["stop"] if stop is None else stop
+        time = np.linspace(0, end, 200)
+        np.savetxt(where / f"{name}.txt", np.column_stack([time, time * 0, time, time * 0, time, time * 0]))
+        if stop is not None:
+            raise spice.SimulationError("Timestep too small")
+
+    monkeypatch.setattr(bench.spice, "run", run)
+    monkeypatch.setattr(bench.spice, "bench_deck", lambda name, values: "\n".join(
+        [f".param {key} = {value!r}" for key, value in values.items()] + ["wrdata divider_clock.txt"]))
+    monkeypatch.setattr(bench.divider, "segment_result", lambda *args: (True, True))
+    return made
+
+
+def test_a_run_that_ends_is_made_once(monkeypatch, tmp_path):
+    made = stopping_runs(monkeypatch, tmp_path, [None])
+    results = bench.ratio_run(6e9, [24, 22, 20, 18, 16], tmp_path, "ratios", VDD)
+    assert sorted(results) == [16, 18, 20, 22, 24]
+    assert len(made) == 1
+
+
+def test_a_stopped_run_resumes_after_its_finished_segments(monkeypatch, tmp_path):
+    rows, _ = divider.segments(6e9, [24, 22, 20, 18, 16], bench.PERIODS)
+    made = stopping_runs(monkeypatch, tmp_path, [rows[1][2] + 1e-9, None])
+    results = bench.ratio_run(6e9, [24, 22, 20, 18, 16], tmp_path, "ratios", VDD)
+    assert sorted(results) == [16, 18, 20, 22, 24]
+    (_, first), (name, second) = made
+    assert name == "ratios_2"
+    assert [second[f"r{index}"] for index in (1, 2, 3)] == [20, 18, 16]
+    assert second["step"] == first["step"] == pytest.approx(3.3e-12)
+
+
+def test_a_run_that_finishes_nothing_resumes_at_the_fine_step(monkeypatch, tmp_path):
+    made = stopping_runs(monkeypatch, tmp_path, [5e-9, None])
+    bench.ratio_run(6e9, [24, 22], tmp_path, "ratios", VDD)
+    assert made[1][1]["step"] == pytest.approx(2e-12)
+    assert made[1][1]["r1"] == 24
+
+
+def test_a_fine_run_that_finishes_nothing_fails(monkeypatch, tmp_path):
+    stopping_runs(monkeypatch, tmp_path, [5e-9, 5e-9])
+    with pytest.raises(spice.SimulationError):
+        bench.ratio_run(6e9, [24, 22], tmp_path, "ratios", VDD)
+
+
+def test_a_run_without_a_table_counts_as_stopped_at_once(monkeypatch, tmp_path):
+    made = stopping_runs(monkeypatch, tmp_path, ["no table", None])
+    results = bench.ratio_run(6e9, [24], tmp_path, "ratios", VDD)
+    assert list(results) == [24]
+    assert made[1][1]["step"] == pytest.approx(2e-12)
