@@ -28,9 +28,9 @@
 * ----------------------------------------------------------------------------
 * Supply and clock
 * ----------------------------------------------------------------------------
-* The clock is a sine from its lowest point, which sets no breakpoints. A
-* pulse source costs about ten extra steps a cycle, because the solver
-* shortens its step after each of the four corners. The driver squares it.
+* The clock is a sine from its lowest point, which the driver squares. A
+* pulse source cost about ten extra steps a cycle, because the solver
+* shortens its step after each of the pulse's four corners.
 Vdd    vdd     vss  {vdd}
 Vss    vss     0    0
 Vclk   src     vss  SIN({vdd/2} {vdd/2} {freq} {cross-0.25/freq} 0 -90)
@@ -101,8 +101,8 @@ Cw_pfd pfdin   vss  {cwire}
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* Steps of 5 ps or more stopped the solver at the first clock edge or as en
-* rose, so the step is held to 3.3 ps even where a cycle would allow more.
+* Steps of 4 ps and more stopped the solver within the 6 GHz run at tt, so
+* the step is held to 3.3 ps even where a cycle would allow more.
 .option method=trap
 .tran {step} {stop} 0 {step}
 .save v(in) v(q) v(div)

@@ -7,18 +7,18 @@ import sys
 
 from maplock import divider, spice, wave
 
-RATIO_CHECK = 6e9
-SWEEP_FACTOR = 2.0
-HALVINGS = 2
-STEER = 24
-PERIODS = 3
-EDGE = 30e-12
-STEP = 3.3e-12
-STEPS_A_CYCLE = 25
-FINE_STEP = 2e-12
+RATIO_CHECK        = 6e9
+SWEEP_FACTOR       = 2.0
+HALVINGS           = 2
+STEER              = 24
+PERIODS            = 3
+EDGE               = 30e-12
+STEP               = 3.3e-12
+STEPS_A_CYCLE      = 25
+FINE_STEP          = 2e-12
 FINE_STEPS_A_CYCLE = 50
-RING_SETTLE = 1.0e-9
-RING_STOP = 2.5e-9
+RING_SETTLE        = 1.0e-9
+RING_STOP          = 2.5e-9
 
 
 def step(frequency, fine=False):
@@ -56,8 +56,9 @@ def ratio_values(frequency, ratios, periods=PERIODS, fine=False):
     """Parameters of benches/divider_clock.sp and the segments they make."""
     rows, gap = divider.segments(frequency, ratios, periods)
     period = 1 / frequency
-    # The clock's rising crossings sit half an edge after each half period,
-    # with the edge 30 ps or a quarter period, as the resets were timed for.
+    # The clock rises through mid-rail 15 ps, or an eighth of a period at
+    # most, after each half period, which keeps the resets' release at the
+    # clock phase that a 30 ps edge gave.
     cross = period / 2 + min(EDGE, period / 4) / 2
     values = {"freq": frequency, "cross": cross, "step": step(frequency, fine),
               "stop": rows[-1][2], "gap": gap, "enable": 2 * period}
