@@ -1189,8 +1189,9 @@ In the CI run of 3b84db4 the divider bench printed divider_cpu_minutes =
 7.5, 10.9 and 11.2 at tt, ss and ff against its budget of 8, with every row
 met. The same divider code (b06165f) printed 7.09 at tt on this machine
 (`signoff sim signoff/maplock.toml divider --corner tt --out
-build/divider-tt-base -j 1`, load average 1 to 4). Its runs are given below,
-with the wall time of each from its files.
+build/divider-tt-base -j 1`, load average 1 to 4, with other runs of this
+work beside it). Its runs are given below, with the wall time of each from
+its files.
 
 ========================================  =======  ==========  =====  ====
 Run                                       Devices  Simulated   Steps  Wall
@@ -1206,22 +1207,28 @@ ss and ff run in the build folder of this worktree show (commit not
 recorded, divider_cpu_minutes 13.79 and 14.08).
 
 - At ss N = 24 passed 28.5 GHz where N = 18 failed, so the sweep was run
-  again with every ratio at every frequency it passed, which added every
-  ratio at 12 and 24 GHz (23,900 steps).
+  again with every ratio at every frequency it passed, which added N = 16
+  to 22 at 12 and 24 GHz (23,900 steps).
 - At ff the 6 GHz run stopped with a time step too small and was repeated
   whole at 2 ps, 41,232 steps against 26,500.
-- Each pulse clock cost about 36 steps a cycle at 25 steps a cycle of
-  ceiling, because the solver shortens its step after each of the pulse's
-  four corners.
+- The pulse clock took about 36 steps a cycle where the step ceiling
+  allows 25, because the solver shortens its step after each of the
+  pulse's four corners.
 
 A run of the 6 GHz deck at ff outside the bench stopped at 28.5 ns at
 3.3 ps steps, and with a sine clock at 42.8 ns (3.3 ps) and 64.8 ns
 (2.8 ps), each time with a time step too small. It ran through at 2.5 ps.
 Steps of 5 ps and more stopped at the first clock edge or as en rose at tt.
-The stops fall at random points of steady counting, so the cause is taken
-to be the solver with the kit's devices rather than the circuit.
+The cause is not found. The stops fall at random points of steady
+counting and move with the step and the clock's shape, which points at the
+solver with the kit's devices rather than at the circuit.
 
 Fix: the clock is a sine, which sets no breakpoints, a run that stops keeps
 the segments it finished and runs only the rest again, and the sweep is
 steered by every ratio that has failed at the frequency found, in place of
-the repeated sweep over every ratio (attempt divider_cpu_3).
+the repeated sweep over every ratio (attempt divider_cpu_3). At commit
+478d100 the bench printed divider_cpu_minutes = 4.82, 5.60 and 5.57 at tt,
+ss and ff, one run after the other with a load average of 3.5 to 4, with
+fmax_ghz, headroom_pct and ratio_errors as in the CI run of 3b84db4. This
+closes the budget that note 12.1 left open and the whole repetition of
+note 12.3. The cause of the stops is still open.

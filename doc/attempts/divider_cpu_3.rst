@@ -72,7 +72,10 @@ N = 24 at 12, 24, 48, 33.9, 40.4 GHz   166      19226        13348
 N = 16 to 22 at 33.9 GHz               166      12438        8549
 =====================================  =======  ===========  ===========
 
-At ss the repeated sweep took 4080 steps where the CI run's took 23,900.
+Runs of the 6 GHz deck outside the bench at 4 ps steps stopped at 64.8 ns
+at tt and at 1.6 ns at ff, and ran through at ss, so the ceiling stays
+3.3 ps. At ss the repeated sweep took 4080 steps, where that of the ss run
+in failure note 12.4 took 23,900.
 At ff the 6 GHz run stopped at 21.1 ns after N = 24, and its second run
 stopped at 33.1 ns after N = 22 and 20. The third ran N = 18 and 16 to the
 end, and the three took 24,129 steps, against 21,587 for one run at tt and
@@ -85,3 +88,23 @@ so about a third of the difference at tt is load. The steps of the
 clock-fed runs, which do not depend on load, fell from 58,223 to 43,484 at
 tt, and by about 40% at ss and ff against the ss and ff runs that failure
 note 12.4 read (81,701 to 47,314 at ss, and over 73,110 to 46,247 at ff).
+
+The bench was run once more at tt, ss and ff, one after the other, at
+commit 478d100, whose code differs from 6f6020d only in comments, with
+other runs on the machine (load average 3.5 to 4). Every run took the same
+steps as before and printed the same figures. The CPU minutes of these runs
+are given below.
+
+======  =============  ===========
+Corner  CPU minutes    fmax_ghz
+======  =============  ===========
+tt      4.82           33.94
+ss      5.60           24.0
+ff      5.57           40.36
+======  =============  ===========
+
+Every corner is within the budget of 8 and within 6. The CI runs have run
+at a load median of 8.6 to 9.6 on 8 cores, above that of these runs, and
+the CPU minutes of every bench have moved by about a quarter between them.
+A quarter over the ss run's 5.60 is 7.0, so the margin in CI is not yet
+shown, and the next CI run should be read for it.
