@@ -1193,14 +1193,14 @@ build/divider-tt-base -j 1`, load average 1 to 4, with other runs of this
 work beside it). Its runs are given below, with the wall time of each from
 its files.
 
-========================================  =======  ==========  =====  ====
+========================================  =======  ==========  =====  =====
 Run                                       Devices  Simulated   Steps  Wall
-========================================  =======  ==========  =====  ====
+========================================  =======  ==========  =====  =====
 ring at its top                           346      2.5 ns      2546   59 s
 every ratio at 6 GHz                      166      70.6 ns     26559  172 s
 N = 24 at 12, 24, 48, 33.9 and 40.4 GHz   166      2.2-8.6 ns  19226  129 s
 N = 16 to 22 at 33.9 GHz                  166      9.9 ns      12438  65 s
-========================================  =======  ==========  =====  ====
+========================================  =======  ==========  =====  =====
 
 Cause: three things added to this at ss and ff, as the logs of an earlier
 ss and ff run in the build folder of this worktree show (commit not

@@ -39,7 +39,9 @@ failure note 12.4 at b06165f, made while other runs of this work were on
 the machine, and the runs before at ss and ff are those of the CI run of
 3b84db4, whose divider code is the same.
 
-The figures are given below, before and after.
+The figures are given below, before and after. f_top_ghz is given once,
+because the ring's run is unchanged and the run before at tt and the ss and
+ff runs that failure note 12.4 read printed the same.
 
 ===================  ============  ============  ============
 Figure               tt            ss            ff
@@ -52,39 +54,41 @@ start_errors         0, 0          not given, 0  not given, 0
 CPU minutes          7.09, 4.19    10.9, 4.78    11.2, 4.90
 ===================  ============  ============  ============
 
-Each sweep passed and failed at the same frequencies as the run before:
+Each sweep passed and failed at the same frequencies as the run before at
+tt and the ss and ff runs of failure note 12.4:
 N = 24 passed 33.9 GHz and failed 40.4 GHz at tt, passed 28.5 GHz at ss,
 where N = 18 failed, and passed 40.4 GHz at ff, where every ratio passed.
 At ss the repeated sweep ran N = 18 alone at 12 and 24 GHz, which it passed,
 and the ratios 16, 20 and 22 stand at 24 GHz on their passes at 28.5 GHz.
 With the sine clock every edge of the divider's input came 1.1 to 1.9 ps
 later at 6 GHz at tt than with the pulse, and every divided edge 1.2 to
-1.7 ps later. The ring's run is unchanged, so f_top_ghz is the same.
+1.7 ps later.
 
 The steps of each run at tt are given below, before and after.
 
-=====================================  =======  ===========  ===========
-Run                                    Devices  Steps before Steps after
-=====================================  =======  ===========  ===========
-ring at its top, 2.5 ns                346      2546         2546
-every ratio at 6 GHz, 70.6 ns          166      26559        21587
-N = 24 at 12, 24, 48, 33.9, 40.4 GHz   166      19226        13348
-N = 16 to 22 at 33.9 GHz               166      12438        8549
-=====================================  =======  ===========  ===========
+=====================================  =======  ============  ===========
+Run                                    Devices  Steps before  Steps after
+=====================================  =======  ============  ===========
+ring at its top, 2.5 ns                346      2546          2546
+every ratio at 6 GHz, 70.6 ns          166      26559         21587
+N = 24 at 12, 24, 48, 33.9, 40.4 GHz   166      19226         13348
+N = 16 to 22 at 33.9 GHz               166      12438         8549
+=====================================  =======  ============  ===========
 
 Runs of the 6 GHz deck outside the bench at 4 ps steps stopped at 64.8 ns
 at tt and at 1.6 ns at ff, and ran through at ss, so the ceiling stays
-3.3 ps. At ss the repeated sweep took 4080 steps, where that of the ss run
-in failure note 12.4 took 23,900.
-At ff the 6 GHz run stopped at 21.1 ns after N = 24, and its second run
+3.3 ps.
+
+At ss the repeated sweep took 4080 steps, where that of the ss run in
+failure note 12.4 took 23,900. At ff the 6 GHz run stopped at 21.1 ns after N = 24, and its second run
 stopped at 33.1 ns after N = 22 and 20. The third ran N = 18 and 16 to the
 end, and the three took 24,129 steps, against 21,587 for one run at tt and
 41,232 for the repetition at 2 ps in the run that failure note 12.4 read.
 
-The CPU minutes after are 4.19, 4.78 and 4.90 on a quiet machine. The run
-before at tt printed 7.09 beside other runs of this work, and its ring run
-alone took 59 s of wall time where the same run took 31 s in the run after,
-so about a third of the difference at tt is load. The steps of the
+The CPU minutes after are 4.19, 4.78 and 4.90 at a load average of 2 to
+4. The run before at tt printed 7.09 beside other runs of this work, and
+its ring run alone took 59 s of wall time where the same run took 31 s in
+the run after, so part of the difference at tt is load. The steps of the
 clock-fed runs, which do not depend on load, fell from 58,223 to 43,484 at
 tt, and by about 40% at ss and ff against the ss and ff runs that failure
 note 12.4 read (81,701 to 47,314 at ss, and over 73,110 to 46,247 at ff).
