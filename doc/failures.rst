@@ -1122,14 +1122,14 @@ f_top_ghz = 10.816, so every row was met.
 Cause: the bench made 23 runs, 156,000 time steps in all. The cost of each
 part, from the run's own tables and file times, is given below.
 
-=========================================  =======  ===========  =====  ==========
-Run                                        Devices  Simulated    Steps  Wall
-=========================================  =======  ===========  =====  ==========
-ring at its top, counting N = 16           346      8.3 ns       5648   172 s
-every ratio at 6 GHz, one run each         166      12.6-17.9 ns 44485  404 s
-12, 24 and 33.9 GHz, every ratio           166      2.2-9.0 ns   90705  877 s
-48 and 40.4 GHz, N = 24 only (failed)      166      2.2-2.7 ns   15533  133 s
-=========================================  =======  ===========  =====  ==========
+=========================================  =======  ============  =====  ==========
+Run                                        Devices  Simulated     Steps  Wall
+=========================================  =======  ============  =====  ==========
+ring at its top, counting N = 16           346      8.3 ns        5648   172 s
+every ratio at 6 GHz, one run each         166      12.6-17.9 ns  44485  404 s
+12, 24 and 33.9 GHz, every ratio           166      2.2-9.0 ns    90705  877 s
+48 and 40.4 GHz, N = 24 only (failed)      166      2.2-2.7 ns    15533  133 s
+=========================================  =======  ============  =====  ==========
 
 On this machine a step cost about 57 us of CPU per device, twice the 27 us
 on which the budget was set. Three parts carried no measurement that a row
@@ -1152,7 +1152,8 @@ and ratio_errors = 0.
 
 Bench divider at ss at commit 5fbc3b1 (attempt divider_cpu_1) printed
 fmax_ghz = 28.54 and headroom_pct = 297.9, where the CI run of 8893f3e
-printed 24.0 and 235. A run of benches/divider_ratios.sp at ss and
+printed 24.0 and 235. A run of benches/divider_ratios.sp (replaced by
+benches/divider_clock.sp in attempt divider_cpu_3) at ss and
 28.54 GHz with three whole periods a ratio and 50 steps a cycle, outside
 the bench, counted 18 and then 20 input periods at N = 18. Ratios 16, 20,
 22 and 24 counted right.
