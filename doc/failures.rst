@@ -1033,6 +1033,34 @@ ramp 0.4 us later, both kept lock and raised the drift bit (lock 288 and
 764 ns after the wake, vctrl 19.6 and 19.2 mV inside the window, phase 53
 and 61 ps). The bench at ff was not run again.
 
+10.12 Detector stuck after a standby entry during its clock delay
+-----------------------------------------------------------------
+
+Bench model at tt, with the reworked ring of section 13 merged at commit
+079caef (signoff sim, one run, outside CI), printed drift_lock_kept = 0 and
+drift_flagged = 0, with the phase moved 2070 ps, in the drift case from the
+cold extreme. After the standby's wake the loop ran in gear 3 with vctrl
+held at Vpre and never locked. A rerun of that deck with the detector's
+event nodes printed showed reset high for good after the standby entry,
+with UP and DN low.
+
+Cause: the clear rose 13 ps after a reference edge, sooner than the clock
+delay of 25.7 ps, so both outputs still rose and then fell 6 ps later under
+the reset. The AND gate, which carried 68.7 ps of the reset pulse as its
+rise delay, had its rise pending when its inputs fell. XSPICE output events
+are not inertial, so the gate rose after its inputs were low and held the
+reset until the end of the run. The ring's rework only moved the standby
+entry onto that part of a reference cycle.
+
+Fix: the flip-flops carry the reset pulse as their reset delay, which is
+longer than the clock delay, and the AND and OR gates take 1 ps each way.
+The reset pulse and the clock delay through the detector are unchanged.
+The test case tests/cases/detector_clear_overlap.sp holds the clear's
+timing with the fitted delays and the bench's step ceiling. With the
+detector before this fix, UP and DN gave no pulse after the clear (run of
+the case on a copy by hand), and with the fix they give one each. The
+drift deck, rerun outside the bench, then locked at 0.470 V after the wake.
+
 11 Model agreement
 ==================
 

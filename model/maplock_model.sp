@@ -8,21 +8,22 @@
 * Detector
 * ----------------------------------------------------------------------------
 * XSPICE flip-flops whose clock delay (pfd_delay) and reset pulse
-* (pfd_reset) are the transistor PFD's, both global parameters. An XSPICE
-* flip-flop's output events are not inertial: a reset that came sooner
-* after a clock edge than the clock delay would leave the output high with
-* the flop's state low, and the two outputs, high, would hold the reset for
-* good. The reset delay therefore exceeds the clock delay by 1 ps, and the
-* AND gate carries the measured reset pulse less the reset delay and the
-* flip-flop's 1 ps output delay.
+* (pfd_reset) are the transistor PFD's, both global parameters. XSPICE
+* output events are not inertial. A reset that came sooner after a clock
+* edge than the clock delay would leave the output high with the flop's
+* state low, and a gate whose inputs fall while its late rise is pending
+* still rises, so the two outputs or the AND gate would hold the reset for
+* good. The flip-flops therefore carry the reset pulse as their reset
+* delay, longer than the clock delay, and the gates take 1 ps each way.
 .subckt maplock_detector ref div clear up dn wide vdd vss width=100p
 .model detector_bit   adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model detector_level dac_bridge (out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 .model detector_high  d_pullup
 .model detector_low   d_pulldown
-.model detector_flop  d_dff (clk_delay={pfd_delay} set_delay=1e-12 reset_delay={pfd_delay+1e-12}
+.model detector_flop  d_dff (clk_delay={pfd_delay} set_delay=1e-12
++                            reset_delay={max(pfd_reset-2e-12, pfd_delay+1e-12)}
 +                            rise_delay=1e-12 fall_delay=1e-12 ic=0)
-.model detector_and   d_and (rise_delay={max(pfd_reset-pfd_delay-2e-12, 1e-12)} fall_delay=1e-12)
+.model detector_and   d_and (rise_delay=1e-12 fall_delay=1e-12)
 .model detector_or    d_or  (rise_delay=1e-12 fall_delay=1e-12)
 
 Abits   [ref div clear] [dref ddiv dclear] detector_bit
