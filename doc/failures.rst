@@ -1054,7 +1054,8 @@ entry onto that part of a reference cycle.
 
 Fix: the flip-flops carry the reset pulse as their reset delay, which is
 longer than the clock delay, and the AND and OR gates take 1 ps each way.
-The reset pulse and the clock delay through the detector are unchanged.
+The clock delay through the detector is unchanged, and the reset pulse is
+now the fitted one, 1 ps shorter than before.
 The test case tests/cases/detector_clear_overlap.sp holds the clear's
 timing with the fitted delays and the bench's step ceiling. With the
 detector before this fix, UP and DN gave no pulse after the clear (run of
