@@ -1,8 +1,6 @@
 * ----------------------------------------------------------------------------
 * ring.sp   current-starved ring with decoded band bank
 * ----------------------------------------------------------------------------
-* Written by maplock/ring_gen.py. Change the sizes there and run it again.
-
 * ----------------------------------------------------------------------------
 * Decoder gates
 * ----------------------------------------------------------------------------
@@ -32,16 +30,18 @@ Cw_m m vss {cwire}
 * Starved stage
 * ----------------------------------------------------------------------------
 * The second input is en in the first stage and vdd in the others, so every
-* stage has the same stack and load.
+* stage has the same stack and load. The floor devices, gates at the rails,
+* carry three fifths of the starved current, which holds the tuning gain near
+* half the frequency per volt at Vpre.
 .subckt ring_stage in en y vctrl pbias vdd vss
-Npa  y   in   vp   vdd  pmos_lvt l=40n nfin=320  ; sets band 0 speed
-Npb  y   en   vp   vdd  pmos_lvt l=40n nfin=320  ; holds y high when en is low
-Nna  y   in   mid  vss  nmos_lvt l=40n nfin=640  ; stack of two, doubled
-Nnb  mid en   vn   vss  nmos_lvt l=40n nfin=640  ; stack of two, doubled
-Nnc  vn  vctrl vss vss  nmos_lvt l=40n nfin=320  ; tuning path
-Nno  vn  vdd  vss  vss  nmos_lvt l=40n nfin=320  ; always-on floor, sets the tuning gain
-Npc  vp  pbias vdd vdd  pmos_lvt l=40n nfin=320  ; mirror of the tuning path
-Npo  vp  vss  vdd  vdd  pmos_lvt l=40n nfin=320  ; always-on floor
+Npa  y   in    vp   vdd  pmos_lvt l=40n nfin=432  ; ring current near 4 mW at tt
+Npb  y   en    vp   vdd  pmos_lvt l=40n nfin=432  ; holds y high when en is low
+Nna  y   in    mid  vss  nmos_lvt l=40n nfin=864  ; stack of two, doubled
+Nnb  mid en    vn   vss  nmos_lvt l=40n nfin=864  ; stack of two, doubled
+Nnc  vn  vctrl vss  vss  nmos_lvt l=40n nfin=344  ; tuning path, two fifths
+Nno  vn  vdd   vss  vss  nmos_lvt l=40n nfin=516  ; always-on floor, three fifths
+Npc  vp  pbias vdd  vdd  pmos_lvt l=40n nfin=344  ; mirror of the tuning path
+Npo  vp  vss   vdd  vdd  pmos_lvt l=40n nfin=516  ; always-on floor
 Cw_mid mid vss  {cwire}
 Cw_vn  vn  vss  {cwire}
 Cw_vp  vp  vss  {cwire}
@@ -50,70 +50,76 @@ Cw_vp  vp  vss  {cwire}
 * ----------------------------------------------------------------------------
 * Band bank of one stage
 * ----------------------------------------------------------------------------
+* Every capacitor is the gate of a long device, so the bank follows the device
+* corner rather than the ideal passives. Its charge over a swing falls with
+* the slow corner's higher threshold and lower supply, which offsets part of
+* the slow corner's weaker drive. An off cell's channel is held at vdd by a
+* high-value resistor, so its gate never inverts as y swings.
+*
+* Cell j has 217 x 1.0473^(j-1) fins. The ring's frequency falls as the node
+* load to the power 1.22, so that ratio gives steps of 5.8% in frequency.
 .subckt ring_bank y t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vdd vss
-* Each cell is a capacitor to ground through a switch, held at vdd by a
-* high-value resistor when off so the switch never turns on as y swings.
-C1   y    b1  {14.64f*cscale}
-N1   b1  t1  vss  vss  nmos_lvt l=20n nfin=22  ; Ron times C1 near 2 ps
-R1   b1  vdd  {400k*rscale}
-C2   y    b2  {15.81f*cscale}
-N2   b2  t2  vss  vss  nmos_lvt l=20n nfin=24  ; Ron times C2 near 2 ps
-R2   b2  vdd  {400k*rscale}
-C3   y    b3  {17.08f*cscale}
-N3   b3  t3  vss  vss  nmos_lvt l=20n nfin=26  ; Ron times C3 near 2 ps
-R3   b3  vdd  {400k*rscale}
-C4   y    b4  {18.44f*cscale}
-N4   b4  t4  vss  vss  nmos_lvt l=20n nfin=28  ; Ron times C4 near 2 ps
-R4   b4  vdd  {400k*rscale}
-C5   y    b5  {19.92f*cscale}
-N5   b5  t5  vss  vss  nmos_lvt l=20n nfin=30  ; Ron times C5 near 2 ps
-R5   b5  vdd  {400k*rscale}
-C6   y    b6  {21.51f*cscale}
-N6   b6  t6  vss  vss  nmos_lvt l=20n nfin=32  ; Ron times C6 near 2 ps
-R6   b6  vdd  {400k*rscale}
-C7   y    b7  {23.23f*cscale}
-N7   b7  t7  vss  vss  nmos_lvt l=20n nfin=35  ; Ron times C7 near 2 ps
-R7   b7  vdd  {400k*rscale}
-C8   y    b8  {25.09f*cscale}
-N8   b8  t8  vss  vss  nmos_lvt l=20n nfin=38  ; Ron times C8 near 2 ps
-R8   b8  vdd  {400k*rscale}
-C9   y    b9  {27.10f*cscale}
-N9   b9  t9  vss  vss  nmos_lvt l=20n nfin=41  ; Ron times C9 near 2 ps
-R9   b9  vdd  {400k*rscale}
-C10  y    b10 {29.27f*cscale}
-N10  b10 t10 vss  vss  nmos_lvt l=20n nfin=44  ; Ron times C10 near 2 ps
-R10  b10 vdd  {400k*rscale}
-C11  y    b11 {31.61f*cscale}
-N11  b11 t11 vss  vss  nmos_lvt l=20n nfin=47  ; Ron times C11 near 2 ps
-R11  b11 vdd  {400k*rscale}
-C12  y    b12 {34.14f*cscale}
-N12  b12 t12 vss  vss  nmos_lvt l=20n nfin=51  ; Ron times C12 near 2 ps
-R12  b12 vdd  {400k*rscale}
-C13  y    b13 {36.87f*cscale}
-N13  b13 t13 vss  vss  nmos_lvt l=20n nfin=55  ; Ron times C13 near 2 ps
-R13  b13 vdd  {400k*rscale}
-C14  y    b14 {39.82f*cscale}
-N14  b14 t14 vss  vss  nmos_lvt l=20n nfin=60  ; Ron times C14 near 2 ps
-R14  b14 vdd  {400k*rscale}
-C15  y    b15 {43.00f*cscale}
-N15  b15 t15 vss  vss  nmos_lvt l=20n nfin=65  ; Ron times C15 near 2 ps
-R15  b15 vdd  {400k*rscale}
-Cfix y    vss  {76.0f*cscale}
-Cw_b1  b1  vss  {cwire}
-Cw_b2  b2  vss  {cwire}
-Cw_b3  b3  vss  {cwire}
-Cw_b4  b4  vss  {cwire}
-Cw_b5  b5  vss  {cwire}
-Cw_b6  b6  vss  {cwire}
-Cw_b7  b7  vss  {cwire}
-Cw_b8  b8  vss  {cwire}
-Cw_b9  b9  vss  {cwire}
-Cw_b10 b10 vss  {cwire}
-Cw_b11 b11 vss  {cwire}
-Cw_b12 b12 vss  {cwire}
-Cw_b13 b13 vss  {cwire}
-Cw_b14 b14 vss  {cwire}
-Cw_b15 b15 vss  {cwire}
+Nc1  b1   y    b1   b1   nmos_lvt l=80n nfin=217  ; first step, 5.8% of band 0
+N1   b1   t1   vss  vss  nmos_lvt l=20n nfin=52   ; Ron times cell near 2 ps
+R1   b1   vdd  {400k*rscale}
+Nc2  b2   y    b2   b2   nmos_lvt l=80n nfin=227  ; 1.0473 x cell 1, constant step
+N2   b2   t2   vss  vss  nmos_lvt l=20n nfin=54   ; Ron times cell near 2 ps
+R2   b2   vdd  {400k*rscale}
+Nc3  b3   y    b3   b3   nmos_lvt l=80n nfin=238  ; 1.0473 x cell 2, constant step
+N3   b3   t3   vss  vss  nmos_lvt l=20n nfin=57   ; Ron times cell near 2 ps
+R3   b3   vdd  {400k*rscale}
+Nc4  b4   y    b4   b4   nmos_lvt l=80n nfin=249  ; 1.0473 x cell 3, constant step
+N4   b4   t4   vss  vss  nmos_lvt l=20n nfin=60   ; Ron times cell near 2 ps
+R4   b4   vdd  {400k*rscale}
+Nc5  b5   y    b5   b5   nmos_lvt l=80n nfin=261  ; 1.0473 x cell 4, constant step
+N5   b5   t5   vss  vss  nmos_lvt l=20n nfin=63   ; Ron times cell near 2 ps
+R5   b5   vdd  {400k*rscale}
+Nc6  b6   y    b6   b6   nmos_lvt l=80n nfin=273  ; 1.0473 x cell 5, constant step
+N6   b6   t6   vss  vss  nmos_lvt l=20n nfin=66   ; Ron times cell near 2 ps
+R6   b6   vdd  {400k*rscale}
+Nc7  b7   y    b7   b7   nmos_lvt l=80n nfin=286  ; 1.0473 x cell 6, constant step
+N7   b7   t7   vss  vss  nmos_lvt l=20n nfin=69   ; Ron times cell near 2 ps
+R7   b7   vdd  {400k*rscale}
+Nc8  b8   y    b8   b8   nmos_lvt l=80n nfin=300  ; 1.0473 x cell 7, constant step
+N8   b8   t8   vss  vss  nmos_lvt l=20n nfin=72   ; Ron times cell near 2 ps
+R8   b8   vdd  {400k*rscale}
+Nc9  b9   y    b9   b9   nmos_lvt l=80n nfin=314  ; 1.0473 x cell 8, constant step
+N9   b9   t9   vss  vss  nmos_lvt l=20n nfin=75   ; Ron times cell near 2 ps
+R9   b9   vdd  {400k*rscale}
+Nc10 b10  y    b10  b10  nmos_lvt l=80n nfin=329  ; 1.0473 x cell 9, constant step
+N10  b10  t10  vss  vss  nmos_lvt l=20n nfin=79   ; Ron times cell near 2 ps
+R10  b10  vdd  {400k*rscale}
+Nc11 b11  y    b11  b11  nmos_lvt l=80n nfin=344  ; 1.0473 x cell 10, constant step
+N11  b11  t11  vss  vss  nmos_lvt l=20n nfin=83   ; Ron times cell near 2 ps
+R11  b11  vdd  {400k*rscale}
+Nc12 b12  y    b12  b12  nmos_lvt l=80n nfin=361  ; 1.0473 x cell 11, constant step
+N12  b12  t12  vss  vss  nmos_lvt l=20n nfin=87   ; Ron times cell near 2 ps
+R12  b12  vdd  {400k*rscale}
+Nc13 b13  y    b13  b13  nmos_lvt l=80n nfin=378  ; 1.0473 x cell 12, constant step
+N13  b13  t13  vss  vss  nmos_lvt l=20n nfin=91   ; Ron times cell near 2 ps
+R13  b13  vdd  {400k*rscale}
+Nc14 b14  y    b14  b14  nmos_lvt l=80n nfin=396  ; 1.0473 x cell 13, constant step
+N14  b14  t14  vss  vss  nmos_lvt l=20n nfin=95   ; Ron times cell near 2 ps
+R14  b14  vdd  {400k*rscale}
+Nc15 b15  y    b15  b15  nmos_lvt l=80n nfin=414  ; 1.0473 x cell 14, constant step
+N15  b15  t15  vss  vss  nmos_lvt l=20n nfin=99   ; Ron times cell near 2 ps
+R15  b15  vdd  {400k*rscale}
+Nfix vss  y    vss  vss  nmos_lvt l=80n nfin=1747 ; fixed load, band 0 at 6.7 GHz at ss
+Cw_b1  b1   vss  {cwire}
+Cw_b2  b2   vss  {cwire}
+Cw_b3  b3   vss  {cwire}
+Cw_b4  b4   vss  {cwire}
+Cw_b5  b5   vss  {cwire}
+Cw_b6  b6   vss  {cwire}
+Cw_b7  b7   vss  {cwire}
+Cw_b8  b8   vss  {cwire}
+Cw_b9  b9   vss  {cwire}
+Cw_b10 b10  vss  {cwire}
+Cw_b11 b11  vss  {cwire}
+Cw_b12 b12  vss  {cwire}
+Cw_b13 b13  vss  {cwire}
+Cw_b14 b14  vss  {cwire}
+Cw_b15 b15  vss  {cwire}
 .ends ring_bank
 
 * ----------------------------------------------------------------------------
@@ -130,9 +136,9 @@ Nn  y  a  vss  vss  nmos_lvt l=20n nfin=4 ; div2 and outgate clock inputs
 * ----------------------------------------------------------------------------
 * Bias mirror
 * ----------------------------------------------------------------------------
-Nmc  pbias vctrl mc  vss  nmos_lvt l=40n nfin=80   ; quarter of a tuning path
-Nme  mc   en   vss  vss  nmos_lvt l=40n nfin=160  ; no mirror current in standby
-Nmp  pbias pbias vdd vdd  pmos_lvt l=40n nfin=80   ; quarter of a tuning path
+Nmc  pbias vctrl mc   vss  nmos_lvt l=40n nfin=86   ; quarter of a tuning path
+Nme  mc    en    vss  vss  nmos_lvt l=40n nfin=172  ; no mirror current in standby
+Nmp  pbias pbias vdd  vdd  pmos_lvt l=40n nfin=86   ; quarter of a tuning path
 
 * ----------------------------------------------------------------------------
 * Ring

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# ring.py   band bank figures from stepped ring runs
+# ring.py   band bank figures from ring runs
 # ----------------------------------------------------------------------------
 
 import numpy as np
@@ -8,8 +8,11 @@ from maplock import wave
 
 BANDS = 16
 WINDOW = 0.20
-TARGET = 5e9
-LEVELS = ("zero", "low", "pre", "high")
+REFERENCE = 250e6
+RATIOS = (16, 20, 24)
+TARGET = 20 * REFERENCE
+LEVELS = ("high", "pre", "low", "zero")
+SPAN = 0.025
 
 
 class RingError(ValueError):
@@ -17,64 +20,33 @@ class RingError(ValueError):
 
 
 # ----------------------------------------------------------------------------
-# Control levels and schedule
+# Control levels and dwells
 # ----------------------------------------------------------------------------
 
 def levels(vdd):
-    """vctrl of each measured level, in the order of LEVELS."""
-    return {"zero": 0.0, "low": WINDOW, "pre": vdd / 2, "high": vdd - WINDOW}
+    """vctrl of each survey level, in the order of LEVELS and of the deck."""
+    return {"high": vdd - WINDOW, "pre": vdd / 2, "low": WINDOW, "zero": 0.0}
 
 
-def schedule(vdd, guess, settle, cycles, band_settle):
-    """Segments (band, level, vctrl, start, stop), band 0 first and each band from its top level down.
-
-    The bank only ever adds cells as the band rises, because a cell switched
-    off settles through its bias resistor for many nanoseconds. Each band
-    opens with an unmeasured wait while its switches turn on. guess(band,
-    vctrl) is a low estimate of the frequency that sets each segment's length.
-    """
-    volts = levels(vdd)
-    order = ["top", "high", "pre", "low", "zero"]
-    volts["top"] = vdd
-    segments = []
-    time = 0.0
-    for band in range(BANDS):
-        segments.append((band, "wait", vdd - WINDOW, time, time + band_settle))
-        time += band_settle
-        for level in order:
-            if level == "top" and band > 0:
-                continue
-            length = settle + cycles / guess(band, volts[level])
-            segments.append((band, level, volts[level], time, time + length))
-            time += length
-    return segments
+def dwells(vdd, guess, band, settle, cycles):
+    """Dwell of each survey level of one band, settling time and cycles at a
+    low estimate guess(band, vctrl) of its frequency."""
+    return [settle + cycles / guess(band, volts) for volts in levels(vdd).values()]
 
 
-# ----------------------------------------------------------------------------
-# Frequencies and power of each segment
-# ----------------------------------------------------------------------------
-
-def segment_frequencies(time, value, segments, vdd, settle):
-    """Frequency of every segment from rising edges after its settling time."""
-    table = {level: np.full(BANDS, np.nan) for level in LEVELS}
-    table["top"] = np.nan
-    for band, level, _, start, stop in segments:
-        if level == "wait":
-            continue
-        inside = (time >= start + settle) & (time <= stop)
+def level_frequencies(time, value, starts, dwells, vdd, settle):
+    """Frequency of each level from rising edges after its settling time."""
+    frequencies = []
+    for index, (start, dwell) in enumerate(zip(starts, dwells)):
+        inside = (time >= start + settle) & (time <= start + dwell)
         if np.count_nonzero(inside) < 10:
-            raise RingError(f"band {band} {level}: too few samples in its segment")
-        frequency = wave.frequency(time[inside], value[inside], vdd / 2, start=start, edges=2)
-        if level == "top":
-            table["top"] = frequency
-        else:
-            table[level][band] = frequency
-    check(table)
-    return table
+            raise RingError(f"level {index + 1}: too few samples in its dwell")
+        frequencies.append(wave.frequency(time[inside], value[inside], vdd / 2, start=start + settle, edges=2))
+    return frequencies
 
 
-def segment_power(time, current, vdd, start, stop):
-    """Mean supply power over one segment; current flows out of the source's plus terminal."""
+def mean_power(time, current, vdd, start, stop):
+    """Mean supply power over one span; current flows out of the source's plus terminal."""
     inside = (time >= start) & (time <= stop)
     if np.count_nonzero(inside) < 10:
         raise RingError("too few samples for the power")
@@ -84,15 +56,13 @@ def segment_power(time, current, vdd, start, stop):
 
 def check(table):
     for level in LEVELS:
-        values = np.asarray(table[level], float)
+        values = np.asarray(table.get(level, []), float)
         if values.shape != (BANDS,) or not np.all(np.isfinite(values)) or np.any(values <= 0):
             raise RingError(f"level {level} does not hold {BANDS} positive frequencies")
-    if not np.isfinite(table.get("top", np.nan)):
-        raise RingError("the top frequency is missing")
 
 
 # ----------------------------------------------------------------------------
-# Figures
+# Survey figures
 # ----------------------------------------------------------------------------
 
 def overlap_pct(low, high):
@@ -121,7 +91,7 @@ def floor_pct(zero, pre):
 
 
 def kvco_ratio(low, pre, high, vdd):
-    """Mean Kvco/f at Vpre in 1/V. The secant over the symmetric window is the slope at its middle for a quadratic curve."""
+    """Mean Kvco/f at Vpre in 1/V, from the secant over the window."""
     low, pre, high = (np.asarray(x, float) for x in (low, pre, high))
     return float(np.mean((high - low) / (vdd - 2 * WINDOW) / pre))
 
@@ -146,15 +116,47 @@ def lock_voltage(table, band, vdd, target=TARGET):
 
 
 def figures(table, vdd):
+    """Survey figures, and the band and expected lock voltage of every ratio."""
     check(table)
-    band = nearest_band(table["pre"])
-    return {"f_low_ghz": np.min(table["low"]) / 1e9,
-            "f_high_ghz": np.max(table["high"]) / 1e9,
-            "overlap_pct": overlap_pct(table["low"], table["high"]),
-            "step_pct": step_pct(table["pre"]),
-            "order_errors": order_errors(table["pre"]),
-            "floor_pct": floor_pct(table["zero"], table["pre"]),
-            "kvco_ratio": kvco_ratio(table["low"], table["pre"], table["high"], vdd),
-            "f_top_ghz": table["top"] / 1e9,
-            "vlock_20": lock_voltage(table, band, vdd),
-            "band_20": band}
+    results = {"f_low_ghz": np.min(table["low"]) / 1e9,
+               "f_high_ghz": np.max(table["high"]) / 1e9,
+               "overlap_pct": overlap_pct(table["low"], table["high"]),
+               "step_pct": step_pct(table["pre"]),
+               "order_errors": order_errors(table["pre"]),
+               "floor_pct": floor_pct(table["zero"], table["pre"]),
+               "kvco_ratio": kvco_ratio(table["low"], table["pre"], table["high"], vdd)}
+    for ratio in RATIOS:
+        band = nearest_band(table["pre"], ratio * REFERENCE)
+        results[f"band_{ratio}"] = band
+        results[f"vguess_{ratio}"] = lock_voltage(table, band, vdd, ratio * REFERENCE)
+    return results
+
+
+# ----------------------------------------------------------------------------
+# Lock point
+# ----------------------------------------------------------------------------
+
+def lock_point(volts, frequencies, target):
+    """Lock voltage and Kvco/f there (1/V) from three levels about it.
+
+    The lock voltage is where the parabola through the three points meets
+    the target, and the gain is that parabola's slope there over the target.
+    A target is taken at most half the levels' span outside them, because
+    the levels are placed about the expected lock voltage.
+    """
+    volts, frequencies = np.asarray(volts, float), np.asarray(frequencies, float)
+    if volts.shape != (3,) or frequencies.shape != (3,) or not np.all(np.isfinite(frequencies)):
+        raise RingError("the lock point needs three finite frequencies")
+    if np.any(np.diff(volts) <= 0):
+        raise RingError("the lock point's levels must rise")
+    if np.any(np.diff(frequencies) <= 0):
+        raise RingError("the ring's frequency does not rise with vctrl about the lock point")
+    a, b, c = np.polyfit(volts, frequencies, 2)
+    roots = np.roots([a, b, c - target])
+    roots = roots[np.isreal(roots)].real
+    span = volts[-1] - volts[0]
+    roots = roots[(roots >= volts[0] - span / 2) & (roots <= volts[-1] + span / 2)]
+    if roots.size == 0:
+        raise RingError(f"{target / 1e9:g} GHz lies more than half a span outside the lock point's levels")
+    vlock = float(roots[np.argmin(np.abs(roots - volts[1]))])
+    return vlock, float((2 * a * vlock + b) / target)

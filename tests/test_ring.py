@@ -13,8 +13,7 @@ VDD = 0.7
 def bank(step=1.08, swing=0.08, fastest=9e9, floor=0.9):
     """Bands falling by step, each tuning +-swing around Vpre across the window."""
     pre = fastest / step ** np.arange(ring.BANDS)
-    return {"zero": floor * pre, "low": (1 - swing) * pre, "pre": pre, "high": (1 + swing) * pre,
-            "top": 1.2 * fastest}
+    return {"zero": floor * pre, "low": (1 - swing) * pre, "pre": pre, "high": (1 + swing) * pre}
 
 
 # ----------------------------------------------------------------------------
@@ -62,7 +61,14 @@ def test_figures_pick_the_right_ends():
     figures = ring.figures(bank(), VDD)
     assert figures["f_low_ghz"] == pytest.approx(0.92 * 9 / 1.08 ** 15, rel=1e-9)
     assert figures["f_high_ghz"] == pytest.approx(1.08 * 9, rel=1e-9)
-    assert figures["f_top_ghz"] == pytest.approx(10.8, rel=1e-9)
+
+
+def test_figures_hold_a_lock_point_for_every_ratio():
+    figures = ring.figures(bank(fastest=6e9 * 1.08 ** 2), VDD)
+    assert [figures[f"band_{ratio}"] for ratio in ring.RATIOS] == [7, 4, 2]
+    assert figures["vguess_24"] == pytest.approx(0.35, abs=1e-9)
+    assert figures["vguess_20"] < 0.35
+    assert figures["vguess_16"] < 0.35
 
 
 # ----------------------------------------------------------------------------
@@ -131,25 +137,89 @@ def test_unreachable_target_fails():
         ring.lock_voltage(table, 0, VDD)
 
 
-def test_segments_measure_known_frequencies():
-    segments = [(band, level, 0.0, 2e-9 * index, 2e-9 * (index + 1))
-                for index, (band, level) in enumerate((b, l) for b in range(ring.BANDS) for l in ring.LEVELS)]
-    segments.insert(0, (0, "top", VDD, -2e-9, 0.0))
-    time = np.linspace(-2e-9, segments[-1][4], 800001)
-    phase = np.zeros_like(time)
-    for band, level, _, start, stop in segments:
-        frequency = 8e9 / 1.08 ** band * (1.0 if level != "zero" else 0.9)
-        inside = (time >= start) & (time < stop)
-        phase[inside] = frequency * (time[inside] - start)
+def test_levels_measure_known_frequencies():
+    rates = [8e9, 7e9, 6e9, 5e9]
+    dwells = [0.6e-9] * 4
+    starts = 0.1e-9 + 0.6e-9 * np.arange(4)
+    time = np.linspace(0, 2.6e-9, 260001)
+    rate = np.select([(time >= start) & (time < start + dwell) for start, dwell in zip(starts, dwells)],
+                     rates, 9e9)
+    phase = np.concatenate([[0.0], np.cumsum(rate[1:] * np.diff(time))])
     value = VDD / 2 + 0.3 * np.sin(2 * np.pi * phase)
-    table = ring.segment_frequencies(time, value, segments, VDD, 0.1e-9)
-    assert table["pre"][5] == pytest.approx(8e9 / 1.08 ** 5, rel=1e-3)
-    assert table["zero"][15] == pytest.approx(0.9 * 8e9 / 1.08 ** 15, rel=1e-3)
-    assert table["top"] == pytest.approx(8e9, rel=1e-3)
+    frequencies = ring.level_frequencies(time, value, starts, dwells, VDD, 0.08e-9)
+    assert frequencies == pytest.approx(rates, rel=1e-3)
 
 
-def test_segment_with_too_few_edges_fails():
+def test_level_with_too_few_edges_fails():
     time = np.linspace(0, 1e-9, 1001)
     value = VDD / 2 + 0.3 * np.sin(2 * np.pi * 1e9 * time)
     with pytest.raises(Exception):
-        ring.segment_frequencies(time, value, [(0, "pre", 0.35, 0.0, 1e-9)], VDD, 0.1e-9)
+        ring.level_frequencies(time, value, [0.0], [1e-9], VDD, 0.1e-9)
+
+
+def test_dwells_hold_the_cycles_at_the_guess():
+    dwells = ring.dwells(VDD, lambda band, vctrl: 5e9 / 2 ** band, 1, 0.1e-9, 3)
+    assert dwells == pytest.approx([0.1e-9 + 1.2e-9] * 4, rel=1e-12)
+
+
+def test_power_of_a_known_current():
+    time = np.linspace(0, 1e-9, 1001)
+    current = np.full_like(time, -5e-3)
+    assert ring.mean_power(time, current, VDD, 0.2e-9, 0.8e-9) == pytest.approx(3.5e-3, rel=1e-9)
+
+
+# ----------------------------------------------------------------------------
+# Lock point
+# ----------------------------------------------------------------------------
+
+def test_lock_point_of_a_known_parabola():
+    volts = np.array([0.325, 0.35, 0.375])
+    curve = lambda v: 5e9 * (1 + 0.5 * (v - 0.34) + 0.4 * (v - 0.34) ** 2)
+    vlock, gain = ring.lock_point(volts, curve(volts), 5e9)
+    assert vlock == pytest.approx(0.34, abs=1e-9)
+    assert gain == pytest.approx(0.5, rel=1e-9)
+
+
+def test_lock_point_target_outside_its_levels_fails():
+    volts = np.array([0.325, 0.35, 0.375])
+    frequencies = 5e9 * (1 + 0.5 * (volts - 0.35))
+    with pytest.raises(ring.RingError):
+        ring.lock_point(volts, frequencies, 5.2e9)
+
+
+def test_lock_point_with_falling_frequency_fails():
+    volts = np.array([0.325, 0.35, 0.375])
+    frequencies = 5e9 * (1 - 0.5 * (volts - 0.35))
+    with pytest.raises(ring.RingError):
+        ring.lock_point(volts, frequencies, 5e9)
+
+
+def test_lock_point_with_a_missing_level_fails():
+    with pytest.raises(ring.RingError):
+        ring.lock_point([0.325, 0.35], [4.9e9, 5e9], 5e9)
+    with pytest.raises(ring.RingError):
+        ring.lock_point([0.325, 0.35, 0.375], [4.9e9, np.nan, 5.1e9], 5e9)
+
+
+# ----------------------------------------------------------------------------
+# Decks
+# ----------------------------------------------------------------------------
+
+def test_bench_parameters_exist_in_the_decks():
+    from maplock import spice
+    from maplock.benches import ring as bench
+    corner = {"name": "tt", "vdd": VDD}
+    dwells = ring.dwells(VDD, bench.guess(corner), 3, bench.SETTLE, bench.CYCLES)
+    values = {"band": 3, "start": bench.START, "step": bench.step(5e9)}
+    values.update({f"dwell{index + 1}": dwell for index, dwell in enumerate(dwells)})
+    assert ".param band   = 3" in spice.bench_deck("ring_band", values, include="")
+    values, _ = bench.check_values(9, [0.325, 0.35, 0.375], 5e9, bench.CHECK_CYCLES)
+    assert ".param level2 = 0.35" in spice.bench_deck("ring_check", values, include="")
+    with pytest.raises(spice.SimulationError):
+        spice.bench_deck("ring_check", {"level4": 0.1}, include="")
+
+
+def test_step_is_rounded_and_bounded():
+    from maplock.benches import ring as bench
+    assert bench.step(1e9) == bench.MAX_STEP
+    assert bench.step(9e9) == pytest.approx(float(f"{1 / 4.5e11:.3e}"), rel=0)

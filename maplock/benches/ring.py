@@ -1,97 +1,120 @@
 # ----------------------------------------------------------------------------
-# ring.py   ring band survey with div2 and outgate loads
+# ring.py   ring band survey and lock points with their loads
 # ----------------------------------------------------------------------------
 
+import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 from maplock import ring, spice, wave
 
 START = 0.1e-9
-EDGE = 30e-12
 SETTLE = 0.08e-9
-BAND_SETTLE = 0.2e-9
 CYCLES = 3.0
-SOURCE = "1k"
-CONTROL_SOURCE = "100"
+CHECK_CYCLES = 4.0
+TOP_CYCLES = 6.0
+MAX_STEP = 3e-12
+CHECK_STEP = 1e-12
+STEPS_A_CYCLE = 50
 
-# Band 0 at vctrl = vdd, set below the ring's own figure so that every
-# segment holds three whole periods at the corner.
-FASTEST = {"tt": 8.7e9, "ss": 5.6e9, "ff": 11.5e9}
-BAND_RATIO = 1.079
+# Band 0 at vctrl = vdd, set below the ring's own figure, and a band ratio
+# above it, so that every dwell holds three whole periods at the corner.
+FASTEST = {"tt": 8.2e9, "ss": 6.5e9, "ff": 9.2e9}
+BAND_RATIO = 1.065
 
 
 def guess(corner):
     fastest = FASTEST.get(corner["name"], FASTEST["ss"])
 
     def estimate(band, vctrl):
-        return fastest * BAND_RATIO ** -band * (0.78 + 0.22 * vctrl / corner["vdd"])
+        return fastest * BAND_RATIO ** -band * (0.8 + 0.2 * vctrl / corner["vdd"])
     return estimate
 
 
-def max_step(corner):
-    """50 steps a cycle at the ring's top, and never over 2 ps."""
-    return min(2e-12, 1 / (50 * 1.3 * FASTEST.get(corner["name"], FASTEST["ff"])))
+def step(frequency, ceiling=MAX_STEP):
+    """50 steps a cycle of the fastest level, rounded to four digits.
+
+    A step that divides a dwell exactly brings the solver to within a
+    rounding error of the staircase's breakpoints, where it can stop with a
+    time step too small."""
+    return float(f"{min(ceiling, 1 / (STEPS_A_CYCLE * frequency)):.3e}")
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def starts(dwells):
+    return START + np.concatenate([[0.0], np.cumsum(dwells)[:-1]])
 
 
 # ----------------------------------------------------------------------------
-# Stimulus
+# Band survey
 # ----------------------------------------------------------------------------
 
-def pwl(name, net, changes, first, source=SOURCE):
-    """A PWL source stepping to each (time, value) with real edges, through a source resistor."""
-    points = [f"0 {first:.5f}"]
-    level = first
-    for time, value in changes:
-        if value == level:
-            continue
-        points.append(f"{time:.6e} {level:.5f}")
-        points.append(f"{time + EDGE:.6e} {value:.5f}")
-        level = value
-    return "\n".join([f"V{name} {net}_src vss PWL({' '.join(points)})",
-                      f"R{name} {net}_src {net} {source}"])
+def survey_band(where, corner, band):
+    vdd = corner["vdd"]
+    estimate = guess(corner)
+    dwells = ring.dwells(vdd, estimate, band, SETTLE, CYCLES)
+    values = {"band": band, "start": START, "step": step(1.3 * estimate(band, vdd))}
+    values.update({f"dwell{index + 1}": dwell for index, dwell in enumerate(dwells)})
+    folder = where / f"band{band:02d}"
+    spice.run(spice.bench_deck("ring_band", values), folder, "ring_band")
+    data = spice.read_table(folder / "ring_band.txt", ["out"])
+    spice.ended(data, START + sum(dwells))
+    return ring.level_frequencies(data["time"], data["out"], starts(dwells), dwells, vdd, SETTLE)
 
 
-# The survey loads out with the clock input stages of div2 and outgate only,
-# because the whole blocks make every time step several times dearer. The
-# check run carries both blocks.
-INPUT_LOADS = """Ndiv_p  din  out  vdd  vdd  pmos_lvt l=20n nfin=4
-Ndiv_n  din  out  vss  vss  nmos_lvt l=20n nfin=4
-Ngate_p gin  out  vdd  vdd  pmos_lvt l=20n nfin=2
-Ngate_n gin  out  vss  vss  nmos_lvt l=20n nfin=2
-Cw_din  din  vss  {cwire}
-Cw_gin  gin  vss  {cwire}"""
-
-BLOCK_LOADS = """Xdiv  out vdd half halfb vdd vss div2
-Xgate out vdd gated vdd vss outgate
-Cload gated vss 20f"""
+def survey(where, corner):
+    with ThreadPoolExecutor(max_workers=spice.RUNS) as pool:
+        rows = list(pool.map(lambda band: survey_band(where, corner, band), range(ring.BANDS)))
+    return {level: np.array([row[index] for row in rows]) for index, level in enumerate(ring.LEVELS)}
 
 
-def deck(title, segments, loads, stop, step, table):
-    vdd = spice.corner()["vdd"]
-    body = [pwl("ctl", "vctrl", [(START + s[3], s[2]) for s in segments], segments[0][2], CONTROL_SOURCE),
-            pwl("en", "en", [(START / 2, vdd)], 0.0)]
-    for bit in (3, 2, 1, 0):
-        changes = [(START + s[3], vdd if s[0] >> bit & 1 else 0.0) for s in segments]
-        body.append(pwl(f"b{bit}", f"band{bit}", changes, 0.0))
-    return "\n".join([
-        f"* {title}",
-        spice.includes(),
-        "Vdd   vdd   vss  {vdd}",
-        "Vss   vss   0    0",
-        "Vring vring vss  {vdd}",
-        *body,
-        "Xring vctrl band3 band2 band1 band0 en out outb vring vss ring",
-        loads,
-        ".option method=trap",
-        ".save v(out) i(vring)",
-        f".tran 1p {stop:.6e} 0 {step:.3e}",
-        ".control",
-        "run",
-        f"wrdata {table} v(out) i(vring)",
-        ".endc",
-        ".end"])
+# ----------------------------------------------------------------------------
+# Checks with div2 and outgate
+# ----------------------------------------------------------------------------
+
+def check_values(band, volts, frequency, cycles):
+    dwell = SETTLE + cycles / frequency
+    values = {"band": band, "start": START, "step": step(1.3 * frequency, CHECK_STEP)}
+    for index, level in enumerate(volts):
+        values[f"level{index + 1}"] = level
+        values[f"dwell{index + 1}"] = dwell
+    return values, [dwell] * len(volts)
+
+
+def run_check(where, name, values):
+    folder = where / name
+    spice.run(spice.bench_deck("ring_check", values), folder, "ring_check")
+    data = spice.read_table(folder / "ring_check.txt", ["out", "supply"])
+    spice.ended(data, START + sum(values[f"dwell{index}"] for index in (1, 2, 3)))
+    return data
+
+
+def top(where, corner):
+    vdd = corner["vdd"]
+    frequency = guess(corner)(0, vdd)
+    values, dwells = check_values(0, [vdd] * 3, frequency, TOP_CYCLES / 3)
+    data = run_check(where, "top", values)
+    return wave.frequency(data["time"], data["out"], vdd / 2, start=START + SETTLE, edges=3)
+
+
+def lock(where, corner, ratio, band, vguess):
+    """Lock voltage, Kvco/f there, the frequency at the middle level and the power there."""
+    vdd = corner["vdd"]
+    volts = [vguess - ring.SPAN, vguess, vguess + ring.SPAN]
+    frequency = guess(corner)(band, volts[0])
+    values, dwells = check_values(band, volts, frequency, CHECK_CYCLES)
+    data = run_check(where, f"lock{ratio}", values)
+    levels = starts(dwells)
+    frequencies = ring.level_frequencies(data["time"], data["out"], levels, dwells, vdd, SETTLE)
+    vlock, gain = ring.lock_point(volts, frequencies, ratio * ring.REFERENCE)
+    power = ring.mean_power(data["time"], data["supply"], vdd, levels[1] + SETTLE, levels[1] + dwells[1])
+    return vlock, gain, frequencies[1], power
 
 
 # ----------------------------------------------------------------------------
@@ -100,41 +123,31 @@ def deck(title, segments, loads, stop, step, table):
 
 def main():
     corner = spice.corner()
-    vdd = corner["vdd"]
     where = spice.folder("ring")
 
-    # Band survey
-    segments = ring.schedule(vdd, guess(corner), SETTLE, CYCLES, BAND_SETTLE)
-    stop = START + segments[-1][4]
-    spice.run(deck("ring band survey", segments, INPUT_LOADS, stop, max_step(corner), "survey.txt"), where, "survey")
-    data = spice.read_table(where / "survey.txt", ["out", "supply"])
-    spice.ended(data, stop)
-    shifted = [(b, l, v, START + t0, START + t1) for b, l, v, t0, t1 in segments]
-    table = ring.segment_frequencies(data["time"], data["out"], shifted, vdd, SETTLE)
-    results = ring.figures(table, vdd)
+    table = survey(where, corner)
+    results = ring.figures(table, corner["vdd"])
 
-    # Top and lock point with div2 and outgate
-    band, vlock = results["band_20"], results["vlock_20"]
-    estimate = guess(corner)
-    checks = []
-    time = 0.0
-    for band_code, level, volts in ((0, "top", vdd), (band, "pre", vlock)):
-        length = BAND_SETTLE + 2 * CYCLES / estimate(band_code, volts)
-        checks.append((band_code, level, volts, time, time + length))
-        time += length
-    stop = START + time
-    spice.run(deck("ring top and lock point", checks, BLOCK_LOADS, stop, 1e-12, "check.txt"), where, "check")
-    data = spice.read_table(where / "check.txt", ["out", "supply"])
-    spice.ended(data, stop)
-    top, lock = [(b, l, v, START + t0, START + t1) for b, l, v, t0, t1 in checks]
-    inside = data["time"] <= top[4]
-    results["f_top_ghz"] = wave.frequency(data["time"][inside], data["out"][inside], vdd / 2,
-                                          start=top[3] + BAND_SETTLE, edges=3) / 1e9
-    results["f_lock_ghz"] = wave.frequency(data["time"], data["out"], vdd / 2, start=lock[3] + BAND_SETTLE, edges=3) / 1e9
-    results["power_mw"] = ring.segment_power(data["time"], data["supply"], vdd, lock[3] + BAND_SETTLE, lock[4]) * 1e3
+    jobs = [("top", lambda: top(where, corner))]
+    jobs += [(ratio, lambda ratio=ratio: lock(where, corner, ratio, results[f"band_{ratio}"],
+                                             results[f"vguess_{ratio}"]))
+             for ratio in ring.RATIOS]
+    with ThreadPoolExecutor(max_workers=spice.RUNS) as pool:
+        answers = dict(zip([name for name, _ in jobs], pool.map(lambda job: job[1](), jobs)))
+    results["f_top_ghz"] = answers["top"] / 1e9
+    for ratio in ring.RATIOS:
+        vlock, gain, frequency, power = answers[ratio]
+        results[f"vlock_{ratio}"] = vlock
+        results[f"kvco_n{ratio}"] = gain
+        if ratio == 20:
+            results["f_lock_ghz"] = frequency / 1e9
+            results["power_mw"] = power * 1e3
+    results["ring_cpu_minutes"] = cpu_seconds() / 60
 
-    for name in ("f_low_ghz", "f_high_ghz", "overlap_pct", "step_pct", "floor_pct", "kvco_ratio",
-                 "f_top_ghz", "f_lock_ghz", "power_mw", "vlock_20", "band_20"):
+    for name in ("f_low_ghz", "f_high_ghz", "overlap_pct", "step_pct", "order_errors", "floor_pct",
+                 "kvco_ratio", "f_top_ghz", "f_lock_ghz", "power_mw", "vlock_20", "band_20",
+                 "kvco_n16", "kvco_n20", "kvco_n24", "vlock_16", "vlock_24", "band_16", "band_24",
+                 "ring_cpu_minutes"):
         spice.figure(name, results[name])
     for level in ring.LEVELS:
         print(f"# {level:<5s} " + " ".join(f"{f / 1e9:6.3f}" for f in table[level]))

@@ -1,0 +1,68 @@
+* maplock ring bench, lock point with div2 and outgate
+* ----------------------------------------------------------------------------
+* ring_check.sp   ring at one band and three vctrl levels
+* ----------------------------------------------------------------------------
+
+.param band   = 0
+.param start  = 0.1n
+.param edge   = 30p
+.param step   = 1p
+
+* ----------------------------------------------------------------------------
+* Levels and dwells
+* ----------------------------------------------------------------------------
+* The expected lock voltage and 25 mV either side of it. The top of the ring
+* is band 0 with every level at vdd.
+.param level1 = {vdd/2-0.025}
+.param level2 = {vdd/2}
+.param level3 = {vdd/2+0.025}
+
+.param dwell1 = 0.5n
+.param dwell2 = 0.5n
+.param dwell3 = 0.5n
+
+.param t2     = {start + dwell1}
+.param t3     = {t2 + dwell2}
+.param stop   = {t3 + dwell3}
+
+* ----------------------------------------------------------------------------
+* Supplies, staircase and codes
+* ----------------------------------------------------------------------------
+* The ring has a supply of its own, so that its power is read apart from the
+* loads.
+.func bit(code, weight) = floor((code + 0.5) / weight) - 2 * floor((code + 0.5) / (2 * weight))
+
+Vdd     vdd       vss  {vdd}
+Vss     vss       0    0
+Vring   vring     vss  {vdd}
+Vctl    vctrl_src vss  PWL(0 {level1} {t2} {level1} {t2 + edge} {level2}
++                          {t3} {level2} {t3 + edge} {level3})
+Rctl    vctrl_src vctrl 100
+Ven     en_src    vss  PWL(0 0 {start/2} 0 {start/2 + edge} {vdd})
+Ren     en_src    en   1k
+Vband3  band3     vss  {vdd*bit(band, 8)}
+Vband2  band2     vss  {vdd*bit(band, 4)}
+Vband1  band1     vss  {vdd*bit(band, 2)}
+Vband0  band0     vss  {vdd*bit(band, 1)}
+
+* ----------------------------------------------------------------------------
+* Ring with div2 and outgate
+* ----------------------------------------------------------------------------
+Xring   vctrl band3 band2 band1 band0 en out outb vring vss  ring
+Xdiv    out  vdd  half  halfb  vdd  vss  div2
+Xgate   out  vdd  gated  vdd  vss  outgate
+Cload   gated vss 20f
+
+* ----------------------------------------------------------------------------
+* Analysis
+* ----------------------------------------------------------------------------
+.option method=trap
+.tran 1p {stop} 0 {step}
+.save v(out) i(vring)
+
+.control
+set num_threads=1
+run
+wrdata ring_check.txt v(out) i(vring)
+.endc
+.end
