@@ -31,17 +31,18 @@ Cw_m m vss {cwire}
 * ----------------------------------------------------------------------------
 * The second input is en in the first stage and vdd in the others, so every
 * stage has the same stack and load. The floor devices, gates at the rails,
-* carry three fifths of the starved current, which holds the tuning gain near
-* half the frequency per volt at Vpre.
+* take 0.62 of the starving width, which holds the tuning gain near 0.6 of
+* the frequency per volt at the lock points. A smaller share would also narrow
+* each band's window below the 5% overlap at ss.
 .subckt ring_stage in en y vctrl pbias vdd vss
 Npa  y   in    vp   vdd  pmos_lvt l=40n nfin=432  ; ring current near 4 mW at tt
 Npb  y   en    vp   vdd  pmos_lvt l=40n nfin=432  ; holds y high when en is low
 Nna  y   in    mid  vss  nmos_lvt l=40n nfin=864  ; stack of two, doubled
 Nnb  mid en    vn   vss  nmos_lvt l=40n nfin=864  ; stack of two, doubled
-Nnc  vn  vctrl vss  vss  nmos_lvt l=40n nfin=344  ; tuning path, two fifths
-Nno  vn  vdd   vss  vss  nmos_lvt l=40n nfin=516  ; always-on floor, three fifths
-Npc  vp  pbias vdd  vdd  pmos_lvt l=40n nfin=344  ; mirror of the tuning path
-Npo  vp  vss   vdd  vdd  pmos_lvt l=40n nfin=516  ; always-on floor
+Nnc  vn  vctrl vss  vss  nmos_lvt l=40n nfin=324  ; tuning path, 0.38 of the starving width
+Nno  vn  vdd   vss  vss  nmos_lvt l=40n nfin=536  ; always-on floor, 0.62 of the starving width
+Npc  vp  pbias vdd  vdd  pmos_lvt l=40n nfin=324  ; mirror of the tuning path
+Npo  vp  vss   vdd  vdd  pmos_lvt l=40n nfin=536  ; always-on floor
 Cw_mid mid vss  {cwire}
 Cw_vn  vn  vss  {cwire}
 Cw_vp  vp  vss  {cwire}
@@ -56,55 +57,55 @@ Cw_vp  vp  vss  {cwire}
 * the slow corner's weaker drive. An off cell's channel is held at vdd by a
 * high-value resistor, so its gate never inverts as y swings.
 *
-* Cell j has 217 x 1.0473^(j-1) fins. The ring's frequency falls as the node
-* load to the power 1.22, so that ratio gives steps of 5.8% in frequency.
+* Cell j has 191 x 1.0408^(j-1) fins. The ring's frequency falls as the node
+* load to the power 1.2, so that ratio gives steps of 5% in frequency.
 .subckt ring_bank y t15 t14 t13 t12 t11 t10 t9 t8 t7 t6 t5 t4 t3 t2 t1 vdd vss
-Nc1  b1   y    b1   b1   nmos_lvt l=80n nfin=217  ; first step, 5.8% of band 0
-N1   b1   t1   vss  vss  nmos_lvt l=20n nfin=52   ; Ron times cell near 2 ps
+Nc1  b1   y    b1   b1   nmos_lvt l=80n nfin=191  ; first step, 5% of band 0
+N1   b1   t1   vss  vss  nmos_lvt l=20n nfin=46   ; Ron times cell near 2 ps
 R1   b1   vdd  {400k*rscale}
-Nc2  b2   y    b2   b2   nmos_lvt l=80n nfin=227  ; 1.0473 x cell 1, constant step
-N2   b2   t2   vss  vss  nmos_lvt l=20n nfin=54   ; Ron times cell near 2 ps
+Nc2  b2   y    b2   b2   nmos_lvt l=80n nfin=199  ; 1.0408 x cell 1, constant step
+N2   b2   t2   vss  vss  nmos_lvt l=20n nfin=48   ; Ron times cell near 2 ps
 R2   b2   vdd  {400k*rscale}
-Nc3  b3   y    b3   b3   nmos_lvt l=80n nfin=238  ; 1.0473 x cell 2, constant step
-N3   b3   t3   vss  vss  nmos_lvt l=20n nfin=57   ; Ron times cell near 2 ps
+Nc3  b3   y    b3   b3   nmos_lvt l=80n nfin=207  ; 1.0408 x cell 2, constant step
+N3   b3   t3   vss  vss  nmos_lvt l=20n nfin=50   ; Ron times cell near 2 ps
 R3   b3   vdd  {400k*rscale}
-Nc4  b4   y    b4   b4   nmos_lvt l=80n nfin=249  ; 1.0473 x cell 3, constant step
-N4   b4   t4   vss  vss  nmos_lvt l=20n nfin=60   ; Ron times cell near 2 ps
+Nc4  b4   y    b4   b4   nmos_lvt l=80n nfin=215  ; 1.0408 x cell 3, constant step
+N4   b4   t4   vss  vss  nmos_lvt l=20n nfin=52   ; Ron times cell near 2 ps
 R4   b4   vdd  {400k*rscale}
-Nc5  b5   y    b5   b5   nmos_lvt l=80n nfin=261  ; 1.0473 x cell 4, constant step
-N5   b5   t5   vss  vss  nmos_lvt l=20n nfin=63   ; Ron times cell near 2 ps
+Nc5  b5   y    b5   b5   nmos_lvt l=80n nfin=224  ; 1.0408 x cell 4, constant step
+N5   b5   t5   vss  vss  nmos_lvt l=20n nfin=54   ; Ron times cell near 2 ps
 R5   b5   vdd  {400k*rscale}
-Nc6  b6   y    b6   b6   nmos_lvt l=80n nfin=273  ; 1.0473 x cell 5, constant step
-N6   b6   t6   vss  vss  nmos_lvt l=20n nfin=66   ; Ron times cell near 2 ps
+Nc6  b6   y    b6   b6   nmos_lvt l=80n nfin=233  ; 1.0408 x cell 5, constant step
+N6   b6   t6   vss  vss  nmos_lvt l=20n nfin=56   ; Ron times cell near 2 ps
 R6   b6   vdd  {400k*rscale}
-Nc7  b7   y    b7   b7   nmos_lvt l=80n nfin=286  ; 1.0473 x cell 6, constant step
-N7   b7   t7   vss  vss  nmos_lvt l=20n nfin=69   ; Ron times cell near 2 ps
+Nc7  b7   y    b7   b7   nmos_lvt l=80n nfin=243  ; 1.0408 x cell 6, constant step
+N7   b7   t7   vss  vss  nmos_lvt l=20n nfin=58   ; Ron times cell near 2 ps
 R7   b7   vdd  {400k*rscale}
-Nc8  b8   y    b8   b8   nmos_lvt l=80n nfin=300  ; 1.0473 x cell 7, constant step
-N8   b8   t8   vss  vss  nmos_lvt l=20n nfin=72   ; Ron times cell near 2 ps
+Nc8  b8   y    b8   b8   nmos_lvt l=80n nfin=253  ; 1.0408 x cell 7, constant step
+N8   b8   t8   vss  vss  nmos_lvt l=20n nfin=61   ; Ron times cell near 2 ps
 R8   b8   vdd  {400k*rscale}
-Nc9  b9   y    b9   b9   nmos_lvt l=80n nfin=314  ; 1.0473 x cell 8, constant step
-N9   b9   t9   vss  vss  nmos_lvt l=20n nfin=75   ; Ron times cell near 2 ps
+Nc9  b9   y    b9   b9   nmos_lvt l=80n nfin=263  ; 1.0408 x cell 8, constant step
+N9   b9   t9   vss  vss  nmos_lvt l=20n nfin=63   ; Ron times cell near 2 ps
 R9   b9   vdd  {400k*rscale}
-Nc10 b10  y    b10  b10  nmos_lvt l=80n nfin=329  ; 1.0473 x cell 9, constant step
-N10  b10  t10  vss  vss  nmos_lvt l=20n nfin=79   ; Ron times cell near 2 ps
+Nc10 b10  y    b10  b10  nmos_lvt l=80n nfin=274  ; 1.0408 x cell 9, constant step
+N10  b10  t10  vss  vss  nmos_lvt l=20n nfin=66   ; Ron times cell near 2 ps
 R10  b10  vdd  {400k*rscale}
-Nc11 b11  y    b11  b11  nmos_lvt l=80n nfin=344  ; 1.0473 x cell 10, constant step
-N11  b11  t11  vss  vss  nmos_lvt l=20n nfin=83   ; Ron times cell near 2 ps
+Nc11 b11  y    b11  b11  nmos_lvt l=80n nfin=285  ; 1.0408 x cell 10, constant step
+N11  b11  t11  vss  vss  nmos_lvt l=20n nfin=68   ; Ron times cell near 2 ps
 R11  b11  vdd  {400k*rscale}
-Nc12 b12  y    b12  b12  nmos_lvt l=80n nfin=361  ; 1.0473 x cell 11, constant step
-N12  b12  t12  vss  vss  nmos_lvt l=20n nfin=87   ; Ron times cell near 2 ps
+Nc12 b12  y    b12  b12  nmos_lvt l=80n nfin=297  ; 1.0408 x cell 11, constant step
+N12  b12  t12  vss  vss  nmos_lvt l=20n nfin=71   ; Ron times cell near 2 ps
 R12  b12  vdd  {400k*rscale}
-Nc13 b13  y    b13  b13  nmos_lvt l=80n nfin=378  ; 1.0473 x cell 12, constant step
-N13  b13  t13  vss  vss  nmos_lvt l=20n nfin=91   ; Ron times cell near 2 ps
+Nc13 b13  y    b13  b13  nmos_lvt l=80n nfin=309  ; 1.0408 x cell 12, constant step
+N13  b13  t13  vss  vss  nmos_lvt l=20n nfin=74   ; Ron times cell near 2 ps
 R13  b13  vdd  {400k*rscale}
-Nc14 b14  y    b14  b14  nmos_lvt l=80n nfin=396  ; 1.0473 x cell 13, constant step
-N14  b14  t14  vss  vss  nmos_lvt l=20n nfin=95   ; Ron times cell near 2 ps
+Nc14 b14  y    b14  b14  nmos_lvt l=80n nfin=321  ; 1.0408 x cell 13, constant step
+N14  b14  t14  vss  vss  nmos_lvt l=20n nfin=77   ; Ron times cell near 2 ps
 R14  b14  vdd  {400k*rscale}
-Nc15 b15  y    b15  b15  nmos_lvt l=80n nfin=414  ; 1.0473 x cell 14, constant step
-N15  b15  t15  vss  vss  nmos_lvt l=20n nfin=99   ; Ron times cell near 2 ps
+Nc15 b15  y    b15  b15  nmos_lvt l=80n nfin=334  ; 1.0408 x cell 14, constant step
+N15  b15  t15  vss  vss  nmos_lvt l=20n nfin=80   ; Ron times cell near 2 ps
 R15  b15  vdd  {400k*rscale}
-Nfix vss  y    vss  vss  nmos_lvt l=80n nfin=1747 ; fixed load, band 0 at 6.7 GHz at ss
+Nfix vss  y    vss  vss  nmos_lvt l=80n nfin=1950 ; fixed load, band 0 at 6.4 GHz at ss
 Cw_b1  b1   vss  {cwire}
 Cw_b2  b2   vss  {cwire}
 Cw_b3  b3   vss  {cwire}
@@ -136,9 +137,9 @@ Nn  y  a  vss  vss  nmos_lvt l=20n nfin=4 ; div2 and outgate clock inputs
 * ----------------------------------------------------------------------------
 * Bias mirror
 * ----------------------------------------------------------------------------
-Nmc  pbias vctrl mc   vss  nmos_lvt l=40n nfin=86   ; quarter of a tuning path
-Nme  mc    en    vss  vss  nmos_lvt l=40n nfin=172  ; no mirror current in standby
-Nmp  pbias pbias vdd  vdd  pmos_lvt l=40n nfin=86   ; quarter of a tuning path
+Nmc  pbias vctrl mc   vss  nmos_lvt l=40n nfin=81   ; quarter of a tuning path
+Nme  mc    en    vss  vss  nmos_lvt l=40n nfin=162  ; no mirror current in standby
+Nmp  pbias pbias vdd  vdd  pmos_lvt l=40n nfin=81   ; quarter of a tuning path
 
 * ----------------------------------------------------------------------------
 * Ring

@@ -21,8 +21,8 @@ STEPS_A_CYCLE = 50
 
 # Band 0 at vctrl = vdd, set below the ring's own figure, and a band ratio
 # above it, so that every dwell holds three whole periods at the corner.
-FASTEST = {"tt": 8.2e9, "ss": 6.5e9, "ff": 9.2e9}
-BAND_RATIO = 1.065
+FASTEST = {"tt": 7.6e9, "ss": 6.2e9, "ff": 8.5e9}
+BAND_RATIO = 1.058
 
 
 def guess(corner):
