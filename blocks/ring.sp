@@ -31,7 +31,7 @@ Cw_m m vss {cwire}
 * ----------------------------------------------------------------------------
 * The second input is en in the first stage and vdd in the others, so every
 * stage has the same stack and load. The floor devices, gates at the rails,
-* take 0.62 of the starving width, which holds the tuning gain near 0.6 of
+* take 0.62 of the starving width, which holds the tuning gain near 0.55 of
 * the frequency per volt at the lock points. A smaller share would also narrow
 * each band's window below the 5% overlap at ss.
 .subckt ring_stage in en y vctrl pbias vdd vss

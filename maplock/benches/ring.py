@@ -13,7 +13,7 @@ from maplock import ring, spice, wave
 START = 0.1e-9
 SETTLE = 0.08e-9
 CYCLES = 3.0
-CHECK_CYCLES = 4.0
+CHECK_CYCLES = 3.0
 TOP_CYCLES = 6.0
 MAX_STEP = 3e-12
 CHECK_STEP = 1e-12
@@ -21,15 +21,15 @@ STEPS_A_CYCLE = 50
 
 # Band 0 at vctrl = vdd, set below the ring's own figure, and a band ratio
 # above it, so that every dwell holds three whole periods at the corner.
-FASTEST = {"tt": 7.6e9, "ss": 6.2e9, "ff": 8.5e9}
-BAND_RATIO = 1.058
+FASTEST = {"tt": 7.8e9, "ss": 6.3e9, "ff": 8.6e9}
+BAND_RATIO = 1.053
 
 
 def guess(corner):
     fastest = FASTEST.get(corner["name"], FASTEST["ss"])
 
     def estimate(band, vctrl):
-        return fastest * BAND_RATIO ** -band * (0.8 + 0.2 * vctrl / corner["vdd"])
+        return fastest * BAND_RATIO ** -band * (0.82 + 0.18 * vctrl / corner["vdd"])
     return estimate
 
 
