@@ -47,6 +47,23 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def run_deck(name, values, folder):
+    """Run a deck, and once more at half its step if the solver stopped.
+
+    The kit stopped the solver with a time step too small in band 9 at ff
+    at a 2.85 ps step, and that band ran through at 1.43 ps. The repetition
+    is printed without ngspice's message, which signoff would take for the
+    bench's own failure."""
+    try:
+        spice.run(spice.bench_deck(name, values), folder, name)
+    except spice.SimulationError as error:
+        if "Timestep too small" not in str(error):
+            raise
+        values = dict(values, step=float(f"{values['step'] / 2:.3e}"))
+        print(f"# {folder.name} run again at a {values['step'] * 1e12:.3g} ps step", flush=True)
+        spice.run(spice.bench_deck(name, values), folder, name)
+
+
 def starts(dwells):
     return START + np.concatenate([[0.0], np.cumsum(dwells)[:-1]])
 
@@ -62,7 +79,7 @@ def survey_band(where, corner, band):
     values = {"band": band, "start": START, "step": step(1.3 * estimate(band, vdd))}
     values.update({f"dwell{index + 1}": dwell for index, dwell in enumerate(dwells)})
     folder = where / f"band{band:02d}"
-    spice.run(spice.bench_deck("ring_band", values), folder, "ring_band")
+    run_deck("ring_band", values, folder)
     data = spice.read_table(folder / "ring_band.txt", ["out"])
     spice.ended(data, START + sum(dwells))
     return ring.level_frequencies(data["time"], data["out"], starts(dwells), dwells, vdd, SETTLE)
@@ -89,7 +106,7 @@ def check_values(band, volts, frequency, cycles):
 
 def run_check(where, name, values):
     folder = where / name
-    spice.run(spice.bench_deck("ring_check", values), folder, "ring_check")
+    run_deck("ring_check", values, folder)
     data = spice.read_table(folder / "ring_check.txt", ["out", "supply"])
     spice.ended(data, START + sum(values[f"dwell{index}"] for index in (1, 2, 3)))
     return data
