@@ -223,3 +223,41 @@ def test_step_is_rounded_and_bounded():
     from maplock.benches import ring as bench
     assert bench.step(1e9) == bench.MAX_STEP
     assert bench.step(9e9) == pytest.approx(float(f"{1 / 4.5e11:.3e}"), rel=0)
+
+
+# ----------------------------------------------------------------------------
+# Repeated runs
+# ----------------------------------------------------------------------------
+
+def fake_runs(monkeypatch, failures):
+    from maplock import spice
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    decks = []
+
+    def run(deck, where, name):
+        decks.append(deck)
+        if len(decks) <= len(failures):
+            raise spice.SimulationError(failures[len(decks) - 1])
+    monkeypatch.setattr(spice, "run", run)
+    return decks
+
+
+def test_stopped_run_is_repeated_at_half_its_step(monkeypatch, tmp_path):
+    from maplock.benches import ring as bench
+    decks = fake_runs(monkeypatch, ["ngspice failed: ['doAnalyses: TRAN:  Timestep too small']"])
+    bench.run_deck("ring_band", {"band": 9, "step": 3e-12}, tmp_path / "band09")
+    assert len(decks) == 2
+    assert ".param step   = 3e-12" in decks[0]
+    assert ".param step   = 1.5e-12" in decks[1]
+
+
+def test_other_failures_and_a_second_stop_are_raised(monkeypatch, tmp_path):
+    from maplock import spice
+    from maplock.benches import ring as bench
+    fake_runs(monkeypatch, ["ngspice failed: ['Unable to open ring.sp']"])
+    with pytest.raises(spice.SimulationError):
+        bench.run_deck("ring_band", {"band": 9, "step": 3e-12}, tmp_path / "band09")
+    fake_runs(monkeypatch, ["Timestep too small"] * 2)
+    with pytest.raises(spice.SimulationError):
+        bench.run_deck("ring_band", {"band": 9, "step": 3e-12}, tmp_path / "band09")
