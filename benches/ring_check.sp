@@ -11,11 +11,11 @@
 * ----------------------------------------------------------------------------
 * Levels and dwells
 * ----------------------------------------------------------------------------
-* The expected lock voltage and 25 mV either side of it. The top of the ring
+* The expected lock voltage and 50 mV either side of it. The top of the ring
 * is band 0 with every level at vdd.
-.param level1 = {vdd/2-0.025}
+.param level1 = {vdd/2-0.05}
 .param level2 = {vdd/2}
-.param level3 = {vdd/2+0.025}
+.param level3 = {vdd/2+0.05}
 
 .param dwell1 = 0.5n
 .param dwell2 = 0.5n

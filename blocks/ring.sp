@@ -1,6 +1,7 @@
 * ----------------------------------------------------------------------------
 * ring.sp   current-starved ring with decoded band bank
 * ----------------------------------------------------------------------------
+
 * ----------------------------------------------------------------------------
 * Decoder gates
 * ----------------------------------------------------------------------------
@@ -35,7 +36,7 @@ Cw_m m vss {cwire}
 * the frequency per volt at the lock points. A smaller share would also narrow
 * each band's window below the 5% overlap at ss.
 .subckt ring_stage in en y vctrl pbias vdd vss
-Npa  y   in    vp   vdd  pmos_lvt l=40n nfin=432  ; ring current near 4 mW at tt
+Npa  y   in    vp   vdd  pmos_lvt l=40n nfin=432  ; ring power near 3.6 mW at tt
 Npb  y   en    vp   vdd  pmos_lvt l=40n nfin=432  ; holds y high when en is low
 Nna  y   in    mid  vss  nmos_lvt l=40n nfin=864  ; stack of two, doubled
 Nnb  mid en    vn   vss  nmos_lvt l=40n nfin=864  ; stack of two, doubled

@@ -27,6 +27,8 @@ bench's cold start at N = 16 raises cal_fail and prints no cold_lock_us at
 ff (CI run of 60c0eb8), and that row stands in signoff/pending beside this
 one.
 
+Note 13.1 closes this note.
+
 1.2 Ring bench too slow
 -----------------------
 
@@ -1181,3 +1183,91 @@ minutes over the tt and ss runs.
 
 Fix: the line names only the repetition (commit af395bc). The cause
 of the stop at ff is not found, so the coarse step at 6 GHz stays open.
+
+13 Ring over corners
+====================
+
+13.1 Spread of the slowest band over the corners
+------------------------------------------------
+
+In the CI run of 3b84db4 (schematic) the ring bench printed f_low_ghz =
+2.84, 1.67 and 4.67 and f_high_ghz = 10.46, 6.89 and 14.70 at tt, ss and ff,
+so ring_low was missed at ff (note 1.1). Band 15 at the window's lower end
+ran 2.8 times faster at ff than at ss.
+
+Cause: the band capacitors and the fixed node load were ideal and made about
+73% of band 15's node load and 42% of band 0's. cscale (1.2 at ss, 0.8 at ff)
+therefore gave band 15 a factor of about 1.34 of its spread and band 0 a
+factor of 1.18, which leaves about 2.1 from the devices at vctrl = 0.2 V and
+1.8 at vdd - 0.2 V. With those spreads, a ring that runs at least 6.3 GHz at
+ss and at most 3.8 GHz at ff (5% inside both rows) needs a coverage of about
+4.6:1 at one corner, where the first cut's 9% steps gave 3.7:1 at tt.
+
+The gate charge of nmos_lvt with source and drain at vss was measured outside
+the bench, from a 0 to vdd ramp over 1 ns on 100 fins (a deck of this work,
+not kept). The mean capacitance over the swing is given below.
+
+==========================  ==========  ==========  ==========
+100 fins                    ss          tt          ff
+==========================  ==========  ==========  ==========
+l=40n, channel at vss       5.56 fF     6.84 fF     8.85 fF
+l=80n, channel at vss       8.81 fF     11.31 fF    15.39 fF
+l=40n, channel at vdd       2.11 fF     2.26 fF     2.40 fF
+==========================  ==========  ==========  ==========
+
+A gate capacitor holds less charge at ss, with its higher threshold and lower
+supply, and more at ff, so it offsets the drive's spread where the ideal
+capacitor adds to it. A longer gate gives more of that (1.75 from ss to ff at
+l=80n, 1.59 at l=40n), because the overlap charge, which does not follow the
+threshold, is a smaller part. One band of a ring with the first cut's stage
+and gate cells at l=40n, run alone with div2 and outgate outside the bench,
+gave band 15 at vdd - 0.2 V 1.46 times faster at ff than at ss, against 2.8.
+
+Fix: every band cell and the fixed load are gates of nmos_lvt at l=80n
+(commit df36fb3). The cells grow by 1.0408 from 191 fins, because the
+frequency falls as the node load to the power 1.2, and the fixed load of 1950
+fins puts band 0 at about 6.4 GHz at the window's upper end at ss. An off
+cell's channel is held at vdd through its resistor, so its gate does not
+invert. The bench's figures at the end of this work are in attempt 2 of
+ring_corners, with ring_low, ring_high and band_overlap met at every corner.
+
+13.2 Tuning gain twice the plan's
+---------------------------------
+
+In the CI run of 3b84db4 the loop bench measured a tuning gain at the lock
+point of 0.89, 0.82 and 0.95 of f per volt at tt, ss and ff against the
+plan's 0.5.
+
+Cause: the tuning and floor devices of each stage had equal widths. One band
+of the ring, run outside the bench at tt, gave the secant gain from 0.3 to
+0.4 V below for the tuning path's share of the starving width.
+
+=================  =====  =====  =====  =====  =====
+Tuning share       0.18   0.25   0.375  0.40   0.45
+=================  =====  =====  =====  =====  =====
+Gain (1/V), tt     0.15   0.25   0.47   0.52   0.65
+=================  =====  =====  =====  =====  =====
+
+The ring bench's first run at a share of 0.40 measured 0.63 to 0.65 at the
+three lock points at tt (attempt 1), because the slope at the lock point is
+steeper than a secant.
+
+Fix: the tuning path takes 0.38 of the width (commit df36fb3). A smaller share
+also narrows each band's window, since the curve is flat below about 0.2 V
+where the tuning device turns off, and at ss the overlap fell to 5.0% at a
+step of 4.8%. The share is therefore held where the overlap at ss keeps 2
+points over its row, and the gain stays near 0.55 rather than 0.5 at tt. At
+ff the gain rises with vctrl, and reaches 0.74 at the lock point of N = 24
+(0.40 V), which is not met. The spread of that gain over the corners and
+over N stays open.
+
+13.3 Solver stop in the survey at ff
+------------------------------------
+
+The ring bench at ff at commit 24b3499 stopped in band 9 with a time step too
+small at 0.90 ns, at a 2.85 ps step, and printed no figure. The same deck at
+1.43 ps ran through outside the bench.
+
+Fix: a run that the solver stops is repeated once at half its step, and the
+repetition is printed without ngspice's message (commit 6584f91). The cause of
+the stop is not found.

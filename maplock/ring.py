@@ -12,7 +12,7 @@ REFERENCE = 250e6
 RATIOS = (16, 20, 24)
 TARGET = 20 * REFERENCE
 LEVELS = ("high", "pre", "low", "zero")
-SPAN = 0.025
+SPAN = 0.05
 
 
 class RingError(ValueError):

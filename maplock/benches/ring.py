@@ -13,7 +13,7 @@ from maplock import ring, spice, wave
 START = 0.1e-9
 SETTLE = 0.08e-9
 CYCLES = 3.0
-CHECK_CYCLES = 3.0
+CHECK_CYCLES = 4.0
 TOP_CYCLES = 6.0
 MAX_STEP = 3e-12
 CHECK_STEP = 1e-12
