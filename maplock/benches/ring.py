@@ -16,7 +16,7 @@ CYCLES = 3.0
 CHECK_CYCLES = 4.0
 TOP_CYCLES = 6.0
 MAX_STEP = 3e-12
-CHECK_STEP = 1e-12
+CHECK_STEP = 2e-12
 STEPS_A_CYCLE = 50
 
 # Band 0 at vctrl = vdd, set below the ring's own figure, and a band ratio
