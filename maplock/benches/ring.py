@@ -16,6 +16,9 @@ CYCLES = 3.0
 CHECK_CYCLES = 4.0
 TOP_CYCLES = 6.0
 MAX_STEP = 3e-12
+# At ff the kit stopped the solver in bands 9, 10, 12, 14 and 15 at steps of
+# 2.85 to 3 ps, and bands 12 and 15 ran through at 2.4 ps.
+CEILING = {"ff": 2.4e-12}
 CHECK_STEP = 2e-12
 STEPS_A_CYCLE = 50
 
@@ -76,7 +79,8 @@ def survey_band(where, corner, band):
     vdd = corner["vdd"]
     estimate = guess(corner)
     dwells = ring.dwells(vdd, estimate, band, SETTLE, CYCLES)
-    values = {"band": band, "start": START, "step": step(1.3 * estimate(band, vdd))}
+    ceiling = CEILING.get(corner["name"], MAX_STEP)
+    values = {"band": band, "start": START, "step": step(1.3 * estimate(band, vdd), ceiling)}
     values.update({f"dwell{index + 1}": dwell for index, dwell in enumerate(dwells)})
     folder = where / f"band{band:02d}"
     run_deck("ring_band", values, folder)
