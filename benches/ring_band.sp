@@ -12,7 +12,7 @@
 * Levels and dwells
 * ----------------------------------------------------------------------------
 * The window's upper end, Vpre, the window's lower end and the floor, each
-* long enough for its settling and three periods.
+* long enough for its settling and two and a half periods.
 .param level1 = {vdd-0.2}
 .param level2 = {vdd/2}
 .param level3 = 0.2

@@ -1228,7 +1228,7 @@ Fix: every band cell and the fixed load are gates of nmos_lvt at l=80n
 frequency falls as the node load to the power 1.2, and the fixed load of 1950
 fins puts band 0 at about 6.4 GHz at the window's upper end at ss. An off
 cell's channel is held at vdd through its resistor, so its gate does not
-invert. The bench's figures at the end of this work are in attempt 2 of
+invert. The bench's figures at the end of this work are in attempt 4 of
 ring_corners, with ring_low, ring_high and band_overlap met at every corner.
 
 13.2 Tuning gain twice the plan's
@@ -1256,10 +1256,10 @@ Fix: the tuning path takes 0.38 of the width (commit df36fb3). A smaller share
 also narrows each band's window, since the curve is flat below about 0.2 V
 where the tuning device turns off, and at ss the overlap fell to 5.0% at a
 step of 4.8%. The share is therefore held where the overlap at ss keeps 2
-points over its row, and the gain stays near 0.55 rather than 0.5 at tt. At
-ff the gain rises with vctrl, and reaches 0.74 at the lock point of N = 24
-(0.40 V), which is not met. The spread of that gain over the corners and
-over N stays open.
+points over its row. The gain at the lock points of N = 16, 20 and 24 is
+then 0.44 to 0.48 at ss, 0.49 to 0.53 at tt and 0.56 to 0.58 at ff (attempt
+4 of ring_corners). Its spread over the corners, about 1.3 from ss to ff,
+is not reduced by this fix.
 
 13.3 Solver stop in the survey at ff
 ------------------------------------
@@ -1269,5 +1269,10 @@ small at 0.90 ns, at a 2.85 ps step, and printed no figure. The same deck at
 1.43 ps ran through outside the bench.
 
 Fix: a run that the solver stops is repeated once at half its step, and the
-repetition is printed without ngspice's message (commit 6584f91). The cause of
-the stop is not found.
+repetition is printed without ngspice's message (commit 6584f91). Every ff
+run from that commit on repeated bands 9, 10, 12, 14 and 15, which had
+stopped at steps of 2.85 to 3 ps, and the runs at commits ed15763 and acd438d
+took 7.40 and 7.32 CPU minutes against the budget of 7.
+Bands 12 and 15 at ff ran through at 2.4 ps outside the bench, so the
+survey's step is held to 2.4 ps at ff (commit bf73dbe). The cause of the
+stop is not found.

@@ -34,14 +34,15 @@ def dwells(vdd, guess, band, settle, cycles):
     return [settle + cycles / guess(band, volts) for volts in levels(vdd).values()]
 
 
-def level_frequencies(time, value, starts, dwells, vdd, settle):
-    """Frequency of each level from rising edges after its settling time."""
+def level_frequencies(time, value, starts, dwells, vdd, settle, edges=2):
+    """Frequency of each level from rising edges after its settling time, at
+    least edges whole periods of it."""
     frequencies = []
     for index, (start, dwell) in enumerate(zip(starts, dwells)):
         inside = (time >= start + settle) & (time <= start + dwell)
         if np.count_nonzero(inside) < 10:
             raise RingError(f"level {index + 1}: too few samples in its dwell")
-        frequencies.append(wave.frequency(time[inside], value[inside], vdd / 2, start=start + settle, edges=2))
+        frequencies.append(wave.frequency(time[inside], value[inside], vdd / 2, start=start + settle, edges=edges))
     return frequencies
 
 

@@ -261,3 +261,11 @@ def test_other_failures_and_a_second_stop_are_raised(monkeypatch, tmp_path):
     fake_runs(monkeypatch, ["Timestep too small"] * 2)
     with pytest.raises(spice.SimulationError):
         bench.run_deck("ring_band", {"band": 9, "step": 3e-12}, tmp_path / "band09")
+
+
+def test_level_of_one_period_is_measured_when_asked():
+    time = np.linspace(0, 1e-9, 100001)
+    value = VDD / 2 + 0.3 * np.sin(2 * np.pi * 2.2e9 * time)
+    assert ring.level_frequencies(time, value, [0.0], [1e-9], VDD, 0.1e-9, edges=1) == pytest.approx([2.2e9], rel=1e-4)
+    with pytest.raises(Exception):
+        ring.level_frequencies(time, value, [0.0], [1e-9], VDD, 0.1e-9, edges=2)

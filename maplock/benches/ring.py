@@ -12,7 +12,7 @@ from maplock import ring, spice, wave
 
 START = 0.1e-9
 SETTLE = 0.08e-9
-CYCLES = 3.0
+CYCLES = 2.5
 CHECK_CYCLES = 4.0
 TOP_CYCLES = 6.0
 MAX_STEP = 3e-12
@@ -23,7 +23,7 @@ CHECK_STEP = 2e-12
 STEPS_A_CYCLE = 50
 
 # Band 0 at vctrl = vdd, set below the ring's own figure, and a band ratio
-# above it, so that every dwell holds three whole periods at the corner.
+# above it, so that every dwell holds two and a half periods at the corner.
 FASTEST = {"tt": 7.8e9, "ss": 6.3e9, "ff": 8.6e9}
 BAND_RATIO = 1.053
 
@@ -86,7 +86,7 @@ def survey_band(where, corner, band):
     run_deck("ring_band", values, folder)
     data = spice.read_table(folder / "ring_band.txt", ["out"])
     spice.ended(data, START + sum(dwells))
-    return ring.level_frequencies(data["time"], data["out"], starts(dwells), dwells, vdd, SETTLE)
+    return ring.level_frequencies(data["time"], data["out"], starts(dwells), dwells, vdd, SETTLE, edges=1)
 
 
 def survey(where, corner):
