@@ -4,7 +4,7 @@
 * ----------------------------------------------------------------------------
 
 .param band   = 0
-.param start  = 0.1n
+.param start  = 0.4n
 .param edge   = 30p
 .param step   = 2p
 

@@ -1228,7 +1228,7 @@ Fix: every band cell and the fixed load are gates of nmos_lvt at l=80n
 frequency falls as the node load to the power 1.2, and the fixed load of 1950
 fins puts band 0 at about 6.4 GHz at the window's upper end at ss. An off
 cell's channel is held at vdd through its resistor, so its gate does not
-invert. The bench's figures at the end of this work are in attempt 4 of
+invert. The bench's figures at the end of this work are in attempt 5 of
 ring_corners, with ring_low, ring_high and band_overlap met at every corner.
 
 13.2 Tuning gain twice the plan's
@@ -1258,7 +1258,7 @@ where the tuning device turns off, and at ss the overlap fell to 5.0% at a
 step of 4.8%. The share is therefore held where the overlap at ss keeps 2
 points over its row. The gain at the lock points of N = 16, 20 and 24 is
 then 0.44 to 0.48 at ss, 0.49 to 0.53 at tt and 0.56 to 0.58 at ff (attempt
-4 of ring_corners). Its spread over the corners, about 1.3 from ss to ff,
+5 of ring_corners). Its spread over the corners, about 1.3 from ss to ff,
 is not reduced by this fix.
 
 13.3 Solver stop in the survey at ff
