@@ -10,8 +10,8 @@ import numpy as np
 
 from maplock import ring, spice, wave
 
-# The ring runs from START/2. Its first periods still rise by about 1% while
-# the mirror's bias settles, which took the first level of every band low.
+# The ring runs from START/2. Its first periods still rise by about 1%,
+# which took the first level of every band low.
 START = 0.4e-9
 SETTLE = 0.08e-9
 CYCLES = 2.5
