@@ -32,9 +32,9 @@ Cw_m m vss {cwire}
 * ----------------------------------------------------------------------------
 * The second input is en in the first stage and vdd in the others, so every
 * stage has the same stack and load. The floor devices, gates at the rails,
-* take 0.62 of the starving width, which holds the tuning gain near 0.55 of
-* the frequency per volt at the lock points. A smaller share would also narrow
-* each band's window below the 5% overlap at ss.
+* take 0.62 of the starving width, which holds the tuning gain near 0.5 of
+* the frequency per volt at the lock points. A smaller share also narrows
+* each band's window and the overlap at ss.
 .subckt ring_stage in en y vctrl pbias vdd vss
 Npa  y   in    vp   vdd  pmos_lvt l=40n nfin=432  ; ring power near 3.6 mW at tt
 Npb  y   en    vp   vdd  pmos_lvt l=40n nfin=432  ; holds y high when en is low

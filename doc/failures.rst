@@ -1249,16 +1249,16 @@ Gain (1/V), tt     0.15   0.25   0.47   0.52   0.65
 =================  =====  =====  =====  =====  =====
 
 The ring bench's first run at a share of 0.40 measured 0.63 to 0.65 at the
-three lock points at tt (attempt 1), because the slope at the lock point is
-steeper than a secant.
+three lock points at tt (attempt 1), from levels 25 mV apart, which attempt 3
+found too close for a steady figure.
 
 Fix: the tuning path takes 0.38 of the width (commit df36fb3). A smaller share
 also narrows each band's window, since the curve is flat below about 0.2 V
 where the tuning device turns off, and at ss the overlap fell to 5.0% at a
-step of 4.8%. The share is therefore held where the overlap at ss keeps 2
-points over its row. The gain at the lock points of N = 16, 20 and 24 is
-then 0.44 to 0.48 at ss, 0.49 to 0.53 at tt and 0.56 to 0.58 at ff (attempt
-5 of ring_corners). Its spread over the corners, about 1.3 from ss to ff,
+step of 4.8%. The share is therefore held where the overlap at ss keeps
+about 2 points over its row (4.95% in attempt 5). The gain at the lock points of N = 16, 20 and 24 is
+then 0.46 to 0.48 at ss, 0.51 to 0.54 at tt and 0.54 to 0.57 at ff (attempt
+5 of ring_corners). Its spread over the corners, about 1.2 from ss to ff,
 is not reduced by this fix.
 
 13.3 Solver stop in the survey at ff
@@ -1274,5 +1274,8 @@ run from that commit on repeated bands 9, 10, 12, 14 and 15, which had
 stopped at steps of 2.85 to 3 ps, and the runs at commits ed15763 and acd438d
 took 7.40 and 7.32 CPU minutes against the budget of 7.
 Bands 12 and 15 at ff ran through at 2.4 ps outside the bench, so the
-survey's step is held to 2.4 ps at ff (commit bf73dbe). The cause of the
-stop is not found.
+survey's step is held to 2.4 ps at ff (commit bf73dbe). The run of that
+commit at ff repeated no band but took 8.41 CPU minutes on a busier machine,
+so the survey's levels were then shortened (attempts 4 and 5 of
+ring_corners). The final runs took 4.74, 5.05 and 5.26 CPU minutes at tt, ss
+and ff. The cause of the stop is not found.

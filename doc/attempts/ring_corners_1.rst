@@ -39,6 +39,6 @@ ring_cpu_minutes     5.50
 
 The rows ring_low, ring_high and band_overlap were met at tt. The tuning gain
 at the three lock points was 0.63 to 0.65 of f per volt against the plan's
-0.5, because the slope at the lock point is steeper than the window's secant
-(kvco_ratio 0.40) from which the split was chosen. Attempt 2 moves more of
-the starving width to the floor devices.
+0.5, from levels 25 mV either side of the lock voltage, where the split had
+been chosen from a secant of about 0.52 over 0.3 to 0.4 V. Attempt 2 moves
+more of the starving width to the floor devices.
