@@ -54,7 +54,7 @@ of overlap at ss. Every lock voltage lay within 40 mV of Vpre. The gains at
 the lock points scattered from 0.48 to 0.74. A second tt run of the same ring
 and measurement (commit 8679e02, build/ring-final-tt, 5.17 CPU minutes) gave
 0.577, 0.503 and 0.628 at N = 16, 20 and 24, where the first gave 0.563, 0.537
-and 0.570, with the survey's figures unchanged. With 25 mV between levels and
+and 0.570. With 25 mV between levels and
 two periods measured at each, an error of 0.1% in an outer frequency moves
 the gain by 0.02, and the settling after each step of the level was not
 checked, so attempt 3 takes the levels 50 mV apart with four periods each.
