@@ -13,7 +13,7 @@ and the fix. Figures are from the schematic unless stated.
 ======
 
 1.1 Lowest band too fast at ff
------------------------------
+------------------------------
 
 Bench ring at ff printed f_low_ghz = 4.67 against a limit of 4.0. The band
 capacitors are ideal and follow cscale (0.8 at ff) on top of the faster
