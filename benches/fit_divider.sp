@@ -40,7 +40,7 @@ Xquarter half en clk_q quarterb vdd 0                          div2
 Xcount   half m3 m2 m1 m0 rst div vdd 0                        counter
 Xgate    ring en clk_out vdd 0                                 outgate
 Cload    clk_out 0 20f
-Xpfd     0 div vdd up upb dn dnb vdd 0                         pfd
+Xpfd     0 div vdd up upb dn dnb freeze_req wide vdd 0         pfd
 
 * The step is held to 3 ps, because the kit stops the solver at the ring
 * bias node (xring.pbias) with steps of 5 ps or more, and at the fast corner

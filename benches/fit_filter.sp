@@ -31,7 +31,7 @@ Rpreset  s_preset  preset  1k
 * ----------------------------------------------------------------------------
 * Filter, ring load and pump stand-in
 * ----------------------------------------------------------------------------
-Xfilter  vctrl gear1 gear0 0 0 preset vsel1 vsel0 vdd 0    filter
+Xfilter  vctrl gear1 gear0 0 0 preset vsel1 vsel0 lo_ref hi_ref vdd 0 filter
 Nload0   0 vctrl 0 0 nmos_lvt l=40n nfin=8
 Nload1   0 vctrl 0 0 nmos_lvt l=40n nfin=8
 Nload2   0 vctrl 0 0 nmos_lvt l=40n nfin=8

@@ -37,7 +37,7 @@ Cdiv    div      0  {cwire}
 * ----------------------------------------------------------------------------
 * Detector with the pump as its load
 * ----------------------------------------------------------------------------
-Xpfd    ref div clear up upb dn dnb vdd 0                                  pfd
+Xpfd    ref div clear up upb dn dnb freeze_req wide vdd 0                  pfd
 Xbias   0 trim3 trim2 trim1 trim0 vbp vbn vdd 0                            bias
 Xcp     up upb dn dnb gear1 gear0 0 0 0 0 vctrl vbp vbn vdd 0              cp
 Vctrl   vctrl    0  {vdd/2}

@@ -85,16 +85,20 @@ Rgear0  gear0_drive     gear0 1k
 * ----------------------------------------------------------------------------
 Xtop ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
 + band3 band2 band1 band0 trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en
-+ clk_out clk_q div vctrl vdd 0 maplock_analog
++ clk_out clk_q div vctrl win_lo win_hi freeze_req wide vdd 0 maplock_analog
 Cload clk_out 0 20f
+Cflag0 win_lo     0 {cwire}
+Cflag1 win_hi     0 {cwire}
+Cflag2 freeze_req 0 {cwire}
+Cflag3 wide       0 {cwire}
 
 .ic v(vctrl)={vlock} v(xtop.xfilter.tap)={vlock} v(xtop.xfilter.n2)={vlock} v(xtop.xfilter.cz)={vlock}
 .tran 1p {stop} 0 2p
-.save v(ref) v(div) v(vctrl) v(xtop.ring) i(vdd)
+.save v(ref) v(div) v(vctrl) v(xtop.ring) i(vdd) v(win_lo) v(win_hi) v(freeze_req) v(wide)
 .control
 set num_threads=1
 run
-wrdata check.txt v(ref) v(div) v(vctrl) v(xtop.ring) i(vdd)
+wrdata check.txt v(ref) v(div) v(vctrl) v(xtop.ring) i(vdd) v(win_lo) v(win_hi) v(freeze_req) v(wide)
 rusage tranpoints traniter trantime
 .endc
 .end

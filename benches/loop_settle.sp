@@ -91,9 +91,9 @@ Rgear0 gear0_drive   gear0 1k
 * ----------------------------------------------------------------------------
 * Loop
 * ----------------------------------------------------------------------------
-Xpfd    ref div clear up upb dn dnb vdd 0                                      pfd
+Xpfd    ref div clear up upb dn dnb freeze_req wide vdd 0                      pfd
 Xcp     up upb dn dnb gear1 gear0 force1 force0 freeze stby vctrl vbp vbn vdd 0 cp_lumped
-Xfilter vctrl gear1 gear0 freeze hold preset vsel1 vsel0 vdd 0                filter
+Xfilter vctrl gear1 gear0 freeze hold preset vsel1 vsel0 lo_ref hi_ref vdd 0 filter
 Xbias   stby trim3 trim2 trim1 trim0 vbp vbn vdd 0                             bias
 Xosc    vctrl divraw vdd 0                                                     osc_divider
 * The divided clock leaves through two kit inverters, as the counter's

@@ -35,9 +35,9 @@ Vfreeze frozen 0 {vdd*freeze}
 * ----------------------------------------------------------------------------
 * Gear 3, no standby, no hold. A frozen pump forces no current.
 Xbias 0 trim3 trim2 trim1 trim0 vbp vbn vdd 0 bias
-Xpfd ref div clear up upb dn dnb vdd 0 pfd
+Xpfd ref div clear up upb dn dnb freeze_req wide vdd 0 pfd
 Xcp up upb dn dnb high 0 force1 force0 frozen 0 vctrl vbp vbn vdd 0 cp
-Xf vctrl high 0 0 0 preset vsel1 vsel0 vdd 0 filter
+Xf vctrl high 0 0 0 preset vsel1 vsel0 lo_ref hi_ref vdd 0 filter
 
 * starving gates of the three ring stages
 Nload0 0 vctrl 0 0 nmos_lvt l=40n nfin=8

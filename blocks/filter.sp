@@ -21,7 +21,7 @@ Cw_m m  vss  {cwire}
 * ----------------------------------------------------------------------------
 * Filter
 * ----------------------------------------------------------------------------
-.subckt filter vctrl gear1 gear0 freeze hold preset vsel1 vsel0 vdd vss
+.subckt filter vctrl gear1 gear0 freeze hold preset vsel1 vsel0 lo_ref hi_ref vdd vss
 
 * ----------------------------------------------------------------------------
 * Rz, Cz and Cp
@@ -60,12 +60,17 @@ Nbyp2p  n2   byp2b  cz  vdd  pmos_lvt l=20n nfin=48 ; 300 ohm at ss, Rz/2 is 4.1
 * Ladder and level select
 * ----------------------------------------------------------------------------
 * The buffer inverts about t8, so t9, t12 and t6 give vdd/2, 2/7 and 5/7 of
-* vdd at its output, and its inputs always sit at 8/14 of vdd.
-Rl1  vdd  t12  {6k*rscale}
-Rl2  t12  t9   {9k*rscale}
-Rl3  t9   t8   {3k*rscale}
-Rl4  t8   t6   {6k*rscale}
-Rl5  t6   vss  {18k*rscale}
+* vdd at its output, and its inputs always sit at 8/14 of vdd. lo_ref and
+* hi_ref are taps for vmon at 4.5/14 and 9.5/14 of vdd, 25 mV inside the
+* window at tt. They split Rl2 and Rl5 without changing either total, and
+* vmon draws no DC current from them.
+Rl1  vdd    t12    {6k*rscale}
+Rl2a t12    hi_ref {7.5k*rscale}
+Rl2b hi_ref t9     {1.5k*rscale}
+Rl3  t9     t8     {3k*rscale}
+Rl4  t8     t6     {6k*rscale}
+Rl5a t6     lo_ref {4.5k*rscale}
+Rl5b lo_ref vss    {13.5k*rscale}
 
 Xv0b    vsel0  vsel0b           vdd vss  filter_inv
 Xv1b    vsel1  vsel1b           vdd vss  filter_inv
@@ -142,6 +147,8 @@ Cw_t12     t12     vss  {cwire}
 Cw_t9      t9      vss  {cwire}
 Cw_t8      t8      vss  {cwire}
 Cw_t6      t6      vss  {cwire}
+Cw_lo_ref  lo_ref  vss  {cwire}
+Cw_hi_ref  hi_ref  vss  {cwire}
 Cw_vsel0b  vsel0b  vss  {cwire}
 Cw_vsel1b  vsel1b  vss  {cwire}
 Cw_sello   sello   vss  {cwire}

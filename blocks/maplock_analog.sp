@@ -6,15 +6,16 @@
 
 .subckt maplock_analog ref clear gear1 gear0 force1 force0 freeze stby hold preset vsel1 vsel0
 + band3 band2 band1 band0 trim3 trim2 trim1 trim0 m3 m2 m1 m0 ring_en count_rst out_en
-+ clk_out clk_q div vctrl vdd vss
++ clk_out clk_q div vctrl win_lo win_hi freeze_req wide vdd vss
 
 * ----------------------------------------------------------------------------
-* Detector, pump and filter
+* Detector, pump, filter and window monitor
 * ----------------------------------------------------------------------------
-Xpfd     ref div clear up upb dn dnb vdd vss                                   pfd
+Xpfd     ref div clear up upb dn dnb freeze_req wide vdd vss                   pfd
 Xcp      up upb dn dnb gear1 gear0 force1 force0 freeze stby vctrl vbp vbn vdd vss cp
-Xfilter  vctrl gear1 gear0 freeze hold preset vsel1 vsel0 vdd vss             filter
+Xfilter  vctrl gear1 gear0 freeze hold preset vsel1 vsel0 lo_ref hi_ref vdd vss filter
 Xbias    stby trim3 trim2 trim1 trim0 vbp vbn vdd vss                          bias
+Xvmon    vctrl ref lo_ref hi_ref win_lo win_hi vdd vss                         vmon
 
 * ----------------------------------------------------------------------------
 * Ring, dividers and output

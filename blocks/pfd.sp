@@ -72,10 +72,112 @@ Cw_q  q  vss {cwire}
 .ends pfd_flop
 
 * ----------------------------------------------------------------------------
+* Sense inverter
+* ----------------------------------------------------------------------------
+
+.subckt pfd_sense a y vdd vss
+Np  y  a  vdd  vdd  pmos_lvt l=20n nfin=1 ; minimum load on a
+Nn  y  a  vss  vss  nmos_lvt l=20n nfin=1 ; minimum load on a
+Cw_y y vss {cwire}
+.ends pfd_sense
+
+* ----------------------------------------------------------------------------
+* Flag latch
+* ----------------------------------------------------------------------------
+* set pulls qb low. The clear stack pulls it high while clear1 and clear2
+* are both low and set is low, so a set that lasts through the clear wins.
+* The detector's clear resets it too, which also gives the operating point
+* a known state.
+
+.subckt pfd_hold set clear1 clear2 clearb flag vdd vss
+Nset  qb    set     vss  vss  nmos_lvt l=20n nfin=2 ; beats the keeper
+Nc1   qb    set     c1   vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
+Nc2   c1    clear1  c2   vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
+Nc3   c2    clear2  vdd  vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
+Ncl   qb    clearb  vdd  vdd  pmos_lvt l=20n nfin=1 ; set is off while cleared
+Nop   flag  qb      vdd  vdd  pmos_lvt l=20n nfin=2 ; drives the logic's input
+Non   flag  qb      vss  vss  nmos_lvt l=20n nfin=2 ; drives the logic's input
+Nkp   qb    flag    vdd  vdd  pmos_lvt l=80n nfin=1 ; weak keeper
+Nkn   qb    flag    vss  vss  nmos_lvt l=80n nfin=1 ; weak keeper
+Cw_qb qb vss {cwire}
+Cw_c1 c1 vss {cwire}
+Cw_c2 c2 vss {cwire}
+.ends pfd_hold
+
+* ----------------------------------------------------------------------------
+* Width and freeze flags
+* ----------------------------------------------------------------------------
+* Each timer node is pulled high at once and falls through its resistor
+* into a gate capacitance while its condition holds, so its delay follows
+* rscale and the gate, not cscale.
+
+.subckt pfd_flags ref clear qup qdn freeze_req wide vdd vss
+
+* Copies of the flip-flops' states. The pump's up and dnb are slow under
+* their load and dnb lags by an inverter, which alone read as 80 ps of
+* UP or DN at zero phase error.
+Xus    qup   upn   vdd vss  pfd_sense
+Xu     upn   upc   vdd vss  pfd_sense
+Xds    qdn   dnn   vdd vss  pfd_sense
+Xd     dnn   dnc   vdd vss  pfd_sense
+
+* alone, high while exactly one of the two is set
+Na1    alone upc   a1   vss  nmos_lvt l=20n nfin=1 ; AOI22
+Na2    a1    dnc   vss  vss  nmos_lvt l=20n nfin=1 ; AOI22
+Na3    alone upn   a2   vss  nmos_lvt l=20n nfin=1 ; AOI22
+Na4    a2    dnn   vss  vss  nmos_lvt l=20n nfin=1 ; AOI22
+Na5    a3    upc   vdd  vdd  pmos_lvt l=20n nfin=1 ; AOI22
+Na6    a3    dnc   vdd  vdd  pmos_lvt l=20n nfin=1 ; AOI22
+Na7    alone upn   a3   vdd  pmos_lvt l=20n nfin=1 ; AOI22
+Na8    alone dnn   a3   vdd  pmos_lvt l=20n nfin=1 ; AOI22
+
+* width timer
+Nwp    tw    alone vdd  vdd  pmos_lvt l=20n nfin=2  ; resets within 20 ps
+Nwn    twr   alone vss  vss  nmos_lvt l=20n nfin=2  ; resistor sets the rate
+Rw     tw    twr   {41k*rscale}
+Nwc    vss   tw    vss  vss  nmos_lvt l=40n nfin=24 ; timer capacitance
+Xw     tw    wset  vdd vss  pfd_inv
+
+* freeze timer
+Nfp    tf    dnc   vdd  vdd  pmos_lvt l=20n nfin=2  ; resets within 50 ps
+Nfn    tfr   dnc   vss  vss  nmos_lvt l=20n nfin=2  ; resistor sets the rate
+Rf     tf    tfr   {210k*rscale}
+Nfc    vss   tf    vss  vss  nmos_lvt l=40n nfin=32 ; timer capacitance
+Xf     tf    fset  vdd vss  pfd_inv
+
+* Clear after the falling reference edge, where the logic samples wide.
+* clear1 falls about 60 ps after the edge and clear2 rises about 60 ps
+* later.
+Xc1    ref   r1    vdd vss  pfd_sense
+Rc1    r1    rd1   {20k*rscale}
+Cc1    rd1   vss   {3f*cscale}
+Xc2    rd1   clear1 vdd vss pfd_inv
+Rc2    clear1 rd2  {20k*rscale}
+Cc2    rd2   vss   {3f*cscale}
+Xc3    rd2   clear2 vdd vss pfd_inv
+
+* flags
+Xclb   clear clearb vdd vss pfd_sense
+Xwide  wset  clear1 clear2 clearb wide       vdd vss  pfd_hold
+Xfrz   fset  clear1 clear2 clearb freeze_req vdd vss  pfd_hold
+
+Cw_alone alone vss {cwire}
+Cw_a1    a1    vss {cwire}
+Cw_a2    a2    vss {cwire}
+Cw_a3    a3    vss {cwire}
+Cw_tw    tw    vss {cwire}
+Cw_twr   twr   vss {cwire}
+Cw_tf    tf    vss {cwire}
+Cw_tfr   tfr   vss {cwire}
+Cw_rd1   rd1   vss {cwire}
+Cw_rd2   rd2   vss {cwire}
+.ends pfd_flags
+
+* ----------------------------------------------------------------------------
 * Detector
 * ----------------------------------------------------------------------------
 
-.subckt pfd ref div clear up upb dn dnb vdd vss
+.subckt pfd ref div clear up upb dn dnb freeze_req wide vdd vss
 
 Xref  ref  rst  rstb  qup  vdd vss  pfd_flop
 Xdiv  div  rst  rstb  qdn  vdd vss  pfd_flop
@@ -101,6 +203,9 @@ Xup   qup   up    vdd vss  pfd_buffer
 Xupb  up    upb   vdd vss  pfd_inv
 Xdn   qdn   dn    vdd vss  pfd_buffer
 Xdnb  dn    dnb   vdd vss  pfd_inv
+
+* flags, from the flip-flops through one small inverter each
+Xflags ref  clear  qup  qdn  freeze_req  wide  vdd vss  pfd_flags
 
 Cw_r1   r1   vss {cwire}
 Cw_r2   r2   vss {cwire}

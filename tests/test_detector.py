@@ -47,3 +47,98 @@ def test_clear_racing_both_clock_edges_leaves_the_detector_working(tmp_path):
     assert dn_rise == pytest.approx(5.1e-9 + 32.5e-12, abs=2e-12)
     assert up_fall == pytest.approx(dn_fall, abs=2e-12)
     assert dn_fall - dn_rise == pytest.approx(97e-12, abs=2e-12)
+
+
+# ----------------------------------------------------------------------------
+# Flags of the transistor detector
+# ----------------------------------------------------------------------------
+
+from maplock import detector_flags as flags
+
+TREF = 4e-9
+
+
+def flag_table(lock=4, sweep=8, start=60e-12, step=10e-12, width=(95e-12, 105e-12), delay=0.7e-9, lock_error=5e-12,
+               points=4000, lock_wide=False):
+    """A stand-in run of benches/detector_flags.sp. wide follows the phase
+    error against width (UP, DN) and is held from the later edge to just
+    after the falling reference edge; freeze_req rises delay after the
+    first divider edge with no reference."""
+    errors = [lock_error * (1 if k % 2 else -1) for k in range(lock)]
+    errors += [start + k * step for k in range(sweep)] + [-(start + k * step) for k in range(sweep)] + [0.0]
+    first = 2e-9
+    rising = first + TREF * np.arange(len(errors))
+    stop = rising[-1] + 2.5 * TREF
+    time = np.linspace(0, stop, int(stop / TREF) * points + 1)
+    ref = np.zeros_like(time)
+    div = np.zeros_like(time)
+    wide = np.zeros_like(time)
+    for edge, error in zip(rising, errors):
+        ref[(time >= edge) & (time < edge + TREF / 2)] = VDD
+        div[(time >= edge + error) & (time < edge + error + TREF / 2)] = VDD
+        limit = width[0] if error > 0 else width[1]
+        if abs(error) > limit or (lock_wide and abs(error) == lock_error):
+            wide[(time >= edge + max(error, 0)) & (time < edge + TREF / 2 + 50e-12)] = VDD
+    lost = rising[-1] + TREF
+    for k in range(2):
+        div[(time >= lost + k * TREF) & (time < lost + k * TREF + TREF / 2)] = VDD
+    freeze = np.where(time >= lost + delay, VDD, 0.0)
+    table = {"time": time, "ref": ref, "div": div, "up": ref, "dn": div, "freeze_req": freeze, "wide": wide}
+    return table, lock, sweep
+
+
+def test_flags_of_a_known_run():
+    table, lock, sweep = flag_table()
+    found = flags.measure(table, VDD, TREF, lock, sweep)
+    assert found["flags_in_lock"] == 0
+    assert found["freeze_in_sweeps"] == 0
+    # 10 ps a cycle, so each width is found within half a step
+    assert found["wide_up_ps"] == pytest.approx(95, abs=5.5)
+    assert found["wide_dn_ps"] == pytest.approx(105, abs=5.5)
+    assert found["freeze_delay_ns"] == pytest.approx(0.7, abs=0.01)
+    assert found["freeze_periods"] == pytest.approx(1.175, abs=0.01)
+
+
+def test_width_threshold_of_unequal_sides_in_both_orders():
+    for width in ((85e-12, 115e-12), (115e-12, 85e-12)):
+        table, lock, sweep = flag_table(width=width)
+        found = flags.measure(table, VDD, TREF, lock, sweep)
+        assert found["wide_up_ps"] == pytest.approx(width[0] * 1e12, abs=5.5)
+        assert found["wide_dn_ps"] == pytest.approx(width[1] * 1e12, abs=5.5)
+
+
+def test_wide_in_lock_is_counted():
+    table, lock, sweep = flag_table(lock_wide=True)
+    found = flags.measure(table, VDD, TREF, lock, sweep)
+    assert found["flags_in_lock"] == lock - 1
+
+
+def test_width_outside_the_sweep_fails():
+    table, lock, sweep = flag_table(width=(200e-12, 95e-12))
+    with pytest.raises(flags.FlagError):
+        flags.measure(table, VDD, TREF, lock, sweep)
+
+
+def test_swapped_clocks_fail():
+    table, lock, sweep = flag_table()
+    table["ref"], table["div"] = table["div"], table["ref"]
+    with pytest.raises(flags.FlagError):
+        flags.measure(table, VDD, TREF, lock, sweep)
+
+
+def test_freeze_that_never_comes_fails():
+    table, lock, sweep = flag_table()
+    table["freeze_req"] = np.zeros_like(table["time"])
+    with pytest.raises(flags.FlagError):
+        flags.measure(table, VDD, TREF, lock, sweep)
+
+
+def test_missing_or_garbled_column_fails():
+    table, lock, sweep = flag_table()
+    del table["wide"]
+    with pytest.raises(flags.FlagError):
+        flags.measure(table, VDD, TREF, lock, sweep)
+    table, lock, sweep = flag_table()
+    table["freeze_req"][10] = np.nan
+    with pytest.raises(flags.FlagError):
+        flags.measure(table, VDD, TREF, lock, sweep)

@@ -342,3 +342,54 @@ def test_check_netlist_takes_the_lumped_pump_as_cp(tmp_path):
     # With the pump behavioural there is no cp.sp to swap
     stand_in = include.replace(whole, "")
     assert bench.check_netlist(tmp_path, stand_in) == stand_in
+
+
+# ----------------------------------------------------------------------------
+# Flags in the check run
+# ----------------------------------------------------------------------------
+
+def flag_run(cycles=6, points=400):
+    tref = 4e-9
+    time = np.linspace(0, cycles * tref, cycles * points + 1)
+    ref = np.where(((time - 1e-9) % tref < tref / 2) & (time >= 1e-9), 0.7, 0.0)
+    zero = np.zeros_like(time)
+    return {"time": time, "ref": ref, "win_lo": zero.copy(), "win_hi": zero.copy(),
+            "freeze_req": zero.copy(), "wide": zero.copy()}
+
+
+def test_flags_in_lock_of_a_quiet_run_is_zero():
+    from maplock.benches import loop as bench
+    assert bench.flags_in_lock(flag_run(), 0.7) == 0
+
+
+def test_flags_in_lock_counts_each_flag_at_its_sample():
+    from maplock.benches import loop as bench
+    for name in ("win_lo", "win_hi", "wide"):
+        table = flag_run()
+        # high over the falling edge of the third cycle, at 11 ns
+        table[name][(table["time"] > 10.5e-9) & (table["time"] < 11.5e-9)] = 0.7
+        assert bench.flags_in_lock(table, 0.7) == 1, name
+
+
+def test_flags_in_lock_sees_a_short_freeze_request():
+    from maplock.benches import loop as bench
+    table = flag_run()
+    table["freeze_req"][(table["time"] > 14.0e-9) & (table["time"] < 14.2e-9)] = 0.7
+    assert bench.flags_in_lock(table, 0.7) == 1
+
+
+def test_flags_in_lock_leaves_out_the_first_cycle_only():
+    from maplock.benches import loop as bench
+    table = flag_run()
+    table["wide"][table["time"] < 3.5e-9] = 0.7
+    assert bench.flags_in_lock(table, 0.7) == 0
+    table["wide"][table["time"] < 7.5e-9] = 0.7
+    assert bench.flags_in_lock(table, 0.7) == 1
+
+
+def test_flags_in_lock_without_a_flag_fails():
+    from maplock.benches import loop as bench
+    table = flag_run()
+    del table["wide"]
+    with pytest.raises(loop.LoopError):
+        bench.flags_in_lock(table, 0.7)

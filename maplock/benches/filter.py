@@ -52,7 +52,7 @@ def head(title):
 {spice.includes()}
 .option method=trap
 Vvdd vdd 0 {{vdd}}
-Xf vctrl gear1 gear0 freeze hold preset vsel1 vsel0 vdd 0 filter
+Xf vctrl gear1 gear0 freeze hold preset vsel1 vsel0 lo_ref hi_ref vdd 0 filter
 """
 
 

@@ -26,6 +26,8 @@ PRE_REF      = TREF / 2
 PRERUN_STOP  = 1.3 * TREF
 OSC_FLOOR    = 0.3
 BLOCKS       = ("pfd", "cp", "filter", "bias", "ring", "div2", "counter", "outgate")
+CHECKED      = ["ref", "div", "vctrl", "ring", "supply", "win_lo", "win_hi", "freeze_req", "wide"]
+FLAGS        = ["win_lo", "win_hi", "freeze_req", "wide"]
 LEAVES       = {"cp": ("cp", "cp_cell")}
 STAND_IN_PUMP = """.subckt cp_lumped up upb dn dnb gear1 gear0 force1 force0 freeze stby out vbp vbn vdd vss
 Xcp up upb dn dnb gear1 gear0 force1 force0 freeze stby out vbp vbn vdd vss cp
@@ -42,7 +44,8 @@ def netlist(work, behavioural):
     blocks. Only the record of block swaps uses it, and the sign-off run
     swaps nothing."""
     if not behavioural:
-        return spice.includes("cp", "maplock_analog")
+        # vmon has no cell entry of its own yet, so it comes in as a parent does
+        return spice.includes("cp", "vmon", "maplock_analog")
     text = open(spice.environment("netlist")).read()
     for block in behavioural:
         for leaf in LEAVES.get(block, (block,)):
@@ -56,6 +59,7 @@ def netlist(work, behavioural):
              f'.include "{spice.ROOT / "model" / "behavioural.sp"}"']
     if "cp" not in behavioural:
         lines.append(f'.include "{spice.BLOCKS / "cp.sp"}"')
+    lines.append(f'.include "{spice.BLOCKS / "vmon.sp"}"')
     lines.append(f'.include "{spice.BLOCKS / "maplock_analog.sp"}"')
     if "ring" in behavioural:
         lines.append(".param ring_ftop=7e9 ring_ratio=1.08 ring_kratio=0.5 ring_floor=0.3")
@@ -317,6 +321,29 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def flags_in_lock(table, vdd):
+    """Reference cycles after the first in which a flag reads high: win_lo,
+    win_hi or wide at the falling reference edge, where the logic samples
+    them, or freeze_req at any time. The first cycle is left out, because
+    vmon decides and the detector clears its flags only within it."""
+    for name in FLAGS:
+        if name not in table:
+            raise loop.LoopError(f"the check run has no {name}")
+    rising = wave.crossings(table["time"], table["ref"], vdd / 2, "rise")
+    falling = wave.crossings(table["time"], table["ref"], vdd / 2, "fall")
+    if rising.size < 3:
+        raise loop.LoopError(f"only {rising.size} reference edges in the check run")
+    count = 0
+    for start, stop in zip(rising[1:], rising[2:]):
+        samples = falling[(falling > start) & (falling < stop)]
+        if samples.size != 1:
+            raise loop.LoopError(f"no single falling reference edge after {start:.4g} s")
+        held = any(np.interp(samples[0], table["time"], table[name]) > vdd / 2 for name in FLAGS)
+        inside = (table["time"] >= start) & (table["time"] <= stop)
+        count += held or bool(np.any(table["freeze_req"][inside] > vdd / 2))
+    return count
+
+
 # ----------------------------------------------------------------------------
 # Bench
 # ----------------------------------------------------------------------------
@@ -392,7 +419,7 @@ def main():
     def checking():
         if not args.skip_check:
             timed(check_deck(check_include, band, trim, vlock, None, PRERUN_STOP), work, "prerun")
-            timing = prerun_timing(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"], vdd)
+            timing = prerun_timing(work / "check.txt", CHECKED, vdd)
             stops["check"] = timing[0] + (CHECK_CYCLES + 0.5) * TREF
             timed(check_deck(check_include, band, trim, vlock, timing, stops["check"]), work, "check", 100)
 
@@ -427,10 +454,11 @@ def main():
 
     # Check run
     if not args.skip_check:
-        table = spice.read_table(work / "check.txt", ["ref", "div", "vctrl", "ring", "supply"])
+        table = spice.read_table(work / "check.txt", CHECKED)
         spice.ended(table, stops["check"])
         for name, value in check(table, vdd, NDIV).items():
             spice.figure(name, value)
+        spice.figure("flags_in_lock", flags_in_lock(table, vdd))
         _, check_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
         table = spice.read_table(model_work / "model_check.txt", ["ref", "div", "vctrl"])
         spice.ended(table, stops["model_check"])

@@ -111,9 +111,9 @@ Vhigh high 0 {{vdd}}
 
 * trim code 8, gear 3, no standby, no freeze, no hold
 Xbias 0 high 0 0 0 vbp vbn vdd 0 {bias}
-Xpfd ref div clear up upb dn dnb vdd 0 {pfd}
+Xpfd ref div clear up upb dn dnb freeze_req wide vdd 0 {pfd}
 Xcp up upb dn dnb high 0 force1 force0 0 0 vctrl vbp vbn vdd 0 {cp}
-Xf vctrl high 0 0 0 preset vsel1 vsel0 vdd 0 {filter_}
+Xf vctrl high 0 0 0 preset vsel1 vsel0 lo_ref hi_ref vdd 0 {filter_}
 
 * starving gates of the three ring stages
 Nload0 0 vctrl 0 0 nmos_lvt l=40n nfin=8

@@ -1,0 +1,154 @@
+* ----------------------------------------------------------------------------
+* vmon.sp   clocked window monitor of vctrl
+* ----------------------------------------------------------------------------
+
+* ----------------------------------------------------------------------------
+* Inverters
+* ----------------------------------------------------------------------------
+
+.subckt vmon_inv a y vdd vss
+Np  y  a  vdd  vdd  pmos_lvt l=20n nfin=2 ; light load
+Nn  y  a  vss  vss  nmos_lvt l=20n nfin=2 ; light load
+Cw_y y vss {cwire}
+.ends vmon_inv
+
+.subckt vmon_clock a y vdd vss
+Np  y  a  vdd  vdd  pmos_lvt l=20n nfin=12 ; 300 fins of clocked gates
+Nn  y  a  vss  vss  nmos_lvt l=20n nfin=12 ; 300 fins of clocked gates
+Cw_y y vss {cwire}
+.ends vmon_clock
+
+* ----------------------------------------------------------------------------
+* High comparator, nmos input
+* ----------------------------------------------------------------------------
+* Precharged while clk is low and decided on its rising edge. a falls when
+* inp is above inn, b when it is below, and the latch keeps the decision
+* through the next precharge.
+
+.subckt vmon_above inp inn clk q vdd vss
+Ntail  tail  clk  vss   vss  nmos_lvt l=20n nfin=64  ; quarter of the pair, fast decision
+Nin1   x1    inp  tail  vss  nmos_lvt l=20n nfin=256 ; 2.5 mV sigma for the pair
+Nin2   x2    inn  tail  vss  nmos_lvt l=20n nfin=256 ; 2.5 mV sigma for the pair
+Nc1    a     b    x1    vss  nmos_lvt l=20n nfin=48  ; latch offset over the pair's gain
+Nc2    b     a    x2    vss  nmos_lvt l=20n nfin=48  ; latch offset over the pair's gain
+Nl1    a     b    vdd   vdd  pmos_lvt l=20n nfin=48  ; latch offset over the pair's gain
+Nl2    b     a    vdd   vdd  pmos_lvt l=20n nfin=48  ; latch offset over the pair's gain
+Npa    a     clk  vdd   vdd  pmos_lvt l=20n nfin=12  ; precharge within 1 ns
+Npb    b     clk  vdd   vdd  pmos_lvt l=20n nfin=12  ; precharge within 1 ns
+Npx1   x1    clk  vdd   vdd  pmos_lvt l=20n nfin=12  ; precharge within 1 ns
+Npx2   x2    clk  vdd   vdd  pmos_lvt l=20n nfin=12  ; precharge within 1 ns
+Npt    tail  clk  vdd   vdd  pmos_lvt l=20n nfin=4   ; tail floated, solver stalled
+
+* The outputs pass through inverters, so the SR latch's state does not
+* load a and b unequally, which gave about 4 mV of hysteresis.
+Nia1   an    a    vdd   vdd  pmos_lvt l=20n nfin=2
+Nia2   an    a    vss   vss  nmos_lvt l=20n nfin=2
+Nib1   bn    b    vdd   vdd  pmos_lvt l=20n nfin=2
+Nib2   bn    b    vss   vss  nmos_lvt l=20n nfin=2
+
+* hold latch, q = NOR(bn, qb), qb = NOR(an, q)
+Nq1    q     bn   q1    vdd  pmos_lvt l=20n nfin=2
+Nq2    q1    qb   vdd   vdd  pmos_lvt l=20n nfin=2
+Nq3    q     bn   vss   vss  nmos_lvt l=20n nfin=2
+Nq4    q     qb   vss   vss  nmos_lvt l=20n nfin=2
+Nr1    qb    an   r1    vdd  pmos_lvt l=20n nfin=2
+Nr2    r1    q    vdd   vdd  pmos_lvt l=20n nfin=2
+Nr3    qb    an   vss   vss  nmos_lvt l=20n nfin=2
+Nr4    qb    q    vss   vss  nmos_lvt l=20n nfin=2
+
+Cw_tail tail vss {cwire}
+Cw_x1   x1   vss {cwire}
+Cw_x2   x2   vss {cwire}
+Cw_a    a    vss {cwire}
+Cw_b    b    vss {cwire}
+Cw_an   an   vss {cwire}
+Cw_bn   bn   vss {cwire}
+Cw_q1   q1   vss {cwire}
+Cw_r1   r1   vss {cwire}
+Cw_q    q    vss {cwire}
+Cw_qb   qb   vss {cwire}
+.ends vmon_above
+
+* ----------------------------------------------------------------------------
+* Low comparator, pmos input
+* ----------------------------------------------------------------------------
+* The pmos pair keeps its overdrive at the window's lower end. Discharged
+* while clkb is high and decided when it falls. c rises when inp is below
+* inn, d when it is above, and the latch keeps the decision.
+
+.subckt vmon_below inp inn clkb q vdd vss
+Ntail  tail  clkb vdd   vdd  pmos_lvt l=20n nfin=64  ; quarter of the pair, fast decision
+Nin1   y1    inp  tail  vdd  pmos_lvt l=20n nfin=256 ; 2.5 mV sigma for the pair
+Nin2   y2    inn  tail  vdd  pmos_lvt l=20n nfin=256 ; 2.5 mV sigma for the pair
+Nc1    c     d    y1    vdd  pmos_lvt l=20n nfin=48  ; latch offset over the pair's gain
+Nc2    d     c    y2    vdd  pmos_lvt l=20n nfin=48  ; latch offset over the pair's gain
+Nl1    c     d    vss   vss  nmos_lvt l=20n nfin=48  ; latch offset over the pair's gain
+Nl2    d     c    vss   vss  nmos_lvt l=20n nfin=48  ; latch offset over the pair's gain
+Nrc    c     clkb vss   vss  nmos_lvt l=20n nfin=12  ; discharge within 1 ns
+Nrd    d     clkb vss   vss  nmos_lvt l=20n nfin=12  ; discharge within 1 ns
+Nry1   y1    clkb vss   vss  nmos_lvt l=20n nfin=12  ; discharge within 1 ns
+Nry2   y2    clkb vss   vss  nmos_lvt l=20n nfin=12  ; discharge within 1 ns
+Nrt    tail  clkb vss   vss  nmos_lvt l=20n nfin=4   ; tail floated, solver stalled
+
+* outputs buffered as in vmon_above
+Nic1   cn    c    vdd   vdd  pmos_lvt l=20n nfin=2
+Nic2   cn    c    vss   vss  nmos_lvt l=20n nfin=2
+Nid1   dn    d    vdd   vdd  pmos_lvt l=20n nfin=2
+Nid2   dn    d    vss   vss  nmos_lvt l=20n nfin=2
+
+* hold latch, q = NAND(cn, qb), qb = NAND(dn, q)
+Nq1    q     cn   vdd   vdd  pmos_lvt l=20n nfin=2
+Nq2    q     qb   vdd   vdd  pmos_lvt l=20n nfin=2
+Nq3    q     cn   q1    vss  nmos_lvt l=20n nfin=2
+Nq4    q1    qb   vss   vss  nmos_lvt l=20n nfin=2
+Nr1    qb    dn   vdd   vdd  pmos_lvt l=20n nfin=2
+Nr2    qb    q    vdd   vdd  pmos_lvt l=20n nfin=2
+Nr3    qb    dn   r1    vss  nmos_lvt l=20n nfin=2
+Nr4    r1    q    vss   vss  nmos_lvt l=20n nfin=2
+
+Cw_tail tail vss {cwire}
+Cw_y1   y1   vss {cwire}
+Cw_y2   y2   vss {cwire}
+Cw_c    c    vss {cwire}
+Cw_d    d    vss {cwire}
+Cw_cn   cn   vss {cwire}
+Cw_dn   dn   vss {cwire}
+Cw_q1   q1   vss {cwire}
+Cw_r1   r1   vss {cwire}
+Cw_q    q    vss {cwire}
+Cw_qb   qb   vss {cwire}
+.ends vmon_below
+
+* ----------------------------------------------------------------------------
+* Window monitor
+* ----------------------------------------------------------------------------
+
+.subckt vmon vctrl clk lo_ref hi_ref win_lo win_hi vdd vss
+
+* clock buffer, light load on the reference
+Xck1   clk    clkn   vdd vss  vmon_inv
+Xck2   clkn   ck     vdd vss  vmon_clock
+Xck3   ck     ckb    vdd vss  vmon_clock
+
+* The ladder taps are 9.2 kohm. The comparators' kickback left on a tap at
+* the next sample depends on the last decision and widens the window, so
+* each tap carries 4 pF. vctrl has Cp and needs none.
+Clo    lo_ref vss    {4p*cscale}
+Chi    hi_ref vss    {4p*cscale}
+
+* comparators
+Xabove vctrl  hi_ref ck     qhi    vdd vss  vmon_above
+Xbelow vctrl  lo_ref ckb    qlo    vdd vss  vmon_below
+
+* outputs
+Xhib   qhi    hib    vdd vss  vmon_inv
+Xhi    hib    win_hi vdd vss  vmon_inv
+Xlob   qlo    lob    vdd vss  vmon_inv
+Xlo    lob    win_lo vdd vss  vmon_inv
+
+Cw_clkn  clkn  vss {cwire}
+Cw_ck    ck    vss {cwire}
+Cw_ckb   ckb   vss {cwire}
+Cw_hib   hib   vss {cwire}
+Cw_lob   lob   vss {cwire}
+.ends vmon

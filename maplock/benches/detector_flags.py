@@ -1,0 +1,58 @@
+# ----------------------------------------------------------------------------
+# detector_flags.py   detector flag bench: lock, width and freeze
+# ----------------------------------------------------------------------------
+
+import resource
+import sys
+
+from maplock import detector_flags as measure
+from maplock import spice
+
+TREF   = 4e-9
+LOCK   = 6
+SWEEP  = 10
+START  = 56e-12
+STEP   = 10e-12
+
+
+def values(lock=LOCK, sweep=SWEEP, start=START, step=STEP):
+    return {"tref": TREF, "lock_cycles": lock, "sweep_cycles": sweep, "sweep_start": start,
+            "sweep_step": step, "lost_cycles": 2}
+
+
+def stop(lock=LOCK, sweep=SWEEP):
+    return 2e-9 + (lock + 2 * sweep) * TREF + 2.5 * TREF
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    where = spice.folder("detector_flags")
+    vdd = spice.corner()["vdd"]
+    since = cpu_seconds()
+
+    spice.run(spice.bench_deck("detector_flags", values()), where, "detector_flags")
+    table = spice.read_table(where / "detector_flags.txt", measure.VECTORS)
+    spice.ended(table, stop())
+    found = measure.measure(table, vdd, TREF, LOCK, SWEEP)
+
+    spice.figure("flags_in_lock", found["flags_in_lock"])
+    spice.figure("freeze_in_sweeps", found["freeze_in_sweeps"])
+    spice.figure("wide_up_ps", found["wide_up_ps"])
+    spice.figure("wide_dn_ps", found["wide_dn_ps"])
+    spice.figure("wide_min_ps", min(found["wide_up_ps"], found["wide_dn_ps"]))
+    spice.figure("wide_max_ps", max(found["wide_up_ps"], found["wide_dn_ps"]))
+    spice.figure("freeze_delay_ns", found["freeze_delay_ns"])
+    spice.figure("freeze_periods", found["freeze_periods"])
+    spice.figure("detector_flags_cpu_minutes", (cpu_seconds() - since) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.FlagError) as error:
+        print(f"detector flag bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

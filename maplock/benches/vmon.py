@@ -1,0 +1,100 @@
+# ----------------------------------------------------------------------------
+# vmon.py   window monitor bench: thresholds and offset
+# ----------------------------------------------------------------------------
+
+import re
+import resource
+import sys
+
+from maplock import pump, spice
+from maplock import vmon as measure
+
+TREF     = 4e-9
+FIRST    = 2e-9
+SETTLE   = 2 * TREF
+CYCLES   = 20
+SWING    = 10e-3
+LO_SHARE = 4.5 / 14
+HI_SHARE = 9.5 / 14
+SEEDS    = range(1, 6)
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def values(vdd, ladder, cycles=CYCLES, swing=SWING):
+    """Deck parameters for a sweep of swing either side of each tap."""
+    low, high = LO_SHARE * vdd, HI_SHARE * vdd
+    return {"ladder": ladder, "tref": TREF, "first": FIRST, "settle": SETTLE, "cycles": cycles,
+            "lo_start": low + swing, "lo_stop": low - swing, "hi_start": high - swing, "hi_stop": high + swing,
+            "lo_level": low, "hi_level": high}
+
+
+def split(cycles=CYCLES):
+    return SETTLE + cycles * TREF + 1e-9
+
+
+def run(include, where, name, vdd, ladder):
+    deck = spice.bench_deck("vmon", values(vdd, ladder), include=include)
+    spice.run(deck.replace("wrdata vmon.txt", f"wrdata {name}.txt"), where, name)
+    table = spice.read_table(where / f"{name}.txt", measure.VECTORS)
+    spice.ended(table, 2 * split() - 1e-9)
+    return measure.thresholds(table, vdd, TREF, 0.0, split())
+
+
+def seeded_library(where, seed):
+    """vmon and its parts with their own delvtrand, under the name vmon,
+    after the header and leaf netlist. The deck's unused filter branch must
+    still find its subcircuit."""
+    source = (spice.BLOCKS / "vmon.sp").read_text()
+    text, names = pump.mismatched(source, ["vmon"], seed)
+    text = re.sub(rf"\b{names[0]}\b", "vmon", text)
+    path = where / f"seed{seed}.lib"
+    path.write_text(text)
+    return spice.includes() + f'\n.include "{path}"'
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def main():
+    where = spice.folder("vmon")
+    vdd = spice.corner()["vdd"]
+    since = cpu_seconds()
+
+    # vmon has no cell entry of its own yet, so it comes in as a parent does
+    nominal = run(spice.includes("vmon"), where, "ladder", vdd, 1)
+    matched = run(spice.includes("vmon"), where, "matched", vdd, 0)
+    seeded = []
+    for seed in SEEDS:
+        seeded.append(run(seeded_library(where, seed), where, f"seed{seed}", vdd, 0))
+        print(f"# seed {seed}: low {seeded[-1]['lo_threshold_v']:.4f} V, "
+              f"high {seeded[-1]['hi_threshold_v']:.4f} V", file=sys.stderr)
+
+    margin = measure.margins(nominal, vdd)
+    worst = measure.offsets(matched, seeded)
+    spice.figure("lo_threshold_v", nominal["lo_threshold_v"])
+    spice.figure("hi_threshold_v", nominal["hi_threshold_v"])
+    spice.figure("lo_margin_mv", margin["lo"] * 1e3)
+    spice.figure("hi_margin_mv", margin["hi"] * 1e3)
+    spice.figure("window_margin_mv", min(margin.values()) * 1e3)
+    spice.figure("lo_offset_mv", worst["lo"] * 1e3)
+    spice.figure("hi_offset_mv", worst["hi"] * 1e3)
+    spice.figure("offset_mv", max(worst.values()) * 1e3)
+    spice.figure("offset_share_pct", measure.offset_share(worst, margin) * 100)
+    spice.figure("vmon_cpu_minutes", (cpu_seconds() - since) / 60)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, measure.VmonError, pump.PumpError) as error:
+        print(f"vmon bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

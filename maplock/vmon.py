@@ -1,0 +1,78 @@
+# ----------------------------------------------------------------------------
+# vmon.py   window monitor thresholds from a sampled sweep
+# ----------------------------------------------------------------------------
+
+import numpy as np
+
+from maplock import wave
+
+VECTORS = ["clk", "vctrl", "win_lo", "win_hi", "lo_ref", "hi_ref"]
+WINDOW  = 0.20
+
+
+class VmonError(ValueError):
+    pass
+
+
+def samples(table, vdd, tref):
+    """vctrl at every rising clk edge and the two flags half a period later,
+    while vmon holds them. Edges without half a period after them are left out."""
+    missing = [name for name in ["time", "clk", "vctrl", "win_lo", "win_hi"] if name not in table]
+    if missing:
+        raise VmonError(f"the table has no column {missing[0]}")
+    time, clk = wave.checked(table["time"], table["clk"], VmonError)
+    for name in ("vctrl", "win_lo", "win_hi"):
+        wave.checked(time, table[name], VmonError)
+    edges = wave.crossings(time, clk, vdd / 2, "rise")
+    edges = edges[edges + tref / 2 <= time[-1]]
+    if edges.size < 2:
+        raise VmonError(f"only {edges.size} clock edges in the run")
+    levels = np.interp(edges, time, table["vctrl"])
+    later = edges + tref / 2
+    low = np.interp(later, time, table["win_lo"]) > vdd / 2
+    high = np.interp(later, time, table["win_hi"]) > vdd / 2
+    return edges, levels, low, high
+
+
+def crossing(levels, flags):
+    """The level halfway between the last sample with the flag low and the
+    first with it high. The sweep must give exactly one change, low to high."""
+    levels = np.asarray(levels, float)
+    flags = np.asarray(flags, bool)
+    if levels.size < 2 or levels.shape != flags.shape:
+        raise VmonError("a sweep needs two samples or more, each with a flag")
+    changes = np.nonzero(flags[1:] != flags[:-1])[0]
+    if changes.size != 1 or flags[0] or not flags[-1]:
+        raise VmonError(f"the flag changes {changes.size} times in the sweep, not once from low to high")
+    index = changes[0]
+    return (levels[index] + levels[index + 1]) / 2
+
+
+def thresholds(table, vdd, tref, start, split):
+    """Low and high thresholds of one bench run. The low sweep runs from
+    start to split and the high one from split to the end (seconds)."""
+    edges, levels, low, high = samples(table, vdd, tref)
+    first = (edges >= start) & (edges < split)
+    second = edges >= split
+    return {"lo_threshold_v": crossing(levels[first], low[first]),
+            "hi_threshold_v": crossing(levels[second], high[second])}
+
+
+def margins(found, vdd):
+    """Each threshold's distance inside its end of the window, in volts."""
+    return {"lo": found["lo_threshold_v"] - WINDOW, "hi": vdd - WINDOW - found["hi_threshold_v"]}
+
+
+def offsets(matched, seeded):
+    """Worst shift of each threshold over the seeds, from the matched run."""
+    if not seeded:
+        raise VmonError("no seeded run")
+    return {"lo": max(abs(run["lo_threshold_v"] - matched["lo_threshold_v"]) for run in seeded),
+            "hi": max(abs(run["hi_threshold_v"] - matched["hi_threshold_v"]) for run in seeded)}
+
+
+def offset_share(worst, margin):
+    """The larger of the two worst offsets as a share of its own margin."""
+    if min(margin.values()) <= 0:
+        raise VmonError(f"a threshold lies outside the window: {margin}")
+    return max(worst[side] / margin[side] for side in ("lo", "hi"))
