@@ -54,9 +54,9 @@ Ndivn   div      s_div  0    0    nmos_lvt l=20n nfin=2
 Cdiv    div      0  {cwire}
 
 * Breakpoints 4 ps apart from 120 ps before each reference edge to 400 ps
-* after a rising one and 200 ps after a falling one, and through the freeze
-* timer after the reference is lost and through the clear's release. With breakpoints 8 ps apart the solver
-* stalled now and then as a flag was set.
+* after it, through the freeze timer after the reference is lost, and
+* through the clear's release. With breakpoints 8 ps apart, or ending 200 ps
+* after a falling edge, the solver stalled now and then as a flag changed.
 Vtick   tick     0  PWL(0p 0 4p 1 8p 0 12p 1 16p 0 20p 1 24p 0 28p 1 32p 0 36p 1 40p 0
 +                    44p 1 48p 0 52p 1 56p 0 60p 1 64p 0 68p 1 72p 0 76p 1 80p 0 84p 1
 +                    88p 0 92p 1 96p 0 100p 1 104p 0 108p 1 112p 0 116p 1 120p 0
@@ -97,12 +97,29 @@ Vtick   tick     0  PWL(0p 0 4p 1 8p 0 12p 1 16p 0 20p 1 24p 0 28p 1 32p 0 36p 1
 +                    {tref/2 + 276p} 1 {tref/2 + 280p} 0 {tref/2 + 284p} 1
 +                    {tref/2 + 288p} 0 {tref/2 + 292p} 1 {tref/2 + 296p} 0
 +                    {tref/2 + 300p} 1 {tref/2 + 304p} 0 {tref/2 + 308p} 1
-+                    {tref/2 + 312p} 0 {tref/2 + 316p} 1 {tref/2 + 320p} 0 {tref} 0)
++                    {tref/2 + 312p} 0 {tref/2 + 316p} 1 {tref/2 + 320p} 0
++                    {tref/2 + 324p} 1 {tref/2 + 328p} 0 {tref/2 + 332p} 1
++                    {tref/2 + 336p} 0 {tref/2 + 340p} 1 {tref/2 + 344p} 0
++                    {tref/2 + 348p} 1 {tref/2 + 352p} 0 {tref/2 + 356p} 1
++                    {tref/2 + 360p} 0 {tref/2 + 364p} 1 {tref/2 + 368p} 0
++                    {tref/2 + 372p} 1 {tref/2 + 376p} 0 {tref/2 + 380p} 1
++                    {tref/2 + 384p} 0 {tref/2 + 388p} 1 {tref/2 + 392p} 0
++                    {tref/2 + 396p} 1 {tref/2 + 400p} 0 {tref/2 + 404p} 1
++                    {tref/2 + 408p} 0 {tref/2 + 412p} 1 {tref/2 + 416p} 0
++                    {tref/2 + 420p} 1 {tref/2 + 424p} 0 {tref/2 + 428p} 1
++                    {tref/2 + 432p} 0 {tref/2 + 436p} 1 {tref/2 + 440p} 0
++                    {tref/2 + 444p} 1 {tref/2 + 448p} 0 {tref/2 + 452p} 1
++                    {tref/2 + 456p} 0 {tref/2 + 460p} 1 {tref/2 + 464p} 0
++                    {tref/2 + 468p} 1 {tref/2 + 472p} 0 {tref/2 + 476p} 1
++                    {tref/2 + 480p} 0 {tref/2 + 484p} 1 {tref/2 + 488p} 0
++                    {tref/2 + 492p} 1 {tref/2 + 496p} 0 {tref/2 + 500p} 1
++                    {tref/2 + 504p} 0 {tref/2 + 508p} 1 {tref/2 + 512p} 0
++                    {tref/2 + 516p} 1 {tref/2 + 520p} 0 {tref} 0)
 +                    r=0 td={first - 120p}
 Rtick   tick     0  1meg
 Vtickf  tickf    0  PULSE(0 1 {last + tref - 100p} 4p 4p 4p 16p 100)
 Rtickf  tickf    0  1meg
-Vtickc  tickc    0  PULSE(0 1 {first - 1n - 20p} 4p 4p 4p 16p 8)
+Vtickc  tickc    0  PULSE(0 1 {first - 1n - 20p} 4p 4p 4p 16p 20)
 Rtickc  tickc    0  1meg
 
 * ----------------------------------------------------------------------------

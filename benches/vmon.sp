@@ -15,12 +15,12 @@
 .param settle    = 8n
 .param cycles    = 20
 .param lo_start  = 0.240
-.param lo_stop   = 0.210
+.param lo_stop   = 0.220
 .param hi_start  = 0.460
-.param hi_stop   = 0.490
-.param lo_level  = 0.225
-.param hi_level  = 0.475
-.param tap_ohm   = 9.16k
+.param hi_stop   = 0.480
+.param lo_level  = 0.230
+.param hi_level  = 0.470
+.param tap_ohm   = 9.27k
 .param span      = {cycles*tref}
 .param jump      = {settle + span}
 .param stop      = {2*jump + 1n}

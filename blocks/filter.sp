@@ -61,16 +61,16 @@ Nbyp2p  n2   byp2b  cz  vdd  pmos_lvt l=20n nfin=48 ; 300 ohm at ss, Rz/2 is 4.1
 * ----------------------------------------------------------------------------
 * The buffer inverts about t8, so t9, t12 and t6 give vdd/2, 2/7 and 5/7 of
 * vdd at its output, and its inputs always sit at 8/14 of vdd. lo_ref and
-* hi_ref are taps for vmon at 4.5/14 and 9.5/14 of vdd, 25 mV inside the
-* window at tt. They split Rl2 and Rl5 without changing either total, and
-* vmon draws no DC current from them.
+* hi_ref are taps for vmon at 4.6/14 and 9.4/14 of vdd, 30 mV inside the
+* window at tt and 18.5 mV at ss. They split Rl2 and Rl5 without changing
+* either total, and vmon draws no DC current from them.
 Rl1  vdd    t12    {6k*rscale}
-Rl2a t12    hi_ref {7.5k*rscale}
-Rl2b hi_ref t9     {1.5k*rscale}
+Rl2a t12    hi_ref {7.8k*rscale}
+Rl2b hi_ref t9     {1.2k*rscale}
 Rl3  t9     t8     {3k*rscale}
 Rl4  t8     t6     {6k*rscale}
-Rl5a t6     lo_ref {4.5k*rscale}
-Rl5b lo_ref vss    {13.5k*rscale}
+Rl5a t6     lo_ref {4.2k*rscale}
+Rl5b lo_ref vss    {13.8k*rscale}
 
 Xv0b    vsel0  vsel0b           vdd vss  filter_inv
 Xv1b    vsel1  vsel1b           vdd vss  filter_inv

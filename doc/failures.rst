@@ -1181,3 +1181,101 @@ minutes over the tt and ss runs.
 
 Fix: the line names only the repetition (commit af395bc). The cause
 of the stop at ff is not found, so the coarse step at 6 GHz stays open.
+
+14 Window monitor and detector flags
+====================================
+
+14.1 vmon bench stalled on the comparators' edges
+-------------------------------------------------
+
+The first runs of benches/vmon.sp at tt, outside signoff and then through
+it, stopped with a time step too small at a clock edge or up to 40 ps after
+one, at maximum steps from 5 ps to 100 ps, with trap and with gear, and
+with breakpoints 8 ps apart through the first 100 ps after a rising edge.
+ngspice named the clock driver's node each time.
+
+Cause: the kit's devices need steps of about 2 ps while a comparator
+decides or precharges, and the precharge lasts longer than the breakpoint
+window that was given to it. Each comparator's tail also floated while it
+was precharged, held only by leakage.
+
+Fix: breakpoints 4 ps apart from 16 ps before each clock edge to 100 ps
+after it, a 100 ohm and 2 fF drive of the clock's kit inverter, and a small
+switch that holds each tail at its rail during the precharge. The seeds and
+the nominal run then ended at tt (commit 76f967d).
+
+14.2 vmon thresholds 4 mV outward and offsets of 9 mV
+-----------------------------------------------------
+
+Bench vmon at tt, on the first sizing (input pairs of 192 fins, latch
+devices of 24), printed lo_threshold_v = 0.2210 and hi_threshold_v =
+0.47875 against taps at 0.225 and 0.475 V, and a worst offset of 9 mV over
+five seeds (offset_share_pct = 42.9). A sweep in the other direction, from
+outside the window inward, moved each threshold by about 7 mV, so the
+comparators had about 4 mV of hysteresis either way.
+
+Cause: the SR latch loaded the comparator's two outputs unequally,
+depending on the state it held, and the floating tails kept charge from one
+decision to the next.
+
+Fix: each comparator output drives the latch through an inverter, the tails
+are reset as in note 14.1, and the input pairs take 256 fins and the latch
+devices 48. At commit 76f967d the tt run printed 0.2250 and 0.47475 V,
+worst offsets of 7 and 6 mV, and offset_share_pct = 28.0 (attempts vmon_1
+and vmon_2).
+
+14.3 vmon bench over its CPU budget
+-----------------------------------
+
+The tt run of commit 76f967d printed vmon_cpu_minutes = 2.27 against a
+budget of 2. Each run of the seeds' deck takes 15 514 time points, about
+310 a reference period, nearly all of them in the breakpoint windows of
+note 14.1.
+
+Fix: the matched run with the levels from sources, which gave the ladder
+run's thresholds to within 0.1 uV, is dropped, and the seeds are compared
+with the ladder run. That saves one of seven runs.
+
+14.4 Width flag read UP or DN alone at zero phase error
+-------------------------------------------------------
+
+A run of benches/detector_flags.sp at tt, outside signoff, with the width
+flag taken from up, upb and dnb (the nets that drive the pump), set wide
+at every phase error of the UP sweep from 39 ps on and at none of the DN
+sweep up to 131 ps.
+
+Cause: up and dnb carry 352 and 288 fins of the pump's gates, so their
+edges take 80 to 100 ps, and dnb lags dn by an inverter. Their XOR was high
+for about 80 ps at zero phase error, and again after the reset.
+
+Fix: the flags take copies of the two flip-flops' states through one
+inverter of one fin each, which adds two fins to each flip-flop's output.
+The tt run of commit 76f967d then printed wide_up_ps = 100.1 and wide_dn_ps =
+101.9.
+
+14.5 Detector flag bench stalled at its clear release
+-----------------------------------------------------
+
+Bench detector_flags at ss (commit 76f967d) stopped with a time step too
+small at 1.13 ns, 100 ps after the detector's clear was released and after
+its breakpoints had ended.
+
+Cause: as in note 14.1, and the flip-flops' reset takes longer at ss.
+
+Fix: the breakpoints through the clear's release run for 320 ps in place
+of 128 ps.
+
+14.6 vmon offset over half the margin at ss
+-------------------------------------------
+
+Bench vmon at ss (commit 76f967d with the change of note 14.3) printed
+lo_threshold_v = 0.21375, hi_threshold_v = 0.451, window_margin_mv = 13.75,
+worst offsets of 8 mV (low) and 6 mV (high) and offset_share_pct = 58.2
+against a limit of 50. vmon_cpu_minutes was 2.07.
+
+Cause: the taps are fixed shares of vdd, so at 0.665 V they sit only
+13.75 mV inside the window's lower end and 14.0 mV inside its upper end,
+while the offsets over the seeds do not shrink with vdd.
+
+Fix: the taps move to 4.6/14 and 9.4/14 of vdd, 30 mV inside the window at
+tt and 18.5 mV at ss (attempt vmon_3).
