@@ -53,10 +53,12 @@ Ndivp   div      s_div  vdd  vdd  pmos_lvt l=20n nfin=2
 Ndivn   div      s_div  0    0    nmos_lvt l=20n nfin=2
 Cdiv    div      0  {cwire}
 
-* Breakpoints 4 ps apart from 120 ps before each reference edge to 400 ps
+* Breakpoints 4 ps apart from 180 ps before each reference edge to 400 ps
 * after it, through the freeze timer after the reference is lost, and
-* through the clear's release. With breakpoints 8 ps apart, or ending 200 ps
-* after a falling edge, the solver stalled now and then as a flag changed.
+* through the clear's release. The divided clock's earliest edge comes
+* 146 ps before the reference's. With breakpoints 8 ps apart, or ending
+* 200 ps after a falling edge, the solver stalled now and then as a flag
+* changed.
 Vtick   tick     0  PWL(0p 0 4p 1 8p 0 12p 1 16p 0 20p 1 24p 0 28p 1 32p 0 36p 1 40p 0
 +                    44p 1 48p 0 52p 1 56p 0 60p 1 64p 0 68p 1 72p 0 76p 1 80p 0 84p 1
 +                    88p 0 92p 1 96p 0 100p 1 104p 0 108p 1 112p 0 116p 1 120p 0
@@ -71,51 +73,57 @@ Vtick   tick     0  PWL(0p 0 4p 1 8p 0 12p 1 16p 0 20p 1 24p 0 28p 1 32p 0 36p 1
 +                    412p 1 416p 0 420p 1 424p 0 428p 1 432p 0 436p 1 440p 0 444p 1
 +                    448p 0 452p 1 456p 0 460p 1 464p 0 468p 1 472p 0 476p 1 480p 0
 +                    484p 1 488p 0 492p 1 496p 0 500p 1 504p 0 508p 1 512p 0 516p 1
-+                    520p 0 {tref/2 + 0p} 0 {tref/2 + 4p} 1 {tref/2 + 8p} 0
-+                    {tref/2 + 12p} 1 {tref/2 + 16p} 0 {tref/2 + 20p} 1
-+                    {tref/2 + 24p} 0 {tref/2 + 28p} 1 {tref/2 + 32p} 0
-+                    {tref/2 + 36p} 1 {tref/2 + 40p} 0 {tref/2 + 44p} 1
-+                    {tref/2 + 48p} 0 {tref/2 + 52p} 1 {tref/2 + 56p} 0
-+                    {tref/2 + 60p} 1 {tref/2 + 64p} 0 {tref/2 + 68p} 1
-+                    {tref/2 + 72p} 0 {tref/2 + 76p} 1 {tref/2 + 80p} 0
-+                    {tref/2 + 84p} 1 {tref/2 + 88p} 0 {tref/2 + 92p} 1
-+                    {tref/2 + 96p} 0 {tref/2 + 100p} 1 {tref/2 + 104p} 0
-+                    {tref/2 + 108p} 1 {tref/2 + 112p} 0 {tref/2 + 116p} 1
-+                    {tref/2 + 120p} 0 {tref/2 + 124p} 1 {tref/2 + 128p} 0
-+                    {tref/2 + 132p} 1 {tref/2 + 136p} 0 {tref/2 + 140p} 1
-+                    {tref/2 + 144p} 0 {tref/2 + 148p} 1 {tref/2 + 152p} 0
-+                    {tref/2 + 156p} 1 {tref/2 + 160p} 0 {tref/2 + 164p} 1
-+                    {tref/2 + 168p} 0 {tref/2 + 172p} 1 {tref/2 + 176p} 0
-+                    {tref/2 + 180p} 1 {tref/2 + 184p} 0 {tref/2 + 188p} 1
-+                    {tref/2 + 192p} 0 {tref/2 + 196p} 1 {tref/2 + 200p} 0
-+                    {tref/2 + 204p} 1 {tref/2 + 208p} 0 {tref/2 + 212p} 1
-+                    {tref/2 + 216p} 0 {tref/2 + 220p} 1 {tref/2 + 224p} 0
-+                    {tref/2 + 228p} 1 {tref/2 + 232p} 0 {tref/2 + 236p} 1
-+                    {tref/2 + 240p} 0 {tref/2 + 244p} 1 {tref/2 + 248p} 0
-+                    {tref/2 + 252p} 1 {tref/2 + 256p} 0 {tref/2 + 260p} 1
-+                    {tref/2 + 264p} 0 {tref/2 + 268p} 1 {tref/2 + 272p} 0
-+                    {tref/2 + 276p} 1 {tref/2 + 280p} 0 {tref/2 + 284p} 1
-+                    {tref/2 + 288p} 0 {tref/2 + 292p} 1 {tref/2 + 296p} 0
-+                    {tref/2 + 300p} 1 {tref/2 + 304p} 0 {tref/2 + 308p} 1
-+                    {tref/2 + 312p} 0 {tref/2 + 316p} 1 {tref/2 + 320p} 0
-+                    {tref/2 + 324p} 1 {tref/2 + 328p} 0 {tref/2 + 332p} 1
-+                    {tref/2 + 336p} 0 {tref/2 + 340p} 1 {tref/2 + 344p} 0
-+                    {tref/2 + 348p} 1 {tref/2 + 352p} 0 {tref/2 + 356p} 1
-+                    {tref/2 + 360p} 0 {tref/2 + 364p} 1 {tref/2 + 368p} 0
-+                    {tref/2 + 372p} 1 {tref/2 + 376p} 0 {tref/2 + 380p} 1
-+                    {tref/2 + 384p} 0 {tref/2 + 388p} 1 {tref/2 + 392p} 0
-+                    {tref/2 + 396p} 1 {tref/2 + 400p} 0 {tref/2 + 404p} 1
-+                    {tref/2 + 408p} 0 {tref/2 + 412p} 1 {tref/2 + 416p} 0
-+                    {tref/2 + 420p} 1 {tref/2 + 424p} 0 {tref/2 + 428p} 1
-+                    {tref/2 + 432p} 0 {tref/2 + 436p} 1 {tref/2 + 440p} 0
-+                    {tref/2 + 444p} 1 {tref/2 + 448p} 0 {tref/2 + 452p} 1
-+                    {tref/2 + 456p} 0 {tref/2 + 460p} 1 {tref/2 + 464p} 0
-+                    {tref/2 + 468p} 1 {tref/2 + 472p} 0 {tref/2 + 476p} 1
-+                    {tref/2 + 480p} 0 {tref/2 + 484p} 1 {tref/2 + 488p} 0
-+                    {tref/2 + 492p} 1 {tref/2 + 496p} 0 {tref/2 + 500p} 1
-+                    {tref/2 + 504p} 0 {tref/2 + 508p} 1 {tref/2 + 512p} 0
-+                    {tref/2 + 516p} 1 {tref/2 + 520p} 0 {tref} 0)
-+                    r=0 td={first - 120p}
++                    520p 0 524p 1 528p 0 532p 1 536p 0 540p 1 544p 0 548p 1 552p 0
++                    556p 1 560p 0 564p 1 568p 0 572p 1 576p 0 580p 1 {tref/2 + 0p} 0
++                    {tref/2 + 4p} 1 {tref/2 + 8p} 0 {tref/2 + 12p} 1 {tref/2 + 16p} 0
++                    {tref/2 + 20p} 1 {tref/2 + 24p} 0 {tref/2 + 28p} 1
++                    {tref/2 + 32p} 0 {tref/2 + 36p} 1 {tref/2 + 40p} 0
++                    {tref/2 + 44p} 1 {tref/2 + 48p} 0 {tref/2 + 52p} 1
++                    {tref/2 + 56p} 0 {tref/2 + 60p} 1 {tref/2 + 64p} 0
++                    {tref/2 + 68p} 1 {tref/2 + 72p} 0 {tref/2 + 76p} 1
++                    {tref/2 + 80p} 0 {tref/2 + 84p} 1 {tref/2 + 88p} 0
++                    {tref/2 + 92p} 1 {tref/2 + 96p} 0 {tref/2 + 100p} 1
++                    {tref/2 + 104p} 0 {tref/2 + 108p} 1 {tref/2 + 112p} 0
++                    {tref/2 + 116p} 1 {tref/2 + 120p} 0 {tref/2 + 124p} 1
++                    {tref/2 + 128p} 0 {tref/2 + 132p} 1 {tref/2 + 136p} 0
++                    {tref/2 + 140p} 1 {tref/2 + 144p} 0 {tref/2 + 148p} 1
++                    {tref/2 + 152p} 0 {tref/2 + 156p} 1 {tref/2 + 160p} 0
++                    {tref/2 + 164p} 1 {tref/2 + 168p} 0 {tref/2 + 172p} 1
++                    {tref/2 + 176p} 0 {tref/2 + 180p} 1 {tref/2 + 184p} 0
++                    {tref/2 + 188p} 1 {tref/2 + 192p} 0 {tref/2 + 196p} 1
++                    {tref/2 + 200p} 0 {tref/2 + 204p} 1 {tref/2 + 208p} 0
++                    {tref/2 + 212p} 1 {tref/2 + 216p} 0 {tref/2 + 220p} 1
++                    {tref/2 + 224p} 0 {tref/2 + 228p} 1 {tref/2 + 232p} 0
++                    {tref/2 + 236p} 1 {tref/2 + 240p} 0 {tref/2 + 244p} 1
++                    {tref/2 + 248p} 0 {tref/2 + 252p} 1 {tref/2 + 256p} 0
++                    {tref/2 + 260p} 1 {tref/2 + 264p} 0 {tref/2 + 268p} 1
++                    {tref/2 + 272p} 0 {tref/2 + 276p} 1 {tref/2 + 280p} 0
++                    {tref/2 + 284p} 1 {tref/2 + 288p} 0 {tref/2 + 292p} 1
++                    {tref/2 + 296p} 0 {tref/2 + 300p} 1 {tref/2 + 304p} 0
++                    {tref/2 + 308p} 1 {tref/2 + 312p} 0 {tref/2 + 316p} 1
++                    {tref/2 + 320p} 0 {tref/2 + 324p} 1 {tref/2 + 328p} 0
++                    {tref/2 + 332p} 1 {tref/2 + 336p} 0 {tref/2 + 340p} 1
++                    {tref/2 + 344p} 0 {tref/2 + 348p} 1 {tref/2 + 352p} 0
++                    {tref/2 + 356p} 1 {tref/2 + 360p} 0 {tref/2 + 364p} 1
++                    {tref/2 + 368p} 0 {tref/2 + 372p} 1 {tref/2 + 376p} 0
++                    {tref/2 + 380p} 1 {tref/2 + 384p} 0 {tref/2 + 388p} 1
++                    {tref/2 + 392p} 0 {tref/2 + 396p} 1 {tref/2 + 400p} 0
++                    {tref/2 + 404p} 1 {tref/2 + 408p} 0 {tref/2 + 412p} 1
++                    {tref/2 + 416p} 0 {tref/2 + 420p} 1 {tref/2 + 424p} 0
++                    {tref/2 + 428p} 1 {tref/2 + 432p} 0 {tref/2 + 436p} 1
++                    {tref/2 + 440p} 0 {tref/2 + 444p} 1 {tref/2 + 448p} 0
++                    {tref/2 + 452p} 1 {tref/2 + 456p} 0 {tref/2 + 460p} 1
++                    {tref/2 + 464p} 0 {tref/2 + 468p} 1 {tref/2 + 472p} 0
++                    {tref/2 + 476p} 1 {tref/2 + 480p} 0 {tref/2 + 484p} 1
++                    {tref/2 + 488p} 0 {tref/2 + 492p} 1 {tref/2 + 496p} 0
++                    {tref/2 + 500p} 1 {tref/2 + 504p} 0 {tref/2 + 508p} 1
++                    {tref/2 + 512p} 0 {tref/2 + 516p} 1 {tref/2 + 520p} 0
++                    {tref/2 + 524p} 1 {tref/2 + 528p} 0 {tref/2 + 532p} 1
++                    {tref/2 + 536p} 0 {tref/2 + 540p} 1 {tref/2 + 544p} 0
++                    {tref/2 + 548p} 1 {tref/2 + 552p} 0 {tref/2 + 556p} 1
++                    {tref/2 + 560p} 0 {tref/2 + 564p} 1 {tref/2 + 568p} 0
++                    {tref/2 + 572p} 1 {tref/2 + 576p} 0 {tref/2 + 580p} 1 {tref} 0)
++                    r=0 td={first - 180p}
 Rtick   tick     0  1meg
 Vtickf  tickf    0  PULSE(0 1 {last + tref - 100p} 4p 4p 4p 16p 100)
 Rtickf  tickf    0  1meg
