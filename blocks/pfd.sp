@@ -204,8 +204,11 @@ Xupb  up    upb   vdd vss  pfd_inv
 Xdn   qdn   dn    vdd vss  pfd_buffer
 Xdnb  dn    dnb   vdd vss  pfd_inv
 
-* flags, from the flip-flops through one small inverter each
+* Flags, from the flip-flops through one small inverter each. The flags'
+* clear timing loads ref with one small inverter, so div carries an unused
+* one to keep the two edges alike.
 Xflags ref  clear  qup  qdn  freeze_req  wide  vdd vss  pfd_flags
+Xdummy div  spare  vdd vss  pfd_sense
 
 Cw_r1   r1   vss {cwire}
 Cw_r2   r2   vss {cwire}

@@ -1263,7 +1263,11 @@ its breakpoints had ended.
 Cause: as in note 14.1, and the flip-flops' reset takes longer at ss.
 
 Fix: the breakpoints through the clear's release run for 320 ps in place
-of 128 ps.
+of 128 ps. The ss run then stopped at 52.2 ns, 220 ps after a falling
+reference edge, where the breakpoints had ended at 200 ps, and the ff run
+at 97.87 ns, at a divided edge 136 ps before the reference's, where they
+began 120 ps before it. The breakpoints now run from 180 ps before each
+reference edge to 400 ps after it (commit 9a3b1a8).
 
 14.6 vmon offset over half the margin at ss
 -------------------------------------------
