@@ -6,6 +6,8 @@
 * reference by lock_error for lock_cycles, then lags it by sweep_start
 * growing by sweep_step a cycle (UP alone), then leads it the same way (DN
 * alone), and then runs on for lost_cycles after the reference's last edge.
+* lock_cycles and sweep_cycles must be 2 or more, because a pulse train of
+* no pulses runs for ever.
 
 .param tref         = 4n
 .param edge         = 30p

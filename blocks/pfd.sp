@@ -84,16 +84,17 @@ Cw_y y vss {cwire}
 * ----------------------------------------------------------------------------
 * Flag latch
 * ----------------------------------------------------------------------------
-* set pulls qb low. The clear stack pulls it high while clear1 and clear2
-* are both low and set is low, so a set that lasts through the clear wins.
-* The detector's clear resets it too, which also gives the operating point
-* a known state.
+* set pulls qb low. The clear stack pulls it high while set is low and
+* the reference has been low for a while (refd and late both low), so a set
+* that lasts into the clear wins and one that comes during it holds. The
+* detector's clear resets it too, which also gives the operating point a
+* known state.
 
-.subckt pfd_hold set clear1 clear2 clearb flag vdd vss
+.subckt pfd_hold set refd late clearb flag vdd vss
 Nset  qb    set     vss  vss  nmos_lvt l=20n nfin=2 ; beats the keeper
 Nc1   qb    set     c1   vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
-Nc2   c1    clear1  c2   vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
-Nc3   c2    clear2  vdd  vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
+Nc2   c1    refd    c2   vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
+Nc3   c2    late    vdd  vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
 Ncl   qb    clearb  vdd  vdd  pmos_lvt l=20n nfin=1 ; set is off while cleared
 Nop   flag  qb      vdd  vdd  pmos_lvt l=20n nfin=2 ; drives the logic's input
 Non   flag  qb      vss  vss  nmos_lvt l=20n nfin=2 ; drives the logic's input
@@ -145,21 +146,19 @@ Rf     tf    tfr   {210k*rscale}
 Nfc    vss   tf    vss  vss  nmos_lvt l=40n nfin=32 ; timer capacitance
 Xf     tf    fset  vdd vss  pfd_inv
 
-* Clear after the falling reference edge, where the logic samples wide.
-* clear1 falls about 60 ps after the edge and clear2 rises about 60 ps
-* later.
+* The flags clear from about 50 ps after the falling reference edge, where
+* the logic samples wide, until the rising one. Every edge of the clear
+* falls within 100 ps of a reference edge at tt.
 Xc1    ref   r1    vdd vss  pfd_sense
+Xc2    r1    refd  vdd vss  pfd_sense
 Rc1    r1    rd1   {20k*rscale}
-Cc1    rd1   vss   {3f*cscale}
-Xc2    rd1   clear1 vdd vss pfd_inv
-Rc2    clear1 rd2  {20k*rscale}
-Cc2    rd2   vss   {3f*cscale}
-Xc3    rd2   clear2 vdd vss pfd_inv
+Cc1    rd1   vss   {2f*cscale}
+Xc3    rd1   late  vdd vss  pfd_inv
 
 * flags
 Xclb   clear clearb vdd vss pfd_sense
-Xwide  wset  clear1 clear2 clearb wide       vdd vss  pfd_hold
-Xfrz   fset  clear1 clear2 clearb freeze_req vdd vss  pfd_hold
+Xwide  wset  refd  late  clearb wide       vdd vss  pfd_hold
+Xfrz   fset  refd  late  clearb freeze_req vdd vss  pfd_hold
 
 Cw_alone alone vss {cwire}
 Cw_a1    a1    vss {cwire}
@@ -170,7 +169,6 @@ Cw_twr   twr   vss {cwire}
 Cw_tf    tf    vss {cwire}
 Cw_tfr   tfr   vss {cwire}
 Cw_rd1   rd1   vss {cwire}
-Cw_rd2   rd2   vss {cwire}
 .ends pfd_flags
 
 * ----------------------------------------------------------------------------

@@ -74,6 +74,8 @@ def measure(table, vdd, tref, lock_cycles, sweep_cycles):
     reference, for a run of benches/detector_flags.sp. The first cycle is
     left out of the lock count, because the flags' first clear comes after
     its sample."""
+    if lock_cycles < 2 or sweep_cycles < 2:
+        raise FlagError("the deck needs two lock cycles or more and two sweep cycles or more")
     rising, falling, divided = edges(table, vdd)
     count = lock_cycles + 2 * sweep_cycles + 1
     if rising.size != count:

@@ -142,3 +142,9 @@ def test_missing_or_garbled_column_fails():
     table["freeze_req"][10] = np.nan
     with pytest.raises(flags.FlagError):
         flags.measure(table, VDD, TREF, lock, sweep)
+
+
+def test_too_few_cycles_fail():
+    table, lock, sweep = flag_table()
+    with pytest.raises(flags.FlagError):
+        flags.measure(table, VDD, TREF, 1, sweep)
