@@ -1283,3 +1283,21 @@ while the offsets over the seeds do not shrink with vdd.
 
 Fix: the taps move to 4.6/14 and 9.4/14 of vdd, 30 mV inside the window at
 tt and 18.5 mV at ss (attempt vmon_3).
+
+14.7 Pump bench stalled after a falling reference edge
+------------------------------------------------------
+
+Bench pump at tt (commit 758432e, the detector with its flags) stopped in
+the run of seed 12 with a time step too small at 5.19 ns, 190 ps after a
+falling reference edge. It printed no figure.
+
+Cause: the flags were cleared by a pulse whose end came about 120 ps after
+the falling reference edge at tt. The pump bench gives the solver short
+steps only within 100 ps of a falling edge, so the pulse's last edge was
+taken with a long step, as in note 14.1.
+
+Fix: the flags are cleared while the reference has been low for about
+50 ps, until it rises again, so the clear has one edge near each reference
+edge. A set that comes during the clear, as DN alone does before the
+reference's rising edge, wins and is held until the next falling edge
+(commit 50a79b2).
