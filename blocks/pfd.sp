@@ -135,14 +135,14 @@ Na8    alone dnn   a3   vdd  pmos_lvt l=20n nfin=1 ; AOI22
 * width timer
 Nwp    tw    alone vdd  vdd  pmos_lvt l=20n nfin=2  ; resets within 20 ps
 Nwn    twr   alone vss  vss  nmos_lvt l=20n nfin=2  ; resistor sets the rate
-Rw     tw    twr   {41k*rscale}
+Rw     tw    twr   {41k*rscale}    ; 100 ps of UP or DN alone at tt
 Nwc    vss   tw    vss  vss  nmos_lvt l=40n nfin=24 ; timer capacitance
 Xw     tw    wset  vdd vss  pfd_inv
 
 * freeze timer
 Nfp    tf    dnc   vdd  vdd  pmos_lvt l=20n nfin=2  ; resets within 50 ps
 Nfn    tfr   dnc   vss  vss  nmos_lvt l=20n nfin=2  ; resistor sets the rate
-Rf     tf    tfr   {210k*rscale}
+Rf     tf    tfr   {210k*rscale}   ; 0.63 ns of DN at tt, under Tref/4
 Nfc    vss   tf    vss  vss  nmos_lvt l=40n nfin=32 ; timer capacitance
 Xf     tf    fset  vdd vss  pfd_inv
 
@@ -151,8 +151,8 @@ Xf     tf    fset  vdd vss  pfd_inv
 * falls within 100 ps of a reference edge at tt.
 Xc1    ref   r1    vdd vss  pfd_sense
 Xc2    r1    refd  vdd vss  pfd_sense
-Rc1    r1    rd1   {20k*rscale}
-Cc1    rd1   vss   {2f*cscale}
+Rc1    r1    rd1   {20k*rscale}    ; 50 ps with Cc1 and Xc3
+Cc1    rd1   vss   {2f*cscale}     ; 50 ps with Rc1 and Xc3
 Xc3    rd1   late  vdd vss  pfd_inv
 
 * flags

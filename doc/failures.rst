@@ -1224,8 +1224,8 @@ devices 48. At commit 76f967d the tt run printed 0.2250 and 0.47475 V,
 worst offsets of 7 and 6 mV, and offset_share_pct = 28.0 (attempts vmon_1
 and vmon_2).
 
-14.3 vmon bench over its CPU budget
------------------------------------
+14.3 vmon bench over its CPU budget (open)
+------------------------------------------
 
 The tt run of commit 76f967d printed vmon_cpu_minutes = 2.27 against a
 budget of 2. Each run of the seeds' deck takes 15 514 time points, about
@@ -1234,7 +1234,11 @@ note 14.1.
 
 Fix: the matched run with the levels from sources, which gave the ladder
 run's thresholds to within 0.1 uV, is dropped, and the seeds are compared
-with the ladder run. That saves one of seven runs.
+with the ladder run. That saves one of seven runs. The runs of attempt
+vmon_3 still printed 2.09, 2.13 and 2.19 CPU minutes at tt, ss and ff on a
+machine shared with other benches, so the budget stays open. Fewer seeds
+or a shorter sweep would bring it within 2 minutes at the cost of the
+offset's coverage, which is already thin at five seeds.
 
 14.4 Width flag read UP or DN alone at zero phase error
 -------------------------------------------------------
