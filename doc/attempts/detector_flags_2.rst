@@ -52,3 +52,18 @@ detector_flags_cpu_minutes  2.11    1.53    1.31
 The sweeps step by 10 ps, so each width is known to within 5 ps. Every
 row is met at every corner. The runs of commit 758432e, before the level
 clear, printed the same figures within 0.01 ps and 0.001 ns.
+
+3 Pump bench
+============
+
+The pump bench ran at tt through `signoff sim signoff/maplock.toml pump
+--corner tt` at commit 50a79b2, about 15 minutes of wall time on a machine
+shared with other benches. It printed spur_dbc = -90.11, static_phase_ps =
+58.40 (20 seeds), lock_offset_ps = 6.20, leak_na = 1.04, icp_ua = 38.23,
+icp_up_ua = 37.52 and icp_dn_ua = 38.95. These figures are from the
+schematic. The CI run of 3b84db4 printed -90.6 dBc and 58.7 ps. ref_spur
+stays met and static_phase stays missed. The seeds' offsets are drawn
+device by device in netlist order, so the detector's new devices change
+every later device's draw, and static_phase_ps is not a like-for-like
+comparison. The earlier run of the bench at commit 758432e stopped in
+seed 12 (failure note 14.7).
