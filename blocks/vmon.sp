@@ -130,9 +130,9 @@ Xck1   clk    clkn   vdd vss  vmon_inv
 Xck2   clkn   ck     vdd vss  vmon_clock
 Xck3   ck     ckb    vdd vss  vmon_clock
 
-* The ladder taps are 9.2 kohm. The comparators' kickback left on a tap at
-* the next sample depends on the last decision and widens the window, so
-* each tap carries 4 pF. vctrl has Cp and needs none.
+* The ladder taps are 9.3 kohm, so each carries 4 pF against the
+* comparators' kickback, which moved a tap with 1 pF by about 1.5 mV at tt.
+* vctrl has Cp and needs none.
 Clo    lo_ref vss    {4p*cscale}
 Chi    hi_ref vss    {4p*cscale}
 

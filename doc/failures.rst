@@ -1305,3 +1305,27 @@ Fix: the flags are cleared while the reference has been low for about
 edge. A set that comes during the clear, as DN alone does before the
 reference's rising edge, wins and is held until the next falling edge
 (commit 50a79b2).
+
+14.8 Balance phase of the ten-cycle run moved with vmon (open)
+--------------------------------------------------------------
+
+Bench loop at tt (commit dbd82ac, blocks of commit 50a79b2) met every row
+and printed flags_in_lock = 0, loop_cpu_minutes = 33.06, lock_ns = 68,
+step_phase_ps = 1.77, power_mw = 3.079 and agree_pct = 8.46. It also
+printed balance_ps = -8.98 and correction_errors_zero = 2, where the CI
+run of 3b84db4 gave -2.4 ps and 0. These two figures are not rows.
+
+Cause: vmon's comparators take their charge from vctrl as they decide on
+the rising reference edge and give it back as they precharge on the
+falling one. In the check run vctrl steps by -0.09 to -0.10 mV at every
+falling reference edge, where the pump is idle, so about +0.1 mV is added
+to each cycle's kick just after the rising edge. The bench judges the kick
+there, and at the kick's slope of about 0.01 mV/ps that reads as about
+7 ps of balance phase. Over a whole cycle the charge is returned, so the
+loop's lock point should not move, but the ripple reaches the ring, and no
+row covers it (the spur row comes from the pump bench, which holds no
+vmon).
+
+Fix, not made: isolate vmon's inputs from vctrl, for example by sampling
+vctrl onto a capacitor through a switch that opens before the comparators
+decide, or take the spur with vmon on vctrl.
