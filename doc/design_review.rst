@@ -190,7 +190,8 @@ each finding now.
      - medium
      - Bring the ring back to 0.5 of f per volt, or take the budgets again.
      - model rows lor_hold and trim_bandwidth, taken with the ring's fitted
-       curves; pending: ring gain (ring bench kvco_ratio)
+       curves; the ring bench's gain at the lock points of N = 16, 20 and 24
+       (kvco_n16, kvco_n20 and kvco_n24) and the loop bench's kvco_ratio
    * - 17
      - ff, band 15 at the window's low end runs 4.67 GHz against 4.0 GHz.
        The slowest band runs 2.8 times faster at ff than at ss, and one
@@ -198,7 +199,8 @@ each finding now.
      - high
      - One corner's coverage above 4.2:1 with overlap, or less spread over
        process, supply and temperature.
-     - pending: row ring_low at ff
+     - Gate-capacitor band cells that follow the device corners, with rows
+       ring_low, ring_high and band_overlap at every corner
    * - 18
      - ss, gear 2 to 3: the loop's own move of 3.19 ps plus the worst change
        of static phase over 20 mismatch seeds, about 13 ps, gives 16 ps
@@ -256,8 +258,9 @@ each finding now.
      - medium
      - Hand-written ring, and plain decks in benches/ that Python only
        parameterises, runs and measures.
-     - loop, model, logic and fit decks in benches/; pending: ring_generated
-       and bench_decks for the other benches
+     - hand-written blocks/ring.sp; ring, divider, loop, model, logic, vmon,
+       detector-flag and fit decks in benches/; pending: bench_decks for the
+       other benches
    * - 25
      - Adding the flow's power to the loop bench's power_mw made one bench
        read another's result.
@@ -352,7 +355,8 @@ each finding now.
        at every N and confirmed by the model's own response to a reference
        phase step, and the trim's target carries the same terms.
      - row trim_bandwidth (signed figures at N = 16, 20 and 24 and the
-       phase step at N = 24 printed beside it); pending: trim_range
+       phase step at N = 24 printed beside it); rows trim_middle_tt and
+       trim_spare
    * - 35
      - The agreement row compared models other than the one that makes the
        rows, at trim 8 rather than the trimmed code.
@@ -366,7 +370,8 @@ each finding now.
      - medium
      - A ratio that drops out leaves unprinted every figure whose worst case
        it could be, with the ring's rework that makes N = 16 lock at ff.
-     - pending: ring_low, cold_start and dropped_ratio
+     - the model bench leaves its worst cases over the ratios unprinted when
+       a ratio does not lock; rows ring_low and cold_start at every corner
    * - 37
      - Every wake started 0.1% from lock, while the plan budgets a start up
        to 4.8% away.
@@ -387,7 +392,8 @@ each finding now.
      - high
      - The ring's gain back near 0.5 of f per volt, or the DAC's unit
        current moved, so the code at tt sits within two codes of the middle.
-     - pending: ring_gain and trim_range
+     - rows trim_middle_tt and trim_spare, with the trim code printed at
+       every N
    * - 40
      - The quadrature line would balance the PLL's detector and pump offset
        and put p270 about 16 degrees off at 6 GHz at ss.
@@ -409,7 +415,7 @@ each finding now.
      - The dropped-ratio rule lands with the ring's rework, and the
        transistor runs and both comparisons take the trimmed code.
      - rows lor_flag, wake, trim_bandwidth and model_agreement at every
-       corner; pending: dropped_ratio
+       corner, with the dropped-ratio rule in the model bench
    * - 43
      - At ss the ring spends the bias wait near its floor, about 1 GHz, so a
        fixed threshold flags a lost reference after about 14 periods.
