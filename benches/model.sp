@@ -41,6 +41,13 @@
 .param ref_edge         = 4p
 .param div_edge         = 4p
 
+* Detector flags and vmon
+.param wide_up          = 100p
+.param wide_dn          = 100p
+.param freeze_delay     = 1n
+.param vmon_lo          = 0.22
+.param vmon_hi          = 0.48
+
 * Ring, Hz as a cubic in vctrl from the join at ring_knee3, and straight
 * through the floor, f1 and f2 at 0 V, ring_knee1 and ring_knee2 below it
 .param ring_knee1       = 0

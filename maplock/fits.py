@@ -14,7 +14,7 @@ import numpy as np
 from maplock import filter as filter_measure
 from maplock import model, spice, wave
 
-PARTS        = ("ring", "pump", "pfd", "divider", "filter")
+PARTS        = ("ring", "pump", "pfd", "divider", "filter", "flags")
 FREF         = 250e6
 RATIO        = 20
 BANDS        = 16
@@ -419,6 +419,41 @@ def pfd(work, include, vdd):
 
 
 # ----------------------------------------------------------------------------
+# Detector flags and window monitor
+# ----------------------------------------------------------------------------
+# Short runs of the two benches' decks with matched devices: two cycles of
+# lock, four of each width sweep from 81 ps in 10 ps steps, one after the
+# lost reference, and eight samples 4 mV either side of each vmon tap.
+
+FLAG_LOCK    = 2
+FLAG_SWEEP   = 4
+FLAG_START   = 81e-12
+VMON_CYCLES  = 8
+VMON_SWING   = 4e-3
+
+
+def flags(work, include, vdd):
+    from maplock import detector_flags, vmon
+    from maplock.benches import detector_flags as flag_bench
+    from maplock.benches import vmon as vmon_bench
+
+    values = flag_bench.values(lock=FLAG_LOCK, sweep=FLAG_SWEEP, start=FLAG_START)
+    monitor = vmon_bench.values(vdd, 1, cycles=VMON_CYCLES, swing=VMON_SWING)
+    vmon_include = include + f'\n.include "{spice.BLOCKS / "vmon.sp"}"'
+    spice.run_together([(own_output(spice.bench_deck("detector_flags", values, include=include),
+                                    "detector_flags", "fit_flags"), "fit_flags"),
+                        (own_output(spice.bench_deck("vmon", monitor, include=vmon_include), "vmon", "fit_vmon"),
+                         "fit_vmon")], work)
+    data = table(work, "fit_flags", detector_flags.VECTORS, flag_bench.stop(FLAG_LOCK, FLAG_SWEEP))
+    found = detector_flags.measure(data, vdd, flag_bench.TREF, FLAG_LOCK, FLAG_SWEEP)
+    data = table(work, "fit_vmon", vmon.VECTORS, 2 * vmon_bench.split(VMON_CYCLES) - 1e-9)
+    levels = vmon.thresholds(data, vdd, vmon_bench.TREF, 0.0, vmon_bench.split(VMON_CYCLES))
+    return {"wide_up_ps": found["wide_up_ps"], "wide_dn_ps": found["wide_dn_ps"],
+            "freeze_delay_ns": found["freeze_delay_ns"], "vmon_lo_v": levels["lo_threshold_v"],
+            "vmon_hi_v": levels["hi_threshold_v"]}
+
+
+# ----------------------------------------------------------------------------
 # Divider
 # ----------------------------------------------------------------------------
 
@@ -595,4 +630,6 @@ def measure(work, include, corner, parts=None, lock=None):
         fits["divider"] = timed("divider", divider, work, include, vdd, band, level)
     if "filter" in parts:
         fits["filter"] = timed("filter", filter_, work, include, vdd)
+    if "flags" in parts:
+        fits["flags"] = timed("flags", flags, work, include, vdd)
     return fits

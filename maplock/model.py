@@ -27,8 +27,9 @@ class ModelError(ValueError):
 def nominal(vdd=0.7):
     """A fits dictionary with the plan's block values: band 0 at 7.2 GHz at
     Vpre, 9% band steps, a gain of 0.5 of f per volt, a floor of 30%, 40 uA a
-    cell at trim 8 on the DAC law (16 + code)/(31 - code), and the plan's
-    filter."""
+    cell at trim 8 on the DAC law (16 + code)/(31 - code), the plan's
+    filter, a width flag at 100 ps, the freeze request after 1 ns of DN and
+    vmon's levels 20 mV inside the window."""
     vctrl = np.linspace(0.0, vdd, 8)
     freq = [[7.2e9 * 1.09 ** -band * max(0.3, 1 + 0.5 * (v - vdd / 2)) for v in vctrl] for band in range(BANDS)]
     unit = [40e-6 * (16 + code) / (31 - code) / (24 / 23) for code in range(TRIMS)]
@@ -43,6 +44,8 @@ def nominal(vdd=0.7):
                      "level_up": [40e-6] * len(LEVELS), "level_dn": [40e-6] * len(LEVELS),
                      "leak_vctrl": [WINDOW, vdd - WINDOW], "leak": [1e-9, 1e-9]},
             "pfd": {"reset_ps": 30.0, "delay_ps": 15.0},
+            "flags": {"wide_up_ps": 100.0, "wide_dn_ps": 100.0, "freeze_delay_ns": 1.0,
+                      "vmon_lo_v": WINDOW + 0.02, "vmon_hi_v": vdd - WINDOW - 0.02},
             "divider": {"delay_ps": 25.0},
             "filter": {"preset_slew_v_per_ns": 2e-3, "preset_settle_ns": 170.0, "switch_ohm": switch,
                        "rz_ohm": [rz / 4 + switch, rz / 2 + 2 * switch, rz, rz / 4 + switch],
@@ -145,6 +148,7 @@ def parameters(fits):
         raise ModelError("the fits have no usable vdd")
     ring, pump, pfd = _section(fits, "ring"), _section(fits, "pump"), _section(fits, "pfd")
     divider, filter_ = _section(fits, "divider"), _section(fits, "filter")
+    flags = _section(fits, "flags")
     values = {}
 
     # Ring
@@ -161,6 +165,15 @@ def parameters(fits):
     values["pfd_reset"] = float(_values(pfd, "reset_ps", 1)[0]) * 1e-12
     values["pfd_delay"] = float(_values(pfd, "delay_ps", 1)[0]) * 1e-12
     values["div_delay"] = float(_values(divider, "delay_ps", 1)[0]) * 1e-12
+
+    # Detector flags and vmon
+    values["wide_up"] = float(_values(flags, "wide_up_ps", 1)[0]) * 1e-12
+    values["wide_dn"] = float(_values(flags, "wide_dn_ps", 1)[0]) * 1e-12
+    values["freeze_delay"] = float(_values(flags, "freeze_delay_ns", 1)[0]) * 1e-9
+    values["vmon_lo"] = float(_values(flags, "vmon_lo_v", 1)[0])
+    values["vmon_hi"] = float(_values(flags, "vmon_hi_v", 1)[0])
+    if not WINDOW <= values["vmon_lo"] < values["vmon_hi"] <= vdd - WINDOW:
+        raise ModelError(f"vmon's levels {values['vmon_lo']:.3f} and {values['vmon_hi']:.3f} V are not inside the window")
 
     # Pump
     for direction in ("up", "dn"):

@@ -15,7 +15,7 @@
 * still rises, so the two outputs or the AND gate would hold the reset for
 * good. The flip-flops therefore carry the reset pulse as their reset
 * delay, longer than the clock delay, and the gates take 1 ps each way.
-.subckt maplock_detector ref div clear up dn wide vdd vss width=100p
+.subckt maplock_detector ref div clear up dn wide vdd vss width_up=100p width_dn=100p
 .model detector_bit   adc_bridge (in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12)
 .model detector_level dac_bridge (out_low=0 out_high={vdd} t_rise=10p t_fall=10p)
 .model detector_high  d_pullup
@@ -36,17 +36,17 @@ Areset  [both dclear] reset detector_or
 Alevels [qup qdn] [up dn] detector_level
 
 * Width flag
-* Behavioural until the transistor flag exists. wide rises once UP or DN
-* has been high alone for width, so the reset request comes that long after
-* the earlier edge. The reset overlap of 30 to 100 ps is not counted, and
-* 100 ps stands well above the lock's static phase of a few ps. wide holds
-* until 50 ps after the falling reference edge, after the logic's sample on
-* that edge. The timer reaches vdd/2, the bridge's threshold, after width.
+* wide rises once UP or DN has been high alone for the transistor flag's
+* measured width of its side, so the reset request comes that long after
+* the earlier edge. The reset overlap is not counted. wide holds until 50 ps
+* after the falling reference edge, after the logic's sample on that edge.
+* The timer reaches vdd/2, the bridge's threshold, after the width.
 .model detector_late d_inverter (rise_delay=50e-12 fall_delay=50e-12)
 .model detector_hold d_dff (clk_delay=1e-12 set_delay=1e-12 reset_delay=1e-12
 +                           rise_delay=1e-12 fall_delay=1e-12 ic=0)
 Bwidth  vss width_time i = ((v(up) > {vdd/2}) + (v(dn) > {vdd/2}) == 1)
-+                          ? (v(width_time) < {vdd})*({vdd/2*1e-12/width}) : -v(width_time)*({1e-12/5e-12})
++                          ? (v(width_time) < {vdd})*(v(up) > {vdd/2} ? {vdd/2*1e-12/width_up} : {vdd/2*1e-12/width_dn})
++                          : -v(width_time)*({1e-12/5e-12})
 Cwidth  width_time vss 1p
 Along   [width_time] [long] detector_bit
 Alate   dref late detector_late
@@ -100,7 +100,7 @@ Nedge ref vdd vss model_edge
 * ----------------------------------------------------------------------------
 * Detector
 * ----------------------------------------------------------------------------
-Xdetector ref div clear up dn wide vdd vss maplock_detector
+Xdetector ref div clear up dn wide vdd vss maplock_detector width_up={wide_up} width_dn={wide_dn}
 
 * ----------------------------------------------------------------------------
 * Pump
@@ -173,10 +173,11 @@ Bhold  level  tap   i = v(hold) > {vdd/2} ? (v(level) - v(tap))/1 : 0
 * ----------------------------------------------------------------------------
 * vmon and freeze request
 * ----------------------------------------------------------------------------
-* Window flags sampled on the reference edge, and freeze_req after DN has
-* been high for a quarter of a reference period
-Bbelow below vss v = v(vctrl) < {0.2 + 0.02} ? {vdd} : 0
-Babove above vss v = v(vctrl) > {vdd - 0.2 - 0.02} ? {vdd} : 0
+* Window flags sampled on the reference edge at the transistor vmon's
+* measured levels, and freeze_req after DN has been high for the transistor
+* detector's measured delay
+Bbelow below vss v = v(vctrl) < {vmon_lo} ? {vdd} : 0
+Babove above vss v = v(vctrl) > {vmon_hi} ? {vdd} : 0
 .model model_sample d_dff (clk_delay={pfd_delay} set_delay=1e-12 reset_delay=1e-12
 +                          rise_delay=1e-12 fall_delay=1e-12 ic=0)
 Asample [ref below above] [dref dbelow dabove] model_bit
@@ -185,7 +186,7 @@ Alo     dbelow dref zero zero qlo qlob model_sample
 Ahi     dabove dref zero zero qhi qhib model_sample
 Aflags  [qlo qhi] [win_lo win_hi] model_level
 
-Btimer vss dn_time i = v(dn) > {vdd/2} ? (v(dn_time) < 1.5)*({4*fref*1p}) : -v(dn_time)*({1p/5p})
+Btimer vss dn_time i = v(dn) > {vdd/2} ? (v(dn_time) < 1.5)*({1p/freeze_delay}) : -v(dn_time)*({1p/5p})
 Ctimer dn_time vss 1p
 Bfreeze freeze_req vss v = {vdd/2}*(1 + tanh((v(dn_time) - 1)/0.01))
 

@@ -9,13 +9,13 @@ import pytest
 
 from maplock import spice, wave
 
-CASE = spice.ROOT / "tests" / "cases" / "detector_clear_race.sp"
+CASES = spice.ROOT / "tests" / "cases"
 VDD = 0.7
 
 
-def pulses(folder):
+def pulses(folder, case="detector_clear_race.sp"):
     """(rise, fall) of UP and DN after 4 ns, and both levels during the clear."""
-    title, _, body = CASE.read_text().partition("\n")
+    title, _, body = (CASES / case).read_text().partition("\n")
     model = spice.ROOT / "model" / "maplock_model.sp"
     (folder / "race.sp").write_text(f'{title}\n.include "{model}"\n{body}')
     run = subprocess.run(["ngspice", "-b", "race.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
@@ -47,6 +47,16 @@ def test_clear_racing_both_clock_edges_leaves_the_detector_working(tmp_path):
     assert dn_rise == pytest.approx(5.1e-9 + 32.5e-12, abs=2e-12)
     assert up_fall == pytest.approx(dn_fall, abs=2e-12)
     assert dn_fall - dn_rise == pytest.approx(97e-12, abs=2e-12)
+
+
+def test_clear_inside_the_clock_delay_with_the_bench_step_leaves_the_detector_working(tmp_path):
+    found = pulses(tmp_path, "detector_clear_overlap.sp")
+    for name in ("up", "dn"):
+        rises, falls, during = found[name]
+        assert during < VDD / 2, f"{name} held high through the clear"
+        assert rises.size == 1 and falls.size == 1, f"{name} gave {rises.size} rises and {falls.size} falls after 4 ns"
+    assert found["up"][1][0] == pytest.approx(found["dn"][1][0], abs=2e-12)
+    assert found["up"][0][0] < found["dn"][0][0]
 
 
 # ----------------------------------------------------------------------------

@@ -58,6 +58,16 @@ def test_nominal_values():
     assert ratio == pytest.approx(0.5, rel=1e-6)
 
 
+def test_flag_values_reach_the_parameters():
+    fits = copy.deepcopy(model.nominal(0.7))
+    fits["flags"] = {"wide_up_ps": 91.0, "wide_dn_ps": 101.0, "freeze_delay_ns": 0.63,
+                     "vmon_lo_v": 0.23, "vmon_hi_v": 0.47}
+    values = model.parameters(fits)
+    assert (values["wide_up"], values["wide_dn"]) == (pytest.approx(91e-12), pytest.approx(101e-12))
+    assert values["freeze_delay"] == pytest.approx(0.63e-9)
+    assert (values["vmon_lo"], values["vmon_hi"]) == (0.23, 0.47)
+
+
 def test_trim_law_of_nominal_pump():
     unit = model.nominal()["pump"]["trim_up"]
     assert unit[8] == pytest.approx(40e-6)
@@ -175,6 +185,11 @@ def test_preset_time_constant_from_settling():
     lambda fits: fits["ring"].update(freq=fits["ring"]["freq"][:15]),
     lambda fits: fits["divider"].update(delay_ps="late"),
     lambda fits: fits.update(vdd=7.0),
+    lambda fits: fits.pop("flags"),
+    lambda fits: fits["flags"].pop("wide_dn_ps"),
+    lambda fits: fits["flags"].update(freeze_delay_ns=-1.0),
+    lambda fits: fits["flags"].update(vmon_lo_v=0.55),
+    lambda fits: fits["flags"].update(vmon_hi_v=0.51),
 ])
 def test_garbled_fits_fail(damage):
     fits = copy.deepcopy(model.nominal(0.7))
@@ -639,7 +654,8 @@ def test_drift_ramp_relocks_inside_the_window_end(first, second):
     ramp = bench.drift_ramp(fits, 8, 20, first, second)
     cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
     edge, inward = (0.5, -1) if second < first else (0.2, 1)
-    for name, level in (("relock", edge + inward * bench.DRIFT_RELOCK), ("end", edge),
+    # vmon's nominal level is 20 mV inside the end, and the relock 10 mV inside that
+    for name, level in (("relock", edge + inward * 0.03), ("end", edge),
                         ("stop", edge + inward * bench.DRIFT_STOP)):
         assert ramp[name] * model.ring_frequency(cubics, ramp["band"], level, 0.7) == pytest.approx(5e9, rel=1e-6)
     # The ramp moves the other way from the calibration, and the run stops
@@ -647,6 +663,16 @@ def test_drift_ramp_relocks_inside_the_window_end(first, second):
     assert (ramp["relock"] - first) * (second - first) > 0
     assert (ramp["end"] - ramp["relock"]) * (second - first) > 0
     assert 0 < ramp["until"] < ramp["duration"]
+
+
+@pytest.mark.parametrize("first, second", [(1.1, 0.9), (0.9, 1.1)])
+def test_drift_ramp_relocks_inside_the_measured_vmon_level(first, second):
+    fits = copy.deepcopy(model.nominal(0.7))
+    fits["flags"].update(vmon_lo_v=0.24, vmon_hi_v=0.46)
+    ramp = bench.drift_ramp(fits, 8, 20, first, second)
+    cubics = model.ring_cubics(fits["ring"]["vctrl"], fits["ring"]["freq"])
+    level = 0.45 if second < first else 0.25
+    assert ramp["relock"] * model.ring_frequency(cubics, ramp["band"], level, 0.7) == pytest.approx(5e9, rel=1e-6)
 
 
 def test_drift_ramp_rate_tracks_within_the_error():

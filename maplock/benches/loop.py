@@ -386,11 +386,14 @@ def main():
     # ring in the band that the ring's fit puts nearest the target at Vpre
     fits = block_fits.measure(work / "fits", include, corner, parts=["ring"])
     guess = block_fits.lock_point(fits["ring"], NDIV * FREF)
-    others = [part for part in block_fits.PARTS if part != "ring"]
+    # The flags and vmon decide nothing in this bench's runs, so the model
+    # takes the plan's values for them in place of their fit
+    others = [part for part in block_fits.PARTS if part not in ("ring", "flags")]
     with ThreadPoolExecutor(max_workers=2) as pool:
         measured = pool.submit(block_fits.measure, work / "fits", include, corner, others, guess)
         locked = pool.submit(lock_point, work, include, NDIV * FREF, vdd, guess[0])
         fits.update(measured.result())
+        fits["flags"] = model.nominal(vdd)["flags"]
         band, vlock, fit = locked.result()
     spice.figure("band", band)
     spice.figure("vlock", vlock)

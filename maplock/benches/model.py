@@ -44,7 +44,7 @@ RING_STOP     = 2.5e-9
 # is 160 ps at 5 GHz, so the model's cases take the wider bound.
 STEP_MAX      = 200e-12
 DRIFT_ERROR   = 40e-12
-DRIFT_RELOCK  = 0.03
+DRIFT_RELOCK  = 0.01
 DRIFT_STOP    = 0.01
 DRIFT_SETTLE  = 0.3e-6
 DRIFT_WAKE    = 1.2e-6
@@ -189,11 +189,11 @@ def calibrated_band(fits, scale, ratio):
 
 def drift_ramp(fits, trim, ratio, first, second):
     """Ring scales and times of a drift case calibrated at scale first and
-    moved toward second. The wake relocks with vctrl DRIFT_RELOCK inside the
-    window's end, and the ramp runs on toward the scale that puts vctrl at
-    the end, slow enough that the loop tracks it within DRIFT_ERROR with the
+    moved toward second. The wake relocks with vctrl DRIFT_RELOCK inside
+    vmon's level at that end, and the ramp runs on toward the scale that
+    puts vctrl at the window's end, slow enough that the loop tracks it within DRIFT_ERROR with the
     least gain between the two. The run stops where vctrl is expected
-    DRIFT_STOP inside the end, past vmon's level 20 mV inside it. Where the
+    DRIFT_STOP inside the end, past vmon's level. Where the
     other extreme keeps vctrl inside, the ramp ends there and the run with
     it. A calibration already past the relock point is not moved. Returns
     the band, the relock, end and stop scales, the ramp's duration and the
@@ -203,12 +203,13 @@ def drift_ramp(fits, trim, ratio, first, second):
     band = calibrated_band(fits, first, ratio)
     toward = np.sign(second - first)
     edge = vdd - model.WINDOW if toward < 0 else model.WINDOW
+    level = fits["flags"]["vmon_hi_v"] if toward < 0 else fits["flags"]["vmon_lo_v"]
     inward = -1 if toward < 0 else 1
 
     def scale_at(level):
         return ratio * FREF / float(model.ring_frequency(cubics, band, level, vdd))
 
-    relock_level = edge + inward * DRIFT_RELOCK
+    relock_level = level + inward * DRIFT_RELOCK
     relock, end, stop = scale_at(relock_level), scale_at(edge), scale_at(edge + inward * DRIFT_STOP)
     if (relock - first) * toward <= 0:
         relock = first
