@@ -10,11 +10,16 @@ gear-shifted loop bandwidth of 20, 10 and then 5 MHz.
 
 A reset-type PFD drives 16 identical steered charge-pump cells into a series
 Rz-Cz filter with a shunt Cp. The filter voltage starves a three-stage
-inverter ring whose coarse frequency is set by a 4-bit switched-capacitor band
-bank. A TSPC divide-by-2 and a transistor-level counter (M = N/2 = 8 to 12)
-close the loop, a second divide-by-2 gives clk_q (fvco/4) to the logic, and a
+inverter ring whose coarse frequency is set by a 4-bit decoded bank of
+switched gate capacitors, which follow the device corners. A TSPC
+divide-by-2 and a transistor-level counter (M = N/2 = 8 to 12) close the
+loop, a second divide-by-2 gives clk_q (fvco/4) to the logic, and a
 glitch-free gated buffer drives the output. A constant-gm bias with a 4-bit
-DAC sets the unit pump current.
+DAC sets the unit pump current. Two clocked comparators (vmon) sample vctrl
+once a reference period against taps of the filter's ladder a little inside
+the control window, and the detector flags DN held past about a quarter of
+a reference period (freeze_req) and UP or DN high alone past about 100 ps
+(wide).
 
 ```
  ref ─►┌─────┐ up/dn ┌──────────┐ vctrl ┌──────────────┐ ring ┌─────────┐
@@ -131,9 +136,14 @@ breakpoint a reference edge costs about 14 time points in the logic bench
 - Filter: the measured Rz from vctrl to Cz in each gear, the Rz/4 tap, Cz and
   Cp, and the preset buffer as a slew-limited source with its measured slew
   and settling.
-- vmon, the detector's freeze request and its width flag are behavioural
-  until their transistors exist: vctrl against levels 20 mV inside the window, sampled on
-  the reference edge, and DN held over a quarter of a reference period.
+- Detector flags and vmon: the width of UP or DN alone that sets wide, for
+  each side, and the DN time that sets freeze_req, from a short run of the
+  detector-flag deck (benches/detector_flags.sp, two cycles of lock, four of
+  each width sweep from 81 ps in 10 ps steps), and vmon's two levels from a
+  short run of its deck (benches/vmon.sp, eight samples 4 mV either side of
+  each tap), both with matched devices. The plan's values (100 ps, 1 ns and
+  20 mV inside the window) stand in the logic bench and in the loop bench's
+  model runs, where nothing reads the flags.
 
 The loop's bandwidth is the unity crossover of the fitted gear-3 loop at the
 lock point: Cz, Cp, the gear's Rz, the pump's current through the detector
