@@ -1361,6 +1361,43 @@ so the survey's levels were then shortened (attempts 4 and 5 of
 ring_corners). The final runs took 4.74, 5.05 and 5.26 CPU minutes at tt, ss
 and ff. The cause of the stop is not found.
 
+13.4 Flat tuning below the tuning gate's threshold
+--------------------------------------------------
+
+The model bench at ss at commit 2940672 (schematic fits) stopped with
+LoopError (the loop has not settled) in the wake that starts with the ring
+4.5% fast, at N = 24 in band 0 with vctrl at 0.305 V before the standby. The
+loop needs the ring 5.7% below its frequency at Vpre there, which no vctrl in
+the control window gives, so vctrl ran to 0 V and the loop slipped.
+
+The ring bench now prints the largest f(0.2 V)/f(Vpre) and the smallest
+f(vdd - 0.2 V)/f(Vpre) over the bands (window_low_ratio and
+window_high_ratio, commit de93286). The runs of that commit at tt and ss
+(schematic, build/ring2-tt and build/ring2-ss) gave the figures below,
+against at most 0.93 and at least 1.07.
+
+===================  ==========  ==========
+Figure               tt          ss
+===================  ==========  ==========
+window_low_ratio     0.952       0.956
+window_high_ratio    1.056       1.049
+ring_cpu_minutes     5.96        7.69
+===================  ==========  ==========
+
+Every other figure of both runs equals that of attempt 5 of ring_corners to
+within one in the last digit given there. The ss run took 7.69 CPU minutes against 7, where
+the same ring took 5.05 in attempt 5, and its cause is not found.
+
+Cause: the gate of every tuning device is vctrl. Below its threshold, about
+0.25 to 0.3 V, it carries almost no current, so the frequency at 0.2 V lies
+within 0.3% of that at 0 V (band 0, same run). Near the window's lower end
+the floor devices alone carry the stage current.
+
+Fix: none is found yet, and the ring of main is kept (commit 96bb11d). A
+complementary bias mirror gave the window ratios at tt but a tuning gain of
+0.69 to 0.78 at the lock points and a bench time of 10.4 CPU minutes
+(attempt 6 of ring_corners).
+
 14 Window monitor and detector flags
 ====================================
 
