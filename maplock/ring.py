@@ -91,6 +91,12 @@ def floor_pct(zero, pre):
     return float(np.min(np.asarray(zero, float) / np.asarray(pre, float)) * 100)
 
 
+def window_ratios(low, pre, high):
+    """Largest f(window low)/f(Vpre) and smallest f(window high)/f(Vpre) over the bands."""
+    low, pre, high = (np.asarray(x, float) for x in (low, pre, high))
+    return float(np.max(low / pre)), float(np.min(high / pre))
+
+
 def kvco_ratio(low, pre, high, vdd):
     """Mean Kvco/f at Vpre in 1/V, from the secant over the window."""
     low, pre, high = (np.asarray(x, float) for x in (low, pre, high))
@@ -126,6 +132,8 @@ def figures(table, vdd):
                "order_errors": order_errors(table["pre"]),
                "floor_pct": floor_pct(table["zero"], table["pre"]),
                "kvco_ratio": kvco_ratio(table["low"], table["pre"], table["high"], vdd)}
+    results["window_low_ratio"], results["window_high_ratio"] = window_ratios(table["low"], table["pre"],
+                                                                              table["high"])
     for ratio in RATIOS:
         band = nearest_band(table["pre"], ratio * REFERENCE)
         results[f"band_{ratio}"] = band

@@ -45,6 +45,19 @@ def test_kvco_ratio():
     assert ring.kvco_ratio(table["low"], table["pre"], table["high"], VDD) == pytest.approx(0.5, rel=1e-9)
 
 
+def test_window_ratios_of_uniform_bank():
+    table = bank(swing=0.08)
+    low, high = ring.window_ratios(table["low"], table["pre"], table["high"])
+    assert low == pytest.approx(0.92, rel=1e-9)
+    assert high == pytest.approx(1.08, rel=1e-9)
+
+
+def test_figures_carry_the_window_ratios():
+    figures = ring.figures(bank(swing=0.05), VDD)
+    assert figures["window_low_ratio"] == pytest.approx(0.95, rel=1e-9)
+    assert figures["window_high_ratio"] == pytest.approx(1.05, rel=1e-9)
+
+
 def test_lock_voltage_of_linear_band():
     table = bank(step=1.08, fastest=5e9 * 1.08 ** 7)
     band = ring.nearest_band(table["pre"])
@@ -97,6 +110,16 @@ def test_least_floor_is_found_anywhere(where):
     assert ring.floor_pct(table["zero"], table["pre"]) == pytest.approx(31.0, rel=1e-9)
 
 
+@pytest.mark.parametrize("where", [0, 15])
+def test_flattest_window_is_found_anywhere(where):
+    table = bank(swing=0.08)
+    table["low"][where] = 0.96 * table["pre"][where]
+    table["high"][where] = 1.03 * table["pre"][where]
+    low, high = ring.window_ratios(table["low"], table["pre"], table["high"])
+    assert low == pytest.approx(0.96, rel=1e-9)
+    assert high == pytest.approx(1.03, rel=1e-9)
+
+
 # ----------------------------------------------------------------------------
 # Bad input
 # ----------------------------------------------------------------------------
@@ -115,6 +138,19 @@ def test_swapped_bands_lose_their_overlap():
     # A pair that skips a band overlaps by the window less two steps.
     expected = (1.08 / 0.92 / 1.08 ** 2 - 1) * 100
     assert ring.overlap_pct(swapped["low"], swapped["high"]) == pytest.approx(expected, rel=1e-9)
+
+
+def test_swapped_window_ends_show_in_the_ratios():
+    table = bank(swing=0.08)
+    low, high = ring.window_ratios(table["high"], table["pre"], table["low"])
+    assert low == pytest.approx(1.08, rel=1e-9)
+    assert high == pytest.approx(0.92, rel=1e-9)
+
+
+def test_window_ratios_of_a_short_level_fail():
+    table = bank()
+    with pytest.raises(ValueError):
+        ring.window_ratios(table["low"][:-1], table["pre"], table["high"])
 
 
 def test_missing_band_fails():

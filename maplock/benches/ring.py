@@ -168,7 +168,7 @@ def main():
     results["ring_cpu_minutes"] = cpu_seconds() / 60
 
     for name in ("f_low_ghz", "f_high_ghz", "overlap_pct", "step_pct", "order_errors", "floor_pct",
-                 "kvco_ratio", "f_top_ghz", "f_lock_ghz", "power_mw", "vlock_20", "band_20",
+                 "window_low_ratio", "window_high_ratio", "kvco_ratio", "f_top_ghz", "f_lock_ghz", "power_mw", "vlock_20", "band_20",
                  "kvco_n16", "kvco_n20", "kvco_n24", "vlock_16", "vlock_24", "band_16", "band_24",
                  "ring_cpu_minutes"):
         spice.figure(name, results[name])
