@@ -27,7 +27,7 @@ STEPS_A_CYCLE = 50
 # Band 0 at vctrl = vdd, set below the ring's own figure, and a band ratio
 # above it, so that every dwell holds two and a half periods at the corner.
 FASTEST = {"tt": 7.8e9, "ss": 6.3e9, "ff": 8.6e9}
-BAND_RATIO = 1.053
+BAND_RATIO = 1.062
 
 
 def guess(corner):
