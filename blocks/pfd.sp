@@ -72,10 +72,110 @@ Cw_q  q  vss {cwire}
 .ends pfd_flop
 
 * ----------------------------------------------------------------------------
+* Sense inverter
+* ----------------------------------------------------------------------------
+
+.subckt pfd_sense a y vdd vss
+Np  y  a  vdd  vdd  pmos_lvt l=20n nfin=1 ; minimum load on a
+Nn  y  a  vss  vss  nmos_lvt l=20n nfin=1 ; minimum load on a
+Cw_y y vss {cwire}
+.ends pfd_sense
+
+* ----------------------------------------------------------------------------
+* Flag latch
+* ----------------------------------------------------------------------------
+* set pulls qb low. The clear stack pulls it high while set is low and
+* the reference has been low for a while (refd and late both low), so a set
+* that lasts into the clear wins and one that comes during it holds. The
+* detector's clear resets it too, which also gives the operating point a
+* known state.
+
+.subckt pfd_hold set refd late clearb flag vdd vss
+Nset  qb    set     vss  vss  nmos_lvt l=20n nfin=2 ; beats the keeper
+Nc1   qb    set     c1   vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
+Nc2   c1    refd    c2   vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
+Nc3   c2    late    vdd  vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
+Ncl   qb    clearb  vdd  vdd  pmos_lvt l=20n nfin=1 ; set is off while cleared
+Nop   flag  qb      vdd  vdd  pmos_lvt l=20n nfin=2 ; drives the logic's input
+Non   flag  qb      vss  vss  nmos_lvt l=20n nfin=2 ; drives the logic's input
+Nkp   qb    flag    vdd  vdd  pmos_lvt l=80n nfin=1 ; weak keeper
+Nkn   qb    flag    vss  vss  nmos_lvt l=80n nfin=1 ; weak keeper
+Cw_qb qb vss {cwire}
+Cw_c1 c1 vss {cwire}
+Cw_c2 c2 vss {cwire}
+.ends pfd_hold
+
+* ----------------------------------------------------------------------------
+* Width and freeze flags
+* ----------------------------------------------------------------------------
+* Each timer node is pulled high at once and falls through its resistor
+* into a gate capacitance while its condition holds, so its delay follows
+* rscale and the gate, not cscale.
+
+.subckt pfd_flags ref clear qup qdn freeze_req wide vdd vss
+
+* Copies of the flip-flops' states. The pump's up and dnb are slow under
+* their load and dnb lags by an inverter, which alone read as 80 ps of
+* UP or DN at zero phase error.
+Xus    qup   upn   vdd vss  pfd_sense
+Xu     upn   upc   vdd vss  pfd_sense
+Xds    qdn   dnn   vdd vss  pfd_sense
+Xd     dnn   dnc   vdd vss  pfd_sense
+
+* alone, high while exactly one of the two is set
+Na1    alone upc   a1   vss  nmos_lvt l=20n nfin=1 ; AOI22
+Na2    a1    dnc   vss  vss  nmos_lvt l=20n nfin=1 ; AOI22
+Na3    alone upn   a2   vss  nmos_lvt l=20n nfin=1 ; AOI22
+Na4    a2    dnn   vss  vss  nmos_lvt l=20n nfin=1 ; AOI22
+Na5    a3    upc   vdd  vdd  pmos_lvt l=20n nfin=1 ; AOI22
+Na6    a3    dnc   vdd  vdd  pmos_lvt l=20n nfin=1 ; AOI22
+Na7    alone upn   a3   vdd  pmos_lvt l=20n nfin=1 ; AOI22
+Na8    alone dnn   a3   vdd  pmos_lvt l=20n nfin=1 ; AOI22
+
+* width timer
+Nwp    tw    alone vdd  vdd  pmos_lvt l=20n nfin=2  ; resets within 20 ps
+Nwn    twr   alone vss  vss  nmos_lvt l=20n nfin=2  ; resistor sets the rate
+Rw     tw    twr   {41k*rscale}    ; 100 ps of UP or DN alone at tt
+Nwc    vss   tw    vss  vss  nmos_lvt l=40n nfin=24 ; timer capacitance
+Xw     tw    wset  vdd vss  pfd_inv
+
+* freeze timer
+Nfp    tf    dnc   vdd  vdd  pmos_lvt l=20n nfin=2  ; resets within 50 ps
+Nfn    tfr   dnc   vss  vss  nmos_lvt l=20n nfin=2  ; resistor sets the rate
+Rf     tf    tfr   {210k*rscale}   ; 0.63 ns of DN at tt, under Tref/4
+Nfc    vss   tf    vss  vss  nmos_lvt l=40n nfin=32 ; timer capacitance
+Xf     tf    fset  vdd vss  pfd_inv
+
+* The flags clear from about 50 ps after the falling reference edge, where
+* the logic samples wide, until the rising one. Every edge of the clear
+* falls within 100 ps of a reference edge at tt.
+Xc1    ref   r1    vdd vss  pfd_sense
+Xc2    r1    refd  vdd vss  pfd_sense
+Rc1    r1    rd1   {20k*rscale}    ; 50 ps with Cc1 and Xc3
+Cc1    rd1   vss   {2f*cscale}     ; 50 ps with Rc1 and Xc3
+Xc3    rd1   late  vdd vss  pfd_inv
+
+* flags
+Xclb   clear clearb vdd vss pfd_sense
+Xwide  wset  refd  late  clearb wide       vdd vss  pfd_hold
+Xfrz   fset  refd  late  clearb freeze_req vdd vss  pfd_hold
+
+Cw_alone alone vss {cwire}
+Cw_a1    a1    vss {cwire}
+Cw_a2    a2    vss {cwire}
+Cw_a3    a3    vss {cwire}
+Cw_tw    tw    vss {cwire}
+Cw_twr   twr   vss {cwire}
+Cw_tf    tf    vss {cwire}
+Cw_tfr   tfr   vss {cwire}
+Cw_rd1   rd1   vss {cwire}
+.ends pfd_flags
+
+* ----------------------------------------------------------------------------
 * Detector
 * ----------------------------------------------------------------------------
 
-.subckt pfd ref div clear up upb dn dnb vdd vss
+.subckt pfd ref div clear up upb dn dnb freeze_req wide vdd vss
 
 Xref  ref  rst  rstb  qup  vdd vss  pfd_flop
 Xdiv  div  rst  rstb  qdn  vdd vss  pfd_flop
@@ -101,6 +201,12 @@ Xup   qup   up    vdd vss  pfd_buffer
 Xupb  up    upb   vdd vss  pfd_inv
 Xdn   qdn   dn    vdd vss  pfd_buffer
 Xdnb  dn    dnb   vdd vss  pfd_inv
+
+* Flags, from the flip-flops through one small inverter each. The flags'
+* clear timing loads ref with one small inverter, so div carries an unused
+* one to keep the two edges alike.
+Xflags ref  clear  qup  qdn  freeze_req  wide  vdd vss  pfd_flags
+Xdummy div  spare  vdd vss  pfd_sense
 
 Cw_r1   r1   vss {cwire}
 Cw_r2   r2   vss {cwire}
