@@ -27,7 +27,7 @@ STEPS_A_CYCLE = 50
 # Band 0 at vctrl = vdd, set below the ring's own figure, and a band ratio
 # above it, so that every dwell holds two and a half periods at the corner.
 FASTEST = {"tt": 7.8e9, "ss": 6.3e9, "ff": 8.6e9}
-BAND_RATIO = 1.053
+BAND_RATIO = 1.062
 
 
 def guess(corner):
@@ -168,7 +168,7 @@ def main():
     results["ring_cpu_minutes"] = cpu_seconds() / 60
 
     for name in ("f_low_ghz", "f_high_ghz", "overlap_pct", "step_pct", "order_errors", "floor_pct",
-                 "kvco_ratio", "f_top_ghz", "f_lock_ghz", "power_mw", "vlock_20", "band_20",
+                 "window_low_ratio", "window_high_ratio", "kvco_ratio", "f_top_ghz", "f_lock_ghz", "power_mw", "vlock_20", "band_20",
                  "kvco_n16", "kvco_n20", "kvco_n24", "vlock_16", "vlock_24", "band_16", "band_24",
                  "ring_cpu_minutes"):
         spice.figure(name, results[name])
