@@ -392,8 +392,8 @@ each finding now.
      - high
      - The ring's gain back near 0.5 of f per volt, or the DAC's unit
        current moved, so the code at tt sits within two codes of the middle.
-     - rows trim_middle_tt and trim_spare, with the trim code printed at
-       every N
+     - rows trim_middle_tt (pending) and trim_spare, with the trim code
+       printed at every N
    * - 40
      - The quadrature line would balance the PLL's detector and pump offset
        and put p270 about 16 degrees off at 6 GHz at ss.
@@ -430,4 +430,6 @@ each finding now.
      - medium
      - The detector gives a wide flag, which the model drives until its
        transistors exist, sampled once a reference period.
-     - logic-bench case lock_slipping; pending: width_flag
+     - logic-bench case lock_slipping; the transistor flag's rows
+       wide_narrowest, wide_widest and detector_quiet, and its measured
+       width in the model
