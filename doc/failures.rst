@@ -172,6 +172,25 @@ three quarters of vdd. A window that began inside an edge gave unequal counts,
 and the bench printed 40.9% in place of 47.6%. Each excursion past a quarter
 or three quarters is now checked for whether it reaches vdd/2.
 
+6.3 Ring survey too short for the mirror-biased ring
+---------------------------------------------------
+
+In the CI run of 8fef9a9 on a clean clone, bench outgate stopped at tt, ss
+and ff with "the ring made 2 rising edges in the survey", so standby_pulse
+gave no value and the specification phase ended in ERROR. Every other row
+was met or stood in signoff/pending.
+
+Cause: the ring of design failure note 13.4 biases its tuning devices from
+a mirror whose gates load its output nodes, so after en rises the ring's
+first edge comes about 0.65 ns later (a short deck outside the bench at tt,
+band 8, vctrl 0.35 V behind the filter's Rz and Cp: edges at 0.76, 0.99
+and 1.22 ns after an en edge at 0.11 ns, with the second period 7% long).
+The bench's survey stopped at 1.5 ns and took the frequency from the second
+edge on, and its steady window began four periods after en.
+
+Fix: the survey runs to 3 ns and takes the frequency over the second half
+of its rising edges, and the steady window starts six periods after en.
+
 7 Loop
 ======
 

@@ -48,11 +48,12 @@ def period(time, clock, vdd, start, stop, edges=8):
 # ----------------------------------------------------------------------------
 
 def settled(time, clock, vdd):
-    """Frequency after the first cycle, which is slow while the bias mirror starts."""
+    """Frequency over the second half of the survey's rising edges, because
+    the first cycles are slow while the ring's bias mirror starts."""
     rising = wave.crossings(time, clock, vdd / 2, "rise")
-    if rising.size < 3:
+    if rising.size < 5:
         raise GateError(f"the ring made {rising.size} rising edges in the survey")
-    return wave.frequency(time, clock, vdd / 2, start=rising[1], edges=1)
+    return wave.frequency(time, clock, vdd / 2, start=rising[rising.size // 2], edges=2)
 
 
 def control(voltages, frequency, target):

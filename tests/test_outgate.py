@@ -161,14 +161,14 @@ def test_power_over_empty_window_fails():
 # Ring setting
 # ----------------------------------------------------------------------------
 
-def test_settled_frequency_skips_slow_first_cycle():
-    edges = [100e-12, 400e-12] + [400e-12 + index * PERIOD / 2 for index in range(1, 12)]
+def test_settled_frequency_skips_slow_first_cycles():
+    edges = [100e-12, 500e-12, 800e-12] + [800e-12 + index * PERIOD / 2 for index in range(1, 14)]
     time, clock = trace(edges, 2e-9)
     assert outgate.settled(time, clock, VDD) == pytest.approx(1 / PERIOD, rel=1e-3)
 
 
-def test_settled_frequency_needs_three_edges():
-    time, clock = trace([100e-12, 300e-12, 500e-12, 700e-12], 1e-9)
+def test_settled_frequency_needs_five_edges():
+    time, clock = trace([100e-12, 300e-12, 500e-12, 700e-12, 900e-12, 1100e-12, 1300e-12], 1.2e-9)
     with pytest.raises(outgate.GateError):
         outgate.settled(time, clock, VDD)
 

@@ -12,7 +12,7 @@ TARGET = 5e9
 PHASES = 4
 WINDOW = 0.20
 START = 0.1e-9
-SURVEY_STOP = 1.5e-9
+SURVEY_STOP = 3.0e-9
 SURVEY_STEP = 2e-12
 RING_OFF = 0.3e-9
 EDGE = 30e-12
@@ -132,7 +132,7 @@ def schedule(period):
     for phase in range(PHASES):
         share = phase / PHASES
         gate_en.append([START + (12 + share) * period, wake + (16 + share + 0.5 / PHASES) * period])
-    steady = (START + 4 * period, START + 12 * period)
+    steady = (START + 6 * period, START + 12 * period)
     return ring_en, gate_en, steady, wake + 21 * period
 
 
