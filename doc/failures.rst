@@ -173,7 +173,7 @@ and the bench printed 40.9% in place of 47.6%. Each excursion past a quarter
 or three quarters is now checked for whether it reaches vdd/2.
 
 6.3 Ring survey too short for the mirror-biased ring
----------------------------------------------------
+----------------------------------------------------
 
 In the CI run of 8fef9a9 on a clean clone, bench outgate stopped at tt, ss
 and ff with "the ring made 2 rising edges in the survey", so standby_pulse
