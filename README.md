@@ -177,61 +177,97 @@ bench's own fits at the trimmed code beside the transistor runs (section 5).
 
 The figures below are from the schematic, simulated by the project's benches
 in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
-commit 3b84db4 (the CI run of 2d38758 gave the same figures), at the three corners of the specification (tt: 0.70 V, 25 C;
-ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%). The
-model rows come from the behavioural model fitted to the schematic blocks at
-each corner, and the logic rows from the logic bench around the model with
-the plan's nominal block values. Rows that are not met, and parts not built
-yet, are listed in `signoff/pending`, which CI prints.
+commit 8fef9a9, at the three corners of the specification (tt: 0.70 V,
+25 C; ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%).
+The model rows come from the behavioural model fitted to the schematic
+blocks at each corner, and the logic rows from the logic bench around the
+model with the plan's nominal block values. In that run the output-gate
+bench stopped on its ring survey (design failure note 6.3), so
+standby_pulse gave no value there, and its figures below come from
+`signoff sim` runs of the fixed bench at commit e442cd4 outside CI, whose
+standby run stopped at its last step at ss (note 6.4, open). Rows that are not met,
+and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 The table gives each row's figure at tt, ss and ff.
 
 | Row | Figure (bench) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
-| ring_low | f_low_ghz (ring) | at most 4.0 GHz | 2.84 | 1.67 | 4.67 | missed at ff, pending |
-| ring_high | f_high_ghz (ring) | at least 6.0 GHz | 10.46 | 6.89 | 14.70 | met |
-| band_overlap | overlap_pct (ring) | at least 3% | 11.3 | 8.8 | 13.5 | met |
+| ring_low | f_low_ghz (ring) | at most 4.0 GHz | 2.81 | 2.40 | 2.98 | met |
+| ring_high | f_high_ghz (ring) | at least 6.0 GHz | 7.90 | 6.40 | 8.84 | met |
+| band_overlap | overlap_pct (ring) | at least 3% | 10.2 | 8.2 | 11.9 | met |
 | divider_fmax | fmax_ghz (divider) | at least 6 GHz | 33.9 | 24.0 | 40.4 | met |
-| divider_headroom | headroom_pct (divider) | at least 0% | 213 | 235 | 168 | met |
+| divider_headroom | headroom_pct (divider) | at least 0% | 319 | 266 | 343 | met |
 | divider_ratio | ratio_errors (divider) | 0 | 0 | 0 | 0 | met |
 | bias_start | start_ns (bias) | at most 100 ns | 1.05 | 0.72 | 1.05 | met |
-| ref_spur | spur_dbc (pump) | at most -35 dBc | -90.6 | -83.4 | -87.5 | met |
-| static_phase (stretch) | static_phase_ps (pump, 20 seeds) | at most 30 ps | 58.7 | 64.0 | 49.5 | missed |
-| standby_pulse | min_pulse_pct (outgate) | at least 40% | 46.7 | 45.4 | 47.6 | met |
-| lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 72 | 72 | 72 | met |
+| ref_spur | spur_dbc (pump) | at most -35 dBc | -90.1 | -83.3 | -91.3 | met |
+| static_phase (stretch) | static_phase_ps (pump, 20 seeds) | at most 30 ps | 58.4 | 65.4 | 53.2 | missed |
+| standby_pulse | min_pulse_pct (outgate) | at least 40% | 48.8 | not measured | 47.2 | no value in CI; not measured at ss (design failure note 6.4) |
+| lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 60 | 40 | 44 | met |
 | check_count | count_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
 | check_correction | correction_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
-| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 1.99 | 1.97 | 3.51 | met |
-| power | power_mw (loop, ten-cycle run) | at most 20 mW | 3.07 | | | met |
-| model_agreement | agree_pct (loop, model against both runs) | at most 20% | 8.5 | 14.3 | 15.1 | met |
-| wake | wake_ns (model) | at most 500 ns | 122 | 210 | 106 | met |
-| relock (stretch) | wake_ns (model) | at most 300 ns | 122 | 210 | 106 | met |
-| cold_start | cold_lock_us (model) | at most 4 us | 3.25 | 3.45 | not printed | missed at ff, pending |
+| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 5.20 | 1.40 | 1.17 | met |
+| power | power_mw (loop, ten-cycle run) | at most 20 mW | 4.15 | | | met |
+| model_agreement | agree_pct (loop, model against both runs) | at most 20% | 12.6 | 13.4 | 10.6 | met |
+| wake | wake_ns (model) | at most 500 ns | 158 | 209 | 114 | met |
+| relock (stretch) | wake_ns (model) | at most 300 ns | 158 | 209 | 114 | met |
+| cold_start | cold_lock_us (model) | at most 4 us | 3.24 | 3.47 | 3.23 | met |
 | no_band_flag | no_band_flag (model) | at least 1 | 1 | 1 | 1 | met |
-| lor_flag | lor_flag_periods (model) | at most 4 | 2.31 | 2.32 | 2.22 | met |
-| lor_freeze | lor_freeze_periods (model) | at most 4 | 1.29 | 1.29 | 1.28 | met |
-| lor_hold | lor_drift_pct (model) | at most 1% | 0.31 | 0.34 | 0.29 | met |
-| trim_bandwidth | bw_error_pct (model) | at most 20% | 3.8 | 3.8 | 11.2 | met |
+| lor_flag | lor_flag_periods (model) | at most 4 | 2.19 | 2.29 | 2.30 | met |
+| lor_freeze | lor_freeze_periods (model) | at most 4 | 1.21 | 1.21 | 1.21 | met |
+| lor_hold | lor_drift_pct (model) | at most 1% | 0.21 | 0.19 | 0.21 | met |
+| trim_bandwidth | bw_error_pct (model) | at most 20% | 7.6 | 2.7 | 8.4 | met |
 | logic_bench | failures (logic, 58 cases, model) | 0 | 0 | | | met |
 | logic_reset | unknown_outputs (logic, Icarus) | 0 | 0 | | | met |
 
+The project's own rows, from the same run, are given below.
+
+| Row | Figure (bench) | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|---|
+| vmon_margin | window_margin_mv (vmon) | at least 10 mV | 30.0 | 18.5 | 41.5 | met |
+| vmon_offset | offset_share_pct (vmon, 5 seeds) | at most 50% | 23.3 | 43.2 | 19.3 | met |
+| freeze_delay | freeze_delay_ns (detector_flags) | at most 1.0 ns | 0.63 | 0.62 | 0.65 | met |
+| freeze_lost_ref | freeze_periods (detector_flags) | at most 1.25 | 1.16 | 1.16 | 1.16 | met |
+| wide_narrowest | wide_min_ps (detector_flags) | at least 70 ps | 101 | 91 | 101 | met |
+| wide_widest | wide_max_ps (detector_flags) | at most 140 ps | 101 | 101 | 101 | met |
+| detector_quiet | flags_in_lock (detector_flags) | 0 | 0 | 0 | 0 | met |
+| freeze_not_early | freeze_in_sweeps (detector_flags) | 0 | 0 | 0 | 0 | met |
+| loop_flags_quiet | flags_in_lock (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
+| trim_bandwidth_tt | bw_error_pct (model) | at most 20% | 7.6 | | | met |
+| trim_middle_tt | trim_from_middle (model) | at most 2 codes | 4 | | | missed, pending |
+| trim_spare | trim_spare_codes (model) | at least 3 codes | 4 | 4 | 4 | met |
+
 fmax_ghz is the highest frequency of a driven clock that div2 and the
 counter divide correctly at every ratio, three whole periods a ratio, in a
-sweep that doubles from 6 GHz and then bisects twice, steered by N = 24 with
-every ratio run at 6 GHz and at the frequency found, so 24.0 at ss is a
+sweep that doubles from 6 GHz and then bisects twice, so 24.0 at ss is a
 lower bound. headroom_pct compares it with the ring's own top, band 0 at
 vctrl = vdd, from a short run of the ring with its loads. Power excludes the
-logic, whose flow is not run yet. At ff no band reaches 4.0 GHz (ring_low), so
-N = 16 raises cal_fail and the model prints no cold-start time there; its
-other ff figures are taken over N = 20 and 24, except the loss of reference
-in the bias wait, which needs no lock and runs at N = 16. The worst wake is
-the one from a ring moved by -4.5% during the standby at ss and ff, and at
-tt the wake at N = 24 (122 ns). The loss of reference in the bias wait
-is flagged after 1.88, 1.85 and 1.65 periods (lor_flag_bias_periods), and
-the worst flag of every loss comes in gear 1. The code-drift case, from
-each extreme toward the other, kept lock and raised drift with vctrl 19 to
-20 mV inside the window at every corner, the phase moving 31 to 61 ps. The hold takes plus and minus
-the worst frozen leakage at the trimmed code (1.05, 1.29 and 1.73 nA).
+logic, whose flow is not run yet. The worst wake is the one from the ring
+moved by +4.5% during the standby at ss (N = 24, band 0), and the loss of
+reference in the bias wait is flagged after 2.02, 1.92 and 1.77 periods
+(lor_flag_bias_periods). The code-drift case, from each extreme toward the
+other, kept lock and raised drift with vctrl 18 to 41 mV inside the window
+at every corner, the phase moving 40 to 48 ps. The model takes the
+transistor detector's width (91 to 101 ps) and freeze delay (0.62 to 0.65
+ns) and vmon's measured levels. Every ratio locked at every corner, so the
+model bench left no figure out.
+
+The ring's gain at the lock points and the trim code chosen by the model's
+calibration are given below. The ring bench gives the gain at the lock
+points of N = 16, 20 and 24 with div2 and outgate, and the loop bench at
+N = 20 from its own lock point.
+
+| Corner | Gain at N = 16, 20, 24 (ring bench) | Gain at N = 20 (loop bench) | Trim at N = 16, 20, 24 (model) |
+|---|---|---|---|
+| tt | 0.77, 0.69, 0.78 | 0.52 | 4, 5, 6 |
+| ss | 0.69, 0.70, 0.70 | 0.68 | 4, 4, 5 |
+| ff | 0.81, 0.86, 0.89 | 0.78 | 4, 5, 5 |
+
+The gain is above the plan's 0.5 of f per volt. The complementary bias
+mirror that makes the ring tune across the whole control window (f at
+0.2 V at most 0.922 of f at Vpre in every band, window_low_ratio 0.911,
+0.922 and 0.900) steepens its curve near Vpre, and the trim therefore sits
+three to four codes below the middle of its range, with four codes to spare
+at every corner (pending: ring_gain and trim_middle_tt).
 
 The bandwidth after trim is given below as the signed error of the fitted
 gear-3 loop's unity crossover against 5 MHz, with the trim code chosen by
@@ -239,19 +275,19 @@ the model's calibration at each N.
 
 | Corner | N = 16 | N = 20 | N = 24 | Phase step at N = 24 (linear loop) |
 |---|---|---|---|---|
-| tt | -3.8% (trim 2) | -1.6% (trim 2) | -2.6% (trim 3) | +0.8% (-2.6%) |
-| ss | +0.7% (trim 2) | -1.4% (trim 1) | -3.8% (trim 2) | +1.7% (-3.8%) |
-| ff | no lock | +11.2% (trim 3) | +2.5% (trim 3) | +9.5% (+2.5%) |
+| tt | +0.5% (trim 4) | -7.6% (trim 5) | -4.4% (trim 6) | -3.1% (-4.4%) |
+| ss | +1.8% (trim 4) | +1.4% (trim 4) | +2.7% (trim 5) | +7.3% (+2.7%) |
+| ff | +1.0% (trim 4) | +8.4% (trim 5) | +6.5% (trim 5) | +14.9% (+6.5%) |
 
 The phase-step column fits the model's own response to a 25 ps reference
 phase step in gear 3 with the linear loop and one free gain factor, and
 gives that loop's crossover error beside the linear loop's at the same lock
-point. The two agree within 3.4, 5.5 and 6.9 points at tt, ss and ff. The trim sits one to
-three codes above the bottom of its DAC at every corner, which leaves little
-range at ss (pending: trim_range). The logic bench runs around the model
-with the plan's nominal block values at one corner. The jitter row, the
-flow's rows and the other open parts stand in `signoff/pending` with the
-reason.
+point. The two agree within 1.3, 4.6 and 8.4 points at tt, ss and ff. The
+settling run's overshoot past zero in gear 1 (gear1_overshoot_ps), from a
+start 50 ps late, is 21.6, 15.1 and 12.1 ps at tt, ss and ff. The logic
+bench runs around the model with the plan's nominal block values at one
+corner. The jitter row, the flow's rows and the other open parts stand in
+`signoff/pending` with the reason.
 
 ## 5 Closed loop on transistors
 
@@ -292,19 +328,18 @@ go on, the bench runs the model from each run's own start with the model
 bench's fits at the trimmed code, so the model that makes the model rows is
 the one compared. agree_pct is the larger of the two comparisons,
 each the largest difference of the change of phase error as a share of the
-transistor run's own change. The model's cold start chose trim 2, 1 and 3
-at tt, ss and ff. In the CI run of 3b84db4 the settling comparison agrees
-within 8.5, 14.3 and 15.1% at tt, ss and ff, and the ten-cycle comparison
-within 8.4, 11.5 and 0.9%
+transistor run's own change. The model's cold start chose trim 5, 4 and 5
+at tt, ss and ff. In the CI run of 8fef9a9 the settling comparison agrees
+within 8.7, 13.4 and 10.6% at tt, ss and ff, and the ten-cycle comparison
+within 12.6, 4.9 and 4.6%
 (design failure notes 7.11 and 7.12, and the fourth attempt in
-doc/attempts/). In the runs of that attempt the largest difference left
-was the overshoot in gear 1, which the model carried 4.5 to 7.6 ps further
-than the transistors. The whole bench, with the model bench's fits, the model's
-cold start, the lock point, pre-runs and both model runs, took 32.6, 32.7
-and 32.9 CPU minutes at tt, ss and ff in the CI run of 3b84db4
-(loop_cpu_minutes), within its budget of 35, and 25 to 26 minutes of wall
-time, with never more than two ngspice runs at once. The CI run of 2d38758,
-with the same figures, printed 42.4 to 43.4 and took 34 to 36 minutes (design failure notes
+doc/attempts/). The ten-cycle run also shows win_lo, win_hi, freeze_req
+and wide low in every cycle (flags_in_lock = 0 at every corner). The whole
+bench, with the model bench's fits, the model's cold start, the lock point,
+pre-runs and both model runs, took 46.4, 46.4 and 48.8 CPU minutes at tt,
+ss and ff in that run (loop_cpu_minutes), over its budget of 35, at a load
+of about 10.7, and 32.6 to 32.9 in the CI run of 3b84db4 at a load of 8.6
+(design failure notes
 11.1 and 11.2). Nearly all of the settling run's 120 000 time points sit at
 its 3 ps step ceiling, and every larger ceiling tried stopped the solver at
 the first divided edge. The
@@ -332,48 +367,45 @@ that layer with 64-bit masks, made in a temporary folder outside the project.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
 open items and then runs `signoff run signoff/maplock.toml`. The CI run of
-commit 3b84db4 on a clean clone took 44.6 minutes on 8 cores (2673 s: the
-tests under a minute, the specification phase 34.0 minutes, the three faults
-10.0), with a load average of 8 to 11 through most of it (median 8.6 of one
-reading a minute from its tenth minute on). That is under the 60 minutes set
-for each landing and over the 30 that CI aims at. The loop benches ran from
-the start for 25 to 26 minutes and the model benches started only as they
-ended, so the loop bench, the model bench and then the faults make the
-run's length (the ring fault's run at ff ended last). The CI run of 2d38758,
-whose code differs only in how the ngspice runs are limited to two at
-once, one computation of the divider's segments and a comment, took 54.5
-minutes (load median 9.6) with the same figures.
+commit 8fef9a9 on a clean clone took 58.0 minutes on 8 cores (3481 s: the
+tests under a minute, the specification phase 47.5 minutes, the three
+faults 9.9, all three caught), with a load average of 9 to 14 through most
+of it (median 10.7 of one reading a minute). It ended in SIGNOFF FAIL,
+because the output-gate bench stopped on its ring survey at every corner
+(design failure note 6.3), and every other row was met or stood in
+`signoff/pending`. The bench was fixed in commit e442cd4 and met the row
+at tt and ff with `signoff sim` outside CI, while at ss its standby run
+stops at its last step (design failure note 6.4, open), and no CI run has
+been made since.
+That run is under the 60 minutes set for each landing by two minutes and
+over the 30 that CI aims at. The loop benches ran from the start for 37 to
+40 minutes, and the model benches, which start only as they end, and then
+the faults make the run's length.
 
 The benches' CPU minutes a corner are given below against their budgets
-(maplock architecture, section 11): the loop, model, logic and divider
-benches as each prints them in the CI runs of 3b84db4 and, in parentheses,
-of 2d38758, and the ring, pump, bias and outgate benches, which print no CPU
-time, from `time` around `signoff sim signoff/maplock.toml BENCH --corner
-tt` for each at commit 1c4b49a, one after another beside other work (load
-average 3 to 7).
+(maplock architecture, section 11), as each prints them in the CI run of
+8fef9a9 (the pump, bias and outgate benches print none: the pump's from
+`time` around `signoff sim` at commit 1c4b49a, the outgate's at e442cd4).
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop, the whole bench (loop_cpu_minutes) | 32.6 (42.4) | 32.7 (43.4) | 32.9 (43.4) | 35 with the fits |
-| model, fits included (model_cpu_minutes) | 10.5 (13.3) | 11.6 (13.9) | 10.7 (12.1) | 12 |
-| logic (logic_cpu_minutes) | 7.9 (9.8) | | | 8 |
-| divider (divider_cpu_minutes) | 7.5 (10.0) | 10.9 (13.8) | 11.2 (14.2) | 8 |
-| ring | 5.1 | | | 7 |
+| loop, the whole bench (loop_cpu_minutes) | 46.4 | 46.4 | 48.8 | 35 with the fits |
+| model, fits included (model_cpu_minutes) | 14.9 | 14.2 | 16.0 | 12 |
+| logic (logic_cpu_minutes) | 10.7 | | | 8 |
+| divider (divider_cpu_minutes) | 8.7 | 8.4 | 8.8 | 8 |
+| ring (ring_cpu_minutes) | 11.1 | 10.4 | 10.0 | 7 |
+| vmon (vmon_cpu_minutes) | 2.3 | 2.2 | 2.1 | 2 |
+| detector flags (detector_flags_cpu_minutes) | 1.3 | 1.4 | 1.3 | none set |
 | pump, 20 seeds | 20.4 | | | 12 |
-| bias | 1.2 | | | 2 |
-| outgate | 5.1 | | | 2 |
+| outgate | 5.6 | | | 2 |
 
-The two CI runs made the same figures, and the CPU minutes of every bench
-moved by about a quarter between them, so the loop, model and logic
-benches, within their budgets in the later run, hold them by less than the
-spread between runs. The divider at ss and ff, the pump and the outgate
-are over their budgets, and the pump does not yet run its seeds in all
-three gears that its budget allows for; these stay open in
-`signoff/pending` (bench_budgets), with the attempts in doc/attempts/.
-About two thirds of the model bench's CPU is its fits, and the ring's 16
-bands at eight levels take most of them (design failure note 10.10), and
-the logic bench's is the model's cost at each time point, most of it in its
-B sources (note 9.11).
+Every bench that prints its CPU time is over its budget in this run, at a
+load of about 10.7 on 8 cores, where the CI run of 3b84db4 at a load of 8.6
+held the loop, model, logic and divider benches at 32.6 to 32.9, 10.5 to
+11.6, 7.9 and 7.5 to 11.2, and the divider took 4.8 to 5.6 in runs one at a
+time (attempt divider_cpu_3). The ring's mirror bias costs it time: it took
+4.7 to 5.3 before the mirror. These stay open in `signoff/pending`
+(bench_budgets), with the attempts in doc/attempts/.
 
 ## 7 Layout of the repository
 
@@ -382,7 +414,7 @@ The folders hold the following.
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a file, with the reason for each size |
-| benches/ | plain ngspice decks of the loop, model, logic and fit benches |
+| benches/ | plain ngspice decks of the ring, divider, loop, model, logic, vmon, detector-flag and fit benches |
 | rtl/ | SystemVerilog logic, top maplock_ctrl, and the d_cosim wrapper |
 | tb/ | reset test and smoke testbench of the logic in Icarus |
 | model/ | Verilog-A ring, behavioural model, stand-ins and fitted oscillator |
