@@ -60,13 +60,16 @@ def gate(tag, clock, enable, supply="vdd"):
 
 
 def deck(title, body, stop, vectors, table, step=1e-12):
+    # A 1 Tohm shunt on every node, because the stopped ring leaves band
+    # cells' internal nodes singular and the standby run at ss could not
+    # close its last step without it
     return "\n".join([
         f"* {title}",
         spice.includes(),
         "Vdd vdd vss {vdd}",
         "Vss vss 0 0",
         body,
-        ".option method=trap",
+        ".option method=trap rshunt=1e12",
         f".save {' '.join(vectors)}",
         f".tran {step:.3e} {stop:.6e} 0 {step:.3e}",
         ".control",
