@@ -191,22 +191,26 @@ edge on, and its steady window began four periods after en.
 Fix: the survey runs to 3 ns and takes the frequency over the second half
 of its rising edges, and the steady window starts six periods after en.
 
-6.4 Standby run stopped at its end at ss (open)
------------------------------------------------
+6.4 Standby run stopped at its end at ss
+----------------------------------------
 
 Bench outgate at ss at commit e442cd4 (signoff sim outside CI) stopped
 with "Timestep too small; time = 8.6e-09" in its standby run, at the run's
 stop time, so standby_pulse gave no value at ss. The tt and ff runs of the
 same commit printed min_pulse_pct = 48.8 and 47.2. The run's log also warns
 of a singular matrix at an internal node of a band cell's device
-(n.xring.xb1.nc3#t).
+(n.xring.xb1.nc3#t). A stop 7 ps later (bench code not kept) and a stop at
+8.65 ns (the deck run by hand) stopped the same way at their own stop
+times.
 
-A stop 7 ps later (bench code not kept) and a stop at 8.65 ns (the deck run
-by hand) stopped the same way at their own stop times, so the cause is not
-the stop's place on the period's grid, and it is not found. The CI run of
-3b84db4, with the ring before the mirror bias, ran this bench at ss without
-a stop. The row standby_pulse is therefore not measured at ss with the
-present ring.
+Cause: with the ring stopped, internal nodes of the band cells' gate
+devices are left with no conductance, and at ss the solver could not close
+the run's last step around them.
+
+Fix: the bench's decks put a 1 Tohm shunt on every node (option rshunt).
+The deck run by hand with it ran to its end, and at commit ad86f5a the
+bench printed min_pulse_pct = 48.8, 47.8 and 47.2 at tt, ss and ff
+(signoff sim on a clean clone outside CI, the three corners at once).
 
 7 Loop
 ======

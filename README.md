@@ -184,8 +184,8 @@ blocks at each corner, and the logic rows from the logic bench around the
 model with the plan's nominal block values. In that run the output-gate
 bench stopped on its ring survey (design failure note 6.3), so
 standby_pulse gave no value there, and its figures below come from
-`signoff sim` runs of the fixed bench at commit e442cd4 outside CI, whose
-standby run stopped at its last step at ss (note 6.4, open). Rows that are not met,
+`signoff sim` runs of the fixed bench at commit ad86f5a outside CI (notes
+6.3 and 6.4). Rows that are not met,
 and parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 The table gives each row's figure at tt, ss and ff.
@@ -201,7 +201,7 @@ The table gives each row's figure at tt, ss and ff.
 | bias_start | start_ns (bias) | at most 100 ns | 1.05 | 0.72 | 1.05 | met |
 | ref_spur | spur_dbc (pump) | at most -35 dBc | -90.1 | -83.3 | -91.3 | met |
 | static_phase (stretch) | static_phase_ps (pump, 20 seeds) | at most 30 ps | 58.4 | 65.4 | 53.2 | missed |
-| standby_pulse | min_pulse_pct (outgate) | at least 40% | 48.8 | not measured | 47.2 | no value in CI; not measured at ss (design failure note 6.4) |
+| standby_pulse | min_pulse_pct (outgate) | at least 40% | 48.8 | 47.8 | 47.2 | no value in CI; met outside CI (notes 6.3 and 6.4) |
 | lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 60 | 40 | 44 | met |
 | check_count | count_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
 | check_correction | correction_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
@@ -373,10 +373,9 @@ faults 9.9, all three caught), with a load average of 9 to 14 through most
 of it (median 10.7 of one reading a minute). It ended in SIGNOFF FAIL,
 because the output-gate bench stopped on its ring survey at every corner
 (design failure note 6.3), and every other row was met or stood in
-`signoff/pending`. The bench was fixed in commit e442cd4 and met the row
-at tt and ff with `signoff sim` outside CI, while at ss its standby run
-stops at its last step (design failure note 6.4, open), and no CI run has
-been made since.
+`signoff/pending`. The bench was fixed in commits e442cd4 and ad86f5a
+(design failure notes 6.3 and 6.4) and met the row at tt, ss and ff with
+`signoff sim` outside CI, and no CI run has been made since.
 That run is under the 60 minutes set for each landing by two minutes and
 over the 30 that CI aims at. The loop benches ran from the start for 37 to
 40 minutes, and the model benches, which start only as they end, and then
@@ -385,7 +384,7 @@ the faults make the run's length.
 The benches' CPU minutes a corner are given below against their budgets
 (maplock architecture, section 11), as each prints them in the CI run of
 8fef9a9 (the pump, bias and outgate benches print none: the pump's from
-`time` around `signoff sim` at commit 1c4b49a, the outgate's at e442cd4).
+`time` around `signoff sim` at commit 1c4b49a, the outgate's at ad86f5a).
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
@@ -397,7 +396,7 @@ The benches' CPU minutes a corner are given below against their budgets
 | vmon (vmon_cpu_minutes) | 2.3 | 2.2 | 2.1 | 2 |
 | detector flags (detector_flags_cpu_minutes) | 1.3 | 1.4 | 1.3 | none set |
 | pump, 20 seeds | 20.4 | | | 12 |
-| outgate | 5.6 | | | 2 |
+| outgate | 6.2 | 6.0 | 6.1 | 2 |
 
 Every bench that prints its CPU time is over its budget in this run, at a
 load of about 10.7 on 8 cores, where the CI run of 3b84db4 at a load of 8.6
