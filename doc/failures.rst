@@ -190,6 +190,10 @@ edge on, and its steady window began four periods after en.
 
 Fix: the survey runs to 3 ns and takes the frequency over the second half
 of its rising edges, and the steady window starts six periods after en.
+On a copy with the measure before this fix, the test that a survey of four
+rising edges fails (test_settled_frequency_needs_five_edges) failed, and
+the test of the slow first cycles passed there too, so only the former
+guards the change.
 
 6.4 Standby run stopped at its end at ss
 ----------------------------------------
