@@ -55,18 +55,11 @@ def raised(table, start, stop, name, vdd):
 
 def width_threshold(errors, flags):
     """Phase error halfway between the largest one that left wide clear and
-    the smallest that set it. The sweep must set it exactly once, growing."""
+    the smallest that set it. The errors must grow."""
     errors = np.abs(np.asarray(errors, float))
-    flags = np.asarray(flags, bool)
-    if errors.size < 2 or errors.shape != flags.shape:
-        raise FlagError("a width sweep needs two cycles or more, each with a flag")
-    if np.any(np.diff(errors) <= 0):
+    if errors.size > 1 and np.any(np.diff(errors) <= 0):
         raise FlagError("the phase errors of a width sweep must grow")
-    changes = np.nonzero(flags[1:] != flags[:-1])[0]
-    if changes.size != 1 or flags[0] or not flags[-1]:
-        raise FlagError(f"wide changes {changes.size} times in the sweep, not once from clear to set")
-    index = changes[0]
-    return (errors[index] + errors[index + 1]) / 2
+    return wave.switch_point(errors, flags, FlagError, "wide")
 
 
 def measure(table, vdd, tref, lock_cycles, sweep_cycles):

@@ -3,10 +3,12 @@
 # ----------------------------------------------------------------------------
 
 import importlib
+import os
 import re
-import resource
 import sys
+import threading
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -59,11 +61,6 @@ class ShortStep(FitError):
 # Runs
 # ----------------------------------------------------------------------------
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def bench(name):
     # The benches import this module, so they are loaded at the call.
     return importlib.import_module(f"maplock.benches.{name}")
@@ -82,8 +79,12 @@ def lumped(deck, work):
     """The deck with its pump swapped for the lumped pump of the loop bench.
     The cells that share every input are one cell with multiplied devices,
     which is exact with matched devices and a third of the solver's work."""
+    # Written under a name of its own and renamed, because fits running side
+    # by side rewrite it while another deck may be reading it
     path = Path(work).resolve() / "fit_lumped.sp"
-    path.write_text(bench("loop").lumped_pump())
+    partial = path.with_name(f"fit_lumped.{threading.get_ident()}.sp")
+    partial.write_text(bench("loop").lumped_pump())
+    os.replace(partial, path)
     deck, count = re.subn(r"(?m)^(Xcp\s.*\s)cp\s*$", r"\1cp_lumped", deck)
     if count != 1:
         raise FitError("the deck has no pump instance Xcp to swap")
@@ -594,42 +595,57 @@ def filter_(work, include, vdd):
 def measure(work, include, corner, parts=None, lock=None):
     """Fits dictionary of the named parts (every part by default), measured
     from the transistor blocks at the corner. The divider is measured at the
-    lock point (band, vctrl) when it is given. CPU seconds of each part are
-    printed on stderr."""
+    lock point (band, vctrl) when it is given, else at the ring fit's. The
+    parts run side by side, within the bench's two ngspice slots, and the
+    wall time of each and the CPU seconds of all are printed on stderr."""
     parts = list(PARTS if parts is None else parts)
     if unknown := set(parts) - set(PARTS):
         raise FitError(f"unknown parts {sorted(unknown)}")
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     vdd = corner["vdd"]
-    fits = {"vdd": vdd}
-    used = {}
+    since = spice.cpu_seconds()
 
     def timed(name, function, *arguments):
-        since, wall = cpu_seconds(), clock.time()
+        wall = clock.time()
         result = function(*arguments)
-        used[name] = cpu_seconds() - since
-        print(f"# fits {name}: {used[name]:.1f} CPU s, {clock.time() - wall:.1f} s", file=sys.stderr, flush=True)
+        print(f"# fits {name}: {clock.time() - wall:.1f} s", file=sys.stderr, flush=True)
         return result
 
-    if "ring" in parts:
-        fits["ring"] = timed("ring", ring, work, include, vdd)
-    if "pump" in parts:
-        fits["pump"] = timed("pump", pump_currents, work, include, vdd)
-        fits["pump"].update(timed("leak", pump_leak, work, include))
-        fits["pump"].update(timed("kick", pump_kick, work, include))
-    if "pfd" in parts:
-        fits["pfd"] = timed("pfd", pfd, work, include, vdd)
-    if "divider" in parts:
+    def ring_part():
+        return timed("ring", ring, work, include, vdd)
+
+    def pump_part():
+        found = timed("pump", pump_currents, work, include, vdd)
+        found.update(timed("leak", pump_leak, work, include))
+        found.update(timed("kick", pump_kick, work, include))
+        return found
+
+    def divider_part(ring_fit):
         if lock is not None:
             band, level = lock
-        elif "ring" in fits:
-            band, level = lock_point(fits["ring"], RATIO * FREF)
+        elif ring_fit is not None:
+            band, level = lock_point(ring_fit.result(), RATIO * FREF)
         else:
             band, level, _ = timed("lock", bench("loop").lock_point, work, include, RATIO * FREF, vdd)
-        fits["divider"] = timed("divider", divider, work, include, vdd, band, level)
-    if "filter" in parts:
-        fits["filter"] = timed("filter", filter_, work, include, vdd)
-    if "flags" in parts:
-        fits["flags"] = timed("flags", flags, work, include, vdd)
+        return timed("divider", divider, work, include, vdd, band, level)
+
+    fits = {"vdd": vdd}
+    with ThreadPoolExecutor(max_workers=len(PARTS)) as pool:
+        pending = {}
+        if "ring" in parts:
+            pending["ring"] = pool.submit(ring_part)
+        if "pump" in parts:
+            pending["pump"] = pool.submit(pump_part)
+        if "pfd" in parts:
+            pending["pfd"] = pool.submit(timed, "pfd", pfd, work, include, vdd)
+        if "filter" in parts:
+            pending["filter"] = pool.submit(timed, "filter", filter_, work, include, vdd)
+        if "flags" in parts:
+            pending["flags"] = pool.submit(timed, "flags", flags, work, include, vdd)
+        if "divider" in parts:
+            pending["divider"] = pool.submit(divider_part, pending.get("ring"))
+        for part in parts:
+            fits[part] = pending[part].result()
+    print(f"# fits {', '.join(parts)}: {spice.cpu_seconds() - since:.1f} CPU s", file=sys.stderr, flush=True)
     return fits

@@ -4,6 +4,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
@@ -92,6 +93,12 @@ def bench_deck(name, values=None, *parents, include=None):
 def run(deck, where, name, minutes=30):
     """Write and run one deck in batch mode. Any error line, or a missing end of analysis, raises."""
     return run_together([(deck, name)], where, minutes)[0]
+
+
+def cpu_seconds():
+    """CPU seconds of every ngspice process this bench has waited for."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 # A bench holds no more than RUNS ngspice processes, over all its threads

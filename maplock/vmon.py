@@ -36,16 +36,8 @@ def samples(table, vdd, tref):
 
 def crossing(levels, flags):
     """The level halfway between the last sample with the flag low and the
-    first with it high. The sweep must give exactly one change, low to high."""
-    levels = np.asarray(levels, float)
-    flags = np.asarray(flags, bool)
-    if levels.size < 2 or levels.shape != flags.shape:
-        raise VmonError("a sweep needs two samples or more, each with a flag")
-    changes = np.nonzero(flags[1:] != flags[:-1])[0]
-    if changes.size != 1 or flags[0] or not flags[-1]:
-        raise VmonError(f"the flag changes {changes.size} times in the sweep, not once from low to high")
-    index = changes[0]
-    return (levels[index] + levels[index + 1]) / 2
+    first with it high."""
+    return wave.switch_point(levels, flags, VmonError)
 
 
 def thresholds(table, vdd, tref, start, split):

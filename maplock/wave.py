@@ -60,3 +60,18 @@ def pulses(time, value, level):
     falling = crossings(time, value, level, "fall")
     edges = sorted([(t, True) for t in rising] + [(t, False) for t in falling])
     return [(first, second - first, high) for (first, high), (second, _) in zip(edges, edges[1:])]
+
+
+def switch_point(values, flags, error=WaveError, what="the flag"):
+    """The value halfway between the last sample with the flag low and the
+    first with it high. The sweep must change the flag exactly once, from
+    low to high."""
+    values = np.asarray(values, float)
+    flags = np.asarray(flags, bool)
+    if values.size < 2 or values.shape != flags.shape:
+        raise error("a sweep needs two samples or more, each with a flag")
+    changes = np.nonzero(flags[1:] != flags[:-1])[0]
+    if changes.size != 1 or flags[0] or not flags[-1]:
+        raise error(f"{what} changes {changes.size} times in the sweep, not once from low to high")
+    index = changes[0]
+    return (values[index] + values[index + 1]) / 2

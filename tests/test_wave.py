@@ -44,3 +44,18 @@ def test_garbled_input_fails():
         wave.crossings(time, value, 0.35)
     with pytest.raises(wave.WaveError):
         wave.crossings(time[:10], value, 0.35)
+
+
+def test_switch_point_is_halfway_between_the_samples():
+    assert wave.switch_point([0.1, 0.2, 0.3, 0.4], [False, False, True, True]) == pytest.approx(0.25)
+
+
+def test_switch_point_needs_one_change_from_low_to_high():
+    with pytest.raises(wave.WaveError, match="3 times"):
+        wave.switch_point([1, 2, 3, 4], [False, True, False, True])
+    with pytest.raises(wave.WaveError, match="0 times"):
+        wave.switch_point([1, 2, 3], [False, False, False])
+    with pytest.raises(wave.WaveError, match="1 times"):
+        wave.switch_point([1, 2, 3], [True, False, False])
+    with pytest.raises(wave.WaveError, match="two samples"):
+        wave.switch_point([1.0], [True])

@@ -2,7 +2,6 @@
 # detector_flags.py   detector flag bench: lock, width and freeze
 # ----------------------------------------------------------------------------
 
-import resource
 import sys
 
 from maplock import detector_flags as measure
@@ -24,15 +23,10 @@ def stop(lock=LOCK, sweep=SWEEP):
     return 2e-9 + (lock + 2 * sweep) * TREF + 2.5 * TREF
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     where = spice.folder("detector_flags")
     vdd = spice.corner()["vdd"]
-    since = cpu_seconds()
+    since = spice.cpu_seconds()
 
     spice.run(spice.bench_deck("detector_flags", values()), where, "detector_flags")
     table = spice.read_table(where / "detector_flags.txt", measure.VECTORS)
@@ -47,7 +41,7 @@ def main():
     spice.figure("wide_max_ps", max(found["wide_up_ps"], found["wide_dn_ps"]))
     spice.figure("freeze_delay_ns", found["freeze_delay_ns"])
     spice.figure("freeze_periods", found["freeze_periods"])
-    spice.figure("detector_flags_cpu_minutes", (cpu_seconds() - since) / 60)
+    spice.figure("detector_flags_cpu_minutes", (spice.cpu_seconds() - since) / 60)
 
 
 if __name__ == "__main__":

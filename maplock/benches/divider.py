@@ -2,7 +2,6 @@
 # divider.py   ring top, div2 and counter speed and ratios
 # ----------------------------------------------------------------------------
 
-import resource
 import sys
 
 from maplock import divider, spice, wave
@@ -30,11 +29,6 @@ def step(frequency, fine=False):
     if fine:
         return float(f"{min(FINE_STEP, 1 / (FINE_STEPS_A_CYCLE * frequency)):.3e}")
     return float(f"{min(STEP, 1 / (STEPS_A_CYCLE * frequency)):.3e}")
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 # ----------------------------------------------------------------------------
@@ -122,7 +116,7 @@ def ratio_run(frequency, ratios, where, name, vdd):
 # ----------------------------------------------------------------------------
 
 def main():
-    since = cpu_seconds()
+    since = spice.cpu_seconds()
     vdd = spice.corner()["vdd"]
     where = spice.folder("divider")
 
@@ -154,7 +148,7 @@ def main():
 
     spice.figure("fmax_ghz", fmax / 1e9)
     spice.figure("headroom_pct", divider.headroom_pct(fmax, top))
-    spice.figure("divider_cpu_minutes", (cpu_seconds() - since) / 60)
+    spice.figure("divider_cpu_minutes", (spice.cpu_seconds() - since) / 60)
 
 
 if __name__ == "__main__":

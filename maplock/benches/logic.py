@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import copy
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -506,14 +505,9 @@ def reset_test(work):
 # Bench
 # ----------------------------------------------------------------------------
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     work = spice.folder("logic")
-    since = cpu_seconds()
+    since = spice.cpu_seconds()
     fits = model.nominal(VDD)
     osdi = prepare(work)
 
@@ -559,7 +553,7 @@ def main():
     spice.figure("failures", len(failed))
     if unknown is not None:
         spice.figure("unknown_outputs", unknown)
-    spice.figure("logic_cpu_minutes", (cpu_seconds() - since) / 60)
+    spice.figure("logic_cpu_minutes", (spice.cpu_seconds() - since) / 60)
     if unknown is None or any(run.error is not None for run in runs):
         sys.exit(1)
 

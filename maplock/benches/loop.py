@@ -4,7 +4,6 @@
 
 import argparse
 import re
-import resource
 import shutil
 import subprocess
 import sys
@@ -318,11 +317,6 @@ def timed(deck, work, name, minutes=30):
     return text
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def flags_in_lock(table, vdd):
     """Reference cycles after the first in which a flag reads high: win_lo,
     win_hi or wide at the falling reference edge, where the logic samples
@@ -370,7 +364,7 @@ def main():
     if unknown := set(behavioural) - set(BLOCKS):
         raise SystemExit(f"unknown blocks {sorted(unknown)}")
 
-    since = cpu_seconds()
+    since = spice.cpu_seconds()
     corner = spice.corner()
     vdd = corner["vdd"]
     work = spice.folder("loop")
@@ -444,7 +438,7 @@ def main():
         lanes = [pool.submit(settling), pool.submit(checking)]
         for lane in lanes:
             lane.result()
-    spice.figure("loop_cpu_minutes", (cpu_seconds() - since) / 60)
+    spice.figure("loop_cpu_minutes", (spice.cpu_seconds() - since) / 60)
 
     # Settling run
     table = spice.read_table(work / "settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"])

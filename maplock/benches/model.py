@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import resource
 
 import numpy as np
 
@@ -283,11 +282,6 @@ def drift_result(table, band, sleep, wake, ramp_on, edges, errors):
 # Measures
 # ----------------------------------------------------------------------------
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def block_fits(work, corner, nominal):
     if nominal:
         return model.nominal(corner["vdd"])
@@ -417,7 +411,7 @@ def main():
     corner = spice.corner()
     vdd = corner["vdd"]
     work = spice.folder("model")
-    since = cpu_seconds()
+    since = spice.cpu_seconds()
 
     # Block fits
     fits = block_fits(work, corner, args.nominal)
@@ -597,7 +591,7 @@ def main():
     if not unjudged:
         spice.figure("drift_vctrl_margin_v", min(drift["margin"] for drift in drifts.values()))
         spice.figure("drift_phase_ps", model.worst(drift["phase"] for drift in drifts.values()) * 1e12)
-    spice.figure("model_cpu_minutes", (cpu_seconds() - since) / 60)
+    spice.figure("model_cpu_minutes", (spice.cpu_seconds() - since) / 60)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import re
-import resource
 import sys
 
 from maplock import pump, spice
@@ -55,11 +54,6 @@ def seeded_library(where, seed):
     return spice.includes() + f'\n.include "{path}"'
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
@@ -67,7 +61,7 @@ def cpu_seconds():
 def main():
     where = spice.folder("vmon")
     vdd = spice.corner()["vdd"]
-    since = cpu_seconds()
+    since = spice.cpu_seconds()
 
     # vmon comes in as a parent does, because its mismatched copies take its
     # name. A matched run with the levels from sources gave the ladder run's
@@ -90,7 +84,7 @@ def main():
     spice.figure("hi_offset_mv", worst["hi"] * 1e3)
     spice.figure("offset_mv", max(worst.values()) * 1e3)
     spice.figure("offset_share_pct", measure.offset_share(worst, margin) * 100)
-    spice.figure("vmon_cpu_minutes", (cpu_seconds() - since) / 60)
+    spice.figure("vmon_cpu_minutes", (spice.cpu_seconds() - since) / 60)
 
 
 if __name__ == "__main__":
