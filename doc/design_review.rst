@@ -371,7 +371,8 @@ each finding now.
      - A ratio that drops out leaves unprinted every figure whose worst case
        it could be, with the ring's rework that makes N = 16 lock at ff.
      - the model bench leaves its worst cases over the ratios unprinted when
-       a ratio does not lock; rows ring_low and cold_start at every corner
+       a ratio does not lock (its test, run on a copy whose rule prints them
+       anyway, failed); rows ring_low and cold_start at every corner
    * - 37
      - Every wake started 0.1% from lock, while the plan budgets a start up
        to 4.8% away.

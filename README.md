@@ -284,7 +284,9 @@ phase step in gear 3 with the linear loop and one free gain factor, and
 gives that loop's crossover error beside the linear loop's at the same lock
 point. The two agree within 1.3, 4.6 and 8.4 points at tt, ss and ff. The
 settling run's overshoot past zero in gear 1 (gear1_overshoot_ps), from a
-start 50 ps late, is 21.6, 15.1 and 12.1 ps at tt, ss and ff. The logic
+start 50 ps late, is 21.6, 15.1 and 12.1 ps at tt, ss and ff. The tests
+of that measure failed on a copy whose overshoot took the sign of the
+first cycle's error. The logic
 bench runs around the model with the plan's nominal block values at one
 corner. The jitter row, the flow's rows and the other open parts stand in
 `signoff/pending` with the reason.
