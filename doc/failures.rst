@@ -216,6 +216,26 @@ The deck run by hand with it ran to its end, and at commit ad86f5a the
 bench printed min_pulse_pct = 48.8, 47.8 and 47.2 at tt, ss and ff
 (signoff sim on a clean clone outside CI, the three corners at once).
 
+6.5 Standby run stopped at its end with a 2 ps step
+----------------------------------------------------
+
+To bring the bench toward its CPU budget, its standby run was given the
+survey's 2 ps step in place of 1 ps and a shorter schedule (the ring stops
+14 periods after its start and the gates open 8 periods after the wake).
+Bench outgate at tt on that change (signoff sim outside CI, uncommitted)
+stopped with "Timestep too small; time = 5.8e-09" at the run's stop time,
+after 2980 points, so standby_pulse gave no value.
+
+Cause: the stop time, 5.8 ns, is exactly 2900 steps of 2 ps, so the run's
+last step is left a rounding error long, and the solver can't close a step
+that short. The stops of note 6.4 (8.6 ns, 7 ps later and 8.65 ns, each a
+whole number of 1 ps steps) fit the same cause, which the 1 Tohm shunt of
+that note did not remove but only kept from showing at 1 ps.
+
+Fix: the run stops half a step after its last needed time, off the step
+grid. The same deck run by hand with the stop at 5.801 ns ran to its end in
+55 CPU seconds, against 140 for the 1 ps run of 8.6 ns.
+
 7 Loop
 ======
 

@@ -200,8 +200,8 @@ def test_schedule_follows_the_standby_order():
     start, stopped, wake = ring_en
     assert len(gate_en) == PHASES
     for closing, opening in gate_en:
-        assert steady[1] <= closing < stopped - 6 * PERIOD
-        assert wake + 16 * PERIOD < opening < wake + 17 * PERIOD < stop - 3 * PERIOD
+        assert steady[1] <= closing < stopped - PERIOD
+        assert wake + 8 * PERIOD < opening < wake + 9 * PERIOD < stop - 3 * PERIOD
     phases = sorted([((closing - start) / PERIOD) % 1 for closing, _ in gate_en] +
                     [((opening - wake) / PERIOD) % 1 for _, opening in gate_en])
     assert np.min(np.diff(phases)) == pytest.approx(1 / (2 * PHASES))

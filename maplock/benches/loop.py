@@ -376,15 +376,14 @@ def main():
         logic(folder)
         shutil.copy(spice.ROOT / "benches" / "ref_driver.sp", folder / "ref_driver.sp")
 
-    # Ring fit, then the other fits beside the lock point of the transistor
-    # ring in the band that the ring's fit puts nearest the target at Vpre
-    fits = block_fits.measure(work / "fits", include, corner, parts=["ring"])
+    # Fits, with the divider's beside the lock point of the transistor ring
+    # in the band that the ring's fit puts nearest the target at Vpre. The
+    # flags and vmon decide nothing in this bench's runs, so the model takes
+    # the plan's values for them in place of their fit.
+    fits = block_fits.measure(work / "fits", include, corner, parts=["ring", "pump", "pfd", "filter"])
     guess = block_fits.lock_point(fits["ring"], NDIV * FREF)
-    # The flags and vmon decide nothing in this bench's runs, so the model
-    # takes the plan's values for them in place of their fit
-    others = [part for part in block_fits.PARTS if part not in ("ring", "flags")]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        measured = pool.submit(block_fits.measure, work / "fits", include, corner, others, guess)
+        measured = pool.submit(block_fits.measure, work / "fits", include, corner, ["divider"], guess)
         locked = pool.submit(lock_point, work, include, NDIV * FREF, vdd, guess[0])
         fits.update(measured.result())
         fits["flags"] = model.nominal(vdd)["flags"]

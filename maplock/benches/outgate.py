@@ -13,7 +13,7 @@ PHASES = 4
 WINDOW = 0.20
 START = 0.1e-9
 SURVEY_STOP = 3.0e-9
-SURVEY_STEP = 2e-12
+STEP = 2e-12
 RING_OFF = 0.3e-9
 EDGE = 30e-12
 
@@ -59,10 +59,12 @@ def gate(tag, clock, enable, supply="vdd"):
         f"Cload{tag} out{tag} vss 20f"])
 
 
-def deck(title, body, stop, vectors, table, step=1e-12):
+def deck(title, body, stop, vectors, table, step):
     # A 1 Tohm shunt on every node, because the stopped ring leaves band
-    # cells' internal nodes singular and the standby run at ss could not
-    # close its last step without it
+    # cells' internal nodes singular. The run ends half a step past stop,
+    # because a stop on the step grid leaves a last step too short for the
+    # solver to close.
+    stop += step / 2
     return "\n".join([
         f"* {title}",
         spice.includes(),
@@ -96,7 +98,7 @@ def frequencies(where, name, settings, vdd):
                  f"Ndiv{index}_n div{index} clk{index} vss vss nmos_lvt l=20n nfin=4",
                  f"Cw_div{index} div{index} vss {{cwire}}"]
     vectors = [f"v(clk{index})" for index in range(len(settings))]
-    spice.run(deck(f"ring survey {name}", "\n".join(body), SURVEY_STOP, vectors, f"{name}.txt", step=SURVEY_STEP),
+    spice.run(deck(f"ring survey {name}", "\n".join(body), SURVEY_STOP, vectors, f"{name}.txt", step=STEP),
               where, name)
     table = spice.read_table(where / f"{name}.txt", vectors)
     spice.ended(table, SURVEY_STOP)
@@ -127,16 +129,17 @@ def schedule(period):
     The ring restarts from the same state at every wake, so the gate edges are
     placed at phases counted from the ring start. Gate k closes at k/4 and
     opens at (k + 1/2)/4 of a period, so four gates driven by one ring sweep
-    the phase of both edges.
+    the phase of both edges. The gates open 8 periods after the wake, well
+    after the ring's start of about 0.65 ns.
     """
-    wake = START + 20 * period + RING_OFF
-    ring_en = [START, START + 20 * period, wake]
+    wake = START + 14 * period + RING_OFF
+    ring_en = [START, START + 14 * period, wake]
     gate_en = []
     for phase in range(PHASES):
         share = phase / PHASES
-        gate_en.append([START + (12 + share) * period, wake + (16 + share + 0.5 / PHASES) * period])
+        gate_en.append([START + (12 + share) * period, wake + (8 + share + 0.5 / PHASES) * period])
     steady = (START + 6 * period, START + 12 * period)
-    return ring_en, gate_en, steady, wake + 21 * period
+    return ring_en, gate_en, steady, wake + 13 * period
 
 
 def standby(where, band, vctrl, period, vdd):
@@ -147,8 +150,8 @@ def standby(where, band, vctrl, period, vdd):
                  gate(index, "clk", f"gen{index}", "vog" if index == 0 else "vdd")]
     outputs = [f"v(out{index})" for index in range(PHASES)]
     vectors = ["v(clk)", "i(Vog)"] + outputs
-    spice.run(deck("ring and output gates through standby", "\n".join(body), stop, vectors, "standby.txt"),
-              where, "standby")
+    spice.run(deck("ring and output gates through standby", "\n".join(body), stop, vectors, "standby.txt",
+                   step=STEP), where, "standby")
     table = spice.read_table(where / "standby.txt", vectors)
     spice.ended(table, stop)
     time = table["time"]
@@ -172,9 +175,11 @@ def main():
     where = spice.folder("outgate")
 
     band, preset = band_search(where, vdd)
-    ends = frequencies(where, "window", [(band, WINDOW), (band, vdd - WINDOW)], vdd)
-    voltages = np.array([WINDOW, vdd / 2, vdd - WINDOW])
-    tuning = np.array([ends[0], preset, ends[1]])
+    # Only the window's end on the target's side bears on the interpolation
+    end = WINDOW if preset > TARGET else vdd - WINDOW
+    (found,) = frequencies(where, "window", [(band, end)], vdd)
+    voltages = np.array(sorted([end, vdd / 2]))
+    tuning = np.array([found, preset] if end < vdd / 2 else [preset, found])
     vctrl = outgate.control(voltages, tuning, TARGET)
     expected = 1 / float(np.interp(vctrl, voltages, tuning))
     print(f"band {band}, vctrl {vctrl:.3f} V, expected period {1e12 * expected:.1f} ps", file=sys.stderr)
@@ -183,6 +188,7 @@ def main():
     spice.figure("min_pulse_pct", shortest)
     spice.figure("period_ps", 1e12 * clock_period)
     spice.figure("power_uw", 1e6 * power)
+    spice.figure("outgate_cpu_minutes", spice.cpu_seconds() / 60)
 
 
 if __name__ == "__main__":
