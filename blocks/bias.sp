@@ -51,7 +51,7 @@ Nstart3   gate_p    kick      gate_n    vss nmos_lvt l=20n  nfin=2  ; pulls gate
 * switch fin, so each fin sees the same drop and no switch needs trimming.
 
 * feed, cut in standby
-Nfeed1    feed      gate_p    vdd       vdd pmos_lvt l=80n  nfin=32 ; 4x core, about 40 uA
+Nfeed1    feed      gate_p    vdd       vdd pmos_lvt l=80n  nfin=24 ; 3x core, about 30 uA, puts the trim near code 8
 Nfeed2    dac_gate  stby      feed      vdd pmos_lvt l=20n  nfin=8  ; standby switch, drops about 0.1 V
 
 * input diode
