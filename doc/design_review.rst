@@ -393,8 +393,8 @@ each finding now.
      - high
      - The ring's gain back near 0.5 of f per volt, or the DAC's unit
        current moved, so the code at tt sits within two codes of the middle.
-     - rows trim_middle_tt (pending) and trim_spare, with the trim code
-       printed at every N
+     - rows trim_middle_tt and trim_spare, with the trim code printed at
+       every N (the DAC's feed cut to 24 fins, attempt trim_middle_1)
    * - 40
      - The quadrature line would balance the PLL's detector and pump offset
        and put p270 about 16 degrees off at 6 GHz at ss.
