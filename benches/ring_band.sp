@@ -4,7 +4,8 @@
 * ----------------------------------------------------------------------------
 
 .param band   = 0
-.param start  = 0.4n
+.param enable = 20p
+.param start  = 0.22n
 .param edge   = 30p
 .param step   = 2p
 
@@ -39,7 +40,7 @@ Vctl    vctrl_src vss  PWL(0 {level1} {t2} {level1} {t2 + edge} {level2}
 +                          {t3} {level2} {t3 + edge} {level3}
 +                          {t4} {level3} {t4 + edge} {level4})
 Rctl    vctrl_src vctrl 100
-Ven     en_src    vss  PWL(0 0 {start/2} 0 {start/2 + edge} {vdd})
+Ven     en_src    vss  PWL(0 0 {enable} 0 {enable + edge} {vdd})
 Ren     en_src    en   1k
 Vband3  band3     vss  {vdd*bit(band, 8)}
 Vband2  band2     vss  {vdd*bit(band, 4)}
@@ -62,6 +63,13 @@ Cw_gin  gin  vss  {cwire}
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
+* The bias mirror is off while en is low, so its nodes rest on leakage alone.
+* Without a starting guess for them the operating point fell back to source
+* stepping in six bands of sixteen at tt, and the matrix order left by it
+* made every later time step up to ten times dearer to factor.
+.nodeset v(xring.pbias)={vdd-0.035} v(xring.mq)={vdd-0.035} v(xring.mp)={vdd-0.035}
+.nodeset v(xring.nbias)=0.05 v(xring.mc)={level1}
+
 .option method=trap
 .tran 1p {stop} 0 {step}
 .save v(out)

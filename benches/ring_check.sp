@@ -4,7 +4,8 @@
 * ----------------------------------------------------------------------------
 
 .param band   = 0
-.param start  = 0.4n
+.param enable = 20p
+.param start  = 0.22n
 .param edge   = 30p
 .param step   = 1p
 
@@ -38,7 +39,7 @@ Vring   vring     vss  {vdd}
 Vctl    vctrl_src vss  PWL(0 {level1} {t2} {level1} {t2 + edge} {level2}
 +                          {t3} {level2} {t3 + edge} {level3})
 Rctl    vctrl_src vctrl 100
-Ven     en_src    vss  PWL(0 0 {start/2} 0 {start/2 + edge} {vdd})
+Ven     en_src    vss  PWL(0 0 {enable} 0 {enable + edge} {vdd})
 Ren     en_src    en   1k
 Vband3  band3     vss  {vdd*bit(band, 8)}
 Vband2  band2     vss  {vdd*bit(band, 4)}
@@ -56,6 +57,11 @@ Cload   gated vss 20f
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
+* Starting guesses for the mirror, off while en is low, and for the divider's
+* precharged node, which floats while its clock rests high.
+.nodeset v(xring.pbias)={vdd-0.035} v(xring.mq)={vdd-0.035} v(xring.mp)={vdd-0.035}
+.nodeset v(xring.nbias)=0.05 v(xring.mc)={level1} v(xdiv.b)={vdd/2}
+
 .option method=trap
 .tran 1p {stop} 0 {step}
 .save v(out) i(vring)

@@ -10,9 +10,11 @@ import numpy as np
 
 from maplock import ring, spice, wave
 
-# The ring runs from START/2. Its first periods still rise by about 1%,
-# which took the first level of every band low.
-START = 0.4e-9
+# en rises at ENABLE and the first level is read from START + SETTLE. The
+# ring's first periods still rise by about 1%, which took the first level of
+# every band low, so START stays 0.2 ns after en.
+ENABLE = 20e-12
+START = ENABLE + 0.2e-9
 SETTLE = 0.08e-9
 CYCLES = 2.5
 CHECK_CYCLES = 4.0
@@ -82,7 +84,7 @@ def survey_band(where, corner, band):
     estimate = guess(corner)
     dwells = ring.dwells(vdd, estimate, band, SETTLE, CYCLES)
     ceiling = CEILING.get(corner["name"], MAX_STEP)
-    values = {"band": band, "start": START, "step": step(1.3 * estimate(band, vdd), ceiling)}
+    values = {"band": band, "enable": ENABLE, "start": START, "step": step(1.3 * estimate(band, vdd), ceiling)}
     values.update({f"dwell{index + 1}": dwell for index, dwell in enumerate(dwells)})
     folder = where / f"band{band:02d}"
     run_deck("ring_band", values, folder)
@@ -91,10 +93,13 @@ def survey_band(where, corner, band):
     return ring.level_frequencies(data["time"], data["out"], starts(dwells), dwells, vdd, SETTLE, edges=1)
 
 
-def survey(where, corner):
-    with ThreadPoolExecutor(max_workers=spice.RUNS) as pool:
-        rows = list(pool.map(lambda band: survey_band(where, corner, band), range(ring.BANDS)))
-    return {level: np.array([row[index] for row in rows]) for index, level in enumerate(ring.LEVELS)}
+def survey(where, corner, pool):
+    """Frequencies of every band at each level. The slowest bands, whose runs
+    are the longest, go first, so that the two slots end close together."""
+    order = list(reversed(range(ring.BANDS)))
+    rows = dict(zip(order, pool.map(lambda band: survey_band(where, corner, band), order)))
+    return {level: np.array([rows[band][index] for band in range(ring.BANDS)])
+            for index, level in enumerate(ring.LEVELS)}
 
 
 # ----------------------------------------------------------------------------
@@ -103,7 +108,7 @@ def survey(where, corner):
 
 def check_values(band, volts, frequency, cycles):
     dwell = SETTLE + cycles / frequency
-    values = {"band": band, "start": START, "step": step(1.3 * frequency, CHECK_STEP)}
+    values = {"band": band, "enable": ENABLE, "start": START, "step": step(1.3 * frequency, CHECK_STEP)}
     for index, level in enumerate(volts):
         values[f"level{index + 1}"] = level
         values[f"dwell{index + 1}"] = dwell
@@ -148,16 +153,15 @@ def main():
     corner = spice.corner()
     where = spice.folder("ring")
 
-    table = survey(where, corner)
-    results = ring.figures(table, corner["vdd"])
-
-    jobs = [("top", lambda: top(where, corner))]
-    jobs += [(ratio, lambda ratio=ratio: lock(where, corner, ratio, results[f"band_{ratio}"],
-                                             results[f"vguess_{ratio}"]))
-             for ratio in ring.RATIOS]
+    # The top needs no survey figure, so it runs beside the bands
     with ThreadPoolExecutor(max_workers=spice.RUNS) as pool:
-        answers = dict(zip([name for name, _ in jobs], pool.map(lambda job: job[1](), jobs)))
-    results["f_top_ghz"] = answers["top"] / 1e9
+        highest = pool.submit(top, where, corner)
+        table = survey(where, corner, pool)
+        results = ring.figures(table, corner["vdd"])
+        locks = {ratio: pool.submit(lock, where, corner, ratio, results[f"band_{ratio}"], results[f"vguess_{ratio}"])
+                 for ratio in ring.RATIOS}
+        results["f_top_ghz"] = highest.result() / 1e9
+        answers = {ratio: future.result() for ratio, future in locks.items()}
     for ratio in ring.RATIOS:
         vlock, gain, frequency, power = answers[ratio]
         results[f"vlock_{ratio}"] = vlock
