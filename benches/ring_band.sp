@@ -63,20 +63,19 @@ Cw_gin  gin  vss  {cwire}
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* The bias mirror is off while en is low, so its nodes rest on leakage alone.
-* Without a starting guess for them the operating point fell back to source
-* stepping in six bands of sixteen at tt, and the matrix order left by it
-* made every later time step up to ten times dearer to factor.
-.nodeset v(xring.pbias)={vdd-0.035} v(xring.mq)={vdd-0.035} v(xring.mp)={vdd-0.035}
-.nodeset v(xring.nbias)=0.05 v(xring.mc)={level1}
-
-.option method=trap
+* Every node gets 1 Gohm to ground. The band cells' gate capacitors, with
+* drain, source and body tied, leave internal nodes that the matrix barely
+* holds. Without the shunt the operating point fell back to source stepping
+* in most runs and Newton took about six iterations a time point, where it
+* now takes three to four. The shunts draw under 1 nA a node.
+.option method=trap rshunt=1e9
 .tran 1p {stop} 0 {step}
 .save v(out)
 
 .control
 set num_threads=1
 run
+rusage totiter traniter accept time
 wrdata ring_band.txt v(out)
 .endc
 .end

@@ -57,18 +57,19 @@ Cload   gated vss 20f
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* Starting guesses for the mirror, off while en is low, and for the divider's
-* precharged node, which floats while its clock rests high.
-.nodeset v(xring.pbias)={vdd-0.035} v(xring.mq)={vdd-0.035} v(xring.mp)={vdd-0.035}
-.nodeset v(xring.nbias)=0.05 v(xring.mc)={level1} v(xdiv.b)={vdd/2}
-
-.option method=trap
+* Every node gets 1 Gohm to ground. The band cells' gate capacitors, with
+* drain, source and body tied, leave internal nodes that the matrix barely
+* holds. Without the shunt the operating point fell back to source stepping
+* in most runs and Newton took about six iterations a time point, where it
+* now takes three to four. The shunts draw under 1 nA a node.
+.option method=trap rshunt=1e9
 .tran 1p {stop} 0 {step}
 .save v(out) i(vring)
 
 .control
 set num_threads=1
 run
+rusage totiter traniter accept time
 wrdata ring_check.txt v(out) i(vring)
 .endc
 .end
