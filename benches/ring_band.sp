@@ -63,12 +63,13 @@ Cw_gin  gin  vss  {cwire}
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-* Every node gets 1 Gohm to ground. The band cells' gate capacitors, with
-* drain, source and body tied, leave internal nodes that the matrix barely
-* holds. Without the shunt the operating point fell back to source stepping
-* in most runs and Newton took about six iterations a time point, where it
-* now takes three to four. The shunts draw under 1 nA a node.
-.option method=trap rshunt=1e9
+* Every node gets 100 Gohm to ground, because the kit's devices leave
+* internal nodes that the matrix barely holds. Without it the operating
+* point fell back to source stepping in most runs, and the matrix order that
+* this left made each later step up to ten times dearer to factor. A shunt
+* of 10 Gohm or less also cut Newton's iterations by a third, but moved the
+* lock levels' frequencies by up to 0.1%, so it is not used.
+.option method=trap rshunt=1e11
 .tran 1p {stop} 0 {step}
 .save v(out)
 
