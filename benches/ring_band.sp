@@ -64,12 +64,13 @@ Cw_gin  gin  vss  {cwire}
 * Analysis
 * ----------------------------------------------------------------------------
 * Every node gets 100 Gohm to ground, because the kit's devices leave
-* internal nodes that the matrix barely holds. Without it the operating
-* point fell back to source stepping in most runs, and the matrix order that
-* this left made each later step up to ten times dearer to factor. A shunt
-* of 10 Gohm or less also cut Newton's iterations by a third, but moved the
-* lock levels' frequencies by up to 0.1%, so it is not used.
-.option method=trap rshunt=1e11
+* internal nodes that the matrix barely holds. Without it the matrix order
+* left by the operating point made some runs' time steps up to ten times
+* dearer to factor. A shunt of 10 Gohm or less also cut Newton's iterations
+* by a third, but moved the lock levels' frequencies by up to 0.1%, so it is
+* not used. Gmin stepping failed in most runs before source stepping found
+* the operating point, so it is skipped.
+.option method=trap rshunt=1e11 gminsteps=0
 .tran 1p {stop} 0 {step}
 .save v(out)
 
