@@ -21,9 +21,9 @@ CHECK_CYCLES = 4.0
 TOP_CYCLES = 6.0
 MAX_STEP = 3e-12
 # At ff the kit stopped the solver in bands 9, 10, 12, 14 and 15 at steps of
-# 2.85 to 3 ps, and bands 12 and 15 ran through at 2.4 ps.
+# 2.85 to 3 ps, and bands 12 and 15 ran through at 2.4 ps. The check decks
+# take the same ceiling, where they took 2 ps before.
 CEILING = {"ff": 2.4e-12}
-CHECK_STEP = 2e-12
 STEPS_A_CYCLE = 50
 
 # Band 0 at vctrl = vdd, set below the ring's own figure, and a band ratio
@@ -106,9 +106,9 @@ def survey(where, corner, pool):
 # Checks with div2 and outgate
 # ----------------------------------------------------------------------------
 
-def check_values(band, volts, frequency, cycles):
+def check_values(band, volts, frequency, cycles, ceiling=MAX_STEP):
     dwell = SETTLE + cycles / frequency
-    values = {"band": band, "enable": ENABLE, "start": START, "step": step(1.3 * frequency, CHECK_STEP)}
+    values = {"band": band, "enable": ENABLE, "start": START, "step": step(1.3 * frequency, ceiling)}
     for index, level in enumerate(volts):
         values[f"level{index + 1}"] = level
         values[f"dwell{index + 1}"] = dwell
@@ -126,7 +126,7 @@ def run_check(where, name, values):
 def top(where, corner):
     vdd = corner["vdd"]
     frequency = guess(corner)(0, vdd)
-    values, dwells = check_values(0, [vdd] * 3, frequency, TOP_CYCLES / 3)
+    values, dwells = check_values(0, [vdd] * 3, frequency, TOP_CYCLES / 3, CEILING.get(corner["name"], MAX_STEP))
     data = run_check(where, "top", values)
     return wave.frequency(data["time"], data["out"], vdd / 2, start=START + SETTLE, edges=3)
 
@@ -136,7 +136,7 @@ def lock(where, corner, ratio, band, vguess):
     vdd = corner["vdd"]
     volts = [vguess - ring.SPAN, vguess, vguess + ring.SPAN]
     frequency = guess(corner)(band, volts[0])
-    values, dwells = check_values(band, volts, frequency, CHECK_CYCLES)
+    values, dwells = check_values(band, volts, frequency, CHECK_CYCLES, CEILING.get(corner["name"], MAX_STEP))
     data = run_check(where, f"lock{ratio}", values)
     levels = starts(dwells)
     frequencies = ring.level_frequencies(data["time"], data["out"], levels, dwells, vdd, SETTLE)
