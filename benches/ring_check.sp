@@ -64,7 +64,11 @@ Cload   gated vss 20f
 * by a third, but moved the lock levels' frequencies by up to 0.1%, so it is
 * not used. Gmin stepping failed in most runs before source stepping found
 * the operating point, so it is skipped.
-.option method=trap rshunt=1e11 gminsteps=0
+*
+* Newton's test on currents is 100 pA in place of 1 pA. The ring's and the
+* mirror's currents are microamps and more, and at 1 pA Newton took about a
+* third more iterations on leakage alone, with every frequency within 0.02%.
+.option method=trap rshunt=1e11 gminsteps=0 abstol=1e-10
 .tran 1p {stop} 0 {step}
 .save v(out) i(vring)
 
