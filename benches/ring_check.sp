@@ -58,16 +58,16 @@ Cload   gated vss 20f
 * Analysis
 * ----------------------------------------------------------------------------
 * Every node gets 100 Gohm to ground, because the kit's devices leave
-* internal nodes that the matrix barely holds. Without it the matrix order
-* left by the operating point made some runs' time steps up to ten times
-* dearer to factor. A shunt of 10 Gohm or less also cut Newton's iterations
+* internal nodes that the matrix barely holds. Before it, the pivot order
+* left by the operating point made some runs' steps up to ten times dearer
+* to factor. A shunt of 10 Gohm or less also cut Newton's iterations
 * by a third, but moved the lock levels' frequencies by up to 0.1%, so it is
 * not used. Gmin stepping failed in most runs before source stepping found
 * the operating point, so it is skipped.
 *
-* Newton's test on currents is 100 pA in place of 1 pA. The ring's and the
-* mirror's currents are microamps and more, and at 1 pA Newton took about a
-* third more iterations on leakage alone, with every frequency within 0.02%.
+* Newton's test on currents is 100 pA in place of 1 pA, where the ring's and
+* the mirror's currents are microamps and more. The change cut Newton's
+* iterations by a third and moved no frequency by more than 0.03%.
 .option method=trap rshunt=1e11 gminsteps=0 abstol=1e-10
 .tran 1p {stop} 0 {step}
 .save v(out) i(vring)

@@ -1450,6 +1450,76 @@ per volt (ring bench at ss and ff), window_high_ratio is 1.055 at ss, and
 the bench takes 8.6 to 10.4 CPU minutes against 7. These stay open in
 signoff/pending (ring_gain, trim_range and bench_budgets).
 
+13.5 Ring bench over its CPU budget
+-----------------------------------
+
+In the CI run of 8fef9a9 the ring bench printed ring_cpu_minutes = 11.1,
+10.4 and 10.0 at tt, ss and ff against its budget of 7. At commit 9c417e3,
+`signoff sim signoff/maplock.toml ring --corner tt --out build/ring-tt -j 1`
+printed 6.44 (schematic) with a load average under 1 at its start.
+
+Every deck of that run was then run again alone, two at a time, with
+ngspice's solver counts, at a load average of 1 to 6. The sums are given
+below.
+
+==================  =====  ===========  ==========  =========  ======
+Decks               Runs   Time points  Iterations  Operating  CPU s
+                                                    point
+==================  =====  ===========  ==========  =========  ======
+survey              16     18,560       134,974     26,170     288.3
+lock points         3      4,980        40,087      8,815      119.4
+top                 1      741          7,518       3,158      15.8
+==================  =====  ===========  ==========  =========  ======
+
+Cause: the time lay in the solver's work at each step rather than in the
+number of steps. The operating point, taken with en low, fell back from
+gmin stepping to source stepping in 6 of the 16 bands and in all 4 check
+decks, and it took 19% of the survey's iterations and 25% of the check
+decks'. After source stepping the matrix kept a pivot order that made every
+later step dearer to factor, up to 14.7 s of band 15's 42.7 s. Newton took
+5.9 iterations a time point in the survey and 6.3 in the lock decks, and
+about a third of them were spent on currents below 100 pA (attempt
+ring_cpu_6). The check decks also ran at a 2 ps ceiling where the survey
+runs at 3 ps.
+
+Fix: both decks give every node 100 Gohm to ground, go straight to source
+stepping for the operating point and test Newton's currents at 100 pA, and
+the check decks take the survey's ceiling (attempts ring_cpu_1 to
+ring_cpu_6). en rises at 20 ps in place of 0.2 ns, so the first level still
+starts 0.2 ns after it, and the top deck runs beside the survey with the
+slowest band first. At commit 085360a the runs at tt, ss and ff, one after
+the other at a load average of about 6, took 76,797, 79,848 and 84,352
+iterations and printed 3.05, 2.82 and 2.47 CPU minutes (attempt
+ring_cpu_6). The tt run of 9c417e3 took 182,579 iterations. The
+frequencies, ratios and power printed at tt are within 0.17% of that run,
+the gains within 0.011 and the lock voltages within 1 mV. The budget is
+not yet shown in CI.
+
+13.6 Node shunt of 1 Gohm moved the gain at N = 20
+--------------------------------------------------
+
+At commit e9065ba, with 1 Gohm from every node to ground in both decks
+(attempt ring_cpu_2), the ring bench at tt printed kvco_n20 = 0.714 against
+0.690 at commit 9c417e3, a move of 0.024 where at most 0.02 is allowed, and
+kvco_n16 moved by 0.010 (schematic, build/ring-tt). The run took 3.27 CPU
+minutes.
+
+The lock deck of N = 20 was then run alone at fixed levels outside the
+bench. With the shunt its frequencies at reltol 1e-3 and 1e-4 agree within
+0.005%. At reltol 1e-4 and 1 ps steps the runs with and without the shunt
+still differ by -0.05% at the lowest level and +0.07% at the middle one. A
+shunt of 10 Gohm moved them about as much as 1 Gohm, and one of 100 Gohm
+not at all, so the move does not follow the shunt's current. With the shunt
+the operating point of band 14 differs only in the floating inner nodes of
+the band decoder's gates (up to 0.56 V) and in the mirror's nodes while en
+is low (10 mV).
+
+Cause: not found.
+
+Fix: the shunt is 100 Gohm (commit 2e40ecc, attempt ring_cpu_3), which
+moves no figure. The cut in Newton's iterations that the 1 Gohm shunt gave
+now comes from the current test at 100 pA (attempt ring_cpu_6).
+
 14 Window monitor and detector flags
 ====================================
 

@@ -22,7 +22,7 @@ TOP_CYCLES = 6.0
 MAX_STEP = 3e-12
 # At ff the kit stopped the solver in bands 9, 10, 12, 14 and 15 at steps of
 # 2.85 to 3 ps, and bands 12 and 15 ran through at 2.4 ps. The check decks
-# take the same ceiling, where they took 2 ps before.
+# take the same ceiling.
 CEILING = {"ff": 2.4e-12}
 STEPS_A_CYCLE = 50
 
