@@ -4,7 +4,8 @@
 * ----------------------------------------------------------------------------
 
 .param band   = 0
-.param start  = 0.4n
+.param enable = 20p
+.param start  = 0.22n
 .param edge   = 30p
 .param step   = 1p
 
@@ -38,7 +39,7 @@ Vring   vring     vss  {vdd}
 Vctl    vctrl_src vss  PWL(0 {level1} {t2} {level1} {t2 + edge} {level2}
 +                          {t3} {level2} {t3 + edge} {level3})
 Rctl    vctrl_src vctrl 100
-Ven     en_src    vss  PWL(0 0 {start/2} 0 {start/2 + edge} {vdd})
+Ven     en_src    vss  PWL(0 0 {enable} 0 {enable + edge} {vdd})
 Ren     en_src    en   1k
 Vband3  band3     vss  {vdd*bit(band, 8)}
 Vband2  band2     vss  {vdd*bit(band, 4)}
@@ -56,13 +57,25 @@ Cload   gated vss 20f
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.option method=trap
+* Every node gets 100 Gohm to ground, because the kit's devices leave
+* internal nodes that the matrix barely holds. Before it, the pivot order
+* left by the operating point made some runs' steps up to ten times dearer
+* to factor. A shunt of 10 Gohm or less also cut Newton's iterations
+* by a third, but moved the lock levels' frequencies by up to 0.1%, so it is
+* not used. Gmin stepping failed in most runs before source stepping found
+* the operating point, so it is skipped.
+*
+* Newton's test on currents is 100 pA in place of 1 pA, where the ring's and
+* the mirror's currents are microamps and more. The change cut Newton's
+* iterations by a third and moved no frequency by more than 0.03%.
+.option method=trap rshunt=1e11 gminsteps=0 abstol=1e-10
 .tran 1p {stop} 0 {step}
 .save v(out) i(vring)
 
 .control
 set num_threads=1
 run
+rusage totiter traniter accept time
 wrdata ring_check.txt v(out) i(vring)
 .endc
 .end
