@@ -2,7 +2,6 @@
 # ring.py   ring band survey and lock points with their loads
 # ----------------------------------------------------------------------------
 
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -47,11 +46,6 @@ def step(frequency, ceiling=MAX_STEP):
     rounding error of the staircase's breakpoints, where it can stop with a
     time step too small."""
     return float(f"{min(ceiling, 1 / (STEPS_A_CYCLE * frequency)):.3e}")
-
-
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def run_deck(name, values, folder):
@@ -169,7 +163,7 @@ def main():
         if ratio == 20:
             results["f_lock_ghz"] = frequency / 1e9
             results["power_mw"] = power * 1e3
-    results["ring_cpu_minutes"] = cpu_seconds() / 60
+    results["ring_cpu_minutes"] = spice.cpu_seconds() / 60
 
     for name in ("f_low_ghz", "f_high_ghz", "overlap_pct", "step_pct", "order_errors", "floor_pct",
                  "window_low_ratio", "window_high_ratio", "kvco_ratio", "f_top_ghz", "f_lock_ghz", "power_mw", "vlock_20", "band_20",
