@@ -2,6 +2,7 @@
 # pump.py   detector and pump bench: spur, static phase, leakage, current
 # ----------------------------------------------------------------------------
 
+import resource
 import sys
 from pathlib import Path
 
@@ -18,6 +19,8 @@ CZ       = 16.1e-12
 EDGE     = 30e-12
 FIRST    = 3e-9
 RELEASE  = 1.5e-9
+FINE     = 4e-12
+COARSE   = 16e-12
 OFFSETS  = [-15e-12, 0.0, 15e-12]
 SHORT    = [-10e-12, 10e-12]
 SEEDS    = range(1, 21)
@@ -69,34 +72,60 @@ def clock_source(name, rises, vdd):
             f"C{name} {name} 0 {{cwire}}")
 
 
-def ticks(events, before=20e-12):
-    """Breakpoints 4 ps apart through each switching event.
-
-    ASAP7 needs steps of about 1 ps through an edge, while the quiet rest of
-    the cycle runs at 20 ps. ngspice restarts at a tenth of the gap after each
-    breakpoint and then doubles its step, so the corners of these unloaded
-    pulse trains give steps of 0.4 ps to 2 ps where they are needed.
-    """
-    windows = []
-    for moment, after in sorted(events):
-        start, stop = max(moment - before, 1e-12), moment + after
-        if windows and start <= windows[-1][1]:
-            windows[-1][1] = max(windows[-1][1], stop)
+def spans(pairs):
+    merged = []
+    for start, stop in sorted(pairs):
+        if merged and start <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], stop)
         else:
-            windows.append([start, stop])
+            merged.append([start, stop])
+    return merged
+
+
+def outside(span, covered):
+    """Parts of a span that no covered span overlaps."""
+    pieces = [span]
+    for start, stop in covered:
+        pieces = [part for low, high in pieces
+                  for part in ([low, min(high, start)], [max(low, stop), high]) if part[1] > part[0]]
+    return pieces
+
+
+def ticks(events, before=20e-12):
+    """Breakpoint trains through each switching event.
+
+    Each event is (moment, fine, after). ASAP7 needs steps of about 1 ps
+    while the detector and pump carry charge, and ngspice restarts at a
+    tenth of the gap after each breakpoint and then doubles its step, so
+    breakpoints 4 ps apart run from before the moment to fine after it.
+    From there to after, the kit still stops the solver on a long step with
+    no breakpoint at all, but 16 ps apart is enough.
+    """
+    fine = spans([(max(moment - before, 1e-12), moment + ahead) for moment, ahead, _ in events if ahead > 0])
+    coarse = spans([(max(moment - before, 1e-12), moment + after) for moment, _, after in events])
+    trains = [(start, stop, FINE) for start, stop in fine]
+    trains += [(start, stop, COARSE) for span in coarse for start, stop in outside(span, fine)]
     lines = []
-    for index, (start, stop) in enumerate(windows):
-        count = int(np.ceil((stop - start) / 16e-12))
-        lines.append(f"Vtick{index} tick{index} 0 PULSE(0 1 {start:.6e} 4p 4p 4p 16p {count})")
+    for index, (start, stop, gap) in enumerate(sorted(trains)):
+        count = int(np.ceil((stop - start) / (4 * gap)))
+        step = f"{gap * 1e12:g}p"
+        lines.append(f"Vtick{index} tick{index} 0 PULSE(0 1 {start:.6e} {step} {step} {step} {4 * gap * 1e12:g}p {count})")
         lines.append(f"Rtick{index} tick{index} 0 1meg")
     return "\n".join(lines)
 
 
 def clock_events(rises):
-    """The detector reset and the pump settle within 400 ps of a rising edge
-    at the slow corner, and the flip-flop masters within 100 ps of a falling
-    one."""
-    return [(rise, 400e-12) for rise in rises] + [(rise + PERIOD / 2, 100e-12) for rise in rises]
+    """The detector and pump move charge for up to 270 ps after a rising
+    edge at the slow corner, and settle within 400 ps. The flip-flop
+    masters switch within 40 ps of a falling edge and settle within 100 ps."""
+    return ([(rise, 300e-12, 400e-12) for rise in rises]
+            + [(rise + PERIOD / 2, 40e-12, 100e-12) for rise in rises])
+
+
+def release_event():
+    """The clear's release moves no charge that a sample sees, but without
+    breakpoints the solver stops 40 to 70 ps after it."""
+    return (RELEASE, 0.0, 400e-12)
 
 
 def deck(title, netlist, names, levels, rises, stop, out, events, step):
@@ -144,64 +173,75 @@ def filter_charge(table):
     return measure.charge(table["vctrl"], table["xf.cz"], CP * scale, CZ * scale)
 
 
-def simulate(text, where, name, stop):
-    spice.run(text, where, name)
-    table = spice.read_table(Path(where) / f"{name}.txt", SAVED)
-    spice.ended(table, stop)
-    return table
-
-
-def sweep(netlist, names, where, name, offsets):
-    """Offset of zero net charge, from one cycle at each offset."""
+def sweep_deck(netlist, names, name, offsets):
+    """One cycle at each offset, and the times between which each cycle's
+    charge is taken."""
     refs = [FIRST + index * PERIOD for index in range(len(offsets))]
     divs = [rise + offset for rise, offset in zip(refs, offsets)]
     samples = [rise - PERIOD / 4 for rise in refs] + [refs[-1] + 3 * PERIOD / 4]
     stop = samples[-1] + 10e-12
     levels = {"clear": [(0, 1), (RELEASE, 0)], "preset": [(0, 1), (RELEASE, 0)]}
-    events = clock_events(refs + divs) + [(RELEASE, 400e-12)]
+    events = clock_events(refs + divs) + [release_event()]
     text = deck(f"pump bench, offset sweep {name}", netlist, names, levels, (refs, divs), stop,
-                f"{name}.txt", events, 40e-12)
-    table = simulate(text, where, name, stop)
+                f"{name}.txt", events, 100e-12)
+    return text, samples, stop
+
+
+def zero_charge(where, name, offsets, samples, stop):
+    """Offset of zero net charge, from a finished sweep."""
+    table = finished(where, name, stop)
     charges = measure.cycle_charges(table["time"], filter_charge(table), samples)
     return measure.zero_offset(offsets, charges)
 
 
-def ripple(netlist, names, where, offset, cycles=4):
-    """vctrl at the lock offset, as the fundamental of its ripple."""
+def ripple_deck(netlist, names, offset, cycles=3):
+    """A cycle to settle and two at the lock offset, ending where the second
+    one is measured."""
     refs = [FIRST + index * PERIOD for index in range(cycles)]
     divs = [rise + offset for rise in refs]
-    stop = refs[-1] + 3 * PERIOD / 4
+    start = refs[-2] - PERIOD / 4
+    stop = start + 2 * PERIOD + 10e-12
     levels = {"clear": [(0, 1), (RELEASE, 0)], "preset": [(0, 1), (RELEASE, 0)]}
-    events = clock_events(refs + divs) + [(RELEASE, 400e-12)]
+    events = clock_events(refs + divs) + [release_event()]
     text = deck("pump bench, ripple at the lock offset", netlist, names, levels, (refs, divs), stop,
                 "ripple.txt", events, 20e-12)
-    table = simulate(text, where, "ripple", stop)
-    start = refs[-3] - PERIOD / 4
+    return text, start, stop
+
+
+def ripple(where, start, stop):
+    """vctrl at the lock offset, as the fundamental of its ripple."""
+    table = finished(where, "ripple", stop)
     return measure.fundamental(table["time"], table["vctrl"], FREF, start, 2)
 
 
-def quiet(netlist, where, lump=None):
-    """Cell 0 forced UP then DN at Vpre, then leakage at both window ends,
-    from benches/pump_quiet.sp. Returns the two currents, the two leakages
-    and vctrl at the start of each leakage span. lump, given, turns the
-    deck's pump into the loop bench's lumped pump."""
+def finished(where, name, stop):
+    table = spice.read_table(Path(where) / f"{name}.txt", SAVED)
+    spice.ended(table, stop)
+    return table
+
+
+QUIET = {"up_on": 4e-9, "up_off": 9e-9, "dn_on": 12e-9, "dn_off": 17e-9,
+         "low": 25e-9, "hold": 300e-9, "settle": 40e-9, "span": 150e-9}
+
+
+def quiet_deck(netlist, lump=None):
+    deck = spice.bench_deck("pump_quiet", QUIET, include=netlist)
+    return lump(deck) if lump else deck
+
+
+def quiet_figures(where):
+    """The two forced currents, the two leakages and vctrl at the start of
+    each leakage span, from a finished run of the quiet deck."""
     vdd = spice.corner()["vdd"]
-    up, down = (4e-9, 9e-9), (12e-9, 17e-9)
-    hold, settle, span = 300e-9, 40e-9, 150e-9
-    low = 25e-9
+    low, hold, settle, span = (QUIET[key] for key in ("low", "hold", "settle", "span"))
     high = low + hold + settle + span
     stop = high + hold + settle + span
-    values = {"up_on": up[0], "up_off": up[1], "dn_on": down[0], "dn_off": down[1],
-              "low": low, "hold": hold, "settle": settle, "span": span}
-    deck = spice.bench_deck("pump_quiet", values, include=netlist)
-    spice.run(lump(deck) if lump else deck, where, "pump_quiet")
-    table = spice.read_table(Path(where) / "pump_quiet.txt", SAVED)
-    spice.ended(table, stop)
+    table = finished(where, "pump_quiet", stop)
     q = filter_charge(table)
     time = table["time"]
     margin = 1e-9
-    icp_up = measure.current(time, q, up[0] + margin, up[1] - margin)
-    icp_dn = -measure.current(time, q, down[0] + margin, down[1] - margin)
+    icp_up = measure.current(time, q, QUIET["up_on"] + margin, QUIET["up_off"] - margin)
+    icp_dn = -measure.current(time, q, QUIET["dn_on"] + margin, QUIET["dn_off"] - margin)
     quiet_low = low + hold + settle
     quiet_high = high + hold + settle
     leak_low = measure.current(time, q, quiet_low, quiet_low + span)
@@ -211,6 +251,14 @@ def quiet(netlist, where, lump=None):
     if abs(window[0] - 0.20) > 0.03 or abs(window[1] - (vdd - 0.20)) > 0.03:
         raise measure.PumpError(f"vctrl was not preset to the window ends: {window}")
     return icp_up, icp_dn, leak_low, leak_high, window
+
+
+def quiet(netlist, where, lump=None):
+    """Cell 0 forced UP then DN at Vpre, then leakage at both window ends,
+    from benches/pump_quiet.sp. lump, given, turns the deck's pump into the
+    loop bench's lumped pump."""
+    spice.run(quiet_deck(netlist, lump), where, "pump_quiet")
+    return quiet_figures(where)
 
 
 # ----------------------------------------------------------------------------
@@ -223,23 +271,40 @@ def netlist_text():
     return leaves + "\n" + (spice.BLOCKS / "cp.sp").read_text()
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
+    since = cpu_seconds()
     where = spice.folder("pump")
     nominal = spice.includes("cp")
     names = TOPS
 
-    icp_up, icp_dn, leak_low, leak_high, _ = quiet(nominal, where)
-    lock = sweep(nominal, names, where, "nominal", OFFSETS)
-    amplitude = ripple(nominal, names, where, lock)
+    # quiet run and nominal sweep side by side
+    sweep_text, samples, stop = sweep_deck(nominal, names, "nominal", OFFSETS)
+    spice.run_together([(quiet_deck(nominal), "pump_quiet"), (sweep_text, "nominal")], where)
+    icp_up, icp_dn, leak_low, leak_high, _ = quiet_figures(where)
+    lock = zero_charge(where, "nominal", OFFSETS, samples, stop)
 
+    # ripple and the seeds, two runs at a time
+    ripple_text, start, ripple_stop = ripple_deck(nominal, names, lock)
     header = f'.include "{spice.environment("header")}"'
     source = netlist_text()
-    offsets = []
+    runs, sweeps = [(ripple_text, "ripple")], []
     for seed in SEEDS:
         text, seeded = measure.mismatched(source, TOPS, seed)
         path = where / f"seed{seed}.lib"
         path.write_text(text)
-        offsets.append(sweep(f'{header}\n.include "{path}"', seeded, where, f"seed{seed}", SHORT))
+        sweep_text, samples, stop = sweep_deck(f'{header}\n.include "{path}"', seeded, f"seed{seed}", SHORT)
+        runs.append((sweep_text, f"seed{seed}"))
+        sweeps.append((seed, samples, stop))
+    spice.run_together(runs, where)
+    amplitude = ripple(where, start, ripple_stop)
+    offsets = []
+    for seed, samples, stop in sweeps:
+        offsets.append(zero_charge(where, f"seed{seed}", SHORT, samples, stop))
         print(f"# seed {seed}: zero charge at {offsets[-1] * 1e12:+.2f} ps", file=sys.stderr)
 
     spice.figure("spur_dbc", measure.spur_dbc(amplitude, KVCO, FREF))
@@ -249,6 +314,7 @@ def main():
     spice.figure("icp_ua", (icp_up + icp_dn) / 2 * 1e6)
     spice.figure("icp_up_ua", icp_up * 1e6)
     spice.figure("icp_dn_ua", icp_dn * 1e6)
+    spice.figure("pump_cpu_minutes", (cpu_seconds() - since) / 60)
 
 
 if __name__ == "__main__":
