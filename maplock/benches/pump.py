@@ -21,6 +21,8 @@ FIRST    = 3e-9
 RELEASE  = 1.5e-9
 FINE     = 4e-12
 COARSE   = 16e-12
+LEAD     = 20e-12
+STEP     = 200e-12
 OFFSETS  = [-15e-12, 0.0, 15e-12]
 SHORT    = [-10e-12, 10e-12]
 SEEDS    = range(1, 21)
@@ -91,18 +93,18 @@ def outside(span, covered):
     return pieces
 
 
-def ticks(events, before=20e-12):
+def ticks(events):
     """Breakpoint trains through each switching event.
 
-    Each event is (moment, fine, after). ASAP7 needs steps of about 1 ps
-    while the detector and pump carry charge, and ngspice restarts at a
-    tenth of the gap after each breakpoint and then doubles its step, so
-    breakpoints 4 ps apart run from before the moment to fine after it.
-    From there to after, the kit still stops the solver on a long step with
-    no breakpoint at all, but 16 ps apart is enough.
+    Each event is (start, fine, stop). ASAP7 needs steps of about 1 ps while
+    the detector and pump carry charge, and ngspice restarts at a tenth of
+    the gap after each breakpoint and then doubles its step, so breakpoints
+    4 ps apart run from start to fine. From there to stop the kit still
+    stops the solver on a long step with no breakpoint at all, but 16 ps
+    apart is enough.
     """
-    fine = spans([(max(moment - before, 1e-12), moment + ahead) for moment, ahead, _ in events if ahead > 0])
-    coarse = spans([(max(moment - before, 1e-12), moment + after) for moment, _, after in events])
+    fine = spans([(max(start, 1e-12), end) for start, end, _ in events if end > start])
+    coarse = spans([(max(start, 1e-12), stop) for start, _, stop in events])
     trains = [(start, stop, FINE) for start, stop in fine]
     trains += [(start, stop, COARSE) for span in coarse for start, stop in outside(span, fine)]
     lines = []
@@ -118,14 +120,15 @@ def clock_events(rises):
     """The detector and pump move charge for up to 270 ps after a rising
     edge at the slow corner, and settle within 400 ps. The flip-flop
     masters switch within 40 ps of a falling edge and settle within 100 ps."""
-    return ([(rise, 300e-12, 400e-12) for rise in rises]
-            + [(rise + PERIOD / 2, 40e-12, 100e-12) for rise in rises])
+    falls = [rise + PERIOD / 2 for rise in rises]
+    return ([(rise - LEAD, rise + 300e-12, rise + 400e-12) for rise in rises]
+            + [(fall - LEAD, fall + 40e-12, fall + 100e-12) for fall in falls])
 
 
 def release_event():
     """The clear's release moves no charge that a sample sees, but without
     breakpoints the solver stops 40 to 70 ps after it."""
-    return (RELEASE, 0.0, 400e-12)
+    return (RELEASE - LEAD, RELEASE - LEAD, RELEASE + 400e-12)
 
 
 def deck(title, netlist, names, levels, rises, stop, out, events, step):
@@ -154,7 +157,9 @@ Nload2 0 vctrl 0 0 nmos_lvt l=40n nfin=8
 {clock_source("div", div_rises, vdd)}
 {ticks(events)}
 
-.option method=trap
+* KLU takes about a quarter less time a step than the sparse solver, but at
+* ff its operating point diverged until every node had a 1 Tohm shunt.
+.option method=trap klu rshunt=1e12
 .save {vectors}
 .control
 tran 1p {stop:g} 0 {step:g}
@@ -183,7 +188,7 @@ def sweep_deck(netlist, names, name, offsets):
     levels = {"clear": [(0, 1), (RELEASE, 0)], "preset": [(0, 1), (RELEASE, 0)]}
     events = clock_events(refs + divs) + [release_event()]
     text = deck(f"pump bench, offset sweep {name}", netlist, names, levels, (refs, divs), stop,
-                f"{name}.txt", events, 100e-12)
+                f"{name}.txt", events, STEP)
     return text, samples, stop
 
 
