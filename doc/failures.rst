@@ -1597,3 +1597,99 @@ vmon).
 Fix, not made: isolate vmon's inputs from vctrl, for example by sampling
 vctrl onto a capacitor through a switch that opens before the comparators
 decide, or take the spur with vmon on vctrl.
+
+15 Pump bench time
+==================
+
+15.1 Pump bench over its CPU budget
+-----------------------------------
+
+The pump bench took 20.4 CPU minutes at tt (time around signoff sim at
+commit 1c4b49a) against a budget of 12. In the CI run of 8fef9a9 it ran for
+24 to 25 minutes at each corner, one ngspice process at a time, and each of
+its 20 seed runs took 46 to 81 s of wall time.
+
+Cause: a seed run of that CI run at tt (seed 1) took 2066 time points, and
+about 1700 of them lay in the breakpoint windows, 4 ps apart for 400 ps
+after each rising clock edge and after the clear's release and for 100 ps
+after each falling edge. The release window alone held 468 points before
+the first charge sample. Runs of the seed deck outside the bench showed that
+the filter's charge moves only in the first 270 ps after a rising edge, and
+that the breakpoints elsewhere serve only to keep the solver going (notes
+15.2 and 15.3).
+
+Fix: breakpoints 4 ps apart only from 20 ps before each rising edge to 300
+ps after it and from 20 ps before each falling edge to 40 ps after it, and
+16 ps apart for the rest of each window and through the release. The seeds
+run two at a time, the ripple run ends with the cycle it measures, and the
+sweeps use KLU with a 1 Tohm node shunt (note 15.4). The runs are recorded
+in attempts pump_cpu_1 and pump_cpu_2.
+
+15.2 Sparser breakpoints moved the charge
+-----------------------------------------
+
+Runs of the seed deck outside the bench, with the header and netlist of the
+CI run of 8fef9a9, moved the zero-charge offset as follows. Breakpoints 8 ps
+apart through every window moved seed 1 by -0.12 ps at tt and by +0.50 ps
+at ss, and the second cycle's charge fell by 25 aC at both corners. Fine
+breakpoints for only 200 ps after each rising edge, and 16 ps apart from
+there to 400 ps, left tt unchanged and moved seed 1 at ss by -0.47 ps.
+Fine breakpoints 6 ps apart moved it by -0.13 ps at ss and each cycle's
+charge by about 4.5 aC. Starting the fine breakpoints at each rising edge
+rather than 20 ps before it moved seed 14 at ss by -0.08 ps.
+
+Cause: at ss the pump carries current above 20 nA until 268 ps after the
+earliest edge of a cycle (over all 20 seeds of that CI run, 206 ps at tt
+and 260 ps at ff), and the charge follows the step through that span. A
+run with breakpoints 2 ps apart gave charges within 2.2 aC of the run with
+4 ps, so 4 ps is kept.
+
+Fix: the fine breakpoints stay 4 ps apart from 20 ps before each rising
+edge and run to 300 ps after it at every corner.
+
+15.3 Breakpoints dropped where nothing switches stopped the solver
+------------------------------------------------------------------
+
+Seed runs outside the bench stopped with a time step too small as follows.
+
+- With no breakpoints, at 1.566 ns at tt and 1.644 ns at ss, 36 to 114 ps
+  after the clear's release, with or without a 1 Tohm node shunt or
+  itl4 = 100.
+- With breakpoints at the release only, at 3.042 ns at tt, at the first
+  rising edge.
+- With windows of 150, 60 and 150 ps after rising edges, falling edges and
+  the release, at 3.222 ns at tt, 72 ps after the window's end.
+- With breakpoints 64 ps apart through the release, at 1.579 ns at ss (seed
+  1), and 32 ps apart, at 1.589 ns at ff (seed 16). tt and ss seed 1 had run
+  through at 32 ps.
+- With breakpoints 32 ps apart after 40 ps of each falling edge and a 100 ps
+  step ceiling, at 9.022 ns at tt (seed 14), 12 ps after the divided clock's
+  falling edge.
+
+Cause: not found beyond the pattern. Each stop came 12 to 222 ps after an
+edge, where the breakpoints had ended or were wider than in any run that
+went through, and ngspice named a node of the bias (xbias.stby_n) or of a
+detector flip-flop (xpfd.xref.m1), where nothing switches. A breakpoint
+restarts the solver at a tenth of the gap.
+
+Fix: the windows keep their spans (400 ps after rising edges and the
+release, 100 ps after falling edges), with 16 ps breakpoints where the fine
+ones end.
+
+15.4 Operating point of the seed runs lost with KLU at ff
+---------------------------------------------------------
+
+The seed deck with KLU in place of the sparse solver gave the same charges
+at tt and ss to 0.01 aC, and took 32.6 s against 39.3 s for seed 1 at ss.
+At ff (seed 1) the operating point diverged, with node voltages of up to
+1e36 V, and the transient stopped at its first time point. noopiter did
+not help.
+
+Cause: not found. The sparse solver reaches the operating point through
+gmin stepping, and KLU settled on a point far from any solution with no
+warning.
+
+Fix: a 1 Tohm shunt on every node (option rshunt), as in the output-gate
+bench (note 6.4). The ff seeds 1, 11 and 16 then ran through, and the
+offsets moved by at most 0.007 ps against the sparse solver. The shunt
+draws 0.35 pA from vctrl, 0.0014 aC a cycle.

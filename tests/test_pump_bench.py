@@ -105,6 +105,7 @@ def test_sweep_samples_each_cycle_a_quarter_period_before_its_edge(corner):
     assert re.search(r"(?m)^tran 1p 1\.001e-08 0 2e-10$", text)
     assert "wrdata seed1.txt" in text
     assert "PWL(0 0.7 2.990000e-09 0.7 3.020000e-09 0" in text
+    assert re.search(r"(?m)^\.option method=trap klu rshunt=1e12$", text)
 
 
 def test_ripple_run_ends_with_its_second_measured_cycle(corner):
@@ -113,6 +114,7 @@ def test_ripple_run_ends_with_its_second_measured_cycle(corner):
     assert stop == pytest.approx(start + 2 * bench.PERIOD + 10e-12)
     assert re.search(r"(?m)^tran 1p 1\.401e-08 0 2e-11$", text)
     assert "1.100600e-08" in text
+    assert re.search(r"(?m)^\.option method=trap\s*$", text)
 
 
 def write_run(where, name, stop, points=200):

@@ -23,6 +23,7 @@ FINE     = 4e-12
 COARSE   = 16e-12
 LEAD     = 20e-12
 STEP     = 200e-12
+FAST     = "klu rshunt=1e12"
 OFFSETS  = [-15e-12, 0.0, 15e-12]
 SHORT    = [-10e-12, 10e-12]
 SEEDS    = range(1, 21)
@@ -131,7 +132,7 @@ def release_event():
     return (RELEASE - LEAD, RELEASE - LEAD, RELEASE + 400e-12)
 
 
-def deck(title, netlist, names, levels, rises, stop, out, events, step):
+def deck(title, netlist, names, levels, rises, stop, out, events, step, options=""):
     vdd = spice.corner()["vdd"]
     bias, pfd, cp, filter_ = names
     ref_rises, div_rises = rises
@@ -157,9 +158,7 @@ Nload2 0 vctrl 0 0 nmos_lvt l=40n nfin=8
 {clock_source("div", div_rises, vdd)}
 {ticks(events)}
 
-* KLU takes about a quarter less time a step than the sparse solver, but at
-* ff its operating point diverged until every node had a 1 Tohm shunt.
-.option method=trap klu rshunt=1e12
+.option method=trap {options}
 .save {vectors}
 .control
 tran 1p {stop:g} 0 {step:g}
@@ -180,7 +179,12 @@ def filter_charge(table):
 
 def sweep_deck(netlist, names, name, offsets):
     """One cycle at each offset, and the times between which each cycle's
-    charge is taken."""
+    charge is taken.
+
+    KLU takes about a sixth less CPU time a step than the sparse solver,
+    but at ff it lost the operating point until every node had a 1 Tohm
+    shunt.
+    """
     refs = [FIRST + index * PERIOD for index in range(len(offsets))]
     divs = [rise + offset for rise, offset in zip(refs, offsets)]
     samples = [rise - PERIOD / 4 for rise in refs] + [refs[-1] + 3 * PERIOD / 4]
@@ -188,7 +192,7 @@ def sweep_deck(netlist, names, name, offsets):
     levels = {"clear": [(0, 1), (RELEASE, 0)], "preset": [(0, 1), (RELEASE, 0)]}
     events = clock_events(refs + divs) + [release_event()]
     text = deck(f"pump bench, offset sweep {name}", netlist, names, levels, (refs, divs), stop,
-                f"{name}.txt", events, STEP)
+                f"{name}.txt", events, STEP, FAST)
     return text, samples, stop
 
 
@@ -201,7 +205,8 @@ def zero_charge(where, name, offsets, samples, stop):
 
 def ripple_deck(netlist, names, offset, cycles=3):
     """A cycle to settle and two at the lock offset, ending where the second
-    one is measured."""
+    one is measured. The ripple is a few microvolts, and KLU with the node
+    shunt moved the spur by 0.14 dB, so this run keeps the sparse solver."""
     refs = [FIRST + index * PERIOD for index in range(cycles)]
     divs = [rise + offset for rise in refs]
     start = refs[-2] - PERIOD / 4
