@@ -207,3 +207,16 @@ def mismatched(text, tops, seed, sigma=0.02):
 
     names = [copy(top.lower()) for top in tops]
     return "\n\n".join(copies) + "\n", names
+
+
+def renamed(text, old, new):
+    """The netlist with each subcircuit of old renamed to the matching name
+    of new, so that a deck can name a seed's top blocks as it names the
+    matched ones."""
+    for before, after in zip(old, new):
+        if re.search(rf"(?im)^\s*\.subckt\s+{re.escape(after)}\s", text):
+            raise PumpError(f"the netlist already holds a subcircuit {after}")
+        text, count = re.subn(rf"(?im)^(\s*\.(?:subckt|ends)\s+){re.escape(before)}(?=\s|$)", rf"\g<1>{after}", text)
+        if count != 2:
+            raise PumpError(f"subcircuit {before} is not defined once in the netlist")
+    return text

@@ -173,3 +173,20 @@ def test_garbled_waveform_fails():
         pump.charge(value, value[:-1], 1.46e-12, 16.1e-12)
     with pytest.raises(pump.PumpError):
         pump.current(time, time, 1e-12, 1.1e-12)
+
+
+def test_seed_tops_take_the_matched_names():
+    text, names = pump.mismatched(NETLIST, ["top"], seed=3)
+    plain = pump.renamed(text, names, ["top"])
+    assert ".subckt top a b vdd vss" in plain
+    assert ".ends top\n" in plain
+    assert plain.count(".subckt unit__") == 2
+    assert shifts(plain, "N1") == shifts(text, "N1")
+
+
+def test_renaming_a_missing_or_taken_name_fails():
+    text, names = pump.mismatched(NETLIST, ["top"], seed=3)
+    with pytest.raises(pump.PumpError):
+        pump.renamed(text, ["cp__9"], ["cp"])
+    with pytest.raises(pump.PumpError):
+        pump.renamed(text + ".subckt top a\n.ends top\n", names, ["top"])

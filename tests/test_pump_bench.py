@@ -2,15 +2,17 @@
 # test_pump_bench.py   breakpoint trains and run windows of the pump bench
 # ----------------------------------------------------------------------------
 
+import math
 import re
 
 import numpy as np
 import pytest
 
-from maplock import spice
+from maplock import pump, spice
 from maplock.benches import pump as bench
 
-TRAIN = re.compile(r"^Vtick\d+ tick\d+ 0 PULSE\(0 1 (\S+) (\S+)p \S+ \S+ (\S+)p (\d+)\)$", re.M)
+SUFFIX = re.compile(r"(?<![\w.])(\d+(?:\.\d*)?(?:e[-+]?\d+)?)([pn])\b", re.I)
+SCALE  = {"p": "e-12", "n": "e-9"}
 
 
 @pytest.fixture
@@ -20,11 +22,22 @@ def corner(monkeypatch):
         monkeypatch.setenv(f"SIGNOFF_{name.upper()}", value)
 
 
+def value(text, params):
+    """A deck value or {expression}, evaluated as ngspice would."""
+    text = SUFFIX.sub(lambda match: match[1] + SCALE[match[2].lower()], text.strip().strip("{}"))
+    return float(eval(text, {"min": min, "max": max, "ceil": math.ceil}, params))
+
+
 def trains(text):
-    """(first breakpoint, gap, last breakpoint) of each train."""
+    """(first breakpoint, gap, last breakpoint) of each breakpoint train of a deck."""
+    params = {}
+    for name, raw in re.findall(r"(?m)^\.param\s+(\w+)\s*=\s*(\{[^}]*\}|\S+)", text):
+        params[name] = value(raw, params)
     found = []
-    for start, gap, period, count in TRAIN.findall(text):
-        start, gap, period, count = float(start), float(gap) * 1e-12, float(period) * 1e-12, int(count)
+    for line in re.findall(r"(?m)^Vtick\d+\s+tick\d+\s+0\s+PULSE\((.*)\)$", text):
+        _, _, start, rise, fall, width, period, count = re.findall(r"\{[^}]*\}|\S+", line)
+        start, gap, period, count = (value(item, params) for item in (start, rise, period, count))
+        assert value(fall, params) == value(width, params) == gap
         assert period == pytest.approx(4 * gap)
         found.append((start, gap, start + count * period))
     return sorted(found)
@@ -41,57 +54,54 @@ def breakpoints(text):
 # Breakpoint trains
 # ----------------------------------------------------------------------------
 
-def test_rising_edge_gets_fine_then_coarse_breakpoints():
-    found = trains(bench.ticks(bench.clock_events([3e-9])[:1]))
-    assert len(found) == 2
-    (fine_start, fine_gap, fine_stop), (coarse_start, coarse_gap, coarse_stop) = found
-    assert (fine_start, fine_gap) == (pytest.approx(3e-9 - bench.LEAD), pytest.approx(4e-12))
-    assert 3.3e-9 <= fine_stop < 3.3e-9 + 16e-12
-    assert coarse_start == pytest.approx(3.3e-9)
-    assert coarse_gap == pytest.approx(16e-12)
-    assert 3.4e-9 <= coarse_stop < 3.4e-9 + 64e-12
+def test_seed_deck_breakpoints_of_a_known_sweep(corner):
+    # the layout the bench used when it wrote its trains itself
+    text, _, _ = bench.sweep_deck("* netlist", "seed1", bench.SHORT, "pump_seed")
+    expected = [(1.48e-9, 16, 7), (2.97e-9, 4, 21), (3.3e-9, 16, 2), (4.97e-9, 4, 5), (5.04e-9, 16, 1),
+                (6.98e-9, 4, 21), (7.31e-9, 16, 2), (8.98e-9, 4, 5), (9.05e-9, 16, 1)]
+    found = trains(text)
+    assert len(found) == len(expected)
+    for (start, gap, stop), (first, spacing, count) in zip(found, expected):
+        assert start == pytest.approx(first, abs=1e-16)
+        assert gap == pytest.approx(spacing * 1e-12)
+        assert stop == pytest.approx(first + count * 4 * spacing * 1e-12, abs=1e-16)
 
 
-def test_event_with_no_fine_span_gets_coarse_breakpoints_only():
-    found = trains(bench.ticks([bench.release_event()]))
-    assert len(found) == 1
-    start, gap, stop = found[0]
-    assert start == pytest.approx(bench.RELEASE - 20e-12)
-    assert gap == pytest.approx(16e-12)
-    assert stop >= bench.RELEASE + 400e-12
-
-
-def test_close_edges_share_one_fine_train():
-    # the reference and divided edges of one cycle, 10 ps apart, in either order
-    events = bench.clock_events([3e-9]) + bench.clock_events([3.01e-9])
-    found = trains(bench.ticks(events))
-    assert found == trains(bench.ticks(events[::-1]))
-    fine = [train for train in found if train[1] == pytest.approx(4e-12)]
-    assert len(fine) == 2
-    assert fine[0][0] == pytest.approx(3e-9 - bench.LEAD)
-    assert fine[0][2] >= 3.31e-9
-
-
-def test_fine_breakpoints_cover_the_charge_of_every_cycle():
-    refs = [3e-9, 7e-9]
-    divs = [2.99e-9, 7.01e-9]
-    times = breakpoints(bench.ticks(bench.clock_events(refs + divs) + [bench.release_event()]))
-    for edge in refs:
-        inside = times[(times >= edge) & (times <= edge + 280e-12)]
+def test_fine_breakpoints_cover_the_charge_of_every_cycle(corner):
+    text, samples, stop = bench.sweep_deck("* netlist", "nominal", bench.OFFSETS)
+    times = breakpoints(text)
+    for rise in [bench.FIRST + index * bench.PERIOD for index in range(3)]:
+        inside = times[(times >= rise - 15e-12) & (times <= rise + 300e-12)]
         assert np.max(np.diff(inside)) <= 4e-12 * (1 + 1e-6)
-    quiet = times[(times > 3.5e-9) & (times < 4.9e-9)]
-    assert quiet.size == 0
+        late = times[(times > rise + 300e-12) & (times <= rise + 400e-12)]
+        assert late.size and np.max(np.diff(late)) <= 16e-12 * (1 + 1e-6)
+        assert not np.any((times > rise + 500e-12) & (times < rise + bench.PERIOD / 2 - 100e-12))
+    released = times[(times >= bench.RELEASE) & (times <= bench.RELEASE + 400e-12)]
+    assert np.max(np.diff(released)) <= 16e-12 * (1 + 1e-6)
 
 
-def test_coarse_span_inside_a_fine_one_adds_nothing():
-    edge = (2.98e-9, 3.3e-9, 3.4e-9)
-    both = bench.ticks([edge, (3.05e-9, 3.1e-9, 3.2e-9)])
-    assert trains(both) == trains(bench.ticks([edge]))
+def test_seed_deck_windows_follow_whichever_clock_leads(corner):
+    refs, divs = [3e-9, 7e-9], [2.99e-9, 7.01e-9]
+    one = spice.bench_deck("pump_seed", bench.edges(refs, divs), include="* netlist")
+    other = spice.bench_deck("pump_seed", bench.edges(divs, refs), include="* netlist")
+    assert trains(one) == trains(other)
 
 
-def test_outside_cuts_covered_parts():
-    assert bench.outside([0, 10], [[2, 3], [5, 12]]) == [[0, 2], [3, 5]]
-    assert bench.outside([4, 6], [[0, 10]]) == []
+def test_edges_too_far_apart_fail():
+    assert bench.edges([3e-9, 7e-9], [3e-9, 7.9e-9])["div2"] == pytest.approx(7.9e-9)
+    with pytest.raises(pump.PumpError):
+        bench.edges([3e-9, 7e-9], [3e-9, 5.9e-9])
+    with pytest.raises(pump.PumpError):
+        bench.edges([3e-9, 3e-9], [3e-9, 3e-9])
+    with pytest.raises(pump.PumpError):
+        bench.edges([1.6e-9], [1.6e-9])
+    with pytest.raises(pump.PumpError):
+        bench.edges([3e-9, 7e-9], [3e-9])
+
+
+def test_deck_without_its_output_fails():
+    with pytest.raises(spice.SimulationError):
+        bench.own_output("* deck\nwrdata other.txt v(vctrl)\n", "pump_seed", "seed1")
 
 
 # ----------------------------------------------------------------------------
@@ -99,22 +109,29 @@ def test_outside_cuts_covered_parts():
 # ----------------------------------------------------------------------------
 
 def test_sweep_samples_each_cycle_a_quarter_period_before_its_edge(corner):
-    text, samples, stop = bench.sweep_deck("* netlist", bench.TOPS, "seed1", bench.SHORT)
+    text, samples, stop = bench.sweep_deck("* netlist", "seed1", bench.SHORT, "pump_seed")
     assert samples == pytest.approx([2e-9, 6e-9, 10e-9])
     assert stop == pytest.approx(10.01e-9)
-    assert re.search(r"(?m)^tran 1p 1\.001e-08 0 2e-10$", text)
-    assert "wrdata seed1.txt" in text
-    assert "PWL(0 0.7 2.990000e-09 0.7 3.020000e-09 0" in text
+    assert re.search(r"(?m)^\.param div1    = 2\.99e-09$", text)
+    assert re.search(r"(?m)^\.param stop    = 1\.001e-08$", text)
+    assert re.search(r"(?m)^\.param step    = 2e-10$", text)
+    assert re.search(r"(?m)^wrdata seed1\.txt ", text)
     assert re.search(r"(?m)^\.option method=trap klu rshunt=1e12$", text)
 
 
+def test_seed_deck_refuses_a_third_cycle(corner):
+    with pytest.raises(spice.SimulationError):
+        bench.sweep_deck("* netlist", "seed1", bench.OFFSETS, "pump_seed")
+
+
 def test_ripple_run_ends_with_its_second_measured_cycle(corner):
-    text, start, stop = bench.ripple_deck("* netlist", bench.TOPS, 6e-12)
+    text, start, stop = bench.ripple_deck("* netlist", 6e-12)
     assert start == pytest.approx(6e-9)
     assert stop == pytest.approx(start + 2 * bench.PERIOD + 10e-12)
-    assert re.search(r"(?m)^tran 1p 1\.401e-08 0 2e-11$", text)
-    assert "1.100600e-08" in text
-    assert re.search(r"(?m)^\.option method=trap\s*$", text)
+    assert re.search(r"(?m)^\.param div3    = 1\.1006e-08$", text)
+    assert re.search(r"(?m)^\.param step    = 2e-11$", text)
+    assert re.search(r"(?m)^wrdata ripple\.txt ", text)
+    assert re.search(r"(?m)^\.option method=trap$", text)
 
 
 def write_run(where, name, stop, points=200):
