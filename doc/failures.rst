@@ -1622,8 +1622,8 @@ Fix: breakpoints 4 ps apart only from 20 ps before each rising edge to 300
 ps after it and from 20 ps before each falling edge to 40 ps after it, and
 16 ps apart for the rest of each window and through the release. The seeds
 run two at a time, the ripple run ends with the cycle it measures, and the
-sweeps use KLU with a 1 Tohm node shunt (note 15.4). The runs are recorded
-in attempts pump_cpu_1 and pump_cpu_2.
+seed runs use KLU with a 1 Tohm node shunt (notes 15.4 and 15.5). The runs
+are recorded in attempts pump_cpu_1 to pump_cpu_3.
 
 15.2 Sparser breakpoints moved the charge
 -----------------------------------------
@@ -1653,15 +1653,15 @@ edge and run to 300 ps after it at every corner.
 Seed runs outside the bench stopped with a time step too small as follows.
 
 - With no breakpoints, at 1.566 ns at tt and 1.644 ns at ss, 36 to 114 ps
-  after the clear's release, with or without a 1 Tohm node shunt or
-  itl4 = 100.
+  after the clear's release, and at tt also with a 1 Tohm node shunt or
+  with itl4 = 100.
 - With breakpoints at the release only, at 3.042 ns at tt, at the first
   rising edge.
 - With windows of 150, 60 and 150 ps after rising edges, falling edges and
   the release, at 3.222 ns at tt, 72 ps after the window's end.
 - With breakpoints 64 ps apart through the release, at 1.579 ns at ss (seed
-  1), and 32 ps apart, at 1.589 ns at ff (seed 16). tt and ss seed 1 had run
-  through at 32 ps.
+  1), and 32 ps apart, at 1.589 ns at ff (seed 16). Seeds 11 and 14 at tt
+  and 1 and 14 at ss had run through the release at 32 ps.
 - With breakpoints 32 ps apart after 40 ps of each falling edge and a 100 ps
   step ceiling, at 9.022 ns at tt (seed 14), 12 ps after the divided clock's
   falling edge.
@@ -1680,16 +1680,32 @@ ones end.
 ---------------------------------------------------------
 
 The seed deck with KLU in place of the sparse solver gave the same charges
-at tt and ss to 0.01 aC, and took 32.6 s against 39.3 s for seed 1 at ss.
-At ff (seed 1) the operating point diverged, with node voltages of up to
-1e36 V, and the transient stopped at its first time point. noopiter did
-not help.
+for seed 1 at ss to 0.01 aC, and took 32.6 s against 39.3 s. At ff (seed 1)
+the first transient solution failed from node voltages of up to 1e36 V,
+and the run stopped at its first time point. noopiter did not help.
 
-Cause: not found. The sparse solver reaches the operating point through
-gmin stepping, and KLU settled on a point far from any solution with no
-warning.
+Cause: not found. With the sparse solver the log shows the operating point
+reached by gmin stepping, and with KLU it shows no gmin stepping at all.
 
 Fix: a 1 Tohm shunt on every node (option rshunt), as in the output-gate
 bench (note 6.4). The ff seeds 1, 11 and 16 then ran through, and the
-offsets moved by at most 0.007 ps against the sparse solver. The shunt
-draws 0.35 pA from vctrl, 0.0014 aC a cycle.
+offsets moved by at most 0.007 ps against the sparse solver (ss, seed 14).
+The shunt draws 0.35 pA from vctrl, 0.0014 aC a cycle.
+
+15.5 Spur moved by 0.14 dB with KLU in the nominal sweep
+--------------------------------------------------------
+
+Bench pump at tt at commit 157dfea, with KLU and the node shunt in the
+nominal sweep and the ripple run, printed spur_dbc = -89.975, where attempt
+pump_cpu_1 at 7410313 had printed -90.114 and the CI run of 8fef9a9
+-90.114. lock_offset_ps moved from 6.1976 to 6.2003. At 9345119, with the
+ripple run back on the sparse solver, the spur was -89.974.
+
+Cause: the spur is taken at the lock offset, and its ripple of 6.2 uV
+follows the offset closely. The ripple deck of that run, with its divided
+edges moved back to the offset of the CI run, gave -90.122 dBc with the
+sparse solver and -90.123 with KLU, so the solver changes the ripple by
+0.001 dB and the lock offset's move of 0.0027 ps changes it by 0.14 dB.
+
+Fix: the nominal sweep and the ripple run keep the sparse solver, and only
+the seed runs take KLU (attempt pump_cpu_3).

@@ -220,3 +220,34 @@ def renamed(text, old, new):
         if count != 2:
             raise PumpError(f"subcircuit {before} is not defined once in the netlist")
     return text
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+TABLE = re.compile(r"Initial Transient Solution\s*\n-+\s*\n\s*Node\s+Voltage\s*\n\s*-+\s+-+\s*\n((?:[^\n]*\S[^\n]*\n)+)")
+ROW = re.compile(r"^\s*(\S+)\s+([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", re.I)
+
+
+def initial_solution(log):
+    """Node voltages of the operating point that ngspice prints before a
+    transient, without branch currents, device nodes or breakpoint sources."""
+    found = TABLE.search(log)
+    if found is None:
+        raise PumpError("the log holds no initial transient solution")
+    voltages = {}
+    for line in found.group(1).splitlines():
+        row = ROW.match(line)
+        if row is None:
+            raise PumpError(f"unreadable line in the initial transient solution: {line.strip()}")
+        name = row.group(1)
+        if "#" not in name and not name.lower().startswith("tick"):
+            voltages[name] = float(row.group(2))
+    if not voltages:
+        raise PumpError("the initial transient solution names no node")
+    return voltages
+
+
+def nodesets(voltages):
+    return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in voltages.items()) + "\n"

@@ -190,3 +190,39 @@ def test_renaming_a_missing_or_taken_name_fails():
         pump.renamed(text, ["cp__9"], ["cp"])
     with pytest.raises(pump.PumpError):
         pump.renamed(text + ".subckt top a\n.ends top\n", names, ["top"])
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+LOG = """
+Note: Dynamic gmin stepping completed
+
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        0.7
+xbias.stby_n                          0.699998
+xf.cz                              3.50012e-01
+tick0                                        0
+vvdd#branch                       -0.000355924
+
+
+No. of Data Rows : 2066
+"""
+
+
+def test_initial_solution_of_a_known_log():
+    voltages = pump.initial_solution(LOG)
+    assert voltages == {"vdd": 0.7, "xbias.stby_n": 0.699998, "xf.cz": pytest.approx(0.350012)}
+    assert pump.nodesets(voltages).splitlines()[1] == ".nodeset v(xbias.stby_n)=0.699998"
+
+
+def test_log_without_a_solution_fails():
+    with pytest.raises(pump.PumpError):
+        pump.initial_solution("tran simulation(s) aborted\n")
+    with pytest.raises(pump.PumpError):
+        pump.initial_solution(LOG.replace("0.699998", "0.69 9998"))

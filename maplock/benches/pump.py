@@ -173,9 +173,14 @@ def main():
 
     # quiet run and nominal sweep side by side
     sweep_text, samples, stop = sweep_deck(nominal, "nominal", OFFSETS)
-    spice.run_together([(quiet_deck(nominal), "pump_quiet"), (sweep_text, "nominal")], where)
+    logs = spice.run_together([(quiet_deck(nominal), "pump_quiet"), (sweep_text, "nominal")], where)
     icp_up, icp_dn, leak_low, leak_high, _ = quiet_figures(where)
     lock = zero_charge(where, "nominal", OFFSETS, samples, stop)
+
+    # The seeds start their operating point from the matched one, which
+    # saves most of their gmin stepping.
+    guess = where / "nodeset.inc"
+    guess.write_text(measure.nodesets(measure.initial_solution(logs[1])))
 
     # ripple and the seeds, two runs at a time
     ripple_text, start, ripple_stop = ripple_deck(nominal, lock)
@@ -186,7 +191,8 @@ def main():
         text, seeded = measure.mismatched(source, TOPS, seed)
         path = where / f"seed{seed}.lib"
         path.write_text(measure.renamed(text, seeded, TOPS))
-        sweep_text, samples, stop = sweep_deck(f'{header}\n.include "{path}"', f"seed{seed}", SHORT, "pump_seed")
+        netlist = f'{header}\n.include "{path}"\n.include "{guess}"'
+        sweep_text, samples, stop = sweep_deck(netlist, f"seed{seed}", SHORT, "pump_seed")
         runs.append((sweep_text, f"seed{seed}"))
         sweeps.append((seed, samples, stop))
     spice.run_together(runs, where)
