@@ -173,7 +173,7 @@ def main():
 
     # Quiet run and nominal sweep side by side. The ripple run takes the
     # lock offset, and the spur follows it closely, so the nominal sweep
-    # keeps its step of 100 ps between breakpoints.
+    # steps at most 100 ps between breakpoints where the seeds step 200 ps.
     sweep_text, samples, stop = sweep_deck(nominal, "nominal", OFFSETS, step=100e-12)
     logs = spice.run_together([(quiet_deck(nominal), "pump_quiet"), (sweep_text, "nominal")], where)
     icp_up, icp_dn, leak_low, leak_high, _ = quiet_figures(where)
