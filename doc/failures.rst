@@ -1665,8 +1665,11 @@ Seed runs outside the bench stopped with a time step too small as follows.
 - With breakpoints 32 ps apart after 40 ps of each falling edge and a 100 ps
   step ceiling, at 9.022 ns at tt (seed 14), 12 ps after the divided clock's
   falling edge.
+- With the falling edges' 4 ps breakpoints ending at the edge and 16 ps
+  ones from there, at 9.020 ns at ff (seed 16), 10 ps after the divided
+  clock's falling edge. tt and ss (seed 14) ran through.
 
-Cause: not found beyond the pattern. Each stop came 12 to 222 ps after an
+Cause: not found beyond the pattern. Each stop came 10 to 222 ps after an
 edge, where the breakpoints had ended or were wider than in any run that
 went through, and ngspice named a node of the bias (xbias.stby_n) or of a
 detector flip-flop (xpfd.xref.m1), where nothing switches. A breakpoint
@@ -1707,5 +1710,10 @@ edges moved back to the offset of the CI run, gave -90.122 dBc with the
 sparse solver and -90.123 with KLU, so the solver changes the ripple by
 0.001 dB and the lock offset's move of 0.0027 ps changes it by 0.14 dB.
 
-Fix: the nominal sweep and the ripple run keep the sparse solver, and only
-the seed runs take KLU (attempt pump_cpu_3).
+Bench pump at tt at commit f72f4b7, with the nominal sweep on the sparse
+solver and a step ceiling of 200 ps, printed lock_offset_ps = 6.1833 and
+spur_dbc = -90.206.
+
+Fix: the nominal sweep and the ripple run keep the sparse solver, the
+nominal sweep keeps the 100 ps ceiling of attempt pump_cpu_1, and only the
+seed runs take KLU and the 200 ps ceiling (attempt pump_cpu_3).

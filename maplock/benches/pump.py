@@ -171,10 +171,8 @@ def main():
     where = spice.folder("pump")
     nominal = spice.includes("cp")
 
-    # Quiet run and nominal sweep side by side. The ripple run takes the
-    # lock offset, and the spur follows it closely, so the nominal sweep
-    # steps at most 100 ps between breakpoints where the seeds step 200 ps.
-    sweep_text, samples, stop = sweep_deck(nominal, "nominal", OFFSETS, step=100e-12)
+    # quiet run and nominal sweep side by side
+    sweep_text, samples, stop = sweep_deck(nominal, "nominal", OFFSETS)
     logs = spice.run_together([(quiet_deck(nominal), "pump_quiet"), (sweep_text, "nominal")], where)
     icp_up, icp_dn, leak_low, leak_high, _ = quiet_figures(where)
     lock = zero_charge(where, "nominal", OFFSETS, samples, stop)
