@@ -3,6 +3,7 @@
 * pump_seed.sp   offset sweep of one mismatch seed
 * ----------------------------------------------------------------------------
 
+* edges, release and run
 .param release = 1.5n
 .param half    = 2n
 .param edge    = 30p
@@ -12,6 +13,8 @@
 .param div2    = 7.01n
 .param stop    = 10.01n
 .param step    = 200p
+
+* breakpoint windows after each edge
 .param lead    = 20p
 .param fine    = 300p
 .param settle  = 400p

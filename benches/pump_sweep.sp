@@ -3,6 +3,7 @@
 * pump_sweep.sp   nominal offset sweep and ripple at the lock offset
 * ----------------------------------------------------------------------------
 
+* edges, release and run
 .param release = 1.5n
 .param half    = 2n
 .param edge    = 30p
@@ -14,6 +15,8 @@
 .param div3    = 11.015n
 .param stop    = 14.01n
 .param step    = 200p
+
+* breakpoint windows after each edge
 .param lead    = 20p
 .param fine    = 300p
 .param settle  = 400p

@@ -1695,25 +1695,33 @@ bench (note 6.4). The ff seeds 1, 11 and 16 then ran through, and the
 offsets moved by at most 0.007 ps against the sparse solver (ss, seed 14).
 The shunt draws 0.35 pA from vctrl, 0.0014 aC a cycle.
 
-15.5 Spur moved by 0.14 dB with KLU in the nominal sweep
---------------------------------------------------------
+15.5 Lock offset and spur moved with the solver and the deck
+------------------------------------------------------------
 
-Bench pump at tt at commit 157dfea, with KLU and the node shunt in the
-nominal sweep and the ripple run, printed spur_dbc = -89.975, where attempt
-pump_cpu_1 at 7410313 had printed -90.114 and the CI run of 8fef9a9
--90.114. lock_offset_ps moved from 6.1976 to 6.2003. At 9345119, with the
-ripple run back on the sparse solver, the spur was -89.974.
+Bench pump at tt moved lock_offset_ps and spur_dbc as given below, where
+the CI run of 8fef9a9 printed 6.19778 ps and -90.1143 dBc. All runs are
+from the schematic.
+
+=========  ====================================================  ==========  ========
+Commit     Change to the nominal sweep and the ripple run        Lock (ps)   Spur
+=========  ====================================================  ==========  ========
+7410313    none (attempt pump_cpu_1)                             6.1976      -90.114
+157dfea    KLU and the node shunt in both                        6.2003      -89.975
+9345119    the ripple run back on the sparse solver              6.2003      -89.974
+f72f4b7    plain decks, sparse solver, 200 ps step ceiling       6.1833      -90.206
+8c1f182    the same with a 100 ps ceiling in the nominal sweep   6.1835      -90.151
+=========  ====================================================  ==========  ========
 
 Cause: the spur is taken at the lock offset, and its ripple of 6.2 uV
-follows the offset closely. The ripple deck of that run, with its divided
-edges moved back to the offset of the CI run, gave -90.122 dBc with the
-sparse solver and -90.123 with KLU, so the solver changes the ripple by
-0.001 dB and the lock offset's move of 0.0027 ps changes it by 0.14 dB.
+follows the offset. The ripple deck of 9345119, with its divided edges moved
+back to the offset of the CI run, gave -90.122 dBc with the sparse solver
+and -90.123 with KLU, so the solver itself changes the ripple by 0.001 dB.
+The lock offset moved by 0.003 ps with KLU and by 0.014 ps with the plain
+deck, whose breakpoints are those of the deck that Python wrote to within
+1e-23 s. The cause of the plain deck's move was not found, and the 100 ps
+ceiling did not undo it. Both moves are under a twentieth of the 0.3 ps
+allowed for an offset, and the spur moves by about 0.1 dB with them.
 
-Bench pump at tt at commit f72f4b7, with the nominal sweep on the sparse
-solver and a step ceiling of 200 ps, printed lock_offset_ps = 6.1833 and
-spur_dbc = -90.206.
-
-Fix: the nominal sweep and the ripple run keep the sparse solver, the
-nominal sweep keeps the 100 ps ceiling of attempt pump_cpu_1, and only the
-seed runs take KLU and the 200 ps ceiling (attempt pump_cpu_3).
+Fix: none to the measure. The nominal sweep and the ripple run keep the
+sparse solver, and every sweep keeps the 200 ps ceiling (attempt
+pump_cpu_3).
