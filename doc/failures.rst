@@ -1601,8 +1601,8 @@ decide, or take the spur with vmon on vctrl.
 15 Pump bench time
 ==================
 
-15.1 Pump bench over its CPU budget
------------------------------------
+15.1 Pump bench over its CPU budget (open)
+------------------------------------------
 
 The pump bench took 20.4 CPU minutes at tt (time around signoff sim at
 commit 1c4b49a) against a budget of 12. In the CI run of 8fef9a9 it ran for
@@ -1622,8 +1622,13 @@ Fix: breakpoints 4 ps apart only from 20 ps before each rising edge to 300
 ps after it and from 20 ps before each falling edge to 40 ps after it, and
 16 ps apart for the rest of each window and through the release. The seeds
 run two at a time, the ripple run ends with the cycle it measures, and the
-seed runs use KLU with a 1 Tohm node shunt (notes 15.4 and 15.5). The runs
-are recorded in attempts pump_cpu_1 to pump_cpu_3.
+seed runs use KLU with a 1 Tohm node shunt (notes 15.4 and 15.5) and start
+their operating point from the matched one. The sweeps are plain decks,
+benches/pump_sweep.sp and benches/pump_seed.sp. At commit f1b2d36 the bench
+printed pump_cpu_minutes = 11.89, 12.52 and 11.62 at tt, ss and ff at a
+load average of 6 to 9, with every seed's offset within 0.01 ps of the CI
+run's, so ss is still over the budget. The runs are recorded in attempts
+pump_cpu_1 to pump_cpu_3.
 
 15.2 Sparser breakpoints moved the charge
 -----------------------------------------
