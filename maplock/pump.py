@@ -207,3 +207,47 @@ def mismatched(text, tops, seed, sigma=0.02):
 
     names = [copy(top.lower()) for top in tops]
     return "\n\n".join(copies) + "\n", names
+
+
+def renamed(text, old, new):
+    """The netlist with each subcircuit of old renamed to the matching name
+    of new, so that a deck can name a seed's top blocks as it names the
+    matched ones."""
+    for before, after in zip(old, new):
+        if re.search(rf"(?im)^\s*\.subckt\s+{re.escape(after)}\s", text):
+            raise PumpError(f"the netlist already holds a subcircuit {after}")
+        text, count = re.subn(rf"(?im)^(\s*\.(?:subckt|ends)\s+){re.escape(before)}(?=\s|$)", rf"\g<1>{after}", text)
+        if count != 2:
+            raise PumpError(f"subcircuit {before} is not defined once in the netlist")
+    return text
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+TABLE = re.compile(r"Initial Transient Solution\s*\n-+\s*\n\s*Node\s+Voltage\s*\n\s*-+\s+-+\s*\n((?:[^\n]*\S[^\n]*\n)+)")
+ROW = re.compile(r"^\s*(\S+)\s+([-+]?\d[\d.]*(?:e[-+]?\d+)?)\s*$", re.I)
+
+
+def initial_solution(log):
+    """Node voltages of the operating point that ngspice prints before a
+    transient, without branch currents, device nodes or breakpoint sources."""
+    found = TABLE.search(log)
+    if found is None:
+        raise PumpError("the log holds no initial transient solution")
+    voltages = {}
+    for line in found.group(1).splitlines():
+        row = ROW.match(line)
+        if row is None:
+            raise PumpError(f"unreadable line in the initial transient solution: {line.strip()}")
+        name = row.group(1)
+        if "#" not in name and not name.lower().startswith("tick"):
+            voltages[name] = float(row.group(2))
+    if not voltages:
+        raise PumpError("the initial transient solution names no node")
+    return voltages
+
+
+def nodesets(voltages):
+    return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in voltages.items()) + "\n"

@@ -2,6 +2,8 @@
 # pump.py   detector and pump bench: spur, static phase, leakage, current
 # ----------------------------------------------------------------------------
 
+import re
+import resource
 import sys
 from pathlib import Path
 
@@ -15,124 +17,69 @@ PERIOD   = 1 / FREF
 KVCO     = 2.5e9
 CP       = 1.46e-12
 CZ       = 16.1e-12
-EDGE     = 30e-12
 FIRST    = 3e-9
 RELEASE  = 1.5e-9
+LEAD     = 20e-12
+CLEARED  = 400e-12
+STEP     = 200e-12
 OFFSETS  = [-15e-12, 0.0, 15e-12]
 SHORT    = [-10e-12, 10e-12]
 SEEDS    = range(1, 21)
 TOPS     = ["bias", "pfd", "cp", "filter"]
-PINS     = ["clear", "preset", "vsel1", "vsel0", "force1", "force0"]
 SAVED    = ["vctrl", "xf.cz"]
 
 
 # ----------------------------------------------------------------------------
-# Deck parts
+# Decks
 # ----------------------------------------------------------------------------
 
-def controls(levels, vdd):
-    """Each control from a PWL source with 30 ps edges through 1 kohm.
+def own_output(text, deck, name):
+    """The deck writing name.txt in place of its own file, so that the runs
+    of one deck can share a folder."""
+    text, count = re.subn(rf"(?m)^(wrdata\s+){deck}\.txt\b", rf"\g<1>{name}.txt", text)
+    if count != 1:
+        raise spice.SimulationError(f"benches/{deck}.sp writes no {deck}.txt")
+    return text
 
-    levels maps a pin to a constant logic level or to a list of (time, logic)
-    steps, the first at time 0.
+
+def edges(refs, divs):
+    """Rising edges of both clocks as deck parameters.
+
+    Each cycle's charge is taken between samples a quarter period before
+    its reference edges, and the decks lay one breakpoint window through
+    both edges of a cycle, so a divided edge must lie within a quarter
+    period of its reference edge, and the first window after the release's.
     """
-    lines = []
-    for pin in PINS:
-        steps = levels.get(pin, 0)
-        if not isinstance(steps, list):
-            lines.append(f"V{pin} s_{pin} 0 dc {steps * vdd:g}")
-        else:
-            points = [f"0 {steps[0][1] * vdd:g}"]
-            for moment, logic in steps[1:]:
-                previous = points[-1].split()[1]
-                points.append(f"{moment:g} {previous}")
-                points.append(f"{moment + EDGE:g} {logic * vdd:g}")
-            lines.append(f"V{pin} s_{pin} 0 PWL({' '.join(points)})")
-        lines.append(f"R{pin} s_{pin} {pin} 1k")
-    return "\n".join(lines)
+    if len(refs) != len(divs):
+        raise measure.PumpError("each reference edge needs a divided edge")
+    if any(abs(div - ref) >= PERIOD / 4 for ref, div in zip(refs, divs)):
+        raise measure.PumpError("a divided edge lies a quarter period or more from its reference edge")
+    if min(refs + divs) - LEAD < RELEASE + CLEARED or np.any(np.diff(refs) < PERIOD * (1 - 1e-9)):
+        raise measure.PumpError("the breakpoint windows of two events would meet")
+    values = {f"ref{index}": ref for index, ref in enumerate(refs, 1)}
+    values.update({f"div{index}": div for index, div in enumerate(divs, 1)})
+    return values
 
 
-def clock_source(name, rises, vdd):
-    """A square wave rising at the given times, driven through a kit inverter."""
-    if not rises:
-        return (f"V{name} s_{name} 0 dc {vdd:g}\n"
-                f"N{name}p {name} s_{name} vdd vdd pmos_lvt l=20n nfin=2\n"
-                f"N{name}n {name} s_{name} 0 0 nmos_lvt l=20n nfin=2\n"
-                f"C{name} {name} 0 {{cwire}}")
-    points = [f"0 {vdd:g}"]
-    for rise in rises:
-        points += [f"{rise:.6e} {vdd:g}", f"{rise + EDGE:.6e} 0",
-                   f"{rise + PERIOD / 2:.6e} 0", f"{rise + PERIOD / 2 + EDGE:.6e} {vdd:g}"]
-    return (f"V{name} s_{name} 0 PWL({' '.join(points)})\n"
-            f"N{name}p {name} s_{name} vdd vdd pmos_lvt l=20n nfin=2\n"
-            f"N{name}n {name} s_{name} 0 0 nmos_lvt l=20n nfin=2\n"
-            f"C{name} {name} 0 {{cwire}}")
+def sweep_deck(netlist, name, offsets, deck="pump_sweep", step=STEP):
+    """One cycle at each offset from benches/pump_sweep.sp (three) or
+    benches/pump_seed.sp (two), and the times between which each cycle's
+    charge is taken."""
+    refs = [FIRST + index * PERIOD for index in range(len(offsets))]
+    divs = [rise + offset for rise, offset in zip(refs, offsets)]
+    samples = [rise - PERIOD / 4 for rise in refs] + [refs[-1] + 3 * PERIOD / 4]
+    stop = samples[-1] + 10e-12
+    values = {"release": RELEASE, "cleared": CLEARED, "lead": LEAD, "stop": stop, "step": step,
+              **edges(refs, divs)}
+    text = own_output(spice.bench_deck(deck, values, include=netlist), deck, name)
+    return text, samples, stop
 
 
-def ticks(events, before=20e-12):
-    """Breakpoints 4 ps apart through each switching event.
-
-    ASAP7 needs steps of about 1 ps through an edge, while the quiet rest of
-    the cycle runs at 20 ps. ngspice restarts at a tenth of the gap after each
-    breakpoint and then doubles its step, so the corners of these unloaded
-    pulse trains give steps of 0.4 ps to 2 ps where they are needed.
-    """
-    windows = []
-    for moment, after in sorted(events):
-        start, stop = max(moment - before, 1e-12), moment + after
-        if windows and start <= windows[-1][1]:
-            windows[-1][1] = max(windows[-1][1], stop)
-        else:
-            windows.append([start, stop])
-    lines = []
-    for index, (start, stop) in enumerate(windows):
-        count = int(np.ceil((stop - start) / 16e-12))
-        lines.append(f"Vtick{index} tick{index} 0 PULSE(0 1 {start:.6e} 4p 4p 4p 16p {count})")
-        lines.append(f"Rtick{index} tick{index} 0 1meg")
-    return "\n".join(lines)
-
-
-def clock_events(rises):
-    """The detector reset and the pump settle within 400 ps of a rising edge
-    at the slow corner, and the flip-flop masters within 100 ps of a falling
-    one."""
-    return [(rise, 400e-12) for rise in rises] + [(rise + PERIOD / 2, 100e-12) for rise in rises]
-
-
-def deck(title, netlist, names, levels, rises, stop, out, events, step):
-    vdd = spice.corner()["vdd"]
-    bias, pfd, cp, filter_ = names
-    ref_rises, div_rises = rises
-    vectors = " ".join(f"v({vector})" for vector in SAVED)
-    return f"""* {title}
-{netlist}
-Vvdd vdd 0 {{vdd}}
-Vhigh high 0 {{vdd}}
-
-* trim code 8, gear 3, no standby, no freeze, no hold
-Xbias 0 high 0 0 0 vbp vbn vdd 0 {bias}
-Xpfd ref div clear up upb dn dnb freeze_req wide vdd 0 {pfd}
-Xcp up upb dn dnb high 0 force1 force0 0 0 vctrl vbp vbn vdd 0 {cp}
-Xf vctrl high 0 0 0 preset vsel1 vsel0 lo_ref hi_ref vdd 0 {filter_}
-
-* starving gates of the three ring stages
-Nload0 0 vctrl 0 0 nmos_lvt l=40n nfin=8
-Nload1 0 vctrl 0 0 nmos_lvt l=40n nfin=8
-Nload2 0 vctrl 0 0 nmos_lvt l=40n nfin=8
-
-{controls(levels, vdd)}
-{clock_source("ref", ref_rises, vdd)}
-{clock_source("div", div_rises, vdd)}
-{ticks(events)}
-
-.option method=trap
-.save {vectors}
-.control
-tran 1p {stop:g} 0 {step:g}
-wrdata {out} {vectors}
-.endc
-.end
-"""
+def ripple_deck(netlist, offset):
+    """A cycle to settle and two at the lock offset, ending where the second
+    one is measured."""
+    text, samples, stop = sweep_deck(netlist, "ripple", [offset] * 3, step=20e-12)
+    return text, samples[1], stop
 
 
 # ----------------------------------------------------------------------------
@@ -144,64 +91,47 @@ def filter_charge(table):
     return measure.charge(table["vctrl"], table["xf.cz"], CP * scale, CZ * scale)
 
 
-def simulate(text, where, name, stop):
-    spice.run(text, where, name)
+def zero_charge(where, name, offsets, samples, stop):
+    """Offset of zero net charge, from a finished sweep."""
+    table = finished(where, name, stop)
+    charges = measure.cycle_charges(table["time"], filter_charge(table), samples)
+    return measure.zero_offset(offsets, charges)
+
+
+def ripple(where, start, stop):
+    """vctrl at the lock offset, as the fundamental of its ripple."""
+    table = finished(where, "ripple", stop)
+    return measure.fundamental(table["time"], table["vctrl"], FREF, start, 2)
+
+
+def finished(where, name, stop):
     table = spice.read_table(Path(where) / f"{name}.txt", SAVED)
     spice.ended(table, stop)
     return table
 
 
-def sweep(netlist, names, where, name, offsets):
-    """Offset of zero net charge, from one cycle at each offset."""
-    refs = [FIRST + index * PERIOD for index in range(len(offsets))]
-    divs = [rise + offset for rise, offset in zip(refs, offsets)]
-    samples = [rise - PERIOD / 4 for rise in refs] + [refs[-1] + 3 * PERIOD / 4]
-    stop = samples[-1] + 10e-12
-    levels = {"clear": [(0, 1), (RELEASE, 0)], "preset": [(0, 1), (RELEASE, 0)]}
-    events = clock_events(refs + divs) + [(RELEASE, 400e-12)]
-    text = deck(f"pump bench, offset sweep {name}", netlist, names, levels, (refs, divs), stop,
-                f"{name}.txt", events, 40e-12)
-    table = simulate(text, where, name, stop)
-    charges = measure.cycle_charges(table["time"], filter_charge(table), samples)
-    return measure.zero_offset(offsets, charges)
+QUIET = {"up_on": 4e-9, "up_off": 9e-9, "dn_on": 12e-9, "dn_off": 17e-9,
+         "low": 25e-9, "hold": 300e-9, "settle": 40e-9, "span": 150e-9}
 
 
-def ripple(netlist, names, where, offset, cycles=4):
-    """vctrl at the lock offset, as the fundamental of its ripple."""
-    refs = [FIRST + index * PERIOD for index in range(cycles)]
-    divs = [rise + offset for rise in refs]
-    stop = refs[-1] + 3 * PERIOD / 4
-    levels = {"clear": [(0, 1), (RELEASE, 0)], "preset": [(0, 1), (RELEASE, 0)]}
-    events = clock_events(refs + divs) + [(RELEASE, 400e-12)]
-    text = deck("pump bench, ripple at the lock offset", netlist, names, levels, (refs, divs), stop,
-                "ripple.txt", events, 20e-12)
-    table = simulate(text, where, "ripple", stop)
-    start = refs[-3] - PERIOD / 4
-    return measure.fundamental(table["time"], table["vctrl"], FREF, start, 2)
+def quiet_deck(netlist, lump=None):
+    deck = spice.bench_deck("pump_quiet", QUIET, include=netlist)
+    return lump(deck) if lump else deck
 
 
-def quiet(netlist, where, lump=None):
-    """Cell 0 forced UP then DN at Vpre, then leakage at both window ends,
-    from benches/pump_quiet.sp. Returns the two currents, the two leakages
-    and vctrl at the start of each leakage span. lump, given, turns the
-    deck's pump into the loop bench's lumped pump."""
+def quiet_figures(where):
+    """The two forced currents, the two leakages and vctrl at the start of
+    each leakage span, from a finished run of the quiet deck."""
     vdd = spice.corner()["vdd"]
-    up, down = (4e-9, 9e-9), (12e-9, 17e-9)
-    hold, settle, span = 300e-9, 40e-9, 150e-9
-    low = 25e-9
+    low, hold, settle, span = (QUIET[key] for key in ("low", "hold", "settle", "span"))
     high = low + hold + settle + span
     stop = high + hold + settle + span
-    values = {"up_on": up[0], "up_off": up[1], "dn_on": down[0], "dn_off": down[1],
-              "low": low, "hold": hold, "settle": settle, "span": span}
-    deck = spice.bench_deck("pump_quiet", values, include=netlist)
-    spice.run(lump(deck) if lump else deck, where, "pump_quiet")
-    table = spice.read_table(Path(where) / "pump_quiet.txt", SAVED)
-    spice.ended(table, stop)
+    table = finished(where, "pump_quiet", stop)
     q = filter_charge(table)
     time = table["time"]
     margin = 1e-9
-    icp_up = measure.current(time, q, up[0] + margin, up[1] - margin)
-    icp_dn = -measure.current(time, q, down[0] + margin, down[1] - margin)
+    icp_up = measure.current(time, q, QUIET["up_on"] + margin, QUIET["up_off"] - margin)
+    icp_dn = -measure.current(time, q, QUIET["dn_on"] + margin, QUIET["dn_off"] - margin)
     quiet_low = low + hold + settle
     quiet_high = high + hold + settle
     leak_low = measure.current(time, q, quiet_low, quiet_low + span)
@@ -211,6 +141,14 @@ def quiet(netlist, where, lump=None):
     if abs(window[0] - 0.20) > 0.03 or abs(window[1] - (vdd - 0.20)) > 0.03:
         raise measure.PumpError(f"vctrl was not preset to the window ends: {window}")
     return icp_up, icp_dn, leak_low, leak_high, window
+
+
+def quiet(netlist, where, lump=None):
+    """Cell 0 forced UP then DN at Vpre, then leakage at both window ends,
+    from benches/pump_quiet.sp. lump, given, turns the deck's pump into the
+    loop bench's lumped pump."""
+    spice.run(quiet_deck(netlist, lump), where, "pump_quiet")
+    return quiet_figures(where)
 
 
 # ----------------------------------------------------------------------------
@@ -223,23 +161,45 @@ def netlist_text():
     return leaves + "\n" + (spice.BLOCKS / "cp.sp").read_text()
 
 
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
+    since = cpu_seconds()
     where = spice.folder("pump")
     nominal = spice.includes("cp")
-    names = TOPS
 
-    icp_up, icp_dn, leak_low, leak_high, _ = quiet(nominal, where)
-    lock = sweep(nominal, names, where, "nominal", OFFSETS)
-    amplitude = ripple(nominal, names, where, lock)
+    # quiet run and nominal sweep side by side
+    sweep_text, samples, stop = sweep_deck(nominal, "nominal", OFFSETS)
+    logs = spice.run_together([(quiet_deck(nominal), "pump_quiet"), (sweep_text, "nominal")], where)
+    icp_up, icp_dn, leak_low, leak_high, _ = quiet_figures(where)
+    lock = zero_charge(where, "nominal", OFFSETS, samples, stop)
 
+    # The seeds start their operating point from the matched one, which
+    # saves most of their gmin stepping.
+    guess = where / "nodeset.inc"
+    guess.write_text(measure.nodesets(measure.initial_solution(logs[1])))
+
+    # ripple and the seeds, two runs at a time
+    ripple_text, start, ripple_stop = ripple_deck(nominal, lock)
     header = f'.include "{spice.environment("header")}"'
     source = netlist_text()
-    offsets = []
+    runs, sweeps = [(ripple_text, "ripple")], []
     for seed in SEEDS:
         text, seeded = measure.mismatched(source, TOPS, seed)
         path = where / f"seed{seed}.lib"
-        path.write_text(text)
-        offsets.append(sweep(f'{header}\n.include "{path}"', seeded, where, f"seed{seed}", SHORT))
+        path.write_text(measure.renamed(text, seeded, TOPS))
+        netlist = f'{header}\n.include "{path}"\n.include "{guess}"'
+        sweep_text, samples, stop = sweep_deck(netlist, f"seed{seed}", SHORT, "pump_seed")
+        runs.append((sweep_text, f"seed{seed}"))
+        sweeps.append((seed, samples, stop))
+    spice.run_together(runs, where)
+    amplitude = ripple(where, start, ripple_stop)
+    offsets = []
+    for seed, samples, stop in sweeps:
+        offsets.append(zero_charge(where, f"seed{seed}", SHORT, samples, stop))
         print(f"# seed {seed}: zero charge at {offsets[-1] * 1e12:+.2f} ps", file=sys.stderr)
 
     spice.figure("spur_dbc", measure.spur_dbc(amplitude, KVCO, FREF))
@@ -249,6 +209,7 @@ def main():
     spice.figure("icp_ua", (icp_up + icp_dn) / 2 * 1e6)
     spice.figure("icp_up_ua", icp_up * 1e6)
     spice.figure("icp_dn_ua", icp_dn * 1e6)
+    spice.figure("pump_cpu_minutes", (cpu_seconds() - since) / 60)
 
 
 if __name__ == "__main__":
