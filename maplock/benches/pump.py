@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -161,13 +160,8 @@ def netlist_text():
     return leaves + "\n" + (spice.BLOCKS / "cp.sp").read_text()
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
-    since = cpu_seconds()
+    since = spice.cpu_seconds()
     where = spice.folder("pump")
     nominal = spice.includes("cp")
 
@@ -209,7 +203,7 @@ def main():
     spice.figure("icp_ua", (icp_up + icp_dn) / 2 * 1e6)
     spice.figure("icp_up_ua", icp_up * 1e6)
     spice.figure("icp_dn_ua", icp_dn * 1e6)
-    spice.figure("pump_cpu_minutes", (cpu_seconds() - since) / 60)
+    spice.figure("pump_cpu_minutes", (spice.cpu_seconds() - since) / 60)
 
 
 if __name__ == "__main__":
