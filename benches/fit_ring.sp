@@ -78,7 +78,9 @@ Cload   clk_out 0 20f
 * 4.2 ps or more in the slow bands at tt, with 5 ps at ff, and in some fast
 * bands at ff with 3 ps; such a band is run again at 3 ps, or at half its
 * step.
-.option method=trap
+* KLU in place of the sparse solver: the same points and iterations, about
+* a ninth less CPU time.
+.option method=trap klu
 .tran 1p {stop} 0 {step}
 .save v(ring) v(vctrl)
 

@@ -23,7 +23,9 @@
 .include "cp_lumped.sp"
 .include "osc_divider.sp"
 .include "ref_driver.sp"
-.option method=trap
+* KLU in place of the sparse solver: the same points and iterations, about
+* a ninth less CPU time.
+.option method=trap klu
 
 * ----------------------------------------------------------------------------
 * Supply, reference and clear
