@@ -13,7 +13,7 @@ Single decks of the ring fit and of the loop's ten-cycle run took the same
 time points and Newton iterations with KLU as with the sparse solver, in
 about a ninth less CPU time, and their ring crossings agreed within 1e-8.
 benches/divider_clock.sp and benches/divider_ring.sp were given option klu
-on a branch (commit fa416cb on a working branch, not merged).
+on a working branch that was not merged.
 
 2 Runs
 ======

@@ -9,14 +9,14 @@ vmon_cpu, attempt 1: KLU, not kept
 1 Changes
 =========
 
-benches/vmon.sp was given option klu on a working branch (commit fa416cb,
-not merged), as the loop's transistor runs were.
+benches/vmon.sp was given option klu on a working branch that was not
+merged, as the loop's transistor runs were.
 
 2 Runs
 ======
 
 The bench ran through `signoff sim signoff/maplock.toml vmon --corner
-CORNER` on that commit at tt, ss and ff, one after the other, beside other
+CORNER` on that branch at tt, ss and ff, one after the other, beside other
 runs (load average 7 to 9 on 8 cores). The figures are from the schematic.
 
 Every threshold, margin and offset came out as in the CI run of 8fef9a9
