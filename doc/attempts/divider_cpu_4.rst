@@ -11,7 +11,8 @@ divider_cpu, attempt 4: KLU, not kept
 
 Single decks of the ring fit and of the loop's ten-cycle run took the same
 time points and Newton iterations with KLU as with the sparse solver, in
-about a ninth less CPU time, and their ring crossings agreed within 1e-8.
+about a ninth less CPU time, and the ring fit's crossings agreed within
+1e-8 of a period.
 benches/divider_clock.sp and benches/divider_ring.sp were given option klu
 on a working branch that was not merged.
 
