@@ -1515,6 +1515,11 @@ frequencies, ratios and power printed at tt are within 0.17% of that run,
 the gains within 0.011 and the lock voltages within 1 mV. The budget is
 not yet shown in CI.
 
+The bench's new tests were run on copies with a fault each: with the survey's
+table kept in the order of the runs, the test of the slowest-first order
+failed, and with the decks' solver options taken out, the test of those
+options failed.
+
 13.6 Node shunt of 1 Gohm moved the gain at N = 20
 --------------------------------------------------
 
@@ -1718,7 +1723,16 @@ benches/pump_sweep.sp and benches/pump_seed.sp. At commit f1b2d36 the bench
 printed pump_cpu_minutes = 11.89, 12.52 and 11.62 at tt, ss and ff at a
 load average of 6 to 9, with every seed's offset within 0.01 ps of the CI
 run's, so ss is still over the budget. The runs are recorded in attempts
-pump_cpu_1 to pump_cpu_3.
+pump_cpu_1 to pump_cpu_3. With the trim DAC's feed at 24 fins (commit
+dd55cf2) the bench took 14.7, 15.0 and 16.5 CPU minutes at tt, ss and ff,
+one corner after the other, at a load average of 2 to 8, with the same
+1357 points a seed run.
+
+The bench's new tests were run on copies with a fault each: without the
+check that a divided edge lies within a quarter period of its reference
+edge, the test of edges too far apart failed, and with the seed deck's fine
+window cut from 300 to 100 ps, the test of a known sweep's breakpoints
+failed.
 
 15.2 Sparser breakpoints moved the charge
 -----------------------------------------
