@@ -1512,8 +1512,10 @@ the other at a load average of about 6, took 76,797, 79,848 and 84,352
 iterations and printed 3.05, 2.82 and 2.47 CPU minutes (attempt
 ring_cpu_6). The tt run of 9c417e3 took 182,579 iterations. The
 frequencies, ratios and power printed at tt are within 0.17% of that run,
-the gains within 0.011 and the lock voltages within 1 mV. The budget is
-not yet shown in CI.
+the gains within 0.011 and the lock voltages within 1 mV. In the CI run of
+2e974c3, at a load average of about 13, the bench printed 4.37, 4.50 and
+4.79 CPU minutes at tt, ss and ff, within its budget, with the figures of
+these runs.
 
 The bench's new tests were run on copies with a fault each: with the survey's
 table kept in the order of the runs, the test of the slowest-first order
@@ -1726,7 +1728,8 @@ run's, so ss is still over the budget. The runs are recorded in attempts
 pump_cpu_1 to pump_cpu_3. With the trim DAC's feed at 24 fins (commit
 dd55cf2) the bench took 14.7, 15.0 and 16.5 CPU minutes at tt, ss and ff,
 one corner after the other, at a load average of 2 to 8, with the same
-1357 points a seed run.
+1357 points a seed run, and 14.4, 14.8 and 14.6 in the CI run of 2e974c3
+at a load average of about 13.
 
 The bench's new tests were run on copies with a fault each: without the
 check that a divided edge lies within a quarter period of its reference

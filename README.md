@@ -177,16 +177,12 @@ bench's own fits at the trimmed code beside the transistor runs (section 5).
 
 The figures below are from the schematic, simulated by the project's benches
 in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
-commit 8fef9a9, at the three corners of the specification (tt: 0.70 V,
+commit 2e974c3, at the three corners of the specification (tt: 0.70 V,
 25 C; ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%).
 The model rows come from the behavioural model fitted to the schematic
 blocks at each corner, and the logic rows from the logic bench around the
-model with the plan's nominal block values. In that run the output-gate
-bench stopped on its ring survey (design failure note 6.3), so
-standby_pulse gave no value there, and its figures below come from
-`signoff sim` runs of the fixed bench at commit ad86f5a outside CI (notes
-6.3 and 6.4). Rows that are not met,
-and parts not built yet, are listed in `signoff/pending`, which CI prints.
+model with the plan's nominal block values. Rows that are not met, and
+parts not built yet, are listed in `signoff/pending`, which CI prints.
 
 The table gives each row's figure at tt, ss and ff.
 
@@ -198,24 +194,24 @@ The table gives each row's figure at tt, ss and ff.
 | divider_fmax | fmax_ghz (divider) | at least 6 GHz | 33.9 | 24.0 | 40.4 | met |
 | divider_headroom | headroom_pct (divider) | at least 0% | 319 | 266 | 343 | met |
 | divider_ratio | ratio_errors (divider) | 0 | 0 | 0 | 0 | met |
-| bias_start | start_ns (bias) | at most 100 ns | 1.05 | 0.72 | 1.05 | met |
-| ref_spur | spur_dbc (pump) | at most -35 dBc | -90.1 | -83.3 | -91.3 | met |
-| static_phase (stretch) | static_phase_ps (pump, 20 seeds) | at most 30 ps | 58.4 | 65.4 | 53.2 | missed |
-| standby_pulse | min_pulse_pct (outgate) | at least 40% | 48.8 | 47.8 | 47.2 | no value in CI; met outside CI (notes 6.3 and 6.4) |
-| lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 60 | 40 | 44 | met |
+| bias_start | start_ns (bias) | at most 100 ns | 1.06 | 0.66 | 1.06 | met |
+| ref_spur | spur_dbc (pump) | at most -35 dBc | -94.3 | -87.5 | -93.4 | met |
+| static_phase (stretch) | static_phase_ps (pump, 20 seeds) | at most 30 ps | 64.7 | 68.7 | 59.9 | missed |
+| standby_pulse | min_pulse_pct (outgate) | at least 40% | 48.8 | 47.9 | 47.2 | met |
+| lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 60 | 44 | 48 | met |
 | check_count | count_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
 | check_correction | correction_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
-| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 5.20 | 1.40 | 1.17 | met |
-| power | power_mw (loop, ten-cycle run) | at most 20 mW | 4.15 | | | met |
-| model_agreement | agree_pct (loop, model against both runs) | at most 20% | 12.6 | 13.4 | 10.6 | met |
-| wake | wake_ns (model) | at most 500 ns | 158 | 209 | 114 | met |
-| relock (stretch) | wake_ns (model) | at most 300 ns | 158 | 209 | 114 | met |
-| cold_start | cold_lock_us (model) | at most 4 us | 3.24 | 3.47 | 3.23 | met |
+| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 6.50 | 1.63 | 0.66 | met |
+| power | power_mw (loop, ten-cycle run) | at most 20 mW | 4.14 | | | met |
+| model_agreement | agree_pct (loop, model against both runs) | at most 20% | 12.2 | 9.7 | 8.1 | met |
+| wake | wake_ns (model) | at most 500 ns | 154 | 201 | 118 | met |
+| relock (stretch) | wake_ns (model) | at most 300 ns | 154 | 201 | 118 | met |
+| cold_start | cold_lock_us (model) | at most 4 us | 3.25 | 3.41 | 3.22 | met |
 | no_band_flag | no_band_flag (model) | at least 1 | 1 | 1 | 1 | met |
-| lor_flag | lor_flag_periods (model) | at most 4 | 2.19 | 2.29 | 2.30 | met |
+| lor_flag | lor_flag_periods (model) | at most 4 | 2.24 | 2.20 | 2.36 | met |
 | lor_freeze | lor_freeze_periods (model) | at most 4 | 1.21 | 1.21 | 1.21 | met |
-| lor_hold | lor_drift_pct (model) | at most 1% | 0.21 | 0.19 | 0.21 | met |
-| trim_bandwidth | bw_error_pct (model) | at most 20% | 7.6 | 2.7 | 8.4 | met |
+| lor_hold | lor_drift_pct (model) | at most 1% | 0.15 | 0.12 | 0.19 | met |
+| trim_bandwidth | bw_error_pct (model) | at most 20% | 7.4 | 1.4 | 6.5 | met |
 | logic_bench | failures (logic, 58 cases, model) | 0 | 0 | | | met |
 | logic_reset | unknown_outputs (logic, Icarus) | 0 | 0 | | | met |
 
@@ -232,9 +228,9 @@ The project's own rows, from the same run, are given below.
 | detector_quiet | flags_in_lock (detector_flags) | 0 | 0 | 0 | 0 | met |
 | freeze_not_early | freeze_in_sweeps (detector_flags) | 0 | 0 | 0 | 0 | met |
 | loop_flags_quiet | flags_in_lock (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
-| trim_bandwidth_tt | bw_error_pct (model) | at most 20% | 7.6 | | | met |
-| trim_middle_tt | trim_from_middle (model) | at most 2 codes | 4 | | | missed, pending |
-| trim_spare | trim_spare_codes (model) | at least 3 codes | 4 | 4 | 4 | met |
+| trim_bandwidth_tt | bw_error_pct (model) | at most 20% | 7.4 | | | met |
+| trim_middle_tt | trim_from_middle (model) | at most 2 codes | 1 | | | met |
+| trim_spare | trim_spare_codes (model) | at least 3 codes | 6 | 7 | 7 | met |
 
 fmax_ghz is the highest frequency of a driven clock that div2 and the
 counter divide correctly at every ratio, three whole periods a ratio, in a
@@ -246,7 +242,7 @@ moved by +4.5% during the standby at ss (N = 24, band 0), and the loss of
 reference in the bias wait is flagged after 2.02, 1.92 and 1.77 periods
 (lor_flag_bias_periods). The code-drift case, from each extreme toward the
 other, kept lock and raised drift with vctrl 18 to 41 mV inside the window
-at every corner, the phase moving 40 to 48 ps. The model takes the
+at every corner, the phase moving 39 to 47 ps. The model takes the
 transistor detector's width (91 to 101 ps) and freeze delay (0.62 to 0.65
 ns) and vmon's measured levels. Every ratio locked at every corner, so the
 model bench left no figure out.
@@ -258,16 +254,17 @@ N = 20 from its own lock point.
 
 | Corner | Gain at N = 16, 20, 24 (ring bench) | Gain at N = 20 (loop bench) | Trim at N = 16, 20, 24 (model) |
 |---|---|---|---|
-| tt | 0.77, 0.69, 0.78 | 0.52 | 4, 5, 6 |
-| ss | 0.69, 0.70, 0.70 | 0.68 | 4, 4, 5 |
-| ff | 0.81, 0.86, 0.89 | 0.78 | 4, 5, 5 |
+| tt | 0.76, 0.68, 0.78 | 0.52 | 7, 8, 9 |
+| ss | 0.69, 0.69, 0.69 | 0.68 | 7, 7, 8 |
+| ff | 0.80, 0.85, 0.88 | 0.78 | 8, 8, 8 |
 
 The gain is above the plan's 0.5 of f per volt. The complementary bias
 mirror that makes the ring tune across the whole control window (f at
 0.2 V at most 0.922 of f at Vpre in every band, window_low_ratio 0.911,
-0.922 and 0.900) steepens its curve near Vpre, and the trim therefore sits
-three to four codes below the middle of its range, with four codes to spare
-at every corner (pending: ring_gain and trim_middle_tt).
+0.922 and 0.900) steepens its curve near Vpre (pending: ring_gain). The
+trim DAC's feed was cut from 32 to 24 fins (about 30 uA at tt, attempt
+trim_middle_1) to make up for it, so the trim sits within one code of the
+middle of its range, with six codes or more to spare at every corner.
 
 The bandwidth after trim is given below as the signed error of the fitted
 gear-3 loop's unity crossover against 5 MHz, with the trim code chosen by
@@ -275,16 +272,20 @@ the model's calibration at each N.
 
 | Corner | N = 16 | N = 20 | N = 24 | Phase step at N = 24 (linear loop) |
 |---|---|---|---|---|
-| tt | +0.5% (trim 4) | -7.6% (trim 5) | -4.4% (trim 6) | -3.1% (-4.4%) |
-| ss | +1.8% (trim 4) | +1.4% (trim 4) | +2.7% (trim 5) | +7.3% (+2.7%) |
-| ff | +1.0% (trim 4) | +8.4% (trim 5) | +6.5% (trim 5) | +14.9% (+6.5%) |
+| tt | -1.6% (trim 7) | -7.4% (trim 8) | -6.2% (trim 9) | +7.7% (+1.6%) |
+| ss | +0.6% (trim 7) | +0.2% (trim 7) | +1.4% (trim 8) | +5.1% (+1.4%) |
+| ff | +5.2% (trim 8) | +6.5% (trim 8) | +4.8% (trim 8) | +20.5% (+12.0%) |
 
 The phase-step column fits the model's own response to a 25 ps reference
 phase step in gear 3 with the linear loop and one free gain factor, and
 gives that loop's crossover error beside the linear loop's at the same lock
-point. The two agree within 1.3, 4.6 and 8.4 points at tt, ss and ff. The
-settling run's overshoot past zero in gear 1 (gear1_overshoot_ps), from a
-start 50 ps late, is 21.6, 15.1 and 12.1 ps at tt, ss and ff. The tests
+point. The two agree within 6.2, 3.7 and 8.5 points at tt, ss and ff. The
+step is taken after the wakes at N = 24, which end in a neighbouring band
+at tt (band 3 and trim 8 against band 4 and trim 9 after the cold start)
+and with trim 9 at ff, so its linear loop differs from the N = 24 column
+there. The settling run's overshoot past zero in gear 1
+(gear1_overshoot_ps), from a start 50 ps late, is 22.8, 16.7 and 14.0 ps at
+tt, ss and ff. The tests
 of that measure failed on a copy whose overshoot took the sign of the
 first cycle's error. The logic
 bench runs around the model with the plan's nominal block values at one
@@ -322,29 +323,32 @@ specification allows in its place.
   and the power in lock.
 
 A correction is judged from the loop's balance phase, where the fitted kick
-on vctrl against phase error crosses zero (-2.4 ps at tt, 7.7 ps at ss
-and -7.1 ps at ff at the trimmed code), because the detector and pump leave
-a net charge at zero error. Taken from zero, no cycle of this run would
-count as wrong (correction_errors_zero is 0 at every corner). While the two transistor runs
+on vctrl against phase error crosses zero (17.2 ps at tt, -24.8 ps at ss
+and -13.0 ps at ff at the trimmed code), because the detector and pump
+leave a net charge at zero error. Taken from zero, 0, 3 and 2 cycles of
+this run at tt, ss and ff would count as wrong (correction_errors_zero).
+While the two transistor runs
 go on, the bench runs the model from each run's own start with the model
 bench's fits at the trimmed code, so the model that makes the model rows is
 the one compared. agree_pct is the larger of the two comparisons,
 each the largest difference of the change of phase error as a share of the
-transistor run's own change. The model's cold start chose trim 5, 4 and 5
-at tt, ss and ff. In the CI run of 8fef9a9 the settling comparison agrees
-within 8.7, 13.4 and 10.6% at tt, ss and ff, and the ten-cycle comparison
-within 12.6, 4.9 and 4.6%
+transistor run's own change. The model's cold start chose trim 8, 7 and 8
+at tt, ss and ff. In the CI run of 2e974c3 the settling comparison agrees
+within 9.8, 9.7 and 8.1% at tt, ss and ff, and the ten-cycle comparison
+within 12.2, 4.8 and 4.2%
 (design failure notes 7.11 and 7.12, and the fourth attempt in
 doc/attempts/). The ten-cycle run also shows win_lo, win_hi, freeze_req
 and wide low in every cycle (flags_in_lock = 0 at every corner). The whole
 bench, with the model bench's fits, the model's cold start, the lock point,
-pre-runs and both model runs, took 46.4, 46.4 and 48.8 CPU minutes at tt,
+pre-runs and both model runs, took 53.3, 52.2 and 55.0 CPU minutes at tt,
 ss and ff in that run (loop_cpu_minutes), over its budget of 35, at a load
-of about 10.7, and 32.6 to 32.9 in the CI run of 3b84db4 at a load of 8.6
-(design failure notes
-11.1 and 11.2). Nearly all of the settling run's 120 000 time points sit at
-its 3 ps step ceiling, and every larger ceiling tried stopped the solver at
-the first divided edge. The
+of about 12, and 41.0 to 48.2 in runs outside CI at a load of 6 to 9
+(attempt loop_cpu_3, design failure notes 11.1 and 11.2). The two
+transistor runs and the ring fit run on KLU, which takes the same points
+and iterations as the sparse solver in about a ninth less CPU time. Nearly
+all of the settling run's 120 000 time points sit at its 3 ps step ceiling,
+and every larger ceiling tried stopped the solver at the first divided
+edge. The
 record of how the loop was closed block by block is doc/loop_swaps.rst.
 
 ## 6 Set-up
@@ -369,44 +373,43 @@ that layer with 64-bit masks, made in a temporary folder outside the project.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
 open items and then runs `signoff run signoff/maplock.toml`. The CI run of
-commit 8fef9a9 on a clean clone took 58.0 minutes on 8 cores (3481 s: the
-tests under a minute, the specification phase 47.5 minutes, the three
-faults 9.9, all three caught), with a load average of 9 to 14 through most
-of it (median 10.7 of one reading a minute). It ended in SIGNOFF FAIL,
-because the output-gate bench stopped on its ring survey at every corner
-(design failure note 6.3), and every other row was met or stood in
-`signoff/pending`. The bench was fixed in commits e442cd4 and ad86f5a
-(design failure notes 6.3 and 6.4) and met the row at tt, ss and ff with
-`signoff sim` outside CI, and no CI run has been made since.
-That run is under the 60 minutes set for each landing by two minutes and
-over the 30 that CI aims at. The loop benches ran from the start for 37 to
-40 minutes, and the model benches, which start only as they end, and then
-the faults make the run's length.
+commit 2e974c3 on a clean clone took 59.5 minutes on 8 cores (3567 s: the
+set-up and tests under a minute, the specification phase 48.7 minutes, the
+three faults 10.0, all three caught) and ended in SIGNOFF OPEN, with every
+row met or standing in `signoff/pending`. The load average was 11 to 15
+through the specification phase (median 12.9 of one reading a minute) and
+12.1 over the whole run. The run is under the 60 minutes set for each
+landing by half a minute and twice the 30 that CI aims at. The loop benches
+ran from the start for 45 to 48 minutes and end the specification phase,
+and their settling runs, about 30 minutes each at that load, are the
+longest chain. The model bench at tt, which the filter fault reruns, then
+makes the faults' 10 minutes.
 
 The benches' CPU minutes a corner are given below against their budgets
-(maplock architecture, section 11), as each prints them in the CI run of
-8fef9a9 (the pump, bias and outgate benches print none: the pump's from
-`time` around `signoff sim` at commit 1c4b49a, the outgate's at ad86f5a).
+(maplock architecture, section 11), as each prints them in that run (the
+bias bench prints none).
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop, the whole bench (loop_cpu_minutes) | 46.4 | 46.4 | 48.8 | 35 with the fits |
-| model, fits included (model_cpu_minutes) | 14.9 | 14.2 | 16.0 | 12 |
-| logic (logic_cpu_minutes) | 10.7 | | | 8 |
-| divider (divider_cpu_minutes) | 8.7 | 8.4 | 8.8 | 8 |
-| ring (ring_cpu_minutes) | 11.1 | 10.4 | 10.0 | 7 |
-| vmon (vmon_cpu_minutes) | 2.3 | 2.2 | 2.1 | 2 |
-| detector flags (detector_flags_cpu_minutes) | 1.3 | 1.4 | 1.3 | none set |
-| pump, 20 seeds | 20.4 | | | 12 |
-| outgate | 6.2 | 6.0 | 6.1 | 2 |
+| loop, the whole bench (loop_cpu_minutes) | 53.3 | 52.2 | 55.0 | 35 with the fits |
+| model, fits included (model_cpu_minutes) | 20.7 | 17.8 | 21.5 | 12 |
+| pump, 20 seeds in gear 3 (pump_cpu_minutes) | 14.4 | 14.8 | 14.6 | 12 |
+| logic (logic_cpu_minutes) | 11.2 | | | 8 |
+| divider (divider_cpu_minutes) | 9.4 | 9.5 | 10.3 | 8 |
+| ring (ring_cpu_minutes) | 4.4 | 4.5 | 4.8 | 7 |
+| outgate (outgate_cpu_minutes) | 4.5 | 4.7 | 4.5 | 2 |
+| vmon (vmon_cpu_minutes) | 3.1 | 3.2 | 3.4 | 2 |
+| detector flags (detector_flags_cpu_minutes) | 2.2 | 2.3 | 2.2 | none set |
 
-Every bench that prints its CPU time is over its budget in this run, at a
-load of about 10.7 on 8 cores, where the CI run of 3b84db4 at a load of 8.6
-held the loop, model, logic and divider benches at 32.6 to 32.9, 10.5 to
-11.6, 7.9 and 7.5 to 11.2, and the divider took 4.8 to 5.6 in runs one at a
-time (attempt divider_cpu_3). The ring's mirror bias costs it time: it took
-4.7 to 5.3 before the mirror. These stay open in `signoff/pending`
-(bench_budgets), with the attempts in doc/attempts/.
+The ring bench keeps its budget. Every other bench that prints its CPU time
+is over its budget at this load, where a run's CPU time on this machine
+grows by about half from a quiet machine to a full one. Outside CI, at a
+load of 2 to 9, the loop took 41.0 to 48.2 (attempt loop_cpu_3), the model
+13.6 to 19.8, the pump 14.7 to 16.5 (pump_cpu_3), the outgate 2.3 to 2.8
+(outgate_cpu_1) and the ring 2.5 to 3.1 (ring_cpu_6), and the divider 4.8
+to 5.6 one run at a time (divider_cpu_3). The budgets that are missed stay
+open in `signoff/pending` (bench_budgets), with the attempts in
+doc/attempts/.
 
 ## 7 Layout of the repository
 
@@ -415,7 +418,7 @@ The folders hold the following.
 | Folder | Contents |
 |---|---|
 | blocks/ | one SPICE subcircuit a file, with the reason for each size |
-| benches/ | plain ngspice decks of the ring, divider, loop, model, logic, vmon, detector-flag and fit benches |
+| benches/ | plain ngspice decks of the ring, divider, pump, loop, model, logic, vmon, detector-flag and fit benches |
 | rtl/ | SystemVerilog logic, top maplock_ctrl, and the d_cosim wrapper |
 | tb/ | reset test and smoke testbench of the logic in Icarus |
 | model/ | Verilog-A ring, behavioural model, stand-ins and fitted oscillator |
