@@ -66,15 +66,6 @@ def bench(name):
     return importlib.import_module(f"maplock.benches.{name}")
 
 
-def own_output(deck, old, new):
-    """The deck writing new.txt in place of old.txt, so that two runs of one
-    deck can share a folder."""
-    deck, count = re.subn(rf"(?m)^(wrdata\s+){old}\.txt\b", rf"\g<1>{new}.txt", deck)
-    if count < 1:
-        raise FitError(f"the deck writes no {old}.txt")
-    return deck
-
-
 def lumped(deck, work):
     """The deck with its pump swapped for the lumped pump of the loop bench.
     The cells that share every input are one cell with multiplied devices,
@@ -163,7 +154,8 @@ def ring_deck(include, band, levels, periods, step):
     values = {"band": band, "start": start, "step": step, "edge": RAMP}
     values.update({f"level{index}": level for index, level in enumerate(levels)})
     values.update({f"dwell{index}": dwell for index, dwell in enumerate(dwells)})
-    deck = own_output(spice.bench_deck("fit_ring", values, include=include), "fit_ring", f"fit_ring_b{band}")
+    deck = spice.own_output(spice.bench_deck("fit_ring", values, include=include), "fit_ring", f"fit_ring_b{band}",
+                            FitError)
     bounds = list(np.cumsum([start] + dwells))
     return deck, bounds, [SETTLE * period + RAMP for period in periods]
 
@@ -370,7 +362,7 @@ def pump_kick(work, include, offset=KICK_OFFSET, cycles=1, tref=KICK_TREF):
             deck = spice.bench_deck("fit_kick", {"offset": value, "cycles": cycles, "tref": tref, "gear": gear},
                                     include=include)
             run = f"fit_kick_g{gear}_{name}"
-            decks.append((own_output(lumped(deck, work), "fit_kick", run), run))
+            decks.append((spice.own_output(lumped(deck, work), "fit_kick", run, FitError), run))
     spice.run_together(decks, work)
     charges = []
     for _, name in decks:
@@ -441,10 +433,10 @@ def flags(work, include, vdd):
     values = flag_bench.values(lock=FLAG_LOCK, sweep=FLAG_SWEEP, start=FLAG_START)
     monitor = vmon_bench.values(vdd, 1, cycles=VMON_CYCLES, swing=VMON_SWING)
     vmon_include = include + f'\n.include "{spice.BLOCKS / "vmon.sp"}"'
-    spice.run_together([(own_output(spice.bench_deck("detector_flags", values, include=include),
-                                    "detector_flags", "fit_flags"), "fit_flags"),
-                        (own_output(spice.bench_deck("vmon", monitor, include=vmon_include), "vmon", "fit_vmon"),
-                         "fit_vmon")], work)
+    flag_deck = spice.bench_deck("detector_flags", values, include=include)
+    vmon_deck = spice.bench_deck("vmon", monitor, include=vmon_include)
+    spice.run_together([(spice.own_output(flag_deck, "detector_flags", "fit_flags", FitError), "fit_flags"),
+                        (spice.own_output(vmon_deck, "vmon", "fit_vmon", FitError), "fit_vmon")], work)
     data = table(work, "fit_flags", detector_flags.VECTORS, flag_bench.stop(FLAG_LOCK, FLAG_SWEEP))
     found = detector_flags.measure(data, vdd, flag_bench.TREF, FLAG_LOCK, FLAG_SWEEP)
     data = table(work, "fit_vmon", vmon.VECTORS, 2 * vmon_bench.split(VMON_CYCLES) - 1e-9)
@@ -558,13 +550,15 @@ def filter_(work, include, vdd):
     for gear in range(GEARS):
         values = {"gear": gear, "current": CURRENT, "initial": vdd / 2 - 0.03, "stop": stop, "step": 0.5e-9}
         name = f"fit_filter_g{gear}"
-        decks.append((own_output(spice.bench_deck("fit_filter", values, include=include), "fit_filter", name), name))
+        deck = spice.bench_deck("fit_filter", values, include=include)
+        decks.append((spice.own_output(deck, "fit_filter", name, FitError), name))
     presets = {"up": (INNER, 2), "down": (vdd - INNER, 1)}
     preset_at, preset_stop = 10e-9, 1e-6
     for name, (initial, vsel) in presets.items():
         values = {"gear": 0, "current": 0, "initial": initial, "preset_at": preset_at, "vsel": vsel,
                   "stop": preset_stop, "step": 1e-9}
-        deck = own_output(spice.bench_deck("fit_filter", values, include=include), "fit_filter", f"fit_filter_{name}")
+        deck = spice.own_output(spice.bench_deck("fit_filter", values, include=include), "fit_filter",
+                                f"fit_filter_{name}", FitError)
         decks.append((deck, f"fit_filter_{name}"))
     spice.run_together(decks, work)
 

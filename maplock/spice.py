@@ -86,6 +86,16 @@ def bench_deck(name, values=None, *parents, include=None):
     return "\n".join([title, include if include is not None else includes(*parents), body])
 
 
+def own_output(text, deck, name, error=SimulationError):
+    """Deck text of benches/DECK.sp writing name.txt in place of deck.txt, so
+    that several runs of one deck can share a folder. The deck must write
+    deck.txt exactly once."""
+    text, count = re.subn(rf"(?m)^(wrdata\s+){deck}\.txt\b", rf"\g<1>{name}.txt", text)
+    if count != 1:
+        raise error(f"the deck writes no {deck}.txt, or writes it {count} times")
+    return text
+
+
 # ----------------------------------------------------------------------------
 # Run
 # ----------------------------------------------------------------------------

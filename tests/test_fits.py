@@ -7,7 +7,7 @@ import re
 import numpy as np
 import pytest
 
-from maplock import fits, model
+from maplock import fits, model, spice
 
 VDD = 0.7
 
@@ -404,9 +404,11 @@ def test_slew_settle_without_move_or_end_fails():
 
 def test_own_output_renames_the_written_file():
     deck = "* t\n.control\nrun\nwrdata fit_ring.txt v(ring)\n.endc\n"
-    assert "wrdata fit_ring_b3.txt v(ring)" in fits.own_output(deck, "fit_ring", "fit_ring_b3")
+    assert "wrdata fit_ring_b3.txt v(ring)" in spice.own_output(deck, "fit_ring", "fit_ring_b3", fits.FitError)
     with pytest.raises(fits.FitError, match="writes no"):
-        fits.own_output(deck, "fit_pfd", "fit_pfd_2")
+        spice.own_output(deck, "fit_pfd", "fit_pfd_2", fits.FitError)
+    with pytest.raises(fits.FitError, match="2 times"):
+        spice.own_output(deck + "wrdata fit_ring.txt v(ring)\n", "fit_ring", "fit_ring_b3", fits.FitError)
 
 
 def test_lumped_needs_the_pump_instance(tmp_path):

@@ -101,7 +101,7 @@ def test_edges_too_far_apart_fail():
 
 def test_deck_without_its_output_fails():
     with pytest.raises(spice.SimulationError):
-        bench.own_output("* deck\nwrdata other.txt v(vctrl)\n", "pump_seed", "seed1")
+        spice.own_output("* deck\nwrdata other.txt v(vctrl)\n", "pump_seed", "seed1")
 
 
 # ----------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # pump.py   detector and pump bench: spur, static phase, leakage, current
 # ----------------------------------------------------------------------------
 
-import re
 import sys
 from pathlib import Path
 
@@ -31,15 +30,6 @@ SAVED    = ["vctrl", "xf.cz"]
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
-
-def own_output(text, deck, name):
-    """The deck writing name.txt in place of its own file, so that the runs
-    of one deck can share a folder."""
-    text, count = re.subn(rf"(?m)^(wrdata\s+){deck}\.txt\b", rf"\g<1>{name}.txt", text)
-    if count != 1:
-        raise spice.SimulationError(f"benches/{deck}.sp writes no {deck}.txt")
-    return text
-
 
 def edges(refs, divs):
     """Rising edges of both clocks as deck parameters.
@@ -70,7 +60,7 @@ def sweep_deck(netlist, name, offsets, deck="pump_sweep", step=STEP):
     stop = samples[-1] + 10e-12
     values = {"release": RELEASE, "cleared": CLEARED, "lead": LEAD, "stop": stop, "step": step,
               **edges(refs, divs)}
-    text = own_output(spice.bench_deck(deck, values, include=netlist), deck, name)
+    text = spice.own_output(spice.bench_deck(deck, values, include=netlist), deck, name)
     return text, samples, stop
 
 
