@@ -39,6 +39,10 @@ def guess(corner):
     return estimate
 
 
+def corner_ceiling(corner):
+    return CEILING.get(corner["name"], MAX_STEP)
+
+
 def step(frequency, ceiling=MAX_STEP):
     """50 steps a cycle of the fastest level, rounded to four digits.
 
@@ -77,7 +81,7 @@ def survey_band(where, corner, band):
     vdd = corner["vdd"]
     estimate = guess(corner)
     dwells = ring.dwells(vdd, estimate, band, SETTLE, CYCLES)
-    ceiling = CEILING.get(corner["name"], MAX_STEP)
+    ceiling = corner_ceiling(corner)
     values = {"band": band, "enable": ENABLE, "start": START, "step": step(1.3 * estimate(band, vdd), ceiling)}
     values.update({f"dwell{index + 1}": dwell for index, dwell in enumerate(dwells)})
     folder = where / f"band{band:02d}"
@@ -120,7 +124,7 @@ def run_check(where, name, values):
 def top(where, corner):
     vdd = corner["vdd"]
     frequency = guess(corner)(0, vdd)
-    values, dwells = check_values(0, [vdd] * 3, frequency, TOP_CYCLES / 3, CEILING.get(corner["name"], MAX_STEP))
+    values, dwells = check_values(0, [vdd] * 3, frequency, TOP_CYCLES / 3, corner_ceiling(corner))
     data = run_check(where, "top", values)
     return wave.frequency(data["time"], data["out"], vdd / 2, start=START + SETTLE, edges=3)
 
@@ -130,7 +134,7 @@ def lock(where, corner, ratio, band, vguess):
     vdd = corner["vdd"]
     volts = [vguess - ring.SPAN, vguess, vguess + ring.SPAN]
     frequency = guess(corner)(band, volts[0])
-    values, dwells = check_values(band, volts, frequency, CHECK_CYCLES, CEILING.get(corner["name"], MAX_STEP))
+    values, dwells = check_values(band, volts, frequency, CHECK_CYCLES, corner_ceiling(corner))
     data = run_check(where, f"lock{ratio}", values)
     levels = starts(dwells)
     frequencies = ring.level_frequencies(data["time"], data["out"], levels, dwells, vdd, SETTLE)
