@@ -1515,7 +1515,7 @@ frequencies, ratios and power printed at tt are within 0.17% of that run,
 the gains within 0.011 and the lock voltages within 1 mV. In the CI run of
 2e974c3, at a load average of about 13, the bench printed 4.37, 4.50 and
 4.79 CPU minutes at tt, ss and ff, within its budget, with the figures of
-these runs.
+these runs, and 3.77, 4.03 and 4.00 in the CI run of a50bc4e.
 
 The bench's new tests were run on copies with a fault each: with the survey's
 table kept in the order of the runs, the test of the slowest-first order
@@ -1728,8 +1728,9 @@ run's, so ss is still over the budget. The runs are recorded in attempts
 pump_cpu_1 to pump_cpu_3. With the trim DAC's feed at 24 fins (commit
 dd55cf2) the bench took 14.7, 15.0 and 16.5 CPU minutes at tt, ss and ff,
 one corner after the other, at a load average of 2 to 8, with the same
-1357 points a seed run, and 14.4, 14.8 and 14.6 in the CI run of 2e974c3
-at a load average of about 13.
+1357 points a seed run, 14.4, 14.8 and 14.6 in the CI run of 2e974c3 at
+a load average of about 13, and 11.8, 12.1 and 11.0 in the CI run of
+a50bc4e at about 12.
 
 The bench's new tests were run on copies with a fault each: without the
 check that a divided edge lies within a quarter period of its reference

@@ -177,12 +177,14 @@ bench's own fits at the trimmed code beside the transistor runs (section 5).
 
 The figures below are from the schematic, simulated by the project's benches
 in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
-commit 2e974c3, at the three corners of the specification (tt: 0.70 V,
+commit a50bc4e, at the three corners of the specification (tt: 0.70 V,
 25 C; ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%).
 The model rows come from the behavioural model fitted to the schematic
 blocks at each corner, and the logic rows from the logic bench around the
-model with the plan's nominal block values. Rows that are not met, and
-parts not built yet, are listed in `signoff/pending`, which CI prints.
+model with the plan's nominal block values. The CI run of 2e974c3, whose
+benches differ only in two helpers shared since, printed the same figures.
+Rows that are not met, and parts not built yet, are listed in
+`signoff/pending`, which CI prints.
 
 The table gives each row's figure at tt, ss and ff.
 
@@ -333,16 +335,17 @@ bench's fits at the trimmed code, so the model that makes the model rows is
 the one compared. agree_pct is the larger of the two comparisons,
 each the largest difference of the change of phase error as a share of the
 transistor run's own change. The model's cold start chose trim 8, 7 and 8
-at tt, ss and ff. In the CI run of 2e974c3 the settling comparison agrees
+at tt, ss and ff. In the CI run of a50bc4e the settling comparison agrees
 within 9.8, 9.7 and 8.1% at tt, ss and ff, and the ten-cycle comparison
 within 12.2, 4.8 and 4.2%
 (design failure notes 7.11 and 7.12, and the fourth attempt in
 doc/attempts/). The ten-cycle run also shows win_lo, win_hi, freeze_req
 and wide low in every cycle (flags_in_lock = 0 at every corner). The whole
 bench, with the model bench's fits, the model's cold start, the lock point,
-pre-runs and both model runs, took 53.3, 52.2 and 55.0 CPU minutes at tt,
+pre-runs and both model runs, took 43.6, 42.1 and 50.6 CPU minutes at tt,
 ss and ff in that run (loop_cpu_minutes), over its budget of 35, at a load
-of about 12, and 41.0 to 48.2 in runs outside CI at a load of 6 to 9
+of about 12 (53.3 to 55.0 in the CI run of 2e974c3), and 41.0 to 48.2 in
+runs outside CI at a load of 6 to 9
 (attempt loop_cpu_3, design failure notes 11.1 and 11.2). The two
 transistor runs and the ring fit run on KLU, which takes the same points
 and iterations as the sparse solver in about a ninth less CPU time. Nearly
@@ -373,43 +376,47 @@ that layer with 64-bit masks, made in a temporary folder outside the project.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
 open items and then runs `signoff run signoff/maplock.toml`. The CI run of
-commit 2e974c3 on a clean clone took 59.5 minutes on 8 cores (3567 s: the
-set-up and tests under a minute, the specification phase 48.7 minutes, the
-three faults 10.0, all three caught) and ended in SIGNOFF OPEN, with every
-row met or standing in `signoff/pending`. The load average was 11 to 15
-through the specification phase (median 12.9 of one reading a minute) and
-12.1 over the whole run. The run is under the 60 minutes set for each
-landing by half a minute and twice the 30 that CI aims at. The loop benches
-ran from the start for 45 to 48 minutes and end the specification phase,
-and their settling runs, about 30 minutes each at that load, are the
+commit a50bc4e on a clean clone took 57.8 minutes on 8 cores (3466 s: the
+set-up and tests under a minute, the specification phase 44.1 minutes, the
+three faults 13.0, all three caught) and ended in SIGNOFF OPEN, with every
+row met or standing in `signoff/pending`. The load average was 11 to 14
+through the specification phase (median 12.1 of one reading a minute) and
+11.1 over the whole run. The CI run of 2e974c3 before it, with the same
+figures, took 59.5 minutes at a load median of 12.1 (12.9 in its
+specification phase). Both are under the 60 minutes set for each landing,
+by little, and about twice the 30 that CI aims at. The loop benches ran
+from the start for 38 to 44 minutes and end the specification phase, and
+their settling runs, about 25 to 30 minutes each at that load, are the
 longest chain. The model bench at tt, which the filter fault reruns, then
-makes the faults' 10 minutes.
+makes most of the faults' time.
 
 The benches' CPU minutes a corner are given below against their budgets
-(maplock architecture, section 11), as each prints them in that run (the
-bias bench prints none).
+(maplock architecture, section 11), as each prints them in the run of
+a50bc4e, with the run of 2e974c3 in parentheses (the bias bench prints
+none).
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop, the whole bench (loop_cpu_minutes) | 53.3 | 52.2 | 55.0 | 35 with the fits |
-| model, fits included (model_cpu_minutes) | 20.7 | 17.8 | 21.5 | 12 |
-| pump, 20 seeds in gear 3 (pump_cpu_minutes) | 14.4 | 14.8 | 14.6 | 12 |
-| logic (logic_cpu_minutes) | 11.2 | | | 8 |
-| divider (divider_cpu_minutes) | 9.4 | 9.5 | 10.3 | 8 |
-| ring (ring_cpu_minutes) | 4.4 | 4.5 | 4.8 | 7 |
-| outgate (outgate_cpu_minutes) | 4.5 | 4.7 | 4.5 | 2 |
-| vmon (vmon_cpu_minutes) | 3.1 | 3.2 | 3.4 | 2 |
-| detector flags (detector_flags_cpu_minutes) | 2.2 | 2.3 | 2.2 | none set |
+| loop, the whole bench (loop_cpu_minutes) | 43.6 (53.3) | 42.1 (52.2) | 50.6 (55.0) | 35 with the fits |
+| model, fits included (model_cpu_minutes) | 16.1 (20.7) | 15.2 (17.8) | 20.6 (21.5) | 12 |
+| pump, 20 seeds in gear 3 (pump_cpu_minutes) | 11.8 (14.4) | 12.1 (14.8) | 11.0 (14.6) | 12 |
+| logic (logic_cpu_minutes) | 9.7 (11.2) | | | 8 |
+| divider (divider_cpu_minutes) | 7.9 (9.4) | 7.7 (9.5) | 7.9 (10.3) | 8 |
+| ring (ring_cpu_minutes) | 3.8 (4.4) | 4.0 (4.5) | 4.0 (4.8) | 7 |
+| outgate (outgate_cpu_minutes) | 3.2 (4.5) | 3.2 (4.7) | 3.2 (4.5) | 2 |
+| vmon (vmon_cpu_minutes) | 2.3 (3.1) | 2.6 (3.2) | 2.3 (3.4) | 2 |
+| detector flags (detector_flags_cpu_minutes) | 1.3 (2.2) | 1.7 (2.3) | 2.1 (2.2) | none set |
 
-The ring bench keeps its budget. Every other bench that prints its CPU time
-is over its budget at this load, where a run's CPU time on this machine
-grows by about half from a quiet machine to a full one. Outside CI, at a
-load of 2 to 9, the loop took 41.0 to 48.2 (attempt loop_cpu_3), the model
-13.6 to 19.8, the pump 14.7 to 16.5 (pump_cpu_3), the outgate 2.3 to 2.8
-(outgate_cpu_1) and the ring 2.5 to 3.1 (ring_cpu_6), and the divider 4.8
-to 5.6 one run at a time (divider_cpu_3). The budgets that are missed stay
-open in `signoff/pending` (bench_budgets), with the attempts in
-doc/attempts/.
+The ring bench keeps its budget in both runs, and the divider in the run of
+a50bc4e only. Every other bench that prints its CPU time is over its budget,
+the pump only at ss and by 0.1. A run's CPU time on this machine grows by
+up to half from a quiet machine to a full one, and by a fifth between these
+two CI runs of the same benches. Outside CI, at a load of 2 to 9, the loop
+took 41.0 to 48.2 (attempt loop_cpu_3), the model 13.6 to 19.8, the pump
+14.7 to 16.5 (pump_cpu_3), the outgate 2.3 to 2.8 (outgate_cpu_1) and the
+ring 2.5 to 3.1 (ring_cpu_6), and the divider 4.8 to 5.6 one run at a time
+(divider_cpu_3). The budgets that are missed stay open in `signoff/pending`
+(bench_budgets), with the attempts in doc/attempts/.
 
 ## 7 Layout of the repository
 
