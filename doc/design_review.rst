@@ -189,6 +189,9 @@ each finding now.
        hold doubles.
      - medium
      - Bring the ring back to 0.5 of f per volt, or take the budgets again.
+       The budgets were taken again: the plan's gain is now 0.68 to 0.88 of
+       f per volt at the lock points (maplock architecture, sections 2 and
+       6), which the trim absorbs.
      - model rows lor_hold and trim_bandwidth, taken with the ring's fitted
        curves; the ring bench's gain at the lock points of N = 16, 20 and 24
        (kvco_n16, kvco_n20 and kvco_n24) and the loop bench's kvco_ratio
