@@ -2,12 +2,18 @@
 * ----------------------------------------------------------------------------
 * detector_flags.sp   freeze_req and wide of the transistor detector
 * ----------------------------------------------------------------------------
-* The divided clock is the sum of five pulse trains. It leads and lags the
+* The divided clock is the sum of six pulse trains. It leads and lags the
 * reference by lock_error for lock_cycles, then lags it by sweep_start
 * growing by sweep_step a cycle (UP alone), then leads it the same way (DN
-* alone), and then runs on for lost_cycles after the reference's last edge.
-* lock_cycles and sweep_cycles must be 2 or more, because a pulse train of
-* no pulses runs for ever.
+* alone). One cycle more leads by freeze_lead, and the last cycle is
+* aligned before the divided clock runs on for lost_cycles after the
+* reference's last edge. lock_cycles and sweep_cycles must be 2 or more,
+* because a pulse train of no pulses runs for ever.
+*
+* The freeze cycle is there because no other cycle has freeze_req high at a
+* falling reference edge, so its hold would go unmeasured. A lost reference
+* raises it only after the last falling edge. The aligned cycle after it
+* shows whether either flag is still held a cycle late.
 
 .param tref         = 4n
 .param edge         = 30p
@@ -17,11 +23,13 @@
 .param sweep_cycles = 10
 .param sweep_start  = 56p
 .param sweep_step   = 10p
+.param freeze_lead  = 1n
 .param lost_cycles  = 2
 .param half         = {floor(lock_cycles/2)}
 .param up_first     = {first + lock_cycles*tref}
 .param dn_first     = {up_first + sweep_cycles*tref}
-.param last         = {dn_first + sweep_cycles*tref}
+.param freeze_at    = {dn_first + sweep_cycles*tref}
+.param last         = {freeze_at + tref}
 .param stop         = {last + (lost_cycles + 0.5)*tref}
 
 * ----------------------------------------------------------------------------
@@ -36,7 +44,7 @@ Vtrim3  trim3    0  {vdd}
 * Reference and divided clock
 * ----------------------------------------------------------------------------
 * Each train's pulses fall at its edges, so the kit inverter rises there.
-Vref    d_ref    0  PULSE(0 {vdd} {first - edge/2} {edge} {edge} {tref/2 - edge} {tref} {lock_cycles + 2*sweep_cycles + 1})
+Vref    d_ref    0  PULSE(0 {vdd} {first - edge/2} {edge} {edge} {tref/2 - edge} {tref} {lock_cycles + 2*sweep_cycles + 2})
 Eref    s_ref    0  vdd d_ref 1
 Nrefp   ref      s_ref  vdd  vdd  pmos_lvt l=20n nfin=2
 Nrefn   ref      s_ref  0    0    nmos_lvt l=20n nfin=2
@@ -49,18 +57,19 @@ Vup     d_up     d_early PULSE(0 {vdd} {up_first + sweep_start - edge/2} {edge} 
 +                              {tref + sweep_step} {sweep_cycles})
 Vdn     d_dn     d_up    PULSE(0 {vdd} {dn_first - sweep_start - edge/2} {edge} {edge} {tref/2 - edge}
 +                              {tref - sweep_step} {sweep_cycles})
-Vlost   d_div    d_dn    PULSE(0 {vdd} {last - edge/2} {edge} {edge} {tref/2 - edge} {tref} {lost_cycles + 1})
+Vfreeze d_freeze d_dn    PULSE(0 {vdd} {freeze_at - freeze_lead - edge/2} {edge} {edge} {tref/2 - edge} {tref} 1)
+Vlost   d_div    d_freeze PULSE(0 {vdd} {last - edge/2} {edge} {edge} {tref/2 - edge} {tref} {lost_cycles + 1})
 Ediv    s_div    0  vdd d_div 1
 Ndivp   div      s_div  vdd  vdd  pmos_lvt l=20n nfin=2
 Ndivn   div      s_div  0    0    nmos_lvt l=20n nfin=2
 Cdiv    div      0  {cwire}
 
 * Breakpoints 4 ps apart from 180 ps before each reference edge to 400 ps
-* after it, through the freeze timer after the reference is lost, and
-* through the clear's release. The divided clock's earliest edge comes
-* 146 ps before the reference's. With breakpoints 8 ps apart, or ending
-* 200 ps after a falling edge, the solver stalled now and then as a flag
-* changed.
+* after it, through the freeze cycle's timer and the one after the
+* reference is lost, and through the clear's release. Apart from the freeze
+* cycle, the divided clock's earliest edge comes 146 ps before the
+* reference's. With breakpoints 8 ps apart, or ending 200 ps after a
+* falling edge, the solver stalled now and then as a flag changed.
 Vtick   tick     0  PWL(0p 0 4p 1 8p 0 12p 1 16p 0 20p 1 24p 0 28p 1 32p 0 36p 1 40p 0
 +                    44p 1 48p 0 52p 1 56p 0 60p 1 64p 0 68p 1 72p 0 76p 1 80p 0 84p 1
 +                    88p 0 92p 1 96p 0 100p 1 104p 0 108p 1 112p 0 116p 1 120p 0
@@ -129,6 +138,8 @@ Vtick   tick     0  PWL(0p 0 4p 1 8p 0 12p 1 16p 0 20p 1 24p 0 28p 1 32p 0 36p 1
 Rtick   tick     0  1meg
 Vtickf  tickf    0  PULSE(0 1 {last + tref - 100p} 4p 4p 4p 16p 100)
 Rtickf  tickf    0  1meg
+Vtickz  tickz    0  PULSE(0 1 {freeze_at - freeze_lead - 60p} 4p 4p 4p 16p {ceil((freeze_lead - 120p)/16p)})
+Rtickz  tickz    0  1meg
 Vtickc  tickc    0  PULSE(0 1 {first - 1n - 20p} 4p 4p 4p 16p 20)
 Rtickc  tickc    0  1meg
 

@@ -84,17 +84,14 @@ Cw_y y vss {cwire}
 * ----------------------------------------------------------------------------
 * Flag latch
 * ----------------------------------------------------------------------------
-* set pulls qb low. The clear stack pulls it high while set is low and
-* the reference has been low for a while (refd and late both low), so a set
-* that lasts into the clear wins and one that comes during it holds. The
-* detector's clear resets it too, which also gives the operating point a
-* known state.
+* set pulls qb low. The clear stack pulls it high while keep and open are
+* both low. The detector's clear resets it too, which also gives the
+* operating point a known state.
 
-.subckt pfd_hold set refd late clearb flag vdd vss
-Nset  qb    set     vss  vss  nmos_lvt l=20n nfin=2 ; beats the keeper
-Nc1   qb    set     c1   vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
-Nc2   c1    refd    c2   vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
-Nc3   c2    late    vdd  vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
+.subckt pfd_hold set keep open clearb flag vdd vss
+Nset  qb    set     vss  vss  nmos_lvt l=20n nfin=2 ; beats the keeper and the clear stack
+Nc1   qb    keep    c1   vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
+Nc2   c1    open    vdd  vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
 Ncl   qb    clearb  vdd  vdd  pmos_lvt l=20n nfin=1 ; set is off while cleared
 Nop   flag  qb      vdd  vdd  pmos_lvt l=20n nfin=2 ; drives the logic's input
 Non   flag  qb      vss  vss  nmos_lvt l=20n nfin=2 ; drives the logic's input
@@ -102,7 +99,6 @@ Nkp   qb    flag    vdd  vdd  pmos_lvt l=80n nfin=1 ; weak keeper
 Nkn   qb    flag    vss  vss  nmos_lvt l=80n nfin=1 ; weak keeper
 Cw_qb qb vss {cwire}
 Cw_c1 c1 vss {cwire}
-Cw_c2 c2 vss {cwire}
 .ends pfd_hold
 
 * ----------------------------------------------------------------------------
@@ -142,23 +138,27 @@ Xw     tw    wset  vdd vss  pfd_inv
 * freeze timer
 Nfp    tf    dnc   vdd  vdd  pmos_lvt l=20n nfin=2  ; resets within 50 ps
 Nfn    tfr   dnc   vss  vss  nmos_lvt l=20n nfin=2  ; resistor sets the rate
-Rf     tf    tfr   {210k*rscale}   ; 0.63 ns of DN at tt, under Tref/4
+Rf     tf    tfr   {204k*rscale}   ; 0.63 ns of DN at tt, under Tref/4
 Nfc    vss   tf    vss  vss  nmos_lvt l=40n nfin=32 ; timer capacitance
 Xf     tf    fset  vdd vss  pfd_inv
 
-* The flags clear from about 50 ps after the falling reference edge, where
-* the logic samples wide, until the rising one. Every edge of the clear
-* falls within 100 ps of a reference edge at tt.
+* Each flag has two latches. The first records a set since the last
+* falling reference edge and clears on that edge. The output latch follows
+* it up and clears only while the reference is high and the first latch is
+* clear, so a flag holds from the falling edge to the next rising one, far
+* past the logic's clock latency, and every clear comes within a few
+* inverters of a reference edge. The output latch is set from the first
+* one, not from the timer, because a timer pulse that ends as the reference
+* rises lost to the output latch's clear.
 Xc1    ref   r1    vdd vss  pfd_sense
 Xc2    r1    refd  vdd vss  pfd_sense
-Rc1    r1    rd1   {20k*rscale}    ; 50 ps with Cc1 and Xc3
-Cc1    rd1   vss   {2f*cscale}     ; 50 ps with Rc1 and Xc3
-Xc3    rd1   late  vdd vss  pfd_inv
+Xclb   clear clearb vdd vss pfd_sense
 
 * flags
-Xclb   clear clearb vdd vss pfd_sense
-Xwide  wset  refd  late  clearb wide       vdd vss  pfd_hold
-Xfrz   fset  refd  late  clearb freeze_req vdd vss  pfd_hold
+Xwseen wset  wset  refd  clearb wseen      vdd vss  pfd_hold
+Xwide  wseen wseen r1    clearb wide       vdd vss  pfd_hold
+Xfseen fset  fset  refd  clearb fseen      vdd vss  pfd_hold
+Xfrz   fseen fseen r1    clearb freeze_req vdd vss  pfd_hold
 
 Cw_alone alone vss {cwire}
 Cw_a1    a1    vss {cwire}
@@ -168,7 +168,8 @@ Cw_tw    tw    vss {cwire}
 Cw_twr   twr   vss {cwire}
 Cw_tf    tf    vss {cwire}
 Cw_tfr   tfr   vss {cwire}
-Cw_rd1   rd1   vss {cwire}
+Cw_wseen wseen vss {cwire}
+Cw_fseen fseen vss {cwire}
 .ends pfd_flags
 
 * ----------------------------------------------------------------------------

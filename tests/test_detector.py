@@ -69,13 +69,17 @@ TREF = 4e-9
 
 
 def flag_table(lock=4, sweep=8, start=60e-12, step=10e-12, width=(95e-12, 105e-12), delay=0.7e-9, lock_error=5e-12,
-               points=4000, lock_wide=False):
+               points=4000, lock_wide=False, lead=1e-9, hold=(600e-12, 700e-12, 800e-12), late=(), kept=False):
     """A stand-in run of benches/detector_flags.sp. wide follows the phase
-    error against width (UP, DN) and is held from the later edge to just
-    after the falling reference edge; freeze_req rises delay after the
-    first divider edge with no reference."""
+    error against width (UP, DN) and is held from the later edge to hold
+    (UP, DN, freeze_req) after the falling reference edge. The freeze cycle
+    leads by lead and raises freeze_req delay after its divider edge, and
+    the flags named in late stay up one period longer there. kept holds wide
+    from each DN sweep cycle that sets it to the next, as if each set came
+    before the last one's clear. freeze_req rises again delay after the first divider edge
+    with no reference."""
     errors = [lock_error * (1 if k % 2 else -1) for k in range(lock)]
-    errors += [start + k * step for k in range(sweep)] + [-(start + k * step) for k in range(sweep)] + [0.0]
+    errors += [start + k * step for k in range(sweep)] + [-(start + k * step) for k in range(sweep)] + [-lead, 0.0]
     first = 2e-9
     rising = first + TREF * np.arange(len(errors))
     stop = rising[-1] + 2.5 * TREF
@@ -83,16 +87,24 @@ def flag_table(lock=4, sweep=8, start=60e-12, step=10e-12, width=(95e-12, 105e-1
     ref = np.zeros_like(time)
     div = np.zeros_like(time)
     wide = np.zeros_like(time)
-    for edge, error in zip(rising, errors):
+    freeze = np.zeros_like(time)
+    for index, (edge, error) in enumerate(zip(rising, errors)):
         ref[(time >= edge) & (time < edge + TREF / 2)] = VDD
         div[(time >= edge + error) & (time < edge + error + TREF / 2)] = VDD
         limit = width[0] if error > 0 else width[1]
+        extra = TREF if error == -lead else 0.0
+        end = edge + TREF / 2 + (hold[0] if error > 0 else hold[1])
+        if kept and -lead < error < -lock_error:
+            end += TREF
         if abs(error) > limit or (lock_wide and abs(error) == lock_error):
-            wide[(time >= edge + max(error, 0)) & (time < edge + TREF / 2 + 50e-12)] = VDD
+            wide[(time >= edge + max(error, 0)) & (time < end + (extra if "wide" in late else 0.0))] = VDD
+        if error == -lead:
+            end = edge + TREF / 2 + hold[2] + (extra if "freeze_req" in late else 0.0)
+            freeze[(time >= edge + error + delay) & (time < end)] = VDD
     lost = rising[-1] + TREF
     for k in range(2):
         div[(time >= lost + k * TREF) & (time < lost + k * TREF + TREF / 2)] = VDD
-    freeze = np.where(time >= lost + delay, VDD, 0.0)
+    freeze[time >= lost + delay] = VDD
     table = {"time": time, "ref": ref, "div": div, "up": ref, "dn": div, "freeze_req": freeze, "wide": wide}
     return table, lock, sweep
 
@@ -158,3 +170,66 @@ def test_too_few_cycles_fail():
     table, lock, sweep = flag_table()
     with pytest.raises(flags.FlagError):
         flags.measure(table, VDD, TREF, 1, sweep)
+
+
+# ----------------------------------------------------------------------------
+# Flag hold after the falling reference edge
+# ----------------------------------------------------------------------------
+
+def test_hold_of_a_known_run():
+    table, lock, sweep = flag_table()
+    found = flags.hold(table, VDD, TREF, lock, sweep)
+    assert found["flag_hold_up_ps"] == pytest.approx(600, abs=2)
+    assert found["flag_hold_dn_ps"] == pytest.approx(700, abs=2)
+    assert found["flag_hold_wide_ps"] == pytest.approx(600, abs=2)
+    assert found["flag_hold_freeze_ps"] == pytest.approx(800, abs=2)
+    assert found["flag_hold_ps"] == pytest.approx(600, abs=2)
+    assert found["stale_flags"] == 0
+
+
+def test_shortest_hold_of_unequal_flags_in_every_order():
+    for hold in ((600e-12, 700e-12, 800e-12), (800e-12, 600e-12, 700e-12), (700e-12, 800e-12, 600e-12)):
+        table, lock, sweep = flag_table(hold=hold)
+        found = flags.hold(table, VDD, TREF, lock, sweep)
+        assert found["flag_hold_up_ps"] == pytest.approx(hold[0] * 1e12, abs=2)
+        assert found["flag_hold_dn_ps"] == pytest.approx(hold[1] * 1e12, abs=2)
+        assert found["flag_hold_wide_ps"] == pytest.approx(min(hold[:2]) * 1e12, abs=2)
+        assert found["flag_hold_freeze_ps"] == pytest.approx(hold[2] * 1e12, abs=2)
+        assert found["flag_hold_ps"] == pytest.approx(600, abs=2)
+
+
+def test_flag_held_into_the_next_cycle_is_stale():
+    for late, count in ((("wide",), 1), (("freeze_req",), 1), (("wide", "freeze_req"), 2)):
+        table, lock, sweep = flag_table(late=late)
+        assert flags.hold(table, VDD, TREF, lock, sweep)["stale_flags"] == count
+
+
+def test_flag_kept_by_each_own_cycle_is_not_stale():
+    table, lock, sweep = flag_table(kept=True)
+    found = flags.hold(table, VDD, TREF, lock, sweep)
+    assert found["stale_flags"] == 0
+    assert found["flag_hold_dn_ps"] == pytest.approx(700, abs=2)
+
+
+def test_flag_held_to_the_end_fails():
+    table, lock, sweep = flag_table()
+    table["wide"][table["time"] > 60e-9] = VDD
+    with pytest.raises(flags.FlagError):
+        flags.hold(table, VDD, TREF, lock, sweep)
+
+
+def test_hold_with_no_freeze_at_a_falling_edge_fails():
+    table, lock, sweep = flag_table()
+    table["freeze_req"][table["time"] < 88e-9] = 0.0
+    with pytest.raises(flags.FlagError):
+        flags.hold(table, VDD, TREF, lock, sweep)
+
+
+def test_hold_of_a_garbled_run_fails():
+    table, lock, sweep = flag_table()
+    table["wide"][100] = np.nan
+    with pytest.raises(flags.FlagError):
+        flags.hold(table, VDD, TREF, lock, sweep)
+    table, lock, sweep = flag_table()
+    with pytest.raises(flags.FlagError):
+        flags.hold(table, VDD, TREF, lock, sweep + 1)

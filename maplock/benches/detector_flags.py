@@ -20,7 +20,7 @@ def values(lock=LOCK, sweep=SWEEP, start=START, step=STEP):
 
 
 def stop(lock=LOCK, sweep=SWEEP):
-    return 2e-9 + (lock + 2 * sweep) * TREF + 2.5 * TREF
+    return 2e-9 + (lock + 2 * sweep + 1) * TREF + 2.5 * TREF
 
 
 def main():
@@ -32,6 +32,7 @@ def main():
     table = spice.read_table(where / "detector_flags.txt", measure.VECTORS)
     spice.ended(table, stop())
     found = measure.measure(table, vdd, TREF, LOCK, SWEEP)
+    found.update(measure.hold(table, vdd, TREF, LOCK, SWEEP))
 
     spice.figure("flags_in_lock", found["flags_in_lock"])
     spice.figure("freeze_in_sweeps", found["freeze_in_sweeps"])
@@ -41,6 +42,10 @@ def main():
     spice.figure("wide_max_ps", max(found["wide_up_ps"], found["wide_dn_ps"]))
     spice.figure("freeze_delay_ns", found["freeze_delay_ns"])
     spice.figure("freeze_periods", found["freeze_periods"])
+    spice.figure("flag_hold_ps", found["flag_hold_ps"])
+    spice.figure("flag_hold_wide_ps", found["flag_hold_wide_ps"])
+    spice.figure("flag_hold_freeze_ps", found["flag_hold_freeze_ps"])
+    spice.figure("stale_flags", found["stale_flags"])
     spice.figure("detector_flags_cpu_minutes", (spice.cpu_seconds() - since) / 60)
 
 
