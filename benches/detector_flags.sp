@@ -66,10 +66,12 @@ Cdiv    div      0  {cwire}
 
 * Breakpoints 4 ps apart from 180 ps before each reference edge to 400 ps
 * after it, through the freeze cycle's timer and the one after the
-* reference is lost, and through the clear's release. Apart from the freeze
-* cycle, the divided clock's earliest edge comes 146 ps before the
-* reference's. With breakpoints 8 ps apart, or ending 200 ps after a
-* falling edge, the solver stalled now and then as a flag changed.
+* reference is lost, through the freeze cycle's falling divided edge, and
+* through the clear's release. Apart from the freeze cycle, the divided
+* clock's edges come at most 146 ps from the reference's. With breakpoints
+* 8 ps apart, or ending 200 ps after a falling edge, the solver stalled now
+* and then as a flag changed, and without breakpoints it stalled at the
+* freeze cycle's falling divided edge at ss.
 Vtick   tick     0  PWL(0p 0 4p 1 8p 0 12p 1 16p 0 20p 1 24p 0 28p 1 32p 0 36p 1 40p 0
 +                    44p 1 48p 0 52p 1 56p 0 60p 1 64p 0 68p 1 72p 0 76p 1 80p 0 84p 1
 +                    88p 0 92p 1 96p 0 100p 1 104p 0 108p 1 112p 0 116p 1 120p 0
@@ -140,6 +142,8 @@ Vtickf  tickf    0  PULSE(0 1 {last + tref - 100p} 4p 4p 4p 16p 100)
 Rtickf  tickf    0  1meg
 Vtickz  tickz    0  PULSE(0 1 {freeze_at - freeze_lead - 60p} 4p 4p 4p 16p {ceil((freeze_lead - 120p)/16p)})
 Rtickz  tickz    0  1meg
+Vtickd  tickd    0  PULSE(0 1 {freeze_at - freeze_lead + tref/2 - 60p} 4p 4p 4p 16p 25)
+Rtickd  tickd    0  1meg
 Vtickc  tickc    0  PULSE(0 1 {first - 1n - 20p} 4p 4p 4p 16p 20)
 Rtickc  tickc    0  1meg
 

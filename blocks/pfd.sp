@@ -93,8 +93,8 @@ Nset  qb    set     vss  vss  nmos_lvt l=20n nfin=2 ; beats the keeper and the c
 Nc1   qb    keep    c1   vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
 Nc2   c1    open    vdd  vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
 Ncl   qb    clearb  vdd  vdd  pmos_lvt l=20n nfin=1 ; set is off while cleared
-Nop   flag  qb      vdd  vdd  pmos_lvt l=20n nfin=2 ; drives the logic's input
-Non   flag  qb      vss  vss  nmos_lvt l=20n nfin=2 ; drives the logic's input
+Nop   flag  qb      vdd  vdd  pmos_lvt l=20n nfin=2 ; drives the logic or the output latch
+Non   flag  qb      vss  vss  nmos_lvt l=20n nfin=2 ; drives the logic or the output latch
 Nkp   qb    flag    vdd  vdd  pmos_lvt l=80n nfin=1 ; weak keeper
 Nkn   qb    flag    vss  vss  nmos_lvt l=80n nfin=1 ; weak keeper
 Cw_qb qb vss {cwire}
