@@ -89,7 +89,7 @@ Cw_y y vss {cwire}
 * operating point a known state.
 
 .subckt pfd_hold set keep open clearb flag vdd vss
-Nset  qb    set     vss  vss  nmos_lvt l=20n nfin=2 ; beats the keeper and the clear stack
+Nset  qb    set     vss  vss  nmos_lvt l=20n nfin=2 ; beats the keeper
 Nc1   qb    keep    c1   vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
 Nc2   c1    open    vdd  vdd  pmos_lvt l=20n nfin=2 ; clear stack, beats the keeper
 Ncl   qb    clearb  vdd  vdd  pmos_lvt l=20n nfin=1 ; set is off while cleared
