@@ -63,6 +63,10 @@ load average                6.0-7.0   3.7-5.3   5.3-6.0
 time points                 43 568    43 568    43 572
 ==========================  ========  ========  ========
 
+Commit b5766a3, which changes only a comment, ran again at tt, ss and ff
+and printed the same figures, with 1.99, 2.09 and 1.79 CPU minutes at
+loads of 5.1 to 6.5.
+
 freeze_delay_ns was 0.632, 0.621 and 0.646 at tt, ss and ff in attempt 2,
 and every width is as it was. The ff run of commit c80e32a, without the
 new breakpoints, took 43 126 time points and printed 1.39 CPU minutes at a
