@@ -40,8 +40,8 @@ module lock_det (
     assign count_start  = enable && !counting && count_ready;
 
     // Width flag at mid-period
-    // The detector holds wide from the pulse until just after the falling
-    // reference edge, and this sample is read half a period later.
+    // The detector holds wide from the pulse until just after the next
+    // rising reference edge, and this sample is read half a period later.
     always_ff @(negedge clk_ref or negedge rst_n) begin
         if (!rst_n) wide_fall <= 1'b0;
         else        wide_fall <= wide;
