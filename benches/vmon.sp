@@ -6,9 +6,14 @@
 * high one, each sweep over cycles reference periods after settle. ladder = 1
 * takes the levels from the filter's taps, and ladder = 0 from sources at
 * lo_level and hi_level behind the taps' own resistance, for the mismatch
-* seeds, where the filter would cost more than vmon.
+* seeds, where the filter would cost more than vmon. kick = 1 holds vctrl
+* at level through 1 Mohm, so that only the filter's Rz, Cz and Cp carry
+* the comparators' charge, as the pump's high output impedance leaves them.
+* Through 1 Gohm the comparators' gate leakage held vctrl 50 mV low.
 
 .param ladder    = 1
+.param kick      = 0
+.param level     = 0.350
 .param tref      = 4n
 .param edge      = 30p
 .param first     = 2n
@@ -43,6 +48,8 @@ Cclk    clk    0  {cwire}
 * it, so the solver takes steps of 2 ps or less while the comparators decide
 * and precharge, and long ones between. With breakpoints 8 ps apart, or
 * through only the first 30 ps of the precharge, it stalled now and then.
+* After the falling edge they go on 16 ps apart to 260 ps, through the close
+* of vmon's sample switches, where a 100 ps step stalled the solver.
 Vtick   tick   0  PWL(0p 0 4p 1 8p 0 12p 1 16p 0 20p 1 24p 0 28p 1 32p 0 36p 1 40p 0
 +                  44p 1 48p 0 52p 1 56p 0 60p 1 64p 0 68p 1 72p 0 76p 1 80p 0 84p 1
 +                  88p 0 92p 1 96p 0 100p 1 104p 0 108p 1 112p 0 116p 1 120p 0
@@ -56,12 +63,20 @@ Vtick   tick   0  PWL(0p 0 4p 1 8p 0 12p 1 16p 0 20p 1 24p 0 28p 1 32p 0 36p 1 4
 +                  {tref/2 + 80p} 0 {tref/2 + 84p} 1 {tref/2 + 88p} 0
 +                  {tref/2 + 92p} 1 {tref/2 + 96p} 0 {tref/2 + 100p} 1
 +                  {tref/2 + 104p} 0 {tref/2 + 108p} 1 {tref/2 + 112p} 0
-+                  {tref/2 + 116p} 1 {tref} 0)
++                  {tref/2 + 116p} 1 {tref/2 + 132p} 0 {tref/2 + 148p} 1
++                  {tref/2 + 164p} 0 {tref/2 + 180p} 1 {tref/2 + 196p} 0
++                  {tref/2 + 212p} 1 {tref/2 + 228p} 0 {tref/2 + 244p} 1
++                  {tref/2 + 260p} 0 {tref/2 + 276p} 1 {tref} 0)
 +                  r=0 td={first - 16p}
 Rtick   tick   0  1meg
 
+.if (kick == 1)
+Vctrl   s_ctrl 0  {level}
+Rhold   s_ctrl vctrl  1meg
+.else
 Vctrl   vctrl  0  PWL(0 {lo_start} {settle} {lo_start} {jump} {lo_stop} {jump + 1n} {hi_start}
 +                     {2*jump - span + 1n} {hi_start} {2*jump + 1n} {hi_stop})
+.endif
 
 * ----------------------------------------------------------------------------
 * Levels
@@ -83,7 +98,7 @@ Xvmon   vctrl clk lo_ref hi_ref win_lo win_hi vdd 0  vmon
 Clo     win_lo  0  {cwire}
 Chi     win_hi  0  {cwire}
 
-.option method=trap
+.option method=gear
 .tran 1p {stop} 0 100p
 .save v(clk) v(vctrl) v(win_lo) v(win_hi) v(lo_ref) v(hi_ref)
 

@@ -8,6 +8,7 @@ from maplock import wave
 
 VECTORS = ["clk", "vctrl", "win_lo", "win_hi", "lo_ref", "hi_ref"]
 WINDOW  = 0.20
+GUARD   = 50e-12
 
 
 class VmonError(ValueError):
@@ -68,3 +69,43 @@ def offset_share(worst, margin):
     if min(margin.values()) <= 0:
         raise VmonError(f"a threshold lies outside the window: {margin}")
     return max(worst[side] / margin[side] for side in ("lo", "hi"))
+
+
+# ----------------------------------------------------------------------------
+# Kick on vctrl
+# ----------------------------------------------------------------------------
+
+def edge_steps(table, vdd, start):
+    """vctrl's step over each half reference period after start, from just
+    before one clk edge to just before the next, as (rising, falling) arrays
+    in volts. Each step is taken against the mean of its neighbours, so that
+    a slow drift of vctrl cancels and a square ripple of step a reads as a."""
+    missing = [name for name in ["time", "clk", "vctrl"] if name not in table]
+    if missing:
+        raise VmonError(f"the table has no column {missing[0]}")
+    time, clk = wave.checked(table["time"], table["clk"], VmonError)
+    time, vctrl = wave.checked(time, table["vctrl"], VmonError)
+    rising = wave.crossings(time, clk, vdd / 2, "rise")
+    falling = wave.crossings(time, clk, vdd / 2, "fall")
+    edges = np.concatenate([rising, falling])
+    kinds = np.concatenate([np.ones(rising.size, bool), np.zeros(falling.size, bool)])
+    order = np.argsort(edges)
+    edges, kinds = edges[order], kinds[order]
+    keep = edges - GUARD >= start
+    edges, kinds = edges[keep], kinds[keep]
+    if np.any(kinds[1:] == kinds[:-1]):
+        raise VmonError("clk edges do not alternate")
+    if edges.size < 6:
+        raise VmonError(f"only {edges.size} clk edges after {start:g} s")
+    levels = np.interp(edges - GUARD, time, vctrl)
+    steps = np.diff(levels)
+    centred = (2 * steps[1:-1] - steps[:-2] - steps[2:]) / 4
+    kinds = kinds[1:-2]
+    return centred[kinds], centred[~kinds]
+
+
+def kick(table, vdd, start):
+    """The largest step of vctrl at a clk edge after start, rising or
+    falling, in volts."""
+    rising, falling = edge_steps(table, vdd, start)
+    return float(np.max(np.abs(np.concatenate([rising, falling]))))

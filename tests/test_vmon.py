@@ -103,3 +103,70 @@ def test_threshold_outside_the_window_fails():
 def test_no_seed_fails():
     with pytest.raises(vmon.VmonError):
         vmon.offsets({"lo_threshold_v": 0.221, "hi_threshold_v": 0.478}, [])
+
+
+# ----------------------------------------------------------------------------
+# Kick on vctrl
+# ----------------------------------------------------------------------------
+
+def held_table(steps, drift=0.0, periods=7, points=200, level=0.35):
+    """A stand-in kick run: vctrl at level steps by steps[k] 20 ps after the
+    rising clk edge of period k and back 20 ps after the falling one, with a
+    slow drift in volts per second. A single step holds for every period."""
+    steps = np.broadcast_to(np.asarray(steps, float), (periods + 1,))
+    stop = 2e-9 + periods * TREF
+    time = np.linspace(0, stop, int(stop / TREF) * points + 1)
+    phase = ((time - 2e-9) / TREF) % 1
+    clk = np.where((time >= 2e-9) & (phase < 0.5), VDD, 0.0)
+    vctrl = level + drift * time
+    for period, step in enumerate(steps):
+        rise = 2e-9 + period * TREF
+        vctrl = vctrl + step * ((time >= rise + 20e-12) & (time < rise + TREF / 2 + 20e-12))
+    return {"time": time, "clk": clk, "vctrl": vctrl}
+
+
+def test_kick_of_a_square_ripple():
+    table = held_table(120e-6)
+    assert vmon.kick(table, VDD, 10e-9) == pytest.approx(120e-6, rel=0.02)
+
+
+def test_kick_steps_keep_their_edge_and_sign():
+    rising, falling = vmon.edge_steps(held_table(-90e-6), VDD, 10e-9)
+    assert rising == pytest.approx(np.full(rising.size, -90e-6), rel=0.02)
+    assert falling == pytest.approx(np.full(falling.size, 90e-6), rel=0.02)
+
+
+def test_kick_without_drift():
+    table = held_table(5e-6, drift=2e3)
+    assert vmon.kick(table, VDD, 10e-9) == pytest.approx(5e-6, abs=0.2e-6)
+
+
+def test_kick_takes_the_larger_step_in_both_orders():
+    steps = [20e-6] * 4 + [70e-6] * 4
+    for order in (steps, steps[::-1]):
+        assert vmon.kick(held_table(order), VDD, 4e-9) == pytest.approx(70e-6, rel=0.02)
+
+
+def test_kick_before_start_is_left_out():
+    table = held_table(10e-6)
+    table["vctrl"] = table["vctrl"] + 1e-3 * ((table["time"] > 4.5e-9) & (table["time"] < 5e-9))
+    assert vmon.kick(table, VDD, 8e-9) == pytest.approx(10e-6, rel=0.02)
+
+
+def test_kick_of_a_short_run_fails():
+    with pytest.raises(vmon.VmonError):
+        vmon.kick(held_table(10e-6, periods=2), VDD, 2e-9)
+
+
+def test_kick_without_vctrl_fails():
+    table = held_table(10e-6)
+    del table["vctrl"]
+    with pytest.raises(vmon.VmonError):
+        vmon.kick(table, VDD, 10e-9)
+
+
+def test_kick_of_a_garbled_table_fails():
+    table = held_table(10e-6)
+    table["vctrl"][300] = np.nan
+    with pytest.raises(vmon.VmonError):
+        vmon.kick(table, VDD, 10e-9)

@@ -16,6 +16,9 @@ SWING    = 10e-3
 LO_SHARE = 4.6 / 14
 HI_SHARE = 9.4 / 14
 SEEDS    = range(1, 6)
+WARM     = 1
+HELD     = 3
+NEAR     = 2e-3
 
 
 # ----------------------------------------------------------------------------
@@ -40,6 +43,17 @@ def run(include, where, name, vdd, ladder):
     table = spice.read_table(where / f"{name}.txt", measure.VECTORS)
     spice.ended(table, 2 * split() - 1e-9)
     return measure.thresholds(table, vdd, TREF, 0.0, split())
+
+
+def held(include, where, name, vdd, level):
+    """The largest step of vctrl at a reference edge, vctrl held at level
+    through the filter, after WARM periods."""
+    stop = FIRST + (WARM + HELD) * TREF + 0.1e-9
+    deck = spice.bench_deck("vmon", {**values(vdd, 1), "kick": 1, "level": level, "stop": stop}, include=include)
+    spice.run(deck.replace("wrdata vmon.txt", f"wrdata {name}.txt"), where, name)
+    table = spice.read_table(where / f"{name}.txt", measure.VECTORS)
+    spice.ended(table, stop)
+    return measure.kick(table, vdd, FIRST + WARM * TREF)
 
 
 def seeded_library(where, seed):
@@ -73,6 +87,11 @@ def main():
         print(f"# seed {seed}: low {seeded[-1]['lo_threshold_v']:.4f} V, "
               f"high {seeded[-1]['hi_threshold_v']:.4f} V", file=sys.stderr)
 
+    # at Vpre and just inside each threshold
+    levels = {"pre": vdd / 2, "lo": LO_SHARE * vdd + NEAR, "hi": HI_SHARE * vdd - NEAR}
+    kicks = {side: held(spice.includes("vmon"), where, f"kick_{side}", vdd, level)
+             for side, level in levels.items()}
+
     margin = measure.margins(nominal, vdd)
     worst = measure.offsets(nominal, seeded)
     spice.figure("lo_threshold_v", nominal["lo_threshold_v"])
@@ -84,6 +103,9 @@ def main():
     spice.figure("hi_offset_mv", worst["hi"] * 1e3)
     spice.figure("offset_mv", max(worst.values()) * 1e3)
     spice.figure("offset_share_pct", measure.offset_share(worst, margin) * 100)
+    for side, value in kicks.items():
+        spice.figure(f"kick_{side}_uv", value * 1e6)
+    spice.figure("kick_uv", max(kicks.values()) * 1e6)
     spice.figure("vmon_cpu_minutes", (spice.cpu_seconds() - since) / 60)
 
 
