@@ -12,6 +12,15 @@ Nn  y  a  vss  vss  nmos_lvt l=20n nfin=2 ; light load
 Cw_y y vss {cwire}
 .ends vmon_inv
 
+.subckt vmon_nor a b y vdd vss
+Npa  m  a  vdd  vdd  pmos_lvt l=20n nfin=4 ; closes 16 fins of switches within 70 ps at ss
+Npb  y  b  m    vdd  pmos_lvt l=20n nfin=4 ; closes 16 fins of switches within 70 ps at ss
+Nna  y  a  vss  vss  nmos_lvt l=20n nfin=4 ; opens the switches ahead of ck
+Nnb  y  b  vss  vss  nmos_lvt l=20n nfin=4 ; matches Nna
+Cw_m m  vss {cwire}
+Cw_y y  vss {cwire}
+.ends vmon_nor
+
 .subckt vmon_clock a y vdd vss
 Np  y  a  vdd  vdd  pmos_lvt l=20n nfin=12 ; 300 fins of clocked gates
 Nn  y  a  vss  vss  nmos_lvt l=20n nfin=12 ; 300 fins of clocked gates
@@ -130,15 +139,48 @@ Xck1   clk    clkn   vdd vss  vmon_inv
 Xck2   clkn   ck     vdd vss  vmon_clock
 Xck3   ck     ckb    vdd vss  vmon_clock
 
-* The ladder taps are 9.3 kohm, so each carries 4 pF against the
-* comparators' kickback, which moved a tap with 1 pF by about 1.5 mV at tt.
-* vctrl has Cp and needs none.
+* The ladder taps are 9.3 kohm, so each carries 4 pF against the charge
+* of its sample switch.
 Clo    lo_ref vss    {4p*cscale}
 Chi    hi_ref vss    {4p*cscale}
 
+* ----------------------------------------------------------------------------
+* Input samples
+* ----------------------------------------------------------------------------
+* Each comparator sees vctrl and its tap on its own pair of sample
+* capacitors. The switches open as clk rises, ahead of ck, and close 60 to
+* 190 ps after clk falls, once the precharge has given back the charge that
+* the decision took, so the kickback stays on the samples and never reaches
+* Cp. The close waits on dlyb, because the precharge outlasts a gate delay.
+* Both inputs of a comparator carry the same switch and capacitor, so its
+* kickback and the switches' charge are common to the pair. With one
+* sample of vctrl shared by both comparators, the low threshold moved 4 mV
+* inward at tt.
+Ndp    dlyb   clkn   vdd  vdd  pmos_lvt l=20n nfin=2 ; light load
+Ndn    m      clkn   vss  vss  nmos_lvt l=20n nfin=2 ; light load
+Rdel   dlyb   m      {3k*rscale}                      ; close after the precharge at ff
+Cdel   dlyb   vss    {10f*cscale}                     ; close after the precharge at ff
+Xsw    clk    dlyb   swon   vdd vss  vmon_nor
+
+* pmos switches off ahead of ck
+Xswb   swon   swonb  vdd vss  vmon_clock
+
+Nvhn   vctrl  swon   vhi  vss  nmos_lvt l=20n nfin=4  ; samples track within 0.2 mV
+Nvhp   vctrl  swonb  vhi  vdd  pmos_lvt l=20n nfin=4  ; samples track within 0.2 mV
+Cvhi   vhi    vss    {0.25p*cscale}                   ; 4 fins on 0.25 pF, half the charge of 8 on 0.5
+Nrhn   hi_ref swon   rhi  vss  nmos_lvt l=20n nfin=4  ; equal to Nvhn
+Nrhp   hi_ref swonb  rhi  vdd  pmos_lvt l=20n nfin=4  ; equal to Nvhp
+Crhi   rhi    vss    {0.25p*cscale}                   ; equal to Cvhi
+Nvln   vctrl  swon   vlo  vss  nmos_lvt l=20n nfin=4  ; samples track within 0.2 mV
+Nvlp   vctrl  swonb  vlo  vdd  pmos_lvt l=20n nfin=4  ; samples track within 0.2 mV
+Cvlo   vlo    vss    {0.25p*cscale}                   ; 4 fins on 0.25 pF, half the charge of 8 on 0.5
+Nrln   lo_ref swon   rlo  vss  nmos_lvt l=20n nfin=4  ; equal to Nvln
+Nrlp   lo_ref swonb  rlo  vdd  pmos_lvt l=20n nfin=4  ; equal to Nvlp
+Crlo   rlo    vss    {0.25p*cscale}                   ; equal to Cvlo
+
 * comparators
-Xabove vctrl  hi_ref ck     qhi    vdd vss  vmon_above
-Xbelow vctrl  lo_ref ckb    qlo    vdd vss  vmon_below
+Xabove vhi    rhi    ck     qhi    vdd vss  vmon_above
+Xbelow vlo    rlo    ckb    qlo    vdd vss  vmon_below
 
 * outputs
 Xhib   qhi    hib    vdd vss  vmon_inv
@@ -151,4 +193,12 @@ Cw_ck    ck    vss {cwire}
 Cw_ckb   ckb   vss {cwire}
 Cw_hib   hib   vss {cwire}
 Cw_lob   lob   vss {cwire}
+Cw_m     m     vss {cwire}
+Cw_dlyb  dlyb  vss {cwire}
+Cw_swon  swon  vss {cwire}
+Cw_swonb swonb vss {cwire}
+Cw_vhi   vhi   vss {cwire}
+Cw_rhi   rhi   vss {cwire}
+Cw_vlo   vlo   vss {cwire}
+Cw_rlo   rlo   vss {cwire}
 .ends vmon

@@ -149,7 +149,7 @@ def test_kick_takes_the_larger_step_in_both_orders():
 
 def test_kick_before_start_is_left_out():
     table = held_table(10e-6)
-    table["vctrl"] = table["vctrl"] + 1e-3 * ((table["time"] > 4.5e-9) & (table["time"] < 5e-9))
+    table["vctrl"] = table["vctrl"] + 1e-3 * (table["time"] > 4.5e-9)
     assert vmon.kick(table, VDD, 8e-9) == pytest.approx(10e-6, rel=0.02)
 
 
