@@ -98,7 +98,7 @@ Xvmon   vctrl clk lo_ref hi_ref win_lo win_hi vdd 0  vmon
 Clo     win_lo  0  {cwire}
 Chi     win_hi  0  {cwire}
 
-.option method=gear
+.option method=trap
 .tran 1p {stop} 0 100p
 .save v(clk) v(vctrl) v(win_lo) v(win_hi) v(lo_ref) v(hi_ref)
 

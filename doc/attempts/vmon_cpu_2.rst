@@ -38,8 +38,17 @@ the breakpoints 4 ps apart ended with the same 16 629 points as trap and
 the same thresholds (0.2320 and 0.47075 V) in 48.6 CPU seconds, against
 65.0 for trap.
 
+The bench with gear then ran through `signoff sim signoff/maplock.toml vmon
+--corner C` at commit 75feecb with the block of commit 44b180d. At tt it gave
+the thresholds, margins and offsets of the CI run of 8fef9a9 in 3.36 CPU
+minutes (load average 3.3 to 3.5). At ss one seed's low threshold moved by
+one step of the sweep, so lo_offset_mv read 9 in place of 8 and
+offset_share_pct 48.7 in place of 43.2, in 3.80 CPU minutes.
+
 3 Outcome
 =========
 
-Gear is kept, and the breakpoints stay 4 ps apart. The bench stays over its
-budget of 1.5 CPU minutes a corner (failure note 19.4).
+Not kept. Gear brings the offset share at ss within 1.3% of its limit on a
+change of solver alone, so the bench goes back to trap, with breakpoints 4
+ps apart. It stays over its budget of 1.5 CPU minutes a corner (failure
+note 19.4).
