@@ -144,9 +144,21 @@ Xck3   ck     ckb    vdd vss  vmon_clock
 Clo    lo_ref vss    {4p*cscale}
 Chi    hi_ref vss    {4p*cscale}
 
+* comparators
+Xabove vhi    rhi    ck     qhi    vdd vss  vmon_above
+Xbelow vlo    rlo    ckb    qlo    vdd vss  vmon_below
+
+* outputs
+Xhib   qhi    hib    vdd vss  vmon_inv
+Xhi    hib    win_hi vdd vss  vmon_inv
+Xlob   qlo    lob    vdd vss  vmon_inv
+Xlo    lob    win_lo vdd vss  vmon_inv
+
 * ----------------------------------------------------------------------------
 * Input samples
 * ----------------------------------------------------------------------------
+* Listed after the comparators, so that the mismatch seeds draw the
+* comparators' offsets in the same order as before the samples were added.
 * Each comparator sees vctrl and its tap on its own pair of sample
 * capacitors. The switches open as clk rises, ahead of ck, and close 60 to
 * 190 ps after clk falls, once the precharge has given back the charge that
@@ -177,16 +189,6 @@ Cvlo   vlo    vss    {0.25p*cscale}                   ; 4 fins on 0.25 pF, half 
 Nrln   lo_ref swon   rlo  vss  nmos_lvt l=20n nfin=4  ; equal to Nvln
 Nrlp   lo_ref swonb  rlo  vdd  pmos_lvt l=20n nfin=4  ; equal to Nvlp
 Crlo   rlo    vss    {0.25p*cscale}                   ; equal to Cvlo
-
-* comparators
-Xabove vhi    rhi    ck     qhi    vdd vss  vmon_above
-Xbelow vlo    rlo    ckb    qlo    vdd vss  vmon_below
-
-* outputs
-Xhib   qhi    hib    vdd vss  vmon_inv
-Xhi    hib    win_hi vdd vss  vmon_inv
-Xlob   qlo    lob    vdd vss  vmon_inv
-Xlo    lob    win_lo vdd vss  vmon_inv
 
 Cw_clkn  clkn  vss {cwire}
 Cw_ck    ck    vss {cwire}
