@@ -177,14 +177,14 @@ Xsw    clk    dlyb   swon   vdd vss  vmon_nor
 * pmos switches off ahead of ck
 Xswb   swon   swonb  vdd vss  vmon_clock
 
-Nvhn   vctrl  swon   vhi  vss  nmos_lvt l=20n nfin=4  ; samples track within 0.2 mV
-Nvhp   vctrl  swonb  vhi  vdd  pmos_lvt l=20n nfin=4  ; samples track within 0.2 mV
+Nvhn   vctrl  swon   vhi  vss  nmos_lvt l=20n nfin=4  ; lag a 1 mV ramp by 0.4 mV at ss
+Nvhp   vctrl  swonb  vhi  vdd  pmos_lvt l=20n nfin=4  ; lag a 1 mV ramp by 0.4 mV at ss
 Cvhi   vhi    vss    {0.25p*cscale}                   ; 4 fins on 0.25 pF, half the charge of 8 on 0.5
 Nrhn   hi_ref swon   rhi  vss  nmos_lvt l=20n nfin=4  ; equal to Nvhn
 Nrhp   hi_ref swonb  rhi  vdd  pmos_lvt l=20n nfin=4  ; equal to Nvhp
 Crhi   rhi    vss    {0.25p*cscale}                   ; equal to Cvhi
-Nvln   vctrl  swon   vlo  vss  nmos_lvt l=20n nfin=4  ; samples track within 0.2 mV
-Nvlp   vctrl  swonb  vlo  vdd  pmos_lvt l=20n nfin=4  ; samples track within 0.2 mV
+Nvln   vctrl  swon   vlo  vss  nmos_lvt l=20n nfin=4  ; lag a 1 mV ramp by 0.4 mV at ss
+Nvlp   vctrl  swonb  vlo  vdd  pmos_lvt l=20n nfin=4  ; lag a 1 mV ramp by 0.4 mV at ss
 Cvlo   vlo    vss    {0.25p*cscale}                   ; 4 fins on 0.25 pF, half the charge of 8 on 0.5
 Nrln   lo_ref swon   rlo  vss  nmos_lvt l=20n nfin=4  ; equal to Nvln
 Nrlp   lo_ref swonb  rlo  vdd  pmos_lvt l=20n nfin=4  ; equal to Nvlp

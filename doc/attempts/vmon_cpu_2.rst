@@ -48,7 +48,7 @@ offset_share_pct 48.7 in place of 43.2, in 3.80 CPU minutes.
 3 Outcome
 =========
 
-Not kept. Gear brings the offset share at ss within 1.3% of its limit on a
-change of solver alone, so the bench goes back to trap, with breakpoints 4
-ps apart. It stays over its budget of 1.5 CPU minutes a corner (failure
-note 19.4).
+Not kept. Gear brings the offset share at ss within 1.3 points of its limit
+on a change of solver alone, so the bench goes back to trap, with
+breakpoints 4 ps apart. It stays over its budget of 1.5 CPU minutes a corner
+(failure note 19.4).
