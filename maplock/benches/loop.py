@@ -14,6 +14,7 @@ import numpy as np
 from maplock import fits as block_fits
 from maplock import loop, model, spice, wave
 from maplock.benches import model as model_bench
+from maplock.benches import pump as pump_bench
 
 FREF         = 250e6
 TREF         = 1 / FREF
@@ -286,7 +287,8 @@ def settle(table, vdd):
     return {"start_error_ps": errors[0] * 1e12,
             "gear1_overshoot_ps": loop.overshoot(edges, errors, float(steps[0][0])) * 1e12,
             "lock_ns": loop.lock_time(edges, errors, TREF) * 1e9,
-            "step_phase_ps": max(moves) * 1e12,
+            "step12_move_ps": moves[0] * 1e12,
+            "step23_move_ps": moves[1] * 1e12,
             "final_error_ps": errors[-4:].mean() * 1e12}
 
 
@@ -433,17 +435,32 @@ def main():
             timed(model_check_deck(model_include_lines, band, trim, vmodel, timing, stops["model_check"]),
                   model_work, "model_check")
 
+    # The pump bench's mismatch seeds in three gears, after the check lane's
+    # runs, so that they take no slot from the settling run
+    def seeding():
+        checking()
+        header = f'.include "{spice.environment("header")}"'
+        phases = pump_bench.seed_phases(work / "seeds", pump_bench.netlist_text(), header)
+        return pump_bench.worst_step(phases)
+
     with ThreadPoolExecutor(max_workers=2) as pool:
-        lanes = [pool.submit(settling), pool.submit(checking)]
+        lanes = [pool.submit(settling), pool.submit(seeding)]
         for lane in lanes:
             lane.result()
+        _, change12, change23 = lanes[1].result()
     spice.figure("loop_cpu_minutes", (spice.cpu_seconds() - since) / 60)
 
-    # Settling run
+    # Settling run, each gear step with the seeds' change of static phase
     table = spice.read_table(work / "settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"])
     spice.ended(table, stops["settle"])
-    for name, value in settle(table, vdd).items():
+    settled = settle(table, vdd)
+    for name, value in settled.items():
         spice.figure(name, value)
+    moves = [settled["step12_move_ps"] * 1e-12, settled["step23_move_ps"] * 1e-12]
+    spice.figure("step_move_ps", max(moves) * 1e12)
+    spice.figure("step12_mismatch_ps", change12 * 1e12)
+    spice.figure("step23_mismatch_ps", change23 * 1e12)
+    spice.figure("step_phase_ps", loop.step_with_mismatch(moves, [change12, change23]) * 1e12)
     _, settle_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
     table = spice.read_table(model_work / "model_settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"])
     spice.ended(table, stops["model_settle"])
