@@ -251,3 +251,114 @@ def initial_solution(log):
 
 def nodesets(voltages):
     return "\n".join(f".nodeset v({name})={value:.6g}" for name, value in voltages.items()) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Match over the window
+# ----------------------------------------------------------------------------
+
+def window_error(levels, up, down):
+    """Worst |I_up/I_dn - 1| in percent over one sweep of held vctrl, and the
+    level where it falls. The held source takes UP's current in and gives
+    DN's out, so up must be positive and down negative."""
+    levels, up, down = checked(levels, up, down)
+    if np.any(up <= 0) or np.any(down >= 0):
+        raise PumpError("UP must source and DN sink at every level: a force or a sign is swapped")
+    error = np.abs(up / -down - 1) * 100
+    index = int(np.argmax(error))
+    return float(error[index]), float(levels[index])
+
+
+def worst_window(sweeps):
+    """(percent, code, level) of the worst point over {code: (levels, up, down)}."""
+    if not sweeps:
+        raise PumpError("no trim code was swept")
+    found = [(*window_error(*sweep), code) for code, sweep in sweeps.items()]
+    error, level, code = max(found)
+    return error, code, level
+
+
+def window_covered(levels, low, high, tolerance=1e-6):
+    """A sweep must reach both ends of the window."""
+    levels = np.asarray(levels, float)
+    if levels.size < 2 or abs(levels.min() - low) > tolerance or abs(levels.max() - high) > tolerance:
+        raise PumpError(f"the sweep covers {levels.min():g} to {levels.max():g} V, not {low:g} to {high:g} V")
+
+
+# ----------------------------------------------------------------------------
+# Dump node, standby and wake
+# ----------------------------------------------------------------------------
+
+def dump_error(time, dump, vctrl, windows):
+    """Largest |v(dump) - v(vctrl)| inside any of the (start, stop) windows."""
+    time, dump, vctrl = checked(time, dump, vctrl)
+    if not windows:
+        raise PumpError("no window to search")
+    worst = None
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if start < time[0] or stop > time[-1] or inside.sum() < 2:
+            raise PumpError(f"the window {start:g} s to {stop:g} s lies outside the waveform")
+        error = float(np.max(np.abs(dump[inside] - vctrl[inside])))
+        worst = error if worst is None else max(worst, error)
+    return worst
+
+
+def cell_currents(values, cells=16):
+    """Each cell's own standby current, the smaller of its UP source's and its
+    DN sink's drain current, from the up0, dn0, ... values of an operating
+    point."""
+    currents = []
+    for cell in range(cells):
+        pair = [values.get(f"{side}{cell}") for side in ("up", "dn")]
+        if any(value is None or not np.isfinite(value) for value in pair):
+            raise PumpError(f"the operating point gives no current for cell {cell}")
+        currents.append(min(abs(value) for value in pair))
+    return currents
+
+
+def kick_pct(first, settled):
+    """|Q_first/Q_settled - 1| in percent, for pulses of one sign."""
+    if not np.isfinite(first) or not np.isfinite(settled) or settled == 0:
+        raise PumpError("the settled pulse carries no charge")
+    return abs(first / settled - 1) * 100
+
+
+# ----------------------------------------------------------------------------
+# Static phase in three gears
+# ----------------------------------------------------------------------------
+
+def window_charges(time, q, windows):
+    """Charge gained over each (start, stop) window."""
+    return np.array([np.diff(at(time, q, [start, stop]))[0] for start, stop in windows])
+
+
+def step_mismatch(phases):
+    """Worst change of static phase between adjacent gears over the seeds:
+    (worst of both steps, worst gear 1 to 2, worst gear 2 to 3), from
+    {seed: (gear 1, gear 2, gear 3)}."""
+    if not phases:
+        raise PumpError("no seed")
+    steps = []
+    for seed, phase in phases.items():
+        phase = np.asarray(phase, float)
+        if phase.shape != (3,) or not np.all(np.isfinite(phase)):
+            raise PumpError(f"seed {seed} does not give one phase in each of three gears")
+        steps.append((abs(phase[0] - phase[1]), abs(phase[1] - phase[2])))
+    steps = np.array(steps)
+    return float(steps.max()), float(steps[:, 0].max()), float(steps[:, 1].max())
+
+
+# ----------------------------------------------------------------------------
+# Netlist of a seed with the product's loads
+# ----------------------------------------------------------------------------
+
+def dropped(text, names):
+    """The netlist text without the definitions of the named subcircuits, so
+    that a seed's renamed copies can take their place."""
+    for name in names:
+        pattern = re.compile(rf"(?ims)^\s*\.subckt\s+{re.escape(name)}\s.*?^\s*\.ends\b[^\n]*\n?")
+        text, count = pattern.subn("", text)
+        if count != 1:
+            raise PumpError(f"subcircuit {name} is not defined once in the netlist")
+    return text

@@ -2,7 +2,9 @@
 # pump.py   detector and pump bench: spur, static phase, leakage, current
 # ----------------------------------------------------------------------------
 
+import re
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,7 +14,7 @@ from maplock import spice
 
 FREF     = 250e6
 PERIOD   = 1 / FREF
-KVCO     = 2.5e9
+NDIV     = 20
 CP       = 1.46e-12
 CZ       = 16.1e-12
 FIRST    = 3e-9
@@ -25,6 +27,15 @@ SHORT    = [-10e-12, 10e-12]
 SEEDS    = range(1, 21)
 TOPS     = ["bias", "pfd", "cp", "filter"]
 SAVED    = ["vctrl", "xf.cz"]
+CODES    = range(3, 13)
+WINDOW   = 0.20
+GEARS    = [3, 2, 1]
+GEAR_REFS = [3e-9, 7e-9, 15e-9, 19e-9, 27e-9, 31e-9]
+SHIFTS   = [10.5e-9, 22.5e-9]
+ALONE    = 100e-12
+LEVELS   = {0: "Vpre", 1: "window low", 2: "window high"}
+WAKE_SKEW = 50e-12
+WAKE_REFS = [6.5e-9, 10.5e-9, 14.5e-9]
 
 
 # ----------------------------------------------------------------------------
@@ -64,11 +75,35 @@ def sweep_deck(netlist, name, offsets, deck="pump_sweep", step=STEP):
     return text, samples, stop
 
 
-def ripple_deck(netlist, offset):
-    """A cycle to settle and two at the lock offset, ending where the second
-    one is measured."""
-    text, samples, stop = sweep_deck(netlist, "ripple", [offset] * 3, step=20e-12)
+def ripple_deck(netlist, offset, band, name="ripple"):
+    """A cycle to settle and two at the offset, with vmon and the ring in
+    the given band on vctrl, ending where the second one is measured."""
+    text, samples, stop = sweep_deck(netlist, name, [offset] * 3, "pump_ripple", 20e-12)
+    text = re.sub(r"(?m)^(\.param band    = )\S+", rf"\g<1>{int(band)}", text)
     return text, samples[1], stop
+
+
+def gears_deck(netlist, name):
+    """A seed's offset pairs in gears 3, 2 and 1 from benches/pump_gears.sp,
+    and each cycle's (start, stop) sample window."""
+    divs = [rise + SHORT[index % 2] for index, rise in enumerate(GEAR_REFS)]
+    stop = GEAR_REFS[-1] + 3 * PERIOD / 4 + 10e-12
+    values = {"release": RELEASE, "cleared": CLEARED, "lead": LEAD, "stop": stop, "step": STEP,
+              "shift2": SHIFTS[0], "shift1": SHIFTS[1], **edges(GEAR_REFS, divs)}
+    for shift in SHIFTS:
+        if any(abs(rise - shift) < PERIOD / 2 for rise in GEAR_REFS):
+            raise measure.PumpError("a gear step lies within half a period of a compared edge")
+    text = spice.own_output(spice.bench_deck("pump_gears", values, include=netlist), "pump_gears", name)
+    windows = [(rise - PERIOD / 4, rise + 3 * PERIOD / 4) for rise in GEAR_REFS]
+    return text, windows, stop
+
+
+def gear_phases(where, name, windows, stop):
+    """Zero-charge offset in gears 1, 2 and 3 from a finished gears run."""
+    table = finished(where, name, stop)
+    charges = measure.window_charges(table["time"], filter_charge(table), windows)
+    phases = {gear: measure.zero_offset(SHORT, charges[2 * index:2 * index + 2]) for index, gear in enumerate(GEARS)}
+    return phases[1], phases[2], phases[3]
 
 
 # ----------------------------------------------------------------------------
@@ -141,6 +176,117 @@ def quiet(netlist, where, lump=None):
 
 
 # ----------------------------------------------------------------------------
+# Window, dump node, standby and wake
+# ----------------------------------------------------------------------------
+
+def window_figures(where):
+    """Worst UP/DN error over the window and the codes, from a finished run
+    of benches/pump_window.sp, as (percent, code, level)."""
+    vdd = spice.corner()["vdd"]
+    sweeps = {}
+    for code in CODES:
+        up = spice.read_table(Path(where) / f"window_up_{code}.txt", ["i"])
+        down = spice.read_table(Path(where) / f"window_dn_{code}.txt", ["i"])
+        if not np.allclose(up["time"], down["time"], atol=1e-9):
+            raise measure.PumpError(f"the UP and DN sweeps of code {code} differ in vctrl")
+        measure.window_covered(up["time"], WINDOW, vdd - WINDOW)
+        sweeps[code] = (up["time"], up["i"], down["i"])
+    return measure.worst_window(sweeps)
+
+
+def dump_deck(netlist, level):
+    refs = [FIRST, FIRST + PERIOD]
+    divs = [FIRST + ALONE, FIRST + PERIOD - ALONE]
+    stop = refs[-1] + 3 * PERIOD / 4 + 10e-12
+    values = {"release": RELEASE, "cleared": CLEARED, "lead": LEAD, "stop": stop, "step": STEP, "level": level,
+              **edges(refs, divs)}
+    text = spice.own_output(spice.bench_deck("pump_dump", values, include=netlist), "pump_dump", f"dump{level}")
+    return text, [(rise - PERIOD / 4, rise + 3 * PERIOD / 4) for rise in refs], stop
+
+
+def dump_figure(where, level, windows, stop):
+    table = spice.read_table(Path(where) / f"dump{level}.txt", ["vctrl", "dump"])
+    spice.ended(table, stop)
+    return measure.dump_error(table["time"], table["dump"], table["vctrl"], windows)
+
+
+def wake_deck(netlist, skew, name):
+    """Standby released one period before the first compared edge, with the
+    divided edges skew after the reference's."""
+    divs = [rise + skew for rise in WAKE_REFS]
+    stop = WAKE_REFS[-1] + 3 * PERIOD / 4 + 10e-12
+    values = {"stop": stop, "step": STEP, "lead": LEAD, "cleared": CLEARED, "thaw": divs[0], **edges(WAKE_REFS, divs)}
+    text = spice.own_output(spice.bench_deck("pump_wake", values, include=netlist), "pump_wake", name)
+    return text, [(rise - PERIOD / 4, rise + 3 * PERIOD / 4) for rise in WAKE_REFS], stop
+
+
+def wake_charges(where, name, windows, stop):
+    table = finished(where, name, stop)
+    return measure.window_charges(table["time"], filter_charge(table), windows)
+
+
+def standby_figures(log):
+    """Smallest cell's standby current and cell 0's active forced current,
+    from the operating points of benches/pump_standby.sp."""
+    values = spice.measures(log)
+    currents = measure.cell_currents(values)
+    if "unit_up" not in values or "unit_dn" not in values:
+        raise measure.PumpError("the operating point gives no active current for cell 0")
+    unit = (abs(values["unit_up"]) + abs(values["unit_dn"])) / 2
+    return currents, unit
+
+
+# ----------------------------------------------------------------------------
+# Seeds
+# ----------------------------------------------------------------------------
+
+def seed_netlist(where, source, header, seed, guess=None):
+    """Header and the seed's mismatched bias, detector, pump and filter under
+    their matched names, with the matched operating point as nodesets."""
+    text, seeded = measure.mismatched(source, TOPS, seed)
+    path = Path(where) / f"seed{seed}.lib"
+    path.write_text(measure.renamed(text, seeded, TOPS))
+    lines = [header, f'.include "{path}"']
+    if guess is not None:
+        lines.append(f'.include "{guess}"')
+    return "\n".join(lines)
+
+
+def seed_phases(where, netlist_text, header, guess=None):
+    """{seed: (gear 1, gear 2, gear 3)} static phase in seconds, each the
+    offset of zero net charge from one run of benches/pump_gears.sp per seed.
+    netlist_text holds every leaf and parent subcircuit, header is the
+    .include line of the corner's header, and guess an optional nodeset
+    file of the matched operating point."""
+    where = Path(where)
+    where.mkdir(parents=True, exist_ok=True)
+    runs, sweeps = [], []
+    for seed in SEEDS:
+        netlist = seed_netlist(where, netlist_text, header, seed, guess)
+        text, windows, stop = gears_deck(netlist, f"gears{seed}")
+        runs.append((text, f"gears{seed}"))
+        sweeps.append((seed, windows, stop))
+    spice.run_together(runs, where)
+    return {seed: gear_phases(where, f"gears{seed}", windows, stop) for seed, windows, stop in sweeps}
+
+
+def worst_step(phases):
+    """(worst, gear 1 to 2, gear 2 to 3) change of static phase between
+    adjacent gears over the seeds, in seconds."""
+    return measure.step_mismatch(phases)
+
+
+def product_netlist(where, source, header, seed):
+    """A seed's netlist with the leaves of the product's loads (ring, div2,
+    outgate) and vmon beside its renamed top blocks."""
+    leaves = measure.dropped(Path(spice.environment("netlist")).read_text(), ["bias", "pfd", "filter"])
+    path = Path(where) / "loads.lib"
+    path.write_text(leaves)
+    return "\n".join([seed_netlist(where, source, header, seed), f'.include "{path}"',
+                      f'.include "{spice.BLOCKS / "vmon.sp"}"'])
+
+
+# ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
 
@@ -151,49 +297,95 @@ def netlist_text():
 
 
 def main():
+    from maplock.benches import loop as loop_bench
+
     since = spice.cpu_seconds()
+    vdd = spice.corner()["vdd"]
     where = spice.folder("pump")
     nominal = spice.includes("cp")
+    product = spice.includes("cp", "vmon")
+    header = f'.include "{spice.environment("header")}"'
 
-    # quiet run and nominal sweep side by side
+    # block runs beside the ring's lock point for N = 20
     sweep_text, samples, stop = sweep_deck(nominal, "nominal", OFFSETS)
-    logs = spice.run_together([(quiet_deck(nominal), "pump_quiet"), (sweep_text, "nominal")], where)
+    dumps = {level: dump_deck(nominal, level) for level in LEVELS}
+    wakes = {name: wake_deck(nominal, skew, name) for name, skew in (("wake_late", WAKE_SKEW), ("wake_early", -WAKE_SKEW))}
+    decks = [(quiet_deck(nominal), "pump_quiet"), (sweep_text, "nominal"),
+             (spice.bench_deck("pump_window", include=nominal), "pump_window"),
+             (spice.bench_deck("pump_standby", include=nominal), "pump_standby")]
+    decks += [(text, f"dump{level}") for level, (text, _, _) in dumps.items()]
+    decks += [(text, name) for name, (text, _, _) in wakes.items()]
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        locked = pool.submit(loop_bench.lock_point, where / "ring", spice.includes(), NDIV * FREF, vdd)
+        logs = spice.run_together(decks, where)
+        band, vlock, fit = locked.result()
     icp_up, icp_dn, leak_low, leak_high, _ = quiet_figures(where)
     lock = zero_charge(where, "nominal", OFFSETS, samples, stop)
+    window, code, level = window_figures(where)
+    dump = {level: dump_figure(where, level, windows, end) for level, (_, windows, end) in dumps.items()}
+    currents, unit = standby_figures(logs[3])
+    kicks = {}
+    for name, (_, windows, end) in wakes.items():
+        charges = wake_charges(where, name, windows, end)
+        kicks[name] = measure.kick_pct(charges[0], charges[-1])
+        print(f"# {name}: pulses of {', '.join(f'{charge * 1e15:.2f}' for charge in charges)} fC", file=sys.stderr)
+    kvco = fit["gain"]
+    print(f"# ring at N = {NDIV}: band {band}, lock at {vlock:.4f} V, {fit['f0'] / 1e9:.4f} GHz", file=sys.stderr)
+    print(f"# worst UP/DN point: code {code} at {level:.3f} V", file=sys.stderr)
 
     # The seeds start their operating point from the matched one, which
     # saves most of their gmin stepping.
     guess = where / "nodeset.inc"
     guess.write_text(measure.nodesets(measure.initial_solution(logs[1])))
 
-    # ripple and the seeds, two runs at a time
-    ripple_text, start, ripple_stop = ripple_deck(nominal, lock)
-    header = f'.include "{spice.environment("header")}"'
+    # matched ripple beside the seeds
+    ripple_text, start, ripple_stop = ripple_deck(product, lock, band)
     source = netlist_text()
-    runs, sweeps = [(ripple_text, "ripple")], []
-    for seed in SEEDS:
-        text, seeded = measure.mismatched(source, TOPS, seed)
-        path = where / f"seed{seed}.lib"
-        path.write_text(measure.renamed(text, seeded, TOPS))
-        netlist = f'{header}\n.include "{path}"\n.include "{guess}"'
-        sweep_text, samples, stop = sweep_deck(netlist, f"seed{seed}", SHORT, "pump_seed")
-        runs.append((sweep_text, f"seed{seed}"))
-        sweeps.append((seed, samples, stop))
-    spice.run_together(runs, where)
-    amplitude = ripple(where, start, ripple_stop)
-    offsets = []
-    for seed, samples, stop in sweeps:
-        offsets.append(zero_charge(where, f"seed{seed}", SHORT, samples, stop))
-        print(f"# seed {seed}: zero charge at {offsets[-1] * 1e12:+.2f} ps", file=sys.stderr)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        rippled = pool.submit(spice.run, ripple_text, where, "ripple")
+        phases = seed_phases(where / "seeds", source, header, guess)
+        rippled.result()
+    matched = ripple(where, start, ripple_stop)
+    for seed, phase in phases.items():
+        print(f"# seed {seed}: zero charge at {', '.join(f'{value * 1e12:+.2f}' for value in phase)} ps "
+              f"in gears 1, 2 and 3", file=sys.stderr)
 
-    spice.figure("spur_dbc", measure.spur_dbc(amplitude, KVCO, FREF))
-    spice.figure("static_phase_ps", measure.worst(offsets) * 1e12)
+    # ripple of the seed with the largest gear-3 static phase, at its own offset
+    worst_seed = max(phases, key=lambda seed: abs(phases[seed][2]))
+    loads = where / "worst"
+    loads.mkdir(exist_ok=True)
+    text, seed_start, seed_stop = ripple_deck(product_netlist(loads, source, header, worst_seed),
+                                              phases[worst_seed][2], band, "ripple_seed")
+    spice.run(text, where, "ripple_seed")
+    table = finished(where, "ripple_seed", seed_stop)
+    seeded = measure.fundamental(table["time"], table["vctrl"], FREF, seed_start, 2)
+    step, step12, step23 = worst_step(phases)
+
+    spur_matched = measure.spur_dbc(matched, kvco, FREF)
+    spur_seed = measure.spur_dbc(seeded, kvco, FREF)
+    spice.figure("spur_dbc", max(spur_matched, spur_seed))
+    spice.figure("spur_matched_dbc", spur_matched)
+    spice.figure("spur_seed_dbc", spur_seed)
+    spice.figure("kvco_ghz_per_v", kvco / 1e9)
+    spice.figure("static_phase_ps", measure.worst([value for phase in phases.values() for value in phase]) * 1e12)
+    spice.figure("step_mismatch_ps", step * 1e12)
+    spice.figure("step12_mismatch_ps", step12 * 1e12)
+    spice.figure("step23_mismatch_ps", step23 * 1e12)
+    spice.figure("updn_window_pct", window)
+    spice.figure("dump_error_mv", max(dump.values()) * 1e3)
+    spice.figure("standby_ua", min(currents) * 1e6)
+    spice.figure("standby_pct", min(currents) / unit * 100)
+    spice.figure("wake_kick_pct", max(kicks.values()))
     spice.figure("lock_offset_ps", lock * 1e12)
     spice.figure("leak_na", measure.worst([leak_low, leak_high]) * 1e9)
     spice.figure("icp_ua", (icp_up + icp_dn) / 2 * 1e6)
     spice.figure("icp_up_ua", icp_up * 1e6)
     spice.figure("icp_dn_ua", icp_dn * 1e6)
     spice.figure("pump_cpu_minutes", (spice.cpu_seconds() - since) / 60)
+    print(f"# dump error at {', '.join(f'{LEVELS[level]} {value * 1e3:.1f} mV' for level, value in dump.items())}",
+          file=sys.stderr)
+    print(f"# worst seed {worst_seed}, kicks {', '.join(f'{name} {value:.1f}%' for name, value in kicks.items())}",
+          file=sys.stderr)
 
 
 if __name__ == "__main__":
