@@ -226,3 +226,162 @@ def test_log_without_a_solution_fails():
         pump.initial_solution("tran simulation(s) aborted\n")
     with pytest.raises(pump.PumpError):
         pump.initial_solution(LOG.replace("0.699998", "0.69 9998"))
+
+
+# ----------------------------------------------------------------------------
+# Match over the window
+# ----------------------------------------------------------------------------
+
+LEVELS = np.linspace(0.2, 0.5, 11)
+
+
+def test_window_error_of_a_known_sweep():
+    up = np.full(11, 30e-6)
+    up[2] = 33e-6
+    error, level = pump.window_error(LEVELS, up, np.full(11, -30e-6))
+    assert error == pytest.approx(10.0, rel=1e-9)
+    assert level == pytest.approx(LEVELS[2])
+
+
+def test_window_error_counts_a_weak_up_as_much_as_a_strong_one():
+    up = np.full(11, 30e-6)
+    up[-1] = 27e-6
+    assert pump.window_error(LEVELS, up, np.full(11, -30e-6)) == pytest.approx((10.0, 0.5))
+
+
+def test_worst_window_in_both_orders():
+    flat = (LEVELS, np.full(11, 30e-6), np.full(11, -30e-6))
+    high = (LEVELS, np.full(11, 33e-6), np.full(11, -30e-6))
+    assert pump.worst_window({3: flat, 12: high}) == pytest.approx((10.0, 12, 0.2))
+    assert pump.worst_window({3: high, 12: flat}) == pytest.approx((10.0, 3, 0.2))
+
+
+def test_swapped_force_fails():
+    with pytest.raises(pump.PumpError):
+        pump.window_error(LEVELS, np.full(11, -30e-6), np.full(11, 30e-6))
+
+
+def test_garbled_or_missing_sweep_fails():
+    with pytest.raises(pump.PumpError):
+        pump.window_error(LEVELS, np.full(10, 30e-6), np.full(11, -30e-6))
+    with pytest.raises(pump.PumpError):
+        pump.window_error(LEVELS, np.full(11, np.nan), np.full(11, -30e-6))
+    with pytest.raises(pump.PumpError):
+        pump.worst_window({})
+
+
+def test_sweep_short_of_the_window_fails():
+    pump.window_covered(LEVELS, 0.2, 0.5)
+    with pytest.raises(pump.PumpError):
+        pump.window_covered(LEVELS[:-1], 0.2, 0.5)
+    with pytest.raises(pump.PumpError):
+        pump.window_covered(LEVELS[1:], 0.2, 0.5)
+
+
+# ----------------------------------------------------------------------------
+# Dump node, standby and wake
+# ----------------------------------------------------------------------------
+
+def test_dump_error_of_a_known_step():
+    time = np.linspace(0, 10e-9, 1001)
+    vctrl = np.full_like(time, 0.35)
+    dump = vctrl + np.where((time > 3e-9) & (time < 3.2e-9), -0.012, 0.002)
+    assert pump.dump_error(time, dump, vctrl, [(2e-9, 6e-9)]) == pytest.approx(0.012)
+    assert pump.dump_error(time, dump, vctrl, [(4e-9, 8e-9)]) == pytest.approx(0.002)
+
+
+def test_dump_error_worst_window_in_both_orders():
+    time = np.linspace(0, 10e-9, 1001)
+    vctrl = np.full_like(time, 0.35)
+    dump = vctrl + np.where(time > 6e-9, 0.03, 0.01)
+    assert pump.dump_error(time, dump, vctrl, [(1e-9, 5e-9), (6.5e-9, 9e-9)]) == pytest.approx(0.03)
+    assert pump.dump_error(time, dump, vctrl, [(6.5e-9, 9e-9), (1e-9, 5e-9)]) == pytest.approx(0.03)
+
+
+def test_dump_window_outside_the_run_fails():
+    time = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(pump.PumpError):
+        pump.dump_error(time, time * 0, time * 0, [(8e-9, 12e-9)])
+    with pytest.raises(pump.PumpError):
+        pump.dump_error(time, time * 0, time * 0, [])
+
+
+def cells(up=1e-6, down=2e-6):
+    values = {}
+    for cell in range(16):
+        values[f"up{cell}"] = -up
+        values[f"dn{cell}"] = down
+    return values
+
+
+def test_cell_currents_take_the_smaller_source_of_each_cell():
+    values = cells()
+    values["dn5"] = 0.4e-6
+    currents = pump.cell_currents(values)
+    assert currents[5] == pytest.approx(0.4e-6)
+    assert currents[0] == pytest.approx(1e-6)
+    assert min(currents) == pytest.approx(0.4e-6)
+
+
+def test_cell_currents_of_a_missing_cell_fail():
+    values = cells()
+    del values["up15"]
+    with pytest.raises(pump.PumpError):
+        pump.cell_currents(values)
+    values = cells()
+    values["dn3"] = float("nan")
+    with pytest.raises(pump.PumpError):
+        pump.cell_currents(values)
+
+
+def test_kick_of_known_pulses():
+    assert pump.kick_pct(0.8e-15, 1e-15) == pytest.approx(20.0)
+    assert pump.kick_pct(-1.1e-15, -1e-15) == pytest.approx(10.0)
+    assert pump.kick_pct(1e-15, 0.8e-15) == pytest.approx(25.0)
+
+
+def test_kick_against_no_settled_charge_fails():
+    with pytest.raises(pump.PumpError):
+        pump.kick_pct(1e-15, 0.0)
+    with pytest.raises(pump.PumpError):
+        pump.kick_pct(np.nan, 1e-15)
+
+
+# ----------------------------------------------------------------------------
+# Static phase in three gears
+# ----------------------------------------------------------------------------
+
+def test_window_charges_of_a_known_ramp():
+    time = np.linspace(0, 20e-9, 2001)
+    q = 1e-6 * time
+    assert pump.window_charges(time, q, [(1e-9, 5e-9), (10e-9, 12e-9)]) == pytest.approx([4e-15, 2e-15])
+
+
+def test_step_mismatch_of_known_seeds():
+    phases = {1: (1e-12, 4e-12, 6e-12), 2: (-3e-12, 2e-12, -7e-12)}
+    assert pump.step_mismatch(phases) == pytest.approx((9e-12, 5e-12, 9e-12))
+
+
+def test_step_mismatch_worst_in_both_orders():
+    one, two = (0.0, 8e-12, 9e-12), (0.0, 1e-12, -5e-12)
+    assert pump.step_mismatch({1: one, 2: two}) == pytest.approx((8e-12, 8e-12, 6e-12))
+    assert pump.step_mismatch({1: two, 2: one}) == pytest.approx((8e-12, 8e-12, 6e-12))
+
+
+def test_step_mismatch_of_a_seed_short_of_a_gear_fails():
+    with pytest.raises(pump.PumpError):
+        pump.step_mismatch({1: (1e-12, 2e-12)})
+    with pytest.raises(pump.PumpError):
+        pump.step_mismatch({1: (1e-12, np.nan, 2e-12)})
+    with pytest.raises(pump.PumpError):
+        pump.step_mismatch({})
+
+
+def test_dropped_subcircuit_leaves_the_rest():
+    text = pump.dropped(NETLIST, ["unit"])
+    assert ".subckt unit" not in text and ".subckt top" in text and ".ends top" in text
+
+
+def test_dropping_a_missing_subcircuit_fails():
+    with pytest.raises(pump.PumpError):
+        pump.dropped(NETLIST, ["bias"])

@@ -3,7 +3,9 @@
 # ----------------------------------------------------------------------------
 
 import math
+import os
 import re
+import subprocess
 
 import numpy as np
 import pytest
@@ -11,6 +13,7 @@ import pytest
 from maplock import pump, spice
 from maplock.benches import pump as bench
 
+CASES  = spice.ROOT / "tests" / "cases"
 SUFFIX = re.compile(r"(?<![\w.])(\d+(?:\.\d*)?(?:e[-+]?\d+)?)([pn])\b", re.I)
 SCALE  = {"p": "e-12", "n": "e-9"}
 
@@ -125,13 +128,21 @@ def test_seed_deck_refuses_a_third_cycle(corner):
 
 
 def test_ripple_run_ends_with_its_second_measured_cycle(corner):
-    text, start, stop = bench.ripple_deck("* netlist", 6e-12)
+    text, start, stop = bench.ripple_deck("* netlist", 6e-12, 11)
     assert start == pytest.approx(6e-9)
     assert stop == pytest.approx(start + 2 * bench.PERIOD + 10e-12)
     assert re.search(r"(?m)^\.param div3    = 1\.1006e-08$", text)
     assert re.search(r"(?m)^\.param step    = 2e-11$", text)
+    assert re.search(r"(?m)^\.param band    = 11$", text)
     assert re.search(r"(?m)^wrdata ripple\.txt ", text)
     assert re.search(r"(?m)^\.option method=trap$", text)
+
+
+def test_ripple_run_carries_vmon_and_the_ring_in_place_of_the_loads(corner):
+    text, _, _ = bench.ripple_deck("* netlist", 0.0, 9)
+    assert re.search(r"(?m)^Xvmon\s+vctrl ref lo_ref hi_ref .* vmon$", text)
+    assert re.search(r"(?m)^Xring\s+vctrl band3 band2 band1 band0 en .* ring$", text)
+    assert not re.search(r"(?m)^Nload", text)
 
 
 def write_run(where, name, stop, points=200):
@@ -177,3 +188,164 @@ def test_zero_charge_of_swapped_cycles_fails(corner, tmp_path):
     write_charges(tmp_path, "seed3", [400e-18, -100e-18])
     with pytest.raises(ValueError):
         bench.zero_charge(tmp_path, "seed3", bench.SHORT, [2e-9, 6e-9, 10e-9], 10.01e-9)
+
+
+# ----------------------------------------------------------------------------
+# Seeds in three gears
+# ----------------------------------------------------------------------------
+
+def test_gears_deck_pairs_each_gear(corner):
+    text, windows, stop = bench.gears_deck("* netlist", "gears4")
+    params = dict(re.findall(r"(?m)^\.param (ref\d|div\d|shift\d)\s+= (\S+)$", text))
+    offsets = [float(params[f"div{index}"]) - float(params[f"ref{index}"]) for index in range(1, 7)]
+    assert offsets == pytest.approx(bench.SHORT * 3, abs=1e-16)
+    assert windows[2] == pytest.approx((14e-9, 18e-9))
+    assert float(params["shift2"]) == pytest.approx(10.5e-9) and float(params["shift1"]) == pytest.approx(22.5e-9)
+    assert stop == pytest.approx(34.01e-9)
+    assert re.search(r"(?m)^wrdata gears4\.txt ", text)
+
+
+def test_gears_deck_steps_gear_3_to_2_to_1():
+    text = (spice.BENCHES / "pump_gears.sp").read_text()
+    assert re.search(r"(?m)^Vgear1\s+s_gear1\s+0 PWL\(0 \{vdd\} \{shift2\} \{vdd\} \{shift2\+edge\} 0\)$", text)
+    assert re.search(r"(?m)^Vgear0\s+s_gear0\s+0 PWL\(0 0 \{shift2\} 0 \{shift2\+edge\} \{vdd\} "
+                     r"\{shift1\} \{vdd\} \{shift1\+edge\} 0\)$", text)
+    assert re.search(r"(?m)^Xcp up upb dn dnb gear1 gear0 ", text)
+    assert re.search(r"(?m)^Xf vctrl gear1 gear0 ", text)
+
+
+def test_gears_deck_fine_breakpoints_cover_every_cycle(corner):
+    text, _, _ = bench.gears_deck("* netlist", "gears1")
+    times = breakpoints(text)
+    for rise in bench.GEAR_REFS:
+        inside = times[(times >= rise - 15e-12) & (times <= rise + 300e-12)]
+        assert np.max(np.diff(inside)) <= 4e-12 * (1 + 1e-6)
+    for shift in bench.SHIFTS:
+        stepped = times[(times >= shift) & (times <= shift + 400e-12)]
+        assert stepped.size and np.max(np.diff(stepped)) <= 16e-12 * (1 + 1e-6)
+
+
+def test_gear_step_near_an_edge_fails(corner, monkeypatch):
+    monkeypatch.setattr(bench, "SHIFTS", [14e-9, 22.5e-9])
+    with pytest.raises(pump.PumpError):
+        bench.gears_deck("* netlist", "gears1")
+
+
+def write_gears(where, name, charges):
+    """A gears run whose filter gains the given charge in each cycle."""
+    _, windows, stop = bench.gears_deck("* netlist", name)
+    time = np.linspace(0, stop, 20001)
+    q = np.zeros_like(time)
+    for (start, end), charge in zip(windows, charges):
+        q += charge * np.clip((time - start - 1e-9) / 0.5e-9, 0, 1)
+    vctrl = 0.35 + q / (bench.CP + bench.CZ)
+    np.savetxt(where / f"{name}.txt", np.column_stack([time, vctrl, time, vctrl]))
+    return windows, stop
+
+
+def test_gear_phases_of_known_cycles(corner, tmp_path):
+    # gear 3 crosses at -6 ps, gear 2 at +2 ps, gear 1 at +5 ps
+    charges = [-100e-18, 400e-18, -1200e-18, 800e-18, -7500e-18, 2500e-18]
+    windows, stop = write_gears(tmp_path, "gears2", charges)
+    assert bench.gear_phases(tmp_path, "gears2", windows, stop) == pytest.approx((5e-12, 2e-12, -6e-12), rel=1e-6)
+
+
+def test_gear_phases_of_a_run_cut_short_fail(corner, tmp_path):
+    windows, stop = write_gears(tmp_path, "gears2", [-1e-16, 4e-16] * 3)
+    with pytest.raises(spice.SimulationError):
+        bench.gear_phases(tmp_path, "gears2", windows, stop + 1e-9)
+    with pytest.raises(spice.SimulationError):
+        bench.gear_phases(tmp_path, "gears3", windows, stop)
+
+
+def test_worst_step_is_importable_with_the_seed_runs():
+    from maplock.benches import pump as again
+    assert callable(again.seed_phases)
+    assert again.worst_step({1: (0.0, 3e-12, 1e-12)}) == pytest.approx((3e-12, 3e-12, 2e-12))
+
+
+# ----------------------------------------------------------------------------
+# Window, dump node, standby and wake
+# ----------------------------------------------------------------------------
+
+def write_window(where, up=30e-6, down=30e-6, top=0.5, codes=bench.CODES):
+    levels = np.linspace(0.2, top, 11)
+    for code in codes:
+        np.savetxt(where / f"window_up_{code}.txt", np.column_stack([levels, np.full(11, up)]))
+        np.savetxt(where / f"window_dn_{code}.txt", np.column_stack([levels, np.full(11, -down)]))
+    return levels
+
+
+def test_window_figures_of_known_sweeps(corner, tmp_path):
+    levels = write_window(tmp_path)
+    np.savetxt(tmp_path / "window_up_11.txt", np.column_stack([levels, 30e-6 + 3e-6 * (levels > 0.45)]))
+    assert bench.window_figures(tmp_path) == pytest.approx((10.0, 11, levels[-2]))
+
+
+def test_window_figures_of_a_missing_code_fail(corner, tmp_path):
+    write_window(tmp_path, codes=range(3, 12))
+    with pytest.raises(spice.SimulationError):
+        bench.window_figures(tmp_path)
+
+
+def test_window_figures_short_of_the_window_fail(corner, tmp_path):
+    write_window(tmp_path, top=0.45)
+    with pytest.raises(pump.PumpError):
+        bench.window_figures(tmp_path)
+
+
+def test_dump_deck_takes_up_then_dn_alone(corner):
+    text, windows, stop = bench.dump_deck("* netlist", 2)
+    assert re.search(r"(?m)^\.param div1    = 3\.1e-09$", text)
+    assert re.search(r"(?m)^\.param div2    = 6\.9e-09$", text)
+    assert re.search(r"(?m)^\.param level   = 2$", text)
+    assert np.ravel(windows) == pytest.approx([2e-9, 6e-9, 6e-9, 10e-9])
+    assert re.search(r"(?m)^wrdata dump2\.txt v\(vctrl\) v\(xcp\.dump\)$", text)
+
+
+def test_wake_deck_thaws_at_the_first_divided_edge(corner):
+    for skew in (50e-12, -50e-12):
+        text, windows, _ = bench.wake_deck("* netlist", skew, "wake")
+        params = dict(re.findall(r"(?m)^\.param (thaw|div1|ref1|wake)\s+= (\S+)$", text))
+        assert float(params["thaw"]) == pytest.approx(float(params["div1"]))
+        assert float(params["div1"]) - float(params["ref1"]) == pytest.approx(skew)
+    assert windows[0] == pytest.approx((5.5e-9, 9.5e-9))
+
+
+LOG = "\n".join([f"up{cell} = -{1 + cell / 10:.1f}e-06\ndn{cell} = 2.0e-06" for cell in range(16)])
+
+
+def test_standby_figures_of_a_known_log():
+    currents, unit = bench.standby_figures(LOG + "\nunit_up = -3.0e-05\nunit_dn = 3.2e-05\n")
+    assert min(currents) == pytest.approx(1e-6)
+    assert currents[15] == pytest.approx(2e-6)
+    assert unit == pytest.approx(31e-6)
+
+
+def test_standby_figures_of_a_log_without_the_active_cell_fail():
+    with pytest.raises(pump.PumpError):
+        bench.standby_figures(LOG)
+    with pytest.raises(pump.PumpError):
+        bench.standby_figures(LOG.replace("up7 = ", "up7 : ") + "\nunit_up = -3e-05\nunit_dn = 3e-05\n")
+
+
+# ----------------------------------------------------------------------------
+# Own current of a source, from the kit's operating point
+# ----------------------------------------------------------------------------
+
+def test_operating_point_gives_each_source_its_own_current(tmp_path):
+    kit = os.environ.get("PDK_ROOT")
+    assert kit, "PDK_ROOT is not set, so the kit's models can't be loaded"
+    title, _, body = (CASES / "pump_opvar.sp").read_text().partition("\n")
+    (tmp_path / ".spiceinit").write_text(f"set ng_nomodcheck\nosdi {kit}/asap7/models/osdi/bsimcmg.osdi\n")
+    (tmp_path / "opvar.sp").write_text(f'{title}\n.include "{kit}/asap7/models/ngspice/7nm_TT.pm"\n{body}')
+    run = subprocess.run(["ngspice", "-b", "opvar.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0 and not spice.ERROR.search(run.stdout + run.stderr), run.stdout[-2000:]
+    values = spice.measures(run.stdout)
+    # A pmos's ids is negative, and a held node's source current is positive
+    # when the node is pulled up. The log gives six digits.
+    assert values["own0"] < 0 and values["own1"] < 0
+    assert values["own0"] + values["own1"] == pytest.approx(-values["shared"], rel=1e-5)
+    assert values["own2"] == pytest.approx(-values["lone"], rel=1e-5)
+    assert values["own0"] == pytest.approx(values["own2"], rel=1e-5)
+    assert 3 < values["own0"] / values["own1"] < 5
