@@ -3,18 +3,19 @@
 * pump_ripple.sp   three cycles with vmon and the running ring
 * ----------------------------------------------------------------------------
 
-* edges, release and run
+* edges, release and run. The divided edges are fb1 to fb3, because a
+* parameter named div2 would clash with the divider's subcircuit.
 .param release = 1.5n
 .param half    = 2n
 .param edge    = 30p
 .param ref1    = 3n
 .param ref2    = 7n
 .param ref3    = 11n
-.param div1    = 2.985n
-.param div2    = 7n
-.param div3    = 11.015n
+.param fb1    = 2.985n
+.param fb2    = 7n
+.param fb3    = 11.015n
 .param stop    = 14.01n
-.param step    = 20p
+.param step    = 2p
 .param band    = 9
 
 * breakpoint windows after each edge
@@ -25,12 +26,12 @@
 .param after   = 100p
 .param cleared = 400p
 
-.param lo1 = {min(ref1, div1)}
-.param hi1 = {max(ref1, div1)}
-.param lo2 = {min(ref2, div2)}
-.param hi2 = {max(ref2, div2)}
-.param lo3 = {min(ref3, div3)}
-.param hi3 = {max(ref3, div3)}
+.param lo1 = {min(ref1, fb1)}
+.param hi1 = {max(ref1, fb1)}
+.param lo2 = {min(ref2, fb2)}
+.param hi2 = {max(ref2, fb2)}
+.param lo3 = {min(ref3, fb3)}
+.param hi3 = {max(ref3, fb3)}
 
 Vvdd  vdd  0 {vdd}
 Vhigh high 0 {vdd}
@@ -48,7 +49,7 @@ Xf vctrl high 0 0 0 preset vsel1 vsel0 lo_ref hi_ref vdd 0 filter
 * Loads on vctrl
 * ----------------------------------------------------------------------------
 * vmon on the filter's taps, clocked by the reference, and the ring running
-* in the band of the lock point with its loop loads (div2 and outgate)
+* in the band of the lock point with its loop loads (fb2 and outgate)
 Xvmon  vctrl ref lo_ref hi_ref win_lo win_hi vdd 0 vmon
 Xring  vctrl band3 band2 band1 band0 en ring ringb vdd 0 ring
 Xhalf  ring en half halfb vdd 0 div2
@@ -91,9 +92,9 @@ Nrefp ref s_ref vdd vdd pmos_lvt l=20n nfin=2
 Nrefn ref s_ref 0 0 nmos_lvt l=20n nfin=2
 Cref  ref 0 {cwire}
 Vdiv  s_div 0 PWL(0 {vdd}
-+     {div1} {vdd} {div1+edge} 0 {div1+half} 0 {div1+half+edge} {vdd}
-+     {div2} {vdd} {div2+edge} 0 {div2+half} 0 {div2+half+edge} {vdd}
-+     {div3} {vdd} {div3+edge} 0 {div3+half} 0 {div3+half+edge} {vdd})
++     {fb1} {vdd} {fb1+edge} 0 {fb1+half} 0 {fb1+half+edge} {vdd}
++     {fb2} {vdd} {fb2+edge} 0 {fb2+half} 0 {fb2+half+edge} {vdd}
++     {fb3} {vdd} {fb3+edge} 0 {fb3+half} 0 {fb3+half+edge} {vdd})
 Ndivp div s_div vdd vdd pmos_lvt l=20n nfin=2
 Ndivn div s_div 0 0 nmos_lvt l=20n nfin=2
 Cdiv  div 0 {cwire}
@@ -105,6 +106,9 @@ Cdiv  div 0 {cwire}
 * and while the flip-flop masters switch after a falling one, 16 ps apart
 * while the rest settles. ngspice restarts at a tenth of the gap after
 * each breakpoint, and the kit stops the solver on a long step without them.
+* The ring starts with en at 50 ps and needs steps of a few ps there.
+Vring   tickr  0 PULSE(0 1 40p 4p 4p 4p 16p 25)
+Rring   tickr  0 1meg
 Vtick0  tick0  0 PULSE(0 1 {release-lead} 16p 16p 16p 64p {ceil((cleared+lead)/64p)})
 Vtick1  tick1  0 PULSE(0 1 {lo1-lead} 4p 4p 4p 16p {ceil((hi1+fine-lo1+lead)/16p)})
 Vtick2  tick2  0 PULSE(0 1 {hi1+fine} 16p 16p 16p 64p {ceil((settle-fine)/64p)})
@@ -132,7 +136,9 @@ Rtick10 tick10 0 1meg
 Rtick11 tick11 0 1meg
 Rtick12 tick12 0 1meg
 
-.option method=trap
+* The running ring stops the solver on steps over a few ps, as in the ring's
+* own decks, and KLU with the node shunt takes a sixth less time a step.
+.option method=trap klu rshunt=1e12
 .tran 1p {stop} 0 {step}
 .save v(vctrl) v(xf.cz)
 

@@ -130,12 +130,12 @@ def test_seed_deck_refuses_a_third_cycle(corner):
 def test_ripple_run_ends_with_its_second_measured_cycle(corner):
     text, start, stop = bench.ripple_deck("* netlist", 6e-12, 11)
     assert start == pytest.approx(6e-9)
-    assert stop == pytest.approx(start + 2 * bench.PERIOD + 10e-12)
-    assert re.search(r"(?m)^\.param div3    = 1\.1006e-08$", text)
-    assert re.search(r"(?m)^\.param step    = 2e-11$", text)
+    assert stop == pytest.approx(start + bench.PERIOD + 10e-12)
+    assert re.search(r"(?m)^\.param fb2    = 7\.006e-09$", text)
+    assert re.search(r"(?m)^\.param step    = 2e-12$", text)
     assert re.search(r"(?m)^\.param band    = 11$", text)
     assert re.search(r"(?m)^wrdata ripple\.txt ", text)
-    assert re.search(r"(?m)^\.option method=trap$", text)
+    assert re.search(r"(?m)^\.option method=trap klu rshunt=1e12$", text)
 
 
 def test_ripple_run_carries_vmon_and_the_ring_in_place_of_the_loads(corner):
@@ -153,8 +153,8 @@ def write_run(where, name, stop, points=200):
 
 
 def test_ripple_of_a_known_sine(corner, tmp_path):
-    write_run(tmp_path, "ripple", 14.01e-9, 20001)
-    assert bench.ripple(tmp_path, 6e-9, 14.01e-9) == pytest.approx(1e-4, rel=1e-3)
+    write_run(tmp_path, "ripple", 10.01e-9, 20001)
+    assert bench.ripple(tmp_path, 6e-9, 10.01e-9) == pytest.approx(1e-4, rel=1e-3)
 
 
 def test_missing_run_fails(corner, tmp_path):

@@ -35,6 +35,7 @@ SHIFTS   = [10.5e-9, 22.5e-9]
 ALONE    = 100e-12
 LEVELS   = {0: "Vpre", 1: "window low", 2: "window high"}
 WAKE_SKEW = 50e-12
+RIPPLE_CYCLES = 1
 WAKE_REFS = [6.5e-9, 10.5e-9, 14.5e-9]
 
 
@@ -42,7 +43,7 @@ WAKE_REFS = [6.5e-9, 10.5e-9, 14.5e-9]
 # Decks
 # ----------------------------------------------------------------------------
 
-def edges(refs, divs):
+def edges(refs, divs, divided="div"):
     """Rising edges of both clocks as deck parameters.
 
     Each cycle's charge is taken between samples a quarter period before
@@ -57,11 +58,11 @@ def edges(refs, divs):
     if min(refs + divs) - LEAD < RELEASE + CLEARED or np.any(np.diff(refs) < PERIOD * (1 - 1e-9)):
         raise measure.PumpError("the breakpoint windows of two events would meet")
     values = {f"ref{index}": ref for index, ref in enumerate(refs, 1)}
-    values.update({f"div{index}": div for index, div in enumerate(divs, 1)})
+    values.update({f"{divided}{index}": div for index, div in enumerate(divs, 1)})
     return values
 
 
-def sweep_deck(netlist, name, offsets, deck="pump_sweep", step=STEP):
+def sweep_deck(netlist, name, offsets, deck="pump_sweep", step=STEP, divided="div"):
     """One cycle at each offset from benches/pump_sweep.sp (three) or
     benches/pump_seed.sp (two), and the times between which each cycle's
     charge is taken."""
@@ -70,15 +71,16 @@ def sweep_deck(netlist, name, offsets, deck="pump_sweep", step=STEP):
     samples = [rise - PERIOD / 4 for rise in refs] + [refs[-1] + 3 * PERIOD / 4]
     stop = samples[-1] + 10e-12
     values = {"release": RELEASE, "cleared": CLEARED, "lead": LEAD, "stop": stop, "step": step,
-              **edges(refs, divs)}
+              **edges(refs, divs, divided)}
     text = spice.own_output(spice.bench_deck(deck, values, include=netlist), deck, name)
     return text, samples, stop
 
 
 def ripple_deck(netlist, offset, band, name="ripple"):
-    """A cycle to settle and two at the offset, with vmon and the ring in
-    the given band on vctrl, ending where the second one is measured."""
-    text, samples, stop = sweep_deck(netlist, name, [offset] * 3, "pump_ripple", 20e-12)
+    """A cycle to settle and one at the offset, with vmon and the ring in
+    the given band on vctrl, ending where the second one is measured. The
+    deck's third cycle lies past the stop."""
+    text, samples, stop = sweep_deck(netlist, name, [offset] * 2, "pump_ripple", 2e-12, "fb")
     text = re.sub(r"(?m)^(\.param band    = )\S+", rf"\g<1>{int(band)}", text)
     return text, samples[1], stop
 
@@ -125,7 +127,7 @@ def zero_charge(where, name, offsets, samples, stop):
 def ripple(where, start, stop):
     """vctrl at the lock offset, as the fundamental of its ripple."""
     table = finished(where, "ripple", stop)
-    return measure.fundamental(table["time"], table["vctrl"], FREF, start, 2)
+    return measure.fundamental(table["time"], table["vctrl"], FREF, start, RIPPLE_CYCLES)
 
 
 def finished(where, name, stop):
@@ -358,7 +360,7 @@ def main():
                                               phases[worst_seed][2], band, "ripple_seed")
     spice.run(text, where, "ripple_seed")
     table = finished(where, "ripple_seed", seed_stop)
-    seeded = measure.fundamental(table["time"], table["vctrl"], FREF, seed_start, 2)
+    seeded = measure.fundamental(table["time"], table["vctrl"], FREF, seed_start, RIPPLE_CYCLES)
     step, step12, step23 = worst_step(phases)
 
     spur_matched = measure.spur_dbc(matched, kvco, FREF)
