@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# pump.py   detector and pump bench: spur, static phase, leakage, current
+# pump.py   detector and pump bench: match, dump, standby, spur, seeds
 # ----------------------------------------------------------------------------
 
 import re
@@ -12,31 +12,31 @@ import numpy as np
 from maplock import pump as measure
 from maplock import spice
 
-FREF     = 250e6
-PERIOD   = 1 / FREF
-NDIV     = 20
-CP       = 1.46e-12
-CZ       = 16.1e-12
-FIRST    = 3e-9
-RELEASE  = 1.5e-9
-LEAD     = 20e-12
-CLEARED  = 400e-12
-STEP     = 200e-12
-OFFSETS  = [-15e-12, 0.0, 15e-12]
-SHORT    = [-10e-12, 10e-12]
-SEEDS    = range(1, 21)
-TOPS     = ["bias", "pfd", "cp", "filter"]
-SAVED    = ["vctrl", "xf.cz"]
-CODES    = range(3, 13)
-WINDOW   = 0.20
-GEARS    = [3, 2, 1]
-GEAR_REFS = [3e-9, 7e-9, 15e-9, 19e-9, 27e-9, 31e-9]
-SHIFTS   = [10.5e-9, 22.5e-9]
-ALONE    = 100e-12
-LEVELS   = {0: "Vpre", 1: "window low", 2: "window high"}
-WAKE_SKEW = 50e-12
+FREF          = 250e6
+PERIOD        = 1 / FREF
+NDIV          = 20
+CP            = 1.46e-12
+CZ            = 16.1e-12
+FIRST         = 3e-9
+RELEASE       = 1.5e-9
+LEAD          = 20e-12
+CLEARED       = 400e-12
+STEP          = 200e-12
+OFFSETS       = [-15e-12, 0.0, 15e-12]
+SHORT         = [-10e-12, 10e-12]
+SEEDS         = range(1, 21)
+TOPS          = ["bias", "pfd", "cp", "filter"]
+SAVED         = ["vctrl", "xf.cz"]
+CODES         = range(3, 13)
+WINDOW        = 0.20
+GEARS         = [3, 2, 1]
+GEAR_REFS     = [3e-9, 7e-9, 15e-9, 19e-9, 27e-9, 31e-9]
+SHIFTS        = [10.5e-9, 22.5e-9]
+ALONE         = 100e-12
+LEVELS        = {0: "Vpre", 1: "window low", 2: "window high"}
+WAKE_SKEW     = 50e-12
 RIPPLE_CYCLES = 1
-WAKE_REFS = [6.5e-9, 10.5e-9, 14.5e-9]
+WAKE_REFS     = [6.5e-9, 10.5e-9, 14.5e-9]
 
 
 # ----------------------------------------------------------------------------
