@@ -109,11 +109,13 @@ Cdiv  div 0 {cwire}
 * Breakpoints
 * ----------------------------------------------------------------------------
 * The windows of each cycle are those of pump_seed.sp. Each gear step gets
-* the release's 16 ps train, because the cells that leave standby there
-* switch as the clear's release does.
+* 4 ps breakpoints for 100 ps and then the release's 16 ps train, because
+* with the 16 ps train alone seed 12 stopped the solver 19 ps after the step.
 Vtick0  tick0  0 PULSE(0 1 {release-lead} 16p 16p 16p 64p {ceil((cleared+lead)/64p)})
-Vtick1  tick1  0 PULSE(0 1 {shift2-lead} 16p 16p 16p 64p {ceil((cleared+lead)/64p)})
-Vtick2  tick2  0 PULSE(0 1 {shift1-lead} 16p 16p 16p 64p {ceil((cleared+lead)/64p)})
+Vtick1  tick1  0 PULSE(0 1 {shift2-lead} 4p 4p 4p 16p {ceil((after+lead)/16p)})
+Vtick2  tick2  0 PULSE(0 1 {shift1-lead} 4p 4p 4p 16p {ceil((after+lead)/16p)})
+Vtick27 tick27 0 PULSE(0 1 {shift2+after} 16p 16p 16p 64p {ceil((cleared-after)/64p)})
+Vtick28 tick28 0 PULSE(0 1 {shift1+after} 16p 16p 16p 64p {ceil((cleared-after)/64p)})
 Vtick3  tick3  0 PULSE(0 1 {lo1-lead} 4p 4p 4p 16p {ceil((hi1+fine-lo1+lead)/16p)})
 Vtick4  tick4  0 PULSE(0 1 {hi1+fine} 16p 16p 16p 64p {ceil((settle-fine)/64p)})
 Vtick5  tick5  0 PULSE(0 1 {lo1+half-lead} 4p 4p 4p 16p {ceil((hi1+fall-lo1+lead)/16p)})
@@ -139,6 +141,8 @@ Vtick24 tick24 0 PULSE(0 1 {hi6+fine} 16p 16p 16p 64p {ceil((settle-fine)/64p)})
 Vtick25 tick25 0 PULSE(0 1 {lo6+half-lead} 4p 4p 4p 16p {ceil((hi6+fall-lo6+lead)/16p)})
 Vtick26 tick26 0 PULSE(0 1 {hi6+half+fall} 16p 16p 16p 64p {ceil((after-fall)/64p)})
 Rtick0  tick0  0 1meg
+Rtick27 tick27 0 1meg
+Rtick28 tick28 0 1meg
 Rtick1  tick1  0 1meg
 Rtick2  tick2  0 1meg
 Rtick3  tick3  0 1meg

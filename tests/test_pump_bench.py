@@ -221,8 +221,11 @@ def test_gears_deck_fine_breakpoints_cover_every_cycle(corner):
         inside = times[(times >= rise - 15e-12) & (times <= rise + 300e-12)]
         assert np.max(np.diff(inside)) <= 4e-12 * (1 + 1e-6)
     for shift in bench.SHIFTS:
-        stepped = times[(times >= shift) & (times <= shift + 400e-12)]
-        assert stepped.size and np.max(np.diff(stepped)) <= 16e-12 * (1 + 1e-6)
+        stepped = times[(times >= shift - 15e-12) & (times <= shift + 400e-12)]
+        assert stepped.max() >= shift + 380e-12
+        assert np.max(np.diff(stepped)) <= 16e-12 * (1 + 1e-6)
+        early = stepped[stepped <= shift + 100e-12]
+        assert np.max(np.diff(early)) <= 4e-12 * (1 + 1e-6)
 
 
 def test_gear_step_near_an_edge_fails(corner, monkeypatch):
