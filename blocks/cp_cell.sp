@@ -10,8 +10,6 @@
 
 Nenb1    enb    en     vdd   vdd  pmos_lvt l=20n nfin=1 ; static
 Nenb2    enb    en     vss   vss  nmos_lvt l=20n nfin=1 ; static
-Nstbyb1  stbyb  stby   vdd   vdd  pmos_lvt l=20n nfin=1 ; static
-Nstbyb2  stbyb  stby   vss   vss  nmos_lvt l=20n nfin=1 ; static
 
 * ----------------------------------------------------------------------------
 * Switch drive
@@ -35,42 +33,35 @@ Ndg4     dngate  enb    vss   vss  nmos_lvt l=20n nfin=2 ; 12-fin switch gate
 * ----------------------------------------------------------------------------
 * UP source
 * ----------------------------------------------------------------------------
-* In standby the source gate is cut from vbp and lifted to about one nmos
-* threshold below vdd, which leaves a current of about 1 uA flowing into
-* dump. The cell then rejoins from a biased state.
+* The sources stay biased in standby and through every gear, with their
+* current steered into dump. Their gates carry too much charge to be moved
+* and settled within the 4 ns before the first pulse after a wake.
 
-Nupsrc   su     upbias vdd   vdd  pmos_lvt l=40n nfin=8  ; same device as the vbp diode
-Nuplink  upbias stbyb  vbp   vss  nmos_lvt l=20n nfin=1  ; gate only, no DC current
-Nuplift  upbias stby   vdd   vss  nmos_lvt l=20n nfin=1  ; standby, source follower
+Nupsrc   su     vbp    vdd   vdd  pmos_lvt l=100n nfin=8192 ; mismatch, see below
 Nupout   out    upgate su    vdd  pmos_lvt l=20n nfin=16 ; 30 mV drop at the window top
 Nupdump1 dump   up     su    vdd  pmos_lvt l=20n nfin=16 ; same drop as Nupout
-Nupdump2 dump   en     su    vdd  pmos_lvt l=20n nfin=4  ; static, cell off
+Nupdump2 dump   en     su    vdd  pmos_lvt l=20n nfin=16 ; cell off, same drop as Nupout while up is forced
 
 * ----------------------------------------------------------------------------
 * DN sink
 * ----------------------------------------------------------------------------
 
-Ndnsrc   sd     dnbias vss   vss  nmos_lvt l=40n nfin=8  ; same device as the vbn diode
-Ndnlink  dnbias stbyb  vbn   vss  nmos_lvt l=20n nfin=1  ; gate only, no DC current
-Ndndrop  dnbias stbyb  vss   vdd  pmos_lvt l=20n nfin=1  ; standby, source follower
+Ndnsrc   sd     vbn    vss   vss  nmos_lvt l=100n nfin=8192 ; mismatch, see below
 Ndnout   out    dngate sd    vss  nmos_lvt l=20n nfin=12 ; 30 mV drop at the window bottom
 Ndndump1 dump   dnb    sd    vss  nmos_lvt l=20n nfin=12 ; same drop as Ndnout
-Ndndump2 dump   enb    sd    vss  nmos_lvt l=20n nfin=4  ; static, cell off
+Ndndump2 dump   enb    sd    vss  nmos_lvt l=20n nfin=12 ; cell off, same drop as Ndnout while dn is forced
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
 Cw_enb     enb     vss {cwire}
-Cw_stbyb   stbyb   vss {cwire}
 Cw_upgate  upgate  vss {cwire}
 Cw_ug      ug      vss {cwire}
 Cw_dngate  dngate  vss {cwire}
 Cw_dg      dg      vss {cwire}
 Cw_su      su      vss {cwire}
-Cw_upbias  upbias  vss {cwire}
 Cw_sd      sd      vss {cwire}
-Cw_dnbias  dnbias  vss {cwire}
 Cw_out     out     vss {cwire}
 Cw_dump    dump    vss {cwire}
 
