@@ -15,8 +15,9 @@ Nenb2    enb    en     vss   vss  nmos_lvt l=20n nfin=1 ; static
 * Switch drive
 * ----------------------------------------------------------------------------
 * upb and dn are not used here. Each out switch is one gate from up or dnb,
-* and each dump switch is driven straight from that input, so it opens one
-* gate delay before the out switch closes.
+* and its dump switch is driven by the complement of the out switch's gate,
+* so an idle source sees the same switch whether its cell is enabled or not
+* and nothing on su, sd or nbias moves at a gear step.
 
 * upgate = NAND(up, en)
 Nug1     upgate  up     vdd   vdd  pmos_lvt l=20n nfin=3 ; 16-fin switch gate
@@ -30,6 +31,12 @@ Ndg2     dngate  enb    dg    vdd  pmos_lvt l=20n nfin=4 ; 12-fin switch gate
 Ndg3     dngate  dnb    vss   vss  nmos_lvt l=20n nfin=2 ; 12-fin switch gate
 Ndg4     dngate  enb    vss   vss  nmos_lvt l=20n nfin=2 ; 12-fin switch gate
 
+* dump switch gates
+Nud1     updump  upgate vdd   vdd  pmos_lvt l=20n nfin=3 ; 16-fin switch gate
+Nud2     updump  upgate vss   vss  nmos_lvt l=20n nfin=3 ; 16-fin switch gate
+Ndd1     dndump  dngate vdd   vdd  pmos_lvt l=20n nfin=4 ; 12-fin switch gate
+Ndd2     dndump  dngate vss   vss  nmos_lvt l=20n nfin=2 ; 12-fin switch gate
+
 * ----------------------------------------------------------------------------
 * UP source
 * ----------------------------------------------------------------------------
@@ -37,19 +44,17 @@ Ndg4     dngate  enb    vss   vss  nmos_lvt l=20n nfin=2 ; 12-fin switch gate
 * current steered into dump. Their gates carry too much charge to be moved
 * and settled within the 4 ns before the first pulse after a wake.
 
-Nupsrc   su     vbp    vdd   vdd  pmos_lvt l=100n nfin=8192 ; mismatch, see below
+Nupsrc   su     vbp    vdd   vdd  pmos_lvt l=100n nfin=8192 ; UP/DN sigma near 1.7% for the gear step
 Nupout   out    upgate su    vdd  pmos_lvt l=20n nfin=16 ; 30 mV drop at the window top
-Nupdump1 dump   up     su    vdd  pmos_lvt l=20n nfin=16 ; same drop as Nupout
-Nupdump2 dump   en     su    vdd  pmos_lvt l=20n nfin=16 ; cell off, same drop as Nupout while up is forced
+Nupdump  dump   updump su    vdd  pmos_lvt l=20n nfin=16 ; same drop as Nupout
 
 * ----------------------------------------------------------------------------
 * DN sink
 * ----------------------------------------------------------------------------
 
-Ndnsrc   sd     vbn    vss   vss  nmos_lvt l=100n nfin=8192 ; mismatch, see below
+Ndnsrc   sd     vbn    vss   vss  nmos_lvt l=100n nfin=8192 ; UP/DN sigma near 1.7% for the gear step
 Ndnout   out    dngate sd    vss  nmos_lvt l=20n nfin=12 ; 30 mV drop at the window bottom
-Ndndump1 dump   dnb    sd    vss  nmos_lvt l=20n nfin=12 ; same drop as Ndnout
-Ndndump2 dump   enb    sd    vss  nmos_lvt l=20n nfin=12 ; cell off, same drop as Ndnout while dn is forced
+Ndndump  dump   dndump sd    vss  nmos_lvt l=20n nfin=12 ; same drop as Ndnout
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -60,6 +65,8 @@ Cw_upgate  upgate  vss {cwire}
 Cw_ug      ug      vss {cwire}
 Cw_dngate  dngate  vss {cwire}
 Cw_dg      dg      vss {cwire}
+Cw_updump  updump  vss {cwire}
+Cw_dndump  dndump  vss {cwire}
 Cw_su      su      vss {cwire}
 Cw_sd      sd      vss {cwire}
 Cw_out     out     vss {cwire}
