@@ -82,13 +82,14 @@ Xcell15  upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
 * p-input pair in the lower half. Their gain is kept low because nbias
 * carries 16 sink gates and the dump pole lies at a few MHz.
 
-Nbal1   tp      vbp     vdd   vdd  pmos_lvt l=100n nfin=32  ; 130 nA tail, mirrors vbp
-Nbal2   pa      dump    tp    vdd  pmos_lvt l=100n nfin=512 ; low Vsg for the window top
-Nbal3   nbias   out     tp    vdd  pmos_lvt l=100n nfin=512 ; low Vsg for the window top
-Nbal4   pa      pa      vss   vss  nmos_lvt l=100n nfin=16  ; density of vbn, so pa sits at nbias
-Nbal5   nbias   pa      vss   vss  nmos_lvt l=100n nfin=16  ; density of vbn, so pa sits at nbias
+Nbal1   tp      vbp     vdd   vdd  pmos_lvt l=100n nfin=256  ; 1 uA tail, mirrors vbp
+Nbal2   pa      dump    tp    vdd  pmos_lvt l=100n nfin=1024 ; offset sigma 0.9 mV, low Vsg
+Nbal3   nbias   out     tp    vdd  pmos_lvt l=100n nfin=1024 ; offset sigma 0.9 mV, low Vsg
+Nbal4   pa      pa      vss   vss  nmos_lvt l=100n nfin=128  ; density of vbn, so pa sits at nbias
+Nbal5   nbias   pa      vss   vss  nmos_lvt l=100n nfin=128  ; density of vbn, so pa sits at nbias
 
-Rbal    nbias   vbn     {1meg*rscale}
+Rbal    nbias   vbn     {20meg*rscale}
+Cbal    nbias   vss     {30p*cscale}
 
 * forced half
 * While force holds cell 0's UP or DN on vctrl, its other half still runs
@@ -97,9 +98,9 @@ Rbal    nbias   vbn     {1meg*rscale}
 Nf1b1   force1b force1  vdd   vdd  pmos_lvt l=20n  nfin=1    ; static
 Nf1b2   force1b force1  vss   vss  nmos_lvt l=20n  nfin=1    ; static
 Nspup   spu     vbp     vdd   vdd  pmos_lvt l=100n nfin=8192 ; same as the cell's UP source
-Nspupsw dump    force1b spu   vdd  pmos_lvt l=20n  nfin=16   ; same as the cell's switch
+Nspupsw dump    force1b spu   vdd  pmos_lvt l=20n  nfin=48   ; same as the cell's switch
 Nspdn   spd     nbias   vss   vss  nmos_lvt l=100n nfin=8192 ; same as the cell's DN sink
-Nspdnsw dump    force0  spd   vss  nmos_lvt l=20n  nfin=12   ; same as the cell's switch
+Nspdnsw dump    force0  spd   vss  nmos_lvt l=20n  nfin=36   ; same as the cell's switch
 
 Cdump   dump    vss     {10p*cscale}
 

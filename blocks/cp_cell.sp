@@ -20,22 +20,22 @@ Nenb2    enb    en     vss   vss  nmos_lvt l=20n nfin=1 ; static
 * and nothing on su, sd or nbias moves at a gear step.
 
 * upgate = NAND(up, en)
-Nug1     upgate  up     vdd   vdd  pmos_lvt l=20n nfin=3 ; 16-fin switch gate
-Nug2     upgate  en     vdd   vdd  pmos_lvt l=20n nfin=3 ; 16-fin switch gate
-Nug3     upgate  up     ug    vss  nmos_lvt l=20n nfin=3 ; 16-fin switch gate
-Nug4     ug      en     vss   vss  nmos_lvt l=20n nfin=3 ; 16-fin switch gate
+Nug1     upgate  up     vdd   vdd  pmos_lvt l=20n nfin=6 ; 48-fin switch gate
+Nug2     upgate  en     vdd   vdd  pmos_lvt l=20n nfin=6 ; 48-fin switch gate
+Nug3     upgate  up     ug    vss  nmos_lvt l=20n nfin=6 ; 48-fin switch gate
+Nug4     ug      en     vss   vss  nmos_lvt l=20n nfin=6 ; 48-fin switch gate
 
 * dngate = NOR(dnb, enb)
-Ndg1     dg      dnb    vdd   vdd  pmos_lvt l=20n nfin=4 ; 12-fin switch gate
-Ndg2     dngate  enb    dg    vdd  pmos_lvt l=20n nfin=4 ; 12-fin switch gate
-Ndg3     dngate  dnb    vss   vss  nmos_lvt l=20n nfin=2 ; 12-fin switch gate
-Ndg4     dngate  enb    vss   vss  nmos_lvt l=20n nfin=2 ; 12-fin switch gate
+Ndg1     dg      dnb    vdd   vdd  pmos_lvt l=20n nfin=8 ; 36-fin switch gate
+Ndg2     dngate  enb    dg    vdd  pmos_lvt l=20n nfin=8 ; 36-fin switch gate
+Ndg3     dngate  dnb    vss   vss  nmos_lvt l=20n nfin=4 ; 36-fin switch gate
+Ndg4     dngate  enb    vss   vss  nmos_lvt l=20n nfin=4 ; 36-fin switch gate
 
 * dump switch gates
-Nud1     updump  upgate vdd   vdd  pmos_lvt l=20n nfin=3 ; 16-fin switch gate
-Nud2     updump  upgate vss   vss  nmos_lvt l=20n nfin=3 ; 16-fin switch gate
-Ndd1     dndump  dngate vdd   vdd  pmos_lvt l=20n nfin=4 ; 12-fin switch gate
-Ndd2     dndump  dngate vss   vss  nmos_lvt l=20n nfin=2 ; 12-fin switch gate
+Nud1     updump  upgate vdd   vdd  pmos_lvt l=20n nfin=6 ; 48-fin switch gate
+Nud2     updump  upgate vss   vss  nmos_lvt l=20n nfin=6 ; 48-fin switch gate
+Ndd1     dndump  dngate vdd   vdd  pmos_lvt l=20n nfin=8 ; 36-fin switch gate
+Ndd2     dndump  dngate vss   vss  nmos_lvt l=20n nfin=4 ; 36-fin switch gate
 
 * ----------------------------------------------------------------------------
 * UP source
@@ -45,16 +45,16 @@ Ndd2     dndump  dngate vss   vss  nmos_lvt l=20n nfin=2 ; 12-fin switch gate
 * and settled within the 4 ns before the first pulse after a wake.
 
 Nupsrc   su     vbp    vdd   vdd  pmos_lvt l=100n nfin=8192 ; UP/DN sigma near 1.7% for the gear step
-Nupout   out    upgate su    vdd  pmos_lvt l=20n nfin=16 ; 30 mV drop at the window top
-Nupdump  dump   updump su    vdd  pmos_lvt l=20n nfin=16 ; same drop as Nupout
+Nupout   out    upgate su    vdd  pmos_lvt l=20n nfin=48 ; 10 mV drop, see below
+Nupdump  dump   updump su    vdd  pmos_lvt l=20n nfin=48 ; same drop as Nupout
 
 * ----------------------------------------------------------------------------
 * DN sink
 * ----------------------------------------------------------------------------
 
 Ndnsrc   sd     vbn    vss   vss  nmos_lvt l=100n nfin=8192 ; UP/DN sigma near 1.7% for the gear step
-Ndnout   out    dngate sd    vss  nmos_lvt l=20n nfin=12 ; 30 mV drop at the window bottom
-Ndndump  dump   dndump sd    vss  nmos_lvt l=20n nfin=12 ; same drop as Ndnout
+Ndnout   out    dngate sd    vss  nmos_lvt l=20n nfin=36 ; 10 mV drop, see below
+Ndndump  dump   dndump sd    vss  nmos_lvt l=20n nfin=36 ; same drop as Ndnout
 
 * ----------------------------------------------------------------------------
 * Wire loads
