@@ -99,10 +99,10 @@ Ncopy0_sw copy_gate trim0     copy0     vss nmos_lvt l=20n  nfin=1  ; one switch
 * Copying vbp instead loses 15% at the top codes at ss, where vbp falls to
 * 0.13 V and the copy sees half the source-drain voltage of the diode.
 
-Nvbp      vbp       vbp       vdd       vdd pmos_lvt l=100n nfin=8192 ; same as the pump's UP source
+Nvbp      vbp       vbp       vdd       vdd pmos_lvt l=100n nfin=1024 ; same as the pump's UP source
 Ncopy_p   copy_gate copy_gate vdd       vdd pmos_lvt l=80n  nfin=48 ; half-scale reference, weak inversion
 Nfeed_n   vbn       copy_gate vdd       vdd pmos_lvt l=80n  nfin=96 ; 2x the reference, carries Iunit
-Nvbn      vbn       vbn       vss       vss nmos_lvt l=100n nfin=8192 ; same as the pump's DN sink
+Nvbn      vbn       vbn       vss       vss nmos_lvt l=100n nfin=1024 ; same as the pump's DN sink
 
 
 * ----------------------------------------------------------------------------

@@ -89,7 +89,8 @@ Nbal4   pa      pa      vss   vss  nmos_lvt l=100n nfin=128  ; density of vbn, s
 Nbal5   nbias   pa      vss   vss  nmos_lvt l=100n nfin=128  ; density of vbn, so pa sits at nbias
 
 Rbal    nbias   vbn     {20meg*rscale}
-Cbal    nbias   vss     {30p*cscale}
+Cbal    nbias   zbal    {100p*cscale}
+Rzbal   zbal    vbn     {1k*rscale}
 
 * forced half
 * While force holds cell 0's UP or DN on vctrl, its other half still runs
@@ -97,9 +98,9 @@ Cbal    nbias   vss     {30p*cscale}
 * so the balance does not move DN by one cell in sixteen during the trim.
 Nf1b1   force1b force1  vdd   vdd  pmos_lvt l=20n  nfin=1    ; static
 Nf1b2   force1b force1  vss   vss  nmos_lvt l=20n  nfin=1    ; static
-Nspup   spu     vbp     vdd   vdd  pmos_lvt l=100n nfin=8192 ; same as the cell's UP source
+Nspup   spu     vbp     vdd   vdd  pmos_lvt l=100n nfin=1024 ; same as the cell's UP source
 Nspupsw dump    force1b spu   vdd  pmos_lvt l=20n  nfin=48   ; same as the cell's switch
-Nspdn   spd     nbias   vss   vss  nmos_lvt l=100n nfin=8192 ; same as the cell's DN sink
+Nspdn   spd     nbias   vss   vss  nmos_lvt l=100n nfin=1024 ; same as the cell's DN sink
 Nspdnsw dump    force0  spd   vss  nmos_lvt l=20n  nfin=36   ; same as the cell's switch
 
 Cdump   dump    vss     {10p*cscale}

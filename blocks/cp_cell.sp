@@ -44,7 +44,7 @@ Ndd2     dndump  dngate vss   vss  nmos_lvt l=20n nfin=4 ; 36-fin switch gate
 * current steered into dump. Their gates carry too much charge to be moved
 * and settled within the 4 ns before the first pulse after a wake.
 
-Nupsrc   su     vbp    vdd   vdd  pmos_lvt l=100n nfin=8192 ; UP/DN sigma near 1.7% for the gear step
+Nupsrc   su     vbp    vdd   vdd  pmos_lvt l=100n nfin=1024 ; mismatch against drain charge, note below
 Nupout   out    upgate su    vdd  pmos_lvt l=20n nfin=48 ; 10 mV drop, see below
 Nupdump  dump   updump su    vdd  pmos_lvt l=20n nfin=48 ; same drop as Nupout
 
@@ -52,7 +52,7 @@ Nupdump  dump   updump su    vdd  pmos_lvt l=20n nfin=48 ; same drop as Nupout
 * DN sink
 * ----------------------------------------------------------------------------
 
-Ndnsrc   sd     vbn    vss   vss  nmos_lvt l=100n nfin=8192 ; UP/DN sigma near 1.7% for the gear step
+Ndnsrc   sd     vbn    vss   vss  nmos_lvt l=100n nfin=1024 ; mismatch against drain charge, note below
 Ndnout   out    dngate sd    vss  nmos_lvt l=20n nfin=36 ; 10 mV drop, see below
 Ndndump  dump   dndump sd    vss  nmos_lvt l=20n nfin=36 ; same drop as Ndnout
 
