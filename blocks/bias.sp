@@ -66,9 +66,8 @@ Nin0      in0       dac_gate  vss       vss nmos_lvt l=80n  nfin=2  ; binary seg
 Nin0_sw   dac_gate  trim0_n   in0       vss nmos_lvt l=20n  nfin=2  ; one switch fin a mirror fin
 
 * vbp output
-* The base has 35 fins, not 32, so that a pump UP source at vdd/2 matches a
-* DN sink at vdd/2. The vbp diode sits at a higher source-drain voltage than
-* the pump, and this sink at a lower drain voltage than the vbn copy.
+* The base has 35 fins, not 32, from an earlier UP correction. The pump's
+* dump balance now matches DN to UP, and the feed is sized with this base.
 Nout      out_base  dac_gate  vss       vss nmos_lvt l=80n  nfin=35 ; ratio base plus UP correction
 Nout_sw   vbp       vdd       out_base  vss nmos_lvt l=20n  nfin=35 ; always on, matches the switched fins
 Nout3     out3      dac_gate  vss       vss nmos_lvt l=80n  nfin=16 ; binary segment

@@ -75,22 +75,22 @@ Xcell15  upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
 * Dump balance
 * ----------------------------------------------------------------------------
 * Every idle source, enabled or not, is steered into dump, so dump settles
-* where the UP and DN currents of all 16 cells are equal. Two OTAs compare
-* dump with vctrl and move the sinks' gate (nbias) until dump sits at
+* where the UP and DN currents of all 16 cells are equal. The OTA compares
+* dump with vctrl and moves the sinks' gate (nbias) until dump sits at
 * vctrl, which matches DN to UP at the control voltage over the whole
-* window. The n-input pair works in the upper half of the window and the
-* p-input pair in the lower half. Their gain is kept low because nbias
-* carries 16 sink gates and the dump pole lies at a few MHz.
+* window. Its p-input pair in weak inversion reaches the window's top at
+* every corner. nbias and dump both integrate, so Cbal sets the dominant
+* pole and Rzbal the zero that damps the loop.
 
-Nbal1   tp      vbp     vdd   vdd  pmos_lvt l=100n nfin=256  ; 1 uA tail, mirrors vbp
+Nbal1   tp      vbp     vdd   vdd  pmos_lvt l=100n nfin=256  ; Iunit/4 tail, mirrors vbp
 Nbal2   pa      dump    tp    vdd  pmos_lvt l=100n nfin=1024 ; offset sigma 0.9 mV, low Vsg
 Nbal3   nbias   out     tp    vdd  pmos_lvt l=100n nfin=1024 ; offset sigma 0.9 mV, low Vsg
 Nbal4   pa      pa      vss   vss  nmos_lvt l=100n nfin=128  ; density of vbn, so pa sits at nbias
 Nbal5   nbias   pa      vss   vss  nmos_lvt l=100n nfin=128  ; density of vbn, so pa sits at nbias
 
-Rbal    nbias   vbn     {20meg*rscale}
-Cbal    nbias   zbal    {100p*cscale}
-Rzbal   zbal    vbn     {1k*rscale}
+Rbal    nbias   vbn     {20meg*rscale} ; holds nbias near vbn, high DC gain
+Cbal    nbias   zbal    {100p*cscale}  ; dominant pole
+Rzbal   zbal    vbn     {1k*rscale}    ; zero near 1.6 MHz
 
 * forced half
 * While force holds cell 0's UP or DN on vctrl, its other half still runs
@@ -103,7 +103,7 @@ Nspupsw dump    force1b spu   vdd  pmos_lvt l=20n  nfin=48   ; same as the cell'
 Nspdn   spd     nbias   vss   vss  nmos_lvt l=100n nfin=1024 ; same as the cell's DN sink
 Nspdnsw dump    force0  spd   vss  nmos_lvt l=20n  nfin=36   ; same as the cell's switch
 
-Cdump   dump    vss     {10p*cscale}
+Cdump   dump    vss     {10p*cscale} ; 5 to 8 mV for 100 ps of UP alone in gear 1
 
 * ----------------------------------------------------------------------------
 * Wire loads

@@ -8,6 +8,7 @@
 * Control inverters
 * ----------------------------------------------------------------------------
 
+* stby is not used, because the sources stay biased in standby.
 Nenb1    enb    en     vdd   vdd  pmos_lvt l=20n nfin=1 ; static
 Nenb2    enb    en     vss   vss  nmos_lvt l=20n nfin=1 ; static
 
@@ -41,19 +42,21 @@ Ndd2     dndump  dngate vss   vss  nmos_lvt l=20n nfin=4 ; 36-fin switch gate
 * UP source
 * ----------------------------------------------------------------------------
 * The sources stay biased in standby and through every gear, with their
-* current steered into dump. Their gates carry too much charge to be moved
-* and settled within the 4 ns before the first pulse after a wake.
+* current steered into dump, so a wake or a gear step moves no gate. Each
+* source's drain carries any difference between dump and vctrl into vctrl
+* at every pulse (about 0.8 ps of static phase a millivolt), which is why
+* the sources have no more fins.
 
-Nupsrc   su     vbp    vdd   vdd  pmos_lvt l=100n nfin=1024 ; mismatch against drain charge, note below
-Nupout   out    upgate su    vdd  pmos_lvt l=20n nfin=48 ; 10 mV drop, see below
+Nupsrc   su     vbp    vdd   vdd  pmos_lvt l=100n nfin=1024 ; trades mismatch against drain charge
+Nupout   out    upgate su    vdd  pmos_lvt l=20n nfin=48 ; 10 mV drop at 30 uA
 Nupdump  dump   updump su    vdd  pmos_lvt l=20n nfin=48 ; same drop as Nupout
 
 * ----------------------------------------------------------------------------
 * DN sink
 * ----------------------------------------------------------------------------
 
-Ndnsrc   sd     vbn    vss   vss  nmos_lvt l=100n nfin=1024 ; mismatch against drain charge, note below
-Ndnout   out    dngate sd    vss  nmos_lvt l=20n nfin=36 ; 10 mV drop, see below
+Ndnsrc   sd     vbn    vss   vss  nmos_lvt l=100n nfin=1024 ; trades mismatch against drain charge
+Ndnout   out    dngate sd    vss  nmos_lvt l=20n nfin=36 ; 10 mV drop at 30 uA
 Ndndump  dump   dndump sd    vss  nmos_lvt l=20n nfin=36 ; same drop as Ndnout
 
 * ----------------------------------------------------------------------------
