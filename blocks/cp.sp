@@ -79,8 +79,9 @@ Xcell15  upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
 * dump with vctrl and moves the sinks' gate (nbias) until dump sits at
 * vctrl, which matches DN to UP at the control voltage over the whole
 * window. Its p-input pair in weak inversion reaches the window's top at
-* every corner. nbias and dump both integrate, so Cbal sets the dominant
-* pole and Rzbal the zero that damps the loop.
+* every corner. Cbal sets the dominant pole. A zero in series with it damps
+* the loop but lets nbias follow each cycle, which moves the static phase
+* with the gear.
 
 Nbal1   tp      vbp     vdd   vdd  pmos_lvt l=100n nfin=256  ; Iunit/4 tail, mirrors vbp
 Nbal2   pa      dump    tp    vdd  pmos_lvt l=100n nfin=1024 ; offset sigma 0.9 mV, low Vsg
@@ -89,8 +90,7 @@ Nbal4   pa      pa      vss   vss  nmos_lvt l=100n nfin=128  ; density of vbn, s
 Nbal5   nbias   pa      vss   vss  nmos_lvt l=100n nfin=128  ; density of vbn, so pa sits at nbias
 
 Rbal    nbias   vbn     {20meg*rscale} ; holds nbias near vbn, high DC gain
-Cbal    nbias   zbal    {100p*cscale}  ; dominant pole
-Rzbal   zbal    vbn     {1k*rscale}    ; zero near 1.6 MHz
+Cbal    nbias   vss     {30p*cscale}   ; dominant pole
 
 * forced half
 * While force holds cell 0's UP or DN on vctrl, its other half still runs
