@@ -20,7 +20,9 @@ Vtrim0  trim0  0 {vdd*bit(trim, 0)}
 * Gear 1 with vctrl held at Vpre. Standby and freeze are asserted, as the
 * sequencer leaves them in standby, and the detector's outputs are idle.
 Xbias stby trim3 trim2 trim1 trim0 vbp vbn vdd 0 bias
-Xcp 0 high 0 high 0 0 force1 force0 freeze stby vctrl vbp vbn vdd 0 cp
+Xcp 0 high 0 high gear1 gear0 force1 force0 freeze stby vctrl vbp vbn vdd 0 cp
+Vgear1 gear1 0 0
+Vgear0 gear0 0 0
 Vhold vctrl 0 {vdd/2}
 
 Vstby    s_stby    0 {vdd}
@@ -37,7 +39,9 @@ Rforce0  s_force0  force0  1k
 * ----------------------------------------------------------------------------
 * Each source's own drain current is read from the kit's operating-point
 * variable ids, so no cell is inferred from a total. Standby first, then
-* cell 0 forced UP and forced DN with standby and freeze released.
+* cell 0 forced UP and forced DN with standby and freeze released, in the
+* trim gear as the calibration forces it. Forced in gear 1, every cell is
+* forced and the dump balance leaves its idle point.
 .option method=trap klu
 
 .control
@@ -80,6 +84,8 @@ let vdd = v(vdd)
 set vdd = $&vdd
 alter vstby dc = 0
 alter vfreeze dc = 0
+alter vgear1 dc = $vdd
+alter vgear0 dc = $vdd
 alter vforce1 dc = $vdd
 op
 let unit_up = @n.xcp.xcell0.nupsrc[ids]

@@ -3,9 +3,11 @@
 * pump_wake.sp   standby release and three cycles in gear 1
 * ----------------------------------------------------------------------------
 
-* The bias and the pump leave standby at wake. The clear and the preset are
-* released just after the next reference edge (ref0), and freeze at the
-* first divided edge, as the sequencer orders a wake.
+* The bias and the pump leave standby at wake. The clear, the preset and
+* freeze are released just after the next reference edge (ref0). The
+* sequencer releases freeze only at the first divided edge, which cuts the
+* front of that cycle's pulse whatever the pump's state, so here freeze
+* goes with the clear and the first pulse shows the pump alone.
 .param wake    = 2.4n
 .param ref0    = 2.5n
 .param opened  = 2.6n
@@ -17,7 +19,7 @@
 .param div1    = 6.55n
 .param div2    = 10.55n
 .param div3    = 14.55n
-.param thaw    = {div1}
+.param thaw    = {opened}
 .param stop    = 17.51n
 .param step    = 200p
 

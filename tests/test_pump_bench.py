@@ -306,11 +306,13 @@ def test_dump_deck_takes_up_then_dn_alone(corner):
     assert re.search(r"(?m)^wrdata dump2\.txt v\(vctrl\) v\(xcp\.dump\)$", text)
 
 
-def test_wake_deck_thaws_at_the_first_divided_edge(corner):
+def test_wake_deck_thaws_with_the_clear(corner):
     for skew in (50e-12, -50e-12):
         text, windows, _ = bench.wake_deck("* netlist", skew, "wake")
-        params = dict(re.findall(r"(?m)^\.param (thaw|div1|ref1|wake)\s+= (\S+)$", text))
-        assert float(params["thaw"]) == pytest.approx(float(params["div1"]))
+        params = dict(re.findall(r"(?m)^\.param (thaw|opened|div1|ref1|wake)\s+= (\S+)$", text))
+        assert params["thaw"] == "{opened}"
+        opened = float(params["opened"].rstrip("n")) * 1e-9
+        assert float(params["wake"].rstrip("n")) * 1e-9 < opened < float(params["ref1"]) - abs(skew)
         assert float(params["div1"]) - float(params["ref1"]) == pytest.approx(skew)
     assert windows[0] == pytest.approx((5.5e-9, 9.5e-9))
 

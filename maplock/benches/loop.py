@@ -436,11 +436,15 @@ def main():
                   model_work, "model_check")
 
     # The pump bench's mismatch seeds in three gears, after the check lane's
-    # runs, so that they take no slot from the settling run
+    # runs, so that they take no slot from the settling run. They start from
+    # the matched operating point, because seed 16 at tt found none of its
+    # own from gmin stepping.
     def seeding():
         checking()
         header = f'.include "{spice.environment("header")}"'
-        phases = pump_bench.seed_phases(work / "seeds", pump_bench.netlist_text(), header)
+        seeds = work / "seeds"
+        guess = pump_bench.matched_guess(seeds, spice.includes("cp"))
+        phases = pump_bench.seed_phases(seeds, pump_bench.netlist_text(), header, guess)
         return pump_bench.worst_step(phases)
 
     with ThreadPoolExecutor(max_workers=2) as pool:

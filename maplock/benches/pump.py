@@ -217,7 +217,7 @@ def wake_deck(netlist, skew, name):
     divided edges skew after the reference's."""
     divs = [rise + skew for rise in WAKE_REFS]
     stop = WAKE_REFS[-1] + 3 * PERIOD / 4 + 10e-12
-    values = {"stop": stop, "step": STEP, "lead": LEAD, "cleared": CLEARED, "thaw": divs[0], **edges(WAKE_REFS, divs)}
+    values = {"stop": stop, "step": STEP, "lead": LEAD, "cleared": CLEARED, **edges(WAKE_REFS, divs)}
     text = spice.own_output(spice.bench_deck("pump_wake", values, include=netlist), "pump_wake", name)
     return text, [(rise - PERIOD / 4, rise + 3 * PERIOD / 4) for rise in WAKE_REFS], stop
 
@@ -270,6 +270,16 @@ def seed_phases(where, netlist_text, header, guess=None):
         sweeps.append((seed, windows, stop))
     spice.run_together(runs, where)
     return {seed: gear_phases(where, f"gears{seed}", windows, stop) for seed, windows, stop in sweeps}
+
+
+def matched_guess(where, nominal):
+    """Nodesets of the matched operating point, from a run of the nominal
+    sweep, for the seeds' runs to start from."""
+    text, _, _ = sweep_deck(nominal, "nominal", OFFSETS)
+    log = spice.run(text, where, "nominal")
+    guess = Path(where) / "nodeset.inc"
+    guess.write_text(measure.nodesets(measure.initial_solution(log)))
+    return guess
 
 
 def worst_step(phases):
