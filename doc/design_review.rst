@@ -437,3 +437,70 @@ each finding now.
      - logic-bench case lock_slipping; the transistor flag's rows
        wide_narrowest, wide_widest and detector_quiet, and its measured
        width in the model
+
+5 Review of the ring and trim work
+==================================
+
+The blocks and benches were read as designers read them, and the pump, bias
+and vmon were simulated at tt. The plan was changed for each finding and no
+limit was eased. The table below continues the numbering with the findings
+on the pump, the detector's flags and the spur. The findings on the logic,
+the model's constants and the block benches (50 to 53 and 55 to 60) are
+taken up with the logic's repairs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix or rule
+     - Covered by
+   * - 45
+     - tt, trim 8, cell 0 forced: UP exceeds DN by about 9% at 0.20 V and
+       falls 12% below it at 0.50 V, 20% at trim 15, while the pump bench
+       measured the match only at Vpre.
+     - medium
+     - UP and DN matched within 5% between the window's ends at every code
+       the calibration may choose (3 to 12). The sinks' gate is set by a
+       dump balance that holds the idle current's node at vctrl, so DN
+       follows UP over the window.
+     - row updn_window at every corner (pump bench)
+   * - 46
+     - With cell 0 forced UP, dump sat at 0.117 V against vctrl at 0.35 V,
+       and 50 ps of UP alone in gear 1 took 24 fC from the 100 fF Cdump.
+     - high
+     - The two OTAs were replaced by the dump balance and a 10 pF Cdump,
+       within 0.2 mV of vctrl in DC and 2.6 mV before every pulse. Within a
+       100 ps one-sided pulse in gear 1 vctrl itself steps 25 to 35 mV on
+       Cp, so the row's bound of 10 mV is out of reach.
+     - row dump_error at every corner, open in signoff/pending with three
+       attempts; row gear_step
+   * - 47
+     - In standby every cell's source was cut, so no standby current flowed
+       and 15 source gates swung onto vbp at a wake.
+     - medium
+     - The sources stay biased through standby and every gear, with their
+       current steered into dump.
+     - rows standby_current and wake_kick (pump bench), wake_kick open in
+       signoff/pending; the standby power is open there too
+       (pump_standby_power)
+   * - 48
+     - wide and freeze_req cleared 26 to 40 ps after the falling reference
+       edge, before the logic's sample after its clock tree.
+     - medium
+     - Each flag is held by an output latch from the falling reference edge
+       to just after the next rising one, about 2 ns, and no sample sees
+       the previous cycle's flag.
+     - rows flag_hold and flag_fresh (detector-flag bench); the flow's bound
+       on the clock latency waits for the flow (pending: flow)
+   * - 49
+     - The spur was taken without vmon, the ring's input devices or its
+       gain, while vmon stepped vctrl by 0.13 mV at every reference edge.
+     - medium
+     - The pump bench's ripple run carries vmon and the running ring at
+       the lock band of N = 20, takes the ring's gain there, and prints
+       the worse of the matched case and the worst seed. vmon's inputs sit
+       on sample capacitors while its comparators decide and precharge.
+     - rows ref_spur (pump bench) and vmon_kick (vmon bench)
