@@ -17,9 +17,19 @@ loop, a second divide-by-2 gives clk_q (fvco/4) to the logic, and a
 glitch-free gated buffer drives the output. A constant-gm bias with a 4-bit
 DAC sets the unit pump current. Two clocked comparators (vmon) sample vctrl
 once a reference period against taps of the filter's ladder a little inside
-the control window, and the detector flags DN held past about a quarter of
-a reference period (freeze_req) and UP or DN high alone past about 100 ps
-(wide).
+the control window, each from its own sample capacitors, which are cut off
+from vctrl while the comparator decides and precharges. The detector flags
+DN held past about a quarter of a reference period (freeze_req) and UP or
+DN high alone past about 100 ps (wide), and holds each flag from the falling
+reference edge, where the logic samples it, to just after the next rising
+one.
+
+Each pump cell has 1024-fin sources in weak inversion at l = 100 nm, which
+stay biased through standby and every gear, and steers their current
+between vctrl and a dump node. A dump balance, an OTA that moves the sinks'
+shared gate until dump sits at vctrl, carries every idle cell's current and
+so matches DN to UP at vctrl over the whole window. A spare source and sink
+stand in for the forced cell's other half while the trim forces cell 0.
 
 ```
  ref ─►┌─────┐ up/dn ┌──────────┐ vctrl ┌──────────────┐ ring ┌─────────┐
@@ -116,12 +126,16 @@ through the decks benches/fit_*.sp and the pump bench's own quiet deck.
 breakpoint a reference edge costs about 14 time points in the logic bench
 (design failure note 9.11). wide
   rises when UP or DN has been high alone for 100 ps and is held until 50 ps
-  after the falling reference edge, where the logic samples it. The reset
+  after the falling reference edge, where the logic samples it. The
+  transistor detector holds it to just after the next rising edge, which
+  the logic's sample on the falling edge reads the same way. The reset
   overlap is not counted.
 - Pump: i = k(gear) [I_up(trim) g_up(gear) s_up(vctrl) UP - I_dn(trim)
   g_dn(gear) s_dn(vctrl) DN] + q(gear) I_up(trim)/I_up(8) UP DN + I_leak(vctrl).
   I_up and I_dn are the forced currents of one cell at each trim code, g the
-  whole pump's current in each gear, s each side's current over vctrl as a
+  whole pump's current in each gear (DN as UP less the net current with both
+  forced together, because DN forced alone in gears 1 and 2 drives the dump
+  balance off its idle point), s each side's current over vctrl as a
   share of its current at Vpre (gear 3, trim 8, five levels from 0.3 to 0.7
   of vdd: the output conductance), and I_leak the pump bench's leakage at the
   window ends and Vpre, from its own quiet deck with the pump's matched cells
