@@ -40,8 +40,8 @@ Rforce0  s_force0  force0  1k
 * Each source's own drain current is read from the kit's operating-point
 * variable ids, so no cell is inferred from a total. Standby first, then
 * cell 0 forced UP and forced DN with standby and freeze released, in the
-* trim gear as the calibration forces it. Forced in gear 1, every cell is
-* forced and the dump balance leaves its idle point.
+* trim gear as the calibration forces it, because in gear 1 force drives
+* every cell.
 .option method=trap klu
 
 .control

@@ -19,6 +19,7 @@ Cw_out  out vss {cwire}
 .subckt bias stby trim3 trim2 trim1 trim0 vbp vbn vdd vss
 
 * control inverters
+Xstby     stby   stby_n   vdd vss bias_inv
 Xtrim3    trim3  trim3_n  vdd vss bias_inv
 Xtrim2    trim2  trim2_n  vdd vss bias_inv
 Xtrim1    trim1  trim1_n  vdd vss bias_inv
@@ -49,9 +50,9 @@ Nstart3   gate_p    kick      gate_n    vss nmos_lvt l=20n  nfin=2  ; pulls gate
 * less after the drain-voltage losses). Every mirror fin has its own series
 * switch fin, so each fin sees the same drop and no switch needs trimming.
 
-* feed
-Nfeed1    feed      gate_p    vdd       vdd pmos_lvt l=80n  nfin=21 ; about 30 uA at code 8, puts the trim near the middle
-Nfeed2    dac_gate  vss       feed      vdd pmos_lvt l=20n  nfin=8  ; former standby switch, its 0.1 V drop sets Iunit
+* feed, cut in standby
+Nfeed1    feed      gate_p    vdd       vdd pmos_lvt l=80n  nfin=24 ; 3x core, about 30 uA, puts the trim near code 8
+Nfeed2    dac_gate  stby      feed      vdd pmos_lvt l=20n  nfin=8  ; standby switch, drops about 0.1 V
 
 * input diode
 Nin       in_base   dac_gate  vss       vss nmos_lvt l=80n  nfin=32 ; ratio base
@@ -66,8 +67,9 @@ Nin0      in0       dac_gate  vss       vss nmos_lvt l=80n  nfin=2  ; binary seg
 Nin0_sw   dac_gate  trim0_n   in0       vss nmos_lvt l=20n  nfin=2  ; one switch fin a mirror fin
 
 * vbp output
-* The base has 35 fins, not 32, from an earlier UP correction. The pump's
-* dump balance now matches DN to UP, and the feed is sized with this base.
+* The base has 35 fins, not 32, so that a pump UP source at vdd/2 matches a
+* DN sink at vdd/2. The vbp diode sits at a higher source-drain voltage than
+* the pump, and this sink at a lower drain voltage than the vbn copy.
 Nout      out_base  dac_gate  vss       vss nmos_lvt l=80n  nfin=35 ; ratio base plus UP correction
 Nout_sw   vbp       vdd       out_base  vss nmos_lvt l=20n  nfin=35 ; always on, matches the switched fins
 Nout3     out3      dac_gate  vss       vss nmos_lvt l=80n  nfin=16 ; binary segment
@@ -98,11 +100,16 @@ Ncopy0_sw copy_gate trim0     copy0     vss nmos_lvt l=20n  nfin=1  ; one switch
 * Copying vbp instead loses 15% at the top codes at ss, where vbp falls to
 * 0.13 V and the copy sees half the source-drain voltage of the diode.
 
-Nvbp      vbp       vbp       vdd       vdd pmos_lvt l=100n nfin=1024 ; same as the pump's UP source
+Nvbp      vbp       vbp       vdd       vdd pmos_lvt l=40n  nfin=8  ; same as the pump's UP source
 Ncopy_p   copy_gate copy_gate vdd       vdd pmos_lvt l=80n  nfin=48 ; half-scale reference, weak inversion
 Nfeed_n   vbn       copy_gate vdd       vdd pmos_lvt l=80n  nfin=96 ; 2x the reference, carries Iunit
-Nvbn      vbn       vbn       vss       vss nmos_lvt l=100n nfin=1024 ; same as the pump's DN sink
+Nvbn      vbn       vbn       vss       vss nmos_lvt l=40n  nfin=8  ; same as the pump's DN sink
 
+* standby clamps
+Nclamp1   dac_gate  stby      vss       vss nmos_lvt l=20n  nfin=2  ; DAC fully off
+Nclamp2   vbp       stby_n    vdd       vdd pmos_lvt l=20n  nfin=2  ; UP sources off, not floating
+Nclamp3   copy_gate stby_n    vdd       vdd pmos_lvt l=20n  nfin=2  ; vbn feed off
+Nclamp4   vbn       stby      vss       vss nmos_lvt l=20n  nfin=2  ; DN sinks off, not floating
 
 * ----------------------------------------------------------------------------
 * Wire loads

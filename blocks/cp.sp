@@ -31,7 +31,8 @@ Ndi2    dnbi    dni     vss   vss  nmos_lvt l=20n nfin=16 ; 16 cells, 320 gate f
 * Gear decode
 * ----------------------------------------------------------------------------
 * Cell 0 is enabled unless frozen. Cells 1 to 3 run in gears 1 and 2
-* (gear1 low), cells 4 to 15 in gear 1 alone (both bits low).
+* (gear1 low), cells 4 to 15 in gear 1 alone (both bits low). A cell that
+* is not enabled by its gear is also put in standby.
 
 Nen0a   en0     freeze  vdd   vdd  pmos_lvt l=20n nfin=1  ; static
 Nen0b   en0     freeze  vss   vss  nmos_lvt l=20n nfin=1  ; static
@@ -48,62 +49,63 @@ Nenb4   enb     freeze  vss   vss  nmos_lvt l=20n nfin=1  ; static NOR
 Nenb5   enb     gear1   vss   vss  nmos_lvt l=20n nfin=1  ; static NOR
 Nenb6   enb     gear0   vss   vss  nmos_lvt l=20n nfin=1  ; static NOR
 
+Nsta1   sa      stby    vdd   vdd  pmos_lvt l=20n nfin=1  ; static NOR
+Nsta2   stan    gear1   sa    vdd  pmos_lvt l=20n nfin=1  ; static NOR
+Nsta3   stan    stby    vss   vss  nmos_lvt l=20n nfin=1  ; static NOR
+Nsta4   stan    gear1   vss   vss  nmos_lvt l=20n nfin=1  ; static NOR
+Nsta5   stbya   stan    vdd   vdd  pmos_lvt l=20n nfin=1  ; static
+Nsta6   stbya   stan    vss   vss  nmos_lvt l=20n nfin=1  ; static
 
+Nstb1   sb1     stby    vdd   vdd  pmos_lvt l=20n nfin=1  ; static NOR
+Nstb2   sb2     gear1   sb1   vdd  pmos_lvt l=20n nfin=1  ; static NOR
+Nstb3   stbn    gear0   sb2   vdd  pmos_lvt l=20n nfin=1  ; static NOR
+Nstb4   stbn    stby    vss   vss  nmos_lvt l=20n nfin=1  ; static NOR
+Nstb5   stbn    gear1   vss   vss  nmos_lvt l=20n nfin=1  ; static NOR
+Nstb6   stbn    gear0   vss   vss  nmos_lvt l=20n nfin=1  ; static NOR
+Nstb7   stbyb   stbn    vdd   vdd  pmos_lvt l=20n nfin=1  ; static
+Nstb8   stbyb   stbn    vss   vss  nmos_lvt l=20n nfin=1  ; static
 
 * ----------------------------------------------------------------------------
 * Cells
 * ----------------------------------------------------------------------------
 
-Xcell0   upi upbi dni dnbi en0 stby  out dump vbp nbias vdd vss cp_cell
-Xcell1   upi upbi dni dnbi ena stby  out dump vbp nbias vdd vss cp_cell
-Xcell2   upi upbi dni dnbi ena stby  out dump vbp nbias vdd vss cp_cell
-Xcell3   upi upbi dni dnbi ena stby  out dump vbp nbias vdd vss cp_cell
-Xcell4   upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
-Xcell5   upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
-Xcell6   upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
-Xcell7   upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
-Xcell8   upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
-Xcell9   upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
-Xcell10  upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
-Xcell11  upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
-Xcell12  upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
-Xcell13  upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
-Xcell14  upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
-Xcell15  upi upbi dni dnbi enb stby  out dump vbp nbias vdd vss cp_cell
+Xcell0   upi upbi dni dnbi en0 stby  out dump vbp vbn vdd vss cp_cell
+Xcell1   upi upbi dni dnbi ena stbya out dump vbp vbn vdd vss cp_cell
+Xcell2   upi upbi dni dnbi ena stbya out dump vbp vbn vdd vss cp_cell
+Xcell3   upi upbi dni dnbi ena stbya out dump vbp vbn vdd vss cp_cell
+Xcell4   upi upbi dni dnbi enb stbyb out dump vbp vbn vdd vss cp_cell
+Xcell5   upi upbi dni dnbi enb stbyb out dump vbp vbn vdd vss cp_cell
+Xcell6   upi upbi dni dnbi enb stbyb out dump vbp vbn vdd vss cp_cell
+Xcell7   upi upbi dni dnbi enb stbyb out dump vbp vbn vdd vss cp_cell
+Xcell8   upi upbi dni dnbi enb stbyb out dump vbp vbn vdd vss cp_cell
+Xcell9   upi upbi dni dnbi enb stbyb out dump vbp vbn vdd vss cp_cell
+Xcell10  upi upbi dni dnbi enb stbyb out dump vbp vbn vdd vss cp_cell
+Xcell11  upi upbi dni dnbi enb stbyb out dump vbp vbn vdd vss cp_cell
+Xcell12  upi upbi dni dnbi enb stbyb out dump vbp vbn vdd vss cp_cell
+Xcell13  upi upbi dni dnbi enb stbyb out dump vbp vbn vdd vss cp_cell
+Xcell14  upi upbi dni dnbi enb stbyb out dump vbp vbn vdd vss cp_cell
+Xcell15  upi upbi dni dnbi enb stbyb out dump vbp vbn vdd vss cp_cell
 
 * ----------------------------------------------------------------------------
-* Dump balance
+* Dump buffer
 * ----------------------------------------------------------------------------
-* Every idle source, enabled or not, is steered into dump, so dump settles
-* where the UP and DN currents of all 16 cells are equal. The OTA compares
-* dump with vctrl and moves the sinks' gate (nbias) until dump sits at
-* vctrl, which matches DN to UP at the control voltage over the whole
-* window. Its p-input pair in weak inversion reaches the window's top at
-* every corner. Cbal sets the dominant pole. A zero in series with it damps
-* the loop but lets nbias follow each cycle, which moves the static phase
-* with the gear.
+* Two unity-gain OTAs share the dump node. The n-input pair works in the
+* upper half of the window and the p-input pair in the lower half, because
+* neither covers 0.2 V to vdd - 0.2 V alone at 0.7 V.
 
-Nbal1   tp      vbp     vdd   vdd  pmos_lvt l=100n nfin=256  ; Iunit/4 tail, mirrors vbp
-Nbal2   pa      dump    tp    vdd  pmos_lvt l=100n nfin=1024 ; offset sigma 0.9 mV, low Vsg
-Nbal3   nbias   out     tp    vdd  pmos_lvt l=100n nfin=1024 ; offset sigma 0.9 mV, low Vsg
-Nbal4   pa      pa      vss   vss  nmos_lvt l=100n nfin=128  ; density of vbn, so pa sits at nbias
-Nbal5   nbias   pa      vss   vss  nmos_lvt l=100n nfin=128  ; density of vbn, so pa sits at nbias
+Nbn1    tn      vbn     vss   vss  nmos_lvt l=40n nfin=4  ; 20 uA tail, mirrors vbn
+Nbn2    na      out     tn    vss  nmos_lvt l=40n nfin=8  ; weak inversion for headroom
+Nbn3    dump    dump    tn    vss  nmos_lvt l=40n nfin=8  ; weak inversion for headroom
+Nbn4    na      na      vdd   vdd  pmos_lvt l=40n nfin=4  ; mirror load
+Nbn5    dump    na      vdd   vdd  pmos_lvt l=40n nfin=4  ; mirror load
 
-Rbal    nbias   vbn     {20meg*rscale} ; holds nbias near vbn, high DC gain
-Cbal    nbias   vss     {30p*cscale}   ; dominant pole
+Nbp1    tp      vbp     vdd   vdd  pmos_lvt l=40n nfin=4  ; 20 uA tail, mirrors vbp
+Nbp2    pa      out     tp    vdd  pmos_lvt l=40n nfin=8  ; weak inversion for headroom
+Nbp3    dump    dump    tp    vdd  pmos_lvt l=40n nfin=8  ; weak inversion for headroom
+Nbp4    pa      pa      vss   vss  nmos_lvt l=40n nfin=4  ; mirror load
+Nbp5    dump    pa      vss   vss  nmos_lvt l=40n nfin=4  ; mirror load
 
-* forced half
-* While force holds cell 0's UP or DN on vctrl, its other half still runs
-* into dump. A spare source of the same size stands in for the missing half,
-* so the balance does not move DN by one cell in sixteen during the trim.
-Nf1b1   force1b force1  vdd   vdd  pmos_lvt l=20n  nfin=1    ; static
-Nf1b2   force1b force1  vss   vss  nmos_lvt l=20n  nfin=1    ; static
-Nspup   spu     vbp     vdd   vdd  pmos_lvt l=100n nfin=1024 ; same as the cell's UP source
-Nspupsw dump    force1b spu   vdd  pmos_lvt l=20n  nfin=48   ; same as the cell's switch
-Nspdn   spd     nbias   vss   vss  nmos_lvt l=100n nfin=1024 ; same as the cell's DN sink
-Nspdnsw dump    force0  spd   vss  nmos_lvt l=20n  nfin=36   ; same as the cell's switch
-
-Cdump   dump    vss     {10p*cscale} ; 5 to 8 mV for 100 ps of UP alone in gear 1
+Cdump   dump    vss     {100f*cscale}
 
 * ----------------------------------------------------------------------------
 * Wire loads
@@ -122,12 +124,17 @@ Cw_ena     ena     vss {cwire}
 Cw_eb1     eb1     vss {cwire}
 Cw_eb2     eb2     vss {cwire}
 Cw_enb     enb     vss {cwire}
+Cw_sa      sa      vss {cwire}
+Cw_stan    stan    vss {cwire}
+Cw_stbya   stbya   vss {cwire}
+Cw_sb1     sb1     vss {cwire}
+Cw_sb2     sb2     vss {cwire}
+Cw_stbn    stbn    vss {cwire}
+Cw_stbyb   stbyb   vss {cwire}
+Cw_tn      tn      vss {cwire}
+Cw_na      na      vss {cwire}
 Cw_tp      tp      vss {cwire}
 Cw_pa      pa      vss {cwire}
 Cw_dump    dump    vss {cwire}
-Cw_nbias   nbias   vss {cwire}
-Cw_force1b force1b vss {cwire}
-Cw_spu     spu     vss {cwire}
-Cw_spd     spd     vss {cwire}
 
 .ends cp

@@ -8,70 +8,69 @@
 * Control inverters
 * ----------------------------------------------------------------------------
 
-* stby is not used, because the sources stay biased in standby.
 Nenb1    enb    en     vdd   vdd  pmos_lvt l=20n nfin=1 ; static
 Nenb2    enb    en     vss   vss  nmos_lvt l=20n nfin=1 ; static
+Nstbyb1  stbyb  stby   vdd   vdd  pmos_lvt l=20n nfin=1 ; static
+Nstbyb2  stbyb  stby   vss   vss  nmos_lvt l=20n nfin=1 ; static
 
 * ----------------------------------------------------------------------------
 * Switch drive
 * ----------------------------------------------------------------------------
 * upb and dn are not used here. Each out switch is one gate from up or dnb,
-* and its dump switch is driven by the complement of the out switch's gate,
-* so an idle source sees the same switch whether its cell is enabled or not
-* and nothing on su, sd or nbias moves at a gear step.
+* and each dump switch is driven straight from that input, so it opens one
+* gate delay before the out switch closes.
 
 * upgate = NAND(up, en)
-Nug1     upgate  up     vdd   vdd  pmos_lvt l=20n nfin=6 ; 48-fin switch gate
-Nug2     upgate  en     vdd   vdd  pmos_lvt l=20n nfin=6 ; 48-fin switch gate
-Nug3     upgate  up     ug    vss  nmos_lvt l=20n nfin=6 ; 48-fin switch gate
-Nug4     ug      en     vss   vss  nmos_lvt l=20n nfin=6 ; 48-fin switch gate
+Nug1     upgate  up     vdd   vdd  pmos_lvt l=20n nfin=3 ; 16-fin switch gate
+Nug2     upgate  en     vdd   vdd  pmos_lvt l=20n nfin=3 ; 16-fin switch gate
+Nug3     upgate  up     ug    vss  nmos_lvt l=20n nfin=3 ; 16-fin switch gate
+Nug4     ug      en     vss   vss  nmos_lvt l=20n nfin=3 ; 16-fin switch gate
 
 * dngate = NOR(dnb, enb)
-Ndg1     dg      dnb    vdd   vdd  pmos_lvt l=20n nfin=8 ; 36-fin switch gate
-Ndg2     dngate  enb    dg    vdd  pmos_lvt l=20n nfin=8 ; 36-fin switch gate
-Ndg3     dngate  dnb    vss   vss  nmos_lvt l=20n nfin=4 ; 36-fin switch gate
-Ndg4     dngate  enb    vss   vss  nmos_lvt l=20n nfin=4 ; 36-fin switch gate
-
-* dump switch gates
-Nud1     updump  upgate vdd   vdd  pmos_lvt l=20n nfin=6 ; 48-fin switch gate
-Nud2     updump  upgate vss   vss  nmos_lvt l=20n nfin=6 ; 48-fin switch gate
-Ndd1     dndump  dngate vdd   vdd  pmos_lvt l=20n nfin=8 ; 36-fin switch gate
-Ndd2     dndump  dngate vss   vss  nmos_lvt l=20n nfin=4 ; 36-fin switch gate
+Ndg1     dg      dnb    vdd   vdd  pmos_lvt l=20n nfin=4 ; 12-fin switch gate
+Ndg2     dngate  enb    dg    vdd  pmos_lvt l=20n nfin=4 ; 12-fin switch gate
+Ndg3     dngate  dnb    vss   vss  nmos_lvt l=20n nfin=2 ; 12-fin switch gate
+Ndg4     dngate  enb    vss   vss  nmos_lvt l=20n nfin=2 ; 12-fin switch gate
 
 * ----------------------------------------------------------------------------
 * UP source
 * ----------------------------------------------------------------------------
-* The sources stay biased in standby and through every gear, with their
-* current steered into dump, so a wake or a gear step moves no gate. Each
-* source's drain carries any difference between dump and vctrl into vctrl
-* at every pulse (about 0.8 ps of static phase a millivolt), which is why
-* the sources have no more fins.
+* In standby the source gate is cut from vbp and lifted to about one nmos
+* threshold below vdd, which leaves a current of about 1 uA flowing into
+* dump. The cell then rejoins from a biased state.
 
-Nupsrc   su     vbp    vdd   vdd  pmos_lvt l=100n nfin=1024 ; trades mismatch against drain charge
-Nupout   out    upgate su    vdd  pmos_lvt l=20n nfin=48 ; 10 mV drop at 30 uA
-Nupdump  dump   updump su    vdd  pmos_lvt l=20n nfin=48 ; same drop as Nupout
+Nupsrc   su     upbias vdd   vdd  pmos_lvt l=40n nfin=8  ; same device as the vbp diode
+Nuplink  upbias stbyb  vbp   vss  nmos_lvt l=20n nfin=1  ; gate only, no DC current
+Nuplift  upbias stby   vdd   vss  nmos_lvt l=20n nfin=1  ; standby, source follower
+Nupout   out    upgate su    vdd  pmos_lvt l=20n nfin=16 ; 30 mV drop at the window top
+Nupdump1 dump   up     su    vdd  pmos_lvt l=20n nfin=16 ; same drop as Nupout
+Nupdump2 dump   en     su    vdd  pmos_lvt l=20n nfin=4  ; static, cell off
 
 * ----------------------------------------------------------------------------
 * DN sink
 * ----------------------------------------------------------------------------
 
-Ndnsrc   sd     vbn    vss   vss  nmos_lvt l=100n nfin=1024 ; trades mismatch against drain charge
-Ndnout   out    dngate sd    vss  nmos_lvt l=20n nfin=36 ; 10 mV drop at 30 uA
-Ndndump  dump   dndump sd    vss  nmos_lvt l=20n nfin=36 ; same drop as Ndnout
+Ndnsrc   sd     dnbias vss   vss  nmos_lvt l=40n nfin=8  ; same device as the vbn diode
+Ndnlink  dnbias stbyb  vbn   vss  nmos_lvt l=20n nfin=1  ; gate only, no DC current
+Ndndrop  dnbias stbyb  vss   vdd  pmos_lvt l=20n nfin=1  ; standby, source follower
+Ndnout   out    dngate sd    vss  nmos_lvt l=20n nfin=12 ; 30 mV drop at the window bottom
+Ndndump1 dump   dnb    sd    vss  nmos_lvt l=20n nfin=12 ; same drop as Ndnout
+Ndndump2 dump   enb    sd    vss  nmos_lvt l=20n nfin=4  ; static, cell off
 
 * ----------------------------------------------------------------------------
 * Wire loads
 * ----------------------------------------------------------------------------
 
 Cw_enb     enb     vss {cwire}
+Cw_stbyb   stbyb   vss {cwire}
 Cw_upgate  upgate  vss {cwire}
 Cw_ug      ug      vss {cwire}
 Cw_dngate  dngate  vss {cwire}
 Cw_dg      dg      vss {cwire}
-Cw_updump  updump  vss {cwire}
-Cw_dndump  dndump  vss {cwire}
 Cw_su      su      vss {cwire}
+Cw_upbias  upbias  vss {cwire}
 Cw_sd      sd      vss {cwire}
+Cw_dnbias  dnbias  vss {cwire}
 Cw_out     out     vss {cwire}
 Cw_dump    dump    vss {cwire}
 

@@ -463,29 +463,30 @@ taken up with the logic's repairs.
        measured the match only at Vpre.
      - medium
      - UP and DN matched within 5% between the window's ends at every code
-       the calibration may choose (3 to 12). The sinks' gate is set by a
-       dump balance that holds the idle current's node at vctrl, so DN
-       follows UP over the window.
-     - row updn_window at every corner (pump bench)
+       the calibration may choose (3 to 12). A dump balance that set the
+       sinks' gate from the idle current's node held it within 0.012% at tt
+       but rang the loop and was withdrawn.
+     - row updn_window at every corner (pump bench), open in
+       signoff/pending with pump_rework
    * - 46
      - With cell 0 forced UP, dump sat at 0.117 V against vctrl at 0.35 V,
        and 50 ps of UP alone in gear 1 took 24 fC from the 100 fF Cdump.
      - high
-     - The two OTAs were replaced by the dump balance and a 10 pF Cdump,
-       within 0.2 mV of vctrl in DC and 2.6 mV before every pulse. Within a
-       100 ps one-sided pulse in gear 1 vctrl itself steps 25 to 35 mV on
-       Cp, so the row's bound of 10 mV is out of reach.
+     - A buffer rated for every cell's current. The withdrawn dump balance
+       held dump within 0.2 mV of vctrl in DC and 2.6 mV before every pulse,
+       but within a 100 ps one-sided pulse in gear 1 vctrl itself steps 25
+       to 35 mV on Cp, so the row's bound of 10 mV is out of reach for a
+       steered pump.
      - row dump_error at every corner, open in signoff/pending with three
-       attempts; row gear_step
+       attempts
    * - 47
      - In standby every cell's source was cut, so no standby current flowed
        and 15 source gates swung onto vbp at a wake.
      - medium
-     - The sources stay biased through standby and every gear, with their
-       current steered into dump.
-     - rows standby_current and wake_kick (pump bench), wake_kick open in
-       signoff/pending; the standby power is open there too
-       (pump_standby_power)
+     - Each cell keeps a standby current and the first pulse after a wake
+       is simulated. The withdrawn rework kept every source biased.
+     - rows standby_current and wake_kick (pump bench), both open in
+       signoff/pending
    * - 48
      - wide and freeze_req cleared 26 to 40 ps after the falling reference
        edge, before the logic's sample after its clock tree.

@@ -1839,6 +1839,296 @@ Fix: none to the measure. The nominal sweep and the ripple run keep the
 sparse solver, and every sweep keeps the 200 ps ceiling (attempt
 pump_cpu_3).
 
+16 Pump rework
+==============
+
+16.1 n-input balance OTA could not drive nbias
+----------------------------------------------
+
+A DC sweep of vctrl with cell 0 forced (scratch deck, tt, trim 8, schematic,
+first draft of commit 3b9c0fd) left dump at 0.229 V for vctrl from 0.30 to
+0.55 V. nbias, the sinks' gate in weak inversion, sits at 0.14 V, below the
+n-input OTA's own tail node, so its output device had no drain voltage and
+its mirror sourced the whole tail against the p-input OTA.
+
+Fix: only the p-input OTA is kept. Its 1024-fin inputs reach the window's
+top at every corner.
+
+16.2 Forced UP and DN apart by 2 to 8% under the dump balance
+-------------------------------------------------------------
+
+The same sweep gave UP/DN - 1 of -3.9 to -0.5% at tt and down to -8.6% at
+ss, code 12 (schematic, commit 3b9c0fd before its dump switch change).
+While up is forced, the off cells' UP reached dump only through their 4-fin
+en switch, so the balance raised DN.
+
+Fix: each dump switch is driven as the complement of its out switch and has
+its size, and a spare source and sink stand in for the forced cell's other
+half. UP and DN then agree within 0.2% at every code and corner.
+
+16.3 Gear step under mismatch far above the DC estimate
+-------------------------------------------------------
+
+With 8192-fin sources a DC estimate over 20 seeds gave 2.05 to 3.15 ps, but
+the pump bench's two-cycle seed deck in each gear gave 15.5, 5.5 and 10.2 ps
+on seeds 1 to 3 at tt (scratch deck, schematic, commit 6ddc62f). Seed 1 with
+only the switches mismatched moved 8.3 ps, and with only the sources 1.2 ps.
+
+Cause: an 8192-fin drain holds about 90 fF, so any difference between a
+source node's voltage on dump and on vctrl goes into vctrl at every pulse,
+about 6 ps a millivolt. The spread of the switch drops and the balance
+OTA's offset both act through it.
+
+Fix: switches of 48 and 36 fins and sources of 1024 fins (about 0.8 ps a
+millivolt). The worst change over seeds 1 to 10 at tt was then 5.37 ps
+(commit 431d3e8), still above the 5 ps aimed at (attempts pump_gear_step_1
+to 3). The bench's figure over all 20 seeds is in note 17.9.
+
+16.4 dump error above 10 mV in gear 1 (open)
+--------------------------------------------
+
+A gear-1 run with 100 ps of UP alone and then of DN alone gave a largest
+|dump - vctrl| of 30.9, 28.7 and 41.8 mV at tt, ss and ff (scratch copy of
+the pump bench's seed deck, schematic, commit 967b4f4), while dump itself
+moved 5.0, 4.3 and 8.1 mV on its 10 pF.
+
+Cause: vctrl stepped 26.5, 24.7 and 34.8 mV within the pulse, because the
+charge of 16 cells lands on Cp before Rz/4 passes it on, while dump loses
+the idle side's current. The two move in opposite directions for 100 ps, so
+no buffer that follows vctrl from outside the pulse holds them within
+10 mV. Before every pulse |dump - vctrl| is at most 2.6 mV (attempts
+pump_dump_error_1 to 3).
+
+Fix: none in the blocks. The row stays open in signoff/pending.
+
+16.5 Gear step kicked nbias
+---------------------------
+
+An open-loop gear 1 to 2 step at tt (scratch deck, schematic, intermediate
+blocks of 3b9c0fd) kicked nbias by +3.5 mV. dump then drifted to -7.7 mV,
+and the charge a cycle went from -0.5 to -2.5 fC.
+
+Cause: the off cells' extra en-driven dump switches closed at the step and
+moved sd, which couples to nbias through the sinks' drains.
+
+Fix: the complementary dump drive (commit 6ddc62f). An idle source then sees
+the same switch in every gear, and the charge settles within one cycle.
+
+16.6 Bias bench did not settle with strong-inversion diodes
+-----------------------------------------------------------
+
+`signoff sim signoff/maplock.toml bias --corner tt` on uncommitted blocks
+with vbp and vbn diodes of 4096 fins at 2 um and 4 um failed with "the value
+still moves between 2.26e-07 s and 2.295e-07 s".
+
+Cause: the sink's gate is 11 pF at that size, about 190 pF on vbn with 16
+cells, which settles in about 350 ns.
+
+Fix: weak inversion at 100 nm. The kit's current slope over the window is
+the same from 40 nm to 4 um, so long devices bought nothing there.
+
+16.7 Damped dump balance moved the static phase with the gear
+-------------------------------------------------------------
+
+With 100 pF and 1 kohm in series on nbias, a 20 mV step of vctrl settled
+within 100 ns, but seeds 1, 2 and 3 gave gear steps of 11.8, 5.7 and 7.0 ps
+at tt (seed deck, schematic, commit 967b4f4), against 2.50, 0.88 and 2.68 ps
+with 30 pF alone (commit 431d3e8).
+
+Cause: the zero lets nbias follow each cycle's dump disturbance within the
+two measured cycles.
+
+Fix: 30 pF alone. That loop rings about four times with 40% overshoot at tt
+and settles in about 300 ns.
+
+16.8 Matched gear-step move at tt
+---------------------------------
+
+The loop bench gave step_phase_ps = 6.50 at tt in the CI run of a50bc4e. An
+open-loop scratch deck of the detector, pump, bias and filter taking one
+gear step at tt (schematic, blocks of 44b180d and of 967b4f4) moved the
+static phase by about 0.5 ps, with no first-cycle kick above 0.02 fC. In
+the old blocks dump jumped 7.4 mV at the 1 to 2 step and recovered within
+one cycle. The cause was not found in the pump or bias by these runs, and
+the settling run itself is taken up in note 16.9.
+
+16.9 The dump balance rang the settling run (pump withdrawn)
+------------------------------------------------------------
+
+Bench loop at tt (`signoff sim signoff/maplock.toml loop --corner tt`,
+commit dc96a0c with the reworked pump, schematic) printed no figure, because
+it was stopped in its seed runs, but its finished runs gave, through the
+bench's own measures, lock_ns = 176, step_phase_ps = 17.4 (gear 1 to 2) and
+1.3 (gear 2 to 3), agree_settle_pct = 133, count and correction errors 0,
+flags_in_lock 0 and power_mw = 4.43. The same bench on the pump of 44b180d
+with the new detector and vmon (branch of commit b93b7d7) gave lock_ns =
+60, step_phase_ps = 6.50 and 0.35, agree_settle_pct = 10.1,
+agree_check_pct = 7.1 and power_mw = 4.14. The pump bench at tt on dc96a0c
+printed step_mismatch_ps = 15.7 (gear 1 to 2) and 5.5 (gear 2 to 3) over
+its 20 seeds, and static_phase_ps = 68.7.
+
+Cause: the balance loop holds two integrators, Cbal on nbias and Cdump on
+dump, and crosses near 11 MHz with no phase margin, so it rings at about
+100 ns. Every one-sided pulse of the gear-1 acquisition moves dump, and the
+ringing balance moves every active sink's current with it. The settling run
+rings through gears 1 and 2, and gear_step reads that ringing as the step's
+move. In the seeds' gear-1 runs the same balance shares each cycle's dump
+offset with vctrl.
+
+Fix: the rework was withdrawn, and blocks/cp_cell.sp, cp.sp and bias.sp of
+44b180d were restored, so gear_step keeps its met 6.50 ps. The rows of
+the pump's window match, dump node, standby current and first pulse after
+a wake stand open in signoff/pending, with the rework's figures. A damped
+balance, a zero or a resistive pole on nbias, was tried (note 16.7) and moved
+the seeds' static phase with the gear. A proportional balance fast enough
+to follow each pulse, or a balance that drives a separate device on dump
+and leaves the active sinks alone, is the next step.
+
+17 Pump bench measures
+======================
+
+17.1 Pump bench over its CPU budget with the seeds in three gears (open)
+------------------------------------------------------------------------
+
+Bench pump at tt (`signoff sim signoff/maplock.toml pump --corner tt`,
+commit 1be8be0, schematic, blocks of 44b180d) took 2670.8 CPU seconds before
+it stopped (note 17.2), against 6 minutes, at a load average of 3.3 to 7,
+without the worst seed's ripple run. The bench at 44b180d had taken 13.72
+CPU minutes at tt at a load of 1.25 to 5.5.
+
+Cause: a seed run goes through three gears with two cycles each, 4052 to
+4256 time points against 1357, on about 680 devices. Sixty seed-gear cycles
+need at least about 34 500 points, about 4.7 CPU minutes even at the cost
+per device and step of a quiet machine. The ripple runs carry the running
+ring at a 2 ps ceiling, and three dump and two wake transients come on top.
+
+Fix, not made: take the seeds' phase from fewer devices (mismatched cells
+against a lumped matched rest), or from one cycle a gear with the slope
+from an operating point. Either must first hold every seed's gear-3 phase
+within 0.5 ps of the two-cycle sweep (attempt pump_cpu_4).
+
+17.2 Seed 12 stopped the solver after the gear step
+---------------------------------------------------
+
+Bench pump at tt (commit 1be8be0, schematic) stopped in seed 12's run with
+a time step too small at 10.519 ns, 19 ps after the step to gear 2, on node
+xbias.stby_n, and printed no figure.
+
+Cause: the gear step had only the release's 16 ps breakpoints, while 15
+pump cells and the filter's bypasses switch there.
+
+Fix: 4 ps breakpoints for 100 ps after each step, then 16 ps to 400 ps
+(commit 473033b). Seed 12 then ran through in 116.9 CPU s, with its gear-3
+phase at +37.51 ps as at 44b180d.
+
+17.3 Ripple deck's divided-edge parameter clashed with the divider
+------------------------------------------------------------------
+
+Bench pump at tt (commit d8eb7d0, schematic) failed in the ripple run with
+"Undefined parameter [div2]" and then a fatal error.
+
+Cause: the deck's edge parameter div2 has the name of the div2 subcircuit
+that now loads the ring.
+
+Fix: the ripple deck's divided edges are fb1 to fb3 (commit 1be8be0).
+
+17.4 Ripple run with the running ring stopped the solver
+--------------------------------------------------------
+
+Runs of benches/pump_ripple.sp outside the bench at tt (header of the run of
+d8eb7d0, schematic) stopped with a time step too small on xbias.stby_n, at
+91 ps with no breakpoints at the ring's start and at 512 ps with 4 ps
+breakpoints to 440 ps.
+
+Cause: with the ring running, the 20 ps ceiling lets the solver take steps
+that the kit can't follow.
+
+Fix: 4 ps breakpoints through the ring's start, a 2 ps ceiling as in the
+ring's own decks, KLU with the 1 Tohm shunt, and one measured cycle after
+one settling cycle. The matched spur moves with the new load, solver and
+window, and is not comparable with the -94.3 dBc printed before.
+
+17.5 Old blocks against the new measures
+----------------------------------------
+
+Bench pump at tt on the blocks of 44b180d (commit 473033b, schematic)
+printed, from its output files, updn_window_pct = 15.8 (code 12 at 0.50 V),
+dump_error_mv = 458, standby_ua = 0.00031 (0.001% of the unit current),
+wake_kick_pct = 92.4, static_phase_ps = 311.7 over 19 seeds (seed 14 in
+gear 1) and step_mismatch_ps = 156.9.
+
+Cause: the sources' output resistance (design review finding 45), the dump
+buffer's two OTAs, which can't carry the cells' current (finding 46) and
+drove the gear-1 and gear-2 static phases up to 312 ps, and the sources and
+bias cut in standby (finding 47).
+
+Fix: the pump rework of section 16. The figures of the reworked blocks are
+in note 17.9.
+
+17.6 The cell's unit current read 8.5 times too high in gear 1
+---------------------------------------------------------------
+
+Bench pump at tt (commit dc96a0c, schematic, reworked blocks) read the unit
+current of benches/pump_standby.sp as 251 uA, against 29.6 uA for the same
+cell's source in standby, so standby_pct would have read 11.8%.
+
+Cause: the deck forced cell 0 in gear 1, where force drives every cell, and
+the dump balance, which holds dump at vctrl by moving the sinks' gate, left
+its idle point with only one spare half to balance sixteen cells.
+
+Fix: the forced operating points are taken in the trim gear, where the
+calibration forces cell 0 (commit 2453692). The share then reads 100%,
+because the reworked cells keep their whole current in standby.
+
+17.7 The wake deck's freeze release cut the first pulse
+-------------------------------------------------------
+
+Bench pump at tt (commit dc96a0c, schematic, reworked blocks) gave pulses of
+1.91, 16.02 and 14.53 fC with the divided edge 50 ps late and -4.21, -16.43
+and -15.42 fC with it 50 ps early, wake_kick_pct = 86.9 and 72.7.
+
+Cause: freeze was released at the first divided edge, as the wake order
+has it. With the divided edge late, UP runs for 50 ps while every cell is
+still steered to dump, and with it early the cells' enable rises only after
+DN has begun. This is the wake order's doing and would cut that pulse
+whatever the pump's state.
+
+Fix: the deck releases freeze with the detector's clear, so the first pulse
+shows the pump alone (commit 2453692). The wake order's own loss stands open
+in signoff/pending (wake_freeze_release). The deck then gave 13.7% and 9.5%
+at tt, which are open in turn (row wake_kick, attempt pump_wake_kick_1).
+
+17.8 The model's step response missed its own linear loop
+----------------------------------------------------------
+
+Bench model at tt (`signoff sim signoff/maplock.toml model --corner tt`,
+commit dc96a0c, reworked blocks) stopped with "the fitted loop misses the
+step response by 0.269 rms of the step" and printed none of its rows.
+Before the phase step at N = 24 the phase error was still drifting from
+-10.6 to -3.7 ps over 80 ns, the tail of the gears' steps after the wake.
+
+Cause: the pump fit forced DN in each gear through benches/fit_pump.sp. With
+every cell's DN forced in gears 1 and 2 and only one spare source on dump,
+the dump balance raised the sinks' gate until DN read 7.57 mA in gear 1 and
+146 uA in gear 2, against 473 and 118 uA of UP. The model then ran each
+gear with its own UP/DN ratio, so every gear step moved its static phase.
+
+Fix: the deck also forces UP and DN together in each gear, where dump sees
+both spare halves and the balance sits at its idle point, as it does
+through short pulses, and the fit takes DN as UP less that net current
+(commit 2453692). The net current was 1.6 nA in gear 1 at tt.
+
+17.9 Figures of the reworked pump
+---------------------------------
+
+Bench pump at tt (commit dc96a0c, schematic, reworked blocks, load 7 to 8)
+printed spur_dbc = -72.8 (matched, and -83.5 for the worst seed),
+kvco_ghz_per_v = 2.61, updn_window_pct = 0.012, dump_error_mv = 33.2,
+standby_ua = 29.6, wake_kick_pct = 86.9 (freeze released at the first
+divided edge, note 17.7), static_phase_ps = 68.7, step_mismatch_ps = 15.7
+(gear 1 to 2; 5.5 from gear 2 to 3), lock_offset_ps = 0.81, leak_na = 1.74
+and pump_cpu_minutes = 49.0. The pump was withdrawn (note 16.9).
+
 18 Detector flag hold
 =====================
 

@@ -281,11 +281,10 @@ def sweep_lines(text, kind):
 
 def gear_sinks(up, both):
     """DN currents by gear from the forced UP currents and the net currents
-    with UP and DN forced together. The dump balance moves the sinks' gate
-    to hold dump at vctrl, so with every cell's DN forced alone in gears 1
-    and 2 the operating point drives the sinks to several times their
-    current. Forced together, the balance sits at its idle point, as it does
-    through short pulses."""
+    with UP and DN forced together. Forced together, every cell's idle side
+    is off, so the dump node carries no current and holds its idle point,
+    as it does through short pulses, and a pump that sets its sinks from
+    dump is measured as it runs."""
     up, both = np.asarray(up, float), np.asarray(both, float)
     if up.shape != both.shape or up.size == 0 or not np.all(np.isfinite(both)):
         raise FitError("the gear sweeps with UP alone and with both forced do not match")

@@ -63,20 +63,6 @@ def step_move(edges, errors, step, settle=4):
     return float(np.max(np.abs(after - before.mean())))
 
 
-def step_with_mismatch(moves, changes):
-    """Larger phase move of the two gear steps, each the loop's own move
-    plus the worst change of static phase over the mismatch seeds at that
-    step. moves and changes are (gear 1 to 2, gear 2 to 3) in seconds."""
-    moves, changes = np.asarray(moves, float), np.asarray(changes, float)
-    if moves.shape != (2,) or changes.shape != (2,):
-        raise LoopError("a move and a seed change are needed for each of the two gear steps")
-    if not np.all(np.isfinite(moves)) or not np.all(np.isfinite(changes)):
-        raise LoopError("a step move or a seed change is not a number")
-    if np.any(moves < 0) or np.any(changes < 0):
-        raise LoopError("step moves and seed changes are magnitudes")
-    return float(np.max(moves + changes))
-
-
 def overshoot(edges, errors, step):
     """Largest phase error past zero, of the sign opposite to the first
     cycle's error, before a gear step; 0 when the phase never crosses."""

@@ -415,24 +415,3 @@ def test_flags_in_lock_without_a_flag_fails():
     with pytest.raises(loop.LoopError):
         bench.flags_in_lock(table, 0.7)
 
-
-# ----------------------------------------------------------------------------
-# Gear step with the seeds' change
-# ----------------------------------------------------------------------------
-
-def test_step_adds_each_steps_own_change():
-    assert loop.step_with_mismatch([6.5e-12, 1.0e-12], [2.0e-12, 4.0e-12]) == pytest.approx(8.5e-12)
-    assert loop.step_with_mismatch([1.0e-12, 6.5e-12], [4.0e-12, 2.0e-12]) == pytest.approx(8.5e-12)
-
-
-def test_step_picks_the_worse_step_in_both_orders():
-    assert loop.step_with_mismatch([1e-12, 2e-12], [3e-12, 5e-12]) == pytest.approx(7e-12)
-    assert loop.step_with_mismatch([2e-12, 1e-12], [5e-12, 3e-12]) == pytest.approx(7e-12)
-
-
-@pytest.mark.parametrize("moves, changes", [([1e-12], [1e-12, 1e-12]), ([1e-12, 1e-12], []),
-                                            ([np.nan, 1e-12], [1e-12, 1e-12]),
-                                            ([1e-12, 1e-12], [-1e-12, 1e-12])])
-def test_step_with_missing_or_garbled_input_fails(moves, changes):
-    with pytest.raises(loop.LoopError):
-        loop.step_with_mismatch(moves, changes)

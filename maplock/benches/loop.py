@@ -14,7 +14,6 @@ import numpy as np
 from maplock import fits as block_fits
 from maplock import loop, model, spice, wave
 from maplock.benches import model as model_bench
-from maplock.benches import pump as pump_bench
 
 FREF         = 250e6
 TREF         = 1 / FREF
@@ -435,36 +434,19 @@ def main():
             timed(model_check_deck(model_include_lines, band, trim, vmodel, timing, stops["model_check"]),
                   model_work, "model_check")
 
-    # The pump bench's mismatch seeds in three gears, after the check lane's
-    # runs, so that they take no slot from the settling run. They start from
-    # the matched operating point, because seed 16 at tt found none of its
-    # own from gmin stepping.
-    def seeding():
-        checking()
-        header = f'.include "{spice.environment("header")}"'
-        seeds = work / "seeds"
-        guess = pump_bench.matched_guess(seeds, spice.includes("cp"))
-        phases = pump_bench.seed_phases(seeds, pump_bench.netlist_text(), header, guess)
-        return pump_bench.worst_step(phases)
-
     with ThreadPoolExecutor(max_workers=2) as pool:
-        lanes = [pool.submit(settling), pool.submit(seeding)]
+        lanes = [pool.submit(settling), pool.submit(checking)]
         for lane in lanes:
             lane.result()
-        _, change12, change23 = lanes[1].result()
     spice.figure("loop_cpu_minutes", (spice.cpu_seconds() - since) / 60)
 
-    # Settling run, each gear step with the seeds' change of static phase
+    # Settling run
     table = spice.read_table(work / "settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"])
     spice.ended(table, stops["settle"])
     settled = settle(table, vdd)
     for name, value in settled.items():
         spice.figure(name, value)
-    moves = [settled["step12_move_ps"] * 1e-12, settled["step23_move_ps"] * 1e-12]
-    spice.figure("step_move_ps", max(moves) * 1e12)
-    spice.figure("step12_mismatch_ps", change12 * 1e12)
-    spice.figure("step23_mismatch_ps", change23 * 1e12)
-    spice.figure("step_phase_ps", loop.step_with_mismatch(moves, [change12, change23]) * 1e12)
+    spice.figure("step_phase_ps", max(settled["step12_move_ps"], settled["step23_move_ps"]))
     _, settle_errors = loop.phase_errors(table["time"], table["ref"], table["div"], vdd / 2)
     table = spice.read_table(model_work / "model_settle.txt", ["ref", "div", "vctrl", "gear1", "gear0"])
     spice.ended(table, stops["model_settle"])

@@ -272,16 +272,6 @@ def seed_phases(where, netlist_text, header, guess=None):
     return {seed: gear_phases(where, f"gears{seed}", windows, stop) for seed, windows, stop in sweeps}
 
 
-def matched_guess(where, nominal):
-    """Nodesets of the matched operating point, from a run of the nominal
-    sweep, for the seeds' runs to start from."""
-    text, _, _ = sweep_deck(nominal, "nominal", OFFSETS)
-    log = spice.run(text, where, "nominal")
-    guess = Path(where) / "nodeset.inc"
-    guess.write_text(measure.nodesets(measure.initial_solution(log)))
-    return guess
-
-
 def worst_step(phases):
     """(worst, gear 1 to 2, gear 2 to 3) change of static phase between
     adjacent gears over the seeds, in seconds."""

@@ -24,13 +24,6 @@ DN high alone past about 100 ps (wide), and holds each flag from the falling
 reference edge, where the logic samples it, to just after the next rising
 one.
 
-Each pump cell has 1024-fin sources in weak inversion at l = 100 nm, which
-stay biased through standby and every gear, and steers their current
-between vctrl and a dump node. A dump balance, an OTA that moves the sinks'
-shared gate until dump sits at vctrl, carries every idle cell's current and
-so matches DN to UP at vctrl over the whole window. A spare source and sink
-stand in for the forced cell's other half while the trim forces cell 0.
-
 ```
  ref ─►┌─────┐ up/dn ┌──────────┐ vctrl ┌──────────────┐ ring ┌─────────┐
        │ PFD ├──────►│ pump x16 ├──┬───►│ ring + bands ├──┬──►│ outgate ├─► clk_out
@@ -134,8 +127,8 @@ breakpoint a reference edge costs about 14 time points in the logic bench
   g_dn(gear) s_dn(vctrl) DN] + q(gear) I_up(trim)/I_up(8) UP DN + I_leak(vctrl).
   I_up and I_dn are the forced currents of one cell at each trim code, g the
   whole pump's current in each gear (DN as UP less the net current with both
-  forced together, because DN forced alone in gears 1 and 2 drives the dump
-  balance off its idle point), s each side's current over vctrl as a
+  forced together, so that no idle current runs into the dump node), s each
+  side's current over vctrl as a
   share of its current at Vpre (gear 3, trim 8, five levels from 0.3 to 0.7
   of vdd: the output conductance), and I_leak the pump bench's leakage at the
   window ends and Vpre, from its own quiet deck with the pump's matched cells
