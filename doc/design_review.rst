@@ -485,8 +485,8 @@ taken up with the logic's repairs.
      - medium
      - Each cell keeps a standby current and the first pulse after a wake
        is simulated. The withdrawn rework kept every source biased.
-     - rows standby_current and wake_kick (pump bench), both open in
-       signoff/pending
+     - rows standby_current (open in signoff/pending) and wake_kick (pump
+       bench)
    * - 48
      - wide and freeze_req cleared 26 to 40 ps after the falling reference
        edge, before the logic's sample after its clock tree.

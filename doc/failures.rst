@@ -2096,7 +2096,9 @@ whatever the pump's state.
 Fix: the deck releases freeze with the detector's clear, so the first pulse
 shows the pump alone (commit 2453692). The wake order's own loss stands open
 in signoff/pending (wake_freeze_release). The deck then gave 13.7% and 9.5%
-at tt, which are open in turn (row wake_kick, attempt pump_wake_kick_1).
+at tt on the reworked pump (attempt pump_wake_kick_1), and 1.0% and 1.2% on
+the pump of 44b180d, whose bias starts within about 1 ns (scratch run of
+the bench's wake deck at tt, schematic).
 
 17.8 The model's step response missed its own linear loop
 ----------------------------------------------------------
