@@ -24,10 +24,9 @@ Btrim0  trim0   0  V = vdd * bit(v(code), 1)
 Bgear1  gear1   0  V = vdd * bit(v(gcode), 2)
 Bgear0  gear0   0  V = vdd * bit(v(gcode), 1)
 
-* dir 0 forces UP, dir 1 forces DN, and both forces the two together
-Vboth   both    0  0
-Bforce1 force1  0  V = vdd * max(1 - v(dir), v(both))
-Bforce0 force0  0  V = vdd * max(v(dir), v(both))
+* dir 0 forces UP, dir 1 forces DN
+Bforce1 force1  0  V = vdd * (1 - v(dir))
+Bforce0 force0  0  V = vdd * v(dir)
 
 * idle detector outputs
 Vup     up      0  0
@@ -76,18 +75,6 @@ end
 * output conductance of each side, which moves the net charge at lock. The
 * sweep starts from an operating point at 0.3 of vdd, and each of its points
 * from the last.
-
-* UP and DN forced together, where the dump balance sits at its idle point
-alter vboth dc = 1
-alter vcode dc = 8
-foreach code 0 1 2 3
-  alter vgear dc = $code
-  op
-  let icp = i(vctrl)
-  echo fit both $code 2 $&icp >> fit_pump.txt
-end
-alter vboth dc = 0
-
 alter vgear dc = 3
 alter vcode dc = 8
 foreach dir 0 1

@@ -2115,10 +2115,15 @@ the dump balance raised the sinks' gate until DN read 7.57 mA in gear 1 and
 146 uA in gear 2, against 473 and 118 uA of UP. The model then ran each
 gear with its own UP/DN ratio, so every gear step moved its static phase.
 
-Fix: the deck also forces UP and DN together in each gear, where dump sees
+Fix: the deck also forced UP and DN together in each gear, where dump sees
 both spare halves and the balance sits at its idle point, as it does
-through short pulses, and the fit takes DN as UP less that net current
-(commit 2453692). The net current was 1.6 nA in gear 1 at tt.
+through short pulses, and the fit took DN as UP less that net current
+(commit 2453692). The net current was 1.6 nA in gear 1 at tt, and the model
+bench at tt then met every row. With the pump withdrawn (note 16.9) that
+operating point failed to converge at tt in gear 3 on the pump of 44b180d
+(a time step too small on xbias.stby_n, in the loop and model benches of
+the CI run of 432efe5, which was stopped there), so the deck and the fit
+went back to DN forced alone, which that pump measures as it runs.
 
 17.9 Figures of the reworked pump
 ---------------------------------

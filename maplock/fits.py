@@ -279,21 +279,6 @@ def sweep_lines(text, kind):
         raise FitError(f"a {kind} point is not a number: {error}") from None
 
 
-def gear_sinks(up, both):
-    """DN currents by gear from the forced UP currents and the net currents
-    with UP and DN forced together. Forced together, every cell's idle side
-    is off, so the dump node carries no current and holds its idle point,
-    as it does through short pulses, and a pump that sets its sinks from
-    dump is measured as it runs."""
-    up, both = np.asarray(up, float), np.asarray(both, float)
-    if up.shape != both.shape or up.size == 0 or not np.all(np.isfinite(both)):
-        raise FitError("the gear sweeps with UP alone and with both forced do not match")
-    dn = up - both
-    if not np.all(dn > 0):
-        raise FitError(f"DN from UP less the net current is not positive: {dn}")
-    return [float(value) for value in dn]
-
-
 def pump_currents(work, include, vdd):
     """Forced UP and DN currents by trim code and by gear, and in gear 3 at
     trim 8 over the model's vctrl levels, fractions of vdd."""
@@ -304,11 +289,7 @@ def pump_currents(work, include, vdd):
         raise FitError(f"{points} was not written")
     text = points.read_text()
     trim_up, trim_dn = forced(*sweep_lines(text, "trim"), TRIMS)
-    gear_up, _ = forced(*sweep_lines(text, "gear"), GEARS)
-    both, code, _ = sweep_lines(text, "both")
-    if not np.array_equal(code, np.arange(GEARS)):
-        raise FitError(f"the sweep with both forced has gear codes {code}, not 0 to {GEARS - 1}")
-    gear_dn = gear_sinks(gear_up, both)
+    gear_up, gear_dn = forced(*sweep_lines(text, "gear"), GEARS)
     level_up, level_dn = forced(*sweep_lines(text, "level"), len(model.LEVELS))
     return {"trim_up": trim_up, "trim_dn": trim_dn, "gear_up": gear_up, "gear_dn": gear_dn,
             "level_vctrl": [share * vdd for share in model.LEVELS], "level_up": level_up, "level_dn": level_dn}

@@ -463,19 +463,3 @@ def test_pulse_fit_refuses_a_reversed_pump():
     with pytest.raises(fits.FitError):
         fits.pulse_fit(-1e-15, 1e-15, 0)
 
-
-# ----------------------------------------------------------------------------
-# DN by gear with both forced
-# ----------------------------------------------------------------------------
-
-def test_gear_sinks_from_up_less_net_current():
-    up = [480e-6, 120e-6, 30e-6, 30e-6]
-    both = [12e-6, -3e-6, 0.6e-6, 0.6e-6]
-    assert fits.gear_sinks(up, both) == pytest.approx([468e-6, 123e-6, 29.4e-6, 29.4e-6])
-
-
-@pytest.mark.parametrize("up, both", [([30e-6, 30e-6], [1e-6]), ([], []), ([30e-6], [float("nan")]),
-                                      ([30e-6], [31e-6])])
-def test_gear_sinks_with_missing_or_garbled_input_fail(up, both):
-    with pytest.raises(fits.FitError):
-        fits.gear_sinks(up, both)

@@ -126,9 +126,7 @@ breakpoint a reference edge costs about 14 time points in the logic bench
 - Pump: i = k(gear) [I_up(trim) g_up(gear) s_up(vctrl) UP - I_dn(trim)
   g_dn(gear) s_dn(vctrl) DN] + q(gear) I_up(trim)/I_up(8) UP DN + I_leak(vctrl).
   I_up and I_dn are the forced currents of one cell at each trim code, g the
-  whole pump's current in each gear (DN as UP less the net current with both
-  forced together, so that no idle current runs into the dump node), s each
-  side's current over vctrl as a
+  whole pump's current in each gear, s each side's current over vctrl as a
   share of its current at Vpre (gear 3, trim 8, five levels from 0.3 to 0.7
   of vdd: the output conductance), and I_leak the pump bench's leakage at the
   window ends and Vpre, from its own quiet deck with the pump's matched cells
