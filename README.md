@@ -379,6 +379,18 @@ against a 32-bit mask, so bits 32 to 36 of maplock_ctrl's 37-bit output
 vector read wrong. `make cosim` therefore builds the library with a copy of
 that layer with 64-bit masks, made in a temporary folder outside the project.
 
+The CI run of commit 54e676b on a clean clone, with nothing else running
+on the machine, ended in SIGNOFF OPEN (41 of 50 specification items passed,
+every failure on the open list, 3 of 3 faults caught) and took 67.7 minutes
+on 8 cores, 461 CPU minutes of user and system time, at a load of 11 to 16
+from CI itself (median 13.0 of one reading a minute). That is over the 60
+minutes set for each landing (pending: ci_time). In that run gear_step gave
+6.50, 1.62 and 0.66 ps, ref_spur -71.9, -71.8 and -61.5 dBc with vmon, the
+running ring and the worst seed, flag_hold 2028, 2037 and 2023 ps,
+vmon_kick 17.8, 13.8 and 28.1 uV and wake_kick 1.2, 2.8 and 0.6% at tt, ss
+and ff, all from the schematic. The tables of section 4 and the CPU table
+below are from the earlier run of a50bc4e and were not redone for this one.
+
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
 open items and then runs `signoff run signoff/maplock.toml`. The CI run of
 commit a50bc4e on a clean clone took 57.8 minutes on 8 cores (3466 s: the
