@@ -462,4 +462,3 @@ def test_pulse_fit_refuses_a_reversed_pump():
         fits.pulse_fit(1e-15, -1e-15, 30e-12)
     with pytest.raises(fits.FitError):
         fits.pulse_fit(-1e-15, 1e-15, 0)
-

@@ -414,4 +414,3 @@ def test_flags_in_lock_without_a_flag_fails():
     del table["wide"]
     with pytest.raises(loop.LoopError):
         bench.flags_in_lock(table, 0.7)
-

@@ -39,7 +39,7 @@ def split(cycles=CYCLES):
 
 def run(include, where, name, vdd, ladder):
     deck = spice.bench_deck("vmon", values(vdd, ladder), include=include)
-    spice.run(deck.replace("wrdata vmon.txt", f"wrdata {name}.txt"), where, name)
+    spice.run(spice.own_output(deck, "vmon", name, measure.VmonError), where, name)
     table = spice.read_table(where / f"{name}.txt", measure.VECTORS)
     spice.ended(table, 2 * split() - 1e-9)
     return measure.thresholds(table, vdd, TREF, 0.0, split())
@@ -50,7 +50,7 @@ def held(include, where, name, vdd, level):
     through the filter, after WARM periods."""
     stop = FIRST + (WARM + HELD) * TREF + 0.1e-9
     deck = spice.bench_deck("vmon", {**values(vdd, 1), "kick": 1, "level": level, "stop": stop}, include=include)
-    spice.run(deck.replace("wrdata vmon.txt", f"wrdata {name}.txt"), where, name)
+    spice.run(spice.own_output(deck, "vmon", name, measure.VmonError), where, name)
     table = spice.read_table(where / f"{name}.txt", measure.VECTORS)
     spice.ended(table, stop)
     return measure.kick(table, vdd, FIRST + WARM * TREF)
