@@ -35,21 +35,18 @@ outside signoff through the pump bench's own functions:
 - benches/pump_sweep.sp and benches/pump_gears.sp matched at tt: lock
   offset +4.51 ps, static phase +3.32, +4.03 and +4.13 ps in gears 1, 2
   and 3, so a matched step of 0.71 and 0.10 ps in the pump alone;
-- benches/pump_gears.sp for seeds 1 to 20 at tt, with the matched
-  operating point as nodesets: every seed pumped net UP in every cycle,
-  about 10 to 13 fC a cycle with cell 0 alone and 150 to 220 fC in gear 1,
-  whatever the offset. Nine seeds gave no zero-charge offset at all, and the
-  other eleven gave static phases of -220 to +478 ps and changes between
-  adjacent gears of up to 283 ps.
+- benches/pump_gears.sp for seeds 1 to 20 at tt: void. The scratch
+  runner built the seeds' netlists after the blocks of the working tree
+  had been put back to those of 44b180d, so those runs joined the new
+  cells with the old cp (no replica, no nbias) and say nothing of this
+  pump. Their figures are not given here.
 
 3 Outcome
 =========
 
-Not met, and not merged. With matched devices the window match, the
-standby current and the pump's own gear step are met, but under mismatch
-every seed's DN falls about 10% short of UP in every active cell, which is
-far above the 1.75% a 2048-fin source should spread. The cause was not
-found in this work: the replica balance's operating point under the seed
-(OTA offset, or nbias not settled from the matched nodesets within the
-1.5 ns before the first edge) is the first candidate to read. The loop
-bench was not run on these blocks.
+Not merged. With matched devices the window match, the standby current
+are met at the corners run and the pump's own matched gear step is small,
+but the gear step
+under mismatch, the dump node's error and the loop bench were not measured
+on these blocks, so nothing here shows that the step holds under mismatch
+or that the settling run keeps its met rows.
