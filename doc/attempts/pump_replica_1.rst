@@ -44,9 +44,8 @@ outside signoff through the pump bench's own functions:
 3 Outcome
 =========
 
-Not merged. With matched devices the window match, the standby current
-are met at the corners run and the pump's own matched gear step is small,
-but the gear step
-under mismatch, the dump node's error and the loop bench were not measured
-on these blocks, so nothing here shows that the step holds under mismatch
-or that the settling run keeps its met rows.
+Not merged. With matched devices the window match and the standby current
+are met at the corners run, and the pump's own matched gear step is small,
+but the gear step under mismatch, the dump node's error and the loop bench
+were not measured on these blocks, so nothing here shows that the step
+holds under mismatch or that the settling run keeps its met rows.
