@@ -2289,3 +2289,148 @@ comparators draw the offsets of commit 44b180d (commit a43ea6b), and the ss
 run printed offset_share_pct = 43.25. Another set of five draws went over
 the limit at ss, so the row's margin there is thinner than its five seeds
 show. This stands open in signoff/pending (vmon_offset_margin).
+
+20 Pump replica balance
+=======================
+
+The trials of this section keep the steered cell of note 16 with 2048-fin
+sources, hold DN to UP with a replica, and hold dump at vctrl with a
+separate buffer (attempt pump_replica_2, whose record holds the trial's
+pump block; not merged: the pump of 44b180d stands). Their figures are from the schematic, run
+outside signoff in scratch folders through the pump bench's own functions
+(pump.py with seven or two ngspice runs at a time in place of two), with
+each corner's header from signoff and the blocks of each trial, at tt
+unless a corner is named; the bench's own runs are named where given.
+
+20.1 The first replica trial's seed runs were void
+--------------------------------------------------
+
+The first replica trial (attempt pump_replica_1) printed a static phase for
+each of its 20 seeds, but its runner built the seeds' netlists from the
+working tree after the blocks of 44b180d had been put back there, so the
+seeds joined the new cells with the old pump parent. Cause: the runner read
+the blocks at run time from a tree that another step changed. Fix: each
+trial here runs from its own copy of the tree, and the branch that holds
+its blocks is not changed while it runs.
+
+20.2 One cell's replica set the DN of every cell
+------------------------------------------------
+
+With a replica of one cell's source and sink and a four-unit dump buffer,
+the pump bench printed step_mismatch_ps = 15.2 (gear 1 to 2) and 4.7 (gear
+2 to 3) and static_phase_ps = 47.7 over the seeds. Seed 10 gave +42.1,
++26.9 and +24.3 ps in gears 1 to 3 with every block mismatched, +46.9,
++34.2 and +32.7 ps with only the replica's two sources mismatched, and
++5.3, +4.1 and +3.9 ps matched. Its replica sources drew +1.07 and -0.76 mV,
+which set every cell's DN 6.0% above its UP (31.6 against 29.8 uA), and
+dump sat 17 mV below vctrl, because the buffer carried the 16 cells' 29 uA
+of difference. Cause: the replica's own mismatch is common to all 16 cells,
+and the static phase follows the dump node's error at about 2.4 ps a
+millivolt, about 1.4 times more in gear 1 than in gear 3. Fix: the replica
+is 16 cells' size (a quarter of the threshold sigma), which brought
+step_mismatch_ps to 5.24 over the seeds (note 20.5).
+
+20.3 The replica balance rang at 25 MHz
+---------------------------------------
+
+A 50 mV step of a held vctrl (scratch deck of the pump and bias alone)
+rang rep at 25 MHz with a damping ratio of about 0.3 and an overshoot of
+about 40 mV. Cause: the loop holds two slow nodes, nbias on Cbal and rep on
+the replica's own output resistance. A smaller OTA input pair moved the
+ring only a little. Fix, in the trial: 1 kOhm in series with Cbal puts a
+zero near the rep pole and the same step settles in about 30 ns; 100 kOhm
+and 200 fF filter the OTA's vctrl input, so each cycle's ripple does not
+reach nbias through that zero, and the step then settles within 1 mV in
+about 200 ns. Each gear-1 pulse still lifts nbias by about 1.1 mV for a few
+nanoseconds through the sinks' gate-drain capacitance, because nbias sees
+only the 1 kOhm at that speed.
+
+20.4 A dump balance behind a dump buffer fought the buffer
+----------------------------------------------------------
+
+An OTA that compared dump with vctrl and moved nbias, beside a buffer that
+held dump at vctrl, left the cells' net idle current at the buffer's gm
+times the difference of the two OTAs' offsets. The pump bench printed
+updn_window_pct = 11.7 (code 3 at 0.50 V) and wake_kick_pct = 13.8 to
+15.9, and seed 9, whose bias gave 8 uA at code 8, kept a 12 mV error on
+dump. Cause: two loops set one node from two references. Fix: the replica
+came back (note 20.2); this trial was not kept.
+
+20.5 A larger dump buffer cut the first pulse after a wake
+----------------------------------------------------------
+
+With the 16-cell replica, buffers of 16 and 8 unit currents printed
+step_mismatch_ps = 4.25 and 4.84 but wake_kick_pct = 10.2 and 8.0; with 10
+kOhm in front of the 16-unit buffer's input it was 14.6. Four unit currents
+printed wake_kick_pct = 1.7, step_mismatch_ps = 5.24 (gear 1 to 2) and 3.46
+(gear 2 to 3), static_phase_ps = 18.5, updn_window_pct = 0.028,
+standby_pct = 99.9 and dump_error_mv = 31.4. Cause: the larger buffer's
+input pair (0.4 pF at 16 units) loads vctrl and its wide devices slow dump
+after a wake. Fix, in the trial: the buffer keeps four unit currents. The gear step under
+mismatch stays above the aim of about 3 ps; most of the rest is the 16
+cells' own mismatch, which the replica does not see and which sets dump's
+error through the buffer's gm (seed 14 gave +11.2, +8.1 and +5.6 ps with
+only the cells mismatched).
+
+20.6 First pulse after a wake short by 5.6% at ff (open)
+--------------------------------------------------------
+
+With the four-unit buffer and a 10 pF Cdump the pump bench printed
+wake_kick_pct = 1.7, 4.7 and 5.6 at tt, ss and ff, against a limit of 5, and
+the wake decks alone at ff gave pulses of -15.96, -16.49 and -16.91 fC. A
+3 pF Cdump gave 6.2% and a filter-free balance input 7.5% at ff. Cause: a
+gear-1 pulse moves dump, and the buffer's gm over Cdump (about 6 ns) does
+not bring it back within a 4 ns period, so each of the first pulses finds
+dump at another level. A 30 pF Cdump, which holds dump within 1.6 mV
+through a 100 ps one-sided gear-1 pulse, gave 0.78 and 0.11% in the wake
+decks at ff, but the pump bench then printed wake_kick_pct = 6.2 and 12.1 at
+tt and ss, with the first pulse now the larger; 15 and 20 pF gave 1.8 and
+3.7% at tt, 7.6 and 9.6% at ss and 4.1 and 2.6% at ff. So the cause is not
+dump's recovery alone, and no Cdump met the limit at all three corners.
+Open: the trial was not merged, and wake_kick stays met with the pump of
+44b180d.
+
+20.7 Bias bench read a tenth of the unit current
+------------------------------------------------
+
+Bench bias at tt with the pump's 2048-fin sources printed iunit_ua =
+0.261, and then, with sense devices of the pump's size, failed with "the
+value still moves" in the code sweep. Cause: the bench's sense mirror and
+gate loads were 8-fin, 40 nm devices from an earlier pump, and with the
+pump's gate load the DAC settles in about 7 ns, more than its 10 ns code
+slots allow within the bench's tolerance. Fix, in the trial: the sense and load devices
+are the pump's (l = 100 nm, 2048 fins) and each code has 20 ns; the bench
+printed iunit_ua = 29.4, dac_ratio = 3.53 and start_ns = 3.98 at tt.
+
+20.8 Pump fit found no operating point
+--------------------------------------
+
+Bench loop at tt (`signoff sim signoff/maplock.toml loop --corner tt`,
+schematic) failed in benches/fit_pump.sp: every operating point of the
+deck, cell 0 forced in gear 3 and vctrl held, stopped gmin and source
+stepping ("trouble with node xbias.trim3_n"), while the same pump and bias
+with plain sources found it at once. Cause: the deck's behavioural sources
+decoded a code voltage into the trim, gear and force bits, and their flat
+steps gave gmin stepping nothing to follow once the replica balance joined
+the circuit. Fix, in the trial: each bit is a plain source that the control block alters,
+as in the pump bench's window deck; the deck then ran its 48 operating
+points and two sweeps in 48 s at tt with UP and DN of cell 0 at 29.92 and
+29.93 uA at code 8.
+
+20.9 The loop's own gear step grew to 12.4 ps with the trial's pump
+-------------------------------------------------------------------
+
+Bench loop at tt (`make loop CORNER=tt`, that is `signoff sim
+signoff/maplock.toml loop --corner tt`, branch pump-replica with Cdump at
+30 pF, schematic) printed step12_move_ps = 12.41 and step23_move_ps = 0.77,
+so step_phase_ps = 17.53 with the seeds' 5.12 and 3.38 ps, against a limit
+of 10, and agree_settle_pct = 44.0 against 20; lock_ns = 88, count and
+correction errors 0 and power_mw = 4.85. With the pump of 44b180d the same
+bench printed 6.50, 0.35 and 10.1% (note 16.9). Cause: not found in this
+session. The matched pump alone moved its static phase by 0.1 to 1.0 ps
+between gears in the pump bench's gear deck, so the move comes from the
+loop around it; the trial's pump differs from the one the model is fitted
+to by its balance dynamics (Rbz, the input filter and Cdump), which the
+model does not hold, and that is the first thing to check. Open: the
+trial was not merged, and gear_step and model_agreement stay met with the
+pump of 44b180d.
