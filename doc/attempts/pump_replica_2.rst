@@ -30,7 +30,7 @@ again from its record:
 
 The pump's parent block of the trial, as run:
 
-.. code-block:: none
+.. code-block:: text
 
    * ----------------------------------------------------------------------------
    * cp.sp   geared 16-cell charge pump with dump buffer
