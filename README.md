@@ -182,14 +182,14 @@ bench's own fits at the trimmed code beside the transistor runs (section 5).
 
 The figures below are from the schematic, simulated by the project's benches
 in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
-commit a50bc4e, at the three corners of the specification (tt: 0.70 V,
+commit 46d6e59, at the three corners of the specification (tt: 0.70 V,
 25 C; ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%).
 The model rows come from the behavioural model fitted to the schematic
 blocks at each corner, and the logic rows from the logic bench around the
-model with the plan's nominal block values. The CI run of 2e974c3, whose
-benches differ only in two helpers shared since, printed the same figures.
-Rows that are not met, and parts not built yet, are listed in
-`signoff/pending`, which CI prints.
+model with the plan's nominal block values. Rows that are not met, and
+parts not built yet, are listed in `signoff/pending`, which CI prints. The
+paragraphs and tables after the two tables of rows are from the earlier CI
+run of a50bc4e and were not read again for this one.
 
 The table gives each row's figure at tt, ss and ff.
 
@@ -202,23 +202,23 @@ The table gives each row's figure at tt, ss and ff.
 | divider_headroom | headroom_pct (divider) | at least 0% | 319 | 266 | 343 | met |
 | divider_ratio | ratio_errors (divider) | 0 | 0 | 0 | 0 | met |
 | bias_start | start_ns (bias) | at most 100 ns | 1.06 | 0.66 | 1.06 | met |
-| ref_spur | spur_dbc (pump) | at most -35 dBc | -94.3 | -87.5 | -93.4 | met |
-| static_phase (stretch) | static_phase_ps (pump, 20 seeds) | at most 30 ps | 64.7 | 68.7 | 59.9 | missed |
+| ref_spur | spur_dbc (pump, with vmon, the running ring and the worst seed) | at most -35 dBc | -71.9 | -71.8 | -61.5 | met |
+| static_phase (stretch) | static_phase_ps (pump, 20 seeds in three gears) | at most 30 ps | 302 | 464 | 271 | missed |
 | standby_pulse | min_pulse_pct (outgate) | at least 40% | 48.8 | 47.9 | 47.2 | met |
 | lock_typical, lock_corners | lock_ns (loop, settling run) | at most 500 ns | 60 | 44 | 48 | met |
 | check_count | count_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
 | check_correction | correction_errors (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
-| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 6.50 | 1.63 | 0.66 | met |
+| gear_step | step_phase_ps (loop, settling run) | at most 10 ps | 6.50 | 1.62 | 0.66 | met |
 | power | power_mw (loop, ten-cycle run) | at most 20 mW | 4.14 | | | met |
-| model_agreement | agree_pct (loop, model against both runs) | at most 20% | 12.2 | 9.7 | 8.1 | met |
-| wake | wake_ns (model) | at most 500 ns | 154 | 201 | 118 | met |
-| relock (stretch) | wake_ns (model) | at most 300 ns | 154 | 201 | 118 | met |
-| cold_start | cold_lock_us (model) | at most 4 us | 3.25 | 3.41 | 3.22 | met |
+| model_agreement | agree_pct (loop, model against both runs) | at most 20% | 10.1 | 9.6 | 7.8 | met |
+| wake | wake_ns (model) | at most 500 ns | 154 | 197 | 118 | met |
+| relock (stretch) | wake_ns (model) | at most 300 ns | 154 | 197 | 118 | met |
+| cold_start | cold_lock_us (model) | at most 4 us | 3.25 | 3.39 | 3.21 | met |
 | no_band_flag | no_band_flag (model) | at least 1 | 1 | 1 | 1 | met |
 | lor_flag | lor_flag_periods (model) | at most 4 | 2.24 | 2.20 | 2.36 | met |
 | lor_freeze | lor_freeze_periods (model) | at most 4 | 1.21 | 1.21 | 1.21 | met |
 | lor_hold | lor_drift_pct (model) | at most 1% | 0.15 | 0.12 | 0.19 | met |
-| trim_bandwidth | bw_error_pct (model) | at most 20% | 7.4 | 1.4 | 6.5 | met |
+| trim_bandwidth | bw_error_pct (model) | at most 20% | 7.3 | 1.5 | 6.4 | met |
 | logic_bench | failures (logic, 58 cases, model) | 0 | 0 | | | met |
 | logic_reset | unknown_outputs (logic, Icarus) | 0 | 0 | | | met |
 
@@ -227,7 +227,7 @@ The project's own rows, from the same run, are given below.
 | Row | Figure (bench) | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|---|
 | vmon_margin | window_margin_mv (vmon) | at least 10 mV | 30.0 | 18.5 | 41.5 | met |
-| vmon_offset | offset_share_pct (vmon, 5 seeds) | at most 50% | 23.3 | 43.2 | 19.3 | met |
+| vmon_offset | offset_share_pct (vmon, 5 seeds) | at most 50% | 20.0 | 43.3 | 19.2 | met |
 | freeze_delay | freeze_delay_ns (detector_flags) | at most 1.0 ns | 0.63 | 0.62 | 0.65 | met |
 | freeze_lost_ref | freeze_periods (detector_flags) | at most 1.25 | 1.16 | 1.16 | 1.16 | met |
 | wide_narrowest | wide_min_ps (detector_flags) | at least 70 ps | 101 | 91 | 101 | met |
@@ -235,9 +235,16 @@ The project's own rows, from the same run, are given below.
 | detector_quiet | flags_in_lock (detector_flags) | 0 | 0 | 0 | 0 | met |
 | freeze_not_early | freeze_in_sweeps (detector_flags) | 0 | 0 | 0 | 0 | met |
 | loop_flags_quiet | flags_in_lock (loop, ten-cycle run) | 0 | 0 | 0 | 0 | met |
-| trim_bandwidth_tt | bw_error_pct (model) | at most 20% | 7.4 | | | met |
+| trim_bandwidth_tt | bw_error_pct (model) | at most 20% | 7.3 | | | met |
 | trim_middle_tt | trim_from_middle (model) | at most 2 codes | 1 | | | met |
 | trim_spare | trim_spare_codes (model) | at least 3 codes | 6 | 7 | 7 | met |
+| vmon_kick | kick_uv (vmon) | at most 100 uV | 17.8 | 13.8 | 28.1 | met |
+| flag_hold | flag_hold_ps (detector_flags) | at least 500 ps | 2028 | 2037 | 2023 | met |
+| flag_fresh | stale_flags (detector_flags) | 0 | 0 | 0 | 0 | met |
+| updn_window | updn_window_pct (pump) | at most 5% | 15.8 | 24.3 | 14.2 | open |
+| dump_error | dump_error_mv (pump) | at most 10 mV | 458 | 436 | 558 | open |
+| standby_current | standby_pct (pump) | at least 2% | 0.001 | 0.013 | 0.0004 | open |
+| wake_kick | wake_kick_pct (pump) | at most 5% | 1.17 | 2.78 | 0.56 | met |
 
 fmax_ghz is the highest frequency of a driven clock that div2 and the
 counter divide correctly at every ratio, three whole periods a ratio, in a
@@ -379,61 +386,46 @@ against a 32-bit mask, so bits 32 to 36 of maplock_ctrl's 37-bit output
 vector read wrong. `make cosim` therefore builds the library with a copy of
 that layer with 64-bit masks, made in a temporary folder outside the project.
 
-The CI run of commit 54e676b on a clean clone, with nothing else running
-on the machine, ended in SIGNOFF OPEN (41 of 50 specification items passed,
-every failure on the open list, 3 of 3 faults caught) and took 67.7 minutes
-on 8 cores, 461 CPU minutes of user and system time, at a load of 11 to 16
-from CI itself (median 13.0 of one reading a minute). That is over the 60
-minutes set for each landing (pending: ci_time). In that run gear_step gave
-6.50, 1.62 and 0.66 ps, ref_spur -71.9, -71.8 and -61.5 dBc with vmon, the
-running ring and the worst seed, flag_hold 2028, 2037 and 2023 ps,
-vmon_kick 17.8, 13.8 and 28.1 uV and wake_kick 1.2, 2.8 and 0.6% at tt, ss
-and ff, all from the schematic. The tables of section 4 and the CPU table
-below are from the earlier run of a50bc4e and were not redone for this one.
-
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
 open items and then runs `signoff run signoff/maplock.toml`. The CI run of
-commit a50bc4e on a clean clone took 57.8 minutes on 8 cores (3466 s: the
-set-up and tests under a minute, the specification phase 44.1 minutes, the
-three faults 13.0, all three caught) and ended in SIGNOFF OPEN, with every
-row met or standing in `signoff/pending`. The load average was 11 to 14
-through the specification phase (median 12.1 of one reading a minute) and
-11.1 over the whole run. The CI run of 2e974c3 before it, with the same
-figures, took 59.5 minutes at a load median of 12.1 (12.9 in its
-specification phase). Both are under the 60 minutes set for each landing,
-by little, and about twice the 30 that CI aims at. The loop benches ran
-from the start for 38 to 44 minutes and end the specification phase, and
-their settling runs, about 25 to 30 minutes each at that load, are the
-longest chain. The model bench at tt, which the filter fault reruns, then
-makes most of the faults' time.
+commit 46d6e59 on a clean clone, with nothing else running on the machine
+(HOME empty, CI=true), ended in SIGNOFF OPEN (pytest 538 passed, lock 2 of
+2, 41 of 50 specification items passed with every failure on the open
+list, 3 of 3 faults caught) and took 34.8 minutes on 8 cores (2089 s: the
+set-up and tests about half a minute, the specification phase 28.9
+minutes, the three faults 5.6), 236.9 CPU minutes of user and system time,
+at a load of 12.5 from CI itself (median of 35 readings, one a minute, 16.0
+at most). That is under the 60 minutes set for each landing and over the 30
+that CI aims at (pending: ci_time). The same benches took 67.7 minutes and
+461 CPU minutes in the CI run of 54e676b at a load of 11 to 16; every
+bench's CPU time fell by about half between the two runs, whose blocks
+are the same (the commits between them change documents, open items, blank
+lines of two test files and how the vmon bench names its runs' tables);
+the cause was not looked into.
 
 The benches' CPU minutes a corner are given below against their budgets
-(maplock architecture, section 11), as each prints them in the run of
-a50bc4e, with the run of 2e974c3 in parentheses (the bias bench prints
-none).
+(maplock architecture, section 11), as each prints them in the CI run of
+46d6e59, with the CI run of 54e676b in parentheses where the open items
+give it (the bias bench prints none).
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop, the whole bench (loop_cpu_minutes) | 43.6 (53.3) | 42.1 (52.2) | 50.6 (55.0) | 35 with the fits |
-| model, fits included (model_cpu_minutes) | 16.1 (20.7) | 15.2 (17.8) | 20.6 (21.5) | 12 |
-| pump, 20 seeds in gear 3 (pump_cpu_minutes) | 11.8 (14.4) | 12.1 (14.8) | 11.0 (14.6) | 12 |
-| logic (logic_cpu_minutes) | 9.7 (11.2) | | | 8 |
-| divider (divider_cpu_minutes) | 7.9 (9.4) | 7.7 (9.5) | 7.9 (10.3) | 8 |
-| ring (ring_cpu_minutes) | 3.8 (4.4) | 4.0 (4.5) | 4.0 (4.8) | 7 |
-| outgate (outgate_cpu_minutes) | 3.2 (4.5) | 3.2 (4.7) | 3.2 (4.5) | 2 |
-| vmon (vmon_cpu_minutes) | 2.3 (3.1) | 2.6 (3.2) | 2.3 (3.4) | 2 |
-| detector flags (detector_flags_cpu_minutes) | 1.3 (2.2) | 1.7 (2.3) | 2.1 (2.2) | none set |
+| loop, the whole bench (loop_cpu_minutes) | 23.6 | 22.9 | 25.8 | 15 |
+| model, fits included (model_cpu_minutes) | 9.9 | 8.7 | 10.3 | 8 |
+| pump, 20 seeds in three gears (pump_cpu_minutes) | 25.0 (48.2 to 49.7) | 25.5 | 25.2 | 6 |
+| logic (logic_cpu_minutes) | 4.9 (8.7) | | | 3 |
+| divider (divider_cpu_minutes) | 3.6 | 3.7 | 4.0 | 3 |
+| ring (ring_cpu_minutes) | 1.57 | 1.60 | 1.64 | 2 |
+| outgate (outgate_cpu_minutes) | 1.64 | 1.93 | 1.98 | 1.5 |
+| vmon (vmon_cpu_minutes) | 2.38 | 2.54 | 2.45 | 1.5 |
+| detector flags (detector_flags_cpu_minutes) | 1.04 | 1.00 | 0.97 | 1.5 |
 
-The ring bench keeps its budget in both runs, and the divider in the run of
-a50bc4e only. Every other bench that prints its CPU time is over its budget,
-the pump only at ss and by 0.1. A run's CPU time on this machine grows by
-up to half from a quiet machine to a full one, and by a fifth between these
-two CI runs of the same benches. Outside CI, at a load of 2 to 9, the loop
-took 41.0 to 48.2 (attempt loop_cpu_3), the model 13.6 to 19.8, the pump
-14.7 to 16.5 (pump_cpu_3), the outgate 2.3 to 2.8 (outgate_cpu_1) and the
-ring 2.5 to 3.1 (ring_cpu_6), and the divider 4.8 to 5.6 one run at a time
-(divider_cpu_3). The budgets that are missed stay open in `signoff/pending`
-(bench_budgets), with the attempts in doc/attempts/.
+The ring and detector-flag benches keep their budgets at every corner.
+Every other bench that prints its CPU time is over its budget; the budgets
+that are missed stay open in `signoff/pending` (bench_budgets), with the
+attempts in doc/attempts/. The pump bench's 20 seeds in three gears make
+most of its time, and a pump whose seeds converge faster ran the same
+bench in 17 to 20 CPU minutes a corner outside CI (attempt pump_replica_2).
 
 ## 7 Layout of the repository
 
