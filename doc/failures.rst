@@ -2434,3 +2434,29 @@ to by its balance dynamics (Rbz, the input filter and Cdump), which the
 model does not hold, and that is the first thing to check. Open: the
 trial was not merged, and gear_step and model_agreement stay met with the
 pump of 44b180d.
+
+20.10 The matched gear-1 to gear-2 move at tt is gear 1's unfinished settling
+-----------------------------------------------------------------------------
+
+The settling deck of the loop bench at tt from the CI run of 46d6e59
+(pump of 44b180d, schematic), run again alone with vbp, vbn and dump saved
+(benches/loop_settle.sp as the bench wrote it, one ngspice run, 419 s),
+gave the phase error of each cycle. From the start 50 ps late it peaks at
++22.8 ps at 32 ns and is still falling at the step into gear 2 at 66.1 ns:
+17.6, 16.5, 15.2 and 14.0 ps in the four cycles before it, 13.3 and 13.1 ps
+in the two after it, and on down to 9.7 ps by 170 ns, where gear 3 at
+194.1 ns finds it and moves it by 0.35 ps. step_move takes the largest
+difference of any later cycle from the mean of the four cycles before the
+step, so it reads this tail as the step's move: 15.8 - 9.3 = 6.50 ps. The
+step itself moved the error by about 0.7 ps, within the tail's own slope.
+dump sat 21.7, 9.8 and 3.6 mV below vctrl in gears 1, 2 and 3 (0.3644,
+0.3764 and 0.3825 V against 0.3861 V), because every cell that its gear
+enables steers its idle current into dump and the two small dump OTAs
+cannot carry it. Cause: the static phase differs between gears with dump's error,
+and gear 1's approach to it is slow, so the output phase keeps moving
+after the step; the candidate named for the growth from 1.09 ps (cells
+steering into a dump node that does not follow vctrl) is borne out by
+dump's gear-dependent level. Open: a dump node held at vctrl in every gear
+is meant to remove the gear-dependent part, as the replica trials aim to
+(attempts pump_replica_1 and 2), but the second trial's loop run read a
+larger move (note 20.9), which has not been traced the same way yet.
