@@ -2295,12 +2295,12 @@ show. This stands open in signoff/pending (vmon_offset_margin).
 
 The trials of this section keep the steered cell of note 16 with 2048-fin
 sources, hold DN to UP with a replica, and hold dump at vctrl with a
-separate buffer (attempt pump_replica_2, whose record holds the trial's
-pump block; not merged: the pump of 44b180d stands). Their figures are from the schematic, run
-outside signoff in scratch folders through the pump bench's own functions
-(pump.py with seven or two ngspice runs at a time in place of two), with
-each corner's header from signoff and the blocks of each trial, at tt
-unless a corner is named; the bench's own runs are named where given.
+separate buffer (attempt pump_replica_2, whose record holds the trial's pump
+block; not merged: the pump of 44b180d stands). Their figures are from the
+schematic, run outside signoff in scratch folders through the pump bench's
+own functions (pump.py with seven or two ngspice runs at a time in place of
+two), with each corner's header from signoff and the blocks of each trial,
+at tt unless a corner is named; the bench's own runs are named where given.
 
 20.1 The first replica trial's seed runs were void
 --------------------------------------------------
@@ -2363,10 +2363,10 @@ With the 16-cell replica, buffers of 16 and 8 unit currents printed
 step_mismatch_ps = 4.25 and 4.84 but wake_kick_pct = 10.2 and 8.0; with 10
 kOhm in front of the 16-unit buffer's input it was 14.6. Four unit currents
 printed wake_kick_pct = 1.7, step_mismatch_ps = 5.24 (gear 1 to 2) and 3.46
-(gear 2 to 3), static_phase_ps = 18.5, updn_window_pct = 0.028,
-standby_pct = 99.9 and dump_error_mv = 31.4. Cause: the larger buffer's
-input pair (0.4 pF at 16 units) loads vctrl and its wide devices slow dump
-after a wake. Fix, in the trial: the buffer keeps four unit currents. The gear step under
+(gear 2 to 3), static_phase_ps = 18.5, updn_window_pct = 0.028, standby_pct
+= 99.9 and dump_error_mv = 31.4. Cause: the larger buffer's input pair (0.4
+pF at 16 units) loads vctrl and its wide devices slow dump after a wake.
+Fix, in the trial: the buffer keeps four unit currents. The gear step under
 mismatch stays above the aim of about 3 ps; most of the rest is the 16
 cells' own mismatch, which the replica does not see and which sets dump's
 error through the buffer's gm (seed 14 gave +11.2, +8.1 and +5.6 ps with
@@ -2393,26 +2393,26 @@ Open: the trial was not merged, and wake_kick stays met with the pump of
 20.7 Bias bench read a tenth of the unit current
 ------------------------------------------------
 
-Bench bias at tt with the pump's 2048-fin sources printed iunit_ua =
-0.261, and then, with sense devices of the pump's size, failed with "the
-value still moves" in the code sweep. Cause: the bench's sense mirror and
-gate loads were 8-fin, 40 nm devices from an earlier pump, and with the
-pump's gate load the DAC settles in about 7 ns, more than its 10 ns code
-slots allow within the bench's tolerance. Fix, in the trial: the sense and load devices
-are the pump's (l = 100 nm, 2048 fins) and each code has 20 ns; the bench
-printed iunit_ua = 29.4, dac_ratio = 3.53 and start_ns = 3.98 at tt.
+Bench bias at tt with the pump's 2048-fin sources printed iunit_ua = 0.261,
+and then, with sense devices of the pump's size, failed with "the value
+still moves" in the code sweep. Cause: the bench's sense mirror and gate
+loads were 8-fin, 40 nm devices from an earlier pump, and with the pump's
+gate load the DAC settles in about 7 ns, more than its 10 ns code slots
+allow within the bench's tolerance. Fix, in the trial: the sense and load
+devices are the pump's (l = 100 nm, 2048 fins) and each code has 20 ns; the
+bench printed iunit_ua = 29.4, dac_ratio = 3.53 and start_ns = 3.98 at tt.
 
 20.8 Pump fit found no operating point
 --------------------------------------
 
 Bench loop at tt (`signoff sim signoff/maplock.toml loop --corner tt`,
-schematic) failed in benches/fit_pump.sp: every operating point of the
-deck, cell 0 forced in gear 3 and vctrl held, stopped gmin and source
-stepping ("trouble with node xbias.trim3_n"), while the same pump and bias
-with plain sources found it at once. Cause: the deck's behavioural sources
-decoded a code voltage into the trim, gear and force bits, and their flat
-steps gave gmin stepping nothing to follow once the replica balance joined
-the circuit. Fix, in the trial: each bit is a plain source that the control block alters,
+schematic) failed in benches/fit_pump.sp: every operating point of the deck,
+cell 0 forced in gear 3 and vctrl held, stopped gmin and source stepping
+("trouble with node xbias.trim3_n"), while the same pump and bias with plain
+sources found it at once. Cause: the deck's behavioural sources decoded a
+code voltage into the trim, gear and force bits, and their flat steps gave
+gmin stepping nothing to follow once the replica balance joined the circuit.
+Fix, in the trial: each bit is a plain source that the control block alters,
 as in the pump bench's window deck; the deck then ran its 48 operating
 points and two sweeps in 48 s at tt with UP and DN of cell 0 at 29.92 and
 29.93 uA at code 8.
@@ -2438,25 +2438,25 @@ pump of 44b180d.
 20.10 The matched gear-1 to gear-2 move at tt is gear 1's unfinished settling
 -----------------------------------------------------------------------------
 
-The settling deck of the loop bench at tt from the CI run of 46d6e59
-(pump of 44b180d, schematic), run again alone with vbp, vbn and dump saved
-(benches/loop_settle.sp as the bench wrote it, one ngspice run, 419 s),
-gave the phase error of each cycle. From the start 50 ps late it peaks at
-+22.8 ps at 32 ns and is still falling at the step into gear 2 at 66.1 ns:
-17.6, 16.5, 15.2 and 14.0 ps in the four cycles before it, 13.3 and 13.1 ps
-in the two after it, and on down to 9.7 ps by 170 ns, where gear 3 at
-194.1 ns finds it and moves it by 0.35 ps. step_move takes the largest
-difference of any later cycle from the mean of the four cycles before the
-step, so it reads this tail as the step's move: 15.8 - 9.3 = 6.50 ps. The
-step itself moved the error by about 0.7 ps, within the tail's own slope.
-dump sat 21.7, 9.8 and 3.6 mV below vctrl in gears 1, 2 and 3 (0.3644,
-0.3764 and 0.3825 V against 0.3861 V), because every cell that its gear
-enables steers its idle current into dump and the two small dump OTAs
-cannot carry it. Cause: the static phase differs between gears with dump's error,
-and gear 1's approach to it is slow, so the output phase keeps moving
-after the step; the candidate named for the growth from 1.09 ps (cells
-steering into a dump node that does not follow vctrl) is borne out by
-dump's gear-dependent level. Open: a dump node held at vctrl in every gear
-is meant to remove the gear-dependent part, as the replica trials aim to
-(attempts pump_replica_1 and 2), but the second trial's loop run read a
-larger move (note 20.9), which has not been traced the same way yet.
+The settling deck of the loop bench at tt from the CI run of 46d6e59 (pump
+of 44b180d, schematic), run again alone with vbp, vbn and dump saved
+(benches/loop_settle.sp as the bench wrote it, one ngspice run, 419 s), gave
+the phase error of each cycle. From the start 50 ps late it peaks at +22.8
+ps at 32 ns and is still falling at the step into gear 2 at 66.1 ns: 17.6,
+16.5, 15.2 and 14.0 ps in the four cycles before it, 13.3 and 13.1 ps in the
+two after it, and on down to 9.7 ps by 170 ns, where gear 3 at 194.1 ns
+finds it and moves it by 0.35 ps. step_move takes the largest difference of
+any later cycle from the mean of the four cycles before the step, so it
+reads this tail as the step's move: 15.8 - 9.3 = 6.50 ps. The step itself
+moved the error by about 0.7 ps, within the tail's own slope. dump sat 21.7,
+9.8 and 3.6 mV below vctrl in gears 1, 2 and 3 (0.3644, 0.3764 and 0.3825 V
+against 0.3861 V), because every cell that its gear enables steers its idle
+current into dump and the two small dump OTAs cannot carry it. Cause: the
+static phase differs between gears with dump's error, and gear 1's approach
+to it is slow, so the output phase keeps moving after the step; the
+candidate named for the growth from 1.09 ps (cells steering into a dump node
+that does not follow vctrl) is borne out by dump's gear-dependent level.
+Open: a dump node held at vctrl in every gear is meant to remove the
+gear-dependent part, as the replica trials aim to (attempts pump_replica_1
+and 2), but the second trial's loop run read a larger move (note 20.9),
+which has not been traced the same way yet.
