@@ -182,12 +182,12 @@ bench's own fits at the trimmed code beside the transistor runs (section 5).
 
 The figures below are from the schematic, simulated by the project's benches
 in the CI run of `signoff run signoff/maplock.toml` on a clean clone of
-commit 473785d, at the three corners of the specification (tt: 0.70 V,
+commit c2b316b, at the three corners of the specification (tt: 0.70 V,
 25 C; ss: 0.665 V, 105 C, passives +20%; ff: 0.735 V, 0 C, passives -20%).
 The model rows come from the behavioural model fitted to the schematic
 blocks at each corner, and the logic rows from the logic bench around the
-model with the plan's nominal block values. The CI run of 46d6e59 printed
-the same figure for every row. Rows that are not met, and parts not built
+model with the plan's nominal block values. The CI runs of 46d6e59 and
+473785d printed the same figure for every row. Rows that are not met, and parts not built
 yet, are listed in `signoff/pending`, which CI prints. The
 paragraphs and tables after the two tables of rows are from the earlier CI
 run of a50bc4e and were not read again for this one.
@@ -389,45 +389,47 @@ that layer with 64-bit masks, made in a temporary folder outside the project.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, prints the
 open items and then runs `signoff run signoff/maplock.toml`. The CI run of
-commit 473785d on a clean clone, with nothing else running on the machine
+commit c2b316b on a clean clone, with nothing else running on the machine
 (HOME empty, CI=true), ended in SIGNOFF OPEN (pytest 538 passed, lock 2 of
 2, 41 of 50 specification items passed with every failure on the open
-list, 3 of 3 faults caught) and took 32.3 minutes on 8 cores (1937 s: the
-set-up and tests 18 s, the specification phase 26.3 minutes, the three
-faults 5.7), 215.9 CPU minutes of user and system time, at a load of 12.0
-from CI itself (median of 33 readings, one a minute, 16.0 at most). The CI
-run of 46d6e59 before it took 34.8 minutes and 236.9 CPU minutes at a load
-median of 12.5. Both are under the 60 minutes set for each landing and over
-the 30 that CI aims at (pending: ci_time). The same benches took 67.7
-minutes and 461 CPU minutes in the CI run of 54e676b at a load of 11 to 16;
-every bench's CPU time fell by about half between that run and these two,
-whose blocks are the same (the commits between them change documents, open
-items, blank lines of two test files and how the vmon bench names its
-runs' tables); the cause was not looked into.
+list, 3 of 3 faults caught) and took 34.0 minutes on 8 cores (2041 s: the
+set-up and tests 25 s, the specification phase 28.5 minutes, the three
+faults 5.1), 228.1 CPU minutes of user and system time, at a load of 12.4
+from CI itself (median of 35 readings, one a minute, 16.1 at most). The CI
+runs of 473785d and 46d6e59 before it took 32.3 and 34.8 minutes (215.9 and
+236.9 CPU minutes, load medians 12.0 and 12.5). All are under the 60
+minutes set for each landing and over the 30 that CI aims at (pending:
+ci_time). The same benches took 67.7 minutes and 461 CPU minutes in the CI
+run of 54e676b at a load of 11 to 16; every bench's CPU time fell by about
+half between that run and these, whose blocks are the same (the commits
+between them change documents, open items, blank lines of two test files
+and how the vmon bench names its runs' tables); the cause was not looked
+into.
 
 The benches' CPU minutes a corner are given below against their budgets
 (maplock architecture, section 11), as each prints them in the CI run of
-473785d, with the CI run of 54e676b in parentheses where the open items
-give it (the bias bench prints none).
+c2b316b, with the CI run of 473785d in parentheses (the bias bench prints
+none).
 
 | Bench | tt | ss | ff | Budget |
 |---|---|---|---|---|
-| loop, the whole bench (loop_cpu_minutes) | 21.4 | 20.5 | 22.8 | 15 |
-| model, fits included (model_cpu_minutes) | 9.0 | 8.2 | 9.9 | 8 |
-| pump, 20 seeds in three gears (pump_cpu_minutes) | 22.3 (48.2 to 49.7) | 22.3 | 22.0 | 6 |
-| logic (logic_cpu_minutes) | 4.6 (8.7) | | | 3 |
-| divider (divider_cpu_minutes) | 3.4 | 3.4 | 3.6 | 3 |
-| ring (ring_cpu_minutes) | 1.48 | 1.57 | 1.61 | 2 |
-| outgate (outgate_cpu_minutes) | 1.52 | 1.63 | 1.73 | 1.5 |
-| vmon (vmon_cpu_minutes) | 2.26 | 2.17 | 2.07 | 1.5 |
-| detector flags (detector_flags_cpu_minutes) | 0.89 | 0.92 | 0.92 | 1.5 |
+| loop, the whole bench (loop_cpu_minutes) | 23.6 (21.4) | 23.0 (20.5) | 25.0 (22.8) | 15 |
+| model, fits included (model_cpu_minutes) | 9.5 (9.0) | 8.2 (8.2) | 10.0 (9.9) | 8 |
+| pump, 20 seeds in three gears (pump_cpu_minutes) | 23.0 (22.3) | 23.1 (22.3) | 22.8 (22.0) | 6 |
+| logic (logic_cpu_minutes) | 5.2 (4.6) | | | 3 |
+| divider (divider_cpu_minutes) | 3.95 (3.36) | 3.63 (3.39) | 3.88 (3.58) | 3 |
+| ring (ring_cpu_minutes) | 2.17 (1.48) | 2.22 (1.57) | 2.25 (1.61) | 2 |
+| outgate (outgate_cpu_minutes) | 1.77 (1.52) | 1.84 (1.63) | 1.82 (1.73) | 1.5 |
+| vmon (vmon_cpu_minutes) | 2.13 (2.26) | 2.17 (2.17) | 2.23 (2.07) | 1.5 |
+| detector flags (detector_flags_cpu_minutes) | 0.95 (0.89) | 1.00 (0.92) | 1.04 (0.92) | 1.5 |
 
-The ring and detector-flag benches keep their budgets at every corner.
-Every other bench that prints its CPU time is over its budget; the budgets
-that are missed stay open in `signoff/pending` (bench_budgets), with the
-attempts in doc/attempts/. The pump bench's 20 seeds in three gears make
-most of its time, and a pump whose seeds converge faster ran the same
-bench in 17 to 20 CPU minutes a corner outside CI (attempt pump_replica_2).
+The detector-flag bench keeps its budget at every corner in both runs, and
+the ring in the run of 473785d only. Every other bench that prints its CPU
+time is over its budget in both; the budgets that are missed stay open in
+`signoff/pending` (bench_budgets), with the attempts in doc/attempts/. The
+pump bench's 20 seeds in three gears make most of its time, and a pump
+whose seeds converge faster ran the same bench in 17 to 20 CPU minutes a
+corner outside CI (attempt pump_replica_2).
 
 ## 7 Layout of the repository
 
